@@ -1,0 +1,3 @@
+.subckt clkbuf in ref bypass out vdd vss
+bout out vss v = (v(bypass,vss) > v(vdd,vss)/2) ? v(ref,vss) : v(in,vss)
+.ends clkbuf

@@ -1,0 +1,64 @@
+from spice import preamble, run, wave
+
+from measure.clock import frequency
+from measure.waveform import crossings
+
+SETTLE = 1.5e-9
+STOP = 4e-9
+
+
+def bits(band):
+    return [(band >> bit) & 1 for bit in range(3)]
+
+
+def deck(env, points, title):
+    """The oscillator with its real loads, run once for each (band, vc) point."""
+    lines = [preamble(env, title)]
+    lines += [
+        ".param vctl=0.35 code0=0 code1=0 code2=0",
+        "vsupply vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        "vref ref 0 0",
+        "vbypass bypass 0 0",
+        "vband0 band0 0 {code0*vdd}",
+        "vband1 band1 0 {code1*vdd}",
+        "vband2 band2 0 {code2*vdd}",
+        "vcontrol control 0 {vctl}",
+        "rcontrol control vc {1.2k*rscale}",
+        "cw_vc vc 0 {2f*cscale*wire}",
+        "xvco vc band0 band1 band2 en ref bypass d2a out vdd 0 adaslope_vco",
+        "xd2b d2a d2b d2bb vdd 0 div2",
+        "cw_d2a d2a 0 {1f*cscale*wire}",
+        "cw_d2b d2b 0 {1f*cscale*wire}",
+        "cload out 0 {20f*cscale}",
+        ".ic v(xvco.ring1)=0 v(xvco.ring2)={vdd}",
+        ".options method=trap rshunt=1e9",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for index, (band, vc) in enumerate(points):
+        code = bits(band)
+        lines += [
+            f"alterparam vctl={vc}",
+            f"alterparam code0={code[0]}",
+            f"alterparam code1={code[1]}",
+            f"alterparam code2={code[2]}",
+            "reset",
+            f"tran 1p {STOP} 0 2p",
+            f"wrdata point{index}.data v(out)",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def frequencies(env, points, name):
+    """Output frequency in Hz at each (band, vc) point."""
+    run(deck(env, points, f"adaslope oscillator {name}"), env["folder"], name)
+    result = []
+    for index in range(len(points)):
+        table = wave(env["folder"] / f"point{index}.data", STOP)
+        edges = crossings(table["time"], table["v(out)"], env["vdd"] / 2, "rise")
+        result.append(frequency(edges[edges > SETTLE]))
+    return result

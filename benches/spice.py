@@ -1,0 +1,75 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.waveform import read_table  # noqa: E402
+
+_FATAL = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+    r"unknown subckt|undefined parameter|could not find|can't find|unable to open|"
+    r"singular matrix|transient op failed|op could not|no convergence",
+    re.IGNORECASE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """Corner settings that signoff passes to a command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def preamble(env, title):
+    """Title line and includes shared by every deck of a bench."""
+    return "\n".join([
+        title,
+        f'.include "{env["header"]}"',
+        f'.include "{env["netlist"]}"',
+        f'.include "{ROOT / "circuits" / "adaslope_core.sp"}"',
+        ".param wire=1",
+        "",
+    ])
+
+
+def run(deck, folder, name):
+    """Run one ngspice deck in batch mode; fail on any error in its log."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    result = subprocess.run(
+        ["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True
+    )
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if _FATAL.search(line):
+            raise SimulationError(f"{name}: {line.strip()} (see {log})")
+    return result.stdout
+
+
+def wave(path, tstop, columns=None):
+    """Read a wrdata table and fail unless the run reached its end time."""
+    table = read_table(path, columns)
+    end = table["time"][-1]
+    if end < tstop * (1 - 1e-6):
+        raise SimulationError(f"{path}: run stopped at {end:.6g} s of {tstop:.6g} s")
+    return table

@@ -1,0 +1,53 @@
+.subckt adaslope_vco vc band0 band1 band2 en ref bypass d2a out vdd vss
+
+* oscillator
+xbias en vbn vbp vdd vss bias
+xvi vc band0 band1 band2 en vbn vp vn vdd vss viconv
+xring vp vn ring1 ring2 ring3 vdd vss ring
+
+* ring loads
+xd2a ring1 d2a d2ab vdd vss div2
+xbuf ring2 ref bypass out vdd vss clkbuf
+* ring3 gets the same load as ring1 so that the three stages stay matched
+xd2dummy ring3 dummy dummyb vdd vss div2
+
+* wire loads
+cw_ring1 ring1 vss {2f*cscale*wire}
+cw_ring2 ring2 vss {2f*cscale*wire}
+cw_ring3 ring3 vss {2f*cscale*wire}
+cw_vbn vbn vss {1f*cscale*wire}
+cw_vbp vbp vss {1f*cscale*wire}
+cw_vp vp vss {1f*cscale*wire}
+cw_vn vn vss {1f*cscale*wire}
+cw_d2ab d2ab vss {1f*cscale*wire}
+cw_dummy dummy vss {0.15f*cscale*wire}
+cw_dummyb dummyb vss {0.15f*cscale*wire}
+.ends adaslope_vco
+
+.subckt adaslope_core ref en rstb preset band0 band1 band2 nsel0 nsel1 trim0 trim1 trim2 bypass vc fb out vdd vss
+
+* phase detector, pump and filter
+xpfd ref fb en up upb dn dnb vdd vss pfd
+xcp up upb dn dnb preset trim0 trim1 trim2 vc vdd vss chargepump
+xlf vc vss loopfilter
+
+* oscillator and output
+xvco vc band0 band1 band2 en ref bypass d2a out vdd vss adaslope_vco
+
+* feedback divider
+xd2b d2a d2b d2bb vdd vss div2
+xdm d2b nsel0 nsel1 rstb fb vdd vss divm
+
+* wire loads
+cw_vc vc vss {2f*cscale*wire}
+cw_ref ref vss {1f*cscale*wire}
+cw_fb fb vss {1f*cscale*wire}
+cw_up up vss {1f*cscale*wire}
+cw_upb upb vss {1f*cscale*wire}
+cw_dn dn vss {1f*cscale*wire}
+cw_dnb dnb vss {1f*cscale*wire}
+cw_d2a d2a vss {1f*cscale*wire}
+cw_d2b d2b vss {1f*cscale*wire}
+cw_d2bb d2bb vss {1f*cscale*wire}
+cw_out out vss {1f*cscale*wire}
+.ends adaslope_core

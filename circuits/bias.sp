@@ -1,0 +1,29 @@
+.subckt bias en vbn vbp vdd vss
+
+* enable
+Npen enb en vdd vdd pmos_rvt l=20n nfin=1 ; logic only
+Nnen enb en vss vss nmos_rvt l=20n nfin=1
+
+* beta multiplier
+Nn1 vbn vbn vss vss nmos_rvt l=20n nfin=2 ; unit diode that viconv mirrors
+Nn2 vbp vbn ns vss nmos_rvt l=20n nfin=16 ; k = 8 sets the delta vgs across rb
+Rb ns vss {10k*rscale} ; sets about 10 uA at every corner
+Np1 vbn vbp vdd vdd pmos_rvt l=20n nfin=4 ; equal pmos pair holds both branches at one current
+Np2 vbp vbp vdd vdd pmos_rvt l=20n nfin=4
+
+* start-up
+Npst1 st vbn nst vdd pmos_rvt l=20n nfin=1 ; nor of vbn and enb, weak so it never fights the loop
+Npst2 nst enb vdd vdd pmos_rvt l=20n nfin=1
+Nnst1 st vbn vss vss nmos_rvt l=20n nfin=1
+Nnst2 st enb vss vss nmos_rvt l=20n nfin=1
+Nkick vbp st vbn vss nmos_rvt l=20n nfin=1 ; pulls current from the pmos side into vbn until vbn rises
+
+* power-down clamps
+Nclampn vbn enb vss vss nmos_rvt l=20n nfin=1
+Nclampp vbp en vdd vdd pmos_rvt l=20n nfin=1
+
+cw_enb enb vss {0.15f*cscale*wire}
+cw_ns ns vss {0.15f*cscale*wire}
+cw_st st vss {0.15f*cscale*wire}
+cw_nst nst vss {0.15f*cscale*wire}
+.ends bias

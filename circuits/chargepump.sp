@@ -1,0 +1,87 @@
+.subckt chargepump up upb dn dnb preset trim0 trim1 trim2 vc vdd vss
+
+* quarter-supply reference
+rquarterhigh vdd quarter {60k*rscale} ; 9 uA through the divider
+rquarterlow quarter vss {20k*rscale}
+
+* amplifier bias
+rbias biasp vss {150k*rscale} ; about 2 uA
+Nbias biasp biasp vdd vdd pmos_rvt l=40n nfin=2 ; resistor-fed, so the bias needs no start-up circuit
+Ntail tail biasp vdd vdd pmos_rvt l=40n nfin=2 ; copies the bias into the pair
+
+* amplifier
+Nsense mirror sense tail vdd pmos_rvt l=40n nfin=1 ; pmos pair because the inputs sit at vdd/4, one fin lifts the tail for output swing
+Nquarter pgate quarter tail vdd pmos_rvt l=40n nfin=1 ; matches nsense
+Nmirror mirror mirror vss vss nmos_rvt l=40n nfin=2 ; load diode
+Nmirrorout pgate mirror vss vss nmos_rvt l=40n nfin=2 ; matches nmirror
+ccomp pgate vdd {10f*cscale} ; dominant pole of the reference loop, no overshoot at any corner
+
+* reference current
+* rrefhigh lifts the pass drain to vdd/2, close to the drain of ncopy, to keep the copy ratio flat over corners
+Npass passdrain pgate vdd vdd pmos_rvt l=60n nfin=4 ; about 6 uA, 60n puts pgate near v(mirror) to keep the amplifier offset low
+rrefhigh passdrain sense {27.6k*rscale}
+rreflow sense vss {27.6k*rscale} ; sets 30 uA at code 4 through the 1:5 and 1:1 mirrors
+Ncopy nref pgate vdd vdd pmos_rvt l=60n nfin=4 ; copies npass 1:1
+Nref nref nref vss vss nmos_rvt l=40n nfin=5 ; 1.2 uA per fin like every trim unit
+
+* trim units
+Nbase pbias nref vss vss nmos_rvt l=40n nfin=17 ; 68% of the reset current
+Nunit0 unit0 nref vss vss nmos_rvt l=40n nfin=2 ; 8% step
+Nunit1 unit1 nref vss vss nmos_rvt l=40n nfin=4 ; 16% step
+Nunit2 unit2 nref vss vss nmos_rvt l=40n nfin=8 ; 32% step
+Ntrim0 pbias trim0 unit0 vss nmos_rvt l=20n nfin=2 ; one fin per unit fin gives every switch about 30 mV drop at ss
+Ntrim1 pbias trim1 unit1 vss nmos_rvt l=20n nfin=4 ; one fin per unit fin
+Ntrim2 pbias trim2 unit2 vss nmos_rvt l=20n nfin=8 ; one fin per unit fin
+
+* pump bias
+* the replica switches give ncopyn and nnbias the drains of nsource and nsink at vc = v(nbias), where up and down then match
+Npbias pbias pbias vdd vdd pmos_rvt l=40n nfin=25 ; master of nsource, 1:1
+Ncopyn preplica pbias vdd vdd pmos_rvt l=40n nfin=25 ; same as nsource, hands the trimmed current to the nmos side
+Npreplica nbias vss preplica vdd pmos_rvt l=20n nfin=12 ; copy of nupon
+Nnbias nreplica nbias vss vss nmos_rvt l=40n nfin=25 ; master of nsink, 1:1
+Nnreplica nbias vdd nreplica vss nmos_rvt l=20n nfin=12 ; copy of ndnon
+
+* sources and steering
+Nsource psource pbias vdd vdd pmos_rvt l=40n nfin=25 ; 30 uA at code 4, 40n gives 1.2 uA per fin near threshold
+Nsink nsink nbias vss vss nmos_rvt l=40n nfin=25 ; 30 uA at code 4, 40n gives 1.2 uA per fin near threshold
+Nupon vc upb psource vdd pmos_rvt l=20n nfin=12 ; about 70 mV drop at 30 uA, leaving 0.14 V on nsource at vc = 0.45 V at ss
+Nupoff dump up psource vdd pmos_rvt l=20n nfin=12 ; matches nupon
+Ndnon vc dn nsink vss nmos_rvt l=20n nfin=12 ; about 55 mV drop at 30 uA
+Ndnoff dump dnb nsink vss nmos_rvt l=20n nfin=12 ; matches ndnon
+
+* dump node at mid-supply
+rdumphigh vdd dump {10k*rscale} ; 5 kohm Thevenin keeps dump near mid-supply with only one side steered into it
+rdumplow dump vss {10k*rscale}
+cdump dump vss {500f*cscale} ; holds dump within 35 mV over a 400 ps one-sided pulse
+
+* preset divider
+Npresetinvp presetb preset vdd vdd pmos_rvt l=20n nfin=2 ; static input
+Npresetinvn presetb preset vss vss nmos_rvt l=20n nfin=2 ; static input
+Npresethigh presethigh presetb vdd vdd pmos_rvt l=40n nfin=140 ; 40n cuts the 125 C off-state leakage 2.2 times for 1.4 times the on-resistance
+Npresetlow presetlow preset vss vss nmos_rvt l=40n nfin=95 ; on-resistance matched to npresethigh so the tap sits near vdd/2
+rpresethigh presethigh vc {250*rscale} ; with the switches, 240 ohm or less seen from vc
+rpresetlow vc presetlow {250*rscale}
+
+* wire loads
+cw_quarter quarter vss {0.15f*cscale*wire}
+cw_biasp biasp vss {0.15f*cscale*wire}
+cw_tail tail vss {0.15f*cscale*wire}
+cw_mirror mirror vss {0.15f*cscale*wire}
+cw_sense sense vss {0.15f*cscale*wire}
+cw_passdrain passdrain vss {0.15f*cscale*wire}
+cw_pgate pgate vss {0.15f*cscale*wire}
+cw_nref nref vss {0.15f*cscale*wire}
+cw_unit0 unit0 vss {0.15f*cscale*wire}
+cw_unit1 unit1 vss {0.15f*cscale*wire}
+cw_unit2 unit2 vss {0.15f*cscale*wire}
+cw_pbias pbias vss {0.15f*cscale*wire}
+cw_nbias nbias vss {0.15f*cscale*wire}
+cw_preplica preplica vss {0.15f*cscale*wire}
+cw_nreplica nreplica vss {0.15f*cscale*wire}
+cw_psource psource vss {0.15f*cscale*wire}
+cw_nsink nsink vss {0.15f*cscale*wire}
+cw_dump dump vss {0.15f*cscale*wire}
+cw_presetb presetb vss {0.15f*cscale*wire}
+cw_presethigh presethigh vss {0.15f*cscale*wire}
+cw_presetlow presetlow vss {0.15f*cscale*wire}
+.ends chargepump

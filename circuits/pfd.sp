@@ -1,0 +1,69 @@
+.subckt pfd ref fb en up upb dn dnb vdd vss
+
+* up arming latch
+Nup_arm_rst_p up_arm_p rst vdd vdd pmos_rvt l=20n nfin=2 ; rearms within 15 ps once ref is low
+Nup_arm_ref_p up_arm ref up_arm_p vdd pmos_rvt l=20n nfin=2 ; arms while ref is low
+Nup_arm_hold_p up_arm up_armb up_arm_p vdd pmos_rvt l=20n nfin=1 ; holds the armed state while ref is high
+Nup_arm_rst_n up_arm rst vss vss nmos_rvt l=20n nfin=2 ; disarms on rst
+Nup_arm_ref_n up_arm ref up_arm_n vss nmos_rvt l=20n nfin=1 ; holds the disarmed state while ref is high
+Nup_arm_hold_n up_arm_n up_armb vss vss nmos_rvt l=20n nfin=1 ; holds the disarmed state while ref is high
+Nup_armb_p up_armb up_arm vdd vdd pmos_rvt l=20n nfin=1 ; feedback only
+Nup_armb_n up_armb up_arm vss vss nmos_rvt l=20n nfin=1 ; feedback only
+
+* up output latch
+Nup_latch_set_n up_latch up_arm up_latch_n vss nmos_rvt l=20n nfin=3 ; sets up within 10 ps of the ref edge
+Nup_latch_ref_n up_latch_n ref vss vss nmos_rvt l=20n nfin=3 ; series with the set device
+Nup_latch_hold_n up_latch_n up vss vss nmos_rvt l=20n nfin=1 ; holds up_latch low after ref falls
+Nup_latch_clr_p up_latch up_arm vdd vdd pmos_rvt l=20n nfin=3 ; clears up on rst
+Nup_latch_hold_p up_latch up vdd vdd pmos_rvt l=20n nfin=1 ; half-latch keeper, overdriven by the set stack
+Nup_p up up_latch vdd vdd pmos_rvt l=20n nfin=8 ; drives 1 fF plus the pump gates
+Nup_n up up_latch vss vss nmos_rvt l=20n nfin=5 ; drives 1 fF plus the pump gates
+Nupb_pass_n upb vdd up_latch vss nmos_rvt l=20n nfin=2 ; always on, matches the delay of the up inverter
+Nupb_pass_p upb vss up_latch vdd pmos_rvt l=20n nfin=2 ; always on, matches the delay of the up inverter
+
+* dn arming latch
+Ndn_arm_rst_p dn_arm_p rst vdd vdd pmos_rvt l=20n nfin=2 ; rearms within 15 ps once fb is low
+Ndn_arm_fb_p dn_arm fb dn_arm_p vdd pmos_rvt l=20n nfin=2 ; arms while fb is low
+Ndn_arm_hold_p dn_arm dn_armb dn_arm_p vdd pmos_rvt l=20n nfin=1 ; holds the armed state while fb is high
+Ndn_arm_rst_n dn_arm rst vss vss nmos_rvt l=20n nfin=2 ; disarms on rst
+Ndn_arm_fb_n dn_arm fb dn_arm_n vss nmos_rvt l=20n nfin=1 ; holds the disarmed state while fb is high
+Ndn_arm_hold_n dn_arm_n dn_armb vss vss nmos_rvt l=20n nfin=1 ; holds the disarmed state while fb is high
+Ndn_armb_p dn_armb dn_arm vdd vdd pmos_rvt l=20n nfin=1 ; feedback only
+Ndn_armb_n dn_armb dn_arm vss vss nmos_rvt l=20n nfin=1 ; feedback only
+
+* dn output latch
+Ndn_latch_set_n dn_latch dn_arm dn_latch_n vss nmos_rvt l=20n nfin=3 ; sets dn within 10 ps of the fb edge
+Ndn_latch_fb_n dn_latch_n fb vss vss nmos_rvt l=20n nfin=3 ; series with the set device
+Ndn_latch_hold_n dn_latch_n dn vss vss nmos_rvt l=20n nfin=1 ; holds dn_latch low after fb falls
+Ndn_latch_clr_p dn_latch dn_arm vdd vdd pmos_rvt l=20n nfin=3 ; clears dn on rst
+Ndn_latch_hold_p dn_latch dn vdd vdd pmos_rvt l=20n nfin=1 ; half-latch keeper, overdriven by the set stack
+Ndn_p dn dn_latch vdd vdd pmos_rvt l=20n nfin=8 ; drives 1 fF plus the pump gates
+Ndn_n dn dn_latch vss vss nmos_rvt l=20n nfin=5 ; drives 1 fF plus the pump gates
+Ndnb_pass_n dnb vdd dn_latch vss nmos_rvt l=20n nfin=2 ; always on, matches the delay of the dn inverter
+Ndnb_pass_p dnb vss dn_latch vdd pmos_rvt l=20n nfin=2 ; always on, matches the delay of the dn inverter
+
+* reset
+Nrst_pa rst up_latch rst_p vdd pmos_rvt l=50n nfin=2 ; long channel sets the reset pulse
+Nrst_pb rst_p dn_latch vdd vdd pmos_rvt l=50n nfin=2 ; long channel sets the reset pulse
+Nrst_pc rst en vdd vdd pmos_rvt l=20n nfin=1 ; holds rst high while en is low
+Nrst_na rst up_latch rst_n vss nmos_rvt l=20n nfin=2 ; ends the reset pulse
+Nrst_nb rst dn_latch rst_n vss nmos_rvt l=20n nfin=2 ; ends the reset pulse
+Nrst_nc rst_n en vss vss nmos_rvt l=20n nfin=2 ; series with the release devices
+
+* wire loads
+Cw_up_arm up_arm vss {0.15f*cscale*wire}
+Cw_up_arm_p up_arm_p vss {0.15f*cscale*wire}
+Cw_up_arm_n up_arm_n vss {0.15f*cscale*wire}
+Cw_up_armb up_armb vss {0.15f*cscale*wire}
+Cw_up_latch up_latch vss {0.15f*cscale*wire}
+Cw_up_latch_n up_latch_n vss {0.15f*cscale*wire}
+Cw_dn_arm dn_arm vss {0.15f*cscale*wire}
+Cw_dn_arm_p dn_arm_p vss {0.15f*cscale*wire}
+Cw_dn_arm_n dn_arm_n vss {0.15f*cscale*wire}
+Cw_dn_armb dn_armb vss {0.15f*cscale*wire}
+Cw_dn_latch dn_latch vss {0.15f*cscale*wire}
+Cw_dn_latch_n dn_latch_n vss {0.15f*cscale*wire}
+Cw_rst rst vss {0.15f*cscale*wire}
+Cw_rst_p rst_p vss {0.15f*cscale*wire}
+Cw_rst_n rst_n vss {0.15f*cscale*wire}
+.ends pfd

@@ -1,0 +1,293 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.clock import duty_cycle, frequency, period
+from measure.phase import drift, phase_at, phase_errors, static_phase
+from measure.power import average_power_mw
+from measure.spur import reference_spur_dbc
+from measure.waveform import crossings, read_table
+
+CASES = Path(__file__).parent / "cases"
+FREF = 250e6
+FOUT = 7e9
+HEADER = " time            v(out)          i(v1)           v(in)\n"
+
+
+def square(frequency, duty, step=0.5e-12, cycles=40, edge=10e-12):
+    """Trapezoid clock between 0 and 1 whose 0.5 crossings give exactly duty."""
+    t = np.arange(0, cycles / frequency, step)
+    x = np.mod(t * frequency, 1.0) / frequency
+    v = np.clip(np.minimum(x / edge, (duty / frequency + edge - x) / edge), 0, 1)
+    return t, v
+
+
+def modulated_edges(beta, count, modulation=FREF, start=0.0):
+    """Rising edges of a 7 GHz clock phase-modulated by beta*sin(2*pi*modulation*t)."""
+    k = np.arange(count)
+    t = k / FOUT
+    for _ in range(10):
+        t = (k - beta / (2 * np.pi) * np.sin(2 * np.pi * modulation * (t + start))) / FOUT
+    return t + start
+
+
+def write(tmp_path, text):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    return path
+
+
+# table reader
+
+def test_read_good_table():
+    table = read_table(CASES / "good.txt")
+    assert list(table) == ["time", "v(out)", "i(v1)", "v(in)"]
+    assert table["time"].size == 30
+    assert table["time"][-1] == pytest.approx(1.95e-11)
+    assert np.all(table["i(v1)"] == -1e-4)
+    assert table["v(in)"][-1] == pytest.approx(0.3325)
+
+
+def test_read_selected_columns():
+    table = read_table(CASES / "good.txt", columns=["v(in)"])
+    assert list(table) == ["time", "v(in)"]
+
+
+def test_read_missing_column():
+    with pytest.raises(ValueError, match=r"no column v\(nope\)"):
+        read_table(CASES / "good.txt", columns=["v(out)", "v(nope)"])
+
+
+def test_read_missing_file():
+    with pytest.raises(OSError, match="cannot read table"):
+        read_table(CASES / "absent.txt")
+
+
+def test_read_empty_file(tmp_path):
+    with pytest.raises(ValueError, match="empty table"):
+        read_table(write(tmp_path, "\n \n"))
+
+
+def test_read_header_without_time():
+    with pytest.raises(ValueError, match="no time column"):
+        read_table(CASES / "no_time.txt")
+
+
+def test_read_without_header(tmp_path):
+    with pytest.raises(ValueError, match="not vector names"):
+        read_table(write(tmp_path, " 0.0 1.0\n 1.0 2.0\n"))
+
+
+def test_read_garbled_row():
+    with pytest.raises(ValueError, match=r"line 5, column v\(out\): '0.000z0000e\+00' is not a number"):
+        read_table(CASES / "garbled_row.txt")
+
+
+def test_read_short_row(tmp_path):
+    path = write(tmp_path, HEADER + " 0 1 2 3\n 1e-12 1 2\n")
+    with pytest.raises(ValueError, match="line 3 has 3 fields, header has 4"):
+        read_table(path)
+
+
+def test_read_nan(tmp_path):
+    path = write(tmp_path, HEADER + " 0 1 2 3\n 1e-12 1 nan 3\n")
+    with pytest.raises(ValueError, match=r"line 3, column i\(v1\) is nan"):
+        read_table(path)
+
+
+def test_read_time_backwards(tmp_path):
+    path = write(tmp_path, HEADER + " 0 1 2 3\n 2e-12 1 2 3\n 1e-12 1 2 3\n")
+    with pytest.raises(ValueError, match="time not strictly increasing at line 4"):
+        read_table(path)
+
+
+def test_read_single_row(tmp_path):
+    with pytest.raises(ValueError, match="at least 2 data rows, got 1"):
+        read_table(write(tmp_path, HEADER + " 0 1 2 3\n"))
+
+
+# crossings
+
+def test_crossings_of_a_sine():
+    t = np.linspace(0, 4e-9, 4001)
+    v = np.sin(2 * np.pi * 1e9 * t + 0.3)
+    rises = crossings(t, v, 0.0, "rise")
+    falls = crossings(t, v, 0.0, "fall")
+    first_rise = (2 * np.pi - 0.3) / (2 * np.pi * 1e9)
+    assert rises == pytest.approx(first_rise + np.arange(4) * 1e-9, abs=1e-14)
+    assert falls == pytest.approx(first_rise - 0.5e-9 + np.arange(4) * 1e-9, abs=1e-14)
+
+
+def test_crossing_on_a_sample_counts_once():
+    t = np.arange(7) * 1e-12
+    v = np.array([0.0, 0.5, 1.0, 0.5, 0.0, 0.5, 0.0])
+    assert crossings(t, v, 0.5, "rise") == pytest.approx([1e-12])
+    assert crossings(t, v, 0.5, "fall") == pytest.approx([3e-12])
+
+
+def test_crossing_flat_on_level():
+    t = np.arange(5) * 1e-12
+    v = np.array([0.0, 0.5, 0.5, 0.5, 1.0])
+    assert crossings(t, v, 0.5, "rise") == pytest.approx([1e-12])
+    assert crossings(t, v, 0.5, "fall").size == 0
+
+
+def test_crossings_bad_edge():
+    with pytest.raises(ValueError, match="edge must be 'rise' or 'fall'"):
+        crossings([0, 1], [0, 1], 0.5, "both")
+
+
+def test_crossings_bad_input():
+    with pytest.raises(ValueError, match="v: NaN or inf at index 1"):
+        crossings([0, 1, 2], [0, np.nan, 1], 0.5)
+    with pytest.raises(ValueError, match="t: not strictly increasing at index 2"):
+        crossings([0, 1, 1], [0, 1, 0], 0.5)
+    with pytest.raises(ValueError, match="v: 2 samples against 3"):
+        crossings([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(ValueError, match="t: need at least 2 samples"):
+        crossings([], [], 0.5)
+
+
+# clock
+
+def test_clock_at_7ghz_with_30_percent_duty():
+    t, v = square(FOUT, 0.30)
+    rises = crossings(t, v, 0.5, "rise")
+    falls = crossings(t, v, 0.5, "fall")
+    assert period(rises) == pytest.approx(142.857e-12, abs=0.1e-12)
+    assert period(falls) == pytest.approx(142.857e-12, abs=0.1e-12)
+    assert frequency(rises) == pytest.approx(7e9, rel=1e-4)
+    assert falls[0] - rises[0] == pytest.approx(0.30 / FOUT, abs=0.01e-12)
+    assert duty_cycle(t, v, 0.5) == pytest.approx(0.30, abs=0.002)
+    assert duty_cycle(t, 1 - v, 0.5) == pytest.approx(0.70, abs=0.002)
+
+
+def test_clock_too_few_edges():
+    with pytest.raises(ValueError, match="edges: need at least 2 samples, got 1"):
+        period([1e-9])
+    with pytest.raises(ValueError, match="edges: not strictly increasing"):
+        frequency([1e-9, 2e-9, 2e-9])
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(ValueError, match="need at least 2 rising edges, found 1"):
+        duty_cycle(t, (t > 0.5e-9).astype(float), 0.5)
+
+
+# phase
+
+def reference(count=40):
+    return 1e-9 + np.arange(count) / FREF
+
+
+def test_feedback_late_is_positive():
+    ref = reference()
+    used, phase = phase_errors(ref, ref + 400e-12)
+    assert np.array_equal(used, ref)
+    assert phase == pytest.approx(np.full(ref.size, 400e-12), abs=1e-18)
+
+
+def test_feedback_early_is_negative():
+    ref = reference()
+    _, phase = phase_errors(ref, ref - 400e-12)
+    assert phase == pytest.approx(np.full(ref.size, -400e-12), abs=1e-18)
+
+
+def test_feedback_picks_nearest_edge():
+    ref = reference()
+    feedback = np.sort(np.concatenate((ref + 300e-12, ref + 2.5e-9)))
+    _, phase = phase_errors(ref, feedback)
+    assert phase == pytest.approx(np.full(ref.size, 300e-12), abs=1e-18)
+
+
+def test_feedback_edge_missing():
+    ref = reference()
+    feedback = np.delete(ref + 100e-12, 7)
+    with pytest.raises(ValueError, match=f"reference edge at {ref[7]:.6g}"):
+        phase_errors(ref, feedback)
+
+
+def test_drift_of_a_ramp():
+    ramp = np.arange(50) * 1e-12
+    assert drift(ramp) == pytest.approx(19e-12)
+    assert drift(ramp[::-1]) == pytest.approx(19e-12)
+    assert drift(ramp, cycles=5) == pytest.approx(4e-12)
+
+
+def test_static_phase_keeps_sign():
+    settled = np.concatenate((np.full(30, 900e-12), np.tile([100e-12, 300e-12], 10)))
+    assert static_phase(settled) == pytest.approx(200e-12)
+    assert static_phase(-settled) == pytest.approx(-200e-12)
+    assert static_phase(settled, cycles=1) == pytest.approx(300e-12)
+
+
+def test_drift_too_few_samples():
+    with pytest.raises(ValueError, match="need at least 20 samples, got 19"):
+        drift(np.zeros(19))
+    with pytest.raises(ValueError, match="need at least 20 samples"):
+        static_phase(np.zeros(5))
+    with pytest.raises(ValueError, match="phase: NaN or inf"):
+        drift(np.full(25, np.nan))
+    with pytest.raises(ValueError, match="cycles: must be a positive integer"):
+        drift(np.zeros(25), cycles=0)
+
+
+def test_phase_at_nearest_edge():
+    ref = reference(10)
+    phase = np.arange(10) * 10e-12
+    assert phase_at(ref, phase, ref[4] + 1.9e-9) == pytest.approx(40e-12)
+    assert phase_at(ref, phase, ref[4] + 2.1e-9) == pytest.approx(50e-12)
+    with pytest.raises(ValueError, match="no reference edge within one period"):
+        phase_at(ref, phase, ref[-1] + 5e-9)
+
+
+# spur
+
+def test_spur_of_known_modulation():
+    assert reference_spur_dbc(modulated_edges(0.02, 1400), FREF) == pytest.approx(-40.0, abs=0.3)
+    assert reference_spur_dbc(modulated_edges(0.002, 1000, start=3e-6), FREF) == pytest.approx(-60.0, abs=0.3)
+
+
+def test_spur_of_clean_clock():
+    spur = reference_spur_dbc(modulated_edges(0.0, 1400, start=2e-6), FREF)
+    assert np.isfinite(spur) and spur < -100
+
+
+def test_spur_only_at_fref():
+    assert reference_spur_dbc(modulated_edges(0.02, 1400, modulation=2 * FREF), FREF) < -100
+
+
+def test_spur_too_short():
+    with pytest.raises(ValueError, match="fewer than 2 reference periods"):
+        reference_spur_dbc(modulated_edges(0.02, 50), FREF)
+    with pytest.raises(ValueError, match="edges: NaN or inf"):
+        reference_spur_dbc(np.full(100, np.nan), FREF)
+    with pytest.raises(ValueError, match="fref must be positive"):
+        reference_spur_dbc(modulated_edges(0.02, 100), 0)
+
+
+# power
+
+def test_power_of_constant_current():
+    t = np.linspace(0, 10e-9, 101)
+    assert average_power_mw(t, np.full(t.size, -1e-3), 0.7, 2e-9, 8e-9) == pytest.approx(0.7)
+    assert average_power_mw(t, np.full(t.size, 1e-3), 0.7, 2e-9, 8e-9) == pytest.approx(-0.7)
+
+
+def test_power_window_between_samples():
+    t = np.linspace(0, 10e-9, 11)
+    current = -1e-3 * t / 10e-9
+    assert average_power_mw(t, current, 0.7, 2.5e-9, 6.5e-9) == pytest.approx(0.7 * 0.45)
+
+
+def test_power_bad_window():
+    t = np.linspace(0, 10e-9, 11)
+    current = np.full(t.size, -1e-3)
+    with pytest.raises(ValueError, match="outside the data"):
+        average_power_mw(t, current, 0.7, 5e-9, 11e-9)
+    with pytest.raises(ValueError, match="empty window"):
+        average_power_mw(t, current, 0.7, 5e-9, 5e-9)
+    with pytest.raises(ValueError, match="vdd must be positive"):
+        average_power_mw(t, current, 0.0, 1e-9, 5e-9)
+    with pytest.raises(ValueError, match="i_supply: NaN or inf at index 3"):
+        current[3] = np.nan
+        average_power_mw(t, current, 0.7, 1e-9, 5e-9)
