@@ -13,13 +13,15 @@ Nup_armb_n up_armb up_arm vss vss nmos_rvt l=20n nfin=1 ; feedback only
 * up output latch
 Nup_latch_set_n up_latch up_arm up_latch_n vss nmos_rvt l=20n nfin=3 ; sets up within 10 ps of the ref edge
 Nup_latch_ref_n up_latch_n ref vss vss nmos_rvt l=20n nfin=3 ; series with the set device
-Nup_latch_hold_n up_latch_n up vss vss nmos_rvt l=20n nfin=1 ; holds up_latch low after ref falls
+Nup_latch_hold_n up_latch_n up_early vss nmos_rvt l=20n nfin=1 ; holds up_latch low after ref falls
 Nup_latch_clr_p up_latch up_arm vdd vdd pmos_rvt l=20n nfin=3 ; clears up on rst
-Nup_latch_hold_p up_latch up vdd vdd pmos_rvt l=20n nfin=1 ; half-latch keeper, overdriven by the set stack
-Nup_p up up_latch vdd vdd pmos_rvt l=20n nfin=8 ; drives 1 fF plus the pump gates
-Nup_n up up_latch vss vss nmos_rvt l=20n nfin=5 ; drives 1 fF plus the pump gates
-Nupb_pass_n upb vdd up_latch vss nmos_rvt l=20n nfin=2 ; always on, matches the delay of the up inverter
-Nupb_pass_p upb vss up_latch vdd pmos_rvt l=20n nfin=2 ; always on, matches the delay of the up inverter
+Nup_latch_hold_p up_latch up_early vdd vdd pmos_rvt l=20n nfin=1 ; half-latch keeper, overdriven by the set stack
+Nup_p up up_latch vdd vdd pmos_rvt l=20n nfin=4 ; drives 1 fF plus the pump gates
+Nup_n up up_latch vss vss nmos_rvt l=20n nfin=3 ; drives 1 fF plus the pump gates
+Nup_early_p up_early up_latch vdd vdd pmos_rvt l=20n nfin=1 ; light load, so upb trails up by only a few ps
+Nup_early_n up_early up_latch vss vss nmos_rvt l=20n nfin=1 ; light load, so upb trails up by only a few ps
+Nupb_p upb up_early vdd vdd pmos_rvt l=20n nfin=5 ; drives 1 fF plus the pump gates
+Nupb_n upb up_early vss vss nmos_rvt l=20n nfin=4 ; drives 1 fF plus the pump gates
 
 * dn arming latch
 Ndn_arm_rst_p dn_arm_p rst vdd vdd pmos_rvt l=20n nfin=2 ; rearms within 15 ps once fb is low
@@ -34,13 +36,15 @@ Ndn_armb_n dn_armb dn_arm vss vss nmos_rvt l=20n nfin=1 ; feedback only
 * dn output latch
 Ndn_latch_set_n dn_latch dn_arm dn_latch_n vss nmos_rvt l=20n nfin=3 ; sets dn within 10 ps of the fb edge
 Ndn_latch_fb_n dn_latch_n fb vss vss nmos_rvt l=20n nfin=3 ; series with the set device
-Ndn_latch_hold_n dn_latch_n dn vss vss nmos_rvt l=20n nfin=1 ; holds dn_latch low after fb falls
+Ndn_latch_hold_n dn_latch_n dn_early vss nmos_rvt l=20n nfin=1 ; holds dn_latch low after fb falls
 Ndn_latch_clr_p dn_latch dn_arm vdd vdd pmos_rvt l=20n nfin=3 ; clears dn on rst
-Ndn_latch_hold_p dn_latch dn vdd vdd pmos_rvt l=20n nfin=1 ; half-latch keeper, overdriven by the set stack
-Ndn_p dn dn_latch vdd vdd pmos_rvt l=20n nfin=8 ; drives 1 fF plus the pump gates
-Ndn_n dn dn_latch vss vss nmos_rvt l=20n nfin=5 ; drives 1 fF plus the pump gates
-Ndnb_pass_n dnb vdd dn_latch vss nmos_rvt l=20n nfin=2 ; always on, matches the delay of the dn inverter
-Ndnb_pass_p dnb vss dn_latch vdd pmos_rvt l=20n nfin=2 ; always on, matches the delay of the dn inverter
+Ndn_latch_hold_p dn_latch dn_early vdd vdd pmos_rvt l=20n nfin=1 ; half-latch keeper, overdriven by the set stack
+Ndn_p dn dn_latch vdd vdd pmos_rvt l=20n nfin=4 ; drives 1 fF plus the pump gates
+Ndn_n dn dn_latch vss vss nmos_rvt l=20n nfin=3 ; drives 1 fF plus the pump gates
+Ndn_early_p dn_early dn_latch vdd vdd pmos_rvt l=20n nfin=1 ; light load, so dnb trails dn by only a few ps
+Ndn_early_n dn_early dn_latch vss vss nmos_rvt l=20n nfin=1 ; light load, so dnb trails dn by only a few ps
+Ndnb_p dnb dn_early vdd vdd pmos_rvt l=20n nfin=5 ; drives 1 fF plus the pump gates
+Ndnb_n dnb dn_early vss vss nmos_rvt l=20n nfin=4 ; drives 1 fF plus the pump gates
 
 * reset
 Nrst_pa rst up_latch rst_p vdd pmos_rvt l=50n nfin=2 ; long channel sets the reset pulse
@@ -57,12 +61,14 @@ Cw_up_arm_n up_arm_n vss {0.15f*cscale*wire}
 Cw_up_armb up_armb vss {0.15f*cscale*wire}
 Cw_up_latch up_latch vss {0.15f*cscale*wire}
 Cw_up_latch_n up_latch_n vss {0.15f*cscale*wire}
+Cw_up_early up_early vss {0.15f*cscale*wire}
 Cw_dn_arm dn_arm vss {0.15f*cscale*wire}
 Cw_dn_arm_p dn_arm_p vss {0.15f*cscale*wire}
 Cw_dn_arm_n dn_arm_n vss {0.15f*cscale*wire}
 Cw_dn_armb dn_armb vss {0.15f*cscale*wire}
 Cw_dn_latch dn_latch vss {0.15f*cscale*wire}
 Cw_dn_latch_n dn_latch_n vss {0.15f*cscale*wire}
+Cw_dn_early dn_early vss {0.15f*cscale*wire}
 Cw_rst rst vss {0.15f*cscale*wire}
 Cw_rst_p rst_p vss {0.15f*cscale*wire}
 Cw_rst_n rst_n vss {0.15f*cscale*wire}
