@@ -64,7 +64,6 @@ Nd2p8 out drive vdd vdd pmos_rvt l=20n nfin=4
 Nd2p9 out drive vdd vdd pmos_rvt l=20n nfin=4
 Nd2p10 out drive vdd vdd pmos_rvt l=20n nfin=4
 Nd2p11 out drive vdd vdd pmos_rvt l=20n nfin=4
-Nd2p12 out drive vdd vdd pmos_rvt l=20n nfin=4
 
 Cw_bypassb bypassb vss {0.15f*cscale*wire}
 Cw_ina ina vss {0.15f*cscale*wire}

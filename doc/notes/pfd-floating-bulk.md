@@ -1,0 +1,13 @@
+# PFD: transistor with a floating bulk
+
+## Failure
+
+One hold transistor of the PFD output latch was written with three nodes before the model name. ngspice accepted the line without an error and the testbench passed, with the device's body terminal left as an internal node (reported only as "singular matrix: check node n1#e" during the operating point, which is easy to miss among the model warnings).
+
+## Cause
+
+The OSDI BSIM-CMG device takes its terminals in the order drain, gate, source, bulk. When a node is missing, ngspice creates the bulk as a new floating node instead of rejecting the line.
+
+## Fix
+
+Every device line is checked for exactly four nodes before the model name, with the bulk on vss for nmos and on vdd for pmos. The check is run on every block file before simulation.
