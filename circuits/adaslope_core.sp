@@ -8,8 +8,6 @@ xring vp vn ring1 ring2 ring3 vdd vss ring
 * ring loads
 xd2a ring1 d2a d2ab vdd vss div2
 xbuf ring2 ref bypass out vdd vss clkbuf
-* ring3 gets the same load as ring1 so that the three stages stay matched
-xd2dummy ring3 dummy dummyb vdd vss div2
 
 * wire loads
 cw_ring1 ring1 vss {2f*cscale*wire}
@@ -20,8 +18,6 @@ cw_vbp vbp vss {1f*cscale*wire}
 cw_vp vp vss {1f*cscale*wire}
 cw_vn vn vss {1f*cscale*wire}
 cw_d2ab d2ab vss {1f*cscale*wire}
-cw_dummy dummy vss {0.15f*cscale*wire}
-cw_dummyb dummyb vss {0.15f*cscale*wire}
 .ends adaslope_vco
 
 .subckt adaslope_core ref en rstb preset band0 band1 band2 nsel0 nsel1 trim0 trim1 trim2 bypass vc fb out vdd vss

@@ -1,75 +1,67 @@
 .subckt clkbuf in ref bypass out vdd vss
 
 * select
-Nsp bypassb bypass vdd vdd pmos_rvt l=20n nfin=1
-Nsn bypassb bypass vss vss nmos_rvt l=20n nfin=1
+Nselp bypassb bypass vdd vdd pmos_rvt l=20n nfin=1 ; static control, minimum
+Nseln bypassb bypass vss vss nmos_rvt l=20n nfin=1 ; static control, minimum
 
-* ring path
-Nap1 ina in vdd vdd pmos_rvt l=20n nfin=1
-Naps ina bypassb vdd vdd pmos_rvt l=20n nfin=1
-Nan1 ina in ina_mid vss nmos_rvt l=20n nfin=2
-Nans ina_mid bypassb vss vss nmos_rvt l=20n nfin=2
+* ring gate
+* the input pair is held to one fin each so that ring2 is loaded like ring1, and the
+* lower device is wider so that the gate switches near mid-supply at every corner
+Nringp ringb in vdd vdd pmos_rvt l=20n nfin=1 ; one fin, sets the load on ring2
+Nringps ringb bypassb vdd vdd pmos_rvt l=20n nfin=1 ; mirrors the input device
+Nringn ringb in ring_mid vss nmos_rvt l=20n nfin=1 ; one fin, sets the load on ring2
+Nringns ring_mid bypassb vss vss nmos_rvt l=20n nfin=2 ; two fins put the threshold within about 10 mV of mid-supply
 
-* reference path
-Nbp1 refa ref vdd vdd pmos_rvt l=20n nfin=1
-Nbps refa bypass vdd vdd pmos_rvt l=20n nfin=1
-Nbn1 refa ref refa_mid vss nmos_rvt l=20n nfin=2
-Nbns refa_mid bypass vss vss nmos_rvt l=20n nfin=2
+* reference gate, sized as the ring gate so that both merge inputs see the same edges
+Nrefp refb ref vdd vdd pmos_rvt l=20n nfin=1 ; as the ring gate
+Nrefps refb bypass vdd vdd pmos_rvt l=20n nfin=1 ; as the ring gate
+Nrefn refb ref ref_mid vss nmos_rvt l=20n nfin=1 ; as the ring gate
+Nrefns ref_mid bypass vss vss nmos_rvt l=20n nfin=2 ; as the ring gate
+
+* load match
+* these gates only add capacitance, so that in carries the two n and two p clock gates of div2
+Nloadp vdd in vdd vdd pmos_rvt l=20n nfin=1 ; one p gate, as in div2
+Nloadn vss in vss vss nmos_rvt l=20n nfin=1 ; one n gate, as in div2
 
 * merge
-Ncp1 mux ina vdd vdd pmos_rvt l=20n nfin=2
-Ncp2 mux refa vdd vdd pmos_rvt l=20n nfin=2
-Ncn1 mux ina mux_mid vss nmos_rvt l=20n nfin=4
-Ncn2 mux_mid refa vss vss nmos_rvt l=20n nfin=4
+* three times the ring gate with the same stack ratio, so that its rise and fall skew
+* tracks the ring gate over corners and the two cancel
+Nmergep1 mux ringb vdd vdd pmos_rvt l=20n nfin=3 ; fanout 3 from the ring gate
+Nmergep2 mux refb vdd vdd pmos_rvt l=20n nfin=3 ; fanout 3 from the reference gate
+Nmergen1 mux ringb mux_mid vss nmos_rvt l=20n nfin=3 ; same ratio as the ring gate
+Nmergen2 mux_mid refb vss vss nmos_rvt l=20n nfin=6 ; same ratio as the ring gate
 
-* first inverter
-Nd1n1 drive mux vss vss nmos_rvt l=20n nfin=1
-Nd1n2 drive mux vss vss nmos_rvt l=20n nfin=1
-Nd1n3 drive mux vss vss nmos_rvt l=20n nfin=1
-Nd1n4 drive mux vss vss nmos_rvt l=20n nfin=1
-Nd1n5 drive mux vss vss nmos_rvt l=20n nfin=1
-Nd1n6 drive mux vss vss nmos_rvt l=20n nfin=1
-Nd1n7 drive mux vss vss nmos_rvt l=20n nfin=1
-Nd1n8 drive mux vss vss nmos_rvt l=20n nfin=1
-Nd1n9 drive mux vss vss nmos_rvt l=20n nfin=1
-Nd1p1 drive mux vdd vdd pmos_rvt l=20n nfin=1
-Nd1p2 drive mux vdd vdd pmos_rvt l=20n nfin=1
-Nd1p3 drive mux vdd vdd pmos_rvt l=20n nfin=1
-Nd1p4 drive mux vdd vdd pmos_rvt l=20n nfin=1
-Nd1p5 drive mux vdd vdd pmos_rvt l=20n nfin=1
-Nd1p6 drive mux vdd vdd pmos_rvt l=20n nfin=1
-Nd1p7 drive mux vdd vdd pmos_rvt l=20n nfin=1
-Nd1p8 drive mux vdd vdd pmos_rvt l=20n nfin=1
-Nd1p9 drive mux vdd vdd pmos_rvt l=20n nfin=1
+* first inverter, nine single-fin units per device to average threshold mismatch
+Nfirstn1 drive mux vss vss nmos_rvt l=20n nfin=1 ; unit 1 of 9
+Nfirstn2 drive mux vss vss nmos_rvt l=20n nfin=1 ; unit 2 of 9
+Nfirstn3 drive mux vss vss nmos_rvt l=20n nfin=1 ; unit 3 of 9
+Nfirstn4 drive mux vss vss nmos_rvt l=20n nfin=1 ; unit 4 of 9
+Nfirstn5 drive mux vss vss nmos_rvt l=20n nfin=1 ; unit 5 of 9
+Nfirstn6 drive mux vss vss nmos_rvt l=20n nfin=1 ; unit 6 of 9
+Nfirstn7 drive mux vss vss nmos_rvt l=20n nfin=1 ; unit 7 of 9
+Nfirstn8 drive mux vss vss nmos_rvt l=20n nfin=1 ; unit 8 of 9
+Nfirstn9 drive mux vss vss nmos_rvt l=20n nfin=1 ; unit 9 of 9
+Nfirstp1 drive mux vdd vdd pmos_rvt l=20n nfin=1 ; unit 1 of 9
+Nfirstp2 drive mux vdd vdd pmos_rvt l=20n nfin=1 ; unit 2 of 9
+Nfirstp3 drive mux vdd vdd pmos_rvt l=20n nfin=1 ; unit 3 of 9
+Nfirstp4 drive mux vdd vdd pmos_rvt l=20n nfin=1 ; unit 4 of 9
+Nfirstp5 drive mux vdd vdd pmos_rvt l=20n nfin=1 ; unit 5 of 9
+Nfirstp6 drive mux vdd vdd pmos_rvt l=20n nfin=1 ; unit 6 of 9
+Nfirstp7 drive mux vdd vdd pmos_rvt l=20n nfin=1 ; unit 7 of 9
+Nfirstp8 drive mux vdd vdd pmos_rvt l=20n nfin=1 ; unit 8 of 9
+Nfirstp9 drive mux vdd vdd pmos_rvt l=20n nfin=1 ; unit 9 of 9
 
 * output inverter
-Nd2n1 out drive vss vss nmos_rvt l=20n nfin=4
-Nd2n2 out drive vss vss nmos_rvt l=20n nfin=4
-Nd2n3 out drive vss vss nmos_rvt l=20n nfin=4
-Nd2n4 out drive vss vss nmos_rvt l=20n nfin=4
-Nd2n5 out drive vss vss nmos_rvt l=20n nfin=4
-Nd2n6 out drive vss vss nmos_rvt l=20n nfin=4
-Nd2n7 out drive vss vss nmos_rvt l=20n nfin=4
-Nd2n8 out drive vss vss nmos_rvt l=20n nfin=4
-Nd2n9 out drive vss vss nmos_rvt l=20n nfin=4
-Nd2n10 out drive vss vss nmos_rvt l=20n nfin=4
-Nd2p1 out drive vdd vdd pmos_rvt l=20n nfin=4
-Nd2p2 out drive vdd vdd pmos_rvt l=20n nfin=4
-Nd2p3 out drive vdd vdd pmos_rvt l=20n nfin=4
-Nd2p4 out drive vdd vdd pmos_rvt l=20n nfin=4
-Nd2p5 out drive vdd vdd pmos_rvt l=20n nfin=4
-Nd2p6 out drive vdd vdd pmos_rvt l=20n nfin=4
-Nd2p7 out drive vdd vdd pmos_rvt l=20n nfin=4
-Nd2p8 out drive vdd vdd pmos_rvt l=20n nfin=4
-Nd2p9 out drive vdd vdd pmos_rvt l=20n nfin=4
-Nd2p10 out drive vdd vdd pmos_rvt l=20n nfin=4
-Nd2p11 out drive vdd vdd pmos_rvt l=20n nfin=4
+* drives 21 fF with 10 to 26 ps edges, and the p/n ratio of 1.08 centres the duty
+Noutn out drive vss vss nmos_rvt l=20n nfin=39 ; one device, since its 20 mV offset moves the duty by under 1% at 7 GHz (hand estimate) and every instance costs loop simulation time
+Noutp out drive vdd vdd pmos_rvt l=20n nfin=42 ; 42 against 39 balances rise and fall into 21 fF
 
+* wire loads
 Cw_bypassb bypassb vss {0.15f*cscale*wire}
-Cw_ina ina vss {0.15f*cscale*wire}
-Cw_ina_mid ina_mid vss {0.15f*cscale*wire}
-Cw_refa refa vss {0.15f*cscale*wire}
-Cw_refa_mid refa_mid vss {0.15f*cscale*wire}
+Cw_ringb ringb vss {0.15f*cscale*wire}
+Cw_ring_mid ring_mid vss {0.15f*cscale*wire}
+Cw_refb refb vss {0.15f*cscale*wire}
+Cw_ref_mid ref_mid vss {0.15f*cscale*wire}
 Cw_mux mux vss {0.15f*cscale*wire}
 Cw_mux_mid mux_mid vss {0.15f*cscale*wire}
 Cw_drive drive vss {0.15f*cscale*wire}

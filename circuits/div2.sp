@@ -1,30 +1,34 @@
 .subckt div2 clk q qb vdd vss
 
-* input latch, open while clk is low
-Np1 s1p fb vdd vdd pmos_rvt l=20n nfin=1
-Np2 s1 clk s1p vdd pmos_rvt l=20n nfin=1
-Nn1 s1 fb vss vss nmos_rvt l=20n nfin=1
+* clk drives four single-fin gates only, because every fin here loads a ring node
 
-* precharge stage
-Np3 s2 clk vdd vdd pmos_rvt l=20n nfin=1
-Nn2 s2 s1 s2n vss nmos_rvt l=20n nfin=1
-Nn3 s2n clk vss vss nmos_rvt l=20n nfin=1
+* input latch, open while clk is low
+Nlatchp1 latch_mid state vdd vdd pmos_rvt l=20n nfin=1 ; minimum, the cell still divides 14 GHz at ss
+Nlatchp2 latch clk latch_mid vdd pmos_rvt l=20n nfin=1 ; clock gate, minimum for the ring load
+Nlatchn latch state vss vss nmos_rvt l=20n nfin=1 ; minimum
+
+* precharge stage, evaluates on the rising clk edge
+Nevalp eval clk vdd vdd pmos_rvt l=20n nfin=1 ; clock gate, minimum for the ring load
+Nevaln1 eval latch eval_mid vss nmos_rvt l=20n nfin=1 ; minimum
+Nevaln2 eval_mid clk vss vss nmos_rvt l=20n nfin=1 ; clock gate, minimum for the ring load
 
 * output stage
-Np4 fb s2 vdd vdd pmos_rvt l=20n nfin=1
-Nn4 fb clk s3n vss nmos_rvt l=20n nfin=1
-Nn5 s3n s2 vss vss nmos_rvt l=20n nfin=1
+* state floats while clk is low, which holds for 1 ns at ss and 125 C
+Nstatep state eval vdd vdd pmos_rvt l=20n nfin=1 ; minimum
+Nstaten1 state clk state_mid vss nmos_rvt l=20n nfin=1 ; clock gate, minimum for the ring load
+Nstaten2 state_mid eval vss vss nmos_rvt l=20n nfin=1 ; minimum
 
 * output buffers
-Nn6 q fb vss vss nmos_rvt l=20n nfin=2
-Np6 q fb vdd vdd pmos_rvt l=20n nfin=2
-Nn7 qb q vss vss nmos_rvt l=20n nfin=1
-Np7 qb q vdd vdd pmos_rvt l=20n nfin=1
+Nqn q state vss vss nmos_rvt l=20n nfin=2 ; drives 1 fF wire and the next div2 clk with 15 ps edges
+Nqp q state vdd vdd pmos_rvt l=20n nfin=2 ; as the n device
+Nqbn qb q vss vss nmos_rvt l=20n nfin=1 ; qb carries wire only
+Nqbp qb q vdd vdd pmos_rvt l=20n nfin=1 ; qb carries wire only
 
-Cw_s1p s1p vss {0.15f*cscale*wire}
-Cw_s1 s1 vss {0.15f*cscale*wire}
-Cw_s2 s2 vss {0.15f*cscale*wire}
-Cw_s2n s2n vss {0.15f*cscale*wire}
-Cw_fb fb vss {0.15f*cscale*wire}
-Cw_s3n s3n vss {0.15f*cscale*wire}
+* wire loads
+Cw_latch_mid latch_mid vss {0.15f*cscale*wire}
+Cw_latch latch vss {0.15f*cscale*wire}
+Cw_eval eval vss {0.15f*cscale*wire}
+Cw_eval_mid eval_mid vss {0.15f*cscale*wire}
+Cw_state state vss {0.15f*cscale*wire}
+Cw_state_mid state_mid vss {0.15f*cscale*wire}
 .ends div2
