@@ -1,9 +1,6 @@
 import resource
-import sys
 
-import numpy as np
-
-from spice import SimulationError, environment, preamble, run, wave
+from spice import SimulationError, bench, environment, preamble, run, wave
 from oscillator import bits, frequencies
 
 from measure.clock import frequency
@@ -133,8 +130,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError, OSError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench(main, "loop")

@@ -73,3 +73,12 @@ def wave(path, tstop, columns=None):
     if end < tstop * (1 - 1e-6):
         raise SimulationError(f"{path}: run stopped at {end:.6g} s of {tstop:.6g} s")
     return table
+
+
+def bench(main, name):
+    """Run a bench's main and exit non-zero with a message when any step fails."""
+    try:
+        main()
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,6 +1,4 @@
-import sys
-
-from spice import SimulationError, environment
+from spice import bench, environment
 from oscillator import frequencies
 
 from measure.tuning import overlaps_pct, zero_intercept
@@ -26,8 +24,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError, OSError) as error:
-        print(f"vco bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench(main, "vco")
