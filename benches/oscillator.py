@@ -3,8 +3,8 @@ from spice import preamble, run, wave
 from measure.clock import frequency
 from measure.waveform import crossings
 
-SETTLE = 1.5e-9
-STOP = 4e-9
+SETTLE = 1e-9
+STOP = 5e-9
 
 
 def bits(band):
@@ -17,12 +17,16 @@ def deck(env, points, title):
     lines += [
         ".param vctl=0.35 code0=0 code1=0 code2=0",
         "vsupply vdd 0 {vdd}",
-        "ven en 0 {vdd}",
+        "ven ensource 0 {vdd}",
+        "ren ensource en 1k",
         "vref ref 0 0",
         "vbypass bypass 0 0",
-        "vband0 band0 0 {code0*vdd}",
-        "vband1 band1 0 {code1*vdd}",
-        "vband2 band2 0 {code2*vdd}",
+        "vband0 band0source 0 {code0*vdd}",
+        "rband0 band0source band0 1k",
+        "vband1 band1source 0 {code1*vdd}",
+        "rband1 band1source band1 1k",
+        "vband2 band2source 0 {code2*vdd}",
+        "rband2 band2source band2 1k",
         "vcontrol control 0 {vctl}",
         "rcontrol control vc {1.2k*rscale}",
         "cw_vc vc 0 {2f*cscale*wire}",
@@ -46,7 +50,7 @@ def deck(env, points, title):
             f"alterparam code1={code[1]}",
             f"alterparam code2={code[2]}",
             "reset",
-            f"tran 1p {STOP} 0 2p",
+            f"tran 1p {STOP} 0 1p",
             f"wrdata point{index}.data v(out)",
         ]
     lines += [".endc", ".end", ""]
@@ -60,5 +64,8 @@ def frequencies(env, points, name):
     for index in range(len(points)):
         table = wave(env["folder"] / f"point{index}.data", STOP)
         edges = crossings(table["time"], table["v(out)"], env["vdd"] / 2, "rise")
-        result.append(frequency(edges[edges > SETTLE]))
+        edges = edges[edges > SETTLE]
+
+        # a run that reached its end with under two cycles is a stopped ring, not a failed run
+        result.append(frequency(edges) if edges.size >= 2 else 0.0)
     return result

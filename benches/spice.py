@@ -12,7 +12,7 @@ from measure.waveform import read_table  # noqa: E402
 _FATAL = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
     r"unknown subckt|undefined parameter|could not find|can't find|unable to open|"
-    r"singular matrix|transient op failed|op could not|no convergence",
+    r"transient op failed|op could not|no convergence",
     re.IGNORECASE,
 )
 

@@ -17,7 +17,8 @@ def main():
     for band in range(8):
         print(f"f_band{band}_bottom_ghz = {bottom[band] / 1e9:.4f}")
         print(f"f_band{band}_top_ghz = {top[band] / 1e9:.4f}")
-        print(f"v0_band{band}_v = {zero_intercept(BOTTOM, bottom[band], TOP, top[band]):.4f}")
+        if top[band] > bottom[band]:
+            print(f"v0_band{band}_v = {zero_intercept(BOTTOM, bottom[band], TOP, top[band]):.4f}")
     print(f"f_bottom_ghz = {min(bottom) / 1e9:.4f}")
     print(f"f_top_ghz = {max(top) / 1e9:.4f}")
     print(f"overlap_min_pct = {min(overlaps_pct(bottom, top)):.2f}")

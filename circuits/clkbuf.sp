@@ -19,9 +19,10 @@ Nrefn refb ref ref_mid vss nmos_rvt l=20n nfin=1 ; as the ring gate
 Nrefns ref_mid bypass vss vss nmos_rvt l=20n nfin=2 ; as the ring gate
 
 * load match
-* these gates only add capacitance, so that in carries the two n and two p clock gates of div2
-Nloadp vdd in vdd vdd pmos_rvt l=20n nfin=1 ; one p gate, as in div2
-Nloadn vss in vss vss nmos_rvt l=20n nfin=1 ; one n gate, as in div2
+* this inverter only adds gate load, which brings in close to the div2 clk load
+* a gate with drain, source and bulk tied leaves the model's internal nodes singular at ss and ff
+Nloadn load in vss vss nmos_rvt l=20n nfin=1 ; one fin, the smallest gate
+Nloadp load in vdd vdd pmos_rvt l=20n nfin=1 ; one fin, the smallest gate
 
 * merge
 * three times the ring gate with the same stack ratio, so that its rise and fall skew
@@ -31,25 +32,25 @@ Nmergep2 mux refb vdd vdd pmos_rvt l=20n nfin=3 ; fanout 3 from the reference ga
 Nmergen1 mux ringb mux_mid vss nmos_rvt l=20n nfin=3 ; same ratio as the ring gate
 Nmergen2 mux_mid refb vss vss nmos_rvt l=20n nfin=6 ; same ratio as the ring gate
 
-* first inverter, nine single-fin units per device to average threshold mismatch
-Nfirstn1 drive mux vss vss nmos_rvt l=20n nfin=1 ; unit 1 of 9
-Nfirstn2 drive mux vss vss nmos_rvt l=20n nfin=1 ; unit 2 of 9
-Nfirstn3 drive mux vss vss nmos_rvt l=20n nfin=1 ; unit 3 of 9
-Nfirstn4 drive mux vss vss nmos_rvt l=20n nfin=1 ; unit 4 of 9
-Nfirstn5 drive mux vss vss nmos_rvt l=20n nfin=1 ; unit 5 of 9
-Nfirstn6 drive mux vss vss nmos_rvt l=20n nfin=1 ; unit 6 of 9
-Nfirstn7 drive mux vss vss nmos_rvt l=20n nfin=1 ; unit 7 of 9
-Nfirstn8 drive mux vss vss nmos_rvt l=20n nfin=1 ; unit 8 of 9
-Nfirstn9 drive mux vss vss nmos_rvt l=20n nfin=1 ; unit 9 of 9
-Nfirstp1 drive mux vdd vdd pmos_rvt l=20n nfin=1 ; unit 1 of 9
-Nfirstp2 drive mux vdd vdd pmos_rvt l=20n nfin=1 ; unit 2 of 9
-Nfirstp3 drive mux vdd vdd pmos_rvt l=20n nfin=1 ; unit 3 of 9
-Nfirstp4 drive mux vdd vdd pmos_rvt l=20n nfin=1 ; unit 4 of 9
-Nfirstp5 drive mux vdd vdd pmos_rvt l=20n nfin=1 ; unit 5 of 9
-Nfirstp6 drive mux vdd vdd pmos_rvt l=20n nfin=1 ; unit 6 of 9
-Nfirstp7 drive mux vdd vdd pmos_rvt l=20n nfin=1 ; unit 7 of 9
-Nfirstp8 drive mux vdd vdd pmos_rvt l=20n nfin=1 ; unit 8 of 9
-Nfirstp9 drive mux vdd vdd pmos_rvt l=20n nfin=1 ; unit 9 of 9
+* first inverter
+Nfirstn1 drive mux vss vss nmos_rvt l=20n nfin=1 ; nine single-fin units average threshold mismatch
+Nfirstn2 drive mux vss vss nmos_rvt l=20n nfin=1
+Nfirstn3 drive mux vss vss nmos_rvt l=20n nfin=1
+Nfirstn4 drive mux vss vss nmos_rvt l=20n nfin=1
+Nfirstn5 drive mux vss vss nmos_rvt l=20n nfin=1
+Nfirstn6 drive mux vss vss nmos_rvt l=20n nfin=1
+Nfirstn7 drive mux vss vss nmos_rvt l=20n nfin=1
+Nfirstn8 drive mux vss vss nmos_rvt l=20n nfin=1
+Nfirstn9 drive mux vss vss nmos_rvt l=20n nfin=1
+Nfirstp1 drive mux vdd vdd pmos_rvt l=20n nfin=1 ; nine single-fin units average threshold mismatch
+Nfirstp2 drive mux vdd vdd pmos_rvt l=20n nfin=1
+Nfirstp3 drive mux vdd vdd pmos_rvt l=20n nfin=1
+Nfirstp4 drive mux vdd vdd pmos_rvt l=20n nfin=1
+Nfirstp5 drive mux vdd vdd pmos_rvt l=20n nfin=1
+Nfirstp6 drive mux vdd vdd pmos_rvt l=20n nfin=1
+Nfirstp7 drive mux vdd vdd pmos_rvt l=20n nfin=1
+Nfirstp8 drive mux vdd vdd pmos_rvt l=20n nfin=1
+Nfirstp9 drive mux vdd vdd pmos_rvt l=20n nfin=1
 
 * output inverter
 * drives 21 fF with 10 to 26 ps edges, and the p/n ratio of 1.08 centres the duty
@@ -57,6 +58,7 @@ Noutn out drive vss vss nmos_rvt l=20n nfin=39 ; one device, since its 20 mV off
 Noutp out drive vdd vdd pmos_rvt l=20n nfin=42 ; 42 against 39 balances rise and fall into 21 fF
 
 * wire loads
+Cw_load load vss {0.15f*cscale*wire}
 Cw_bypassb bypassb vss {0.15f*cscale*wire}
 Cw_ringb ringb vss {0.15f*cscale*wire}
 Cw_ring_mid ring_mid vss {0.15f*cscale*wire}

@@ -31,6 +31,7 @@ Nd2_load_n q1b q0b d2 vss nmos_rvt l=20n nfin=1 ; minimum, settles within one cl
 Nd2_load_p q1b q0 d2 vdd pmos_rvt l=20n nfin=1 ; minimum, settles within one clock period
 
 * q0 flop
+* reset sets q0 and clears q1 and q2, and out then first rises on the second clk edge after rstb rises
 Nq0_in_n d0b clkb q0_master_in vss nmos_rvt l=20n nfin=1 ; minimum, the input settles within half a clock period
 Nq0_in_p d0b clk_int q0_master_in vdd pmos_rvt l=20n nfin=1 ; minimum, the input settles within half a clock period
 Nq0_master_pa q0_master q0_master_in vdd vdd pmos_rvt l=20n nfin=1 ; minimum, latch internal
@@ -43,8 +44,8 @@ Nq0_hold_n q0_master_fb clk_int q0_master_in vss nmos_rvt l=20n nfin=1 ; minimum
 Nq0_hold_p q0_master_fb clkb q0_master_in vdd pmos_rvt l=20n nfin=1 ; minimum, feedback only
 Nq0_pass_n q0_master clk_int q0_slave_in vss nmos_rvt l=20n nfin=1 ; minimum, drives one inverter
 Nq0_pass_p q0_master clkb q0_slave_in vdd pmos_rvt l=20n nfin=1 ; minimum, drives one inverter
-Nq0_slave_p q0b q0_slave_in vdd vdd pmos_rvt l=20n nfin=1 ; minimum, fans out to three or four gates
-Nq0_slave_n q0b q0_slave_in vss vss nmos_rvt l=20n nfin=1 ; minimum, fans out to three or four gates
+Nq0_slave_p q0b q0_slave_in vdd vdd pmos_rvt l=20n nfin=1 ; minimum, its loads settle well within one clock period
+Nq0_slave_n q0b q0_slave_in vss vss nmos_rvt l=20n nfin=1 ; minimum, its loads settle well within one clock period
 Nq0_slave_fb_p q0 q0b vdd vdd pmos_rvt l=20n nfin=1 ; minimum, also the complement output
 Nq0_slave_fb_n q0 q0b vss vss nmos_rvt l=20n nfin=1 ; minimum, also the complement output
 Nq0_keep_n q0 clkb q0_slave_in vss nmos_rvt l=20n nfin=1 ; minimum, feedback only
@@ -63,8 +64,8 @@ Nq1_hold_n q1_master_fb clk_int q1_master_in vss nmos_rvt l=20n nfin=1 ; minimum
 Nq1_hold_p q1_master_fb clkb q1_master_in vdd pmos_rvt l=20n nfin=1 ; minimum, feedback only
 Nq1_pass_n q1_master clk_int q1_slave_in vss nmos_rvt l=20n nfin=1 ; minimum, drives one inverter
 Nq1_pass_p q1_master clkb q1_slave_in vdd pmos_rvt l=20n nfin=1 ; minimum, drives one inverter
-Nq1_slave_p q1 q1_slave_in vdd vdd pmos_rvt l=20n nfin=1 ; minimum, fans out to three or four gates
-Nq1_slave_n q1 q1_slave_in vss vss nmos_rvt l=20n nfin=1 ; minimum, fans out to three or four gates
+Nq1_slave_p q1 q1_slave_in vdd vdd pmos_rvt l=20n nfin=1 ; minimum, its loads settle well within one clock period
+Nq1_slave_n q1 q1_slave_in vss vss nmos_rvt l=20n nfin=1 ; minimum, its loads settle well within one clock period
 Nq1_slave_fb_p q1b q1 vdd vdd pmos_rvt l=20n nfin=1 ; minimum, also the complement output
 Nq1_slave_fb_n q1b q1 vss vss nmos_rvt l=20n nfin=1 ; minimum, also the complement output
 Nq1_keep_n q1b clkb q1_slave_in vss nmos_rvt l=20n nfin=1 ; minimum, feedback only

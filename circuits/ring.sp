@@ -72,7 +72,9 @@ Nns3_9 sn3 vn vss vss nmos_rvt l=20n nfin=4
 cw_sp3 sp3 vss {0.15f*cscale*wire}
 cw_sn3 sn3 vss {0.15f*cscale*wire}
 
-* out3 drives no block, so it gets the gate load of the divider's clock input to keep the stages matched
-Nloadn vss out3 vss vss nmos_rvt l=20n nfin=2 ; two 1-fin nmos clock gates of div2
-Nloadp vdd out3 vdd vdd pmos_rvt l=20n nfin=2 ; two 1-fin pmos clock gates of div2
+* out3 drives no block, so an inverter with the gate area of the divider's clock input keeps the stages matched
+* a gate with drain, source and bulk tied leaves the model's internal nodes singular at ss and ff
+Nloadn load out3 vss vss nmos_rvt l=20n nfin=2 ; two 1-fin nmos clock gates of div2
+Nloadp load out3 vdd vdd pmos_rvt l=20n nfin=2 ; two 1-fin pmos clock gates of div2
+cw_load load vss {0.15f*cscale*wire}
 .ends ring

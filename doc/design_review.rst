@@ -44,8 +44,9 @@ entry says so.
        oscillator gain.
      - high
      - Converter budgeted at 5 nV/rtHz at vc, with its own jitter and power lines.
-     - The converter misses the budget today (see below). The per-source jitter estimate needs
-       the model bench, which is not built yet.
+     - A .noise run of bias and converter at tt (schematic) gives 10.6 nV/rtHz white at vc,
+       so the budget is missed by about a factor of two (see the note on V-I converter noise). The
+       per-source jitter estimate needs the model bench, which is not built yet.
    * - 4
      - ss, 7 GHz: a transistor loop started one band step off frequency settled with no margin,
        and failed after fix 1.

@@ -9,8 +9,8 @@ def band_edges(bottom, top):
     top = series(top, "top", minimum=2)
     if bottom.size != top.size:
         raise ValueError(f"top: {top.size} bands against {bottom.size} in bottom")
-    if np.any(bottom <= 0) or np.any(top <= 0):
-        raise ValueError("band frequencies must be positive (a stopped ring reads as a failed run)")
+    if np.any(bottom < 0) or np.any(top < 0):
+        raise ValueError("band frequencies must not be negative (a stopped ring reads 0)")
     return bottom, top
 
 

@@ -30,11 +30,16 @@ def test_swapped_code_shows_as_gap():
     assert result.min() == pytest.approx(-100 / 3)
 
 
+def test_stopped_band_reads_as_gap():
+    # code 1 stopped at the bottom and crawling at the top: far below code 0
+    assert overlaps_pct([4.0, 0.0], [8.0, 1.0]) == pytest.approx([-75.0])
+
+
 def test_overlap_rejects_bad_input():
     with pytest.raises(ValueError, match="bands against"):
         overlaps_pct([1.0, 2.0], [2.0, 3.0, 4.0])
-    with pytest.raises(ValueError, match="positive"):
-        overlaps_pct([0.0, 2.0], [2.0, 3.0])
+    with pytest.raises(ValueError, match="negative"):
+        overlaps_pct([-1.0, 2.0], [2.0, 3.0])
     with pytest.raises(ValueError, match="NaN"):
         overlaps_pct([np.nan, 2.0], [2.0, 3.0])
     with pytest.raises(ValueError, match="at least 2"):

@@ -10,4 +10,4 @@ The OSDI BSIM-CMG device takes its terminals in the order drain, gate, source, b
 
 ## Fix
 
-Every device line is checked for exactly four nodes before the model name, with the bulk on vss for nmos and on vdd for pmos. The check is run on every block file before simulation.
+The line was corrected. Every device line of pfd and divm was then checked for exactly four nodes before the model name, with the bulk on vss for nmos and on vdd for pmos. A "check node" warning that names an internal node ending in `#e` points to the same mistake.
