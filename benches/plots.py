@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -18,9 +17,8 @@ SIM = ROOT / "build" / "signoff"
 CONTROL = [0.25, 0.30, 0.35, 0.40, 0.45]
 
 
-def tuning(target):
-    """Tuning curves of every band at tt, on the netlist of the last vco bench run."""
-    source = SIM / "adaslope.sim.vco" / "spec" / "vco" / "tt"
+def tuning(target, source):
+    """Tuning curves of every band at tt, on the netlist of a vco bench run."""
     folder = ROOT / "build" / "plots"
     folder.mkdir(parents=True, exist_ok=True)
     env = {
@@ -46,9 +44,9 @@ def tuning(target):
     figure.savefig(target)
 
 
-def lock(target):
-    """Phase error and vc of the last closed-loop run at tt."""
-    data = SIM / "adaslope.sim.loop" / "spec" / "loop" / "tt" / "loop.data"
+def lock(target, source):
+    """Phase error and vc of a closed-loop run at tt."""
+    data = source / "loop.data"
     table = wave(data, 800e-9)
     time = table["time"]
     ref = crossings(time, table["v(ref)"], 0.35, "rise")
@@ -67,6 +65,7 @@ def lock(target):
 
 
 if __name__ == "__main__":
-    what = sys.argv[1]
-    target = Path(sys.argv[2])
-    {"tuning": tuning, "lock": lock}[what](target)
+    what, target = sys.argv[1], Path(sys.argv[2])
+    default = SIM / f"adaslope.sim.{'vco' if what == 'tuning' else 'loop'}" / "spec"
+    source = Path(sys.argv[3]) if len(sys.argv) > 3 else default / ("vco" if what == "tuning" else "loop") / "tt"
+    {"tuning": tuning, "lock": lock}[what](target, source)

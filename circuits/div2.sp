@@ -19,7 +19,7 @@ Nstaten1 state clk state_mid vss nmos_rvt l=20n nfin=1 ; clock gate, minimum for
 Nstaten2 state_mid eval vss vss nmos_rvt l=20n nfin=1 ; minimum
 
 * output buffers
-Nqn q state vss vss nmos_rvt l=20n nfin=2 ; drives 1 fF wire and the next div2 clk with 15 ps edges
+Nqn q state vss vss nmos_rvt l=20n nfin=2 ; drives 1 fF wire and the next div2 clk, 21 ps rise at tt
 Nqp q state vdd vdd pmos_rvt l=20n nfin=2 ; as the n device
 Nqbn qb q vss vss nmos_rvt l=20n nfin=1 ; qb carries wire only
 Nqbp qb q vdd vdd pmos_rvt l=20n nfin=1 ; qb carries wire only
