@@ -36,7 +36,8 @@ entry says so.
      - Every starving device, every vp/vn mirror device and the first buffer inverter is built
        from at least nine repeated units.
      - Built into ring, viconv and clkbuf. The duty bench (bias, converter, ring and buffer at
-       4 and 7 GHz over 30 seeds) is not built yet.
+       4 and 7 GHz over 30 seeds) is not built yet. A mismatch run of the buffer alone, outside
+       the tree (tt, 7 GHz, 20 seeds, schematic), gave 47.6 to 53.6%.
    * - 3
      - ss, 7 GHz: 10 nV/rtHz at vc adds about 3 ps, taking the total to 4.1 to 4.2 ps against
        4.0 ps.
@@ -54,8 +55,9 @@ entry says so.
      - high
      - The loop bench starts at the lock vc found from the same corner's oscillator runs, with
        C1 preset too and the reference leading by 400 ps.
-     - loop bench: prints init_freq_error_pct, phase_720ns_ps, phase_800ns_ps and cpu_s at
-       every corner.
+     - loop bench: prints init_freq_error_pct, phase_720ns_ps, phase_800ns_ps and cpu_s. At ff
+       the 800 ns run stops in ngspice (see the note on time step collapse at the ff corner),
+       so ff prints no figure.
    * - 5
      - ss: after a PRESET of two R C1, C1 reaches 0.288 V of 0.3325 V, so every band count is
        17% low.

@@ -25,10 +25,31 @@ fref/(vc - V0) in every band.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is extracted on ASAP7). "signoff run" names the
+whole sign-off of this tree, whose per-corner figures are in its report. The loop figures are at
+N = 28, 7 GHz.
 
-Rows of the specification that are not met or not built yet are listed, with their reasons, in
-signoff/pending.
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| lowest band at vc = 0.25 V | at most 4.0 GHz | TT_FB | SS_FB | FF_FB | vco bench, signoff run |
+| highest band at vc = 0.45 V | at least 7.0 GHz | TT_FT | SS_FT | FF_FT | vco bench, signoff run |
+| least adjacent band overlap | at least 15% | TT_OV | SS_OV | FF_OV | vco bench, signoff run |
+| phase drift, last 20 reference cycles | at most 2 ps | TT_DRIFT | SS_DRIFT | no figure | loop bench, signoff run |
+| static phase error | at most 200 ps | TT_STATIC | SS_STATIC | no figure | loop bench, signoff run |
+| reference spur | at most -32 dBc | TT_SPUR | SS_SPUR | no figure | loop bench, signoff run |
+| supply power in lock | at most 20 mW (tt) | TT_POWER | | | loop bench, signoff run |
+| initial frequency error of the loop run | under 0.5% | TT_INIT | SS_INIT | | loop bench, signoff run |
+| CPU time of the loop bench | | TT_CPU | SS_CPU | | loop bench, signoff run |
+| V-I converter noise at vc, white | 5 nV/rtHz budget | 10.6 nV/rtHz | | | .noise of bias and converter, band 4, vc = 0.35 V, run outside the tree |
+
+At ff (-40 C) the 800 ns loop run stops in ngspice with "timestep too small" at the 2.8 ps
+maximum step, so the loop rows print no figure there. The bandwidth, phase margin, lock time,
+jitter, duty cycle, model agreement, logic and flow rows need benches that are not built yet.
+Every row that is not met stands, with its reason, in the pending list of the sign-off
+configuration. The plots in doc/ show the tuning curves and the lock transient at tt.
+
+![tuning curves](doc/tuning_curves.png)
+![lock transient](doc/lock_transient.png)
 
 ## Use
 
@@ -67,6 +88,9 @@ Other targets:
 | div2 | clk q qb vdd vss | TSPC divide-by-2 |
 | divm | clk nsel0 nsel1 rstb out vdd vss | static divide-by-(4 + nsel) |
 | clkbuf | in ref bypass out vdd vss | bypass mux and inverter chain into 20 fF |
+
+Each cell was sized with its own testbench at tt, ss and ff before it joined the loop. Those
+testbenches were run outside the tree and are not kept, and the design notes give their figures.
 
 circuits/adaslope_core.sp wires the blocks (adaslope_vco holds the oscillator and its loads,
 adaslope_core the whole loop). Every resistor and capacitor scales with the corner parameters
