@@ -55,9 +55,8 @@ entry says so.
      - high
      - The loop bench starts at the lock vc found from the same corner's oscillator runs, with
        C1 preset too and the reference leading by 400 ps.
-     - loop bench: prints init_freq_error_pct, phase_720ns_ps, phase_800ns_ps and cpu_s. At ff
-       the 800 ns run stops in ngspice (see the note on time step collapse at the ff corner),
-       so ff prints no figure.
+     - loop bench: prints init_freq_error_pct, phase_720ns_ps, phase_800ns_ps and cpu_s at
+       every corner. The start error is -0.13 to -0.14% and the loop locks at tt, ss and ff.
    * - 5
      - ss: after a PRESET of two R C1, C1 reaches 0.288 V of 0.3325 V, so every band count is
        17% low.

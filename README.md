@@ -31,22 +31,27 @@ N = 28, 7 GHz.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| lowest band at vc = 0.25 V | at most 4.0 GHz | TT_FB | SS_FB | FF_FB | vco bench, signoff run |
-| highest band at vc = 0.45 V | at least 7.0 GHz | TT_FT | SS_FT | FF_FT | vco bench, signoff run |
-| least adjacent band overlap | at least 15% | TT_OV | SS_OV | FF_OV | vco bench, signoff run |
-| phase drift, last 20 reference cycles | at most 2 ps | TT_DRIFT | SS_DRIFT | no figure | loop bench, signoff run |
-| static phase error | at most 200 ps | TT_STATIC | SS_STATIC | no figure | loop bench, signoff run |
-| reference spur | at most -32 dBc | TT_SPUR | SS_SPUR | no figure | loop bench, signoff run |
-| supply power in lock | at most 20 mW (tt) | TT_POWER | | | loop bench, signoff run |
-| initial frequency error of the loop run | under 0.5% | TT_INIT | SS_INIT | | loop bench, signoff run |
-| CPU time of the loop bench | | TT_CPU | SS_CPU | | loop bench, signoff run |
+| lowest band at vc = 0.25 V | at most 4.0 GHz | 2.51 GHz | 2.08 GHz | 3.03 GHz | vco bench, signoff run |
+| highest band at vc = 0.45 V | at least 7.0 GHz | 12.53 GHz | 9.51 GHz | 16.14 GHz | vco bench, signoff run |
+| least adjacent band overlap | at least 15% | 66.9% | 72.5% | 65.4% | vco bench, signoff run |
+| phase drift, last 20 reference cycles | at most 2 ps | 0.022 ps | 0.140 ps | 0.000 ps | loop bench, signoff run |
+| static phase error | at most 200 ps | 3.3 ps | 14.1 ps | 1.9 ps | loop bench, signoff run |
+| reference spur | at most -32 dBc | -87.6 dBc | -62.5 dBc | -84.2 dBc | loop bench, signoff run |
+| supply power in lock | at most 20 mW (tt) | 1.06 mW | 1.06 mW | 1.15 mW | loop bench, signoff run |
+| initial frequency error of the loop run | under 0.5% | -0.13% | -0.13% | -0.14% | loop bench, signoff run |
+| CPU time of the loop bench | 1200 s at tt | 1642 s | 1525 s | 1686 s | loop bench, signoff run |
 | V-I converter noise at vc, white | 5 nV/rtHz budget | 10.6 nV/rtHz | | | .noise of bias and converter, band 4, vc = 0.35 V, run outside the tree |
 
-At ff (-40 C) the 800 ns loop run stops in ngspice with "timestep too small" at the 2.8 ps
-maximum step, so the loop rows print no figure there. The bandwidth, phase margin, lock time,
-jitter, duty cycle, model agreement, logic and flow rows need benches that are not built yet.
-Every row that is not met stands, with its reason, in the pending list of the sign-off
-configuration. The plots in doc/ show the tuning curves and the lock transient at tt.
+The loop locks in band 3 at tt, band 6 at ss and band 2 at ff, from a 400 ps phase step. Its
+CPU time at tt misses the 20 minute target (see the note on the CPU time of the closed-loop
+run). The V-I converter misses its noise budget by about a factor of two (see the note on V-I
+converter noise). The bandwidth, phase margin, lock time, jitter, duty cycle, model agreement,
+logic and flow rows need benches that are not built yet. Every row that is not met stands, with
+its reason, in the pending list of the sign-off configuration.
+
+The plots below come from `make plots`. The tuning curves rerun the vco bench netlist of the
+sign-off run at tt with five vc points a band, and the lock transient is the tt loop run of the
+same sign-off.
 
 ![tuning curves](doc/tuning_curves.png)
 ![lock transient](doc/lock_transient.png)

@@ -18,5 +18,6 @@ supply (see the notes on the PFD and the charge pump).
 ## Fix
 
 The oscillator runs use a 1 ps maximum step, at which all 16 points run at ff, as the kit's
-guidance for ASAP7 suggests. The closed loop must run with a 2.8 ps maximum step, and at ff it
-is expected to stop in the same way, so its rows stand open at ff.
+guidance for ASAP7 suggests. The closed loop runs with its 2.8 ps maximum step and did not stop
+at ff in the sign-off run of this tree, so the failure is tied to the start of the stand-alone
+oscillator runs more than to the step alone.
