@@ -33,14 +33,14 @@ def choose_band(env):
             best = (band, vc, (high - low) / 0.10)
     band, vc, slope = best
 
-    # secant steps on the chosen band
+    # fixed-slope steps on the chosen band
     for step in range(SEARCH_STEPS):
         (measured,) = frequencies(env, [(band, vc)], f"search{step}")
         error = measured / TARGET - 1
         if abs(error) < 1e-3:
             break
         vc -= (measured - TARGET) / slope
-    return band, vc, error
+    return band, vc
 
 
 def loop_deck(env, band, vc, ref_delay, stop, title):
@@ -98,7 +98,7 @@ def main():
     env = environment()
     vdd = env["vdd"]
     half = vdd / 2
-    band, vc, search_error = choose_band(env)
+    band, vc = choose_band(env)
     print(f"band = {band}")
     print(f"lock_vc_v = {vc:.4f}")
 

@@ -95,7 +95,8 @@ Other targets:
 | clkbuf | in ref bypass out vdd vss | bypass mux and inverter chain into 20 fF |
 
 Each cell was sized with its own testbench at tt, ss and ff before it joined the loop. Those
-testbenches were run outside the tree and are not kept, and the design notes give their figures.
+testbenches were run outside the tree and are not kept. The design notes give their figures,
+which are all from the schematic.
 
 circuits/adaslope_core.sp wires the blocks (adaslope_vco holds the oscillator and its loads,
 adaslope_core the whole loop). Every resistor and capacitor scales with the corner parameters
