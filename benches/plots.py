@@ -66,6 +66,6 @@ def lock(target, source):
 
 if __name__ == "__main__":
     what, target = sys.argv[1], Path(sys.argv[2])
-    default = SIM / f"adaslope.sim.{'vco' if what == 'tuning' else 'loop'}" / "spec"
-    source = Path(sys.argv[3]) if len(sys.argv) > 3 else default / ("vco" if what == "tuning" else "loop") / "tt"
+    kind = "vco" if what == "tuning" else "loop"
+    source = Path(sys.argv[3]) if len(sys.argv) > 3 else SIM / f"adaslope.sim.{kind}" / "spec" / kind / "tt"
     {"tuning": tuning, "lock": lock}[what](target, source)

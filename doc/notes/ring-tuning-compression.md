@@ -18,4 +18,5 @@ passes about 60 uA, because the 2 fF node wire is large against the 6-fin drive.
 The inverters are 12-fin LVT devices and the starving devices are nine 4-fin RVT units. At a
 given current the frequency then barely moves with the corner (5.7 to 6.3 GHz at 50 uA, 9.8 to
 10.3 GHz at 100 uA over tt, ss and ff), so the band plan is set by the V-I converter alone. The
-starved range now runs from 2.5 to 12.8 GHz over the eight bands at tt (vco bench, schematic).
+starved range now runs from 2.51 to 12.53 GHz over the eight bands at tt (vco bench of the
+sign-off run of this tree, schematic).
