@@ -1,6 +1,6 @@
 import resource
 
-from spice import SimulationError, bench, environment, preamble, run, wave
+from spice import SimulationError, bench, controls, environment, preamble, run, wave
 from oscillator import bits, frequencies
 
 from measure.clock import frequency
@@ -56,26 +56,20 @@ def loop_deck(env, band, vc, ref_delay, stop, title):
         "rref refclock ref 50",
         "vrstb rstbsource 0 pwl(0 0 2n 0 2.02n {vdd})",
         "rrstb rstbsource rstb 1k",
-        "vpreset presetsource 0 0",
-        "rpreset presetsource preset 1k",
-        f"vband0 band0source 0 {code[0] * vdd}",
-        "rband0 band0source band0 1k",
-        f"vband1 band1source 0 {code[1] * vdd}",
-        "rband1 band1source band1 1k",
-        f"vband2 band2source 0 {code[2] * vdd}",
-        "rband2 band2source band2 1k",
-        f"vnsel0 nsel0source 0 {(NSEL & 1) * vdd}",
-        "rnsel0 nsel0source nsel0 1k",
-        f"vnsel1 nsel1source 0 {(NSEL >> 1) * vdd}",
-        "rnsel1 nsel1source nsel1 1k",
-        "vtrim0 trim0source 0 0",
-        "rtrim0 trim0source trim0 1k",
-        "vtrim1 trim1source 0 0",
-        "rtrim1 trim1source trim1 1k",
-        "vtrim2 trim2source 0 {vdd}",
-        "rtrim2 trim2source trim2 1k",
-        "vbypass bypasssource 0 0",
-        "rbypass bypasssource bypass 1k",
+    ]
+    lines += controls([
+        ("preset", 0),
+        ("band0", code[0] * vdd),
+        ("band1", code[1] * vdd),
+        ("band2", code[2] * vdd),
+        ("nsel0", (NSEL & 1) * vdd),
+        ("nsel1", (NSEL >> 1) * vdd),
+        ("trim0", 0),
+        ("trim1", 0),
+        ("trim2", "{vdd}"),
+        ("bypass", 0),
+    ])
+    lines += [
         "xcore ref en rstb preset band0 band1 band2 nsel0 nsel1 trim0 trim1 trim2 bypass vc fb out vdd 0 adaslope_core",
         "cload out 0 {20f*cscale}",
         f".ic v(vc)={vc:.6f} v(xcore.xlf.c1)={vc:.6f} v(xcore.xvco.ring1)=0 v(xcore.xvco.ring2)={{vdd}}",

@@ -1,4 +1,4 @@
-from spice import preamble, run, wave
+from spice import controls, preamble, run, wave
 
 from measure.clock import frequency
 from measure.waveform import crossings
@@ -21,12 +21,9 @@ def deck(env, points, title):
         "ren ensource en 1k",
         "vref ref 0 0",
         "vbypass bypass 0 0",
-        "vband0 band0source 0 {code0*vdd}",
-        "rband0 band0source band0 1k",
-        "vband1 band1source 0 {code1*vdd}",
-        "rband1 band1source band1 1k",
-        "vband2 band2source 0 {code2*vdd}",
-        "rband2 band2source band2 1k",
+    ]
+    lines += controls([("band0", "{code0*vdd}"), ("band1", "{code1*vdd}"), ("band2", "{code2*vdd}")])
+    lines += [
         "vcontrol control 0 {vctl}",
         "rcontrol control vc {1.2k*rscale}",
         "cw_vc vc 0 {2f*cscale*wire}",

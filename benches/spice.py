@@ -48,6 +48,14 @@ def preamble(env, title):
     ])
 
 
+def controls(values):
+    """Static control inputs, each driven through 1 kohm like a logic output."""
+    lines = []
+    for name, value in values:
+        lines += [f"v{name} {name}source 0 {value}", f"r{name} {name}source {name} 1k"]
+    return lines
+
+
 def run(deck, folder, name):
     """Run one ngspice deck in batch mode; fail on any error in its log."""
     folder = Path(folder)
