@@ -1,0 +1,233 @@
+`timescale 1ns / 1ps
+
+module adaslope_sequencer #(
+  parameter int WIDTH = 10
+) (
+  input  wire              clk,
+  input  wire              rst_n,
+
+  // control register
+  input  wire              enable,
+  input  wire              power_down,
+  input  wire              bypass,
+  input  wire              open_loop,
+  input  wire              auto_recal,
+  input  wire              nsel_change,
+  input  wire              override,
+  input  wire  [2:0]       override_band,
+
+  // window counter
+  output logic             window_start,
+  output logic             window_back_to_back,
+  output logic             window_clear,
+  input  wire              window_counting,
+  input  wire              window_done,
+  input  wire  [WIDTH-1:0] window_count,
+
+  // analog controls
+  output logic             en,
+  output logic             rstb,
+  output logic             preset,
+  output logic [2:0]       band,
+
+  // status
+  output logic             lock,
+  output logic             lost,
+  output logic             cal_done,
+  output logic             cal_fail
+);
+
+  localparam int BIAS_CYCLES   = 128;
+  localparam int PRESET_CYCLES = 256;
+  localparam int TARGET        = 64;
+
+  // Range of the final count at vc = VDD/2 for a target inside the 0.25 to 0.45 V window.
+  // A band line through V0 gives count = 64 (Vcal - V0)/(vc - V0) at lock voltage vc.
+  // The high bound applies in band 0 and the low bound in band 7, the only bands whose
+  // final count can leave the range. Each bound takes its tightest value over the fitted
+  // model parameters of tt, ss and ff (V0 of band 0: 0.0921, 0.1197, 0.0917 V; of band 7:
+  // 0.0417, 0.0361, 0.0465 V) and over Vcal = 0.3325 to 0.3675 V.
+  //   high: 64 (0.3325 - 0.0917)/(0.25 - 0.0917) = 97.4, so a count of 98 or more fails
+  //   low:  64 (0.3675 - 0.0361)/(0.45 - 0.0361) = 51.2, so a count of 51 or less fails
+  localparam int COUNT_HIGH = 97;
+  localparam int COUNT_LOW  = 52;
+
+  typedef enum logic [2:0] {
+    OFF,
+    BIAS,
+    PRESET,
+    SEARCH,
+    CLOSE,
+    TRACK,
+    FAIL
+  } state_t;
+
+  state_t             state;
+  logic [7:0]         timer;
+  logic [2:0]         trial;
+  logic [1:0]         bit_index;
+  logic               final_count;
+  logic signed [11:0] sum;
+  logic [1:0]         good;
+
+  logic               powered;
+  logic               running;
+  logic [2:0]         decided;
+  logic signed [11:0] sum_next;
+  logic               sum_out;
+
+  assign powered = enable && !power_down && !bypass;
+  assign running = (state == SEARCH) || (state == CLOSE) || (state == TRACK) || (state == FAIL);
+
+  // search step: a count above the target clears the bit under test
+  always_comb begin
+    decided = trial;
+    if (window_count > WIDTH'(TARGET))
+      decided[bit_index] = 1'b0;
+  end
+
+  // lock detector: the sum is the phase walk of fb in whole cycles
+  assign sum_next = sum + $signed({2'b00, window_count}) - 12'sd64;
+  assign sum_out  = (sum_next >= 12'sd2) || (sum_next <= -12'sd2);
+
+  assign window_back_to_back = (state == CLOSE) || (state == TRACK);
+  assign window_clear        = !((state == SEARCH) || (state == CLOSE) || (state == TRACK));
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state        <= OFF;
+      timer        <= '0;
+      trial        <= '0;
+      bit_index    <= '0;
+      final_count  <= 1'b0;
+      sum          <= '0;
+      good         <= '0;
+      lock         <= 1'b0;
+      lost         <= 1'b0;
+      cal_done     <= 1'b0;
+      cal_fail     <= 1'b0;
+      window_start <= 1'b0;
+    end else begin
+      lost         <= 1'b0;
+      window_start <= 1'b0;
+
+      if (!powered) begin
+        state    <= OFF;
+        lock     <= 1'b0;
+        cal_done <= 1'b0;
+        cal_fail <= 1'b0;
+
+      // a new ratio, open loop and auto recalibration all begin again at the preset
+      end else if ((nsel_change && (state == PRESET || running))
+                   || (open_loop && running)) begin
+        state    <= PRESET;
+        timer    <= 8'(PRESET_CYCLES - 1);
+        lock     <= 1'b0;
+        cal_done <= 1'b0;
+        cal_fail <= 1'b0;
+
+      end else begin
+        case (state)
+          OFF: begin
+            state <= BIAS;
+            timer <= 8'(BIAS_CYCLES - 1);
+          end
+
+          BIAS:
+            if (timer == 0) begin
+              state <= PRESET;
+              timer <= 8'(PRESET_CYCLES - 1);
+            end else begin
+              timer <= timer - 1'b1;
+            end
+
+          // open loop holds here with the tie on
+          PRESET:
+            if (timer != 0) begin
+              timer <= timer - 1'b1;
+            end else if (!open_loop) begin
+              state        <= SEARCH;
+              window_start <= 1'b1;
+              cal_done     <= 1'b0;
+              cal_fail     <= 1'b0;
+              if (override) begin
+                trial       <= override_band;
+                final_count <= 1'b1;
+              end else begin
+                trial       <= 3'b100;
+                bit_index   <= 2'd2;
+                final_count <= 1'b0;
+              end
+            end
+
+          SEARCH:
+            if (window_done) begin
+              if (!final_count) begin
+                window_start <= 1'b1;
+                if (bit_index == 0) begin
+                  trial       <= decided;
+                  final_count <= 1'b1;
+                end else begin
+                  trial     <= decided | (3'b001 << (bit_index - 1'b1));
+                  bit_index <= bit_index - 1'b1;
+                end
+              end else begin
+                cal_done <= 1'b1;
+                if (window_count > WIDTH'(COUNT_HIGH) || window_count < WIDTH'(COUNT_LOW)) begin
+                  cal_fail <= 1'b1;
+                  state    <= FAIL;
+                end else begin
+                  state        <= CLOSE;
+                  window_start <= 1'b1;
+                  sum          <= '0;
+                  good         <= '0;
+                end
+              end
+            end
+
+          CLOSE:
+            if (window_counting)
+              state <= TRACK;
+
+          TRACK:
+            if (window_done) begin
+              if (sum_out) begin
+                sum  <= '0;
+                good <= '0;
+                if (lock) begin
+                  lock <= 1'b0;
+                  lost <= 1'b1;
+                  if (auto_recal) begin
+                    state <= PRESET;
+                    timer <= 8'(PRESET_CYCLES - 1);
+                  end
+                end
+              end else begin
+                sum <= sum_next;
+                if (good == 2'd3)
+                  lock <= 1'b1;
+                else
+                  good <= good + 1'b1;
+              end
+            end
+
+          default: ;
+        endcase
+      end
+    end
+
+  // outputs from flops
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      en     <= 1'b0;
+      rstb   <= 1'b0;
+      preset <= 1'b0;
+      band   <= '0;
+    end else begin
+      en     <= (state != OFF);
+      rstb   <= running;
+      preset <= (state == PRESET) || (state == SEARCH) || (state == FAIL);
+      band   <= override ? override_band : trial;
+    end
+
+endmodule
