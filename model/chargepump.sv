@@ -1,0 +1,37 @@
+`timescale 1s/1fs
+
+// The pump hands the filter a Norton source, current into vc = current - conductance * vc,
+// which changes only at pump events, so the filter can integrate exactly between them.
+module adaslope_chargepump_model
+  import adaslope_params::*;
+(
+  input  wire       up, dn, preset,
+  input  wire [2:0] trim,
+  output real       current,
+  output real       conductance
+);
+
+  real scale;
+
+  // trim units of 2, 4 and 8 fins beside a base of 17, against 25 fins at code 4
+  always @* scale = (17.0 + 2.0 * trim[0] + 4.0 * trim[1] + 8.0 * trim[2]) / 25.0;
+
+  // I(vc) = I(PUMP_VC) + slope * (vc - PUMP_VC) for each switch that conducts
+  always @* begin
+    current = PUMP_LEAK - PUMP_LEAK_SLOPE * PUMP_VC;
+    conductance = -PUMP_LEAK_SLOPE;
+    if (up) begin
+      current += scale * (PUMP_UP - PUMP_UP_SLOPE * PUMP_VC);
+      conductance += -scale * PUMP_UP_SLOPE;
+    end
+    if (dn) begin
+      current -= scale * (PUMP_DN - PUMP_DN_SLOPE * PUMP_VC);
+      conductance += scale * PUMP_DN_SLOPE;
+    end
+    if (preset) begin
+      current += PRESET_V / PRESET_R;
+      conductance += 1.0 / PRESET_R;
+    end
+  end
+
+endmodule
