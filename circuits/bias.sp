@@ -5,11 +5,11 @@ Npen enb en vdd vdd pmos_rvt l=20n nfin=1 ; logic only
 Nnen enb en vss vss nmos_rvt l=20n nfin=1
 
 * beta multiplier
-Nn1 vbn vbn vss vss nmos_rvt l=20n nfin=2 ; unit diode that viconv mirrors
-Nn2 vbp vbn ns vss nmos_rvt l=20n nfin=16 ; k = 8 sets the delta vgs across rb
-Rb ns vss {10k*rscale} ; sets about 10 uA at every corner
-Np1 vbn vbp vdd vdd pmos_rvt l=20n nfin=4 ; equal pmos pair holds both branches at one current
-Np2 vbp vbp vdd vdd pmos_rvt l=20n nfin=4
+Nn1 vbn vbn vss vss nmos_rvt l=20n nfin=8 ; diode that viconv mirrors, 8 fins at about 36 uA to keep the relative noise of I_R2 low
+Nn2 vbp vbn ns vss nmos_rvt l=20n nfin=64 ; k = 8 sets the delta vgs across rb
+Rb ns vss {2.5k*rscale} ; sets about 40 uA at every corner
+Np1 vbn vbp vdd vdd pmos_rvt l=20n nfin=16 ; equal pmos pair holds both branches at one current
+Np2 vbp vbp vdd vdd pmos_rvt l=20n nfin=16
 
 * start-up
 Npst1 st vbn nst vdd pmos_rvt l=20n nfin=1 ; nor of vbn and enb, weak so it never fights the loop

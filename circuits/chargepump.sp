@@ -20,7 +20,7 @@ ccomp pgate vdd {10f*cscale} ; dominant pole of the reference loop, no overshoot
 * rrefhigh lifts the pass drain to vdd/2, close to the drain of ncopy, to keep the copy ratio flat over corners
 Npass passdrain pgate vdd vdd pmos_rvt l=60n nfin=4 ; about 6 uA, 60n puts pgate near v(mirror) to keep the amplifier offset low
 rrefhigh passdrain sense {27.6k*rscale}
-rreflow sense vss {27.6k*rscale} ; sets 30 uA at code 4 through the 1:5 and 1:1 mirrors
+rreflow sense vss {27.6k*rscale} ; sets 60 uA at code 4 through the 1:5, 1:1 and 1:2 mirrors
 Ncopy nref pgate vdd vdd pmos_rvt l=60n nfin=4 ; copies npass 1:1
 Nref nref nref vss vss nmos_rvt l=40n nfin=5 ; 1.2 uA per fin like every trim unit
 
@@ -35,24 +35,24 @@ Ntrim2 pbias trim2 unit2 vss nmos_rvt l=20n nfin=8 ; one fin per unit fin
 
 * pump bias
 * the replica switches give ncopyn and nnbias the drains of nsource and nsink at vc = v(nbias), where up and down then match
-Npbias pbias pbias vdd vdd pmos_rvt l=40n nfin=25 ; master of nsource, 1:1
+Npbias pbias pbias vdd vdd pmos_rvt l=40n nfin=25 ; master of nsource, 1:2
 Ncopyn preplica pbias vdd vdd pmos_rvt l=40n nfin=25 ; same as nsource, hands the trimmed current to the nmos side
-Npreplica nbias vss preplica vdd pmos_rvt l=20n nfin=12 ; copy of nupon
-Nnbias nreplica nbias vss vss nmos_rvt l=40n nfin=25 ; master of nsink, 1:1
-Nnreplica nbias vdd nreplica vss nmos_rvt l=20n nfin=12 ; copy of ndnon
+Npreplica nbias vss preplica vdd pmos_rvt l=20n nfin=12 ; half of nupon at half its current
+Nnbias nreplica nbias vss vss nmos_rvt l=40n nfin=25 ; master of nsink, 1:2
+Nnreplica nbias vdd nreplica vss nmos_rvt l=20n nfin=12 ; half of ndnon at half its current
 
 * sources and steering
-Nsource psource pbias vdd vdd pmos_rvt l=40n nfin=25 ; 30 uA at code 4, 40n gives 1.2 uA per fin near threshold
-Nsink nsink nbias vss vss nmos_rvt l=40n nfin=25 ; 30 uA at code 4, 40n gives 1.2 uA per fin near threshold
-Nupon vc upb psource vdd pmos_rvt l=20n nfin=12 ; about 70 mV drop at 30 uA, leaving 0.14 V on nsource at vc = 0.45 V at ss
-Nupoff dump up psource vdd pmos_rvt l=20n nfin=12 ; matches nupon
-Ndnon vc dn nsink vss nmos_rvt l=20n nfin=12 ; about 55 mV drop at 30 uA
-Ndnoff dump dnb nsink vss nmos_rvt l=20n nfin=12 ; matches ndnon
+Nsource psource pbias vdd vdd pmos_rvt l=40n nfin=50 ; 60 uA at code 4, twice npbias so the filter impedance and its noise can be low, 40n gives 1.2 uA per fin near threshold
+Nsink nsink nbias vss vss nmos_rvt l=40n nfin=50 ; 60 uA at code 4, twice nnbias, 40n gives 1.2 uA per fin near threshold
+Nupon vc upb psource vdd pmos_rvt l=20n nfin=24 ; about 70 mV drop at 60 uA, leaving 0.14 V on nsource at vc = 0.45 V at ss
+Nupoff dump up psource vdd pmos_rvt l=20n nfin=24 ; matches nupon
+Ndnon vc dn nsink vss nmos_rvt l=20n nfin=24 ; about 55 mV drop at 60 uA
+Ndnoff dump dnb nsink vss nmos_rvt l=20n nfin=24 ; matches ndnon
 
 * dump node at mid-supply
-rdumphigh vdd dump {10k*rscale} ; 5 kohm Thevenin keeps dump near mid-supply with only one side steered into it
-rdumplow dump vss {10k*rscale}
-cdump dump vss {500f*cscale} ; holds dump within 35 mV over a 400 ps one-sided pulse
+rdumphigh vdd dump {5k*rscale} ; 2.5 kohm Thevenin keeps dump near mid-supply with only one side steered into it
+rdumplow dump vss {5k*rscale}
+cdump dump vss {1p*cscale} ; holds dump within 35 mV over a 400 ps one-sided pulse
 
 * preset divider
 Npresetinvp presetb preset vdd vdd pmos_rvt l=20n nfin=2 ; static input

@@ -15,3 +15,7 @@ used.
 
 The resistor is 10 kohm. The current is 9.4 uA at tt, 9.9 uA at ss and 9.9 uA at ff (bias
 block testbench, schematic), and the start-up branch brings it up within 0.2 ns of the enable.
+
+For the jitter budget every device was later given four times its fins and the resistor a
+quarter of its value (2.5 kohm). At the same current density the branches carry 36 uA at tt,
+39 uA at ss and 36 uA at ff (operating point of the bias alone, schematic).

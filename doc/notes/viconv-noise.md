@@ -18,9 +18,17 @@ relative noise on I_R2 moves it.
 
 ## Fix
 
-Applied so far: a 48-fin, 40 nm SLVT input pair at 200 uA, 40 nm loads, 30 mV of source
-degeneration on the R1 source and its copy, and a 20 kohm, 10 pF bias filter. The budget is
-still missed by about a factor of two. The next steps are source degeneration on the I_R2 sinks
-with a matching degenerated reference diode, and a vn diode run in strong inversion. The jitter
-row of the specification is judged by the model bench, which is not built yet, so the effect on
-jitter is not yet estimated.
+Applied first: a 48-fin, 40 nm SLVT input pair at 200 uA, 40 nm loads, 30 mV of source
+degeneration on the R1 source and its copy, and a 20 kohm, 10 pF bias filter. That left the
+converter at 15 nV/rtHz at 30 MHz (tt, band 3, lock point, noise bench) and 5.9 ps of jitter. The
+per-device .noise contributions at ss (band 6, 10 MHz, referred to vc) were led by the nine vp
+mirror nmos (6.8 nV/rtHz together) and the vp diodes (6.0), then the vn diode (5.1), the copy
+source and the R1 source (4 each) and each device of the input pair (3.6).
+
+The converter was then scaled for noise: R1 to an eighth with every current-carrying device at
+eight times its fins, the input pair, loads and compensation at eight times, the vp branch at a
+third of the vn current instead of a sixth, the bias at four times its current, and the bias
+filter at 10 kohm and 40 pF. The noise at vc is now 36, 8.0 and 4.5 nV/rtHz at 100 kHz, 1 MHz
+and 30 MHz (tt, band 4, lock point, noise bench) and 38, 7.2 and 4.4 nV/rtHz at ss (band 7),
+which gives 1.7 to 1.8 ps of jitter at the three corners (see the note on the jitter budget).
+The white noise now meets the 5 nV/rtHz budget. Below 1 MHz the bias devices and Rf still lead.
