@@ -1,10 +1,12 @@
-import resource
-
-from spice import SimulationError, bench, controls, environment, preamble, run, wave
+import blocks
+import modelsim
+from spice import SimulationError, bench, controls, cpu_seconds, environment, preamble, run, wave
 from oscillator import bits, frequencies
 
 from measure.clock import frequency
-from measure.phase import drift, phase_at, phase_errors, static_phase
+from measure.fit import band_line, curve_point
+from measure.phase import drift, phase_at, phase_errors, settling_cycle, static_phase
+from measure.step import step_error_pct
 from measure.power import average_power_mw
 from measure.spur import reference_spur_dbc
 from measure.waveform import crossings
@@ -13,12 +15,17 @@ TARGET = 7e9
 FREF = 250e6
 NSEL = 3
 RELEASE = 2e-9
-START = 10e-9
-STOP = 800e-9
+START = 5e-9
+MAX_STEP = 2.8e-12
 LEAD = 400e-12
 WINDOW = 20
 SPUR_CYCLES = 40
 SEARCH_STEPS = 4
+
+# the transistor run ends once the model's phase error has drifted by at most a quarter of the
+# lock row's 2 ps over a whole window, which the model reaches near 550 ns at tt and 700 ns at ss
+MODEL_CYCLES = 200
+SETTLED_DRIFT = 0.5e-12
 
 
 def choose_band(env):
@@ -34,13 +41,45 @@ def choose_band(env):
     band, vc, slope = best
 
     # fixed-slope steps on the chosen band
+    tuning = [(0.30, values[2 * band]), (0.40, values[2 * band + 1])]
     for step in range(SEARCH_STEPS):
         (measured,) = frequencies(env, [(band, vc)], f"search{step}")
+        tuning.append((vc, measured))
         error = measured / TARGET - 1
         if abs(error) < 1e-3:
             break
         vc -= (measured - TARGET) / slope
-    return band, vc
+    return band, vc, values, tuning
+
+
+def model_params(env, band, values, tuning):
+    """The model of this corner from its pump, PFD and filter benches and the band choice's runs.
+
+    The searched band takes its gain at the target from a quadratic through its runs, the other
+    bands a line through 0.30 and 0.40 V. The ring supply and the divider delay do not enter
+    the phase-step response, so they are left at zero.
+    """
+    pump = blocks.pump_block(env)
+    pfd = blocks.pfd_block(env)
+    lf = blocks.filter_block(env)
+    lines = [band_line([0.30, 0.40], values[2 * code:2 * code + 2], 0.0) for code in range(8)]
+    vc, gain = curve_point([point[0] for point in tuning], [point[1] for point in tuning], TARGET)
+    lines[band] = {"gain": gain, "knee": vc - TARGET / gain, "v0": vc - TARGET / gain}
+    return {
+        "corner": env["corner"], "vdd": env["vdd"],
+        "pfd_reset_up": pfd["reset_up"], "pfd_reset_dn": pfd["reset_dn"], "pfd_dn_skew": pfd["dn_skew"],
+        "pump_vc": blocks.PUMP_VC,
+        "pump_up": pump["up"], "pump_up_slope": pump["up_slope"],
+        "pump_dn": pump["down"], "pump_dn_slope": pump["down_slope"],
+        "pump_leak": pump["leak"], "pump_leak_slope": pump["leak_slope"],
+        "preset_v": pump["preset_v"], "preset_r": pump["preset_r"],
+        "filter_r": lf["r"], "filter_c1": lf["c1"], "filter_c2": lf["c2"],
+        "f_min": 0.0, "osc_supply": 0.0, "osc_supply_per_hz": 0.0,
+        "gain": [line["gain"] for line in lines],
+        "knee": [line["knee"] for line in lines],
+        "v0": [line["v0"] for line in lines],
+        "divider_delay": 0.0,
+    }
 
 
 def loop_deck(env, band, vc, ref_delay, stop, title):
@@ -79,7 +118,7 @@ def loop_deck(env, band, vc, ref_delay, stop, title):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 1p {stop} 0 2.8p",
+        f"tran 1p {stop} 0 {MAX_STEP}",
         "wrdata loop.data v(ref) v(fb) v(vc) v(out) i(vsupply)",
         ".endc",
         ".end",
@@ -92,7 +131,7 @@ def main():
     env = environment()
     vdd = env["vdd"]
     half = vdd / 2
-    band, vc = choose_band(env)
+    band, vc, values, tuning = choose_band(env)
     print(f"band = {band}")
     print(f"lock_vc_v = {vc:.4f}")
 
@@ -107,21 +146,37 @@ def main():
     initial = frequency(out[(out > 1e-9) & (out < fb[0])]) / TARGET - 1
     print(f"init_freq_error_pct = {100 * initial:.3f}")
 
+    # model from the same start, which also sets the run length
+    params = model_params(env, band, values, tuning)
+    model_edges, model_phase = modelsim.phase_step(env["folder"], params, band, vc, LEAD, initial, MODEL_CYCLES)
+    settle = settling_cycle(model_phase, WINDOW, SETTLED_DRIFT)
+    first = fb[0] - LEAD
+    stop = first + (settle + WINDOW) / FREF + 1e-9
+    print(f"model_gain_ghz_per_v = {params['gain'][band] / 1e9:.3f}")
+    print(f"model_settled_cycle = {settle}")
+    print(f"stop_ns = {1e9 * stop:.1f}")
+
     # closed loop, reference leading
-    run(loop_deck(env, band, vc, fb[0] - LEAD, STOP, "adaslope loop"), env["folder"], "loop")
-    table = wave(env["folder"] / "loop.data", STOP)
+    run(loop_deck(env, band, vc, first, stop, "adaslope loop"), env["folder"], "loop")
+    table = wave(env["folder"] / "loop.data", stop)
     time = table["time"]
     ref = crossings(time, table["v(ref)"], half, "rise")
     fb = crossings(time, table["v(fb)"], half, "rise")
-    edges, phase = phase_errors(ref[ref < STOP - 1e-9], fb)
+    edges, phase = phase_errors(ref[ref < stop - 1e-9], fb)
     print(f"initial_phase_ps = {1e12 * phase[0]:.2f}")
-    print(f"phase_720ns_ps = {1e12 * phase_at(edges, phase, 720e-9):.3f}")
-    print(f"phase_800ns_ps = {1e12 * phase_at(edges, phase, STOP):.3f}")
+    print(f"phase_window_ps = {1e12 * phase_at(edges, phase, edges[-WINDOW]):.3f}")
+    print(f"phase_stop_ps = {1e12 * phase[-1]:.3f}")
     print(f"phase_drift_ps = {1e12 * drift(phase, WINDOW):.3f}")
     static = static_phase(phase, WINDOW)
     print(f"static_phase_ps = {1e12 * abs(static):.3f}")
     print(f"static_phase_signed_ps = {1e12 * static:.3f}")
     print(f"vc_final_v = {table['v(vc)'][-1]:.4f}")
+
+    # model against transistors, cycle by cycle
+    if model_phase.size < phase.size:
+        raise SimulationError(f"model ran {model_phase.size} cycles, the transistor loop {phase.size}")
+    print(f"model_static_phase_ps = {1e12 * static_phase(model_phase[:phase.size], WINDOW):.3f}")
+    print(f"step_error_pct = {step_error_pct(phase, model_phase[:phase.size], LEAD):.3f}")
 
     settled = edges[-WINDOW - 1]
     print(f"power_mw = {average_power_mw(time, table['i(vsupply)'], vdd, settled, edges[-1]):.3f}")
@@ -130,8 +185,7 @@ def main():
     print(f"spur_dbc = {reference_spur_dbc(out, FREF):.2f}")
     print(f"f_out_ghz = {frequency(out) / 1e9:.5f}")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

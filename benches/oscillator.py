@@ -3,8 +3,10 @@ from spice import controls, preamble, run, wave
 from measure.clock import frequency
 from measure.waveform import crossings
 
-SETTLE = 1e-9
-STOP = 5e-9
+# the ring settles within 0.4 ns of its start, so a 1.5 ns window reads every band as a 4 ns
+# window does (within 0.02% at tt, ss and ff), but a ring below about 1.3 GHz can read as stopped
+SETTLE = 0.5e-9
+STOP = 2e-9
 
 
 def bits(band):

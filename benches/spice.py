@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -81,6 +82,15 @@ def wave(path, tstop, columns=None):
     if end < tstop * (1 - 1e-6):
         raise SimulationError(f"{path}: run stopped at {end:.6g} s of {tstop:.6g} s")
     return table
+
+
+def cpu_seconds():
+    """User and system time of this bench and every simulator it has run."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def bench(main, name):

@@ -1,4 +1,4 @@
-from spice import bench, environment
+from spice import bench, cpu_seconds, environment
 from oscillator import frequencies
 
 from measure.tuning import overlaps_pct, zero_intercept
@@ -22,6 +22,7 @@ def main():
     print(f"f_bottom_ghz = {min(bottom) / 1e9:.4f}")
     print(f"f_top_ghz = {max(top) / 1e9:.4f}")
     print(f"overlap_min_pct = {min(overlaps_pct(bottom, top)):.2f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

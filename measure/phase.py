@@ -56,3 +56,26 @@ def phase_at(t, phase, when):
             f"(edges span {t[0]:.6g} to {t[-1]:.6g})"
         )
     return phase[index]
+
+
+def settling_cycle(phase, cycles, limit):
+    """First cycle from which every window of cycles samples drifts by at most limit."""
+    phase = series(phase, "phase")
+    cycles = count(cycles, "cycles")
+    limit = number(limit, "limit")
+    if limit <= 0:
+        raise ValueError(f"limit must be positive, got {limit}")
+    if phase.size < cycles:
+        raise ValueError(f"phase: need at least {cycles} samples, got {phase.size}")
+
+    # drift of the window that starts at each cycle
+    windows = np.lib.stride_tricks.sliding_window_view(phase, cycles)
+    spread = windows.max(axis=1) - windows.min(axis=1)
+    over = np.flatnonzero(spread > limit)
+    first = 0 if over.size == 0 else over[-1] + 1
+    if first >= spread.size:
+        raise ValueError(
+            f"settling_cycle: the last {cycles} samples still drift by {spread[-1]:.4g}, "
+            f"above {limit:.4g}"
+        )
+    return int(first)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.clock import duty_cycle, frequency, period
-from measure.phase import drift, phase_at, phase_errors, static_phase
+from measure.phase import drift, phase_at, phase_errors, settling_cycle, static_phase
 from measure.power import average_power_mw
 from measure.spur import reference_spur_dbc
 from measure.waveform import crossings, read_table
@@ -229,6 +229,35 @@ def test_drift_too_few_samples():
         drift(np.full(25, np.nan))
     with pytest.raises(ValueError, match="cycles: must be a positive integer"):
         drift(np.zeros(25), cycles=0)
+
+
+def test_settling_of_a_decay():
+    # 400 ps decaying with a 20-cycle time constant: a window of 20 drifts by
+    # 400 exp(-k/20) (1 - exp(-19/20)) ps, which falls to 1 ps at k = 110.1
+    k = np.arange(200)
+    phase = 400e-12 * np.exp(-k / 20)
+    assert settling_cycle(phase, 20, 1e-12) == 111
+    assert settling_cycle(-phase, 20, 1e-12) == 111
+    assert settling_cycle(phase, 20, 2e-12) == 97
+
+
+def test_settling_waits_for_a_late_kick():
+    phase = np.zeros(100)
+    phase[60] = 5e-12
+    assert settling_cycle(phase, 20, 1e-12) == 61
+    assert settling_cycle(phase, 20, 10e-12) == 0
+
+
+def test_settling_never_reached():
+    ramp = np.arange(50) * 1e-12
+    with pytest.raises(ValueError, match="still drift"):
+        settling_cycle(ramp, 20, 1e-12)
+    with pytest.raises(ValueError, match="need at least 20"):
+        settling_cycle(np.zeros(10), 20, 1e-12)
+    with pytest.raises(ValueError, match="limit must be positive"):
+        settling_cycle(np.zeros(30), 20, -1e-12)
+    with pytest.raises(ValueError, match="NaN"):
+        settling_cycle(np.full(30, np.nan), 20, 1e-12)
 
 
 def test_phase_at_nearest_edge():
