@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete
-failing case against the requirements, and the plan was changed as shown. The last column names
-the test or run that covers the finding in this tree. Where that test does not exist yet, the
-entry says so.
+The plan was reviewed before any circuit was drawn, and again after the first loop had locked.
+Each finding below was worked as a concrete failing case against the requirements, and the plan
+was changed as shown. The last column names the test or run that covers the finding in this
+tree. Where that test does not exist yet, the entry says so. Figures are from the schematic,
+from the block and model benches and the logic bench run at each corner with `signoff sim`.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +26,10 @@ entry says so.
      - Closed-loop bandwidth budgeted at 8.5 MHz with the detector's half-period delay.
        Icp R = 36 mV (30 uA, 1.2 kohm, 100 pF, 3.3 pF), with Icp taken from VDD/4 across a
        resistor of the filter's kind.
-     - Pump and filter are built to these values (chargepump, loopfilter). The bandwidth and
-       phase-margin rows need the model bench, which is not built yet.
+     - Pump and filter are built to Icp R = 36 mV (60 uA, 600 ohm, 200 pF, 6.6 pF after the
+       noise resize). The model bench prints bw_min_mhz, bw_max_mhz, pm_min_deg and the
+       crossover in every band at the lock vc of each N, and measure/loopgain.py has the 2.06 wn
+       test that a crossover fails. Met at tt, ss and ff (6.0 to 13.3 MHz, at least 60.9 deg).
    * - 2
      - 30 mismatch seeds with one instance per starving device give a duty sigma of 2.4 to 5%
        and a worst seed outside 45 to 55%.
@@ -35,9 +38,10 @@ entry says so.
      - high
      - Every starving device, every vp/vn mirror device and the first buffer inverter is built
        from at least nine repeated units.
-     - Built into ring, viconv and clkbuf. The duty bench (bias, converter, ring and buffer at
-       4 and 7 GHz over 30 seeds) is not built yet. A mismatch run of the buffer alone, outside
-       the tree (tt, 7 GHz, 20 seeds, schematic), gave 47.6 to 53.6%.
+     - Built into ring, viconv and clkbuf, and kept through the noise resize (nine units with
+       more fins). The duty bench (bias, converter, ring and buffer at 4 and 7 GHz over 30 seeds)
+       is not built yet and stands in the pending list. A mismatch run of the buffer alone,
+       outside the tree (tt, 7 GHz, 20 seeds, schematic), gave 47.6 to 53.6%.
    * - 3
      - ss, 7 GHz: 10 nV/rtHz at vc adds about 3 ps, taking the total to 4.1 to 4.2 ps against
        4.0 ps.
@@ -45,9 +49,10 @@ entry says so.
        oscillator gain.
      - high
      - Converter budgeted at 5 nV/rtHz at vc, with its own jitter and power lines.
-     - A .noise run of bias and converter at tt (schematic) gives 10.6 nV/rtHz white at vc,
-       so the budget is missed by about a factor of two (see the note on V-I converter noise). The
-       per-source jitter estimate needs the model bench, which is not built yet.
+     - The model bench prints rj_ps with a line for each source (ring, viconv, pump, filter) at
+       every corner. After the resize the converter gives 4.5 nV/rtHz white at vc (tt) and
+       rj_ps is 2.8 to 3.1 ps. measure/noise.py tests a lone resistor at vc against the
+       hand-computed jitter.
    * - 4
      - ss, 7 GHz: a transistor loop started one band step off frequency settled with no margin,
        and failed after fix 1.
@@ -55,8 +60,8 @@ entry says so.
      - high
      - The loop bench starts at the lock vc found from the same corner's oscillator runs, with
        C1 preset too and the reference leading by 400 ps.
-     - loop bench: prints init_freq_error_pct, phase_720ns_ps, phase_800ns_ps and cpu_s at
-       every corner. The start error is -0.13 to -0.14% and the loop locks at tt, ss and ff.
+     - loop bench: prints init_freq_error_pct, phase_window_ps, phase_stop_ps and cpu_s at
+       every corner, and runs the model from the same start for step_error_pct.
    * - 5
      - ss: after a PRESET of two R C1, C1 reaches 0.288 V of 0.3325 V, so every band count is
        17% low.
@@ -64,33 +69,137 @@ entry says so.
      - medium
      - PRESET lasts 256 cycles and the tie is held until CLOSE, through at most 400 ohm with
        under 0.1 uA leakage at 125 C.
-     - The preset tie is built into chargepump (130 to 238 ohm, under 0.1 uA at 125 C, block
-       bench outside CI). The sequencer and its logic bench are not built yet.
+     - The preset tie is built into chargepump (175 ohm at tt from the model bench's pump
+       run). The sequencer holds PRESET for 256 cycles and the tie until CLOSE. The model
+       bench's cold start from vc = 0 picks the same band at N = 28 as a start precharged to
+       the preset voltage, at every corner. The short preset bench at ss with the open tie's
+       leakage is not built yet.
    * - 6
      - ff, N = 16: band search ends in band 0 on band 1's count and raises a false cal_fail.
      - A three-step binary search never counts band 0.
      - medium
      - A fourth count at the chosen band, with the range checks on that count only.
-     - Logic bench, not built yet.
+     - Logic bench: lock_4ghz_ff locks in band 0 with cal_fail clear, above_top and
+       below_bottom end in cal_fail on the tt, ss and ff parameter files.
    * - 7
      - TRACK with the ring 1% low: windows count 63 or 64, lock stays set.
      - Loss of lock was judged per window.
      - medium to high
      - Free-running feedback counter, back-to-back windows, (count - 64) accumulated, lock_lost
        at a sum of two.
-     - Logic bench, not built yet.
+     - Logic bench: drift (reference 1% off in TRACK) sets lock_lost and restarts at PRESET with
+       auto_recal, and clean_lock holds lock over 1000 windows.
    * - 8
      - Ring stopped: SEARCH and TRACK wait for feedback edges that never come.
      - No time-out on a window.
      - medium
      - A window whose count has not moved 16 cycles after it closes reads zero. The
        feedback-domain flip-flops reset asynchronously.
-     - Logic bench and Icarus reset test, not built yet.
+     - Logic bench: ring_off (fb forced low from reset) ends in cal_fail at 779 cycles against
+       the 782 that the constants give, and fb_stop sets lock_lost in TRACK. The Icarus reset
+       test prints unknown_outputs = 0.
    * - 9
      - Calibrate at -40 C and run at 125 C: V0 rises 30 to 46 mV and vc can leave the window
        at ff.
      - I_R2 grows with temperature while R1 does not.
      - medium
      - V0 drift from -40 to 125 C at a fixed band held under 25 mV.
-     - vco bench prints V0 of every band at every corner. The model case that calibrates cold
-       and runs hot is not built yet.
+     - Not met. V0 still moves 32 to 55 mV from -40 to 120 C at tt (see the note on the
+       temperature drift of V0). The vco bench prints V0 of every band at every corner, and the
+       temperature row and the model case that calibrates cold and runs hot are not built yet.
+       Both stand in the pending list.
+   * - 10
+     - ss, 7 GHz: the filter resistor (1.44 kohm at 125 C) adds about 2 ps, so a ring at ten
+       times its power and a converter at a third of its noise still give about 4.0 ps. At ff,
+       N = 16 locks low in the window with up to 1.8 times the loop gain of the 7 GHz point.
+     - The jitter budget could close at tt but not at ss, and more bandwidth is no free lever.
+     - high
+     - Every source budgeted at ss first. Ring at ten times its fins and current, converter and
+       bias at eight and four times their current, filter impedance halved (600 ohm, 200 pF,
+       6.6 pF with Icp at 60 uA), which keeps Icp R, the zero and the pole.
+     - Model bench: rj_ps with a line for each source at every corner, and bw_max_mhz in every
+       band at each N that it serves. Four resize attempts are recorded in the note on the
+       jitter budget.
+   * - 11
+     - ff, N = 16: band 0 at vc = VDD/2 gives a fourth count of about 84 against a fixed 83.2,
+       so 4 GHz gets cal_fail although band 0 reaches it at 0.30 V.
+     - A fixed +-30% range check is tighter than the control window.
+     - high
+     - cal_fail when the final count is above 64 (Vcal - V0)/(0.25 - V0) or below
+       64 (Vcal - V0)/(0.45 - V0), with V0 at the worst corner: a count of 98 or more, or 51 or
+       less.
+     - Logic bench: the search cases on the tt, ss and ff parameter files, lock_4ghz_ff. The
+       model bench prints both count margins at each N, at least 5 counts at every corner.
+   * - 12
+     - The loop bench had to fall from 1728 s to 1200 s with block runs, fit and model added,
+       while device evaluation is over 90% of its time.
+     - The CPU budgets could not close as written.
+     - high
+     - Matching units stay nine instances with more fins, divm falls from 78 to 67 devices, the
+       oscillator runs of the band choice are 2 ns long, and the transistor run ends when the
+       model's phase error has settled. The 2.8 ps step was checked once at 1.4 ps.
+     - loop bench prints cpu_s. The CPU table of the sign-off run is in the CPU time document,
+       and the step check in the note on the maximum time step.
+   * - 13
+     - A wrong C1 would leave the bandwidth and margin rows unchanged, because the model bench
+       did not measure the filter.
+     - A loop-filter slip would not move a model row.
+     - high
+     - R, C1 and C2 are fitted from an AC run of the loop filter on the sign-off netlist.
+     - The planted fault with C1 at a tenth of its value, caught by the phase_margin row at every
+       corner.
+   * - 14
+     - BIAS and PRESET take 384 cycles and four counts with their time-outs take 384 more, so a
+       correct controller reaches cal_fail near 768 cycles, not 400.
+     - The ring-off bound of finding 8 could not be met.
+     - medium
+     - The bound follows from the sequencer's constants plus the synchroniser's latency (782
+       cycles in this controller).
+     - Logic bench: ring_off at 779 cycles on the tt, ss and ff parameter files.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification found four more cases. Each was run on the
+shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 26 22 22
+
+   * - No.
+     - Failing case
+     - Cause
+     - Fix
+     - Test or run
+   * - 1
+     - nsel0 and nsel1 swapped inside divm: code 3 is unchanged, so every loop row passes, while
+       a product strapped to N = 20 locks at 6 GHz.
+     - The transistor loop runs only at N = 28, and no bench counted the divider at its other
+       codes.
+     - The transistor divider chain (both div2 and divm) is run at all four codes at the
+       corner's highest ring frequency, and the model bench fails unless each count is
+       4 (4 + nsel).
+     - Model bench: counts 16, 20, 24 and 28 at 12.2 GHz (tt), 9.2 GHz (ss) and 15.8 GHz (ff).
+   * - 2
+     - Locked with auto_recal clear, a two-cycle slip sets lock_lost. The loop relocks, but the
+       sum stays at -2, so lock is never flagged again.
+     - The plan never said when the lock sum is cleared.
+     - At a sum of two, lock is cleared, lock_lost is set once, and the sum and the good-window
+       count restart.
+     - Logic bench: slip sets lock_lost and flags lock again about 250 cycles later.
+   * - 3
+     - Calibrate at -40 C and 0.735 V, then warm to 125 C in lock: V0 rises by about 44 mV and
+       vc leaves the 0.45 V window.
+     - I_R2 grows about in proportion to absolute temperature while R1 does not.
+     - Not made yet. A current that falls with temperature must be added to I_R2.
+     - Not built. V0 moves 32 to 55 mV from -40 to 120 C at tt (vco bench at a swept
+       temperature, schematic). The row stands in the pending list.
+   * - 4
+     - Locked at 4 GHz, a write of DIV for 7 GHz keeps the 4 GHz band, so vc would need about
+       0.55 V. A write during SEARCH mixes counts from two ratios.
+     - The sequencer had no transition for a DIV write.
+     - A write that changes nsel, in any state, restarts the sequencer at PRESET with the new
+       ratio.
+     - Logic bench: div_change relocks at 7 GHz after the write, and div_search lands in the
+       band that a clean search finds.

@@ -1,67 +1,64 @@
 Loop design from measured blocks
 ================================
 
-The loop is designed from the oscillator gain that the ring and V-I bench measures, not from the
-plan's estimate. All figures here are from the schematic, from the vco and loop benches of the
-sign-off run of this tree, unless a line says otherwise.
+The loop is designed from the blocks as the model bench measures them, not from the plan's
+estimates. Every figure here is from the schematic, from the model bench of this tree run with
+`signoff sim` at tt, ss and ff, unless a line names another run. The model bench runs each
+block's own testbench on the sign-off netlist and fits the real-number model to it.
 
 Oscillator
 ----------
 
-Each band is a line through the pinned point of the V-I converter. The measured ends of the
-lock window at tt are:
+Each band is a line through the pinned point of the V-I converter. The fitted lines at tt are:
 
 .. list-table::
    :header-rows: 1
 
    * - Band
-     - f at vc = 0.25 V (GHz)
-     - f at vc = 0.45 V (GHz)
+     - Gain (GHz/V)
      - V0 (V)
    * - 0
-     - 2.51
-     - 5.70
+     - 15.3
      - 0.092
    * - 1
-     - 3.11
-     - 6.98
+     - 18.6
      - 0.089
    * - 2
-     - 3.71
-     - 8.16
-     - 0.083
+     - 21.5
+     - 0.084
    * - 3
-     - 4.28
-     - 9.23
-     - 0.077
+     - 23.9
+     - 0.078
    * - 4
-     - 4.85
-     - 10.21
-     - 0.069
+     - 26.0
+     - 0.070
    * - 5
-     - 5.38
-     - 11.08
-     - 0.061
+     - 27.7
+     - 0.062
    * - 6
-     - 5.90
-     - 11.86
-     - 0.052
+     - 29.1
+     - 0.053
    * - 7
-     - 6.40
-     - 12.53
-     - 0.041
+     - 30.0
+     - 0.042
 
-7 GHz locks in band 3 at vc = 0.358 V at tt. There the gain is 24.7 GHz/V, so Kvco/N at N = 28
-is 0.88 GHz/V against the plan's 1.0 GHz/V, and V0 is 0.077 V against the plan's pin at 0.10 V.
-V0 falls from band 0 to band 7 by 51 mV at tt because the ring's frequency grows more slowly
-than its current at the top of the range, so the upper lines are no longer exact scaled copies.
+The controller's search puts 7 GHz in band 3 at tt, band 7 at ss and band 1 at ff. At the lock
+point the gain is 23.8, 23.9 and 22.8 GHz/V, so Kvco/N at N = 28 is 0.81 to 0.85 GHz/V against
+the plan's 1.0 GHz/V. V0 lies at 0.04 to 0.12 V against the plan's pin at 0.10 V, and it falls
+from band 0 to band 7 because the ring's frequency grows more slowly than its current at the top
+of the range, so the upper lines are not exact scaled copies.
+
+The plan expected the ring to run at about 0.5 GHz at the pinned point. It does not: below the
+knee of each line the ring stops, so the model's F_MIN fits to zero at every corner. Every band
+runs inside the control window (0.25 to 0.45 V) at every corner, which is what the search and
+the loop need.
 
 Corner factors
 --------------
 
 The plan assumed that the slow corner runs at 0.72 and the fast corner at 1.4 times typical at a
-fixed vc. Measured, the factors are milder, because a starved ring's frequency follows its
-current and the current is set by R1 and the bias rather than by the devices.
+fixed vc. The vco bench gives milder factors, because a starved ring's frequency follows its
+current, and the current is set by R1 and the bias rather than by the devices.
 
 .. list-table::
    :header-rows: 1
@@ -69,26 +66,65 @@ current and the current is set by R1 and the bias rather than by the devices.
    * - Point
      - ss / tt
      - ff / tt
-   * - band 3, vc = 0.45 V
-     - 0.84
-     - 1.23
    * - band 7, vc = 0.45 V
      - 0.76
-     - 1.29
+     - 1.30
    * - band 0, vc = 0.25 V
      - 0.83
-     - 1.20
+     - 1.21
 
-The range rows therefore hold with margin at every corner: the lowest band at the bottom of the
-window is 2.08 to 3.03 GHz, the highest band at the top is 9.51 to 16.14 GHz, and adjacent bands
+The range rows hold with margin at every corner. The lowest band at the bottom of the window
+runs at 2.0 to 3.0 GHz, the highest band at the top at 9.2 to 15.8 GHz, and adjacent bands
 overlap by at least 65% of the wider band.
 
 Loop gain
 ---------
 
-The pump delivers Icp R = 36.3 mV at tt, 34.9 mV at ss and 38.3 mV at ff (pump testbench, run
-outside the tree). With Kvco/N = 0.88 GHz/V the open-loop crossover is Icp R Kvco/N / 2 pi =
-5.1 MHz at tt, below the plan's 5.7 MHz, and the closed-loop -3 dB point is about 1.5 times
-that, 7.6 MHz, inside the 5 to 14 MHz rows. These two loop figures are hand estimates from the
-measured block figures. The bandwidth and phase-margin rows are judged by the model bench, which
-is not built yet.
+The pump and filter were scaled together for the jitter budget (R down, Icp, C1 and C2 up by two),
+which keeps Icp R, the zero and the pole. The fitted values are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Icp, up and down (uA)
+     - 60.4, 60.2
+     - 48.0, 48.4
+     - 79.8, 79.3
+   * - R, C1, C2
+     - 600 ohm, 200 pF, 6.60 pF
+     - 720 ohm, 220 pF, 7.26 pF
+     - 480 ohm, 180 pF, 5.94 pF
+   * - Icp R (mV)
+     - 36.2
+     - 34.7
+     - 38.2
+   * - PFD reset pulse, up and down (ps)
+     - 45, 51
+     - 66, 76
+     - 31, 35
+   * - closed-loop bandwidth over every band and N (MHz)
+     - 6.5 to 11.9
+     - 6.0 to 11.9
+     - 7.2 to 13.3
+   * - least phase margin (deg)
+     - 64.0
+     - 63.8
+     - 60.9
+
+The bandwidth is the closed-loop -3 dB point of the phase transfer with the PFD's half-period
+delay, taken in every band at the lock vc of each N that the band serves inside the window.
+The plan's 8.5 MHz at typical lies inside the spread. The upper end is set at ff by the low bands
+at N = 16, where Kvco/N is highest.
+
+Settling after the phase step
+-----------------------------
+
+The type-II loop leaves a slow tail after the 400 ps phase step, with a time constant of about
+70 ns at tt and 120 ns at ss, set by the zero. The transistor loop run therefore stops when the
+model, run from the same start, has settled: its phase error drifts by at most 0.5 ps over a
+20-cycle window, a quarter of the lock row's 2 ps. The note on the CPU time of the closed-loop
+run gives the trajectories behind this choice.

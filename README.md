@@ -1,16 +1,17 @@
 # adaslope
 
-adaslope is an integer-N charge-pump PLL for the ASAP7 predictive 7 nm PDK at 0.7 V. It multiplies a
-250 MHz reference by N = 16, 20, 24 or 28 to make the 4, 5, 6 or 7 GHz transmit clock of a
-half-rate serial link. The IP is delivered as transistor-level SPICE blocks with their
-testbenches.
+adaslope is an integer-N charge-pump PLL for the ASAP7 predictive 7 nm PDK at 0.7 V. It
+multiplies a 250 MHz reference by N = 16, 20, 24 or 28 to make the 4, 5, 6 or 7 GHz transmit
+clock of a half-rate serial link. The IP is delivered as transistor-level SPICE blocks with their
+testbenches, the SystemVerilog controller that starts and supervises the loop, and a real-number
+SystemVerilog model of every analog block.
 
 The oscillator is a three-stage current-starved ring behind a pinned-point V-I converter. A
 follower forces vc across R1, and a mirrored bias current I_R2 is subtracted from the R1 current.
 A 3-bit band code selects R1 and the I_R2 mirror ratio together, so every band's current line
 I = (vc - vc,min)/R1 + I_min passes through one pinned point below the lock window. Each band
 is a scaled copy of its neighbour, and the oscillator gain over N stays close to
-fref/(vc - V0) in every band.
+fref/(vc - V0) in every band, so the loop bandwidth needs no calibration.
 
 ```
  ref 250 MHz ──┬──────────────────────────────────────────────────┐
@@ -21,40 +22,58 @@ fref/(vc - V0) in every band.
                │ fb        [loopfilter] band ^ vbn            │
                │                      [bias]─┘                │
                └──── divm (4..7) <──── div2 <──── div2 <──────┘
+
+ controller (reference clock): registers, sequencer OFF > BIAS > PRESET > SEARCH > CLOSE > TRACK,
+ feedback edge counter, lock detector; drives en, rstb, preset, band, nsel, trim and bypass
 ```
 
 ## Results
 
-All figures are from the schematic (no layout is extracted on ASAP7). "signoff run" names the
-whole sign-off of this tree, whose per-corner figures are in its report. The loop figures are at
-N = 28, 7 GHz.
+Figures marked schematic are from transistor netlists (no layout is extracted on ASAP7), and
+figures marked model are from the real-number model fitted to the block benches at the same
+corner. Each comes from a bench of this tree run with `signoff sim` at tt, ss and ff, the same
+benches and corners that the sign-off runs. The loop figures are at N = 28, 7 GHz. Random jitter
+is an estimate from the ring's simulated impulse sensitivity function and the .noise of every
+source, not a transient noise run, and it leaves out the reference's own noise.
 
-| Figure | Limit | tt | ss | ff | Run |
+| Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| lowest band at vc = 0.25 V | at most 4.0 GHz | 2.51 GHz | 2.08 GHz | 3.03 GHz | vco bench, signoff run |
-| highest band at vc = 0.45 V | at least 7.0 GHz | 12.53 GHz | 9.51 GHz | 16.14 GHz | vco bench, signoff run |
-| least adjacent band overlap | at least 15% | 66.9% | 72.5% | 65.4% | vco bench, signoff run |
-| phase drift, last 20 reference cycles | at most 2 ps | 0.022 ps | 0.140 ps | 0.000 ps | loop bench, signoff run |
-| static phase error | at most 200 ps | 3.3 ps | 14.1 ps | 1.9 ps | loop bench, signoff run |
-| reference spur | at most -32 dBc | -87.6 dBc | -62.5 dBc | -84.2 dBc | loop bench, signoff run |
-| supply power in lock | at most 20 mW (tt) | 1.06 mW | 1.06 mW | 1.15 mW | loop bench, signoff run |
-| initial frequency error of the loop run | under 0.5% | -0.13% | -0.13% | -0.14% | loop bench, signoff run |
-| CPU time of the loop bench | 1200 s at tt | 1642 s | 1525 s | 1686 s | loop bench, signoff run |
-| V-I converter noise at vc, white | 5 nV/rtHz budget | 10.6 nV/rtHz | | | .noise of bias and converter, band 4, vc = 0.35 V, run outside the tree |
+| lowest band at vc = 0.25 V | at most 4.0 GHz | 2.43 GHz | 2.01 GHz | 2.95 GHz | vco, schematic |
+| highest band at vc = 0.45 V | at least 7.0 GHz | 12.16 GHz | 9.18 GHz | 15.80 GHz | vco, schematic |
+| least adjacent band overlap | at least 15% | 66.7% | 72.4% | 65.3% | vco, schematic |
+| closed-loop bandwidth, every band and N | 5 to 14 MHz | 6.5 to 11.9 MHz | 6.0 to 11.9 MHz | 7.2 to 13.3 MHz | model |
+| least phase margin | at least 55 deg | 64.0 deg | 63.8 deg | 60.9 deg | model |
+| lock time from reset release, worst N | at most 10 us | 4.27 us | 4.27 us | 4.27 us | model, with the controller |
+| random jitter, 100 kHz to 100 MHz (estimate) | at most 4.0 ps (stretch 3.5) | 3.05 ps | 2.81 ps | 2.91 ps | model |
+| phase drift, last 20 reference cycles | at most 2 ps | 0.30 ps | 0.39 ps | 0.34 ps | loop, schematic |
+| static phase error | at most 200 ps | 3.0 ps | 9.3 ps | 1.4 ps | loop, schematic |
+| reference spur | at most -32 dBc | -83.2 dBc | -67.6 dBc | -85.6 dBc | loop, schematic |
+| model against transistors, phase step | at most 20% | 0.38% | 1.33% | 0.36% | loop, model and schematic |
+| supply power in lock | at most 20 mW at tt (stretch 14) | 7.65 mW | 7.79 mW | 7.90 mW | loop, schematic |
+| analog area (estimate from fins and capacitors) | stretch 8000 um2 | 25066 um2 | | | model bench |
+| logic bench cases, failed of run | 0 failed, at least 6 run | 0 of 34 | | | logic, model with the controller |
+| unknown outputs after reset | 0 | 0 | | | logic, Icarus |
+| CPU time of the loop bench | 1200 s at tt | 1164 s | 1274 s | 947 s | loop |
 
-The loop locks in band 3 at tt, band 6 at ss and band 2 at ff, from a 400 ps phase step. Its
-CPU time at tt misses the 20 minute target (see the note on the CPU time of the closed-loop
-run). The V-I converter misses its noise budget by about a factor of two (see the note on V-I
-converter noise). The bandwidth, phase margin, lock time, jitter, duty cycle, model agreement,
-logic and flow rows need benches that are not built yet. Every row that is not met stands, with
-its reason, in the pending list of the sign-off configuration.
+The jitter splits by source as follows (ps rms, model bench).
 
-The plots below come from `make plots`. The tuning curves rerun the vco bench netlist of the
-sign-off run at tt with five vc points a band, and the lock transient is the tt loop run of the
-same sign-off.
+| Source | tt | ss | ff |
+|---|---|---|---|
+| ring | 2.20 | 1.73 | 2.16 |
+| V-I converter and bias | 1.85 | 1.78 | 1.79 |
+| filter resistor | 1.00 | 1.29 | 0.76 |
+| charge pump | 0.20 | 0.26 | 0.15 |
+| total | 3.05 | 2.81 | 2.91 |
+
+Rows that are not met yet, and parts that are not built yet, stand with their reasons in the
+pending list of the sign-off configuration, signoff/pending: the duty-cycle bench under mismatch,
+the controller's OpenROAD flow, and the temperature drift of the pinned point. The area row is a
+stretch row and is missed, because the 200 pF integrating capacitor alone is estimated at about
+20,000 um2.
 
 ![tuning curves](doc/tuning_curves.png)
 ![lock transient](doc/lock_transient.png)
+![phase noise by source](doc/phase_noise.png)
 
 ## Use
 
@@ -68,17 +87,21 @@ make test
 ```
 
 Both need the `signoff` command, which is not part of this repository and must be installed on
-the machine, with ngspice 45 built with OSDI and KLU, the ASAP7 PDK under $PDK_ROOT, and Python 3.11
-with numpy, scipy, matplotlib and pytest. Only a last line of `SIGNOFF PASS` from `signoff run`
-means signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+the machine, with ngspice 45 built with OSDI and KLU, the ASAP7 PDK under $PDK_ROOT, Icarus
+Verilog 12 or later, and Python 3.11 with numpy, scipy, matplotlib and pytest. Only a last line
+of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failure is
+on the pending list.
 
 Other targets:
 
 | Target | Runs |
 |---|---|
 | `make vco` | ring and V-I converter bench at tt, every band at vc = 0.25 and 0.45 V |
+| `make model` | block benches, model fit, loop analysis, cold starts around the controller and the noise budget at tt |
+| `make logic` | the self-checking controller bench and the reset test in Icarus |
+| `make params` | the model's parameter files model/params/{tt,ss,ff}.sv, from the model bench at each corner |
 | `make behav` | the behavioural closed loop at 7 GHz (a design aid, not signed off) |
-| `make plots` | the tuning curves and the lock transient in doc/, from the last `make vco` and `make loop` |
+| `make plots` | the plots in doc/, from the last `make vco`, `make loop` and `make model` |
 
 ## Blocks
 
@@ -94,10 +117,52 @@ Other targets:
 | divm | clk nsel0 nsel1 rstb out vdd vss | static divide-by-(4 + nsel) |
 | clkbuf | in ref bypass out vdd vss | bypass mux and inverter chain into 20 fF |
 
-Each cell was sized with its own testbench at tt, ss and ff before it joined the loop. Those
-testbenches were run outside the tree and are not kept. The design notes give their figures,
-which are all from the schematic.
-
 circuits/adaslope_core.sp wires the blocks (adaslope_vco holds the oscillator and its loads,
 adaslope_core the whole loop). Every resistor and capacitor scales with the corner parameters
 rscale and cscale, and every net carries a wire capacitor scaled by the deck parameter wire.
+The model bench measures every block on the sign-off netlist at each corner (oscillator in every
+band at three vc points, pump currents over the window and through the preset tie, PFD reset
+pulse, an AC fit of the loop filter, and the divider chain at all four codes at the corner's
+highest ring frequency), and doc/loop_design.rst gives the loop designed from those figures.
+
+## Controller
+
+The controller in rtl/ runs on the reference clock. Its registers are written through a
+synchronous port (addr[3:0], wdata[7:0], we, rdata[7:0]).
+
+| Addr | Register | Bits |
+|---|---|---|
+| 0 | CTRL | 0 enable (reset 1), 1 power_down, 2 bypass, 3 open_loop, 4 auto_recal |
+| 1 | DIV | 1:0 nsel (reset from div_strap) |
+| 2 | BAND | 2:0 band value, 7 override |
+| 3 | PUMP | 2:0 pump trim (reset 4) |
+| 4 | STATUS | 0 lock, 1 lock_lost (sticky, write 1 to clear), 2 cal_done, 3 cal_fail, 6:4 band in use |
+
+After reset release the sequencer enables the bias for 128 cycles, ties vc to VDD/2 for 256
+cycles, and searches the band with the tie held: a binary search over the three band bits and a
+fourth count at the chosen band, each count 64 reference cycles of feedback edges after a
+16-cycle wait. cal_fail is set when the fourth count is 98 or more or 51 or less, because the
+target then lies outside the 0.25 to 0.45 V window at the worst corner, and the sequencer then
+waits with the tie held. Otherwise the tie is released and the loop tracks, with lock flagged
+after four 64-cycle windows whose accumulated count error stays within one count. An error of
+two counts clears lock and sets lock_lost, and with auto_recal set the sequencer starts again
+at PRESET. A write that changes nsel restarts the sequencer at PRESET with the new ratio. The
+feedback edges are counted by a Gray counter in the feedback clock domain, captured on the
+falling reference edge, so that the sample falls half a period away from the feedback edges in
+lock.
+
+## Model
+
+model/ holds one real-number SystemVerilog module for each analog block and adaslope_core_model,
+which wires them with the ports of adaslope_core (refclk for ref, and a real vc). The parameters
+of a corner are the package in model/params/CORNER.sv, written by the model bench and copied by
+`make params`. model/README.md lists the modules and their equations.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| doc/design_review.rst | the findings of the plan's reviews, their fixes and the tests that cover them |
+| doc/loop_design.rst | the loop designed from the measured blocks, and where the measured figures differ from the plan |
+| doc/cpu_time.rst | CPU time of every bench and corner in the sign-off run |
+| doc/notes/ | one note for each design failure met, with its cause and fix |
