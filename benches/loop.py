@@ -23,7 +23,7 @@ SPUR_CYCLES = 40
 SEARCH_STEPS = 4
 
 # the transistor run ends once the model's phase error has drifted by at most a quarter of the
-# lock row's 2 ps over a whole window, which the model reaches near 550 ns at tt and 700 ns at ss
+# lock row's 2 ps over a whole window, which the model reaches near 560 ns at tt and 670 ns at ss
 MODEL_CYCLES = 200
 SETTLED_DRIFT = 0.5e-12
 

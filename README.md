@@ -31,8 +31,9 @@ fref/(vc - V0) in every band, so the loop bandwidth needs no calibration.
 
 Figures marked schematic are from transistor netlists (no layout is extracted on ASAP7), and
 figures marked model are from the real-number model fitted to the block benches at the same
-corner. Each comes from a bench of this tree run with `signoff sim` at tt, ss and ff, the same
-benches and corners that the sign-off runs. The loop figures are at N = 28, 7 GHz. Random jitter
+corner. Each comes from a bench of this tree run with `signoff sim` at tt, ss and ff, and the
+clean-clone sign-off run of the same tree gave the same figures. The CPU times are those of the
+sign-off run (doc/cpu_time.rst). The loop figures are at N = 28, 7 GHz. Random jitter
 is an estimate from the ring's simulated impulse sensitivity function and the .noise of every
 source, not a transient noise run, and it leaves out the reference's own noise.
 
@@ -53,7 +54,7 @@ source, not a transient noise run, and it leaves out the reference's own noise.
 | analog area (estimate from fins and capacitors) | stretch 8000 um2 | 25066 um2 | | | model bench |
 | logic bench cases, failed of run | 0 failed, at least 6 run | 0 of 34 | | | logic, model with the controller |
 | unknown outputs after reset | 0 | 0 | | | logic, Icarus |
-| CPU time of the loop bench | 1200 s at tt | 1164 s | 1274 s | 947 s | loop |
+| CPU time of the loop bench | 1200 s at tt | 1152 s | 1286 s | 929 s | loop, sign-off run |
 
 The jitter splits by source as follows (ps rms, model bench).
 
