@@ -1,10 +1,9 @@
-import argparse
 import re
 
 import numpy as np
 
-from spice import SimulationError, bench, controls, environment, preamble, run, wave
-from oscillator import bits, frequencies
+from spice import SimulationError, controls, preamble, run, wave
+from oscillator import bits
 
 from measure.noise import (
     budget,
@@ -448,107 +447,3 @@ def write_spectra(path, sources, linear):
     rows = [" ".join(["frequency", *sources])]
     rows += [" ".join(f"{value:.6e}" for value in row) for row in np.column_stack(columns)]
     path.write_text("\n".join(rows) + "\n")
-
-
-# stand-alone run at a given band, for design work
-
-def pump_current(env, vc):
-    """Mean of the up and down currents at vc, trim at its reset code."""
-    lines = [preamble(env, "adaslope noise pump current"), ".param upon=1 dnon=0"]
-    lines += controls([("up", "{upon*vdd}"), ("upb", "{(1-upon)*vdd}"), ("dn", "{dnon*vdd}"),
-                       ("dnb", "{(1-dnon)*vdd}"), ("preset", 0), ("trim0", 0), ("trim1", 0), ("trim2", "{vdd}")])
-    lines += [
-        "vsupply vdd 0 {vdd}",
-        "xcp up upb dn dnb preset trim0 trim1 trim2 vc vdd 0 chargepump",
-        f"vhold hold 0 {vc:.6f}",
-        "rsense hold vc 1",
-        ".options rshunt=1e9",
-        ".control",
-        "op",
-        "echo \"upcurrent = $&i(vhold)\"",
-        "alterparam upon=0",
-        "alterparam dnon=1",
-        "reset",
-        "op",
-        "echo \"downcurrent = $&i(vhold)\"",
-        ".endc",
-        ".end",
-        "",
-    ]
-    text = run("\n".join(lines), env["folder"], "pumpcurrent")
-    values = dict(re.findall(r"^(upcurrent|downcurrent) = (\S+)", text, re.MULTILINE))
-    if len(values) != 2:
-        raise SimulationError("pumpcurrent: an operating point printed no current")
-    return 0.5 * (abs(float(values["upcurrent"])) + abs(float(values["downcurrent"])))
-
-
-def filter_values(env):
-    """R, C1 and C2 of the loop filter from its impedance at 1 kHz and 1 GHz."""
-    lines = [preamble(env, "adaslope noise filter")]
-    lines += [
-        "iin 0 vc dc 0 ac 1",
-        "xlf vc 0 loopfilter",
-        "cw_vc vc 0 {2f*cscale*wire}",
-        ".control",
-    ]
-    for name, frequency in (("low", 1e3), ("high", 1e9)):
-        lines += [
-            f"ac lin 1 {frequency:g} {frequency:g}",
-            f"let {name}re = real(v(vc))",
-            f"let {name}im = imag(v(vc))",
-            f"echo \"{name}re = $&{name}re\"",
-            f"echo \"{name}im = $&{name}im\"",
-        ]
-    lines += [".endc", ".end", ""]
-    text = run("\n".join(lines), env["folder"], "filter")
-    values = {key: float(value) for key, value in re.findall(r"^(\w+(?:re|im)) = (\S+)", text, re.MULTILINE)}
-    if len(values) != 4:
-        raise SimulationError("filter: an ac point printed no impedance")
-    low = complex(values["lowre"], values["lowim"])
-    high = 1 / complex(values["highre"], values["highim"])
-    total = -1 / (2 * np.pi * 1e3 * low.imag)
-    c2 = high.imag / (2 * np.pi * 1e9)
-    return 1 / high.real, total - c2, c2
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--band", type=int, required=True)
-    parser.add_argument("--vc", type=float, required=True, help="first guess of the 7 GHz lock point")
-    args = parser.parse_args()
-    env = environment()
-
-    # 7 GHz lock point and gain on the band
-    vc = args.vc
-    for attempt in range(3):
-        low, high = frequencies(env, [(args.band, vc - 0.01), (args.band, vc + 0.01)], f"lockpoint{attempt}")
-        if not 0 < low < high:
-            raise SimulationError(f"band {args.band} does not tune around {vc} V ({low:.4g}, {high:.4g} Hz)")
-        slope = (high - low) / 0.02
-        guess, vc = vc, vc - 0.01 + (TARGET - low) / slope
-        if abs(vc - guess) < 0.005:
-            break
-    r, c1, c2 = filter_values(env)
-    loop = {
-        "icp_a": pump_current(env, vc),
-        "r_ohm": r,
-        "c1_f": c1,
-        "c2_f": c2,
-        "kvco_hz_per_v": slope,
-        "n": 28,
-        "fref_hz": 250e6,
-        "band": args.band,
-        "vc_v": vc,
-    }
-    for key, value in loop.items():
-        print(f"loop_{key} = {value:.6g}")
-    details = {}
-    result = jitter_budget(env, loop, details)
-    for key, value in details.items():
-        print(f"{key} = {value:.6g}")
-    for key, value in result.items():
-        print(f"rj_{key}_ps = {1e12 * value:.3f}")
-
-
-if __name__ == "__main__":
-    bench(main, "noise")

@@ -33,7 +33,7 @@ Figures marked schematic are from transistor netlists (no layout is extracted on
 figures marked model are from the real-number model fitted to the block benches at the same
 corner. Each comes from a bench of this tree run with `signoff sim` at tt, ss and ff, and the
 clean-clone sign-off run of the same tree gave the same figures. The CPU times are those of the
-sign-off run (doc/cpu_time.rst). The loop figures are at N = 28, 7 GHz. Random jitter
+sign-off run, listed in CPU time of the sign-off. The loop figures are at N = 28, 7 GHz. Random jitter
 is an estimate from the ring's simulated impulse sensitivity function and the .noise of every
 source, not a transient noise run, and it leaves out the reference's own noise.
 
@@ -89,7 +89,7 @@ make test
 
 Both need the `signoff` command, which is not part of this repository and must be installed on
 the machine, with ngspice 45 built with OSDI and KLU, the ASAP7 PDK under $PDK_ROOT, Icarus
-Verilog 12 or later, and Python 3.11 with numpy, scipy, matplotlib and pytest. Only a last line
+Verilog 13, and Python 3.11 with numpy, scipy, matplotlib and pytest. Only a last line
 of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failure is
 on the pending list.
 
@@ -102,7 +102,7 @@ Other targets:
 | `make logic` | the self-checking controller bench and the reset test in Icarus |
 | `make params` | the model's parameter files model/params/{tt,ss,ff}.sv, from the model bench at each corner |
 | `make behav` | the behavioural closed loop at 7 GHz (a design aid, not signed off) |
-| `make plots` | the plots in doc/, from the last `make vco`, `make loop` and `make model` |
+| `make plots` | the plots in doc/: phase noise by source from model bench runs at every corner, the lock transient and tuning curves from the last `make loop` and `make vco` |
 
 ## Blocks
 
@@ -124,7 +124,8 @@ rscale and cscale, and every net carries a wire capacitor scaled by the deck par
 The model bench measures every block on the sign-off netlist at each corner (oscillator in every
 band at three vc points, pump currents over the window and through the preset tie, PFD reset
 pulse, an AC fit of the loop filter, and the divider chain at all four codes at the corner's
-highest ring frequency), and doc/loop_design.rst gives the loop designed from those figures.
+highest ring frequency), and Loop design from measured blocks gives the loop designed from
+those figures.
 
 ## Controller
 
@@ -157,13 +158,13 @@ lock.
 model/ holds one real-number SystemVerilog module for each analog block and adaslope_core_model,
 which wires them with the ports of adaslope_core (refclk for ref, and a real vc). The parameters
 of a corner are the package in model/params/CORNER.sv, written by the model bench and copied by
-`make params`. model/README.md lists the modules and their equations.
+`make params`. The model's own README lists the modules and their equations.
 
 ## Documents
 
-| Document | Contents |
-|---|---|
-| doc/design_review.rst | the findings of the plan's reviews, their fixes and the tests that cover them |
-| doc/loop_design.rst | the loop designed from the measured blocks, and where the measured figures differ from the plan |
-| doc/cpu_time.rst | CPU time of every bench and corner in the sign-off run |
-| doc/notes/ | one note for each design failure met, with its cause and fix |
+| Document | File | Contents |
+|---|---|---|
+| Design review | doc/design_review.rst | the findings of the plan's reviews, their fixes and the tests that cover them |
+| Loop design from measured blocks | doc/loop_design.rst | the loop designed from the measured blocks, and where the measured figures differ from the plan |
+| CPU time of the sign-off | doc/cpu_time.rst | CPU time of every bench and corner in the sign-off run |
+| Design notes | doc/notes/ | one note for each design failure met, with its cause and fix |
