@@ -73,7 +73,7 @@ from the block and model benches and the logic bench run at each corner with `si
        run). The sequencer holds PRESET for 256 cycles and the tie until CLOSE. The model
        bench's cold start from vc = 0 picks the same band at N = 28 as a start precharged to
        the preset voltage, at every corner. The short preset bench at ss with the open tie's
-       leakage is not built yet.
+       leakage is not built yet and stands in the pending list.
    * - 6
      - ff, N = 16: band search ends in band 0 on band 1's count and raises a false cal_fail.
      - A three-step binary search never counts band 0.
