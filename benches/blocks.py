@@ -318,7 +318,15 @@ def measure_blocks(env):
             f"divider chain at {top / 1e9:.3f} GHz miscounts: "
             + ", ".join(f"code {code} counted {counts} against {4 * (4 + code)}" for code, counts in bad.items())
         )
-    params = {
+    params = model_params(env, pfd, pump, lf, osc, float(np.mean(divider["delay"])))
+    details = {"oscillator": measured, "bands": osc["bands"], "pump": pump, "pfd": pfd, "filter": lf,
+               "divider": divider, "f_top": top}
+    return params, details
+
+
+def model_params(env, pfd, pump, lf, osc, divider_delay):
+    """The model's parameters from the PFD, pump, filter and oscillator fits of one corner."""
+    return {
         "corner": env["corner"], "vdd": env["vdd"],
         "pfd_reset_up": pfd["reset_up"], "pfd_reset_dn": pfd["reset_dn"], "pfd_dn_skew": pfd["dn_skew"],
         "pump_vc": PUMP_VC,
@@ -332,11 +340,8 @@ def measure_blocks(env):
         "gain": [band["gain"] for band in osc["bands"]],
         "knee": [band["knee"] for band in osc["bands"]],
         "v0": [band["v0"] for band in osc["bands"]],
-        "divider_delay": float(np.mean(divider["delay"])),
+        "divider_delay": divider_delay,
     }
-    details = {"oscillator": measured, "bands": osc["bands"], "pump": pump, "pfd": pfd, "filter": lf,
-               "divider": divider, "f_top": top}
-    return params, details
 
 
 def band_function(name, values):

@@ -59,27 +59,12 @@ def model_params(env, band, values, tuning):
     bands a line through 0.30 and 0.40 V. The ring supply and the divider delay do not enter
     the phase-step response, so they are left at zero.
     """
-    pump = blocks.pump_block(env)
-    pfd = blocks.pfd_block(env)
-    lf = blocks.filter_block(env)
     lines = [band_line([0.30, 0.40], values[2 * code:2 * code + 2], 0.0) for code in range(8)]
     vc, gain = curve_point([point[0] for point in tuning], [point[1] for point in tuning], TARGET)
     lines[band] = {"gain": gain, "knee": vc - TARGET / gain, "v0": vc - TARGET / gain}
-    return {
-        "corner": env["corner"], "vdd": env["vdd"],
-        "pfd_reset_up": pfd["reset_up"], "pfd_reset_dn": pfd["reset_dn"], "pfd_dn_skew": pfd["dn_skew"],
-        "pump_vc": blocks.PUMP_VC,
-        "pump_up": pump["up"], "pump_up_slope": pump["up_slope"],
-        "pump_dn": pump["down"], "pump_dn_slope": pump["down_slope"],
-        "pump_leak": pump["leak"], "pump_leak_slope": pump["leak_slope"],
-        "preset_v": pump["preset_v"], "preset_r": pump["preset_r"],
-        "filter_r": lf["r"], "filter_c1": lf["c1"], "filter_c2": lf["c2"],
-        "f_min": 0.0, "osc_supply": 0.0, "osc_supply_per_hz": 0.0,
-        "gain": [line["gain"] for line in lines],
-        "knee": [line["knee"] for line in lines],
-        "v0": [line["v0"] for line in lines],
-        "divider_delay": 0.0,
-    }
+    oscillator = {"f_min": 0.0, "osc_supply": 0.0, "osc_supply_per_hz": 0.0, "bands": lines}
+    return blocks.model_params(env, blocks.pfd_block(env), blocks.pump_block(env), blocks.filter_block(env),
+                               oscillator, 0.0)
 
 
 def loop_deck(env, band, vc, ref_delay, stop, title):

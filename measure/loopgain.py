@@ -22,13 +22,19 @@ def _loop(loop):
     return values
 
 
+def filter_impedance(loop, frequency):
+    """Impedance at vc of R in series with C1, with C2 across."""
+    p = _loop(loop)
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    series = p["r_ohm"] * p["c1_f"]
+    return (1 + s * series) / (s * (p["c1_f"] + p["c2_f"] + s * series * p["c2_f"]))
+
+
 def open_loop(loop, frequency):
     """Open-loop phase gain Icp Z(s) Kvco / (N s), with the detector's half-period delay if fref_hz is set."""
     p = _loop(loop)
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    series = p["r_ohm"] * p["c1_f"]
-    impedance = (1 + s * series) / (s * (p["c1_f"] + p["c2_f"] + s * series * p["c2_f"]))
-    gain = p["icp_a"] * p["kvco_hz_per_v"] * impedance / (p["n"] * s)
+    gain = p["icp_a"] * p["kvco_hz_per_v"] * filter_impedance(p, frequency) / (p["n"] * s)
     if p["fref_hz"] is not None:
         gain = gain * np.exp(-s / (2 * p["fref_hz"]))
     return gain

@@ -1,5 +1,6 @@
 import numpy as np
 
+from . import loopgain
 from ._check import increasing, number, series
 
 BOLTZMANN = 1.380649e-23
@@ -177,10 +178,7 @@ def frequencies(f):
 
 
 def filter_impedance(f, loop):
-    loop = loop_parameters(loop)
-    s = 2j * np.pi * frequencies(f)
-    series_branch = loop["r_ohm"] + 1 / (s * loop["c1_f"])
-    return 1 / (1 / series_branch + s * loop["c2_f"])
+    return loopgain.filter_impedance(loop_parameters(loop), frequencies(f))
 
 
 def open_loop(f, loop, delay=None):
@@ -188,7 +186,7 @@ def open_loop(f, loop, delay=None):
     loop = loop_parameters(loop)
     s = 2j * np.pi * frequencies(f)
     delay = 0.5 / loop["fref_hz"] if delay is None else number(delay, "delay")
-    return loop["icp_a"] * loop["kvco_hz_per_v"] * filter_impedance(f, loop) * np.exp(-s * delay) / (loop["n"] * s)
+    return loopgain.open_loop(dict(loop, fref_hz=None), f) * np.exp(-s * delay)
 
 
 def transfers(f, loop, delay=None):
