@@ -62,6 +62,12 @@ Npresetlow presetlow preset vss vss nmos_rvt l=40n nfin=95 ; on-resistance match
 rpresethigh presethigh vc {250*rscale} ; with the switches, 240 ohm or less seen from vc
 rpresetlow vc presetlow {250*rscale}
 
+* pump hold
+* the pfd keeps steering while preset ties vc, and 60 uA through the tie moved vc by 11 mV at ss,
+* so both mirror gates are pulled off for as long as preset is asserted
+Npumpholdp pbias presetb vdd vdd pmos_rvt l=20n nfin=4 ; outruns the 40 uA that the trim units sink from pbias
+Npumpholdn nbias preset vss vss nmos_rvt l=20n nfin=4 ; outruns the replica current into nbias
+
 * wire loads
 cw_quarter quarter vss {0.15f*cscale*wire}
 cw_biasp biasp vss {0.15f*cscale*wire}

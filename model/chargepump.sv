@@ -16,15 +16,16 @@ module adaslope_chargepump_model
   // trim units of 2, 4 and 8 fins beside a base of 17, against 25 fins at code 4
   always @* scale = (17.0 + 2.0 * trim[0] + 4.0 * trim[1] + 8.0 * trim[2]) / 25.0;
 
-  // I(vc) = I(PUMP_VC) + slope * (vc - PUMP_VC) for each switch that conducts
+  // I(vc) = I(PUMP_VC) + slope * (vc - PUMP_VC) for each switch that conducts, and preset
+  // holds both mirrors off, so up and dn carry nothing while the tie is closed
   always @* begin
     current = PUMP_LEAK - PUMP_LEAK_SLOPE * PUMP_VC;
     conductance = -PUMP_LEAK_SLOPE;
-    if (up) begin
+    if (up && !preset) begin
       current += scale * (PUMP_UP - PUMP_UP_SLOPE * PUMP_VC);
       conductance += -scale * PUMP_UP_SLOPE;
     end
-    if (dn) begin
+    if (dn && !preset) begin
       current -= scale * (PUMP_DN - PUMP_DN_SLOPE * PUMP_VC);
       conductance += scale * PUMP_DN_SLOPE;
     end
