@@ -1,4 +1,4 @@
-.subckt div2 clk q qb vdd vss
+.subckt div2 clk q qb vdd vss stage_wire=1
 * clock level as a fraction of the supply
 bx x vss v = max(0, min(1, v(clk,vss)/v(vdd,vss)))
 

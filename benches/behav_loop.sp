@@ -1,6 +1,6 @@
 adaslope behavioural closed loop at 7 GHz
 
-.param vdd=0.7 rscale=1 cscale=1 wire=1
+.param vdd=0.7 rscale=1 cscale=1 wire=1 wire_ring=1 wire_vi=1 wire_tspc=1
 
 .include ../circuits/adaslope_core.sp
 .include ../behav/pfd.sp

@@ -247,18 +247,19 @@ def divider_deck(env, clock, stop):
         f"vclock clocksource 0 pulse(0 {{vdd}} 0.1n {0.3 * period:.4e} {0.3 * period:.4e} "
         f"{0.2 * period:.4e} {period:.6e})",
         "rclock clocksource clk 1k",
-        "cw_clk clk 0 {2f*cscale*wire}",
+        "cw_clk clk 0 {2f*cscale*wire*wire_ring}",
         f"vrstb rstbsource 0 pwl(0 0 {DIVIDER_RELEASE:.3e} 0 {DIVIDER_RELEASE + 20e-12:.3e} {{vdd}})",
         "rrstb rstbsource rstb 1k",
     ]
     lines += controls([("nsel0", "{select0*vdd}"), ("nsel1", "{select1*vdd}"), ("en", "{vdd}"), ("refload", 0)])
     lines += [
-        "xd2a clk d2a d2ab vdd 0 div2",
+        "xd2a clk d2a d2ab vdd 0 div2 stage_wire={wire_tspc}",
         "xd2b d2a d2b d2bb vdd 0 div2",
         "xdm d2b nsel0 nsel1 rstb fb vdd 0 divm",
         "xpfd refload fb en up upb dn dnb vdd 0 pfd",
     ]
-    lines += [f"cw_{net} {net} 0 {{1f*cscale*wire}}" for net in ("d2a", "d2ab", "d2b", "d2bb", "fb")]
+    lines += [f"cw_{net} {net} 0 {{1f*cscale*wire*wire_tspc}}" for net in ("d2a", "d2ab")]
+    lines += [f"cw_{net} {net} 0 {{1f*cscale*wire}}" for net in ("d2b", "d2bb", "fb")]
     lines += [
         ".options method=trap rshunt=1e9",
         "",

@@ -89,7 +89,7 @@ def kick_deck(env, loop, period, kicks):
         "cw_vc vc 0 {2f*cscale*wire}",
         "xvco vc band0 band1 band2 en ref bypass d2a out vdd 0 adaslope_vco",
         "xd2b d2a d2b d2bb vdd 0 div2",
-        "cw_d2a d2a 0 {1f*cscale*wire}",
+        "cw_d2a d2a 0 {1f*cscale*wire*wire_tspc}",
         "cw_d2b d2b 0 {1f*cscale*wire}",
         "cload out 0 {20f*cscale}",
     ]
@@ -263,8 +263,8 @@ def converter_deck(env, loop, analysis):
         "xring vp vn ring1 ring2 ring3 vdd 0 ring",
         "cw_vbn vbn 0 {1f*cscale*wire}",
         "cw_vbp vbp 0 {1f*cscale*wire}",
-        "cw_vp vp 0 {1f*cscale*wire}",
-        "cw_vn vn 0 {1f*cscale*wire}",
+        "cw_vp vp 0 {1f*cscale*wire*wire_vi}",
+        "cw_vn vn 0 {1f*cscale*wire*wire_vi}",
 
         # equal weight on the two starving currents, each referred to vc through its own gain
         "eprobe probehalf 0 vn 0 {0.5/gainn}",

@@ -31,7 +31,7 @@ def deck(env, points, title):
         "cw_vc vc 0 {2f*cscale*wire}",
         "xvco vc band0 band1 band2 en ref bypass d2a out vdd 0 adaslope_vco",
         "xd2b d2a d2b d2bb vdd 0 div2",
-        "cw_d2a d2a 0 {1f*cscale*wire}",
+        "cw_d2a d2a 0 {1f*cscale*wire*wire_tspc}",
         "cw_d2b d2b 0 {1f*cscale*wire}",
         "cload out 0 {20f*cscale}",
         ".ic v(xvco.ring1)=0 v(xvco.ring2)={vdd}",

@@ -37,16 +37,36 @@ def environment():
     }
 
 
+# every wire load multiplies in wire, and the loads of the ring nodes, the V-I output and the
+# first divider stage also multiply in their own factor
+WIRE_FACTORS = ("wire", "wire_ring", "wire_vi", "wire_tspc")
+
+
+def header_params(text):
+    """Names of the parameters that a corner header sets."""
+    names = set()
+    for line in text.splitlines():
+        fields = line.split(None, 1)
+        if len(fields) == 2 and fields[0].lower() == ".param":
+            names.update(name.lower() for name in re.findall(r"(\w+)\s*=", fields[1]))
+    return names
+
+
 def preamble(env, title):
     """Title line and includes shared by every deck of a bench."""
-    return "\n".join([
+    # a later .param overrides an earlier one in ngspice, so a wire factor that the header sets
+    # (signoff sim --at wire=2) must not be set again here
+    given = header_params(Path(env["header"]).read_text())
+    defaults = [f"{name}=1" for name in WIRE_FACTORS if name not in given]
+    lines = [
         title,
         f'.include "{env["header"]}"',
         f'.include "{env["netlist"]}"',
         f'.include "{ROOT / "circuits" / "adaslope_core.sp"}"',
-        ".param wire=1",
-        "",
-    ])
+    ]
+    if defaults:
+        lines.append(".param " + " ".join(defaults))
+    return "\n".join(lines + [""])
 
 
 def controls(values):

@@ -6,18 +6,18 @@ xvi vc band0 band1 band2 en vbn vp vn vdd vss viconv
 xring vp vn ring1 ring2 ring3 vdd vss ring
 
 * ring loads
-xd2a ring1 d2a d2ab vdd vss div2
+xd2a ring1 d2a d2ab vdd vss div2 stage_wire={wire_tspc}
 xbuf ring2 ref bypass out vdd vss clkbuf
 
 * wire loads
-cw_ring1 ring1 vss {2f*cscale*wire}
-cw_ring2 ring2 vss {2f*cscale*wire}
-cw_ring3 ring3 vss {2f*cscale*wire}
+cw_ring1 ring1 vss {2f*cscale*wire*wire_ring}
+cw_ring2 ring2 vss {2f*cscale*wire*wire_ring}
+cw_ring3 ring3 vss {2f*cscale*wire*wire_ring}
 cw_vbn vbn vss {1f*cscale*wire}
 cw_vbp vbp vss {1f*cscale*wire}
-cw_vp vp vss {1f*cscale*wire}
-cw_vn vn vss {1f*cscale*wire}
-cw_d2ab d2ab vss {1f*cscale*wire}
+cw_vp vp vss {1f*cscale*wire*wire_vi}
+cw_vn vn vss {1f*cscale*wire*wire_vi}
+cw_d2ab d2ab vss {1f*cscale*wire*wire_tspc}
 .ends adaslope_vco
 
 .subckt adaslope_core ref en rstb preset band0 band1 band2 nsel0 nsel1 trim0 trim1 trim2 bypass vc fb out vdd vss
@@ -42,7 +42,7 @@ cw_up up vss {1f*cscale*wire}
 cw_upb upb vss {1f*cscale*wire}
 cw_dn dn vss {1f*cscale*wire}
 cw_dnb dnb vss {1f*cscale*wire}
-cw_d2a d2a vss {1f*cscale*wire}
+cw_d2a d2a vss {1f*cscale*wire*wire_tspc}
 cw_d2b d2b vss {1f*cscale*wire}
 cw_d2bb d2bb vss {1f*cscale*wire}
 cw_out out vss {1f*cscale*wire}

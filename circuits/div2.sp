@@ -1,4 +1,4 @@
-.subckt div2 clk q qb vdd vss
+.subckt div2 clk q qb vdd vss stage_wire=1
 
 * clk drives four single-fin gates only, because every fin here loads a ring node
 
@@ -25,10 +25,10 @@ Nqbn qb q vss vss nmos_rvt l=20n nfin=1 ; qb carries wire only
 Nqbp qb q vdd vdd pmos_rvt l=20n nfin=1 ; qb carries wire only
 
 * wire loads
-Cw_latch_mid latch_mid vss {0.15f*cscale*wire}
-Cw_latch latch vss {0.15f*cscale*wire}
-Cw_eval eval vss {0.15f*cscale*wire}
-Cw_eval_mid eval_mid vss {0.15f*cscale*wire}
-Cw_state state vss {0.15f*cscale*wire}
-Cw_state_mid state_mid vss {0.15f*cscale*wire}
+Cw_latch_mid latch_mid vss {0.15f*cscale*wire*stage_wire}
+Cw_latch latch vss {0.15f*cscale*wire*stage_wire}
+Cw_eval eval vss {0.15f*cscale*wire*stage_wire}
+Cw_eval_mid eval_mid vss {0.15f*cscale*wire*stage_wire}
+Cw_state state vss {0.15f*cscale*wire*stage_wire}
+Cw_state_mid state_mid vss {0.15f*cscale*wire*stage_wire}
 .ends div2

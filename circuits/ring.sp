@@ -22,8 +22,8 @@ Nns1_7 sn1 vn vss vss nmos_rvt l=20n nfin=40
 Nns1_8 sn1 vn vss vss nmos_rvt l=20n nfin=40
 Nns1_9 sn1 vn vss vss nmos_rvt l=20n nfin=40
 cstage1 out1 vss {20f*cscale} ; sets the charge a node swings, so that at 0.6 mA the bands keep the loop bandwidth within its limits at ss and ff
-cw_sp1 sp1 vss {0.15f*cscale*wire}
-cw_sn1 sn1 vss {0.15f*cscale*wire}
+cw_sp1 sp1 vss {0.15f*cscale*wire*wire_ring}
+cw_sn1 sn1 vss {0.15f*cscale*wire*wire_ring}
 
 * stage 2
 Nps2_1 sp2 vp vdd vdd pmos_rvt l=20n nfin=40 ; nine 40-fin units average the threshold offset and carry the 0.6 mA that the jitter budget needs
@@ -47,8 +47,8 @@ Nns2_7 sn2 vn vss vss nmos_rvt l=20n nfin=40
 Nns2_8 sn2 vn vss vss nmos_rvt l=20n nfin=40
 Nns2_9 sn2 vn vss vss nmos_rvt l=20n nfin=40
 cstage2 out2 vss {20f*cscale} ; sets the charge a node swings, so that at 0.6 mA the bands keep the loop bandwidth within its limits at ss and ff
-cw_sp2 sp2 vss {0.15f*cscale*wire}
-cw_sn2 sn2 vss {0.15f*cscale*wire}
+cw_sp2 sp2 vss {0.15f*cscale*wire*wire_ring}
+cw_sn2 sn2 vss {0.15f*cscale*wire*wire_ring}
 
 * stage 3
 Nps3_1 sp3 vp vdd vdd pmos_rvt l=20n nfin=40 ; nine 40-fin units average the threshold offset and carry the 0.6 mA that the jitter budget needs
@@ -72,11 +72,11 @@ Nns3_7 sn3 vn vss vss nmos_rvt l=20n nfin=40
 Nns3_8 sn3 vn vss vss nmos_rvt l=20n nfin=40
 Nns3_9 sn3 vn vss vss nmos_rvt l=20n nfin=40
 cstage3 out3 vss {20f*cscale} ; sets the charge a node swings, so that at 0.6 mA the bands keep the loop bandwidth within its limits at ss and ff
-cw_sp3 sp3 vss {0.15f*cscale*wire}
-cw_sn3 sn3 vss {0.15f*cscale*wire}
+cw_sp3 sp3 vss {0.15f*cscale*wire*wire_ring}
+cw_sn3 sn3 vss {0.15f*cscale*wire*wire_ring}
 * out3 drives no block, so an inverter with the gate area of the divider's clock input keeps the stages matched
 * a gate with drain, source and bulk tied leaves the model's internal nodes singular at ss and ff
 Nloadn load out3 vss vss nmos_rvt l=20n nfin=2 ; two 1-fin nmos clock gates of div2
 Nloadp load out3 vdd vdd pmos_rvt l=20n nfin=2 ; two 1-fin pmos clock gates of div2
-cw_load load vss {0.15f*cscale*wire}
+cw_load load vss {0.15f*cscale*wire*wire_ring}
 .ends ring

@@ -53,7 +53,10 @@ def cells(text):
                     raise ValueError(f"{where}: capacitor {fields[0]} has no value")
                 current["capacitance"] += _capacitance(fields[3], where)
         elif head.startswith("x"):
-            current["children"].append(fields[-1])
+            names = [field for field in fields[1:] if "=" not in field and field.lower() != "params:"]
+            if not names:
+                raise ValueError(f"{where}: instance {fields[0]} has no subcircuit name")
+            current["children"].append(names[-1])
     return result
 
 

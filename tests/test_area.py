@@ -11,7 +11,7 @@ cw_a a vss {0.15f*cscale*wire}
 .ends leaf
 .subckt top a b vdd vss
 xone a b vdd vss leaf
-xtwo b a vdd vss leaf
+xtwo b a vdd vss leaf scale={wire_tspc}
 cbig a vss {2p*cscale}
 .ends top
 """
