@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 SPICEINIT := build/spiceinit
 CORNERS := tt ss ff
 
-.PHONY: all test unit signoff vco loop model logic params behav plots clean
+.PHONY: all test unit signoff vco loop model logic params behav plots wires crossings clean
 
 all: test
 
@@ -46,14 +46,69 @@ behav: $(SPICEINIT)/.spiceinit
 	mkdir -p build/behav
 	cd build/behav && SPICE_USERINIT_DIR=$(CURDIR)/$(SPICEINIT) ngspice -b $(CURDIR)/benches/behav_loop.sp
 
-# the noise plot runs the model bench at every corner; the others read the last vco and loop runs
+# the noise and tuning plots run the model and vco benches at every corner; the lock plot reads
+# the last loop run
 plots: $(SPICEINIT)/.spiceinit
 	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/plots/model-$$corner || exit 1; \
+	    signoff sim $(CONFIG) vco --corner $$corner -j 1 --out build/plots/vco-$$corner || exit 1; \
 	done
 	$(PYTHON) benches/plots.py noise doc/phase_noise.png $(foreach corner,$(CORNERS),build/plots/model-$(corner)/spec/model/$(corner))
 	$(PYTHON) benches/plots.py lock doc/lock_transient.png
-	SPICE_USERINIT_DIR=$(CURDIR)/$(SPICEINIT) $(PYTHON) benches/plots.py tuning doc/tuning_curves.png
+	SPICE_USERINIT_DIR=$(CURDIR)/$(SPICEINIT) $(PYTHON) benches/plots.py tuning doc/tuning_curves.png \
+	    $(foreach corner,$(CORNERS),build/plots/vco-$(corner)/spec/vco/$(corner))
+
+# wire-load study and corner crossings, outside CI
+# Every run is a phony target of its own, so make -j JOBS runs them side by side at one core each.
+# A failed run does not stop the others, and the generator exits non-zero after writing the document.
+JOBS ?= 1
+WIRE_BENCHES := vco duty model loop
+WIRE_CASES := base named all
+WIRE_CORNERS := $(CORNERS)
+CROSSING_BENCHES := vco duty preset model
+CROSSINGS := slow_cold fast_hot passives_high passives_low
+
+AT_base :=
+AT_named := --at wire_ring=2 --at wire_vi=2 --at wire_tspc=2
+AT_all := --at wire=2
+AT_slow_cold := --corner ss --at vdd=0.665 --at temp=-40 --at rscale=1.2 --at cscale=1.1
+AT_fast_hot := --corner ff --at vdd=0.665 --at temp=125 --at rscale=0.8 --at cscale=0.9
+AT_passives_high := --corner ff --at vdd=0.735 --at temp=-40 --at rscale=1.2 --at cscale=1.1
+AT_passives_low := --corner ss --at vdd=0.665 --at temp=125 --at rscale=0.8 --at cscale=0.9
+
+WIRE_RUNS := $(foreach bench,$(WIRE_BENCHES),$(foreach case,$(WIRE_CASES),$(foreach corner,$(WIRE_CORNERS),build/wires/$(bench)-$(case)-$(corner))))
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossings/$(bench)-$(crossing)))
+.PHONY: wire-runs crossing-runs $(WIRE_RUNS) $(CROSSING_RUNS)
+
+part = $(word $(1),$(subst -, ,$(2)))
+
+# the log's first line is the command, which the generated document quotes
+define study_run
+	@mkdir -p $(dir $@)
+	@echo '$$ signoff sim $(CONFIG) $(strip $(1)) -j 1 --out $@' > $@.log
+	@echo 'run $@'
+	@signoff sim $(CONFIG) $(strip $(1)) -j 1 --out $@ >> $@.log 2>&1 || echo '$@: signoff sim exited non-zero, see $@.log'
+endef
+
+$(WIRE_RUNS): build/wires/%:
+	$(call study_run,$(call part,1,$*) --corner $(call part,3,$*) $(AT_$(call part,2,$*)))
+
+$(CROSSING_RUNS): build/crossings/%:
+	$(call study_run,$(call part,1,$*) $(AT_$(call part,2,$*)))
+
+wire-runs: $(WIRE_RUNS)
+
+crossing-runs: $(CROSSING_RUNS)
+
+wires:
+	$(MAKE) -j $(JOBS) wire-runs
+	$(PYTHON) benches/study.py wires doc/wire_loads.md --runs build/wires \
+	    --benches $(WIRE_BENCHES) --cases $(WIRE_CASES) --corners $(WIRE_CORNERS)
+
+crossings:
+	$(MAKE) -j $(JOBS) crossing-runs
+	$(PYTHON) benches/study.py crossings doc/crossings.md --runs build/crossings \
+	    --benches $(CROSSING_BENCHES) --crossings $(CROSSINGS)
 
 clean:
 	rm -rf build

@@ -10,6 +10,7 @@ import numpy as np  # noqa: E402
 from spice import ROOT  # noqa: E402
 from oscillator import frequencies  # noqa: E402
 from modelsim import read_edges  # noqa: E402
+from study import read_header  # noqa: E402
 
 from measure.phase import phase_errors  # noqa: E402
 from measure.waveform import crossings, read_table  # noqa: E402
@@ -18,29 +19,40 @@ SIM = ROOT / "build" / "signoff"
 CONTROL = [0.25, 0.30, 0.35, 0.40, 0.45]
 
 
-def tuning(target, source):
-    """Tuning curves of every band at tt, on the netlist of a vco bench run."""
-    folder = ROOT / "build" / "plots"
-    folder.mkdir(parents=True, exist_ok=True)
-    env = {
-        "header": source / "header.spice",
-        "netlist": source / "cells.spice",
-        "folder": folder,
-        "vdd": 0.7,
-        "corner": "tt",
-    }
-    points = [(band, vc) for band in range(8) for vc in CONTROL]
-    values = np.array(frequencies(env, points, "tuning")).reshape(8, len(CONTROL)) / 1e9
+def tuning(target, sources):
+    """Tuning curves of every band, one panel for each vco bench run, on that run's netlist."""
+    curves = []
+    for source in sources:
+        header = read_header(source / "header.spice")
+        corner = header["corner"]
+        folder = ROOT / "build" / "plots" / f"tuning-{source.name}"
+        folder.mkdir(parents=True, exist_ok=True)
+        env = {
+            "header": source / "header.spice",
+            "netlist": source / "cells.spice",
+            "folder": folder,
+            "vdd": header["params"]["vdd"],
+            "corner": corner,
+        }
+        points = [(band, vc) for band in range(8) for vc in CONTROL]
+        values = np.array(frequencies(env, points, "tuning")).reshape(8, len(CONTROL)) / 1e9
+        curves.append((corner, values))
+    draw_tuning(target, curves)
 
-    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
-    for band in range(8):
-        axes.plot(CONTROL, values[band], marker="o", markersize=3, label=f"band {band}")
-    axes.axhline(7.0, color="grey", linewidth=0.6)
-    axes.axhline(4.0, color="grey", linewidth=0.6)
-    axes.set_xlabel("vc (V)")
-    axes.set_ylabel("output frequency (GHz)")
-    axes.set_title("Tuning curves, tt, schematic", fontsize=9)
-    axes.legend(fontsize=6, ncol=2)
+
+def draw_tuning(target, curves):
+    figure, axes = plt.subplots(1, len(curves), sharey=True, figsize=(2.3 * len(curves) + 0.7, 3.2), dpi=100)
+    for axis, (corner, values) in zip(np.atleast_1d(axes), curves):
+        for band in range(8):
+            axis.plot(CONTROL, values[band], marker="o", markersize=2, linewidth=0.8, label=f"band {band}")
+        axis.axhline(7.0, color="grey", linewidth=0.6)
+        axis.axhline(4.0, color="grey", linewidth=0.6)
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("vc (V)")
+    np.atleast_1d(axes)[0].set_ylabel("output frequency (GHz)")
+    np.atleast_1d(axes)[0].legend(fontsize=6, ncol=2, loc="upper left")
+    names = ", ".join(corner for corner, _ in curves)
+    figure.suptitle(f"Tuning curves, schematic, on the netlists of signoff sim vco --corner {names}", fontsize=8)
     figure.tight_layout()
     figure.savefig(target)
 
@@ -108,7 +120,9 @@ if __name__ == "__main__":
             SIM / "adaslope.sim.model" / "spec" / "model" / "tt"
         ]
         noise(target, folders)
+    elif what == "tuning":
+        folders = [Path(path).resolve() for path in sys.argv[3:]] or [SIM / "adaslope.sim.vco" / "spec" / "vco" / "tt"]
+        tuning(target, folders)
     else:
-        kind = "vco" if what == "tuning" else "loop"
-        source = Path(sys.argv[3]) if len(sys.argv) > 3 else SIM / f"adaslope.sim.{kind}" / "spec" / kind / "tt"
-        {"tuning": tuning, "lock": lock}[what](target, source)
+        source = Path(sys.argv[3]) if len(sys.argv) > 3 else SIM / "adaslope.sim.loop" / "spec" / "loop" / "tt"
+        lock(target, source)

@@ -102,7 +102,9 @@ Other targets:
 | `make logic` | the self-checking controller bench and the reset test in Icarus |
 | `make params` | the model's parameter files model/params/{tt,ss,ff}.sv, from the model bench at each corner |
 | `make behav` | the behavioural closed loop at 7 GHz (a design aid, not signed off) |
-| `make plots` | the plots in doc/: phase noise by source from model bench runs at every corner, the lock transient and tuning curves from the last `make loop` and `make vco` |
+| `make plots` | the plots in doc/: phase noise by source and tuning curves from model and vco bench runs at every corner, and the lock transient from the last `make loop` |
+| `make wires` | the wire-load study in doc/wire_loads.md: the vco, duty, model and loop benches at every corner with nominal wire loads, with the ring, V-I output and first divider loads doubled (`--at wire_ring=2 --at wire_vi=2 --at wire_tspc=2`), and with every wire load doubled (`--at wire=2`); `JOBS=N` runs N at a time |
+| `make crossings` | the shortest bench of each block once at each corner crossing, in doc/crossings.md (`JOBS=N` as above) |
 
 ## Blocks
 
