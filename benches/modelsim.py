@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from blocks import params_text
+from blocks import band_function, params_text
 from spice import ROOT, SimulationError
 
 from measure.phase import phase_errors
@@ -15,11 +15,14 @@ FREF = 250e6
 RELEASE = 2e-9
 
 
-def compile_model(folder, name, params, top, sources=(), overrides=None):
-    """Compile the model with a corner's parameter package ahead of it; returns the vvp file."""
+def compile_model(folder, name, params, top, sources=(), overrides=None, package_text=None):
+    """Compile the model with a corner's parameter package ahead of it; returns the vvp file.
+
+    package_text, when given, replaces the package that params_text() writes from params.
+    """
     folder = Path(folder)
     package = folder / f"{name}_params.sv"
-    package.write_text(params_text(params))
+    package.write_text(params_text(params) if package_text is None else package_text)
     binary = folder / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-o", str(binary), "-s", top]
     command += [f"-P{top}.{key}={value}" for key, value in (overrides or {}).items()]
@@ -134,6 +137,69 @@ def cold_start(folder, params, nsel, name, vc=0.0):
             result[fields[0]] = float(fields[2]) if fields[2] != "x" else None
         elif len(fields) == 4 and fields[0] in ("lock", "preset"):
             result[fields[0]].append((float(fields[2]), int(fields[1]) if fields[1] in "01" else fields[1]))
+    for key in ("release", "end", "lock_end"):
+        if key not in result:
+            raise SimulationError(f"{name}: no {key} line in the bench output")
+    return result
+
+
+def heating_package(cold, hot):
+    """The cold corner's parameter package with band lines that the testbench moves to the hot fit.
+
+    The package variable heat runs from 0 (cold fit) to 1 (hot fit). Above both knees the
+    frequency at any vc is the same blend of the two lines, because the knee is blended
+    through gain * knee and F_MIN stays at the cold value.
+    """
+    text = params_text(cold)
+    blend = "\n".join([
+        "  // 0 at the cold fit and 1 at the hot fit, set by the testbench",
+        "  real heat = 0.0;",
+        "",
+        f"  localparam real HOT_F_MIN = {hot['f_min']:.6e};",
+        "",
+        band_function("cold_gain", cold["gain"]),
+        "",
+        band_function("hot_gain", hot["gain"]),
+        "",
+        band_function("cold_knee", cold["knee"]),
+        "",
+        band_function("hot_knee", hot["knee"]),
+        "",
+        "  function automatic real band_gain(input integer band);",
+        "    return (1.0 - heat) * cold_gain(band) + heat * hot_gain(band);",
+        "  endfunction",
+        "",
+        "  function automatic real band_knee(input integer band);",
+        "    return ((1.0 - heat) * cold_gain(band) * cold_knee(band) + heat * hot_gain(band) * hot_knee(band)",
+        "            - heat * (HOT_F_MIN - F_MIN)) / band_gain(band);",
+        "  endfunction",
+    ])
+    for name, values, replacement in (("band_gain", cold["gain"], blend), ("band_knee", cold["knee"], "")):
+        function = band_function(name, values) + "\n\n"
+        if text.count(function) != 1:
+            raise SimulationError(f"parameter package: {name} not found once, so the band lines cannot be blended")
+        text = text.replace(function, replacement + "\n\n" if replacement else "")
+    return text
+
+
+def heating(folder, cold, hot, nsel, name, ramp, settle=2e-6, dwell=4e-6):
+    """Start and lock with the cold oscillator fit, then move to the hot fit over ramp (a step if 0)."""
+    folder = Path(folder)
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(path.name == "adaslope_ctrl.sv" for path in sources):
+        raise SimulationError("rtl/adaslope_ctrl.sv is missing, so the model cannot run around the controller")
+    overrides = {"NSEL": nsel, "SETTLE": settle, "RAMP": ramp, "DWELL": dwell}
+    binary = compile_model(folder, name, cold, "temperature_tb", sources, overrides, heating_package(cold, hot))
+    assertions = []
+    output = simulate(binary, name, assertions=assertions)
+    result = {"assertions": assertions}
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=":
+            try:
+                result[fields[0]] = float(fields[2])
+            except ValueError as error:
+                raise SimulationError(f"{name}: unparsed line {line.strip()!r}") from error
     for key in ("release", "end", "lock_end"):
         if key not in result:
             raise SimulationError(f"{name}: no {key} line in the bench output")

@@ -104,10 +104,13 @@ from the block and model benches and the logic bench run at each corner with `si
      - I_R2 grows with temperature while R1 does not.
      - medium
      - V0 drift from -40 to 125 C at a fixed band held under 25 mV.
-     - Not met. V0 still moves 32 to 55 mV from -40 to 120 C at tt (see the note on the
-       temperature drift of V0). The vco bench prints V0 of every band at every corner, and the
-       temperature row and the model case that calibrates cold and runs hot are not built yet.
-       Both stand in the pending list.
+     - Not met. The pin bench runs the oscillator at -40 and 125 C at every corner and prints
+       the move of vc that holds each band's frequency of vc = 0.35 V. Band 7 moves 29.09 mV at
+       tt, 24.96 mV at ss and 32.96 mV at ff against 25 mV, and the row stands in the pending
+       list (see the note on the temperature drift of V0). The same bench locks the model with
+       the -40 C oscillator fit at every N, steps it to the 125 C fit with no new calibration,
+       and keeps lock with vc at least 24.35 mV inside the window (ff, N = 24). measure/drift.py
+       tests the drift against two straight lines.
    * - 10
      - ss, 7 GHz: the filter resistor (1.44 kohm at 125 C) adds about 2 ps, so a ring at ten
        times its power and a converter at a third of its noise still give about 4.0 ps. At ff,

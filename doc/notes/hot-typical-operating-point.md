@@ -16,6 +16,12 @@ charge pump and the cold corner describe, and the resize did not bring it in.
 
 ## Fix
 
-None yet. The temperature sweep of V0 uses -40 and 120 C. A run that needs 125 C at the typical
-process must solve its operating point another way (for example from a ramped supply) before it
-can be trusted.
+The vco bench still sweeps V0 at -40 and 120 C. The pin bench, which needs 125 C at every
+corner, runs a point whose operating point fails again on its own with the ring's start kick
+reversed (ring1 high and ring2 low), and fails if that run fails too. The kick only starts the
+ring, so both kicks settle to the same oscillation. Three points at the typical process and
+125 C gave 6.8207, 4.5717 and 7.6621 GHz with either kick, within 5 ppm. The pin bench
+(signoff sim pin, schematic) ran two of its 25 points at 125 C again at tt (band 1 at 0.35 V
+and band 4 at 0.45 V) and two at ff (band 2 at 0.35 and 0.45 V), and none at ss. Band 1 at
+0.35 V at tt fails with the usual kick also when run alone. The rerun points lie on their
+bands' curves, whose curvature runs smoothly from band to band.

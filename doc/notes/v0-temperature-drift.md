@@ -16,6 +16,23 @@ gives:
 The run at 125 C stops at its operating point (see the note on the typical process at 125 C),
 so the full range would drift slightly more.
 
+The pin bench judges the requirement itself. It fits every band at -40 and 125 C and takes the
+vc at 125 C that gives the frequency the band has at vc = 0.35 V and -40 C (signoff sim pin at
+each corner, schematic). V0 moves 21 to 62 mV over that range, but the band gain also rises
+with temperature (3 to 27%), so the move at a fixed frequency is smaller. It is largest in band 7
+at every corner:
+
+| Band | tt | ss | ff |
+|---|---|---|---|
+| 0 | 7.30 mV | -4.38 mV | 12.74 mV |
+| 3 | 16.36 mV | 6.88 mV | 23.47 mV |
+| 5 | 21.76 mV | 15.15 mV | 27.61 mV |
+| 7 | 29.09 mV | 24.96 mV | 32.96 mV |
+
+Because the lines turn as well as move, the move at a fixed frequency grows toward the bottom of
+the window. For the frequency of vc = 0.25 V, the fitted lines of band 7 give 37.3 mV at tt,
+32.2 mV at ss and 40.4 mV at ff.
+
 ## Cause
 
 I_R2 comes from the beta multiplier, whose devices run near weak inversion, so its current is
