@@ -34,7 +34,9 @@ def deck(env, points, title):
         "cw_d2a d2a 0 {1f*cscale*wire}",
         "cw_d2b d2b 0 {1f*cscale*wire}",
         "cload out 0 {20f*cscale}",
-        ".ic v(xvco.ring1)=0 v(xvco.ring2)={vdd}",
+        # held just inside the rails: the operating point with the nodes held at the rails fails at
+        # tt and ff at 125 C, where the fully-on starving devices leave a singular matrix
+        ".ic v(xvco.ring1)={0.1*vdd} v(xvco.ring2)={0.9*vdd}",
         ".options method=trap rshunt=1e9",
         "",
         ".control",

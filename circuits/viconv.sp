@@ -37,16 +37,36 @@ Nswb2 r1b2 band2 vss vss nmos_rvt l=20n nfin=512
 Nqa vn en q vss nmos_rvt l=20n nfin=64 ; series switches, sized for under 20 mV drop
 Nr2 q vbf vss vss nmos_rvt l=20n nfin=112 ; fourteen times the bias diode, about 0.5 mA with r1 at an eighth, puts the pin at vc = 0.1 V
 Nqb0 vn band0 qb0 vss nmos_rvt l=20n nfin=32
-Nr2b0 qb0 vbf vss vss nmos_rvt l=20n nfin=32 ; 2/7 of the base
+Nr2b0 qb0 vzf vss vss nmos_rvt l=20n nfin=32 ; 2/7 of the base
 Nqb1 vn band1 qb1 vss nmos_rvt l=20n nfin=48
-Nr2b1 qb1 vbf vss vss nmos_rvt l=20n nfin=64 ; 4/7
+Nr2b1 qb1 vzf vss vss nmos_rvt l=20n nfin=64 ; 4/7
 Nqb2 vn band2 qb2 vss nmos_rvt l=20n nfin=80
-Nr2b2 qb2 vbf vss vss nmos_rvt l=20n nfin=128 ; 8/7
+Nr2b2 qb2 vzf vss vss nmos_rvt l=20n nfin=128 ; 8/7
 
 * i_min
 Nmin pm vbf vss vss nmos_rvt l=20n nfin=32 ; four times the bias diode, about 0.15 mA, keeps the ring near 0.5 GHz at the pin
 Npm pm pm vdd vdd pmos_rvt l=20n nfin=32
 Npmc vn pm vdd vdd pmos_rvt l=20n nfin=32
+
+* reference for the band steps
+* the base of i_r2 follows the bias current and the band steps follow this sum, which rises far
+* less with temperature, so the pin's drift falls with the band as the ring's own drift does
+Nrg1 ca cg vss vss nmos_slvt l=20n nfin=32 ; low current density, so its vgs across rg falls by about a third from -40 to 125 C
+Nrg2 cc ca cg vss nmos_slvt l=20n nfin=16 ; drives rg, slvt for headroom at 0.665 V and -40 C
+Rg cg vss {10k*rscale} ; about 18 uA at tt and 25 C from the 0.18 V of nrg1
+Nrp1 ca cc vdd vdd pmos_lvt l=20n nfin=16 ; equal pair holds nrg1 at the rg current
+Nrp2 cc cc vdd vdd pmos_lvt l=20n nfin=16 ; carries the rg current
+Ntrk ca zp vdd vdd pmos_lvt l=20n nfin=1 ; start-up, a trickle of the bias current under 1 uA leaves the loop no off state
+Nroff cc en vdd vdd pmos_rvt l=20n nfin=4 ; turns the reference off with en low
+Nzc vz cc vdd vdd pmos_lvt l=20n nfin=13 ; falling share, 13/16 of the rg current
+Nzp zp vbf vss vss nmos_rvt l=20n nfin=3 ; rising share, 3/8 of the bias diode's current
+Nzpd zp zp vdd vdd pmos_lvt l=20n nfin=16 ; turns the rising share around, matched to nrp2
+Nzpc vz zp vdd vdd pmos_lvt l=20n nfin=19 ; 19/16, so the sum rises by about 20% from -40 to 125 C, against 70% for the bias current
+Nzd vz vz vss vss nmos_rvt l=20n nfin=8 ; the bias diode's size, so the band steps keep their fins
+* the sum is 0.92 of the bias diode's current at 25 C, which keeps band 7 at 7 GHz from locking
+* at the calibration voltage at ss, where the band search would read a count of exactly 64
+Rz vz vzf {20k*rscale} ; with cz the same 0.4 MHz pole as the bias filter, at half its capacitance
+Cz vzf vss {20p*cscale} ; half of cf saves area with no rise in the converter's share of the jitter
 
 * ring bias
 Ndn1 vn vn vss vss nmos_rvt l=20n nfin=192 ; nine units of 192 fins, 4.8 times the ring's starving device, carry the converter's current at the ring's current density
@@ -96,4 +116,10 @@ cw_qb0 qb0 vss {0.15f*cscale*wire}
 cw_qb1 qb1 vss {0.15f*cscale*wire}
 cw_qb2 qb2 vss {0.15f*cscale*wire}
 cw_pm pm vss {0.15f*cscale*wire}
+cw_ca ca vss {0.15f*cscale*wire}
+cw_cc cc vss {0.15f*cscale*wire}
+cw_cg cg vss {0.15f*cscale*wire}
+cw_zp zp vss {0.15f*cscale*wire}
+cw_vz vz vss {0.15f*cscale*wire}
+cw_vzf vzf vss {0.15f*cscale*wire}
 .ends viconv

@@ -29,50 +29,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = 7.466209e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.408183e-12;
+  localparam real OSC_SUPPLY = 8.739006e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.413249e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 1.858275e+10;
-      1: return 2.271570e+10;
-      2: return 2.637940e+10;
-      3: return 2.963209e+10;
-      4: return 3.251792e+10;
-      5: return 3.508735e+10;
-      6: return 3.735582e+10;
-      default: return 3.933417e+10;
+      0: return 1.858286e+10;
+      1: return 2.272773e+10;
+      2: return 2.641219e+10;
+      3: return 2.969203e+10;
+      4: return 3.260780e+10;
+      5: return 3.521066e+10;
+      6: return 3.751187e+10;
+      default: return 3.952473e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 9.174031e-02;
-      1: return 8.716017e-02;
-      2: return 8.113272e-02;
-      3: return 7.467319e-02;
-      4: return 6.765067e-02;
-      5: return 6.080799e-02;
-      6: return 5.371104e-02;
-      default: return 4.645495e-02;
+      0: return 9.174085e-02;
+      1: return 8.818289e-02;
+      2: return 8.292128e-02;
+      3: return 7.710501e-02;
+      4: return 7.059489e-02;
+      5: return 6.424293e-02;
+      6: return 5.756911e-02;
+      default: return 5.072568e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 9.174031e-02;
-      1: return 8.716017e-02;
-      2: return 8.113272e-02;
-      3: return 7.467319e-02;
-      4: return 6.765067e-02;
-      5: return 6.080799e-02;
-      6: return 5.371104e-02;
-      default: return 4.645495e-02;
+      0: return 9.174085e-02;
+      1: return 8.818289e-02;
+      2: return 8.292128e-02;
+      3: return 7.710501e-02;
+      4: return 7.059489e-02;
+      5: return 6.424293e-02;
+      6: return 5.756911e-02;
+      default: return 5.072568e-02;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 8.266014e-11;
+  localparam real DIVIDER_DELAY = 8.268997e-11;
 
 endpackage

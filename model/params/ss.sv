@@ -29,50 +29,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = 9.049741e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.462105e-12;
+  localparam real OSC_SUPPLY = 7.965451e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.448042e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
       0: return 1.484841e+10;
-      1: return 1.762920e+10;
-      2: return 1.972452e+10;
-      3: return 2.120504e+10;
-      4: return 2.206471e+10;
-      5: return 2.253995e+10;
-      6: return 2.265067e+10;
-      default: return 2.253001e+10;
+      1: return 1.754127e+10;
+      2: return 1.951637e+10;
+      3: return 2.084035e+10;
+      4: return 2.157247e+10;
+      5: return 2.188218e+10;
+      6: return 2.184686e+10;
+      default: return 2.157578e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 1.197191e-01;
-      1: return 1.162544e-01;
-      2: return 1.084807e-01;
-      3: return 9.871153e-02;
-      4: return 8.455125e-02;
-      5: return 7.030943e-02;
-      6: return 5.361909e-02;
-      default: return 3.605186e-02;
+      0: return 1.197183e-01;
+      1: return 1.107473e-01;
+      2: return 9.878640e-02;
+      3: return 8.468270e-02;
+      4: return 6.727689e-02;
+      5: return 4.852569e-02;
+      6: return 2.742582e-02;
+      default: return 4.751002e-03;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 1.197191e-01;
-      1: return 1.162544e-01;
-      2: return 1.084807e-01;
-      3: return 9.871153e-02;
-      4: return 8.455125e-02;
-      5: return 7.030943e-02;
-      6: return 5.361909e-02;
-      default: return 3.605186e-02;
+      0: return 1.197183e-01;
+      1: return 1.107473e-01;
+      2: return 9.878640e-02;
+      3: return 8.468270e-02;
+      4: return 6.727689e-02;
+      5: return 4.852569e-02;
+      6: return 2.742582e-02;
+      default: return 4.751002e-03;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 1.622100e-10;
+  localparam real DIVIDER_DELAY = 1.618265e-10;
 
 endpackage

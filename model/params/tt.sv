@@ -29,50 +29,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = 6.758798e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.430256e-12;
+  localparam real OSC_SUPPLY = 7.097793e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.421966e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 1.528187e+10;
-      1: return 1.859060e+10;
-      2: return 2.146489e+10;
-      3: return 2.394522e+10;
-      4: return 2.602864e+10;
-      5: return 2.774305e+10;
-      6: return 2.905874e+10;
-      default: return 2.999337e+10;
+      0: return 1.528196e+10;
+      1: return 1.856532e+10;
+      2: return 2.140113e+10;
+      3: return 2.383325e+10;
+      4: return 2.586754e+10;
+      5: return 2.752636e+10;
+      6: return 2.878769e+10;
+      default: return 2.966650e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 9.214264e-02;
-      1: return 8.895057e-02;
-      2: return 8.366617e-02;
-      3: return 7.757863e-02;
-      4: return 6.997109e-02;
-      5: return 6.195304e-02;
-      6: return 5.245183e-02;
-      default: return 4.169661e-02;
+      0: return 9.214480e-02;
+      1: return 8.696013e-02;
+      2: return 8.019822e-02;
+      3: return 7.283851e-02;
+      4: return 6.423532e-02;
+      5: return 5.517619e-02;
+      6: return 4.470221e-02;
+      default: return 3.291128e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 9.214264e-02;
-      1: return 8.895057e-02;
-      2: return 8.366617e-02;
-      3: return 7.757863e-02;
-      4: return 6.997109e-02;
-      5: return 6.195304e-02;
-      6: return 5.245183e-02;
-      default: return 4.169661e-02;
+      0: return 9.214480e-02;
+      1: return 8.696013e-02;
+      2: return 8.019822e-02;
+      3: return 7.283851e-02;
+      4: return 6.423532e-02;
+      5: return 5.517619e-02;
+      6: return 4.470221e-02;
+      default: return 3.291128e-02;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 1.140759e-10;
+  localparam real DIVIDER_DELAY = 1.139861e-10;
 
 endpackage

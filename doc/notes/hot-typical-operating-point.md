@@ -7,15 +7,25 @@ stopped with "Transient op failed, timestep too small" at some band and vc point
 same bench ran at tt (25 C), ss (125 C) and ff. ngspice reported singular matrices at the
 internal nodes of the ring's starving pmos (n.xvco.xring.nps2_*#t) and of the second divider.
 The first-cut circuits lost 3 of the 16 points and those of the first resize 5 (signoff sim with --at
-temp=125, schematic). At 120 C every point ran.
+temp=125, schematic). The resized circuits of the jitter budget lost one point (band 4 at
+vc = 0.45 V) at tt and 125 C, and the fast process at 125 C failed in the same way.
 
 ## Cause
 
-Not found. It is the operating-point weakness of the OSDI BSIM-CMG devices that the notes on the
-charge pump and the cold corner describe, and the resize did not bring it in.
+The bench holds the ring's first two outputs at the rails (0 and VDD) while it solves the
+operating point that starts each transient. With ring2 held at VDD the stage-two pmos and its
+starving devices carry no current and have no drain-source voltage, and at 125 C the OSDI
+BSIM-CMG devices then leave a pivot at their internal nodes too small for the solver. Gmin and
+source stepping both fail from that state. A lower relative pivot threshold (pivrel = 1e-5)
+moved the failure to four other points and to a divider latch, so the ordering was not the
+cause.
 
 ## Fix
 
-None yet. The temperature sweep of V0 uses -40 and 120 C. A run that needs 125 C at the typical
-process must solve its operating point another way (for example from a ramped supply) before it
-can be trusted.
+The initial condition holds ring1 at 0.1 VDD and ring2 at 0.9 VDD instead of at the rails, so
+every held device keeps a little drain-source voltage. All 16 points then solve at tt and ff at
+125 C, and at every corner at -40 C (signoff sim vco with --at temp=-40,125 at tt, ss and ff,
+schematic). The frequency of the points that solved either way moved by at most 0.1% (tt,
+125 C), which is the spread of the 1.5 ns counting window with a different start phase. The
+initial condition only sets where the ring starts, so the oscillator's own operating point is
+unchanged.
