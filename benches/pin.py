@@ -21,8 +21,8 @@ RATIOS = {16: 0, 20: 1, 24: 2, 28: 3}
 # the band fit takes the three window points of every band and one point below the pin for F_MIN
 POINTS = [(0, 0.0)] + [(band, vc) for band in range(8) for vc in blocks.WINDOW]
 
-KICK = ".ic v(xvco.ring1)=0 v(xvco.ring2)={vdd}"
-KICK_SWAPPED = ".ic v(xvco.ring1)={vdd} v(xvco.ring2)=0"
+KICK = ".ic v(xvco.ring1)={0.1*vdd} v(xvco.ring2)={0.9*vdd}"
+KICK_SWAPPED = ".ic v(xvco.ring1)={0.9*vdd} v(xvco.ring2)={0.1*vdd}"
 
 # The oscillator model's lines move from the cold fit to the hot fit in one step a few
 # microseconds after lock. A step is harsher than any ramp of a heating die to the same end.
@@ -83,8 +83,9 @@ def tuning(env, temperature):
     name = "oscillator"
     local = temperature_env(env, temperature, f"temp{temperature}")
     error = None
+    deck = point_deck(local, POINTS, f"adaslope oscillator at {temperature} C", KICK)
     try:
-        run(point_deck(local, POINTS, f"adaslope oscillator at {temperature} C", KICK), local["folder"], name)
+        run(deck, local["folder"], name)
     except SimulationError as failure:
         error = failure
     check_temperature(local, name)

@@ -46,11 +46,11 @@ module adaslope_sequencer #(
   // The high bound applies in band 0 and the low bound in band 7, the only bands whose
   // final count can leave the range. Each bound takes its tightest value over the fitted
   // model parameters of tt, ss and ff (V0 of band 0: 0.0921, 0.1197, 0.0917 V; of band 7:
-  // 0.0417, 0.0361, 0.0465 V) and over Vcal = 0.3325 to 0.3675 V.
+  // 0.0329, 0.0048, 0.0507 V) and over Vcal = 0.3325 to 0.3675 V.
   //   high: 64 (0.3325 - 0.0917)/(0.25 - 0.0917) = 97.4, so a count of 98 or more fails
-  //   low:  64 (0.3675 - 0.0361)/(0.45 - 0.0361) = 51.2, so a count of 51 or less fails
+  //   low:  64 (0.3675 - 0.0048)/(0.45 - 0.0048) = 52.1, so a count of 52 or less fails
   localparam int COUNT_HIGH = 97;
-  localparam int COUNT_LOW  = 52;
+  localparam int COUNT_LOW  = 53;
 
   typedef enum logic [2:0] {
     OFF,

@@ -7,18 +7,18 @@ package adaslope_params;
   localparam real VDD = 0.735;
 
   // pfd
-  localparam real PFD_RESET_UP = 3.115801e-11;
-  localparam real PFD_RESET_DN = 3.519690e-11;
-  localparam real PFD_DN_SKEW = 5.523751e-12;
+  localparam real PFD_RESET_UP = 3.115859e-11;
+  localparam real PFD_RESET_DN = 3.519511e-11;
+  localparam real PFD_DN_SKEW = 5.523936e-12;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 7.983625e-05;
-  localparam real PUMP_UP_SLOPE = -9.549652e-06;
-  localparam real PUMP_DN = 7.930482e-05;
-  localparam real PUMP_DN_SLOPE = 1.638217e-05;
-  localparam real PUMP_LEAK = -2.556572e-09;
-  localparam real PUMP_LEAK_SLOPE = -8.070688e-09;
+  localparam real PUMP_UP = 7.983688e-05;
+  localparam real PUMP_UP_SLOPE = -9.549717e-06;
+  localparam real PUMP_DN = 7.930471e-05;
+  localparam real PUMP_DN_SLOPE = 1.638216e-05;
+  localparam real PUMP_LEAK = -2.556550e-09;
+  localparam real PUMP_LEAK_SLOPE = -8.070533e-09;
   localparam real PRESET_V = 3.743919e-01;
   localparam real PRESET_R = 1.302729e+02;
 

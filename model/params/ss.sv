@@ -7,18 +7,18 @@ package adaslope_params;
   localparam real VDD = 0.665;
 
   // pfd
-  localparam real PFD_RESET_UP = 6.610704e-11;
-  localparam real PFD_RESET_DN = 7.643163e-11;
-  localparam real PFD_DN_SKEW = 1.310793e-11;
+  localparam real PFD_RESET_UP = 6.610785e-11;
+  localparam real PFD_RESET_DN = 7.642941e-11;
+  localparam real PFD_DN_SKEW = 1.310804e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 4.798620e-05;
-  localparam real PUMP_UP_SLOPE = -1.826206e-05;
-  localparam real PUMP_DN = 4.842606e-05;
-  localparam real PUMP_DN_SLOPE = 8.562591e-06;
+  localparam real PUMP_UP = 4.798100e-05;
+  localparam real PUMP_UP_SLOPE = -1.825885e-05;
+  localparam real PUMP_DN = 4.841824e-05;
+  localparam real PUMP_DN_SLOPE = 8.561212e-06;
   localparam real PUMP_LEAK = 4.052100e-08;
-  localparam real PUMP_LEAK_SLOPE = -3.137416e-08;
+  localparam real PUMP_LEAK_SLOPE = -3.137413e-08;
   localparam real PRESET_V = 3.269228e-01;
   localparam real PRESET_R = 2.389206e+02;
 

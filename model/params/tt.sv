@@ -7,18 +7,18 @@ package adaslope_params;
   localparam real VDD = 0.7;
 
   // pfd
-  localparam real PFD_RESET_UP = 4.545650e-11;
-  localparam real PFD_RESET_DN = 5.134336e-11;
-  localparam real PFD_DN_SKEW = 8.294829e-12;
+  localparam real PFD_RESET_UP = 4.545697e-11;
+  localparam real PFD_RESET_DN = 5.134087e-11;
+  localparam real PFD_DN_SKEW = 8.295015e-12;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 6.039827e-05;
-  localparam real PUMP_UP_SLOPE = -1.155868e-05;
-  localparam real PUMP_DN = 6.023886e-05;
-  localparam real PUMP_DN_SLOPE = 1.061596e-05;
-  localparam real PUMP_LEAK = -2.149354e-09;
-  localparam real PUMP_LEAK_SLOPE = -8.172334e-09;
+  localparam real PUMP_UP = 6.039879e-05;
+  localparam real PUMP_UP_SLOPE = -1.155881e-05;
+  localparam real PUMP_DN = 6.023861e-05;
+  localparam real PUMP_DN_SLOPE = 1.061593e-05;
+  localparam real PUMP_LEAK = -2.149346e-09;
+  localparam real PUMP_LEAK_SLOPE = -8.172615e-09;
   localparam real PRESET_V = 3.514946e-01;
   localparam real PRESET_R = 1.752159e+02;
 

@@ -145,7 +145,7 @@ synchronous port (addr[3:0], wdata[7:0], we, rdata[7:0]).
 After reset release the sequencer enables the bias for 128 cycles, ties vc to VDD/2 for 256
 cycles, and searches the band with the tie held: a binary search over the three band bits and a
 fourth count at the chosen band, each count 64 reference cycles of feedback edges after a
-16-cycle wait. cal_fail is set when the fourth count is 98 or more or 51 or less, because the
+16-cycle wait. cal_fail is set when the fourth count is 98 or more or 52 or less, because the
 target then lies outside the 0.25 to 0.45 V window at the worst corner, and the sequencer then
 waits with the tie held. Otherwise the tie is released and the loop tracks, with lock flagged
 after four 64-cycle windows whose accumulated count error stays within one count. An error of

@@ -31,8 +31,8 @@ initial condition only sets where the ring starts, so the oscillator's own opera
 unchanged.
 
 The pin bench, which needs 125 C at every corner, keeps a second line of defence. A point whose
-operating point fails is run again on its own with the ring's start kick reversed (ring1 high
-and ring2 low), and the bench fails if that run fails too. The kick only starts the ring, so both
+operating point fails is run again on its own with the ring's start kick reversed (ring1 at
+0.9 VDD and ring2 at 0.1 VDD), and the bench fails if that run fails too. The kick only starts the ring, so both
 kicks settle to the same oscillation. Three points at the typical process and 125 C gave 6.8207,
 4.5717 and 7.6621 GHz with either kick, within 5 ppm. With the initial condition at the rails,
 the pin bench (signoff sim pin, schematic) ran two of its 25 points at 125 C again at tt (band 1

@@ -26,22 +26,23 @@ Before the fix the top bands failed at every corner (bands 6 and 7 at tt, band 7
 to 7 at ff). V0 itself, the zero-frequency intercept of the same lines, moved much more (33 to
 57 mV at tt and 53 to 59 mV at ss), because the ring's own drift offsets part of it.
 
-The pin bench judges the requirement itself. It fits every band at -40 and 125 C and takes the
-vc at 125 C that gives the frequency the band has at vc = 0.35 V and -40 C (signoff sim pin at
-each corner, schematic). V0 moves 21 to 62 mV over that range, but the band gain also rises
-with temperature (3 to 27%), so the move at a fixed frequency is smaller. It is largest in band 7
-at every corner:
+The pin bench judges the requirement itself. It fits every band at -40 and 125 C through three
+window points and takes the vc at 125 C that gives the frequency the band has at vc = 0.35 V and
+-40 C (signoff sim pin at each corner, schematic). Its lines differ slightly from the two-point
+lines above, so its figures differ by a few millivolts. Before the fix V0 moved 21 to 62 mV over
+that range, but the band gain also rose with temperature (3 to 27%), so the move at a fixed
+frequency was smaller. It was largest in band 7 at every corner:
 
-| Band | tt | ss | ff |
-|---|---|---|---|
-| 0 | 7.30 mV | -4.38 mV | 12.74 mV |
-| 3 | 16.36 mV | 6.88 mV | 23.47 mV |
-| 5 | 21.76 mV | 15.15 mV | 27.61 mV |
-| 7 | 29.09 mV | 24.96 mV | 32.96 mV |
+| Band | tt before | ss before | ff before | tt after | ss after | ff after |
+|---|---|---|---|---|---|---|
+| 0 | 7.30 mV | -4.38 mV | 12.74 mV | 7.30 mV | -4.38 mV | 12.74 mV |
+| 3 | 16.36 mV | 6.88 mV | 23.47 mV | 4.15 mV | -4.34 mV | 10.53 mV |
+| 5 | 21.76 mV | 15.15 mV | 27.61 mV | 5.85 mV | -0.21 mV | 11.16 mV |
+| 7 | 29.09 mV | 24.96 mV | 32.96 mV | 9.84 mV | 5.45 mV | 13.68 mV |
 
-Because the lines turn as well as move, the move at a fixed frequency grows toward the bottom of
-the window. For the frequency of vc = 0.25 V, the fitted lines of band 7 give 37.3 mV at tt,
-32.2 mV at ss and 40.4 mV at ff.
+After the fix the worst band moves 9.84 mV at tt, 5.62 mV at ss (band 1) and 13.68 mV at ff,
+and the model case that calibrates with the -40 C fit and runs with the 125 C fit keeps lock at
+every corner (pin bench, model).
 
 ## Cause
 
@@ -133,5 +134,4 @@ The knee of each band in the model parameters, fitted by the model bench on the 
 Band 0 is unchanged, so the controller's high count bound stays at 64 (0.3325 - 0.0917)/(0.25 -
 0.0917) = 97.4. Band 7 at ss falls from 0.0361 to 0.0048 V, which raises the low bound to 64
 (0.3675 - 0.0048)/(0.45 - 0.0048) = 52.1. A count of 52 now also lies below the range, so the
-bound derived this way would fail a count of 52 or less, one count more than the controller's
-COUNT_LOW of 52 does. The controller still never fails a count inside the range.
+controller's COUNT_LOW was raised from 52 to 53, and it fails a count of 52 or less.
