@@ -1,0 +1,112 @@
+import re
+import zlib
+
+import numpy as np
+
+from ._check import count, number, series
+
+_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+_ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+_DEVICE = re.compile(r"^\s*(N\S*)(.*)$", re.IGNORECASE)
+_OFFSET = re.compile(r"\bdelvtrand\s*=", re.IGNORECASE)
+
+
+def _lines(text):
+    """Device lines of a netlist as (line index, subckt.device key, body, comment)."""
+    if not isinstance(text, str):
+        raise ValueError(f"netlist: expected text, got {type(text).__name__}")
+    found = []
+    subckt = None
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if _SUBCKT.match(line):
+            subckt = _SUBCKT.match(line).group(1).lower()
+            continue
+        if _ENDS.match(line):
+            subckt = None
+            continue
+        match = _DEVICE.match(line)
+        if not match:
+            continue
+        body, _, comment = line.partition(";")
+        if len(body.split()) < 6:
+            raise ValueError(f"netlist line {index + 1}: device line too short: {line.strip()!r}")
+        if _OFFSET.search(body):
+            raise ValueError(f"netlist line {index + 1}: {match.group(1)} already has delvtrand")
+        if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+            raise ValueError(f"netlist line {index + 2}: continued device lines are not handled")
+        key = f"{subckt or ''}.{match.group(1).lower()}"
+        found.append((index, key, body.rstrip(), comment))
+    if not found:
+        raise ValueError("netlist: no N device lines")
+    keys = [key for _, key, _, _ in found]
+    for key in keys:
+        if keys.count(key) > 1:
+            raise ValueError(f"netlist: device {key} appears twice")
+    return lines, found
+
+
+def devices(text):
+    """Keys (subckt.device, lower case) of every N device line, in netlist order."""
+    return [key for _, key, _, _ in _lines(text)[1]]
+
+
+def draw(keys, seed, sigma):
+    """Gaussian offset for each key, from a stream fixed by the seed and the key alone."""
+    seed = count(seed, "seed")
+    sigma = number(sigma, "sigma")
+    if sigma <= 0:
+        raise ValueError(f"sigma: must be positive, got {sigma}")
+    if not keys:
+        raise ValueError("draw: no devices")
+
+    # one stream per device, so a draw does not move when devices or seeds are added or reordered
+    return {
+        key: float(np.random.default_rng([seed, zlib.crc32(key.encode())]).normal(0.0, sigma))
+        for key in keys
+    }
+
+
+def parameters(keys, prefix="dvt"):
+    """A deck parameter name for each key, for offsets set by alterparam."""
+    if not keys:
+        raise ValueError("parameters: no devices")
+    return {key: prefix + "_" + re.sub(r"\W", "_", key) for key in keys}
+
+
+def with_offsets(text, offsets):
+    """The netlist with delvtrand added to every device line, as volts or as a parameter name.
+
+    Note that in BSIM-CMG a positive delvtrand lowers the threshold magnitude of both nmos
+    and pmos (on the kit's rvt devices at tt, +20 mV moves vth from 0.353 to 0.333 V and from
+    -0.308 to -0.288 V), so a positive offset strengthens the device of either type.
+    """
+    lines, found = _lines(text)
+    keys = {key for _, key, _, _ in found}
+    missing = sorted(keys - set(offsets))
+    if missing:
+        raise ValueError(f"offsets: none given for {', '.join(missing[:3])}")
+    unknown = sorted(set(offsets) - keys)
+    if unknown:
+        raise ValueError(f"offsets: no device {', '.join(unknown[:3])} in the netlist")
+    for index, key, body, comment in found:
+        value = offsets[key]
+        if isinstance(value, str):
+            if not re.fullmatch(r"[A-Za-z_]\w*", value):
+                raise ValueError(f"offset of {key}: {value!r} is not a parameter name")
+            value = f"{{{value}}}"
+        else:
+            value = f"{number(value, f'offset of {key}'):.6e}"
+        lines[index] = f"{body} delvtrand={value}" + (f" ;{comment}" if comment else "")
+    return "\n".join(lines) + "\n"
+
+
+def spread(values):
+    """Least, greatest, mean and standard deviation of a set of figures."""
+    values = series(values, "values", minimum=2)
+    return {
+        "min": float(values.min()),
+        "max": float(values.max()),
+        "mean": float(values.mean()),
+        "sigma": float(values.std(ddof=1)),
+    }

@@ -1,0 +1,147 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.mismatch import devices, draw, parameters, spread, with_offsets
+
+CASES = Path(__file__).parent / "cases"
+CELLS = (CASES / "mismatch_cells.sp").read_text()
+
+
+# device list
+
+def test_devices_keyed_by_subckt():
+    assert devices(CELLS) == ["inv.nn", "inv.np", "pair.nn"]
+
+
+def test_no_devices_fails():
+    with pytest.raises(ValueError, match="no N device lines"):
+        devices((CASES / "mismatch_no_devices.sp").read_text())
+
+
+def test_existing_offset_fails():
+    with pytest.raises(ValueError, match="Nn already has delvtrand"):
+        devices((CASES / "mismatch_has_offset.sp").read_text())
+
+
+def test_short_device_line_fails():
+    with pytest.raises(ValueError, match="too short"):
+        devices(".subckt a x y\nNbad x y\n.ends a\n")
+
+
+def test_continued_device_line_fails():
+    with pytest.raises(ValueError, match="continued"):
+        devices(".subckt a d g s b\nNn d g s b nmos_rvt\n+ l=20n nfin=1\n.ends a\n")
+
+
+def test_repeated_device_fails():
+    with pytest.raises(ValueError, match="appears twice"):
+        devices(".subckt a d g s b\nNn d g s b nmos_rvt l=20n nfin=1\nNn d g s b nmos_rvt l=20n nfin=1\n.ends a\n")
+
+
+def test_netlist_not_text_fails():
+    with pytest.raises(ValueError, match="expected text"):
+        devices(None)
+
+
+# draw
+
+def test_draw_is_fixed_by_seed_and_key():
+    keys = devices(CELLS)
+    first = draw(keys, 7, 0.02)
+    assert draw(list(reversed(keys)), 7, 0.02) == first
+    assert draw(keys[:1], 7, 0.02)[keys[0]] == first[keys[0]]
+    assert draw(keys, 8, 0.02) != first
+
+
+def test_draw_has_the_given_sigma():
+    keys = [f"cell.n{index}" for index in range(4000)]
+    values = np.array(list(draw(keys, 1, 0.02).values()))
+    assert values.std() == pytest.approx(0.02, rel=0.05)
+    assert abs(values.mean()) < 0.002
+
+
+def test_draw_scales_with_sigma():
+    keys = devices(CELLS)
+    small = draw(keys, 3, 0.01)
+    large = draw(keys, 3, 0.02)
+    for key in keys:
+        assert large[key] == pytest.approx(2 * small[key])
+
+
+@pytest.mark.parametrize("seed, sigma", [(0, 0.02), (1.5, 0.02), (1, 0.0), (1, -0.02), (1, "x")])
+def test_bad_draw_arguments_fail(seed, sigma):
+    with pytest.raises(ValueError):
+        draw(["inv.nn"], seed, sigma)
+
+
+# rewrite
+
+def test_offsets_added_to_each_device():
+    text = with_offsets(CELLS, {"inv.nn": 0.012, "inv.np": -0.005, "pair.nn": 0.0})
+    lines = text.splitlines()
+    assert lines[2] == "Nn out in vss vss nmos_rvt l=20n nfin=2 delvtrand=1.200000e-02 ; pull-down"
+    assert lines[3] == "Np out in vdd vdd pmos_rvt l=20n nfin=2 delvtrand=-5.000000e-03"
+    assert lines[9] == "Nn b mid vss vss nmos_lvt l=20n nfin=4 delvtrand=0.000000e+00"
+    assert lines[4] == "Cw_out out vss {0.15f*cscale*wire}"
+    assert devices(CELLS) == ["inv.nn", "inv.np", "pair.nn"]
+
+
+def test_parameters_added_by_name():
+    names = parameters(devices(CELLS))
+    assert names == {"inv.nn": "dvt_inv_nn", "inv.np": "dvt_inv_np", "pair.nn": "dvt_pair_nn"}
+    lines = with_offsets(CELLS, names).splitlines()
+    assert lines[2] == "Nn out in vss vss nmos_rvt l=20n nfin=2 delvtrand={dvt_inv_nn} ; pull-down"
+    assert lines[9] == "Nn b mid vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt_pair_nn}"
+
+
+def test_garbled_parameter_name_fails():
+    with pytest.raises(ValueError, match="not a parameter name"):
+        with_offsets(CELLS, {"inv.nn": "dvt inv", "inv.np": 0.0, "pair.nn": 0.0})
+
+
+def test_parameters_of_no_devices_fail():
+    with pytest.raises(ValueError, match="no devices"):
+        parameters([])
+
+
+def test_rewrite_cannot_be_applied_twice():
+    offsets = {"inv.nn": 0.01, "inv.np": 0.01, "pair.nn": 0.01}
+    with pytest.raises(ValueError, match="already has delvtrand"):
+        with_offsets(with_offsets(CELLS, offsets), offsets)
+
+
+def test_missing_offset_fails():
+    with pytest.raises(ValueError, match="none given for pair.nn"):
+        with_offsets(CELLS, {"inv.nn": 0.01, "inv.np": 0.01})
+
+
+def test_unknown_offset_fails():
+    offsets = {"inv.nn": 0.01, "inv.np": 0.01, "pair.nn": 0.01, "pair.np": 0.01}
+    with pytest.raises(ValueError, match="no device pair.np"):
+        with_offsets(CELLS, offsets)
+
+
+def test_garbled_offset_fails():
+    with pytest.raises(ValueError, match="offset of inv.np"):
+        with_offsets(CELLS, {"inv.nn": 0.01, "inv.np": None, "pair.nn": 0.01})
+
+
+# spread
+
+def test_spread_known_answer():
+    result = spread([48.0, 50.0, 52.0])
+    assert result == pytest.approx({"min": 48.0, "max": 52.0, "mean": 50.0, "sigma": 2.0})
+
+
+def test_spread_picks_extremes_in_both_orders():
+    assert spread([47.5, 53.0, 50.1]) == pytest.approx(spread([53.0, 50.1, 47.5]))
+    assert spread([53.0, 47.5])["min"] == 47.5
+    assert spread([47.5, 53.0])["max"] == 53.0
+
+
+@pytest.mark.parametrize("values", [[], [50.0], [50.0, float("nan")], [50.0, None], "50"])
+def test_spread_bad_input_fails(values):
+    with pytest.raises(ValueError):
+        spread(values)

@@ -1,0 +1,23 @@
+# Duty bench offset check
+
+## Design
+
+The duty bench adds a threshold offset to every device through the BSIM-CMG instance parameter delvtrand. Its netlist rewrite turns each device line of the sign-off netlist into one with `delvtrand={dvt_cell_device}`, and each run sets those parameters by alterparam. A positive delvtrand lowers the threshold magnitude of both nmos and pmos. In a DC run of single-fin rvt devices at tt (gate at 0.35 V, drain at full swing), +20 mV moved the nmos threshold from 0.353 to 0.333 V and the pmos threshold from -0.308 to -0.288 V, and raised both drain currents.
+
+Before the mismatch seeds, the bench runs the nominal 4 GHz point once more with +40 mV on the nmos starving unit Nns1_1 of ring stage 1 alone. It prints the duty shift against the nominal run as offset_shift_pct and fails when the shift has the wrong sign or differs from the known shift below by more than 0.1%.
+
+## Known shift
+
+The known shift comes from a separate run at each corner that does not use the rewrite. The bench's own offset deck of that corner was run with the unmodified cells netlist, at the band and vc that the bench had found, once as it stands and once after `alter @n.xvco.xring.nns1_1[delvtrand]=0.04` (schematic, 0.7 ns transient, duty over the whole cycles after 0.1 ns).
+
+| corner | band | vc (V) | nominal duty (%) | with offset (%) | shift (%) |
+|---|---|---|---|---|---|
+| tt | 0 | 0.3557 | 50.268 | 51.912 | 1.645 |
+| ss | 1 | 0.3510 | 50.524 | 51.640 | 1.117 |
+| ff | 0 | 0.3068 | 50.029 | 52.416 | 2.388 |
+
+The shift is positive because a stronger pull-down in stage 1 shortens the low time of ring2. One unit of nine moves the duty this far because the starving devices work in weak inversion (see the note on the ring's duty under mismatch). The shift is about a hundred times the bench's resolution, since the duty holds to 0.01% from cycle to cycle.
+
+## Tolerance
+
+Both routes set the same parameter on the same instance, so they differ only by the time step placement and by the bench's own vc search, which lands within 1% of 4 GHz. The shift moves by about 0.19% per GHz (1.615% at 4.10 GHz and 1.128% at 6.66 GHz in a screening run at tt with the same alter), so a 1% frequency difference changes it by under 0.01%. The tolerance of 0.1% is ten times that and under a tenth of the smallest known shift. It fails an offset of the wrong sign, an offset that is lost, or one that lands on a clkbuf ring gate device (+2.25% or -2.25% at tt).
