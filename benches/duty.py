@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 from spice import _FATAL, SimulationError, bench, controls, cpu_seconds, environment, preamble, wave
 
-from measure.clock import duty_cycle, frequency
+from measure.clock import duty_cycle, frequency, high_fraction
 from measure.mismatch import devices, draw, parameters, spread, with_offsets
 from measure.waveform import crossings
 
@@ -20,7 +20,8 @@ NOMINAL_TOLERANCE = 0.01
 NOMINAL_GAIN = 4.0  # log f per volt, band 0 at tt
 
 # mismatch in the bias and the V-I converter moves a seed's frequency by tens of percent at a
-# fixed vc, so each seed is retuned to the target as the loop would; 3% moves the duty by about 0.05%
+# fixed vc, so each seed is retuned to the target as the loop would, inside the control window;
+# 3% moves the duty by about 0.05%
 SEED_TOLERANCE = 0.03
 
 # the ring settles within its first cycle: over 153 seed runs at tt the duty from 0.1 to 0.75 ns
@@ -46,6 +47,7 @@ STARTS = (
     (".ic v(xvco.ring1)={0.1*vdd} v(xvco.ring2)={0.9*vdd}", ".options method=trap rshunt=1e9"),
     (".ic v(xvco.ring1)=0 v(xvco.ring2)={vdd}", ".options method=trap rshunt=1e8"),
 )
+GUIDE_SCALES = (0.9, 0.75, 0.5)
 MARK = "point_start"
 SOLUTION_FAILED = re.compile(r"solution failed|\bnan\b", re.IGNORECASE)
 
@@ -54,7 +56,7 @@ def bits(band):
     return [(band >> bit) & 1 for bit in range(3)]
 
 
-def deck(env, bench_state, points, name, start):
+def deck(env, bench_state, points, name, start, extra=(), operating_point=False, uic=False):
     """The oscillator with its real loads, run once for each numbered (band, vc, offsets) point.
 
     Every device's delvtrand is a deck parameter, set for each point by alterparam before reset.
@@ -83,7 +85,8 @@ def deck(env, bench_state, points, name, start):
         "cw_d2a d2a 0 {1f*cscale*wire}",
         "cw_d2b d2b 0 {1f*cscale*wire}",
         "cload out 0 {20f*cscale}",
-        *STARTS[start],
+        *(STARTS[start] if start is not None else STARTS[0][1:]),
+        *extra,
         "",
         ".control",
         "set wr_singlescale",
@@ -103,25 +106,25 @@ def deck(env, bench_state, points, name, start):
             f"alterparam code1={code[1]}",
             f"alterparam code2={code[2]}",
             "reset",
-            f"tran 1p {STOP} 0 1p",
+        ]
+        lines += ["op", "print all"] if operating_point else [
+            f"tran 1p {STOP} 0 1p" + (" uic" if uic else ""),
             f"wrdata {name}_{index}.data v(out)",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_points(env, bench_state, points, name, start):
+def run_points(env, bench_state, points, name, start, extra=(), uic=False):
     """Run a deck of numbered points; return the numbers of the points that failed."""
     folder = env["folder"]
     for index, _ in points:
         (folder / f"{name}_{index}.data").unlink(missing_ok=True)
     path = folder / f"{name}.sp"
-    path.write_text(deck(env, bench_state, points, name, start))
+    path.write_text(deck(env, bench_state, points, name, start, extra, uic=uic))
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(text)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
 
     # the log splits at each point's mark, and an error before the first mark fails the deck
     failed, current, seen = set(), None, set()
@@ -137,6 +140,10 @@ def run_points(env, bench_state, points, name, start):
     missing = {index for index, _ in points} - seen
     if missing:
         raise SimulationError(f"{name}: the log has no mark for point {min(missing)}")
+
+    # ngspice exits non-zero when the deck's last point failed, which the marks have named
+    if result.returncode != 0 and not failed:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
 
     # a run whose operating point diverges leaves NaN node voltages and no rows, with no error line
     for index, _ in points:
@@ -164,8 +171,10 @@ def simulate(env, bench_state, points, name):
         if not waiting:
             break
         bench_state["retries"] += len(waiting)
-    if waiting:
-        raise SimulationError(f"{name}: point {waiting[0][0]} failed from every start")
+    for index, point in waiting:
+        folder = guided_point(env, bench_state, index, point, name)
+        bench_state["data"][(name, index)] = folder
+        bench_state["guided"] += 1
 
     level = env["vdd"] / 2
     result = []
@@ -175,10 +184,70 @@ def simulate(env, bench_state, points, name):
         time, out = table["time"][settled], table["v(out)"][settled]
         edges = crossings(time, out, level, "rise")
         if edges.size < 2:
-            result.append({"f": 0.0, "duty": None})
+            result.append({"f": 0.0, "duty": None, "held": 100 * high_fraction(time, out, level)})
             continue
         result.append({"f": frequency(edges), "duty": 100 * duty_cycle(time, out, level)})
     return result
+
+
+def guided_point(env, bench_state, index, point, name):
+    """Run a point that failed from every start from its own operating point, found by steps.
+
+    With some seeds at ff the operating point under the ring kick ends in NaN under every start
+    and solver option, while the same seed with its offsets scaled to 0.9 solves. Its node
+    voltages guide Newton (.nodeset) to the full seed's own operating point, and the transient
+    then starts from that point with the ring kicked as in every other run (.ic with uic).
+    """
+    band, vc, offsets = point
+    for scale in GUIDE_SCALES:
+        scaled = operating_point(env, bench_state, index, (band, vc, {key: scale * value for key, value in offsets.items()}),
+                                 f"{name}_guide{index}", ())
+        if scaled is None:
+            continue
+        full = operating_point(env, bench_state, index, point, f"{name}_seed{index}", lines(".nodeset", scaled))
+        if full is None:
+            continue
+        kicked = dict(full)
+        kicked.update({"xvco.ring1": 0.1 * env["vdd"], "xvco.ring2": 0.9 * env["vdd"]})
+        guided = f"{name}_guided{index}"
+        if run_points(env, bench_state, [(index, point)], guided, None, lines(".ic", kicked), uic=True):
+            raise SimulationError(f"{name}: point {index} failed from every start and from its own operating point")
+        return env["folder"] / guided
+    raise SimulationError(f"{name}: point {index} failed from every start, and no scaled offset solved")
+
+
+def operating_point(env, bench_state, index, point, name, extra):
+    """Node voltages of one point's operating point, or None when it does not solve."""
+    path = env["folder"] / f"{name}.sp"
+    path.write_text(deck(env, bench_state, [(index, point)], name, None, extra, operating_point=True))
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=env["folder"], capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (env["folder"] / f"{name}.log").write_text(text)
+    if result.returncode != 0 or _FATAL.search(text) or SOLUTION_FAILED.search(text):
+        return None
+    voltages = node_voltages(text)
+    if not voltages:
+        raise SimulationError(f"{name}: the operating point printed no node voltages")
+    return voltages
+
+
+def lines(card, voltages):
+    items = [f"v({node})={value:.6e}" for node, value in dict(voltages).items()]
+    return [f"{card} " + " ".join(items[at:at + 8]) for at in range(0, len(items), 8)]
+
+
+def node_voltages(text):
+    """Node voltages printed by print all, without branch currents or internal device nodes."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] != "=":
+            continue
+        node = words[0][2:-1] if words[0].startswith("v(") else words[0]
+        if "#" in node or "branch" in node or not re.fullmatch(r"[\w.]+", node):
+            continue
+        found.append((node, float(words[2])))
+    return found
 
 
 def next_vc(tried, target, gain):
@@ -212,7 +281,7 @@ def tune(env, bench_state, entries, tolerance, name):
     for step in range(TUNE_STEPS):
         waiting = [entry for entry in entries if "found" not in entry]
         for entry in waiting:
-            if step > 0 or entry["tried"]:
+            if entry["tried"]:
                 entry["vc"] = next_vc(entry["tried"], entry["target"], entry["gain"])
             entry["vc"] = min(max(entry["vc"], 0.0), env["vdd"])
         points = [(entry["band"], entry["vc"], entry["offsets"]) for entry in waiting]
@@ -223,6 +292,37 @@ def tune(env, bench_state, entries, tolerance, name):
         if all("found" in entry for entry in entries):
             return
     raise SimulationError(f"{name}: no vc within {100 * tolerance:g}% of the target in {TUNE_STEPS} steps")
+
+
+def retune(env, bench_state, entries, name):
+    """Each seed at the nominal band and vc, then once more where its own frequency points.
+
+    The second vc follows from the seed's first frequency and the nominal gain of log f, inside
+    the control window, and the nearer of the two runs is kept. The duty cycle moves by about
+    0.1% per 10% of frequency, far less than the seed-to-seed spread, so two runs serve. A ring
+    that runs under two cycles in the window gives no clock, and its duty is the share of the
+    run that out spends above VDD/2 (0 or 100%).
+    """
+    low, high = WINDOW
+    first = simulate(env, bench_state, [(entry["band"], entry["vc"], entry["offsets"]) for entry in entries], name)
+    again = []
+    for entry, result in zip(entries, first):
+        entry["results"] = [{**result, "vc": entry["vc"]}]
+        if result["f"] > 0 and abs(result["f"] / entry["target"] - 1) <= SEED_TOLERANCE:
+            continue
+        step = np.log(entry["target"] / result["f"]) / entry["gain"] if result["f"] > 0 else high - entry["vc"]
+        entry["vc"] = min(max(entry["vc"] + step, low), high)
+        again.append(entry)
+    if again:
+        points = [(entry["band"], entry["vc"], entry["offsets"]) for entry in again]
+        for entry, result in zip(again, simulate(env, bench_state, points, f"{name}_again")):
+            entry["results"].append({**result, "vc": entry["vc"]})
+    for entry in entries:
+        running = [result for result in entry["results"] if result["duty"] is not None]
+        if running:
+            entry["found"] = min(running, key=lambda result: abs(np.log(result["f"] / entry["target"])))
+        else:
+            entry["found"] = {"f": 0.0, "duty": entry["results"][-1]["held"], "vc": entry["vc"], "stopped": True}
 
 
 def operating_points(env, bench_state):
@@ -256,7 +356,7 @@ def main():
     names = parameters(keys)
     netlist = env["folder"] / "cells_offsets.spice"
     netlist.write_text(with_offsets(text, names))
-    bench_state = {"names": names, "netlist": netlist, "data": {}, "retries": 0}
+    bench_state = {"names": names, "netlist": netlist, "data": {}, "retries": 0, "guided": 0}
 
     # nominal
     nominal = operating_points(env, bench_state)
@@ -287,7 +387,7 @@ def main():
                 "band": entry["band"], "target": entry["target"], "offsets": offsets,
                 "gain": entry["gain"], "vc": entry["vc"], "tried": [],
             })
-    tune(env, bench_state, seeds, SEED_TOLERANCE, "seeds")
+    retune(env, bench_state, seeds, "seeds")
 
     for target in TARGETS:
         name = f"{target / 1e9:.0f}ghz"
@@ -295,15 +395,23 @@ def main():
         duty = spread([entry["found"]["duty"] for entry in entries])
         for key in ("min", "max", "mean", "sigma"):
             print(f"duty_{name}_{key}_pct = {duty[key]:.3f}")
-        untuned = [entry["tried"][0][1] for entry in entries]
+        untuned = [entry["results"][0]["f"] for entry in entries]
         print(f"f_{name}_untuned_min_ghz = {min(untuned) / 1e9:.4f}")
         print(f"f_{name}_untuned_max_ghz = {max(untuned) / 1e9:.4f}")
-        print(f"vc_{name}_min_v = {min(entry['vc'] for entry in entries):.4f}")
-        print(f"vc_{name}_max_v = {max(entry['vc'] for entry in entries):.4f}")
+        print(f"vc_{name}_min_v = {min(entry['found']['vc'] for entry in entries):.4f}")
+        print(f"vc_{name}_max_v = {max(entry['found']['vc'] for entry in entries):.4f}")
+        running = [entry for entry in entries if not entry["found"].get("stopped")]
+        off = [entry for entry in running if abs(entry["found"]["f"] / target - 1) > SEED_TOLERANCE]
+        print(f"seeds_{name}_stopped = {len(entries) - len(running)}")
+        print(f"seeds_{name}_off_target = {len(off)}")
+        if running:
+            error = max(abs(entry["found"]["f"] / target - 1) for entry in running)
+            print(f"f_{name}_error_max_pct = {100 * error:.2f}")
     every = [entry["found"]["duty"] for entry in seeds]
     print(f"duty_min_pct = {min(every):.3f}")
     print(f"duty_max_pct = {max(every):.3f}")
     print(f"start_retries = {bench_state['retries']}")
+    print(f"guided_points = {bench_state['guided']}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
     if shift * expected <= 0 or abs(shift - expected) > OFFSET_TOLERANCE:

@@ -39,9 +39,15 @@ from the block and model benches and the logic bench run at each corner with `si
      - Every starving device, every vp/vn mirror device and the first buffer inverter is built
        from at least nine repeated units.
      - Built into ring, viconv and clkbuf, and kept through the noise resize (nine units with
-       more fins). The duty bench (bias, converter, ring and buffer at 4 and 7 GHz over 30 seeds)
-       is not built yet and stands in the pending list. A mismatch run of the buffer alone,
-       outside the tree (tt, 7 GHz, 20 seeds, schematic), gave 47.6 to 53.6%.
+       more fins). Not met. The duty bench (bias, converter, ring and buffer at 4 and 7 GHz,
+       30 seeds of delvtrand at 20 mV on every device, each seed retuned inside the control
+       window) gives 40.4 to 76.0% at tt, 41.5 to 58.2% at ss and 38.2 to 100% at ff, where
+       a seed's ring stops. Both duty rows stand in the pending list with their figures (see
+       the note on output duty under mismatch). The ring's starving units run in weak
+       inversion, and the single-device mirrors of the converter and bias move the pinned
+       point under the offsets. The bench's
+       hand-set offset (+40 mV on one starving unit) moves the duty by the shift that a
+       separate alter run gave, within 0.1%.
    * - 3
      - ss, 7 GHz: 10 nV/rtHz at vc adds about 3 ps, taking the total to 4.1 to 4.2 ps against
        4.0 ps.
@@ -72,8 +78,12 @@ from the block and model benches and the logic bench run at each corner with `si
      - The preset tie is built into chargepump (175 ohm at tt from the model bench's pump
        run). The sequencer holds PRESET for 256 cycles and the tie until CLOSE. The model
        bench's cold start from vc = 0 picks the same band at N = 28 as a start precharged to
-       the preset voltage, at every corner. The short preset bench at ss with the open tie's
-       leakage is not built yet and stands in the pending list.
+       the preset voltage, at every corner. The preset bench runs the PFD, pump and filter
+       from vc = 0 through PRESET and the four search windows. It showed that the pump kept
+       steering 60 uA through the closed tie (0.56% window error at ss), so the pump now holds
+       its mirrors off while preset is asserted (see the note on the charge pump hold during
+       preset). Window error 0.02, 0.15 and 0.001%, tie 175, 239 and 130 ohm, open-tie leakage
+       at 125 C 0.054, 0.045 and 0.064 uA at tt, ss and ff, all rows met.
    * - 6
      - ff, N = 16: band search ends in band 0 on band 1's count and raises a false cal_fail.
      - A three-step binary search never counts band 0.
@@ -104,13 +114,14 @@ from the block and model benches and the logic bench run at each corner with `si
      - I_R2 grows with temperature while R1 does not.
      - medium
      - V0 drift from -40 to 125 C at a fixed band held under 25 mV.
-     - Not met. The pin bench runs the oscillator at -40 and 125 C at every corner and prints
-       the move of vc that holds each band's frequency of vc = 0.35 V. Band 7 moves 29.09 mV at
-       tt, 24.96 mV at ss and 32.96 mV at ff against 25 mV, and the row stands in the pending
-       list (see the note on the temperature drift of V0). The same bench locks the model with
-       the -40 C oscillator fit at every N, steps it to the 125 C fit with no new calibration,
-       and keeps lock with vc at least 24.35 mV inside the window (ff, N = 24). measure/drift.py
-       tests the drift against two straight lines.
+     - The pin bench runs the oscillator at -40 and 125 C at every corner and prints the move
+       of vc that holds each band's frequency of vc = 0.35 V. The band steps of I_R2 now come
+       from a reference that rises far less with temperature than the bias current (see the
+       note on the temperature drift of V0), and the worst band moves 9.84 mV at tt, 5.62 mV at
+       ss and 13.68 mV at ff, against 29.09, 24.96 and 32.96 mV before. The same bench locks
+       the model with the -40 C oscillator fit at every N, steps it to the 125 C fit with no
+       new calibration, and keeps lock at every corner. measure/drift.py tests the drift
+       against two straight lines.
    * - 10
      - ss, 7 GHz: the filter resistor (1.44 kohm at 125 C) adds about 2 ps, so a ring at ten
        times its power and a converter at a third of its noise still give about 4.0 ps. At ff,
@@ -129,8 +140,8 @@ from the block and model benches and the logic bench run at each corner with `si
      - A fixed +-30% range check is tighter than the control window.
      - high
      - cal_fail when the final count is above 64 (Vcal - V0)/(0.25 - V0) or below
-       64 (Vcal - V0)/(0.45 - V0), with V0 at the worst corner: a count of 98 or more, or 51 or
-       less.
+       64 (Vcal - V0)/(0.45 - V0), with V0 at the worst corner: a count of 98 or more, or 52 or
+       less (52 since the fix of finding 9 lowered band 7's V0 at ss to 0.0048 V).
      - Logic bench: the search cases on the tt, ss and ff parameter files, lock_4ghz_ff. The
        model bench prints both count margins at each N, at least 5 counts at every corner.
    * - 12
@@ -195,9 +206,11 @@ shortest bench that shows it.
      - Calibrate at -40 C and 0.735 V, then warm to 125 C in lock: V0 rises by about 44 mV and
        vc leaves the 0.45 V window.
      - I_R2 grows about in proportion to absolute temperature while R1 does not.
-     - Not made yet. A current that falls with temperature must be added to I_R2.
-     - Not built. V0 moves 32 to 55 mV from -40 to 120 C at tt (vco bench at a swept
-       temperature, schematic). The row stands in the pending list.
+     - The band steps of I_R2 mirror a reference that rises about 20% from -40 to 125 C
+       against about 70% for the bias current, so the pin's rise falls with the band as the
+       ring's own drift does.
+     - Pin bench: vc at a fixed band and frequency moves at most 13.68 mV (ff), and the model
+       case that calibrates cold and runs hot keeps lock at every corner.
    * - 4
      - Locked at 4 GHz, a write of DIV for 7 GHz keeps the 4 GHz band, so vc would need about
        0.55 V. A write during SEARCH mixes counts from two ratios.

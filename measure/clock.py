@@ -1,6 +1,6 @@
 import numpy as np
 
-from ._check import increasing, number
+from ._check import increasing, number, pair
 from .waveform import crossings
 
 
@@ -29,3 +29,21 @@ def duty_cycle(t, v, level):
         raise ValueError("duty_cycle: a cycle has no falling edge")
     high = falls[index] - rises[:-1]
     return high.sum() / (rises[-1] - rises[0])
+
+
+def high_fraction(t, v, level):
+    """Share of the run for which v lies above level, with crossings interpolated."""
+    t, v = pair(t, v, "t", "v")
+    level = number(level, "level")
+    if t.size < 2:
+        raise ValueError(f"high_fraction: need at least 2 samples, found {t.size}")
+    high = 0.0
+    for start in range(t.size - 1):
+        t0, t1, v0, v1 = t[start], t[start + 1], v[start] - level, v[start + 1] - level
+        if v0 > 0 and v1 > 0:
+            high += t1 - t0
+        elif v0 > 0 or v1 > 0:
+            # the crossing splits the step, and the high side keeps its part
+            cross = t0 + (t1 - t0) * v0 / (v0 - v1)
+            high += (cross - t0) if v0 > 0 else (t1 - cross)
+    return high / (t[-1] - t[0])

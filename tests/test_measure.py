@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.clock import duty_cycle, frequency, period
+from measure.clock import duty_cycle, frequency, high_fraction, period
 from measure.phase import drift, phase_at, phase_errors, settling_cycle, static_phase
 from measure.power import average_power_mw
 from measure.spur import reference_spur_dbc
@@ -320,3 +320,30 @@ def test_power_bad_window():
     with pytest.raises(ValueError, match="i_supply: NaN or inf at index 3"):
         current[3] = np.nan
         average_power_mw(t, current, 0.7, 1e-9, 5e-9)
+
+
+def test_high_fraction_of_a_30_percent_clock():
+    t, v = square(4e9, 0.30)
+    assert high_fraction(t, v, 0.5) == pytest.approx(0.30, abs=0.005)
+    assert high_fraction(t, 1 - v, 0.5) == pytest.approx(0.70, abs=0.005)
+
+
+def test_high_fraction_of_a_held_output():
+    t = np.linspace(0, 1e-9, 101)
+    assert high_fraction(t, np.full(t.size, 0.7), 0.35) == 1.0
+    assert high_fraction(t, np.zeros(t.size), 0.35) == 0.0
+
+
+def test_high_fraction_splits_a_step_at_its_crossing():
+    # one step from 0 to 1 crossing 0.5 halfway, then high: 0.5 of the first step is high
+    assert high_fraction([0.0, 1.0, 2.0], [0.0, 1.0, 1.0], 0.5) == pytest.approx(0.75)
+    assert high_fraction([0.0, 1.0, 2.0], [1.0, 0.0, 0.0], 0.5) == pytest.approx(0.25)
+
+
+def test_high_fraction_rejects_bad_input():
+    with pytest.raises(ValueError):
+        high_fraction([0.0], [1.0], 0.5)
+    with pytest.raises(ValueError):
+        high_fraction([0.0, 1.0], [1.0], 0.5)
+    with pytest.raises(ValueError):
+        high_fraction([0.0, 1.0], [1.0, float("nan")], 0.5)

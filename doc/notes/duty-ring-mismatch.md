@@ -2,15 +2,15 @@
 
 ## Failure
 
-The duty bench (signoff sim signoff/adaslope.toml duty, schematic) adds a 20 mV threshold offset sigma to every device and retunes each of 30 seeds to 4 GHz and 7 GHz. The output duty spreads far beyond 45 to 55%, while the nominal duty is within 0.6% of 50% at every corner.
+The duty bench (signoff sim signoff/adaslope.toml duty at tt, ss and ff, schematic) adds a threshold offset of 20 mV sigma to every device, runs each of 30 seeds at the band and vc that give 4 GHz and 7 GHz on the nominal circuit, and runs it once more inside the 0.25 to 0.45 V window where its own frequency points. The output duty spreads far beyond 45 to 55%, while the nominal duty is within 0.6% of 50% at every corner.
 
-| corner | nominal 4 GHz (%) | nominal 7 GHz (%) | least (%) | greatest (%) | sigma 4 GHz (%) | sigma 7 GHz (%) |
-|---|---|---|---|---|---|---|
-| tt | 50.27 | 49.92 | 40.42 | 59.69 | 5.33 | 4.74 |
-| ss | 50.53 | 49.94 | 41.48 | 58.20 | 4.17 | 4.13 |
-| ff | 50.02 | 49.71 | not run | not run | not run | not run |
+| Corner | nominal 4 GHz | nominal 7 GHz | least | greatest | sigma 4 GHz | sigma 7 GHz | seeds stopped | seeds off target by over 3% |
+|---|---|---|---|---|---|---|---|---|
+| tt | 50.27% | 49.93% | 40.37% | 75.96% | 7.00% | 4.88% | 2 and 1 | 18 and 15 |
+| ss | 50.53% | 49.92% | 41.48% | 58.21% | 4.09% | 4.19% | 0 and 0 | 17 and 11 |
+| ff | 50.02% | 49.71% | 38.23% | 100% | 11.16% | 10.93% | 4 and 1 | 19 and 17 |
 
-At ff the bench stops because, for some seeds, ngspice finds no operating point from any of its starts (the Newton iteration ends in NaN, then gmin and source stepping fail). Its nominal runs and offset check completed.
+A stopped seed is one whose ring runs under two cycles in the bench's 0.6 ns window at both of its runs, so that out holds one level and its duty reads 0 or 100%. The seed counts are given for 4 GHz and 7 GHz. Many seeds cannot be brought within 3% of the target in two runs, because their tuning is far from the nominal line (below).
 
 ## Cause
 
@@ -33,4 +33,14 @@ The same mismatch moves the oscillator's tuning. At tt the seeds run at anywhere
 
 ## Fix
 
-Not fixed. The duty rows stay on the pending list with the figures above. A corrector in clkbuf sees only ring2, so it has to be a feedback loop that senses the output duty and trims one edge. Its sensing devices carry the same 20 mV offset and need unit averaging of their own, and its settling over tens of cycles is expected to lengthen every 0.7 ns seed run several times over, which the CPU budget of the sign-off run does not allow at 30 seeds and three corners. Removing the spread at its source (starving devices out of weak inversion, or more units per stage) is a change to the ring.
+Not fixed, and both duty rows stay on the pending list with the figures above. Three things would have to change, and each is a change to the analog design, not to the bench:
+
+- The V-I converter and the bias are built from single large devices (the follower pair, its mirror load, the source and its copy, the I_R2 mirrors, the beta multiplier). Under an offset of 20 mV a device, the pinned point and the converter's gain move far enough that the oscillator's tuning no longer follows the band plan. These devices need the nine-unit construction that the starving devices already have, and the follower needs headroom for an offset source device.
+- The ring's starving units run in weak inversion at 4 to 7 GHz. Moving them toward strong inversion (fewer fins or longer devices at the same current) lowers the current error per millivolt of offset.
+- A duty-cycle corrector in clkbuf would have to be a feedback loop that senses the output duty and trims one edge. Its sensing devices carry the same offsets, and its settling over tens of cycles would lengthen every run of this bench several times over. It was not built.
+
+Each of these changes the oscillator, so the jitter budget, the loop design and every corner must be run again after it.
+
+## Bench
+
+The bench keeps two numerical aids, both recorded in its output. A seed point whose operating point fails under the ring kick is run again from other ring starts (start_retries, 13 at ss and 21 at ff). At ff five points still ended in NaN from every start and solver option, while the same seed with its offsets scaled to 0.9 solved. Those points take their operating point by .nodeset from the scaled solution, and the transient starts from it with the ring kicked (guided_points). The .nodeset only sets Newton's first guess, so the point is the seed's own.
