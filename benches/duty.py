@@ -37,10 +37,11 @@ OFFSET_TARGET = 4e9
 OFFSET_EXPECTED = {"tt": 1.645, "ss": 1.117, "ff": 2.388}
 OFFSET_TOLERANCE = 0.1
 
-# ring start: the first holds ring1 and ring2 at opposite rails, as the oscillator bench does. With
-# some seeds at ss and ff the operating point under it diverges or is not found ("timestep too
-# small" at en), and a point that fails is run again from the next start. The last one shunts
-# every node with 100 Mohm in place of 1 Gohm, which moved a working point's duty by 0.02% at ff.
+# ring start: the first holds ring1 and ring2 at opposite rails, the kick that the offset check was
+# measured with. With some seeds at ss and ff the operating point under it diverges or is not
+# found ("timestep too small" at en), and a point that fails is run again from the next start.
+# The last one shunts every node with 100 Mohm in place of 1 Gohm, which moved a working point's
+# duty by 0.02% at ff.
 STARTS = (
     (".ic v(xvco.ring1)=0 v(xvco.ring2)={vdd}", ".options method=trap rshunt=1e9"),
     (".ic v(xvco.ring2)={vdd}", ".options method=trap rshunt=1e9"),
