@@ -31,46 +31,56 @@ fref/(vc - V0) in every band, so the loop bandwidth needs no calibration.
 
 Figures marked schematic are from transistor netlists (no layout is extracted on ASAP7), and
 figures marked model are from the real-number model fitted to the block benches at the same
-corner. Each comes from a bench of this tree run with `signoff sim` at tt, ss and ff, and the
-clean-clone sign-off run of the same tree gave the same figures. The CPU times are those of the
-sign-off run, listed in CPU time of the sign-off. The loop figures are at N = 28, 7 GHz. Random jitter
+corner. Each comes from a bench of this tree run with `signoff sim` at tt, ss and ff (the vco,
+model and loop figures from the nominal runs of the wire-load study), and the clean-clone
+sign-off run of the same tree gave the same figures. The CPU time of every bench is listed in
+CPU time of the sign-off. The loop figures are at N = 28, 7 GHz. Random jitter
 is an estimate from the ring's simulated impulse sensitivity function and the .noise of every
 source, not a transient noise run, and it leaves out the reference's own noise.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
 | lowest band at vc = 0.25 V | at most 4.0 GHz | 2.43 GHz | 2.01 GHz | 2.95 GHz | vco, schematic |
-| highest band at vc = 0.45 V | at least 7.0 GHz | 12.16 GHz | 9.18 GHz | 15.80 GHz | vco, schematic |
-| least adjacent band overlap | at least 15% | 66.7% | 72.4% | 65.3% | vco, schematic |
-| closed-loop bandwidth, every band and N | 5 to 14 MHz | 6.5 to 11.9 MHz | 6.0 to 11.9 MHz | 7.2 to 13.3 MHz | model |
-| least phase margin | at least 55 deg | 64.0 deg | 63.8 deg | 60.9 deg | model |
+| highest band at vc = 0.45 V | at least 7.0 GHz | 12.28 GHz | 9.47 GHz | 15.71 GHz | vco, schematic |
+| least adjacent band overlap | at least 15% | 65.9% | 70.4% | 65.7% | vco, schematic |
+| output duty cycle over 30 mismatch seeds | 45 to 55% | 40.4 to 76.0% | 41.5 to 58.2% | 38.2 to 100% | duty, schematic (missed) |
+| closed-loop bandwidth, every band and N | 5 to 14 MHz | 6.5 to 11.8 MHz | 5.9 to 11.6 MHz | 7.2 to 13.3 MHz | model |
+| least phase margin | at least 55 deg | 64.0 deg | 64.0 deg | 60.9 deg | model |
 | lock time from reset release, worst N | at most 10 us | 4.27 us | 4.27 us | 4.27 us | model, with the controller |
-| random jitter, 100 kHz to 100 MHz (estimate) | at most 4.0 ps (stretch 3.5) | 3.05 ps | 2.81 ps | 2.91 ps | model |
-| phase drift, last 20 reference cycles | at most 2 ps | 0.30 ps | 0.39 ps | 0.34 ps | loop, schematic |
-| static phase error | at most 200 ps | 3.0 ps | 9.3 ps | 1.4 ps | loop, schematic |
-| reference spur | at most -32 dBc | -83.2 dBc | -67.6 dBc | -85.6 dBc | loop, schematic |
-| model against transistors, phase step | at most 20% | 0.38% | 1.33% | 0.36% | loop, model and schematic |
-| supply power in lock | at most 20 mW at tt (stretch 14) | 7.65 mW | 7.79 mW | 7.90 mW | loop, schematic |
-| analog area (estimate from fins and capacitors) | stretch 8000 um2 | 25066 um2 | | | model bench |
+| random jitter, 100 kHz to 100 MHz (estimate) | at most 4.0 ps (stretch 3.5) | 3.01 ps | 2.88 ps | 2.89 ps | model |
+| phase drift, last 20 reference cycles | at most 2 ps | 0.27 ps | 0.38 ps | 0.35 ps | loop, schematic |
+| static phase error | at most 200 ps | 2.4 ps | 9.8 ps | 1.3 ps | loop, schematic |
+| reference spur | at most -32 dBc | -90.6 dBc | -67.8 dBc | -85.3 dBc | loop, schematic |
+| model against transistors, phase step | at most 20% | 0.33% | 1.12% | 0.37% | loop, model and schematic |
+| supply power in lock | at most 20 mW at tt (stretch 14) | 7.49 mW | 7.57 mW | 8.00 mW | loop, schematic |
+| move of vc at a fixed band and frequency, -40 to 125 C | at most 25 mV | 9.8 mV | 5.6 mV | 13.7 mV | pin, schematic |
+| lock kept when the oscillator fit steps from -40 to 125 C | lock_lost never set | kept | kept | kept | pin, model |
+| preset window error, vc against the tap | at most 1.0% | 0.02% | 0.15% | 0.001% | preset, schematic |
+| preset tie source resistance | at most 400 ohm | 175 ohm | 239 ohm | 130 ohm | preset, schematic |
+| open preset tie leakage at 125 C | at most 0.1 uA | 0.054 uA | 0.045 uA | 0.064 uA | preset, schematic |
+| analog area (estimate from fins and capacitors) | stretch 8000 um2 | 27068 um2 | | | model bench |
 | logic bench cases, failed of run | 0 failed, at least 6 run | 0 of 34 | | | logic, model with the controller |
 | unknown outputs after reset | 0 | 0 | | | logic, Icarus |
-| CPU time of the loop bench | 1200 s at tt | 1152 s | 1286 s | 929 s | loop, sign-off run |
 
-The jitter splits by source as follows (ps rms, model bench).
+The pin, preset and pin-lock rows are the project's own (the pinned point over temperature, and
+the preset of finding 5 of the design review). The jitter splits by source as follows (ps rms,
+model bench).
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| ring | 2.20 | 1.73 | 2.16 |
-| V-I converter and bias | 1.85 | 1.78 | 1.79 |
-| filter resistor | 1.00 | 1.29 | 0.76 |
+| ring | 2.19 | 1.84 | 2.16 |
+| V-I converter and bias | 1.80 | 1.78 | 1.77 |
+| filter resistor | 1.00 | 1.30 | 0.76 |
 | charge pump | 0.20 | 0.26 | 0.15 |
-| total | 3.05 | 2.81 | 2.91 |
+| total | 3.01 | 2.88 | 2.89 |
 
 Rows that are not met yet, and parts that are not built yet, stand with their reasons in the
-pending list of the sign-off configuration, signoff/pending: the duty-cycle bench under mismatch,
-the controller's OpenROAD flow, and the temperature drift of the pinned point. The area row is a
-stretch row and is missed, because the 200 pF integrating capacitor alone is estimated at about
-20,000 um2.
+pending list of the sign-off configuration, signoff/pending: the output duty cycle under
+mismatch and the controller's OpenROAD flow. The duty rows are missed because the single-device
+mirrors of the V-I converter and bias move the pinned point under a 20 mV offset a device, and
+the ring's starving units run in weak inversion (see the note on output duty under mismatch).
+The area row is a stretch row and is missed, because the 200 pF integrating capacitor alone is
+estimated at about 20,000 um2.
 
 ![tuning curves](doc/tuning_curves.png)
 ![lock transient](doc/lock_transient.png)
@@ -106,6 +116,21 @@ Other targets:
 | `make wires` | the wire-load study in doc/wire_loads.md: the vco, duty, model and loop benches at every corner with nominal wire loads, with the ring, V-I output and first divider loads doubled (`--at wire_ring=2 --at wire_vi=2 --at wire_tspc=2`), and with every wire load doubled (`--at wire=2`); `JOBS=N` runs N at a time |
 | `make crossings` | the shortest bench of each block once at each corner crossing, in doc/crossings.md (`JOBS=N` as above) |
 
+## Benches
+
+Every bench is a command bench of the sign-off configuration and runs at tt, ss and ff unless
+it says otherwise.
+
+| Bench | Blocks | Figures |
+|---|---|---|
+| vco | bias, viconv, ring, div2, clkbuf | every band at vc = 0.25 and 0.45 V, V0 of each band |
+| duty | bias, viconv, ring, div2, clkbuf | output duty at 4 and 7 GHz over 30 seeds of delvtrand (20 mV sigma on every device), and a hand-set offset against its known shift |
+| pin | every block | move of vc at a fixed band and frequency from -40 to 125 C, and the model calibrated with the -40 C oscillator fit and stepped to the 125 C fit |
+| preset | pfd, chargepump, loopfilter | vc and C1 through PRESET and the four search windows from vc = 0, tie resistance, open-tie leakage at 125 C |
+| model | every block | block benches, model fit, loop analysis, cold starts around the controller, noise budget, area |
+| loop | every block | block benches, model fit, the closed loop on transistors at 7 GHz, and the model against it |
+| logic | none, no corners | the self-checking controller bench around the model, and the reset test in Icarus |
+
 ## Blocks
 
 | Cell | Ports | Function |
@@ -122,7 +147,9 @@ Other targets:
 
 circuits/adaslope_core.sp wires the blocks (adaslope_vco holds the oscillator and its loads,
 adaslope_core the whole loop). Every resistor and capacitor scales with the corner parameters
-rscale and cscale, and every net carries a wire capacitor scaled by the deck parameter wire.
+rscale and cscale, and every net carries a wire capacitor scaled by the deck parameter wire (and
+the ring nodes, the V-I output and the first divider stage also by wire_ring, wire_vi and
+wire_tspc, which the wire-load study sets).
 The model bench measures every block on the sign-off netlist at each corner (oscillator in every
 band at three vc points, pump currents over the window and through the preset tie, PFD reset
 pulse, an AC fit of the loop filter, and the divider chain at all four codes at the corner's
@@ -169,4 +196,6 @@ of a corner are the package in model/params/CORNER.sv, written by the model benc
 | Design review | doc/design_review.rst | the findings of the plan's reviews, their fixes and the tests that cover them |
 | Loop design from measured blocks | doc/loop_design.rst | the loop designed from the measured blocks, and where the measured figures differ from the plan |
 | CPU time of the sign-off | doc/cpu_time.rst | CPU time of every bench and corner in the sign-off run |
+| Wire-load study | doc/wire_loads.md | every margin of the vco, duty, model and loop benches with the named wire loads doubled and with every wire load doubled (generated by `make wires`) |
+| Corner crossings | doc/crossings.md | the shortest bench of each block at the crossings of the corners (generated by `make crossings`) |
 | Design notes | doc/notes/ | one note for each design failure met, with its cause and fix |
