@@ -22,31 +22,33 @@ Each band is a line through the pinned point of the V-I converter. The fitted li
      - 0.092
    * - 1
      - 18.6
-     - 0.089
+     - 0.087
    * - 2
-     - 21.5
-     - 0.084
+     - 21.4
+     - 0.080
    * - 3
-     - 23.9
-     - 0.078
+     - 23.8
+     - 0.073
    * - 4
-     - 26.0
-     - 0.070
+     - 25.9
+     - 0.064
    * - 5
-     - 27.7
-     - 0.062
+     - 27.5
+     - 0.055
    * - 6
-     - 29.1
-     - 0.053
+     - 28.8
+     - 0.045
    * - 7
-     - 30.0
-     - 0.042
+     - 29.7
+     - 0.033
 
 The controller's search puts 7 GHz in band 3 at tt, band 7 at ss and band 1 at ff. At the lock
-point the gain is 23.8, 23.9 and 22.8 GHz/V, so Kvco/N at N = 28 is 0.81 to 0.85 GHz/V against
-the plan's 1.0 GHz/V. V0 lies at 0.04 to 0.12 V against the plan's pin at 0.10 V, and it falls
-from band 0 to band 7 because the ring's frequency grows more slowly than its current at the top
-of the range, so the upper lines are not exact scaled copies.
+point the gain is 23.8, 21.6 and 22.7 GHz/V, so Kvco/N at N = 28 is 0.77 to 0.85 GHz/V against
+the plan's 1.0 GHz/V. V0 lies at 0.005 to 0.12 V against the plan's pin at 0.10 V. It falls from
+band 0 to band 7 because the ring's frequency grows more slowly than its current at the top of
+the range, so the upper lines are not exact scaled copies, and because the band steps of I_R2
+follow a reference that is held nearly flat over temperature (see the note on the temperature
+drift of V0).
 
 The plan expected the ring to run at about 0.5 GHz at the pinned point. It does not: below the
 knee of each line the ring stops, so the model's F_MIN fits to zero at every corner. Every band
@@ -67,15 +69,15 @@ current, and the current is set by R1 and the bias rather than by the devices.
      - ss / tt
      - ff / tt
    * - band 7, vc = 0.45 V
-     - 0.76
-     - 1.30
+     - 0.77
+     - 1.28
    * - band 0, vc = 0.25 V
      - 0.83
-     - 1.21
+     - 1.22
 
 The range rows hold with margin at every corner. The lowest band at the bottom of the window
-runs at 2.0 to 3.0 GHz, the highest band at the top at 9.2 to 15.8 GHz, and adjacent bands
-overlap by at least 65% of the wider band.
+runs at 2.0 to 3.0 GHz, the highest band at the top at 9.5 to 15.7 GHz, and adjacent bands
+overlap by at least 65% of the wider band (vco bench).
 
 Loop gain
 ---------
@@ -107,12 +109,12 @@ which keeps Icp R, the zero and the pole. The fitted values are:
      - 66, 76
      - 31, 35
    * - closed-loop bandwidth over every band and N (MHz)
-     - 6.5 to 11.9
-     - 6.0 to 11.9
+     - 6.5 to 11.8
+     - 5.9 to 11.6
      - 7.2 to 13.3
    * - least phase margin (deg)
      - 64.0
-     - 63.8
+     - 64.0
      - 60.9
 
 The bandwidth is the closed-loop -3 dB point of the phase transfer with the PFD's half-period
