@@ -43,18 +43,20 @@ def oscillator_points(env, points, name="oscillator"):
     if replaced != len(points):
         raise SimulationError(f"oscillator deck: {replaced} wrdata lines of {len(points)} extended")
     run(deck, env["folder"], name)
-    result = []
-    for index, (band, vc) in enumerate(points):
-        data = wave(env["folder"] / f"point{index}.data", oscillator.STOP)
-        edges = crossings(data["time"], data["v(out)"], env["vdd"] / 2, "rise")
-        edges = edges[edges > oscillator.SETTLE]
+    return [oscillator_point(env, index, band, vc) for index, (band, vc) in enumerate(points)]
 
-        # a stopped ring reads 0 Hz, as in the vco bench, and its current is taken after the settling time
-        running = edges.size >= 2
-        start, stop = (edges[0], edges[-1]) if running else (oscillator.SETTLE, oscillator.STOP)
-        supply = 1e-3 * average_power_mw(data["time"], data["i(vsupply)"], env["vdd"], start, stop) / env["vdd"]
-        result.append({"band": band, "vc": vc, "f": frequency(edges) if running else 0.0, "supply": supply})
-    return result
+
+def oscillator_point(env, index, band, vc):
+    """Frequency and supply current of one numbered point of an oscillator run."""
+    data = wave(env["folder"] / f"point{index}.data", oscillator.STOP)
+    edges = crossings(data["time"], data["v(out)"], env["vdd"] / 2, "rise")
+    edges = edges[edges > oscillator.SETTLE]
+
+    # a stopped ring reads 0 Hz, as in the vco bench, and its current is taken after the settling time
+    running = edges.size >= 2
+    start, stop = (edges[0], edges[-1]) if running else (oscillator.SETTLE, oscillator.STOP)
+    supply = 1e-3 * average_power_mw(data["time"], data["i(vsupply)"], env["vdd"], start, stop) / env["vdd"]
+    return {"band": band, "vc": vc, "f": frequency(edges) if running else 0.0, "supply": supply}
 
 
 def fit_oscillator(measured):

@@ -2,7 +2,8 @@ import re
 import subprocess
 
 import numpy as np
-from spice import _FATAL, SimulationError, bench, controls, cpu_seconds, environment, preamble, wave
+import oscillator
+from spice import _FATAL, SimulationError, bench, cpu_seconds, environment, preamble, wave
 
 from measure.clock import duty_cycle, frequency, high_fraction
 from measure.mismatch import devices, draw, parameters, spread, with_offsets
@@ -66,26 +67,11 @@ def deck(env, bench_state, points, name, start, extra=(), operating_point=False,
     """
     names = bench_state["names"]
     lines = [preamble(dict(env, netlist=bench_state["netlist"]), f"adaslope duty {name}")]
-    lines += [
-        ".param vctl=0.35 code0=0 code1=0 code2=0",
-        "vsupply vdd 0 {vdd}",
-        "ven ensource 0 {vdd}",
-        "ren ensource en 1k",
-        "vref ref 0 0",
-        "vbypass bypass 0 0",
-    ]
+    lines.append(".param vctl=0.35 code0=0 code1=0 code2=0")
     ordered = sorted(names)
     lines += [".param " + " ".join(f"{names[key]}=0" for key in ordered[at:at + 16]) for at in range(0, len(ordered), 16)]
-    lines += controls([("band0", "{code0*vdd}"), ("band1", "{code1*vdd}"), ("band2", "{code2*vdd}")])
+    lines += oscillator.circuit()
     lines += [
-        "vcontrol control 0 {vctl}",
-        "rcontrol control vc {1.2k*rscale}",
-        "cw_vc vc 0 {2f*cscale*wire}",
-        "xvco vc band0 band1 band2 en ref bypass d2a out vdd 0 adaslope_vco",
-        "xd2b d2a d2b d2bb vdd 0 div2",
-        "cw_d2a d2a 0 {1f*cscale*wire}",
-        "cw_d2b d2b 0 {1f*cscale*wire}",
-        "cload out 0 {20f*cscale}",
         *(STARTS[start] if start is not None else STARTS[0][1:]),
         *extra,
         "",

@@ -13,11 +13,9 @@ def bits(band):
     return [(band >> bit) & 1 for bit in range(3)]
 
 
-def deck(env, points, title):
-    """The oscillator with its real loads, run once for each (band, vc) point."""
-    lines = [preamble(env, title)]
-    lines += [
-        ".param vctl=0.35 code0=0 code1=0 code2=0",
+def circuit():
+    """The oscillator with its real loads: supply, controls through 1 kohm, vc through the filter's resistance."""
+    lines = [
         "vsupply vdd 0 {vdd}",
         "ven ensource 0 {vdd}",
         "ren ensource en 1k",
@@ -34,6 +32,15 @@ def deck(env, points, title):
         "cw_d2a d2a 0 {1f*cscale*wire*wire_tspc}",
         "cw_d2b d2b 0 {1f*cscale*wire}",
         "cload out 0 {20f*cscale}",
+    ]
+    return lines
+
+
+def deck(env, points, title):
+    """The oscillator with its real loads, run once for each (band, vc) point."""
+    lines = [preamble(env, title), ".param vctl=0.35 code0=0 code1=0 code2=0"]
+    lines += circuit()
+    lines += [
         # held just inside the rails: the operating point with the nodes held at the rails fails at
         # tt and ff at 125 C, where the fully-on starving devices leave a singular matrix
         ".ic v(xvco.ring1)={0.1*vdd} v(xvco.ring2)={0.9*vdd}",

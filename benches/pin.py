@@ -5,12 +5,9 @@ import numpy as np
 import blocks
 import modelsim
 import oscillator
-from spice import SimulationError, bench, cpu_seconds, environment, run, wave
+from spice import SimulationError, bench, cpu_seconds, environment, run
 
-from measure.clock import frequency
 from measure.drift import pin_drift, worst_drift
-from measure.power import average_power_mw
-from measure.waveform import crossings
 
 COLD = -40
 HOT = 125
@@ -62,17 +59,6 @@ def check_temperature(env, name):
         raise SimulationError(f"{name}: analyses at {sorted(set(found))} C, expected {env['temperature']} C")
 
 
-def read_point(env, index, band, vc):
-    """Frequency and supply current of one point, as blocks.oscillator_points reads them."""
-    data = wave(env["folder"] / f"point{index}.data", oscillator.STOP)
-    edges = crossings(data["time"], data["v(out)"], env["vdd"] / 2, "rise")
-    edges = edges[edges > oscillator.SETTLE]
-    running = edges.size >= 2
-    start, stop = (edges[0], edges[-1]) if running else (oscillator.SETTLE, oscillator.STOP)
-    supply = 1e-3 * average_power_mw(data["time"], data["i(vsupply)"], env["vdd"], start, stop) / env["vdd"]
-    return {"band": band, "vc": vc, "f": frequency(edges) if running else 0.0, "supply": supply}
-
-
 def tuning(env, temperature):
     """Every fit point at one temperature.
 
@@ -93,7 +79,7 @@ def tuning(env, temperature):
     measured, failed = [], []
     for index, (band, vc) in enumerate(POINTS):
         try:
-            measured.append(read_point(local, index, band, vc))
+            measured.append(blocks.oscillator_point(local, index, band, vc))
         except (SimulationError, OSError, ValueError):
             failed.append(index)
             measured.append(None)
@@ -106,7 +92,7 @@ def tuning(env, temperature):
         run(point_deck(again, [POINTS[index]], f"adaslope oscillator point {index} at {temperature} C",
                        KICK_SWAPPED), again["folder"], name)
         check_temperature(again, name)
-        measured[index] = read_point(again, 0, band, vc)
+        measured[index] = blocks.oscillator_point(again, 0, band, vc)
     return measured, [POINTS[index] for index in failed]
 
 
