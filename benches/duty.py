@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 
@@ -35,7 +36,13 @@ STOP = 0.7e-9
 OFFSET_DEVICE = "ring.nns1_1"
 OFFSET_V = 0.04
 OFFSET_TARGET = 4e9
-OFFSET_EXPECTED = {"tt": 1.645, "ss": 1.117, "ff": 2.388}
+# known at each sign-off corner's own supply, temperature and passives; elsewhere (a crossing)
+# only the sign is known
+OFFSET_EXPECTED = {
+    "tt": {"shift": 1.645, "vdd": 0.70, "temp": 25, "rscale": 1.0, "cscale": 1.0},
+    "ss": {"shift": 1.117, "vdd": 0.665, "temp": 125, "rscale": 1.2, "cscale": 1.1},
+    "ff": {"shift": 2.388, "vdd": 0.735, "temp": -40, "rscale": 0.8, "cscale": 0.9},
+}
 OFFSET_TOLERANCE = 0.1
 
 # ring start: the first holds ring1 and ring2 at opposite rails, the kick that the offset check was
@@ -49,7 +56,8 @@ STARTS = (
     (".ic v(xvco.ring1)={0.1*vdd} v(xvco.ring2)={0.9*vdd}", ".options method=trap rshunt=1e9"),
     (".ic v(xvco.ring1)=0 v(xvco.ring2)={vdd}", ".options method=trap rshunt=1e8"),
 )
-GUIDE_SCALES = (0.9, 0.75, 0.5)
+GUIDE_SCALES = (0.9, 0.75, 0.5, 0.25, 0.0)
+CLIMB = (0.25, 0.5, 0.75, 0.9, 0.95, 1.0)
 MARK = "point_start"
 SOLUTION_FAILED = re.compile(r"solution failed|\bnan\b", re.IGNORECASE)
 
@@ -178,29 +186,37 @@ def simulate(env, bench_state, points, name):
 
 
 def guided_point(env, bench_state, index, point, name):
-    """Run a point that failed from every start from its own operating point, found by steps.
+    """Run a point that failed from every start from its own operating point, reached by steps.
 
-    With some seeds at ff the operating point under the ring kick ends in NaN under every start
-    and solver option, while the same seed with its offsets scaled to 0.9 solves. Its node
-    voltages guide Newton (.nodeset) to the full seed's own operating point, and the transient
-    then starts from that point with the ring kicked as in every other run (.ic with uic).
+    With some seeds at ss and ff the operating point under the ring kick ends in NaN under every
+    start and solver option, while the same seed with smaller offsets solves. The largest scale
+    of the offsets that solves on its own is found first, and the offsets are then raised from it
+    to the seed's own, each step's node voltages guiding Newton (.nodeset) at the next. The
+    transient then starts from the seed's own operating point with the ring kicked as in every
+    other run (.ic with uic). The .nodeset only sets Newton's first guess.
     """
     band, vc, offsets = point
-    for scale in GUIDE_SCALES:
-        scaled = operating_point(env, bench_state, index, (band, vc, {key: scale * value for key, value in offsets.items()}),
-                                 f"{name}_guide{index}", ())
-        if scaled is None:
-            continue
-        full = operating_point(env, bench_state, index, point, f"{name}_seed{index}", lines(".nodeset", scaled))
-        if full is None:
-            continue
-        kicked = dict(full)
-        kicked.update({"xvco.ring1": 0.1 * env["vdd"], "xvco.ring2": 0.9 * env["vdd"]})
-        guided = f"{name}_guided{index}"
-        if run_points(env, bench_state, [(index, point)], guided, None, lines(".ic", kicked), uic=True):
-            raise SimulationError(f"{name}: point {index} failed from every start and from its own operating point")
-        return env["folder"] / guided
-    raise SimulationError(f"{name}: point {index} failed from every start, and no scaled offset solved")
+
+    def scaled(scale):
+        return (band, vc, {key: scale * value for key, value in offsets.items()})
+
+    for first in GUIDE_SCALES:
+        voltages = operating_point(env, bench_state, index, scaled(first), f"{name}_guide{index}_{first:g}", ())
+        if voltages is not None:
+            break
+    else:
+        raise SimulationError(f"{name}: point {index} failed from every start, and no scale of its offsets solves")
+    for scale in [step for step in CLIMB if step > first]:
+        voltages = operating_point(env, bench_state, index, scaled(scale), f"{name}_guide{index}_{scale:g}",
+                                   lines(".nodeset", voltages))
+        if voltages is None:
+            raise SimulationError(f"{name}: point {index} failed from every start, and its offsets scaled by {scale:g} do not solve")
+    kicked = dict(voltages)
+    kicked.update({"xvco.ring1": 0.1 * env["vdd"], "xvco.ring2": 0.9 * env["vdd"]})
+    guided = f"{name}_guided{index}"
+    if run_points(env, bench_state, [(index, point)], guided, None, lines(".ic", kicked), uic=True):
+        raise SimulationError(f"{name}: point {index} failed from every start and from its own operating point")
+    return env["folder"] / guided
 
 
 def operating_point(env, bench_state, index, point, name, extra):
@@ -334,6 +350,20 @@ def operating_points(env, bench_state):
     return entries
 
 
+def known_shift(corner):
+    """The known duty shift of the hand-set offset, or None away from the corner's own conditions."""
+    known = OFFSET_EXPECTED.get(corner)
+    if known is None:
+        return None
+    for name in ("vdd", "temp", "rscale", "cscale"):
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value is None:
+            raise SimulationError(f"SIGNOFF_{name.upper()} is not set")
+        if abs(float(value) - known[name]) > 1e-6:
+            return None
+    return known["shift"]
+
+
 def main():
     env = environment()
     text = env["netlist"].read_text()
@@ -361,9 +391,11 @@ def main():
     if shifted["duty"] is None:
         raise SimulationError("offset: the ring ran under two cycles")
     shift = shifted["duty"] - reference["found"]["duty"]
-    expected = OFFSET_EXPECTED[env["corner"]]
+    expected = known_shift(env["corner"])
     print(f"offset_shift_pct = {shift:.3f}")
-    print(f"offset_expected_pct = {expected:.3f}")
+    print(f"offset_known_answer = {0 if expected is None else 1}")
+    if expected is not None:
+        print(f"offset_expected_pct = {expected:.3f}")
 
     # mismatch seeds, each retuned from the nominal vc
     seeds = []
@@ -401,7 +433,9 @@ def main():
     print(f"guided_points = {bench_state['guided']}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
-    if shift * expected <= 0 or abs(shift - expected) > OFFSET_TOLERANCE:
+    if shift <= 0:
+        raise SimulationError(f"hand-set offset moved the duty by {shift:.3f}%, which must be positive")
+    if expected is not None and abs(shift - expected) > OFFSET_TOLERANCE:
         raise SimulationError(
             f"hand-set offset moved the duty by {shift:.3f}%, expected {expected:.3f}% within {OFFSET_TOLERANCE}%"
         )

@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "adaslope.limits.toml"
+LIMITS = ROOT / "signoff" / "adaslope.toml"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -30,15 +30,21 @@ class StudyError(ValueError):
 
 # limits
 
-def read_limits(path):
-    """Spec rows of the limits file, each with its figure, bounds and corners."""
+def load(path):
     try:
-        data = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise StudyError(f"{path}: {error}") from error
-    corners = [corner["name"] for corner in data.get("corner", [])]
+
+
+def read_limits(path):
+    """Spec rows of a configuration and the files it includes, each with its figure, bounds and corners."""
+    data = load(path)
+    included = data.get("include", [])
+    parts = [data] + [load(ROOT / name) for name in ([included] if isinstance(included, str) else included)]
+    corners = [corner["name"] for part in parts for corner in part.get("corner", [])]
     rows = []
-    for spec in data.get("spec", []):
+    for spec in [spec for part in parts for spec in part.get("spec", [])]:
         if "figure" not in spec or "name" not in spec or ("min" not in spec and "max" not in spec):
             raise StudyError(f"{path}: row {spec.get('name', '?')} lacks a figure or a bound")
         bench, _, figure = spec["figure"].partition(".")

@@ -4,7 +4,7 @@
 
 The duty bench adds a threshold offset to every device through the BSIM-CMG instance parameter delvtrand. Its netlist rewrite turns each device line of the sign-off netlist into one with `delvtrand={dvt_cell_device}`, and each run sets those parameters by alterparam. A positive delvtrand lowers the threshold magnitude of both nmos and pmos. In a DC run of single-fin rvt devices at tt (gate at 0.35 V, drain at full swing), +20 mV moved the nmos threshold from 0.353 to 0.333 V and the pmos threshold from -0.308 to -0.288 V, and raised both drain currents.
 
-Before the mismatch seeds, the bench runs the nominal 4 GHz point once more with +40 mV on the nmos starving unit Nns1_1 of ring stage 1 alone. It prints the duty shift against the nominal run as offset_shift_pct and fails when the shift has the wrong sign or differs from the known shift below by more than 0.1%.
+Before the mismatch seeds, the bench runs the nominal 4 GHz point once more with +40 mV on the nmos starving unit Nns1_1 of ring stage 1 alone. It prints the duty shift against the nominal run as offset_shift_pct and fails when the shift is not positive or, at a sign-off corner's own supply, temperature and passives, differs from the known shift below by more than 0.1%. Away from those conditions (the runs at the crossings of the corners) only the sign is known, and the bench prints offset_known_answer = 0.
 
 ## Known shift
 

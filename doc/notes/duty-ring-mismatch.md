@@ -43,4 +43,4 @@ Each of these changes the oscillator, so the jitter budget, the loop design and 
 
 ## Bench
 
-The bench keeps two numerical aids, both recorded in its output. A seed point whose operating point fails under the ring kick is run again from other ring starts (start_retries, 13 at ss and 21 at ff). At ff five points still ended in NaN from every start and solver option, while the same seed with its offsets scaled to 0.9 solved. Those points take their operating point by .nodeset from the scaled solution, and the transient starts from it with the ring kicked (guided_points). The .nodeset only sets Newton's first guess, so the point is the seed's own.
+The bench keeps two numerical aids, both recorded in its output. A seed point whose operating point fails under the ring kick is run again from other ring starts (start_retries, 13 at ss and 21 at ff). At ff five points still ended in NaN from every start and solver option, while the same seed with its offsets scaled to 0.9 solved. Such a point takes its operating point in steps: the largest scale of its offsets that solves on its own is found, the offsets are raised from there to the seed's own with each step's node voltages as the next step's .nodeset, and the transient starts from the seed's own operating point with the ring kicked (guided_points). The .nodeset only sets Newton's first guess, so the point is the seed's own.
