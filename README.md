@@ -82,6 +82,15 @@ the ring's starving units run in weak inversion (see the note on output duty und
 The area row is a stretch row and is missed, because the 200 pF integrating capacitor alone is
 estimated at about 20,000 um2.
 
+With the loads of the ring nodes, the V-I output and the first divider stage doubled, and with
+every wire load doubled, every row that is met stays met at tt, ss and ff (Wire-load study, runs
+of `make wires`, schematic and model). The top band slows by about 5%, and the smallest margins
+are the least bandwidth at ss (5.58 MHz against 5) and the phase margin at ff (60.5 deg against
+55). At the crossings of the corners (Corner crossings, runs of `make crossings`) the vco and
+preset benches meet every row, while the model bench misses the least bandwidth when slow and
+cold (4.68 MHz), stops in the divider's operating point when fast and hot at 0.665 V, and fails
+two cold starts with fast transistors and high passives. These three stand in the pending list.
+
 ![tuning curves](doc/tuning_curves.png)
 ![lock transient](doc/lock_transient.png)
 ![phase noise by source](doc/phase_noise.png)

@@ -2,7 +2,7 @@
 
 ## Failure
 
-`make crossings` ran the vco, duty, preset and model benches once at four crossings of the corners (schematic and model, runs named in the generated crossings document). The vco and preset benches met every row at every crossing. The duty rows missed as they do at the sign-off corners. Three crossings failed rows of the model bench:
+`make crossings` ran the vco, duty, preset and model benches once at four crossings of the corners (schematic and model, runs named in the generated crossings document). The vco and preset benches met every row at every crossing. The duty rows missed as they do at the sign-off corners, and when slow and cold the duty bench stopped because one seed's operating point solved at no scale of its offsets, so it printed no duty there. Three crossings failed rows of the model bench:
 
 | Crossing | Conditions | Failure |
 |---|---|---|
@@ -18,4 +18,4 @@ Not analysed in full. The bandwidth moves with Kvco/N and with the filter, and a
 
 ## Fix
 
-Not made. Each failing crossing stands in the pending list of the sign-off configuration (crossing_slow_cold, crossing_fast_hot, crossing_passives_high).
+Not made. Each failing crossing stands in the pending list of the sign-off configuration (crossing_slow_cold, crossing_fast_hot, crossing_passives_high), the duty bench's stop when slow and cold under crossing_slow_cold.
