@@ -62,10 +62,6 @@ MARK = "point_start"
 SOLUTION_FAILED = re.compile(r"solution failed|\bnan\b", re.IGNORECASE)
 
 
-def bits(band):
-    return [(band >> bit) & 1 for bit in range(3)]
-
-
 def deck(env, bench_state, points, name, start, extra=(), operating_point=False, uic=False):
     """The oscillator with its real loads, run once for each numbered (band, vc, offsets) point.
 
@@ -88,7 +84,7 @@ def deck(env, bench_state, points, name, start, extra=(), operating_point=False,
         "set wr_vecnames",
     ]
     for index, (band, vc, offsets) in points:
-        code = bits(band)
+        code = oscillator.bits(band)
 
         # a failed run must leave no vector behind for wrdata to write
         lines += [f"echo {MARK} {index}", "destroy all"]
