@@ -97,6 +97,7 @@ def loop_deck(env, band, vc, ref_delay, stop, title):
         "xcore ref en rstb preset band0 band1 band2 nsel0 nsel1 trim0 trim1 trim2 bypass vc fb out vdd 0 adaslope_core",
         "cload out 0 {20f*cscale}",
         f".ic v(vc)={vc:.6f} v(xcore.xlf.c1)={vc:.6f} v(xcore.xvco.ring1)=0 v(xcore.xvco.ring2)={{vdd}}",
+        ".ic v(xcore.xvco.xbuf.trim)={vdd/2} v(xcore.xvco.xbuf.average)={vdd/2}",
         ".options method=trap rshunt=1e9",
         ".save v(ref) v(fb) v(vc) v(out) i(vsupply)",
         "",

@@ -44,6 +44,9 @@ def deck(env, points, title):
         # held just inside the rails: the operating point with the nodes held at the rails fails at
         # tt and ff at 125 C, where the fully-on starving devices leave a singular matrix
         ".ic v(xvco.ring1)={0.1*vdd} v(xvco.ring2)={0.9*vdd}",
+        # the corrector starts from its reset state: with en high in the operating point its
+        # integrator would rest at a rail, where the merge gate stops and out stands still
+        ".ic v(xvco.xbuf.trim)={vdd/2} v(xvco.xbuf.average)={vdd/2}",
         ".options method=trap rshunt=1e9",
         "",
         ".control",

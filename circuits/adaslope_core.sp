@@ -7,7 +7,7 @@ xring vp vn ring1 ring2 ring3 vdd vss ring
 
 * ring loads
 xd2a ring1 d2a d2ab vdd vss div2 stage_wire={wire_tspc}
-xbuf ring2 ref bypass out vdd vss clkbuf
+xbuf ring2 ref bypass en out vdd vss clkbuf
 
 * wire loads
 cw_ring1 ring1 vss {2f*cscale*wire*wire_ring}

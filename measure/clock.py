@@ -31,6 +31,19 @@ def duty_cycle(t, v, level):
     return high.sum() / (rises[-1] - rises[0])
 
 
+def cycle_duties(t, v, level):
+    """End time and duty of every whole cycle, each from one rise to the next."""
+    level = number(level, "level")
+    rises = crossings(t, v, level, "rise")
+    if rises.size < 2:
+        raise ValueError(f"cycle_duties: need at least 2 rising edges, found {rises.size}")
+    falls = crossings(t, v, level, "fall")
+    index = np.searchsorted(falls, rises[:-1])
+    if index[-1] >= falls.size or np.any(falls[index] >= rises[1:]):
+        raise ValueError("cycle_duties: a cycle has no falling edge")
+    return rises[1:], (falls[index] - rises[:-1]) / np.diff(rises)
+
+
 def high_fraction(t, v, level):
     """Share of the run for which v lies above level, with crossings interpolated."""
     t, v = pair(t, v, "t", "v")

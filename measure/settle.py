@@ -38,6 +38,26 @@ def worst_error_pct(t, v, final, intervals):
     return 100 * worst / abs(final)
 
 
+def settling_time(times, values, final, band, start):
+    """Time from start until values enter and then stay within band of final."""
+    times, values = pair(times, values, "times", "values")
+    final = number(final, "final")
+    band = number(band, "band")
+    start = number(start, "start")
+    if band <= 0:
+        raise ValueError(f"band: must be positive, got {band}")
+    if times[-1] <= start:
+        raise ValueError(f"start: {start:.6g} s is not before the last sample ({times[-1]:.6g} s)")
+    late = times > start
+    outside = np.flatnonzero(np.abs(values[late] - final) > band)
+    if outside.size and outside[-1] == np.count_nonzero(late) - 1:
+        raise ValueError(f"values: still {values[-1]:.6g} against {final:.6g} +- {band:.6g} at the last sample")
+
+    # the first sample after the last one outside the band, or the first after start
+    first = times[late][outside[-1] + 1] if outside.size else times[late][0]
+    return float(first - start)
+
+
 def worst_abs(values):
     """Largest magnitude of a set of values, such as a leakage current over a sweep."""
     values = series(values, "values")

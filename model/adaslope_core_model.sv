@@ -24,7 +24,7 @@ module adaslope_core_model #(
 
   // oscillator and output
   adaslope_oscillator_model oscillator (.en(en), .band({band2, band1, band0}), .vc(vc), .ring(ring));
-  adaslope_clkbuf_model buffer (.in(ring), .refclk(refclk), .bypass(bypass), .out(out));
+  adaslope_clkbuf_model buffer (.in(ring), .refclk(refclk), .bypass(bypass), .en(en), .out(out));
 
   // feedback divider
   adaslope_div2_model first (.clk(ring), .q(half));

@@ -134,6 +134,7 @@ it says otherwise.
 |---|---|---|
 | vco | bias, viconv, ring, div2, clkbuf | every band at vc = 0.25 and 0.45 V, V0 of each band |
 | duty | bias, viconv, ring, div2, clkbuf | output duty at 4 and 7 GHz over 30 seeds of delvtrand (20 mV sigma on every device), and a hand-set offset against its known shift |
+| buffer | clkbuf | corrected output duty and settling time from the corrector's reset state, input at 40% and 60% duty and 4 and 7 GHz through 600 ohm with edges of 20% of the period, out into 20 fF |
 | pin | every block | move of vc at a fixed band and frequency from -40 to 125 C, and the model calibrated with the -40 C oscillator fit and stepped to the 125 C fit |
 | preset | pfd, chargepump, loopfilter | vc and C1 through PRESET and the four search windows from vc = 0, tie resistance, open-tie leakage at 125 C |
 | model | every block | block benches, model fit, loop analysis, cold starts around the controller, noise budget, area |
@@ -152,7 +153,7 @@ it says otherwise.
 | ring | vp vn out1 out2 out3 vdd vss | three current-starved inverters |
 | div2 | clk q qb vdd vss | TSPC divide-by-2 |
 | divm | clk nsel0 nsel1 rstb out vdd vss | static divide-by-(4 + nsel) |
-| clkbuf | in ref bypass out vdd vss | bypass mux and inverter chain into 20 fF |
+| clkbuf | in ref bypass en out vdd vss | bypass mux and inverter chain into 20 fF, with a duty-cycle corrector that averages out, integrates its difference from VDD/2 on trim and starves the merge gate from both rails; trim is held at VDD/2 while en is low or bypass is high |
 
 circuits/adaslope_core.sp wires the blocks (adaslope_vco holds the oscillator and its loads,
 adaslope_core the whole loop). Every resistor and capacitor scales with the corner parameters

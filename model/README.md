@@ -20,6 +20,6 @@ The files in params/ are written by the model bench from the block benches at th
 | adaslope_oscillator_model | bias, V-I converter and ring: f = gain (vc - knee) + F_MIN above the band's knee and F_MIN below it, integrated as a phase at least every 100 ps, stopped low while en is low, with a supply current OSC_SUPPLY + OSC_SUPPLY_PER_HZ f |
 | adaslope_div2_model | toggles on every rising edge |
 | adaslope_divm_model | divides by 4 + nsel, first output rise on the second clock edge after rstb rises, the divider chain's delay on its output |
-| adaslope_clkbuf_model | out follows refclk in bypass and the ring otherwise |
+| adaslope_clkbuf_model | out follows refclk in bypass; otherwise it follows the ring until the corrector has run for SETTLE (20 ns) with en high, and from then on rises with the ring and falls half a ring period later |
 
 The top takes one parameter, VC_START, which sets vc and C1 at time zero in the way an initial condition does in SPICE. The assertions stop nothing but print an error when vc leaves the rails by more than 50 mV or the oscillator stops while enabled with vc inside the control window (0.25 V and above).
