@@ -1,12 +1,14 @@
+import sys
+
 from spice import SimulationError, bench, controls, cpu_seconds, environment, preamble, run, wave
 
 from measure.clock import cycle_duties, high_fraction
-from measure.settle import settling_time
+from measure.settle import NotSettled, settling_time
 
 CASES = ((4e9, 0.40), (4e9, 0.60), (7e9, 0.40), (7e9, 0.60))
 RELEASE = 0.2e-9
-STOP = 30e-9
-FINAL = 5e-9
+STOP = 25e-9
+FINAL = 4e-9
 BAND = 0.01
 
 # the ring's edges at 7 GHz take 20 to 40 ps, and a ring stage's output is near 600 ohm where it
@@ -75,10 +77,19 @@ def main():
         errors.append(abs(final - 0.5))
     print(f"duty_error_max_pct = {100 * max(errors):.3f}")
 
+    # an output that stands still at the end, or still drifts, has not settled, and reads as the
+    # whole run, which is longer than the settling limit
     settles = []
     for name, (table, final) in tables.items():
-        ends, duties = cycle_duties(table["time"], table["v(out)"], half)
-        settle = settling_time(ends, duties, final, BAND, RELEASE)
+        settle = STOP - RELEASE
+        if 0 < final < 1:
+            ends, duties = cycle_duties(table["time"], table["v(out)"], half)
+            try:
+                settle = settling_time(ends, duties, final, BAND, RELEASE)
+            except NotSettled as error:
+                print(f"case {name} has not settled: {error}", file=sys.stderr)
+        else:
+            print(f"case {name} has not settled: out stands still over the last {FINAL * 1e9:.0f} ns", file=sys.stderr)
         print(f"settle_{name}_ns = {settle * 1e9:.2f}")
         settles.append(settle)
     print(f"settle_max_ns = {1e9 * max(settles):.2f}")

@@ -38,6 +38,10 @@ def worst_error_pct(t, v, final, intervals):
     return 100 * worst / abs(final)
 
 
+class NotSettled(ValueError):
+    """A record that ends outside its band, which is a result and not a garbled input."""
+
+
 def settling_time(times, values, final, band, start):
     """Time from start until values enter and then stay within band of final."""
     times, values = pair(times, values, "times", "values")
@@ -51,7 +55,7 @@ def settling_time(times, values, final, band, start):
     late = times > start
     outside = np.flatnonzero(np.abs(values[late] - final) > band)
     if outside.size and outside[-1] == np.count_nonzero(late) - 1:
-        raise ValueError(f"values: still {values[-1]:.6g} against {final:.6g} +- {band:.6g} at the last sample")
+        raise NotSettled(f"values: still {values[-1]:.6g} against {final:.6g} +- {band:.6g} at the last sample")
 
     # the first sample after the last one outside the band, or the first after start
     first = times[late][outside[-1] + 1] if outside.size else times[late][0]

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.clock import cycle_duties
-from measure.settle import settling_time
+from measure.settle import NotSettled, settling_time
 
 FREQUENCY = 4e9
 TAU = 4e-9
@@ -83,12 +83,17 @@ def test_settling_time_already_inside_the_band():
 
 def test_settling_time_fails_when_never_settled():
     times, duties = approach(0.40, end=0.45)
-    with pytest.raises(ValueError, match="still"):
+    with pytest.raises(NotSettled, match="still"):
         settling_time(times, duties, 0.5, 0.01, START)
 
 
 def test_settling_time_rejects_missing_or_garbled_input():
     times, duties = approach(0.40)
+
+    # garbled input is never read as a record that did not settle
+    with pytest.raises(ValueError) as error:
+        settling_time(times, np.where(times > 30e-9, np.nan, duties), 0.5, 0.01, START)
+    assert not isinstance(error.value, NotSettled)
     with pytest.raises(ValueError, match="must be positive"):
         settling_time(times, duties, 0.5, 0.0, START)
     with pytest.raises(ValueError, match="not before the last sample"):
