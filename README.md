@@ -36,7 +36,9 @@ model and loop figures from the nominal runs of the wire-load study), and the cl
 sign-off run of the same tree gave the same figures. The CPU time of every bench is listed in
 CPU time of the sign-off. The loop figures are at N = 28, 7 GHz. Random jitter
 is an estimate from the ring's simulated impulse sensitivity function and the .noise of every
-source, not a transient noise run, and it leaves out the reference's own noise.
+source, not a transient noise run, and it leaves out the reference's own noise. The two
+corrector rows come from `signoff sim` runs of the buffer bench, and the other rows were
+measured before the duty-cycle corrector was added to clkbuf.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -44,6 +46,8 @@ source, not a transient noise run, and it leaves out the reference's own noise.
 | highest band at vc = 0.45 V | at least 7.0 GHz | 12.28 GHz | 9.47 GHz | 15.71 GHz | vco, schematic |
 | least adjacent band overlap | at least 15% | 65.9% | 70.4% | 65.7% | vco, schematic |
 | output duty cycle over 30 mismatch seeds | 45 to 55% | 40.4 to 76.0% | 41.5 to 58.2% | 38.2 to 100% | duty, schematic (missed) |
+| corrected duty, largest distance from 50% (inputs of 40% and 60% at 4 and 7 GHz) | at most 1% | 0.41% | 0.74% | 0.26% | buffer, schematic |
+| corrector settling from its reset state to within 1% of duty | at most 20 ns | 8.7 ns | 15.3 ns | 7.3 ns | buffer, schematic |
 | closed-loop bandwidth, every band and N | 5 to 14 MHz | 6.5 to 11.8 MHz | 5.9 to 11.6 MHz | 7.2 to 13.3 MHz | model |
 | least phase margin | at least 55 deg | 64.0 deg | 64.0 deg | 60.9 deg | model |
 | lock time from reset release, worst N | at most 10 us | 4.27 us | 4.27 us | 4.27 us | model, with the controller |

@@ -10,4 +10,4 @@ A 40% input at 4 GHz needed trim at 0.226 V at ss, where the pair's output devic
 
 ## Fix
 
-The nmos pair was kept and the pull-down trim device became nmos_lvt, which moves the whole trim range up by about 50 mV (0.28 to 0.43 V at ss over the four cases), where both the pair and the pmos load stay in saturation. The integrating capacitor went from 2 pF to 1.5 pF to win back settling time. At ss the worst case is now 50.72% and 15.3 ns.
+The nmos pair was kept and the pull-down trim device became nmos_lvt, which moves the whole trim range up by about 50 mV (0.28 to 0.43 V at ss over the four cases), where both the pair and the pmos load stay in saturation. The integrating capacitor went from 2 pF to 1.5 pF to win back settling time. In the buffer bench at ss the worst case is now 50.74% and the longest settling 15.3 ns.
