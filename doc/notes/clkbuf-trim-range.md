@@ -11,3 +11,5 @@ A 40% to 60% input needs 25 ps of edge shift each way at 4 GHz. When one edge ca
 ## Fix
 
 trim now starves the merge gate from both rails: a four-fin pmos_slvt on trim feeds the pull-ups, and a four-fin nmos_lvt on trim feeds the pull-down stack. A rise in trim delays the rise of `mux` and hastens its fall, so each edge carries half of the shift and neither has to be slow at the centre. With the lvt device below, the balance point sits near 0.36 V, inside the range where the integrator keeps its gain. Both ends are safe: trim too high stops `mux` low and trim too low stops it high, and in each case the average of `out` drives trim back toward the working range.
+
+With the integrator closed, the buffer bench's deck was also run outside the sign-off with inputs of 30% and 70% duty at 4 and 7 GHz. Every case settled to within 0.84% of 50% (0.44% at tt, 0.83% at ss, 0.27% at ff) in at most 16.1 ns, with trim between 0.25 and 0.47 V. Inputs beyond 30% and 70% were not run.
