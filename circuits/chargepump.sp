@@ -18,36 +18,36 @@ ccomp pgate vdd {10f*cscale} ; dominant pole of the reference loop, no overshoot
 
 * reference current
 * rrefhigh lifts the pass drain to vdd/2, close to the drain of ncopy, to keep the copy ratio flat over corners
-Npass passdrain pgate vdd vdd pmos_rvt l=60n nfin=4 ; about 6 uA, 60n puts pgate near v(mirror) to keep the amplifier offset low
+Npass passdrain pgate vdd vdd pmos_slvt l=80n nfin=2 ; about 6 uA at 0.11 V or more of overdrive, slvt keeps pgate near v(mirror) for a low amplifier offset
 rrefhigh passdrain sense {27.6k*rscale}
 rreflow sense vss {27.6k*rscale} ; sets 60 uA at code 4 through the 1:5, 1:1 and 1:2 mirrors
-Ncopy nref pgate vdd vdd pmos_rvt l=60n nfin=4 ; copies npass 1:1
-Nref nref nref vss vss nmos_rvt l=40n nfin=5 ; 1.2 uA per fin like every trim unit
+Ncopy nref pgate vdd vdd pmos_slvt l=80n nfin=2 ; copies npass 1:1
+Nref nref nref vss vss nmos_slvt l=400n nfin=5 ; 1.2 uA per fin like every trim unit, 400n for 0.1 V of overdrive there, slvt leaves ncopy its headroom
 
 * trim units
-Nbase pbias nref vss vss nmos_rvt l=40n nfin=17 ; 68% of the reset current
-Nunit0 unit0 nref vss vss nmos_rvt l=40n nfin=2 ; 8% step
-Nunit1 unit1 nref vss vss nmos_rvt l=40n nfin=4 ; 16% step
-Nunit2 unit2 nref vss vss nmos_rvt l=40n nfin=8 ; 32% step
-Ntrim0 pbias trim0 unit0 vss nmos_rvt l=20n nfin=2 ; one fin per unit fin gives every switch about 30 mV drop at ss
-Ntrim1 pbias trim1 unit1 vss nmos_rvt l=20n nfin=4 ; one fin per unit fin
-Ntrim2 pbias trim2 unit2 vss nmos_rvt l=20n nfin=8 ; one fin per unit fin
+Nbase pbias nref vss vss nmos_slvt l=400n nfin=17 ; 68% of the reset current
+Nunit0 unit0 nref vss vss nmos_slvt l=400n nfin=2 ; 8% step
+Nunit1 unit1 nref vss vss nmos_slvt l=400n nfin=4 ; 16% step
+Nunit2 unit2 nref vss vss nmos_slvt l=400n nfin=8 ; 32% step
+Ntrim0 pbias trim0 unit0 vss nmos_slvt l=20n nfin=2 ; slvt because pbias sits near 0.3 V, one fin per unit fin
+Ntrim1 pbias trim1 unit1 vss nmos_slvt l=20n nfin=4 ; one fin per unit fin
+Ntrim2 pbias trim2 unit2 vss nmos_slvt l=20n nfin=8 ; one fin per unit fin
 
 * pump bias
 * the replica switches give ncopyn and nnbias the drains of nsource and nsink at vc = v(nbias), where up and down then match
-Npbias pbias pbias vdd vdd pmos_rvt l=40n nfin=25 ; master of nsource, 1:2
-Ncopyn preplica pbias vdd vdd pmos_rvt l=40n nfin=25 ; same as nsource, hands the trimmed current to the nmos side
-Npreplica nbias vss preplica vdd pmos_rvt l=20n nfin=12 ; half of nupon at half its current
-Nnbias nreplica nbias vss vss nmos_rvt l=40n nfin=25 ; master of nsink, 1:2
-Nnreplica nbias vdd nreplica vss nmos_rvt l=20n nfin=12 ; half of ndnon at half its current
+Npbias pbias pbias vdd vdd pmos_slvt l=24n nfin=4 ; master of nsource, 1:2, 4 uA per fin at code 0 for 0.1 V of overdrive
+Ncopyn preplica pbias vdd vdd pmos_slvt l=24n nfin=4 ; same as nsource, hands the trimmed current to the nmos side
+Npreplica nbias vss preplica vdd pmos_rvt l=20n nfin=32 ; half of nupon at half its current
+Nnbias nreplica nbias vss vss nmos_slvt l=20n nfin=2 ; master of nsink, 1:2, 8 uA per fin at code 0 for 0.1 V of overdrive
+Nnreplica nbias vdd nreplica vss nmos_rvt l=20n nfin=16 ; half of ndnon at half its current
 
 * sources and steering
-Nsource psource pbias vdd vdd pmos_rvt l=40n nfin=50 ; 60 uA at code 4, twice npbias so the filter impedance and its noise can be low, 40n gives 1.2 uA per fin near threshold
-Nsink nsink nbias vss vss nmos_rvt l=40n nfin=50 ; 60 uA at code 4, twice nnbias, 40n gives 1.2 uA per fin near threshold
-Nupon vc upb psource vdd pmos_rvt l=20n nfin=24 ; about 70 mV drop at 60 uA, leaving 0.14 V on nsource at vc = 0.45 V at ss
-Nupoff dump up psource vdd pmos_rvt l=20n nfin=24 ; matches nupon
-Ndnon vc dn nsink vss nmos_rvt l=20n nfin=24 ; about 55 mV drop at 60 uA
-Ndnoff dump dnb nsink vss nmos_rvt l=20n nfin=24 ; matches ndnon
+Nsource psource pbias vdd vdd pmos_slvt l=24n nfin=8 ; 60 uA at code 4, twice npbias so the filter impedance and its noise can be low, 20n for the least vdsat at the top trim
+Nsink nsink nbias vss vss nmos_slvt l=20n nfin=4 ; 60 uA at code 4, twice nnbias, 20n for the least vdsat at the top trim
+Nupon vc upb psource vdd pmos_rvt l=20n nfin=64 ; under 20 mV at the top trim, because nsource needs about 0.2 V at vc = 0.45 V
+Nupoff dump up psource vdd pmos_rvt l=20n nfin=64 ; matches nupon
+Ndnon vc dn nsink vss nmos_rvt l=20n nfin=32 ; under 20 mV at the top trim
+Ndnoff dump dnb nsink vss nmos_rvt l=20n nfin=32 ; matches ndnon
 
 * dump node at mid-supply
 rdumphigh vdd dump {5k*rscale} ; 2.5 kohm Thevenin keeps dump near mid-supply with only one side steered into it

@@ -1,0 +1,108 @@
+from spice import SimulationError, bench, controls, cpu_seconds, environment, preamble, run
+
+from measure.bias import cell_devices, least, margins, printed_values
+
+# every device whose current is copied, and the trim bit that turns a unit on
+COPIED = ["npass", "ncopy", "nref", "nbase", "nunit0", "nunit1", "nunit2",
+          "npbias", "ncopyn", "nnbias", "nsource", "nsink"]
+UNIT_BITS = {"nunit0": 0, "nunit1": 1, "nunit2": 2}
+
+# the source and sink with their switches, each judged at the end of the window where it has least room
+OUTPUTS = {"nsource": 0.45, "nupon": 0.45, "nsink": 0.25, "ndnon": 0.25}
+
+# the deck names every port's net as the port, and vss is ground
+PORTS = {"up", "upb", "dn", "dnb", "preset", "trim0", "trim1", "trim2", "vc", "vdd"}
+
+CODES = (0, 4, 7)
+WINDOW = (0.25, 0.45)
+SUPPLY_CASE = (4, 0.35)
+
+
+def deck(env, code, vc, steering):
+    lines = [preamble(env, f"adaslope pump bias code {code} vc {vc}"), "vsupply vdd 0 {vdd}"]
+    on = "{vdd}" if steering else 0
+    off = 0 if steering else "{vdd}"
+    bits = [("trim0", code & 1), ("trim1", code >> 1 & 1), ("trim2", code >> 2 & 1)]
+    lines += controls([("up", on), ("upb", off), ("dn", on), ("dnb", off), ("preset", 0)]
+                      + [(name, "{vdd}" if bit else 0) for name, bit in bits])
+    lines += [
+        f"vvc vc 0 {vc}",
+        "xcp up upb dn dnb preset trim0 trim1 trim2 vc vdd 0 chargepump",
+        ".options rshunt=1e9",
+        "",
+        ".control",
+        "op",
+    ]
+    return lines
+
+
+def operating_point(env, devices, code, vc, steering=True):
+    """Node voltages and the vth, vdssat and ids of every device of the pump at one trim code and vc."""
+    nets = sorted({devices[name][key] for name in devices for key in ("drain", "gate", "source")} - {"vss"})
+    vectors = [f"v({net})" if net in PORTS else f"v(xcp.{net})" for net in nets]
+    vectors += [f"@n.xcp.{name}[{field}]" for name in devices for field in ("vth", "vdssat", "ids")]
+    lines = deck(env, code, vc, steering)
+    lines += [f"print {vector}" for vector in vectors + ["i(vsupply)"]]
+    lines += [".endc", ".end", ""]
+    name = f"bias_code{code}_vc{round(vc * 100)}" + ("" if steering else "_off")
+    values = printed_values(run("\n".join(lines), env["folder"], name))
+    missing = [vector for vector in vectors + ["i(vsupply)"] if vector.lower() not in values]
+    if missing:
+        raise SimulationError(f"{name}: no value printed for {', '.join(missing[:4])}")
+    voltages = {net: values[vector.lower()] for net, vector in zip(nets, vectors)}
+    voltages["vss"] = 0.0
+    point = {"supply": -values["i(vsupply)"], "devices": {}}
+    for device in devices:
+        overdrive, headroom = margins(devices[device], voltages,
+                                      values[f"@n.xcp.{device}[vth]"], values[f"@n.xcp.{device}[vdssat]"])
+        point["devices"][device] = {"overdrive": overdrive, "headroom": headroom,
+                                    "ids": abs(values[f"@n.xcp.{device}[ids]"])}
+    return point
+
+
+def by_device(entries, name):
+    return {key: value for key, value in entries.items() if key.startswith(name + "_")}
+
+
+def main():
+    env = environment()
+    devices = cell_devices(env["netlist"].read_text(), "chargepump")
+    absent = [name for name in COPIED + list(OUTPUTS) if name not in devices]
+    if absent:
+        raise SimulationError(f"chargepump has no device {', '.join(absent)}")
+
+    overdrive, copy_headroom, output_headroom = {}, {}, {}
+    for code in CODES:
+        for vc in WINDOW:
+            point = operating_point(env, devices, code, vc)
+            case = f"code{code}_vc{round(vc * 100)}"
+            for name in COPIED:
+                if name in UNIT_BITS and not code >> UNIT_BITS[name] & 1:
+                    continue
+                values = point["devices"][name]
+                overdrive[f"{name}_{case}"] = values["overdrive"]
+                copy_headroom[f"{name}_{case}"] = values["headroom"]
+                print(f"{name}_{case}_overdrive_v = {values['overdrive']:.4f}")
+                print(f"{name}_{case}_headroom_v = {values['headroom']:.4f}")
+                print(f"{name}_{case}_ua = {1e6 * values['ids']:.3f}")
+            for name, end in OUTPUTS.items():
+                values = point["devices"][name]
+                print(f"{name}_{case}_headroom_v = {values['headroom']:.4f}")
+                if vc == end:
+                    output_headroom[f"{name}_{case}"] = values["headroom"]
+
+    supply = operating_point(env, devices, *SUPPLY_CASE, steering=False)["supply"]
+    for name in COPIED:
+        print(f"{name}_overdrive_min_v = {least(by_device(overdrive, name))[1]:.4f}")
+    for name in OUTPUTS:
+        print(f"{name}_headroom_min_v = {least(by_device(output_headroom, name))[1]:.4f}")
+    print(f"overdrive_min_v = {least(overdrive)[1]:.4f}")
+    print(f"copy_headroom_min_v = {least(copy_headroom)[1]:.4f}")
+    sources = {key: value for key, value in output_headroom.items() if key.split("_")[0] in ("nsource", "nsink")}
+    print(f"headroom_min_v = {least(sources)[1]:.4f}")
+    print(f"supply_ua = {1e6 * supply:.2f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    bench(main, "pump")
