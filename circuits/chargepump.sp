@@ -18,11 +18,11 @@ ccomp pgate vdd {10f*cscale} ; dominant pole of the reference loop, no overshoot
 
 * reference current
 * rrefhigh lifts the pass drain to vdd/2, close to the drain of ncopy, to keep the copy ratio flat over corners
-Npass passdrain pgate vdd vdd pmos_slvt l=80n nfin=2 ; about 6 uA at 0.11 V or more of overdrive, slvt keeps pgate near v(mirror) for a low amplifier offset
+Npass passdrain pgate vdd vdd pmos_slvt l=80n nfin=2 ; about 6 uA at 0.12 V or more of overdrive, slvt keeps pgate near v(mirror) for a low amplifier offset
 rrefhigh passdrain sense {27.6k*rscale}
 rreflow sense vss {27.6k*rscale} ; sets 60 uA at code 4 through the 1:5, 1:1 and 1:2 mirrors
 Ncopy nref pgate vdd vdd pmos_slvt l=80n nfin=2 ; copies npass 1:1
-Nref nref nref vss vss nmos_slvt l=400n nfin=5 ; 1.2 uA per fin like every trim unit, 400n for 0.1 V of overdrive there, slvt leaves ncopy its headroom
+Nref nref nref vss vss nmos_slvt l=400n nfin=5 ; 1.2 uA per fin like every trim unit, 400n for 0.11 V of overdrive at that density, slvt leaves ncopy its headroom
 
 * trim units
 Nbase pbias nref vss vss nmos_slvt l=400n nfin=17 ; 68% of the reset current
@@ -35,18 +35,18 @@ Ntrim2 pbias trim2 unit2 vss nmos_slvt l=20n nfin=8 ; one fin per unit fin
 
 * pump bias
 * the replica switches give ncopyn and nnbias the drains of nsource and nsink at vc = v(nbias), where up and down then match
-Npbias pbias pbias vdd vdd pmos_slvt l=24n nfin=4 ; master of nsource, 1:2, 4 uA per fin at code 0 for 0.1 V of overdrive
+Npbias pbias pbias vdd vdd pmos_slvt l=24n nfin=4 ; master of nsource, 1:2, 4 uA per fin at code 0 for 0.1 V of overdrive cold
 Ncopyn preplica pbias vdd vdd pmos_slvt l=24n nfin=4 ; same as nsource, hands the trimmed current to the nmos side
 Npreplica nbias vss preplica vdd pmos_rvt l=20n nfin=32 ; half of nupon at half its current
 Nnbias nreplica nbias vss vss nmos_slvt l=20n nfin=2 ; master of nsink, 1:2, 8 uA per fin at code 0 for 0.1 V of overdrive
 Nnreplica nbias vdd nreplica vss nmos_rvt l=20n nfin=16 ; half of ndnon at half its current
 
 * sources and steering
-Nsource psource pbias vdd vdd pmos_slvt l=24n nfin=8 ; 60 uA at code 4, twice npbias so the filter impedance and its noise can be low, 20n for the least vdsat at the top trim
-Nsink nsink nbias vss vss nmos_slvt l=20n nfin=4 ; 60 uA at code 4, twice nnbias, 20n for the least vdsat at the top trim
-Nupon vc upb psource vdd pmos_rvt l=20n nfin=64 ; under 20 mV at the top trim, because nsource needs about 0.2 V at vc = 0.45 V
+Nsource psource pbias vdd vdd pmos_slvt l=24n nfin=8 ; 60 uA at code 4, twice npbias so the filter impedance and its noise can be low, 24n sets 0.1 V of overdrive at code 0 with the least vdsat at code 7
+Nsink nsink nbias vss vss nmos_slvt l=20n nfin=4 ; 60 uA at code 4, twice nnbias, 20n for the least vdsat at code 7
+Nupon vc upb psource vdd pmos_rvt l=20n nfin=64 ; about 15 mV drop at code 7, because nsource needs about 0.2 V of the 0.215 V left at vc = 0.45 V
 Nupoff dump up psource vdd pmos_rvt l=20n nfin=64 ; matches nupon
-Ndnon vc dn nsink vss nmos_rvt l=20n nfin=32 ; under 20 mV at the top trim
+Ndnon vc dn nsink vss nmos_rvt l=20n nfin=32 ; under 20 mV at code 7
 Ndnoff dump dnb nsink vss nmos_rvt l=20n nfin=32 ; matches ndnon
 
 * dump node at mid-supply
@@ -65,7 +65,7 @@ rpresetlow vc presetlow {250*rscale}
 * pump hold
 * the pfd keeps steering while preset ties vc, and 60 uA through the tie moved vc by 11 mV at ss,
 * so both mirror gates are pulled off for as long as preset is asserted
-Npumpholdp pbias presetb vdd vdd pmos_rvt l=20n nfin=4 ; outruns the 40 uA that the trim units sink from pbias
+Npumpholdp pbias presetb vdd vdd pmos_rvt l=20n nfin=8 ; outruns the trim units' 50 uA at ff with under 0.1 V, so the slvt nsource leaks little at 125 C
 Npumpholdn nbias preset vss vss nmos_rvt l=20n nfin=4 ; outruns the replica current into nbias
 
 * wire loads
