@@ -58,13 +58,16 @@ source, not a transient noise run, and it leaves out the reference's own noise.
 | preset window error, vc against the tap | at most 1.0% | 0.02% | 0.15% | 0.001% | preset, schematic |
 | preset tie source resistance | at most 400 ohm | 175 ohm | 239 ohm | 130 ohm | preset, schematic |
 | open preset tie leakage at 125 C | at most 0.1 uA | 0.054 uA | 0.045 uA | 0.064 uA | preset, schematic |
+| least overdrive of the pump's copied devices, trim codes 0, 4 and 7 | at least 0.1 V | 0.116 V | 0.120 V | 0.102 V | pump, schematic |
+| least Vds - Vdsat of the pump's source and sink at the window ends, trim codes 0, 4 and 7 | above 0 V | 0.010 V | -0.088 V | 0.030 V | pump, schematic (missed at ss) |
 | analog area (estimate from fins and capacitors) | stretch 8000 um2 | 27068 um2 | | | model bench |
 | logic bench cases, failed of run | 0 failed, at least 6 run | 0 of 34 | | | logic, model with the controller |
 | unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 
-The pin, preset and pin-lock rows are the project's own (the pinned point over temperature, and
-the preset of finding 5 of the design review). The jitter splits by source as follows (ps rms,
-model bench).
+The pin, preset, pin-lock and pump rows are the project's own (the pinned point over temperature,
+the preset of finding 5 of the design review, and the pump's bias under the matching rules of the
+architecture, section Matching and duty). The jitter splits by source as follows (ps rms, model
+bench).
 
 | Source | tt | ss | ff |
 |---|---|---|---|
@@ -135,6 +138,7 @@ it says otherwise.
 | vco | bias, viconv, ring, div2, clkbuf | every band at vc = 0.25 and 0.45 V, V0 of each band |
 | duty | bias, viconv, ring, div2, clkbuf | output duty at 4 and 7 GHz over 30 seeds of delvtrand (20 mV sigma on every device), and a hand-set offset against its known shift |
 | pin | every block | move of vc at a fixed band and frequency from -40 to 125 C, and the model calibrated with the -40 C oscillator fit and stepped to the 125 C fit |
+| pump | chargepump | overdrive and Vds - Vdsat of every copied device, the source, the sink and their switches at trim codes 0, 4 and 7 and vc = 0.25 and 0.45 V, supply current at code 4 |
 | preset | pfd, chargepump, loopfilter | vc and C1 through PRESET and the four search windows from vc = 0, tie resistance, open-tie leakage at 125 C |
 | model | every block | block benches, model fit, loop analysis, cold starts around the controller, noise budget, area |
 | loop | every block | block benches, model fit, the closed loop on transistors at 7 GHz, and the model against it |
