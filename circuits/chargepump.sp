@@ -37,15 +37,15 @@ Ntrim2 pbias trim2 unit2 vss nmos_slvt l=20n nfin=8 ; one fin per unit fin
 * the replica switches give ncopyn and nnbias the drains of nsource and nsink at vc = v(nbias), where up and down then match
 Npbias pbias pbias vdd vdd pmos_slvt l=24n nfin=4 ; master of nsource, 1:2, 4 uA per fin at code 0 for 0.1 V of overdrive cold
 Ncopyn preplica pbias vdd vdd pmos_slvt l=24n nfin=4 ; same as nsource, hands the trimmed current to the nmos side
-Npreplica nbias vss preplica vdd pmos_rvt l=20n nfin=28 ; half of nupon at half its current
+Npreplica nbias vss preplica vdd pmos_rvt l=20n nfin=32 ; half of nupon at half its current
 Nnbias nreplica nbias vss vss nmos_slvt l=20n nfin=2 ; master of nsink, 1:2, 8 uA per fin at code 0 for 0.1 V of overdrive
 Nnreplica nbias vdd nreplica vss nmos_rvt l=20n nfin=16 ; half of ndnon at half its current
 
 * sources and steering
 Nsource psource pbias vdd vdd pmos_slvt l=24n nfin=8 ; 60 uA at code 4, twice npbias so the filter impedance and its noise can be low, 24n sets 0.1 V of overdrive at code 0 with the least vdsat at code 7
 Nsink nsink nbias vss vss nmos_slvt l=20n nfin=4 ; 60 uA at code 4, twice nnbias, 20n for the least vdsat at code 7
-Nupon vc upb psource vdd pmos_rvt l=20n nfin=56 ; about 17 mV drop at code 7, because nsource needs about 0.2 V of the 0.215 V left at vc = 0.45 V
-Nupoff dump up psource vdd pmos_rvt l=20n nfin=56 ; matches nupon
+Nupon vc upb psource vdd pmos_rvt l=20n nfin=64 ; about 15 mV drop at code 7, because nsource needs about 0.2 V of the 0.215 V left at vc = 0.45 V
+Nupoff dump up psource vdd pmos_rvt l=20n nfin=64 ; matches nupon
 Ndnon vc dn nsink vss nmos_rvt l=20n nfin=32 ; under 20 mV at code 7
 Ndnoff dump dnb nsink vss nmos_rvt l=20n nfin=32 ; matches ndnon
 
