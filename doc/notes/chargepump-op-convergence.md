@@ -11,3 +11,8 @@ The likely cause is that the OSDI BSIM-CMG devices get no gmin across their chan
 ## Fix
 
 The testbenches set `.options rshunt=1e9`. With it, 880 operating points (480 on a grid and 400 drawn at random, VDD within 2%) over all corners, trim codes, preset states and vc from 0.2 V to 0.5 V all converged. The shunt puts 0.35 nA on vc at mid-supply, which is below every leakage figure reported for the pump. `.options noopiter` alone was not enough (2 failures in 400).
+
+With the up switches at 56 fins in place of 64, the preset bench's tie sweep at tt (pump steering
+up, preset closed) failed again in the same way: dynamic and true gmin stepping and source
+stepping all failed at the first point. The 64-fin pump passes every sweep of the preset and pump
+benches at tt, ss, ff and at ss, 0.665 V and -40 C.
