@@ -79,7 +79,10 @@ bench).
 
 Rows that are not met yet, and parts that are not built yet, stand with their reasons in the
 pending list of the sign-off configuration, signoff/pending: the output duty cycle under
-mismatch and the controller's OpenROAD flow. The duty rows are missed because the single-device
+mismatch, the pump's source headroom at ss and the controller's OpenROAD flow. The up source
+holds 0.1 V of overdrive at the lowest trim code when cold, and at 125 C with the top code and
+vc = 0.45 V it is then 88 mV out of saturation (see the note on the charge pump source headroom
+at the slow corner). The duty rows are missed because the single-device
 mirrors of the V-I converter and bias move the pinned point under a 20 mV offset a device, and
 the ring's starving units run in weak inversion (see the note on output duty under mismatch).
 The area row is a stretch row and is missed, because the 200 pF integrating capacitor alone is
