@@ -3,7 +3,7 @@ import re
 import numpy as np
 
 from spice import SimulationError, controls, preamble, run, wave
-from oscillator import bits
+from oscillator import VCO, bits
 
 from measure.noise import (
     budget,
@@ -87,7 +87,7 @@ def kick_deck(env, loop, period, kicks):
         f"vcontrol control 0 {loop['vc_v']:.6f}",
         "rcontrol control vc {1.2k*rscale}",
         "cw_vc vc 0 {2f*cscale*wire}",
-        "xvco vc band0 band1 band2 en ref bypass d2a out vdd 0 adaslope_vco",
+        VCO,
         "xd2b d2a d2b d2bb vdd 0 div2",
         "cw_d2a d2a 0 {1f*cscale*wire*wire_tspc}",
         "cw_d2b d2b 0 {1f*cscale*wire}",

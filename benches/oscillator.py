@@ -9,6 +9,11 @@ SETTLE = 0.5e-9
 STOP = 2e-9
 
 
+# adaslope_vco holds only this cell with its supply ports tied, so the benches place the cell
+# itself and keep the node names (xvco.ring1) one level short
+VCO = "xvco vc band0 band1 band2 en ref bypass d2a out vdd vdd vdd vdd 0 adaslope_vco_groups"
+
+
 def bits(band):
     return [(band >> bit) & 1 for bit in range(3)]
 
@@ -27,7 +32,7 @@ def circuit():
         "vcontrol control 0 {vctl}",
         "rcontrol control vc {1.2k*rscale}",
         "cw_vc vc 0 {2f*cscale*wire}",
-        "xvco vc band0 band1 band2 en ref bypass d2a out vdd 0 adaslope_vco",
+        VCO,
         "xd2b d2a d2b d2bb vdd 0 div2",
         "cw_d2a d2a 0 {1f*cscale*wire*wire_tspc}",
         "cw_d2b d2b 0 {1f*cscale*wire}",

@@ -1,10 +1,195 @@
-from spice import bench, cpu_seconds, environment
-from oscillator import frequencies
+from spice import ROOT, SimulationError, bench, controls, cpu_seconds, environment, preamble, run
+from oscillator import VCO, bits, circuit, frequencies
 
+from measure.headroom import device, expand, headroom, least, printed
 from measure.tuning import overlaps_pct, zero_intercept
 
 BOTTOM = 0.25
 TOP = 0.45
+
+# headroom devices, by path in the headroom decks, with the band bit that a device needs to carry
+# current (None for always on); a pattern that matches no device fails the bench
+OSCILLATOR_DEVICES = [
+    # vc/r1 source and its copy
+    ("xvco.xvi.nps", None),
+    ("xvco.xvi.npc", None),
+
+    # i_r2 and i_min mirrors and their reference diodes
+    ("xvco.xvi.nr2", None),
+    ("xvco.xvi.nr2b0", 0),
+    ("xvco.xvi.nr2b1", 1),
+    ("xvco.xvi.nr2b2", 2),
+    ("xvco.xvi.nzd", None),
+    ("xvco.xvi.nmin", None),
+    ("xvco.xvi.npm", None),
+    ("xvco.xvi.npmc", None),
+
+    # beta multiplier
+    ("xvco.xbias.nn1", None),
+    ("xvco.xbias.nn2", None),
+    ("xvco.xbias.np1", None),
+    ("xvco.xbias.np2", None),
+
+    # vn and vp diodes
+    ("xvco.xvi.ndn*", None),
+    ("xvco.xvi.nvc*", None),
+    ("xvco.xvi.ndp*", None),
+
+    # starving devices
+    ("xvco.xring.nps*", None),
+    ("xvco.xring.nns*", None),
+]
+PUMP_SOURCE = ["xcp.nsource"]
+PUMP_SINK = ["xcp.nsink"]
+PUMP_SWITCHES = {"up": "xcp.nupon", "down": "xcp.ndnon"}
+PUMP_TOP_TRIM = 7
+MARK = "headroom_point"
+
+
+def pump_line():
+    return "xcp up upb dn dnb preset trim0 trim1 trim2 vc vdd 0 chargepump"
+
+
+def oscillator_deck(env):
+    """The oscillator with its real loads, vc held by the bench at the top of the window."""
+    lines = [preamble(env, "adaslope oscillator headroom"), f".param vctl={TOP} code0=0 code1=0 code2=0"]
+    lines += circuit()
+    return lines + [".options rshunt=1e9", "", ".control"]
+
+
+def pump_deck(env):
+    """The pump at its top trim, its inputs driven like the PFD's outputs, vc held as the filter holds it."""
+    trim = bits(PUMP_TOP_TRIM)
+    lines = [preamble(env, "adaslope pump headroom"), f".param upon=0 dnon=0 vctl={TOP}", "vsupply vdd 0 {vdd}"]
+    lines += controls([
+        ("up", "{upon*vdd}"), ("upb", "{(1-upon)*vdd}"),
+        ("dn", "{dnon*vdd}"), ("dnb", "{(1-dnon)*vdd}"),
+        ("preset", 0),
+        *[(f"trim{bit}", "{vdd}" if trim[bit] else 0) for bit in range(3)],
+    ])
+    lines += ["vvc vc 0 {vctl}", pump_line()]
+    return lines + [".options rshunt=1e9", "", ".control"]
+
+
+def terminals(text, instances, paths):
+    found = {}
+    for path in paths:
+        try:
+            found[path] = device(text, instances, path)
+        except ValueError as error:
+            raise SimulationError(f"headroom: {error}") from error
+    return found
+
+
+def wanted(ends):
+    """Names that ngspice must print for a set of devices."""
+    names = {f"@n.{path}[vdssat]" for path in ends}
+    for terminal in ends.values():
+        names |= {f"v({terminal[end]})" for end in ("drain", "source") if terminal[end] != "0"}
+    return sorted(names)
+
+
+def print_lines(names):
+    return [f"print {' '.join(names[at:at + 8])}" for at in range(0, len(names), 8)]
+
+
+def voltage(values, net):
+    return 0.0 if net == "0" else values[f"v({net})"]
+
+
+def margins(ends, values):
+    return {
+        path: headroom(voltage(values, terminal["drain"]), voltage(values, terminal["source"]),
+                       values[f"@n.{path}[vdssat]"], terminal["polarity"])
+        for path, terminal in ends.items()
+    }
+
+
+def point_values(env, name, lines, names):
+    """Run a deck of numbered op points and read what each point printed."""
+    output = run("\n".join(lines + [".endc", ".end", ""]), env["folder"], name)
+    parts, current = {}, None
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == MARK:
+            current = int(words[1])
+            parts[current] = []
+        elif current is not None:
+            parts[current].append(line)
+    values = []
+    for index, expected in enumerate(names):
+        if index not in parts:
+            raise SimulationError(f"{name}: no output for point {index}")
+        try:
+            values.append(printed("\n".join(parts[index]), expected))
+        except ValueError as error:
+            raise SimulationError(f"{name}: point {index}: {error}") from error
+    return values
+
+
+def oscillator_headroom(env, text):
+    """Headroom of every listed oscillator device in each band at vc = TOP."""
+    instances = [VCO]
+    try:
+        gates = {path: bit for pattern, bit in OSCILLATOR_DEVICES for path in expand(text, instances, [pattern])}
+    except ValueError as error:
+        raise SimulationError(f"headroom: {error}") from error
+    every = terminals(text, instances, list(gates))
+
+    lines, names, judged = oscillator_deck(env), [], []
+    for band in range(8):
+        code = bits(band)
+        ends = {path: terminal for path, terminal in every.items() if gates[path] is None or code[gates[path]]}
+        judged.append(ends)
+        names.append(wanted(ends))
+        lines += [f"alterparam code{bit}={code[bit]}" for bit in range(3)]
+        lines += ["reset", "op", f"echo {MARK} {band}", *print_lines(names[-1])]
+    values = point_values(env, "headroom_oscillator", lines, names)
+    return [margins(judged[band], values[band]) for band in range(8)]
+
+
+def pump_headroom(env, text):
+    """Headroom of the source with the up switch on at TOP and of the sink with the down switch on at BOTTOM."""
+    instances = [pump_line()]
+    cases = [("up", TOP, PUMP_SOURCE), ("down", BOTTOM, PUMP_SINK)]
+    lines, names, judged, switches = pump_deck(env), [], [], []
+    for index, (direction, vc, paths) in enumerate(cases):
+        ends = terminals(text, instances, paths)
+        switch = terminals(text, instances, [PUMP_SWITCHES[direction]])
+        judged.append(ends)
+        switches.append(switch[PUMP_SWITCHES[direction]])
+        names.append(wanted({**ends, **switch}))
+        lines += [f"alterparam upon={int(direction == 'up')}", f"alterparam dnon={int(direction == 'down')}",
+                  f"alterparam vctl={vc}", "reset", "op", f"echo {MARK} {index}", *print_lines(names[-1])]
+    values = point_values(env, "headroom_pump", lines, names)
+    result = {}
+    for index, (direction, _, _) in enumerate(cases):
+        switch = switches[index]
+        drop = abs(voltage(values[index], switch["drain"]) - voltage(values[index], switch["source"]))
+        result[direction] = {"margins": margins(judged[index], values[index]), "switch_drop": drop}
+    return result
+
+
+def print_headroom(env):
+    text = env["netlist"].read_text() + (ROOT / "circuits" / "adaslope_core.sp").read_text()
+    bands = oscillator_headroom(env, text)
+    pump = pump_headroom(env, text)
+
+    worst = {}
+    for band, values in enumerate(bands):
+        path, value = least(values)
+        print(f"headroom_band{band}_mv = {1e3 * value:.1f}")
+        worst[f"{path} in band {band}"] = value
+    for direction, name in (("up", "source"), ("down", "sink")):
+        path, value = least(pump[direction]["margins"])
+        print(f"headroom_{name}_mv = {1e3 * value:.1f}")
+        print(f"switch_{direction}_drop_mv = {1e3 * pump[direction]['switch_drop']:.1f}")
+        worst[f"{path} at trim {PUMP_TOP_TRIM}"] = value
+    where, value = least(worst)
+    oscillator = [least(values)[1] for values in bands]
+    print(f"headroom_band = {min(range(8), key=lambda band: oscillator[band])}")
+    print(f"headroom_min_mv = {1e3 * value:.1f}")
+    print(f"headroom binds at {where}")
 
 
 def main():
@@ -22,6 +207,7 @@ def main():
     print(f"f_bottom_ghz = {min(bottom) / 1e9:.4f}")
     print(f"f_top_ghz = {max(top) / 1e9:.4f}")
     print(f"overlap_min_pct = {min(overlaps_pct(bottom, top)):.2f}")
+    print_headroom(env)
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
