@@ -240,7 +240,7 @@ def filter_block(env):
 
 # divider chain
 
-def divider_deck(env, clock, stop):
+def divider_deck(env, clock, stop, codes):
     period = 1.0 / clock
     lines = [preamble(env, "adaslope divider chain")]
     lines += [
@@ -269,7 +269,7 @@ def divider_deck(env, clock, stop):
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    for code in range(4):
+    for code in codes:
         lines += [
             f"alterparam select0={code & 1}", f"alterparam select1={code >> 1}",
             "reset",
@@ -280,14 +280,15 @@ def divider_deck(env, clock, stop):
     return "\n".join(lines)
 
 
-def divider_block(env, clock):
-    """Clock edges counted between fb edges at every code, and the chain's delay, at a given clock."""
+def divider_block(env, clock, codes=range(4)):
+    """Clock edges counted between fb edges at each code, and the chain's delay, at a given clock."""
     period = 1.0 / clock
-    stop = [float(f"{DIVIDER_RELEASE + (14 + 4 * (4 + code) * DIVIDER_INTERVALS) * period:.4e}") for code in range(4)]
-    run(divider_deck(env, clock, stop), env["folder"], "divider")
+    stop = {code: float(f"{DIVIDER_RELEASE + (14 + 4 * (4 + code) * DIVIDER_INTERVALS) * period:.4e}")
+            for code in codes}
+    run(divider_deck(env, clock, stop, codes), env["folder"], "divider")
     half = env["vdd"] / 2
     result = {"counts": {}, "delay": []}
-    for code in range(4):
+    for code in codes:
         data = wave(env["folder"] / f"divider{code}.data", stop[code])
         edges = {
             net: crossings(data["time"], data[f"v({net})"], half, "rise")

@@ -22,6 +22,10 @@ WINDOW = 20
 SPUR_CYCLES = 40
 SEARCH_STEPS = 4
 
+# supply groups of adaslope_core_groups, in the order of its supply ports, each fed by its own
+# bench source: ring, converter and bias, pump with PFD and dividers, and buffer
+SUPPLIES = ("ring", "converter", "feedback", "buffer")
+
 # the transistor run ends once the model's phase error has drifted by at most a quarter of the
 # lock row's 2 ps over a whole window, which the model reaches near 560 ns at tt and 670 ns at ss
 MODEL_CYCLES = 200
@@ -71,9 +75,10 @@ def loop_deck(env, band, vc, ref_delay, stop, title):
     code = bits(band)
     vdd = env["vdd"]
     ref = f"pulse(0 {{vdd}} {ref_delay - 10e-12:.6e} 20p 20p 1.98n 4n)" if ref_delay else "0"
+    currents = " ".join(f"i(vsupply_{group})" for group in SUPPLIES)
     lines = [preamble(env, title)]
+    lines += [f"vsupply_{group} vdd_{group} 0 {{vdd}}" for group in SUPPLIES]
     lines += [
-        "vsupply vdd 0 {vdd}",
         "ven ensource 0 {vdd}",
         "ren ensource en 1k",
         f"vrefclock refclock 0 {ref}",
@@ -94,17 +99,18 @@ def loop_deck(env, band, vc, ref_delay, stop, title):
         ("bypass", 0),
     ])
     lines += [
-        "xcore ref en rstb preset band0 band1 band2 nsel0 nsel1 trim0 trim1 trim2 bypass vc fb out vdd 0 adaslope_core",
+        "xcore ref en rstb preset band0 band1 band2 nsel0 nsel1 trim0 trim1 trim2 bypass vc fb out "
+        + " ".join(f"vdd_{group}" for group in SUPPLIES) + " 0 adaslope_core_groups",
         "cload out 0 {20f*cscale}",
         f".ic v(vc)={vc:.6f} v(xcore.xlf.c1)={vc:.6f} v(xcore.xvco.ring1)=0 v(xcore.xvco.ring2)={{vdd}}",
         ".options method=trap rshunt=1e9",
-        ".save v(ref) v(fb) v(vc) v(out) i(vsupply)",
+        f".save v(ref) v(fb) v(vc) v(out) {currents}",
         "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 1p {stop} 0 {MAX_STEP}",
-        "wrdata loop.data v(ref) v(fb) v(vc) v(out) i(vsupply)",
+        f"wrdata loop.data v(ref) v(fb) v(vc) v(out) {currents}",
         ".endc",
         ".end",
         "",
@@ -164,7 +170,13 @@ def main():
     print(f"step_error_pct = {step_error_pct(phase, model_phase[:phase.size], LEAD):.3f}")
 
     settled = edges[-WINDOW - 1]
-    print(f"power_mw = {average_power_mw(time, table['i(vsupply)'], vdd, settled, edges[-1]):.3f}")
+    for group in SUPPLIES:
+        current = average_power_mw(time, table[f"i(vsupply_{group})"], vdd, settled, edges[-1]) / vdd
+        print(f"supply_{group}_ma = {current:.4f}")
+    total = sum(table[f"i(vsupply_{group})"] for group in SUPPLIES)
+    power = average_power_mw(time, total, vdd, settled, edges[-1])
+    print(f"supply_total_ma = {power / vdd:.4f}")
+    print(f"power_mw = {power:.3f}")
     out = crossings(time, table["v(out)"], half, "rise")
     out = out[out > edges[-1] - SPUR_CYCLES / FREF]
     print(f"spur_dbc = {reference_spur_dbc(out, FREF):.2f}")

@@ -27,6 +27,10 @@ RAMP = 0.0
 SETTLE = 2e-6
 DWELL = 4e-6
 
+# the model case takes only the divider's delay, which is the same at every code within 0.1 ps
+# (tt), so one code is run; the model bench counts the chain at all four
+DIVIDER_CODES = (0,)
+
 
 def temperature_env(env, temperature, name):
     """A run folder whose header includes the corner's own and then sets the temperature.
@@ -130,7 +134,7 @@ def fits(env, cold, hot):
     pump = blocks.pump_block(env)
     pfd = blocks.pfd_block(env)
     lf = blocks.filter_block(env)
-    divider = blocks.divider_block(env, top)
+    divider = blocks.divider_block(env, top, DIVIDER_CODES)
     bad = {code: counts for code, counts in divider["counts"].items() if any(c != 4 * (4 + code) for c in counts)}
     if bad:
         raise SimulationError(f"divider chain at {top / 1e9:.3f} GHz miscounts at codes {sorted(bad)}")
