@@ -1,4 +1,9 @@
-from spice import ROOT, SimulationError, bench, controls, cpu_seconds, environment, preamble, run
+import re
+import subprocess
+
+from duty import lines as lines_of
+from duty import node_voltages
+from spice import _FATAL, ROOT, SimulationError, bench, controls, cpu_seconds, environment, preamble, run
 from oscillator import VCO, bits, circuit, frequencies
 
 from measure.headroom import device, expand, headroom, least, printed
@@ -43,17 +48,17 @@ PUMP_SOURCE = ["xcp.nsource"]
 PUMP_SINK = ["xcp.nsink"]
 PUMP_SWITCHES = {"up": "xcp.nupon", "down": "xcp.ndnon"}
 PUMP_TOP_TRIM = 7
+PUMP = "xcp up upb dn dnb preset trim0 trim1 trim2 vc vdd 0 chargepump"
 MARK = "headroom_point"
+NODES = "headroom_nodes"
+SOLUTION_FAILED = re.compile(r"solution failed|\bnan\b", re.IGNORECASE)
 
 
-def pump_line():
-    return "xcp up upb dn dnb preset trim0 trim1 trim2 vc vdd 0 chargepump"
-
-
-def oscillator_deck(env):
+def oscillator_deck(env, guide=None):
     """The oscillator with its real loads, vc held by the bench at the top of the window."""
     lines = [preamble(env, "adaslope oscillator headroom"), f".param vctl={TOP} code0=0 code1=0 code2=0"]
     lines += circuit()
+    lines += lines_of(".nodeset", guide) if guide else []
     return lines + [".options rshunt=1e9", "", ".control"]
 
 
@@ -67,7 +72,7 @@ def pump_deck(env):
         ("preset", 0),
         *[(f"trim{bit}", "{vdd}" if trim[bit] else 0) for bit in range(3)],
     ])
-    lines += ["vvc vc 0 {vctl}", pump_line()]
+    lines += ["vvc vc 0 {vctl}", PUMP]
     return lines + [".options rshunt=1e9", "", ".control"]
 
 
@@ -127,8 +132,56 @@ def point_values(env, name, lines, names):
     return values
 
 
+def band_points(env, name, bands, names, guide=None):
+    """Printed values and node voltages of each band whose operating point solves, in one deck."""
+    lines = oscillator_deck(env, guide)
+    for band in bands:
+        code = bits(band)
+        lines += [f"echo {MARK} {band}", *[f"alterparam code{bit}={code[bit]}" for bit in range(3)], "reset", "op"]
+        lines += [*print_lines(names[band]), f"echo {NODES} {band}", "print all"]
+    path = env["folder"] / f"{name}.sp"
+    path.write_text("\n".join(lines + [".endc", ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=env["folder"], capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (env["folder"] / f"{name}.log").write_text(output)
+
+    # the log splits at each band's marks, and an error before the first mark fails the deck
+    sections, current = {}, None
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] in (MARK, NODES) and words[1].isdigit():
+            current = (int(words[1]), words[0])
+            sections[current] = []
+        elif current is None:
+            if _FATAL.search(line):
+                raise SimulationError(f"{name}: {line.strip()} (see {name}.log)")
+        else:
+            sections[current].append(line)
+    solved, failed = {}, []
+    for band in bands:
+        if (band, MARK) not in sections or (band, NODES) not in sections:
+            raise SimulationError(f"{name}: the log has no marks for band {band}")
+        text = "\n".join(sections[band, MARK] + sections[band, NODES])
+        if any(_FATAL.search(line) or SOLUTION_FAILED.search(line) for line in text.splitlines()):
+            failed.append(band)
+            continue
+        try:
+            values = printed("\n".join(sections[band, MARK]), names[band])
+        except ValueError as error:
+            raise SimulationError(f"{name}: band {band}: {error}") from error
+        solved[band] = (values, node_voltages("\n".join(sections[band, NODES])))
+    if result.returncode != 0 and not failed:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    return solved, failed
+
+
 def oscillator_headroom(env, text):
-    """Headroom of every listed oscillator device in each band at vc = TOP."""
+    """Headroom of every listed oscillator device in each band at vc = TOP, and the bands run again.
+
+    At ff and when slow and cold the operating point of some bands is not found from scratch
+    (gmin and source stepping fail, which costs about 20 s of CPU each). Such a band is run again
+    alone with the node voltages of the nearest band that solved as Newton's first guess (.nodeset).
+    """
     instances = [VCO]
     try:
         gates = {path: bit for pattern, bit in OSCILLATOR_DEVICES for path in expand(text, instances, [pattern])}
@@ -136,21 +189,27 @@ def oscillator_headroom(env, text):
         raise SimulationError(f"headroom: {error}") from error
     every = terminals(text, instances, list(gates))
 
-    lines, names, judged = oscillator_deck(env), [], []
+    judged, names = {}, {}
     for band in range(8):
         code = bits(band)
-        ends = {path: terminal for path, terminal in every.items() if gates[path] is None or code[gates[path]]}
-        judged.append(ends)
-        names.append(wanted(ends))
-        lines += [f"alterparam code{bit}={code[bit]}" for bit in range(3)]
-        lines += ["reset", "op", f"echo {MARK} {band}", *print_lines(names[-1])]
-    values = point_values(env, "headroom_oscillator", lines, names)
-    return [margins(judged[band], values[band]) for band in range(8)]
+        judged[band] = {path: terminal for path, terminal in every.items() if gates[path] is None or code[gates[path]]}
+        names[band] = wanted(judged[band])
+    solved, failed = band_points(env, "headroom_oscillator", range(8), names)
+    if not solved:
+        raise SimulationError("headroom_oscillator: no band's operating point solves")
+    for band in failed:
+        nearest = min(solved, key=lambda other: abs(other - band))
+        again, _ = band_points(env, f"headroom_oscillator{band}", [band], names, solved[nearest][1])
+        if band not in again:
+            raise SimulationError(f"headroom_oscillator: band {band} does not solve from band {nearest}'s operating point")
+        solved[band] = again[band]
+    margin = [margins(judged[band], solved[band][0]) for band in range(8)]
+    return margin, failed
 
 
 def pump_headroom(env, text):
     """Headroom of the source with the up switch on at TOP and of the sink with the down switch on at BOTTOM."""
-    instances = [pump_line()]
+    instances = [PUMP]
     cases = [("up", TOP, PUMP_SOURCE), ("down", BOTTOM, PUMP_SINK)]
     lines, names, judged, switches = pump_deck(env), [], [], []
     for index, (direction, vc, paths) in enumerate(cases):
@@ -172,8 +231,9 @@ def pump_headroom(env, text):
 
 def print_headroom(env):
     text = env["netlist"].read_text() + (ROOT / "circuits" / "adaslope_core.sp").read_text()
-    bands = oscillator_headroom(env, text)
+    bands, guided = oscillator_headroom(env, text)
     pump = pump_headroom(env, text)
+    print(f"headroom_bands_guided = {len(guided)}")
 
     worst = {}
     for band, values in enumerate(bands):

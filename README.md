@@ -53,6 +53,7 @@ source, not a transient noise run, and it leaves out the reference's own noise.
 | reference spur | at most -32 dBc | -90.6 dBc | -67.8 dBc | -85.3 dBc | loop, schematic |
 | model against transistors, phase step | at most 20% | 0.33% | 1.12% | 0.37% | loop, model and schematic |
 | supply power in lock | at most 20 mW at tt (stretch 14) | 7.49 mW | 7.57 mW | 8.00 mW | loop, schematic |
+| least headroom of the copied devices, vc = 0.45 V | at least 0 mV | -112.8 mV | -152.4 mV | -83.0 mV | vco, schematic (missed) |
 | move of vc at a fixed band and frequency, -40 to 125 C | at most 25 mV | 9.8 mV | 5.6 mV | 13.7 mV | pin, schematic |
 | lock kept when the oscillator fit steps from -40 to 125 C | lock_lost never set | kept | kept | kept | pin, model |
 | preset window error, vc against the tap | at most 1.0% | 0.02% | 0.15% | 0.001% | preset, schematic |
@@ -73,6 +74,18 @@ model bench).
 | filter resistor | 1.00 | 1.30 | 0.76 |
 | charge pump | 0.20 | 0.26 | 0.15 |
 | total | 3.01 | 2.88 | 2.89 |
+
+The supply current of each block group in lock at 7 GHz splits as follows (mA, loop bench at
+tt, schematic, each group fed from its own testbench source). The loop bench prints the same
+figures at ss and ff, which were not run for this table.
+
+| Group | tt |
+|---|---|
+| ring | 0.624 |
+| V-I converter and bias | 9.681 |
+| pump, PFD and dividers | 0.241 |
+| buffer | 0.147 |
+| total | 10.693 |
 
 Rows that are not met yet, and parts that are not built yet, stand with their reasons in the
 pending list of the sign-off configuration, signoff/pending: the output duty cycle under
@@ -132,12 +145,12 @@ it says otherwise.
 
 | Bench | Blocks | Figures |
 |---|---|---|
-| vco | bias, viconv, ring, div2, clkbuf | every band at vc = 0.25 and 0.45 V, V0 of each band |
+| vco | bias, viconv, ring, div2, clkbuf, chargepump | every band at vc = 0.25 and 0.45 V, V0 of each band, and the least headroom of the copied devices and of the pump's source and sink (operating points) |
 | duty | bias, viconv, ring, div2, clkbuf | output duty at 4 and 7 GHz over 30 seeds of delvtrand (20 mV sigma on every device), and a hand-set offset against its known shift |
 | pin | every block | move of vc at a fixed band and frequency from -40 to 125 C, and the model calibrated with the -40 C oscillator fit and stepped to the 125 C fit |
 | preset | pfd, chargepump, loopfilter | vc and C1 through PRESET and the four search windows from vc = 0, tie resistance, open-tie leakage at 125 C |
 | model | every block | block benches, model fit, loop analysis, cold starts around the controller, noise budget, area |
-| loop | every block | block benches, model fit, the closed loop on transistors at 7 GHz, and the model against it |
+| loop | every block | block benches, model fit, the closed loop on transistors at 7 GHz, the model against it, and the supply current of each block group in lock |
 | logic | none, no corners | the self-checking controller bench around the model, and the reset test in Icarus |
 
 ## Blocks
@@ -155,7 +168,10 @@ it says otherwise.
 | clkbuf | in ref bypass out vdd vss | bypass mux and inverter chain into 20 fF |
 
 circuits/adaslope_core.sp wires the blocks (adaslope_vco holds the oscillator and its loads,
-adaslope_core the whole loop). Every resistor and capacitor scales with the corner parameters
+adaslope_core the whole loop). Each of the two holds one cell with a supply port for each block
+group (adaslope_vco_groups and adaslope_core_groups: ring, converter and bias, pump with PFD and
+dividers, and buffer) and ties those ports to vdd. The benches place the groups cells directly,
+which lets the loop bench feed each group from its own source and measure its current. Every resistor and capacitor scales with the corner parameters
 rscale and cscale, and every net carries a wire capacitor scaled by the deck parameter wire (and
 the ring nodes, the V-I output and the first divider stage also by wire_ring, wire_vi and
 wire_tspc, which the wire-load study sets).
