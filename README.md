@@ -63,8 +63,8 @@ source, not a transient noise run, and it leaves out the reference's own noise.
 | logic bench cases, failed of run | 0 failed, at least 6 run | 0 of 34 | | | logic, model with the controller |
 | unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 
-The pin, preset and pin-lock rows are the project's own (the pinned point over temperature, and
-the preset of finding 5 of the design review). The jitter splits by source as follows (ps rms,
+The pin, preset, pin-lock and headroom rows are the project's own (the pinned point over
+temperature, the preset of finding 5 and the headroom of finding 16 of the design review). The jitter splits by source as follows (ps rms,
 model bench).
 
 | Source | tt | ss | ff |
