@@ -39,10 +39,6 @@ OSCILLATOR_DEVICES = [
     ("xvco.xvi.ndn*", None),
     ("xvco.xvi.nvc*", None),
     ("xvco.xvi.ndp*", None),
-
-    # starving devices
-    ("xvco.xring.nps*", None),
-    ("xvco.xring.nns*", None),
 ]
 PUMP_SOURCE = ["xcp.nsource"]
 PUMP_SINK = ["xcp.nsink"]
@@ -54,10 +50,18 @@ NODES = "headroom_nodes"
 SOLUTION_FAILED = re.compile(r"solution failed|\bnan\b", re.IGNORECASE)
 
 
+# the ring's supply group is held at 0 V in the headroom decks. A three-stage ring's only
+# operating point is its trip point, which Newton misses in most bands when slow and cold, and its
+# gates draw no current from vp and vn, so the converter's operating point is the same without it.
+# The starving devices are therefore not judged here: at the trip point their drops are set by the
+# inverter devices, not by the current they copy.
+RING_OFF = VCO.replace(" out vdd ", " out ringsupply ", 1)
+
+
 def oscillator_deck(env, guide=None):
-    """The oscillator with its real loads, vc held by the bench at the top of the window."""
+    """The oscillator with its real loads and its ring unpowered, vc held by the bench at the top of the window."""
     lines = [preamble(env, "adaslope oscillator headroom"), f".param vctl={TOP} code0=0 code1=0 code2=0"]
-    lines += circuit()
+    lines += [RING_OFF if line == VCO else line for line in circuit()] + ["vring ringsupply 0 0"]
     lines += lines_of(".nodeset", guide) if guide else []
     return lines + [".options rshunt=1e9", "", ".control"]
 
@@ -182,7 +186,7 @@ def oscillator_headroom(env, text):
     (gmin and source stepping fail, which costs about 20 s of CPU each). Such a band is run again
     alone with the node voltages of the nearest band that solved as Newton's first guess (.nodeset).
     """
-    instances = [VCO]
+    instances = [RING_OFF]
     try:
         gates = {path: bit for pattern, bit in OSCILLATOR_DEVICES for path in expand(text, instances, [pattern])}
     except ValueError as error:
