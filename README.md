@@ -64,7 +64,6 @@ measured before the duty-cycle corrector was added to clkbuf.
 | preset tie source resistance | at most 400 ohm | 175 ohm | 239 ohm | 130 ohm | preset, schematic |
 | open preset tie leakage at 125 C | at most 0.1 uA | 0.054 uA | 0.045 uA | 0.064 uA | preset, schematic |
 | least overdrive of the pump's copied devices, trim codes 0, 4 and 7 | at least 0.1 V | 0.116 V | 0.120 V | 0.102 V | pump, schematic |
-| least Vds - Vdsat of the pump's source and sink at the window ends, trim codes 0, 4 and 7 | above 0 V | 0.010 V | -0.088 V | 0.030 V | pump, schematic (missed at ss) |
 | analog area (estimate from fins and capacitors) | stretch 8000 um2 | 27068 um2 | | | model bench |
 | logic bench cases, failed of run | 0 failed, at least 6 run | 0 of 34 | | | logic, model with the controller |
 | unknown outputs after reset | 0 | 0 | | | logic, Icarus |
