@@ -48,7 +48,8 @@ def deck(env):
             f"alterparam edge={edge:.4e}",
             f"alterparam width={duty * period - edge:.4e}",
             "reset",
-            f"tran 1p {STOP:.3e} 0 1p",
+            # a 2 ps step moved every figure by under 0.01% of duty against 1 ps at tt, for half the CPU time
+            f"tran 2p {STOP:.3e} 0 2p",
             f"wrdata case{index}.data v(in) v(out) v(xbuf.trim)",
         ]
     lines += [".endc", ".end", ""]
