@@ -4,32 +4,39 @@ import subprocess
 
 import numpy as np
 import oscillator
-from spice import _FATAL, SimulationError, bench, cpu_seconds, environment, preamble, wave
+from spice import _FATAL, ROOT, SimulationError, bench, cpu_seconds, environment, preamble, wave
 
-from measure.clock import duty_cycle, frequency, high_fraction
+from measure.clock import whole_cycles
 from measure.mismatch import devices, draw, parameters, spread, with_offsets
+from measure.search import REFERENCE_HZ, WINDOW_CYCLES, count_bounds, count_margin, search, window_count
+from measure.tuning import local_slope, next_control, ratio_extremes
 from measure.waveform import crossings
 
-TARGETS = (4e9, 7e9)
+TARGETS = {4e9: 16, 7e9: 28}
 SEEDS = range(1, 31)
 SIGMA = 0.02
-CENTRE = 0.35
 WINDOW = (0.25, 0.45)
-TUNE_STEPS = 12
-STALL_STEP = 0.05
-MAX_STEP = 0.1
-NOMINAL_TOLERANCE = 0.01
-NOMINAL_GAIN = 4.0  # log f per volt, band 0 at tt
+SEQUENCER = ROOT / "rtl" / "adaslope_sequencer.sv"
 
-# mismatch in the bias and the V-I converter moves a seed's frequency by tens of percent at a
-# fixed vc, so each seed is retuned to the target as the loop would, inside the control window;
-# 3% moves the duty by about 0.05%
-SEED_TOLERANCE = 0.03
+# tuning inside the window, from the count at the preset tap
+TUNE_STEPS = 8
+TOLERANCE = 0.01
+MAX_STEP = 0.1
+INTERCEPT_GUESS = 0.07
+SLOPE_SPAN = 0.03
+SLOPE_STEP = 0.02
 
 # the ring settles within its first cycle: over 153 seed runs at tt the duty from 0.1 to 0.75 ns
-# matched the duty from 0.3 to 0.9 ns within 0.04%, and from cycle to cycle it holds to 0.01%
+# matched the duty from 0.3 to 0.9 ns within 0.04%, and from cycle to cycle it holds to 0.01%.
+# Each run lasts SPAN periods of the slowest frequency that it must read after SETTLE, enough
+# for one whole cycle at a duty of up to 65%. A slower ring reads 0 Hz.
 SETTLE = 0.1e-9
-STOP = 0.7e-9
+SPAN = 1.7
+TUNE_SLOWEST = 0.8
+
+# a 2 ps step moved a 5.6 GHz seed point by 0.04% in frequency and 0.01% in duty against 1 ps,
+# at a third of the CPU time
+STEP = "2p"
 
 # hand-set offset: +40 mV on one of the nine nmos starving units of ring stage 1, at 4 GHz,
 # against the duty shift that alter of the same instance gave in a separate run of each corner
@@ -83,7 +90,7 @@ def deck(env, bench_state, points, name, start, extra=(), operating_point=False,
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    for index, (band, vc, offsets) in points:
+    for index, (band, vc, offsets, stop) in points:
         code = oscillator.bits(band)
 
         # a failed run must leave no vector behind for wrdata to write
@@ -99,7 +106,7 @@ def deck(env, bench_state, points, name, start, extra=(), operating_point=False,
             "reset",
         ]
         lines += ["op", "print all"] if operating_point else [
-            f"tran 1p {STOP} 0 1p" + (" uic" if uic else ""),
+            f"tran {STEP} {stop:.6e} 0 {STEP}" + (" uic" if uic else ""),
             f"wrdata {name}_{index}.data v(out)",
         ]
     lines += [".endc", ".end", ""]
@@ -137,11 +144,11 @@ def run_points(env, bench_state, points, name, start, extra=(), uic=False):
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
 
     # a run whose operating point diverges leaves NaN node voltages and no rows, with no error line
-    for index, _ in points:
+    for index, point in points:
         if index in failed:
             continue
         try:
-            wave(folder / f"{name}_{index}.data", STOP)
+            wave(folder / f"{name}_{index}.data", point[3])
         except (SimulationError, ValueError, OSError):
             failed.add(index)
     return failed
@@ -169,15 +176,15 @@ def simulate(env, bench_state, points, name):
 
     level = env["vdd"] / 2
     result = []
-    for index in range(len(points)):
-        table = wave(f"{bench_state['data'][(name, index)]}_{index}.data", STOP)
+    for index, point in enumerate(points):
+        table = wave(f"{bench_state['data'][(name, index)]}_{index}.data", point[3])
         settled = table["time"] >= SETTLE
         time, out = table["time"][settled], table["v(out)"][settled]
-        edges = crossings(time, out, level, "rise")
-        if edges.size < 2:
-            result.append({"f": 0.0, "duty": None, "held": 100 * high_fraction(time, out, level)})
+        if crossings(time, out, level, "rise").size + crossings(time, out, level, "fall").size < 3:
+            result.append({"f": 0.0, "duty": None})
             continue
-        result.append({"f": frequency(edges), "duty": 100 * duty_cycle(time, out, level)})
+        frequency, duty = whole_cycles(time, out, level)
+        result.append({"f": frequency, "duty": 100 * duty})
     return result
 
 
@@ -191,10 +198,10 @@ def guided_point(env, bench_state, index, point, name):
     transient then starts from the seed's own operating point with the ring kicked as in every
     other run (.ic with uic). The .nodeset only sets Newton's first guess.
     """
-    band, vc, offsets = point
+    band, vc, offsets, stop = point
 
     def scaled(scale):
-        return (band, vc, {key: scale * value for key, value in offsets.items()})
+        return (band, vc, {key: scale * value for key, value in offsets.items()}, stop)
 
     for first in GUIDE_SCALES:
         voltages = operating_point(env, bench_state, index, scaled(first), f"{name}_guide{index}_{first:g}", ())
@@ -249,103 +256,6 @@ def node_voltages(text):
     return found
 
 
-def next_vc(tried, target, gain):
-    """Next vc from the (vc, f) points so far.
-
-    A seed's tuning can be twenty times steeper than nominal and about exponential in vc, so the
-    steps are taken on log f, kept within MAX_STEP, and once the target is bracketed each step
-    lands inside the bracket. A stopped or very slow ring reads 0 Hz and counts as below.
-    """
-    below = [(vc, f) for vc, f in tried if f < target]
-    above = [(vc, f) for vc, f in tried if f >= target]
-    vc, f = tried[-1]
-    if below and above:
-        (v1, f1), (v2, f2) = max(below), min(above)
-        if f1 <= 0:
-            return 0.5 * (v1 + v2)
-        fraction = np.log(target / f1) / np.log(f2 / f1)
-        return v1 + min(max(fraction, 0.1), 0.9) * (v2 - v1)
-    if f <= 0:
-        return vc + STALL_STEP
-    step = np.log(target / f) / gain
-    return vc + min(max(step, -MAX_STEP), MAX_STEP)
-
-
-def tune(env, bench_state, entries, tolerance, name):
-    """Move each entry's vc until its frequency is within tolerance of its target.
-
-    An entry holds band, target, offsets, gain, the first vc to run and the (vc, f) points tried.
-    Every open entry runs in one deck at each step.
-    """
-    for step in range(TUNE_STEPS):
-        waiting = [entry for entry in entries if "found" not in entry]
-        for entry in waiting:
-            if entry["tried"]:
-                entry["vc"] = next_vc(entry["tried"], entry["target"], entry["gain"])
-            entry["vc"] = min(max(entry["vc"], 0.0), env["vdd"])
-        points = [(entry["band"], entry["vc"], entry["offsets"]) for entry in waiting]
-        for entry, result in zip(waiting, simulate(env, bench_state, points, f"{name}{step}")):
-            entry["tried"].append((entry["vc"], result["f"]))
-            if abs(result["f"] / entry["target"] - 1) <= tolerance:
-                entry["found"] = result
-        if all("found" in entry for entry in entries):
-            return
-    raise SimulationError(f"{name}: no vc within {100 * tolerance:g}% of the target in {TUNE_STEPS} steps")
-
-
-def retune(env, bench_state, entries, name):
-    """Each seed at the nominal band and vc, then once more where its own frequency points.
-
-    The second vc follows from the seed's first frequency and the nominal gain of log f, inside
-    the control window, and the nearer of the two runs is kept. The duty cycle moves by about
-    0.1% per 10% of frequency, far less than the seed-to-seed spread, so two runs serve. A ring
-    that runs under two cycles in the window gives no clock, and its duty is the share of the
-    run that out spends above VDD/2 (0 or 100%).
-    """
-    low, high = WINDOW
-    first = simulate(env, bench_state, [(entry["band"], entry["vc"], entry["offsets"]) for entry in entries], name)
-    again = []
-    for entry, result in zip(entries, first):
-        entry["results"] = [{**result, "vc": entry["vc"]}]
-        if result["f"] > 0 and abs(result["f"] / entry["target"] - 1) <= SEED_TOLERANCE:
-            continue
-        step = np.log(entry["target"] / result["f"]) / entry["gain"] if result["f"] > 0 else high - entry["vc"]
-        entry["vc"] = min(max(entry["vc"] + step, low), high)
-        again.append(entry)
-    if again:
-        points = [(entry["band"], entry["vc"], entry["offsets"]) for entry in again]
-        for entry, result in zip(again, simulate(env, bench_state, points, f"{name}_again")):
-            entry["results"].append({**result, "vc": entry["vc"]})
-    for entry in entries:
-        running = [result for result in entry["results"] if result["duty"] is not None]
-        if running:
-            entry["found"] = min(running, key=lambda result: abs(np.log(result["f"] / entry["target"])))
-        else:
-            entry["found"] = {"f": 0.0, "duty": entry["results"][-1]["held"], "vc": entry["vc"], "stopped": True}
-
-
-def operating_points(env, bench_state):
-    """Band, vc and local gain of log f (1/V) at each target frequency, from nominal runs.
-
-    The band is the one whose frequency at the window centre is nearest the target, as the
-    controller's search would leave it, and vc is then found within that band.
-    """
-    centre = simulate(env, bench_state, [(band, CENTRE, {}) for band in range(8)], "bands")
-    entries = []
-    for target in TARGETS:
-        band = min(range(8), key=lambda code: abs(centre[code]["f"] - target))
-        entries.append({
-            "band": band, "target": target, "offsets": {}, "gain": NOMINAL_GAIN,
-            "tried": [(CENTRE, centre[band]["f"])],
-        })
-    tune(env, bench_state, entries, NOMINAL_TOLERANCE, "nominal")
-    for entry in entries:
-        entry["vc"] = entry["tried"][-1][0]
-        (v1, f1), (v2, f2) = sorted(entry["tried"], key=lambda point: abs(point[0] - entry["vc"]))[:2]
-        entry["gain"] = np.log(f2 / f1) / (v2 - v1)
-    return entries
-
-
 def known_shift(corner):
     """The known duty shift of the hand-set offset, or None away from the corner's own conditions."""
     known = OFFSET_EXPECTED.get(corner)
@@ -360,8 +270,105 @@ def known_shift(corner):
     return known["shift"]
 
 
+def stop(slowest):
+    """End time of a run that must read a ring of at least slowest Hz, in whole picoseconds."""
+    return np.ceil((SETTLE + SPAN / slowest) / 1e-12) * 1e-12
+
+
+def count_search(env, bench_state, cases, bounds):
+    """Each case's band for each target by the sequencer's search, counted at the preset tap.
+
+    The counts of one band serve every target, so a band is run once a case, and only when the
+    search of some target asks for it. A run only has to read counts above the low bound of the
+    ratios that ask for it, since a lower count fails the bound and steers the search alike.
+    """
+    tap = env["vdd"] / 2
+    runs = {}
+    for step in range(5):
+        needed = {}
+        for index, case in enumerate(cases):
+            for target, ratio in TARGETS.items():
+                counts = {band: window_count(result["f"], ratio) for (at, band), result in runs.items() if at == index}
+                answer = search(counts, bounds["target"])
+                if "need" in answer:
+                    needed.setdefault((index, answer["need"]), []).append(ratio)
+                else:
+                    case["search"][target] = answer
+        if not needed:
+            break
+        keys = list(needed)
+        points = [(band, tap, cases[index]["offsets"], stop(slowest_count(bounds, needed[(index, band)])))
+                  for index, band in keys]
+        for key, result in zip(keys, simulate(env, bench_state, points, f"search{step}")):
+            runs[key] = result
+    else:
+        raise SimulationError("search: counts still missing after five rounds")
+    for index, case in enumerate(cases):
+        for target, answer in case["search"].items():
+            answer["margin"] = count_margin(answer["final"], bounds["count_low"], bounds["count_high"])
+            answer["tap"] = (tap, runs[(index, answer["band"])])
+
+
+def slowest_count(bounds, ratios):
+    """Output frequency at the low bound's count for the smallest of the ratios."""
+    return bounds["count_low"] * min(ratios) * REFERENCE_HZ / WINDOW_CYCLES
+
+
+def tune(env, bench_state, entries, name):
+    """Move each entry's vc inside the window until it runs within TOLERANCE of its target.
+
+    An entry ends with the run nearest its target and a second run within SLOPE_SPAN of it for the
+    local slope, or outside when the target lies beyond a window end that it has run.
+    """
+    low, high = WINDOW
+    for step in range(TUNE_STEPS):
+        waiting = []
+        for entry in entries:
+            if "lock" in entry or entry.get("outside"):
+                continue
+            target = entry["target"]
+            near = [(vc, result) for vc, result in entry["runs"]
+                    if result["duty"] is not None and abs(result["f"] / target - 1) <= TOLERANCE and low <= vc <= high]
+            if near:
+                vc, result = min(near, key=lambda run: abs(np.log(run[1]["f"] / target)))
+                if any(0 < abs(other - vc) <= SLOPE_SPAN for other, _ in entry["runs"]):
+                    entry["lock"] = (vc, result)
+                    continue
+                entry["next"] = vc + SLOPE_STEP if vc < 0.5 * (low + high) else vc - SLOPE_STEP
+            else:
+                entry["next"] = next_control([(vc, result["f"]) for vc, result in entry["runs"]], target,
+                                             low, high, INTERCEPT_GUESS, MAX_STEP)
+                if entry["next"] is None:
+                    entry["outside"] = True
+                    continue
+            waiting.append(entry)
+        if not waiting:
+            return
+        points = [(entry["band"], entry["next"], entry["offsets"], stop(TUNE_SLOWEST * entry["target"]))
+                  for entry in waiting]
+        for entry, result in zip(waiting, simulate(env, bench_state, points, f"{name}{step}")):
+            entry["runs"].append((entry["next"], result))
+    raise SimulationError(f"{name}: points still open after {TUNE_STEPS} steps")
+
+
+def lock_entries(cases):
+    """Tuning entries of every case and target whose final count passes the bounds."""
+    entries = []
+    for case in cases:
+        for target in TARGETS:
+            answer = case["search"][target]
+            if answer["margin"] < 0:
+                continue
+            entries.append({
+                "case": case, "target": target, "band": answer["band"], "offsets": case["offsets"],
+                "runs": [answer["tap"]],
+            })
+    return entries
+
+
 def main():
     env = environment()
+    bounds = count_bounds(SEQUENCER.read_text())
     text = env["netlist"].read_text()
     keys = devices(text)
     if OFFSET_DEVICE not in keys:
@@ -371,58 +378,84 @@ def main():
     netlist.write_text(with_offsets(text, names))
     bench_state = {"names": names, "netlist": netlist, "data": {}, "retries": 0, "guided": 0}
 
+    # search and tuning of the nominal circuit and every seed
+    cases = [{"seed": None, "offsets": {}, "search": {}}]
+    cases += [{"seed": seed, "offsets": draw(keys, seed, SIGMA), "search": {}} for seed in SEEDS]
+    count_search(env, bench_state, cases, bounds)
+    entries = lock_entries(cases)
+    tune(env, bench_state, entries, "tune")
+    for entry in entries:
+        if "lock" in entry:
+            vc = entry["lock"][0]
+            running = [(point, result["f"]) for point, result in entry["runs"] if result["f"] > 0]
+            entry["gain"] = local_slope(running, vc, SLOPE_SPAN)
+
     # nominal
-    nominal = operating_points(env, bench_state)
-    for entry in nominal:
-        name = f"{entry['target'] / 1e9:.0f}ghz"
-        print(f"band_{name} = {entry['band']}")
-        print(f"vc_{name}_v = {entry['vc']:.4f}")
-        print(f"f_{name}_ghz = {entry['found']['f'] / 1e9:.4f}")
-        print(f"duty_nominal_{name}_pct = {entry['found']['duty']:.3f}")
+    nominal = {}
+    for entry in entries:
+        if entry["case"]["seed"] is None:
+            nominal[entry["target"]] = entry
+    for target in TARGETS:
+        name = f"{target / 1e9:.0f}ghz"
+        answer = cases[0]["search"][target]
+        entry = nominal.get(target)
+        if entry is None or "lock" not in entry:
+            raise SimulationError(f"nominal circuit: {name} is not served (final count {answer['final']:.2f} in band {answer['band']})")
+        vc, result = entry["lock"]
+        print(f"band_{name} = {answer['band']}")
+        print(f"count_{name} = {answer['final']:.2f}")
+        print(f"vc_{name}_v = {vc:.4f}")
+        print(f"f_{name}_ghz = {result['f'] / 1e9:.4f}")
+        print(f"kvco_{name}_ghz_per_v = {entry['gain'] / 1e9:.2f}")
+        print(f"duty_nominal_{name}_pct = {result['duty']:.3f}")
 
     # hand-set offset, at the nominal band and vc
-    reference = nominal[TARGETS.index(OFFSET_TARGET)]
-    point = (reference["band"], reference["vc"], {OFFSET_DEVICE: OFFSET_V})
-    shifted = simulate(env, bench_state, [point], "offset")[0]
+    reference = nominal[OFFSET_TARGET]
+    vc, result = reference["lock"]
+    shifted = simulate(env, bench_state, [(reference["band"], vc, {OFFSET_DEVICE: OFFSET_V}, stop(TUNE_SLOWEST * OFFSET_TARGET))],
+                       "offset")[0]
     if shifted["duty"] is None:
         raise SimulationError("offset: the ring ran under two cycles")
-    shift = shifted["duty"] - reference["found"]["duty"]
+    shift = shifted["duty"] - result["duty"]
     expected = known_shift(env["corner"])
     print(f"offset_shift_pct = {shift:.3f}")
     print(f"offset_known_answer = {0 if expected is None else 1}")
     if expected is not None:
         print(f"offset_expected_pct = {expected:.3f}")
 
-    # mismatch seeds, each retuned from the nominal vc
-    seeds = []
-    for seed in SEEDS:
-        offsets = draw(keys, seed, SIGMA)
-        for entry in nominal:
-            seeds.append({
-                "band": entry["band"], "target": entry["target"], "offsets": offsets,
-                "gain": entry["gain"], "vc": entry["vc"], "tried": [],
-            })
-    retune(env, bench_state, seeds, "seeds")
-
+    # seeds
+    unserved, margins, ratios, every = set(), [], [], []
     for target in TARGETS:
         name = f"{target / 1e9:.0f}ghz"
-        entries = [entry for entry in seeds if entry["target"] == target]
-        duty = spread([entry["found"]["duty"] for entry in entries])
+        answers = [case["search"][target] for case in cases[1:]]
+        margins += [answer["margin"] for answer in answers]
+        locked = [entry for entry in entries if entry["target"] == target and entry["case"]["seed"] is not None]
+        outside = [entry for entry in locked if "lock" not in entry]
+        locked = [entry for entry in locked if "lock" in entry]
+        failed = [case["seed"] for case in cases[1:] if case["search"][target]["margin"] < 0]
+        unserved.update(failed)
+        unserved.update(entry["case"]["seed"] for entry in outside)
+        print(f"seeds_{name}_count_failed = {len(failed)}")
+        print(f"seeds_{name}_outside_window = {len(outside)}")
+        print(f"count_margin_{name}_min = {min(answer['margin'] for answer in answers):.2f}")
+        print(f"band_{name}_min = {min(answer['band'] for answer in answers)}")
+        print(f"band_{name}_max = {max(answer['band'] for answer in answers)}")
+        if len(locked) < 2:
+            raise SimulationError(f"{name}: {len(locked)} seeds served, too few for a spread")
+        duty = spread([entry["lock"][1]["duty"] for entry in locked])
         for key in ("min", "max", "mean", "sigma"):
             print(f"duty_{name}_{key}_pct = {duty[key]:.3f}")
-        untuned = [entry["results"][0]["f"] for entry in entries]
-        print(f"f_{name}_untuned_min_ghz = {min(untuned) / 1e9:.4f}")
-        print(f"f_{name}_untuned_max_ghz = {max(untuned) / 1e9:.4f}")
-        print(f"vc_{name}_min_v = {min(entry['found']['vc'] for entry in entries):.4f}")
-        print(f"vc_{name}_max_v = {max(entry['found']['vc'] for entry in entries):.4f}")
-        running = [entry for entry in entries if not entry["found"].get("stopped")]
-        off = [entry for entry in running if abs(entry["found"]["f"] / target - 1) > SEED_TOLERANCE]
-        print(f"seeds_{name}_stopped = {len(entries) - len(running)}")
-        print(f"seeds_{name}_off_target = {len(off)}")
-        if running:
-            error = max(abs(entry["found"]["f"] / target - 1) for entry in running)
-            print(f"f_{name}_error_max_pct = {100 * error:.2f}")
-    every = [entry["found"]["duty"] for entry in seeds]
+        print(f"vc_{name}_min_v = {min(entry['lock'][0] for entry in locked):.4f}")
+        print(f"vc_{name}_max_v = {max(entry['lock'][0] for entry in locked):.4f}")
+        least, greatest = ratio_extremes([entry["gain"] for entry in locked], nominal[target]["gain"])
+        print(f"gain_ratio_{name}_min = {least:.3f}")
+        print(f"gain_ratio_{name}_max = {greatest:.3f}")
+        ratios += [least, greatest]
+        every += [entry["lock"][1]["duty"] for entry in locked]
+    print(f"seeds_unserved = {len(unserved)}")
+    print(f"count_margin_min = {min(margins):.2f}")
+    print(f"gain_ratio_min = {min(ratios):.3f}")
+    print(f"gain_ratio_max = {max(ratios):.3f}")
     print(f"duty_min_pct = {min(every):.3f}")
     print(f"duty_max_pct = {max(every):.3f}")
     print(f"start_retries = {bench_state['retries']}")
@@ -435,7 +468,6 @@ def main():
         raise SimulationError(
             f"hand-set offset moved the duty by {shift:.3f}%, expected {expected:.3f}% within {OFFSET_TOLERANCE}%"
         )
-
 
 if __name__ == "__main__":
     bench(main, "duty")

@@ -47,3 +47,23 @@ def high_fraction(t, v, level):
             cross = t0 + (t1 - t0) * v0 / (v0 - v1)
             high += (cross - t0) if v0 > 0 else (t1 - cross)
     return high / (t[-1] - t[0])
+
+
+def whole_cycles(t, v, level):
+    """Frequency and duty over the whole cycles from the first crossing to the last of its direction.
+
+    A record of one and a half periods holds a whole cycle from either edge, where duty_cycle
+    needs two rising edges.
+    """
+    level = number(level, "level")
+    edges = sorted([(time, 1) for time in crossings(t, v, level, "rise")]
+                   + [(time, 0) for time in crossings(t, v, level, "fall")])
+    if any(edges[at][1] == edges[at + 1][1] for at in range(len(edges) - 1)):
+        raise ValueError("whole_cycles: crossings do not alternate")
+    same = [at for at, (_, kind) in enumerate(edges) if kind == edges[0][1]] if edges else []
+    if len(same) < 2:
+        raise ValueError(f"whole_cycles: need two crossings of one direction, found {len(same)}")
+    last = same[-1]
+    span = edges[last][0] - edges[0][0]
+    high = sum(edges[at + 1][0] - edges[at][0] for at in range(last) if edges[at][1] == 1)
+    return (len(same) - 1) / span, high / span

@@ -37,3 +37,76 @@ def zero_intercept(v_low, f_low, v_high, f_high):
     if f_high == f_low:
         raise ValueError("flat tuning line has no zero intercept")
     return v_low - f_low * (v_high - v_low) / (f_high - f_low)
+
+
+def next_control(points, target, low, high, intercept, limit):
+    """Next control voltage toward a target frequency from the (vc, f) points run so far.
+
+    Once the target is bracketed the step interpolates between the nearest points on either side,
+    kept inside the bracket. Before that it follows the secant of the two points nearest the
+    target, or with one running point the line through it and a guessed zero intercept. A stopped
+    ring reads 0 Hz. Each step moves at most limit from the nearest point run, and stays inside
+    [low, high]. The answer is None when the target lies beyond a window end that has been run.
+    """
+    target = number(target, "target")
+    low = number(low, "low")
+    high = number(high, "high")
+    intercept = number(intercept, "intercept")
+    limit = number(limit, "limit")
+    if target <= 0 or limit <= 0 or high <= low:
+        raise ValueError("target and limit must be positive and high must lie above low")
+    points = [(number(vc, "vc"), number(f, "f")) for vc, f in points]
+    if not points:
+        raise ValueError("points: none run")
+    if any(f < 0 for _, f in points):
+        raise ValueError("points: a frequency is negative")
+
+    below = [point for point in points if point[1] < target]
+    above = [point for point in points if point[1] >= target]
+    if below and above:
+        (v1, f1), (v2, f2) = max(below, key=lambda point: point[1]), min(above, key=lambda point: point[1])
+        fraction = min(max((target - f1) / (f2 - f1), 0.1), 0.9)
+        return v1 + fraction * (v2 - v1)
+
+    running = sorted((point for point in points if point[1] > 0), key=lambda point: abs(point[1] - target))
+    nearest = running[0] if running else max(points)
+    guess = None
+    if len(running) >= 2:
+        (v1, f1), (v2, f2) = running[:2]
+        if v1 != v2 and (f2 - f1) / (v2 - v1) > 0:
+            guess = v1 + (target - f1) * (v2 - v1) / (f2 - f1)
+    if guess is None and running:
+        vc, f = nearest
+        guess = intercept + (vc - intercept) * target / f if vc > intercept else vc + limit
+    if guess is None:
+        guess = nearest[0] + limit
+    guess = min(max(guess, nearest[0] - limit), nearest[0] + limit)
+    guess = min(max(guess, low), high)
+    if any(abs(guess - vc) < 1e-9 for vc, _ in points):
+        return None
+    return guess
+
+
+def local_slope(points, at, span):
+    """Slope df/dvc of the two (vc, f) points nearest at, both within span of it."""
+    at = number(at, "at")
+    span = number(span, "span")
+    points = sorted(((number(vc, "vc"), number(f, "f")) for vc, f in points), key=lambda point: abs(point[0] - at))
+    if len(points) < 2:
+        raise ValueError(f"points: need 2 to take a slope, got {len(points)}")
+    (v1, f1), (v2, f2) = points[:2]
+    if abs(v2 - at) > span:
+        raise ValueError(f"points: the second nearest lies {abs(v2 - at):.4g} V from {at:.4g} V, beyond {span:.4g} V")
+    if v1 == v2:
+        raise ValueError(f"points: two runs at the same vc ({v1:.4g} V)")
+    return (f2 - f1) / (v2 - v1)
+
+
+def ratio_extremes(values, nominal):
+    """Least and greatest of values over a nominal value."""
+    nominal = number(nominal, "nominal")
+    if nominal == 0:
+        raise ValueError("nominal: must not be zero")
+    values = series(values, "values")
+    ratios = values / nominal
+    return float(ratios.min()), float(ratios.max())

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.clock import duty_cycle, frequency, high_fraction, period
+from measure.clock import duty_cycle, frequency, high_fraction, period, whole_cycles
 from measure.phase import drift, phase_at, phase_errors, settling_cycle, static_phase
 from measure.power import average_power_mw
 from measure.spur import reference_spur_dbc
@@ -171,6 +171,37 @@ def test_clock_too_few_edges():
     t = np.linspace(0, 1e-9, 101)
     with pytest.raises(ValueError, match="need at least 2 rising edges, found 1"):
         duty_cycle(t, (t > 0.5e-9).astype(float), 0.5)
+
+
+def test_whole_cycles_from_either_edge():
+    t, v = square(FOUT, 0.30)
+    for wave in (v, 1 - v):
+        frequency_hz, duty = whole_cycles(t, wave, 0.5)
+        assert frequency_hz == pytest.approx(7e9, rel=1e-4)
+    assert whole_cycles(t, v, 0.5)[1] == pytest.approx(0.30, abs=0.002)
+    assert whole_cycles(t, 1 - v, 0.5)[1] == pytest.approx(0.70, abs=0.002)
+
+
+def test_whole_cycles_of_one_and_a_half_periods():
+    # starts high, falls, rises, falls: one cycle from the falls, high 30% of it
+    t, v = square(FOUT, 0.30)
+    period_s = 1 / FOUT
+    inside = (t > t[0] + 0.1 * period_s) & (t < t[0] + 0.1 * period_s + 1.4 * period_s)
+    crossed = crossings(t[inside], v[inside], 0.5, "rise")
+    assert crossed.size == 1
+    frequency_hz, duty = whole_cycles(t[inside], v[inside], 0.5)
+    assert frequency_hz == pytest.approx(7e9, rel=1e-3)
+    assert duty == pytest.approx(0.30, abs=0.005)
+
+
+def test_whole_cycles_too_few_crossings():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(ValueError, match="need two crossings of one direction, found 1"):
+        whole_cycles(t, ((t > 0.3e-9) & (t < 0.6e-9)).astype(float), 0.5)
+    with pytest.raises(ValueError, match="found 0"):
+        whole_cycles(t, np.zeros(t.size), 0.5)
+    with pytest.raises(ValueError, match="NaN"):
+        whole_cycles(t, np.full(t.size, np.nan), 0.5)
 
 
 # phase
