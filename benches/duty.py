@@ -6,7 +6,9 @@ import numpy as np
 import oscillator
 from spice import _FATAL, ROOT, SimulationError, bench, cpu_seconds, environment, preamble, wave
 
-from measure.clock import whole_cycles
+from measure.clock import cycle_duties, whole_cycles
+from measure.corrector import end_drift, trim_for
+from measure.settle import NotSettled, settling_time
 from measure.mismatch import devices, draw, parameters, spread, with_offsets
 from measure.search import REFERENCE_HZ, WINDOW_CYCLES, count_bounds, count_margin, search, window_count
 from measure.tuning import local_slope, next_control, ratio_extremes
@@ -37,6 +39,19 @@ TUNE_SLOWEST = 0.8
 # a 2 ps step moved a 5.6 GHz seed point by 0.04% in frequency and 0.01% in duty against 1 ps,
 # at a third of the CPU time
 STEP = "2p"
+
+# duty corrector
+# The integrator starts at the trim that two short runs put at 50% and runs for the first length;
+# a point that still moves by more than DRIFT_LIMIT between the last two spans runs again from the
+# same start for the next length. The trim step of the second short run follows a sensitivity of
+# about -125% per volt (40 to 60% over 0.28 to 0.44 V at the buffer's own bench).
+CORRECTOR_RUNS = (3e-9, 6e-9, 12e-9)
+DRIFT_SPAN = 1e-9
+DRIFT_LIMIT = 0.1
+TRIM_SENSITIVITY = -125.0
+TRIM_STEP = (0.02, 0.1)
+RESET_RUN = 20e-9
+RESET_BAND = 1.0
 
 # hand-set offset: +40 mV on one of the nine nmos starving units of ring stage 1, at 4 GHz,
 # against the duty shift that alter of the same instance gave in a separate run of each corner
@@ -78,19 +93,22 @@ def deck(env, bench_state, points, name, start, extra=(), operating_point=False,
     """
     names = bench_state["names"]
     lines = [preamble(dict(env, netlist=bench_state["netlist"]), f"adaslope duty {name}")]
-    lines.append(".param vctl=0.35 code0=0 code1=0 code2=0")
+    lines.append(".param vctl=0.35 code0=0 code1=0 code2=0 trimstart=0.35")
     ordered = sorted(names)
     lines += [".param " + " ".join(f"{names[key]}=0" for key in ordered[at:at + 16]) for at in range(0, len(ordered), 16)]
     lines += oscillator.circuit()
     lines += [
         *(STARTS[start] if start is not None else STARTS[0][1:]),
+        # the corrector's integrator starts where each point sets it and its average at VDD/2: with
+        # en high in the operating point the integrator would rest at a rail and out stand still
+        ".ic v(xvco.xbuf.trim)={trimstart} v(xvco.xbuf.average)={vdd/2}",
         *extra,
         "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    for index, (band, vc, offsets, stop) in points:
+    for index, (band, vc, offsets, stop, trim) in points:
         code = oscillator.bits(band)
 
         # a failed run must leave no vector behind for wrdata to write
@@ -103,11 +121,12 @@ def deck(env, bench_state, points, name, start, extra=(), operating_point=False,
             f"alterparam code0={code[0]}",
             f"alterparam code1={code[1]}",
             f"alterparam code2={code[2]}",
+            f"alterparam trimstart={trim:.6f}",
             "reset",
         ]
         lines += ["op", "print all"] if operating_point else [
             f"tran {STEP} {stop:.6e} 0 {STEP}" + (" uic" if uic else ""),
-            f"wrdata {name}_{index}.data v(out)",
+            f"wrdata {name}_{index}.data v(out) v(xvco.xbuf.trim)",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -154,7 +173,7 @@ def run_points(env, bench_state, points, name, start, extra=(), uic=False):
     return failed
 
 
-def simulate(env, bench_state, points, name):
+def simulate(env, bench_state, points, name, tables=False):
     """Frequency and duty of out over the whole cycles after SETTLE at each (band, vc, offsets) point.
 
     A ring with under two rising edges after SETTLE reads 0 Hz and has no duty.
@@ -178,6 +197,9 @@ def simulate(env, bench_state, points, name):
     result = []
     for index, point in enumerate(points):
         table = wave(f"{bench_state['data'][(name, index)]}_{index}.data", point[3])
+        if tables:
+            result.append(table)
+            continue
         settled = table["time"] >= SETTLE
         time, out = table["time"][settled], table["v(out)"][settled]
         if crossings(time, out, level, "rise").size + crossings(time, out, level, "fall").size < 3:
@@ -198,10 +220,10 @@ def guided_point(env, bench_state, index, point, name):
     transient then starts from the seed's own operating point with the ring kicked as in every
     other run (.ic with uic). The .nodeset only sets Newton's first guess.
     """
-    band, vc, offsets, stop = point
+    band, vc, offsets, stop, trim = point
 
     def scaled(scale):
-        return (band, vc, {key: scale * value for key, value in offsets.items()}, stop)
+        return (band, vc, {key: scale * value for key, value in offsets.items()}, stop, trim)
 
     for first in GUIDE_SCALES:
         voltages = operating_point(env, bench_state, index, scaled(first), f"{name}_guide{index}_{first:g}", ())
@@ -297,7 +319,8 @@ def count_search(env, bench_state, cases, bounds):
         if not needed:
             break
         keys = list(needed)
-        points = [(band, tap, cases[index]["offsets"], stop(slowest_count(bounds, needed[(index, band)])))
+        points = [(band, tap, cases[index]["offsets"], stop(slowest_count(bounds, needed[(index, band)])),
+                   env["vdd"] / 2)
                   for index, band in keys]
         for key, result in zip(keys, simulate(env, bench_state, points, f"search{step}")):
             runs[key] = result
@@ -344,11 +367,59 @@ def tune(env, bench_state, entries, name):
             waiting.append(entry)
         if not waiting:
             return
-        points = [(entry["band"], entry["next"], entry["offsets"], stop(TUNE_SLOWEST * entry["target"]))
-                  for entry in waiting]
+        points = [(entry["band"], entry["next"], entry["offsets"], stop(TUNE_SLOWEST * entry["target"]),
+                   env["vdd"] / 2) for entry in waiting]
         for entry, result in zip(waiting, simulate(env, bench_state, points, f"{name}{step}")):
             entry["runs"].append((entry["next"], result))
     raise SimulationError(f"{name}: points still open after {TUNE_STEPS} steps")
+
+
+def corrected(env, bench_state, entries):
+    """Duty of every locked entry with the corrector settled, from a start near its settled state."""
+    half = env["vdd"] / 2
+    seconds = []
+    for entry in entries:
+        vc, result = entry["lock"]
+        step = (50.0 - result["duty"]) / TRIM_SENSITIVITY
+        step = np.sign(step or 1.0) * min(max(abs(step), TRIM_STEP[0]), TRIM_STEP[1])
+        entry["trims"] = [(half, result["duty"]), (half + step, None)]
+        seconds.append((entry["band"], vc, entry["offsets"], stop(TUNE_SLOWEST * entry["target"]), half + step))
+    for entry, result in zip(entries, simulate(env, bench_state, seconds, "trim")):
+        if result["duty"] is None:
+            raise SimulationError(f"trim: the ring ran under two cycles at trim {entry['trims'][1][0]:.4f} V")
+        entry["trims"][1] = (entry["trims"][1][0], result["duty"])
+        entry["start"] = min(max(trim_for(*entry["trims"], 50.0), 0.0), env["vdd"])
+
+    waiting = list(entries)
+    for length in CORRECTOR_RUNS:
+        points = [(entry["band"], entry["lock"][0], entry["offsets"], length, entry["start"]) for entry in waiting]
+        tables = simulate(env, bench_state, points, f"corrector{length * 1e9:g}", tables=True)
+        for entry, table in zip(waiting, tables):
+            times, duties = cycle_duties(*settled(table), half)
+            entry["duty"], entry["drift"] = end_drift(times, 100 * duties, DRIFT_SPAN)
+            entry["length"] = length
+        waiting = [entry for entry in waiting if abs(entry["drift"]) > DRIFT_LIMIT]
+        if not waiting:
+            break
+
+
+def from_reset(env, bench_state, entry, name):
+    """Settling time and final duty of a point's corrector from its reset state (trim at VDD/2)."""
+    half = env["vdd"] / 2
+    point = (entry["band"], entry["lock"][0], entry["offsets"], RESET_RUN, half)
+    table = simulate(env, bench_state, [point], name, tables=True)[0]
+    times, duties = cycle_duties(*settled(table), half)
+    final, _ = end_drift(times, 100 * duties, DRIFT_SPAN)
+    try:
+        settle = settling_time(times, 100 * duties, final, RESET_BAND, SETTLE)
+    except NotSettled:
+        settle = RESET_RUN
+    return settle, final
+
+
+def settled(table):
+    keep = table["time"] >= SETTLE
+    return table["time"][keep], table["v(out)"][keep]
 
 
 def lock_entries(cases):
@@ -390,6 +461,10 @@ def main():
             running = [(point, result["f"]) for point, result in entry["runs"] if result["f"] > 0]
             entry["gain"] = local_slope(running, vc, SLOPE_SPAN)
 
+    # corrector, from near its settled state
+    locked = [entry for entry in entries if "lock" in entry]
+    corrected(env, bench_state, locked)
+
     # nominal
     nominal = {}
     for entry in entries:
@@ -407,12 +482,15 @@ def main():
         print(f"vc_{name}_v = {vc:.4f}")
         print(f"f_{name}_ghz = {result['f'] / 1e9:.4f}")
         print(f"kvco_{name}_ghz_per_v = {entry['gain'] / 1e9:.2f}")
-        print(f"duty_nominal_{name}_pct = {result['duty']:.3f}")
+        print(f"duty_open_nominal_{name}_pct = {result['duty']:.3f}")
+        print(f"trim_nominal_{name}_v = {entry['start']:.4f}")
+        print(f"duty_nominal_{name}_pct = {entry['duty']:.3f}")
 
     # hand-set offset, at the nominal band and vc
     reference = nominal[OFFSET_TARGET]
     vc, result = reference["lock"]
-    shifted = simulate(env, bench_state, [(reference["band"], vc, {OFFSET_DEVICE: OFFSET_V}, stop(TUNE_SLOWEST * OFFSET_TARGET))],
+    shifted = simulate(env, bench_state, [(reference["band"], vc, {OFFSET_DEVICE: OFFSET_V}, stop(TUNE_SLOWEST * OFFSET_TARGET),
+                                         env["vdd"] / 2)],
                        "offset")[0]
     if shifted["duty"] is None:
         raise SimulationError("offset: the ring ran under two cycles")
@@ -442,7 +520,10 @@ def main():
         print(f"band_{name}_max = {max(answer['band'] for answer in answers)}")
         if len(locked) < 2:
             raise SimulationError(f"{name}: {len(locked)} seeds served, too few for a spread")
-        duty = spread([entry["lock"][1]["duty"] for entry in locked])
+        opened = spread([entry["lock"][1]["duty"] for entry in locked])
+        print(f"duty_open_{name}_min_pct = {opened['min']:.3f}")
+        print(f"duty_open_{name}_max_pct = {opened['max']:.3f}")
+        duty = spread([entry["duty"] for entry in locked])
         for key in ("min", "max", "mean", "sigma"):
             print(f"duty_{name}_{key}_pct = {duty[key]:.3f}")
         print(f"vc_{name}_min_v = {min(entry['lock'][0] for entry in locked):.4f}")
@@ -451,17 +532,37 @@ def main():
         print(f"gain_ratio_{name}_min = {least:.3f}")
         print(f"gain_ratio_{name}_max = {greatest:.3f}")
         ratios += [least, greatest]
-        every += [entry["lock"][1]["duty"] for entry in locked]
+        every += [entry["duty"] for entry in locked]
     print(f"seeds_unserved = {len(unserved)}")
     print(f"count_margin_min = {min(margins):.2f}")
     print(f"gain_ratio_min = {min(ratios):.3f}")
     print(f"gain_ratio_max = {max(ratios):.3f}")
     print(f"duty_min_pct = {min(every):.3f}")
     print(f"duty_max_pct = {max(every):.3f}")
+
+    # settling from reset, nominal and the seed that needs the largest trim
+    seeds = [entry for entry in locked if entry["case"]["seed"] is not None]
+    worst = max(seeds, key=lambda entry: abs(entry["start"] - env["vdd"] / 2))
+    gaps = []
+    for label, entry in (("nominal", nominal[OFFSET_TARGET]), ("worst", worst)):
+        settle, final = from_reset(env, bench_state, entry, f"reset_{label}")
+        print(f"settle_{label}_ns = {settle * 1e9:.2f}")
+        print(f"duty_reset_{label}_pct = {final:.3f}")
+        print(f"duty_started_{label}_pct = {entry['duty']:.3f}")
+        gaps.append(abs(final - entry["duty"]))
+    print(f"reset_gap_max_pct = {max(gaps):.3f}")
+    print(f"seed_worst = {worst['case']['seed']}")
+    print(f"target_worst_ghz = {worst['target'] / 1e9:.0f}")
+    drift = max(locked, key=lambda entry: abs(entry["drift"]))
+    print(f"drift_end_max_pct = {abs(drift['drift']):.4f}")
+    print(f"corrector_run_max_ns = {max(entry['length'] for entry in locked) * 1e9:g}")
     print(f"start_retries = {bench_state['retries']}")
     print(f"guided_points = {bench_state['guided']}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
+    if abs(drift["drift"]) > DRIFT_LIMIT:
+        raise SimulationError(f"corrector: {drift['case']['seed'] or 'the nominal circuit'} at {drift['target'] / 1e9:.0f} GHz still moves "
+                              f"{drift['drift']:.3f}% over its last {DRIFT_SPAN * 1e9:g} ns")
     if shift <= 0:
         raise SimulationError(f"hand-set offset moved the duty by {shift:.3f}%, which must be positive")
     if expected is not None and abs(shift - expected) > OFFSET_TOLERANCE:
