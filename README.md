@@ -43,7 +43,7 @@ source, not a transient noise run, and it leaves out the reference's own noise.
 | lowest band at vc = 0.25 V | at most 4.0 GHz | 2.43 GHz | 2.01 GHz | 2.95 GHz | vco, schematic |
 | highest band at vc = 0.45 V | at least 7.0 GHz | 12.28 GHz | 9.47 GHz | 15.71 GHz | vco, schematic |
 | least adjacent band overlap | at least 15% | 65.9% | 70.4% | 65.7% | vco, schematic |
-| output duty cycle over 30 mismatch seeds | 45 to 55% | 40.4 to 76.0% | 41.5 to 58.2% | 38.2 to 100% | duty, schematic (missed) |
+| output duty cycle over 30 mismatch seeds, corrected | 45 to 55% | 47.9 to 52.8% | not run | not run | duty, schematic (pending until run at every corner) |
 | closed-loop bandwidth, every band and N | 5 to 14 MHz | 6.5 to 11.8 MHz | 5.9 to 11.6 MHz | 7.2 to 13.3 MHz | model |
 | least phase margin | at least 55 deg | 64.0 deg | 64.0 deg | 60.9 deg | model |
 | lock time from reset release, worst N | at most 10 us | 4.27 us | 4.27 us | 4.27 us | model, with the controller |
@@ -133,7 +133,7 @@ it says otherwise.
 | Bench | Blocks | Figures |
 |---|---|---|
 | vco | bias, viconv, ring, div2, clkbuf | every band at vc = 0.25 and 0.45 V, V0 of each band |
-| duty | bias, viconv, ring, div2, clkbuf | output duty at 4 and 7 GHz over 30 seeds of delvtrand (20 mV sigma on every device), and a hand-set offset against its known shift |
+| duty | bias, viconv, ring, div2, clkbuf | 30 seeds of delvtrand (20 mV sigma on every device), each in the band that the sequencer's search picks at the preset tap and tuned inside the window to 4 and 7 GHz: seeds unserved, least count margin, Kvco/N at lock against nominal, corrected output duty and the corrector's end drift, settling from reset for the nominal circuit and the worst seed, and a hand-set offset against its known shift |
 | buffer | clkbuf | corrected output duty and settling time from the corrector's reset state, input at 40% and 60% duty and 4 and 7 GHz through 600 ohm with edges of 20% of the period, out into 20 fF |
 | pin | every block | move of vc at a fixed band and frequency from -40 to 125 C, and the model calibrated with the -40 C oscillator fit and stepped to the 125 C fit |
 | preset | pfd, chargepump, loopfilter | vc and C1 through PRESET and the four search windows from vc = 0, tie resistance, open-tie leakage at 125 C |

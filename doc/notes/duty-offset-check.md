@@ -4,7 +4,7 @@
 
 The duty bench adds a threshold offset to every device through the BSIM-CMG instance parameter delvtrand. Its netlist rewrite turns each device line of the sign-off netlist into one with `delvtrand={dvt_cell_device}`, and each run sets those parameters by alterparam. A positive delvtrand lowers the threshold magnitude of both nmos and pmos. In a DC run of single-fin rvt devices at tt (gate at 0.35 V, drain at full swing), +20 mV moved the nmos threshold from 0.353 to 0.333 V and the pmos threshold from -0.308 to -0.288 V, and raised both drain currents.
 
-Before the mismatch seeds, the bench runs the nominal 4 GHz point once more with +40 mV on the nmos starving unit Nns1_1 of ring stage 1 alone. It prints the duty shift against the nominal run as offset_shift_pct and fails when the shift is not positive or, at a sign-off corner's own supply, temperature and passives, differs from the known shift below by more than 0.1%. Away from those conditions (the runs at the crossings of the corners) only the sign is known, and the bench prints offset_known_answer = 0.
+After the search and tuning, the bench runs the nominal circuit's 4 GHz point (its searched band and tuned vc) once more with +40 mV on the nmos starving unit Nns1_1 of ring stage 1 alone. It prints the duty shift against the nominal run as offset_shift_pct and fails when the shift is not positive or, at a sign-off corner's own supply, temperature and passives, differs from the known shift below by more than 0.1%. Away from those conditions (the runs at the crossings of the corners) only the sign is known, and the bench prints offset_known_answer = 0.
 
 ## Known shift
 
@@ -17,6 +17,10 @@ The known shift comes from a separate run at each corner that does not use the r
 | ff | 0 | 0.3068 | 50.029 | 52.416 | 2.388 |
 
 The shift is positive because a stronger pull-down in stage 1 shortens the low time of ring2. One unit of nine moves the duty this far because the starving devices work in weak inversion (see the note on the ring's duty under mismatch). The shift is about a hundred times the bench's resolution, since the duty holds to 0.01% from cycle to cycle.
+
+The search picks the same band at tt and ss as the earlier rule of the band nearest the target at the window centre, and lands vc within 4 mV of the table. The bench now reads the duty over one whole cycle after 0.1 ns at a 2 ps step, and a separate run of the same kind at tt (the bench's own offset deck on the unmodified netlist, as above) gave a shift of 1.684% before the corrector was added, against 1.684% from the bench.
+
+The check reads out in a run of 0.63 ns with the corrector's integrator started at its reset state, trim at VDD/2. In that time the integrator moves trim by a few millivolts, and both the nominal and the offset run include that motion, so the check still measures the uncorrected ring. With the corrector in place a run of three seeds at tt gave 1.654%. The known shifts of the table were not restated at ss and ff with the corrector, and the bench was not run there with it.
 
 ## Tolerance
 

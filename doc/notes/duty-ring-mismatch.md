@@ -2,15 +2,14 @@
 
 ## Failure
 
-The duty bench (signoff sim signoff/adaslope.toml duty at tt, ss and ff, schematic) adds a threshold offset of 20 mV sigma to every device, runs each of 30 seeds at the band and vc that give 4 GHz and 7 GHz on the nominal circuit, and runs it once more inside the 0.25 to 0.45 V window where its own frequency points. The output duty spreads far beyond 45 to 55%, while the nominal duty is within 0.6% of 50% at every corner.
+The duty bench (signoff sim signoff/adaslope.toml duty, schematic) adds a threshold offset of 20 mV sigma to every device and judges each of 30 seeds as the product would. The seed's band is the one that the sequencer's search picks from counts at the preset tap (vc = VDD/2), and vc is then tuned inside the 0.25 to 0.45 V window to 4 GHz and 7 GHz. Before the duty-cycle corrector was in clkbuf (commit 1bd201a of the bench, tt and ss), the output duty spread far beyond 45 to 55%, the search left seeds without a band, and the loop gain at lock moved far beyond the 0.75 to 1.3 that the loop budget allows.
 
-| Corner | nominal 4 GHz | nominal 7 GHz | least | greatest | sigma 4 GHz | sigma 7 GHz | seeds stopped | seeds off target by over 3% |
-|---|---|---|---|---|---|---|---|---|
-| tt | 50.27% | 49.93% | 40.37% | 75.96% | 7.00% | 4.88% | 2 and 1 | 18 and 15 |
-| ss | 50.53% | 49.92% | 41.48% | 58.21% | 4.09% | 4.19% | 0 and 0 | 17 and 11 |
-| ff | 50.02% | 49.71% | 38.23% | 100% | 11.16% | 10.93% | 4 and 1 | 19 and 17 |
+| Corner | duty, least | duty, greatest | sigma 4 GHz | sigma 7 GHz | seeds unserved | least count margin | Kvco/N against nominal |
+|---|---|---|---|---|---|---|---|
+| tt | 40.84% | 59.55% | 5.19% | 4.63% | 12 | -53 | 0.604 to 1.988 |
+| ss | 41.43% | 58.04% | 4.21% | 3.96% | 11 | -53 | 0.604 to 2.100 |
 
-A stopped seed is one whose ring runs under two cycles in the bench's 0.6 ns window at both of its runs, so that out holds one level and its duty reads 0 or 100%. The seed counts are given for 4 GHz and 7 GHz. Many seeds cannot be brought within 3% of the target in two runs, because their tuning is far from the nominal line (below).
+ff was not run with the search. A count margin of -53 is a ring that runs too slowly at the tap to give one whole cycle in the run, which the bench reads as a count of 0. In the earlier bench, which kept every seed in the nominal band, the duty spread from 40.37 to 75.96% at tt, 41.48 to 58.21% at ss and 38.23 to 100% at ff, where a stopped ring held out high.
 
 ## Cause
 
@@ -33,14 +32,31 @@ The same mismatch moves the oscillator's tuning. At tt the seeds run at anywhere
 
 ## Fix
 
-Not fixed, and both duty rows stay on the pending list with the figures above. Three things would have to change, and each is a change to the analog design, not to the bench:
+Not fixed, and the duty rows and the rows of seeds unserved, count margin and loop gain stay on the pending list with the figures above. Two of the three changes below are to the analog design, not to the bench:
 
 - The V-I converter and the bias are built from single large devices (the follower pair, its mirror load, the source and its copy, the I_R2 mirrors, the beta multiplier). Under an offset of 20 mV a device, the pinned point and the converter's gain move far enough that the oscillator's tuning no longer follows the band plan. These devices need the nine-unit construction that the starving devices already have, and the follower needs headroom for an offset source device.
 - The ring's starving units run in weak inversion at 4 to 7 GHz. Moving them toward strong inversion (fewer fins or longer devices at the same current) lowers the current error per millivolt of offset.
-- A duty-cycle corrector in clkbuf would have to be a feedback loop that senses the output duty and trims one edge. Its sensing devices carry the same offsets, and its settling over tens of cycles would lengthen every run of this bench several times over. It was not built.
+- clkbuf now has a duty-cycle corrector that averages out, integrates its difference from VDD/2 on trim and starves the merge gate from both rails. It removes the ring's duty error, but not the seeds that no band serves or the spread of the loop gain, which come from the converter and the bias.
 
 Each of these changes the oscillator, so the jitter budget, the loop design and every corner must be run again after it.
 
 ## Bench
 
-The bench keeps two numerical aids, both recorded in its output. A seed point whose operating point fails under the ring kick is run again from other ring starts (start_retries, 13 at ss and 21 at ff). At ff five points still ended in NaN from every start and solver option, while the same seed with its offsets scaled to 0.9 solved. Such a point takes its operating point in steps: the largest scale of its offsets that solves on its own is found, the offsets are raised from there to the seed's own with each step's node voltages as the next step's .nodeset, and the transient starts from the seed's own operating point with the ring kicked (guided_points). The .nodeset only sets Newton's first guess, so the point is the seed's own.
+The bench replays the sequencer's search on frequencies simulated at the preset tap. One count window holds 64 f / (N x 250 MHz) feedback edges, with N = 16 at 4 GHz and 28 at 7 GHz, so the band 4 run of a seed serves both targets, and a band is run only when some target's search asks for it. The bounds of the final count are read from the sequencer's source. A seed whose final count lies outside them, or whose target lies beyond a window end in the searched band, is unserved and has no duty. vc is then stepped from the tap point toward the target (1% tolerance), and Kvco is the slope between the lock run and a second run within 30 mV of it. Each run lasts 1.7 periods of the slowest frequency that it must read after 0.1 ns, at a 2 ps step.
+
+With the corrector in clkbuf, each locked point runs once more at a second trim, and its integrator starts at the trim that the two short runs put at 50% with the average at VDD/2. The point runs 3 ns, and again for 6 and 12 ns from the same start while the mean duty of its last nanosecond differs by more than 0.1% from the nanosecond before. One run of 20 ns from the reset state (trim at VDD/2) is made for the nominal circuit at 4 GHz and for the seed that needs the largest trim, and its final duty is compared with the duty from the near-settled start.
+
+The near-settled start is not yet near enough. In a 20 ns run from reset at tt the nominal circuit's duty swung from 50.45% to 49.68% at 3 ns and settled near 50.13% only after about 12 ns, with trim at 0.3555 V, while the two short runs had put 50% at 0.3542 V. In the first 0.5 ns the integrator moves trim by several millivolts, so the duty of a short run already includes part of its own correction and the interpolated start misses the settled trim. In a run of three seeds at tt, with runs of 2.5 ns and spans of 0.5 ns, the nominal point ended 0.53% away from its run from reset. With spans of 1 ns and runs of up to 12 ns the full run at tt agreed with its runs from reset within 0.023% (nominal 50.111% against 50.134%, seed 19 at 7 GHz 48.837% against 48.832%), but 37 of the 49 locked points still moved by more than 0.1% after 3 ns and 32 after 6 ns, and the bench took 2266 CPU-seconds. The start has to include the integrator's own state (its rate at each trim with the average at its own mean) before the corrector runs can be held to 2 or 3 ns.
+
+| Figure at tt, with the corrector | 4 GHz | 7 GHz |
+|---|---|---|
+| duty, least and greatest, corrected | 47.90 to 52.13% | 47.88 to 52.84% |
+| duty sigma, corrected | 1.13% | 1.26% |
+| duty, least and greatest, at the reset trim | 41.87 to 64.37% | 41.00 to 70.86% |
+| nominal duty, corrected | 50.11% | 50.27% |
+| seeds unserved | 9 | 4 |
+| Kvco/N against nominal | 0.904 to 1.984 | 0.607 to 1.795 |
+
+The largest move over the last nanosecond was 0.0996%, and the seed that needed the largest trim settled within 1% in 7.26 ns from reset.
+
+The recovery aids of the earlier bench are kept, because the present converter and bias still need them at ss: a point whose operating point fails under the ring kick is run again from other ring starts (start_retries, 29 at ss), and a point that fails from every start takes its operating point in steps of its offsets (guided_points, none in these runs).
