@@ -7,7 +7,7 @@ import oscillator
 from spice import _FATAL, ROOT, SimulationError, bench, cpu_seconds, environment, preamble, wave
 
 from measure.clock import cycle_duties, whole_cycles
-from measure.corrector import end_drift, time_mean, trim_for
+from measure.corrector import end_drift, trim_for
 from measure.settle import NotSettled, settling_time
 from measure.mismatch import devices, draw, parameters, spread, with_offsets
 from measure.search import REFERENCE_HZ, WINDOW_CYCLES, count_bounds, count_margin, search, window_count
@@ -41,14 +41,11 @@ TUNE_SLOWEST = 0.8
 STEP = "2p"
 
 # duty corrector
-# The integrator moves trim during the short runs, so each short run's duty is placed at its mean
-# trim, and the integrator starts at the trim that the two put at 50%. A point that still moves by
-# more than DRIFT_LIMIT between the last two spans runs again, with trim and the average starting
-# where the run before ended, up to CORRECTOR_RUNS runs. The trim step of the second short run
-# follows a sensitivity of about -125% per volt (40 to 60% over 0.28 to 0.44 V at the buffer's own
-# bench).
-CORRECTOR_RUN = 3e-9
-CORRECTOR_RUNS = 5
+# The integrator starts at the trim that two short runs put at 50% and runs for the first length;
+# a point that still moves by more than DRIFT_LIMIT between the last two spans runs again from the
+# same start for the next length. The trim step of the second short run follows a sensitivity of
+# about -125% per volt (40 to 60% over 0.28 to 0.44 V at the buffer's own bench).
+CORRECTOR_RUNS = (3e-9, 6e-9, 12e-9)
 DRIFT_SPAN = 1e-9
 DRIFT_LIMIT = 0.1
 TRIM_SENSITIVITY = -125.0
@@ -96,22 +93,22 @@ def deck(env, bench_state, points, name, start, extra=(), operating_point=False,
     """
     names = bench_state["names"]
     lines = [preamble(dict(env, netlist=bench_state["netlist"]), f"adaslope duty {name}")]
-    lines.append(".param vctl=0.35 code0=0 code1=0 code2=0 trimstart=0.35 averagestart=0.35")
+    lines.append(".param vctl=0.35 code0=0 code1=0 code2=0 trimstart=0.35")
     ordered = sorted(names)
     lines += [".param " + " ".join(f"{names[key]}=0" for key in ordered[at:at + 16]) for at in range(0, len(ordered), 16)]
     lines += oscillator.circuit()
     lines += [
         *(STARTS[start] if start is not None else STARTS[0][1:]),
-        # the corrector's integrator and average start where each point sets them: with en high in
-        # the operating point the integrator would rest at a rail and out stand still
-        ".ic v(xvco.xbuf.trim)={trimstart} v(xvco.xbuf.average)={averagestart}",
+        # the corrector's integrator starts where each point sets it and its average at VDD/2: with
+        # en high in the operating point the integrator would rest at a rail and out stand still
+        ".ic v(xvco.xbuf.trim)={trimstart} v(xvco.xbuf.average)={vdd/2}",
         *extra,
         "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    for index, (band, vc, offsets, stop, trim, average) in points:
+    for index, (band, vc, offsets, stop, trim) in points:
         code = oscillator.bits(band)
 
         # a failed run must leave no vector behind for wrdata to write
@@ -125,12 +122,11 @@ def deck(env, bench_state, points, name, start, extra=(), operating_point=False,
             f"alterparam code1={code[1]}",
             f"alterparam code2={code[2]}",
             f"alterparam trimstart={trim:.6f}",
-            f"alterparam averagestart={average:.6f}",
             "reset",
         ]
         lines += ["op", "print all"] if operating_point else [
             f"tran {STEP} {stop:.6e} 0 {STEP}" + (" uic" if uic else ""),
-            f"wrdata {name}_{index}.data v(out) v(xvco.xbuf.trim) v(xvco.xbuf.average)",
+            f"wrdata {name}_{index}.data v(out) v(xvco.xbuf.trim)",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -210,8 +206,7 @@ def simulate(env, bench_state, points, name, tables=False):
             result.append({"f": 0.0, "duty": None})
             continue
         frequency, duty = whole_cycles(time, out, level)
-        trim = time_mean(time, table["v(xvco.xbuf.trim)"][settled])
-        result.append({"f": frequency, "duty": 100 * duty, "trim": trim})
+        result.append({"f": frequency, "duty": 100 * duty})
     return result
 
 
@@ -225,10 +220,10 @@ def guided_point(env, bench_state, index, point, name):
     transient then starts from the seed's own operating point with the ring kicked as in every
     other run (.ic with uic). The .nodeset only sets Newton's first guess.
     """
-    band, vc, offsets, stop, trim, average = point
+    band, vc, offsets, stop, trim = point
 
     def scaled(scale):
-        return (band, vc, {key: scale * value for key, value in offsets.items()}, stop, trim, average)
+        return (band, vc, {key: scale * value for key, value in offsets.items()}, stop, trim)
 
     for first in GUIDE_SCALES:
         voltages = operating_point(env, bench_state, index, scaled(first), f"{name}_guide{index}_{first:g}", ())
@@ -325,7 +320,7 @@ def count_search(env, bench_state, cases, bounds):
             break
         keys = list(needed)
         points = [(band, tap, cases[index]["offsets"], stop(slowest_count(bounds, needed[(index, band)])),
-                   env["vdd"] / 2, env["vdd"] / 2)
+                   env["vdd"] / 2)
                   for index, band in keys]
         for key, result in zip(keys, simulate(env, bench_state, points, f"search{step}")):
             runs[key] = result
@@ -373,7 +368,7 @@ def tune(env, bench_state, entries, name):
         if not waiting:
             return
         points = [(entry["band"], entry["next"], entry["offsets"], stop(TUNE_SLOWEST * entry["target"]),
-                   env["vdd"] / 2, env["vdd"] / 2) for entry in waiting]
+                   env["vdd"] / 2) for entry in waiting]
         for entry, result in zip(waiting, simulate(env, bench_state, points, f"{name}{step}")):
             entry["runs"].append((entry["next"], result))
     raise SimulationError(f"{name}: points still open after {TUNE_STEPS} steps")
@@ -387,25 +382,22 @@ def corrected(env, bench_state, entries):
         vc, result = entry["lock"]
         step = (50.0 - result["duty"]) / TRIM_SENSITIVITY
         step = np.sign(step or 1.0) * min(max(abs(step), TRIM_STEP[0]), TRIM_STEP[1])
-        entry["trims"] = [(result["trim"], result["duty"])]
-        seconds.append((entry["band"], vc, entry["offsets"], stop(TUNE_SLOWEST * entry["target"]), half + step, half))
-    for entry, point, result in zip(entries, seconds, simulate(env, bench_state, seconds, "trim")):
+        entry["trims"] = [(half, result["duty"]), (half + step, None)]
+        seconds.append((entry["band"], vc, entry["offsets"], stop(TUNE_SLOWEST * entry["target"]), half + step))
+    for entry, result in zip(entries, simulate(env, bench_state, seconds, "trim")):
         if result["duty"] is None:
-            raise SimulationError(f"trim: the ring ran under two cycles at trim {point[4]:.4f} V")
-        entry["trims"].append((result["trim"], result["duty"]))
+            raise SimulationError(f"trim: the ring ran under two cycles at trim {entry['trims'][1][0]:.4f} V")
+        entry["trims"][1] = (entry["trims"][1][0], result["duty"])
         entry["start"] = min(max(trim_for(*entry["trims"], 50.0), 0.0), env["vdd"])
-        entry["state"] = (entry["start"], half)
-        entry["length"] = 0.0
 
     waiting = list(entries)
-    for run in range(CORRECTOR_RUNS):
-        points = [(entry["band"], entry["lock"][0], entry["offsets"], CORRECTOR_RUN, *entry["state"]) for entry in waiting]
-        tables = simulate(env, bench_state, points, f"corrector{run}", tables=True)
+    for length in CORRECTOR_RUNS:
+        points = [(entry["band"], entry["lock"][0], entry["offsets"], length, entry["start"]) for entry in waiting]
+        tables = simulate(env, bench_state, points, f"corrector{length * 1e9:g}", tables=True)
         for entry, table in zip(waiting, tables):
             times, duties = cycle_duties(*settled(table), half)
             entry["duty"], entry["drift"] = end_drift(times, 100 * duties, DRIFT_SPAN)
-            entry["state"] = (float(table["v(xvco.xbuf.trim)"][-1]), float(table["v(xvco.xbuf.average)"][-1]))
-            entry["length"] += CORRECTOR_RUN
+            entry["length"] = length
         waiting = [entry for entry in waiting if abs(entry["drift"]) > DRIFT_LIMIT]
         if not waiting:
             break
@@ -414,7 +406,7 @@ def corrected(env, bench_state, entries):
 def from_reset(env, bench_state, entry, name):
     """Settling time and final duty of a point's corrector from its reset state (trim at VDD/2)."""
     half = env["vdd"] / 2
-    point = (entry["band"], entry["lock"][0], entry["offsets"], RESET_RUN, half, half)
+    point = (entry["band"], entry["lock"][0], entry["offsets"], RESET_RUN, half)
     table = simulate(env, bench_state, [point], name, tables=True)[0]
     times, duties = cycle_duties(*settled(table), half)
     final, _ = end_drift(times, 100 * duties, DRIFT_SPAN)
@@ -498,7 +490,7 @@ def main():
     reference = nominal[OFFSET_TARGET]
     vc, result = reference["lock"]
     shifted = simulate(env, bench_state, [(reference["band"], vc, {OFFSET_DEVICE: OFFSET_V}, stop(TUNE_SLOWEST * OFFSET_TARGET),
-                                         env["vdd"] / 2, env["vdd"] / 2)],
+                                         env["vdd"] / 2)],
                        "offset")[0]
     if shifted["duty"] is None:
         raise SimulationError("offset: the ring ran under two cycles")

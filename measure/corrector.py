@@ -31,14 +31,3 @@ def end_drift(times, duties, span):
     if previous.size == 0:
         raise ValueError("times: no cycle ends in the span before the last")
     return float(last.mean()), float(last.mean() - previous.mean())
-
-
-def time_mean(times, values, start=0.0):
-    """Time-weighted mean of a sampled signal from start to its last sample (trapezoids)."""
-    times, values = pair(times, values, "times", "values")
-    start = number(start, "start")
-    keep = times >= start
-    if np.count_nonzero(keep) < 2:
-        raise ValueError(f"times: under two samples after {start:.4g} s")
-    times, values = times[keep], values[keep]
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (times[-1] - times[0]))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.corrector import end_drift, time_mean, trim_for
+from measure.corrector import end_drift, trim_for
 
 
 def test_trim_for_a_known_line_in_both_orders():
@@ -47,23 +47,3 @@ def test_drift_rejects_short_or_garbled_records():
         end_drift([1e-9, 2e-9, 3e-9], [50.0, np.nan, 50.0], 1e-9)
     with pytest.raises(ValueError, match="samples against"):
         end_drift([1e-9, 2e-9, 3e-9], [50.0, 50.0], 1e-9)
-
-
-def test_time_mean_weights_by_time():
-    times = np.array([0.0, 1e-9, 1.1e-9, 3e-9])
-    values = np.array([0.3, 0.3, 0.4, 0.4])
-    expected = (0.3e-9 + 0.035e-9 + 0.4 * 1.9e-9) / 3e-9
-    assert time_mean(times, values) == pytest.approx(expected, rel=1e-9)
-    assert time_mean(times, values[::-1]) == pytest.approx(0.7 - expected, rel=1e-9)
-    assert time_mean(times, values, start=1.1e-9) == pytest.approx(0.4)
-
-
-def test_time_mean_rejects_short_or_garbled_records():
-    with pytest.raises(ValueError):
-        time_mean([0.0, 1e-9], [0.3, float("nan")])
-    with pytest.raises(ValueError):
-        time_mean([0.0, 1e-9, 2e-9], [0.3, 0.3])
-    with pytest.raises(ValueError):
-        time_mean([0.0, 1e-9, 2e-9], [0.3, 0.3, 0.3], start=1.5e-9)
-    with pytest.raises(ValueError):
-        time_mean([1e-9, 0.0], [0.3, 0.3])
