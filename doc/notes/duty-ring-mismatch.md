@@ -59,4 +59,8 @@ The near-settled start is not yet near enough. In a 20 ns run from reset at tt t
 
 The largest move over the last nanosecond was 0.0996%, and the seed that needed the largest trim settled within 1% in 7.26 ns from reset.
 
+At tt the search took about 280 s of the bench's wall time, the tuning 150 s, the second trim run 90 s, the corrector runs of 3, 6 and 12 ns 360, 500 and 800 s, and the two runs from reset 90 s (file times of the run above). Even with every point settled in one 3 ns run, the search, tuning and trim runs alone would come to about 520 s.
+
+A bench that placed each short run's duty at its mean trim and then ran every open point for 3 ns at a time, with trim and the average starting where the run before ended, was tried at tt and stopped after its second corrector run. After the first 3 ns, 43 of the 49 locked points still moved by more than 0.1% over the last nanosecond (up to 1.45%), and after 6 ns the first eight points still moved by 0.09 to 0.98%. Each run starts the ring from its kick, and in the first 0.5 ns of every run the average rises by 10 to 15 mV and trim by 1 to 5 mV before out cycles evenly, so every run adds a fresh disturbance of about 0.5% of duty that the loop takes several nanoseconds to remove. The average then settles 10 to 15 mV below VDD/2 near 49% duty, not at the duty times VDD. A start near the settled state therefore has to allow for this kick, or the drift runs have to be long enough to remove it, and the bench keeps the latter.
+
 The recovery aids of the earlier bench are kept, because the present converter and bias still need them at ss: a point whose operating point fails under the ring kick is run again from other ring starts (start_retries, 29 at ss), and a point that fails from every start takes its operating point in steps of its offsets (guided_points, none in these runs).
