@@ -45,7 +45,7 @@ measured before the duty-cycle corrector was added to clkbuf.
 | lowest band at vc = 0.25 V | at most 4.0 GHz | 2.43 GHz | 2.01 GHz | 2.95 GHz | vco, schematic |
 | highest band at vc = 0.45 V | at least 7.0 GHz | 12.28 GHz | 9.47 GHz | 15.71 GHz | vco, schematic |
 | least adjacent band overlap | at least 15% | 65.9% | 70.4% | 65.7% | vco, schematic |
-| output duty cycle over 30 mismatch seeds | 45 to 55% | 40.4 to 76.0% | 41.5 to 58.2% | 38.2 to 100% | duty, schematic (missed) |
+| output duty cycle over 30 mismatch seeds, corrected | 45 to 55% | 47.9 to 52.8% | not run | not run | duty, schematic (pending until run at every corner) |
 | corrected duty, largest distance from 50% (inputs of 40% and 60% at 4 and 7 GHz) | at most 1% | 0.41% | 0.74% | 0.26% | buffer, schematic |
 | corrector settling from its reset state to within 1% of duty | at most 20 ns | 8.7 ns | 15.3 ns | 7.3 ns | buffer, schematic |
 | closed-loop bandwidth, every band and N | 5 to 14 MHz | 6.5 to 11.8 MHz | 5.9 to 11.6 MHz | 7.2 to 13.3 MHz | model |
@@ -155,7 +155,7 @@ it says otherwise.
 | Bench | Blocks | Figures |
 |---|---|---|
 | vco | bias, viconv, ring, div2, clkbuf, chargepump | every band at vc = 0.25 and 0.45 V, V0 of each band, and the least headroom of the copied devices and of the pump's source and sink (operating points) |
-| duty | bias, viconv, ring, div2, clkbuf | output duty at 4 and 7 GHz over 30 seeds of delvtrand (20 mV sigma on every device), and a hand-set offset against its known shift |
+| duty | bias, viconv, ring, div2, clkbuf | 30 seeds of delvtrand (20 mV sigma on every device), each in the band that the sequencer's search picks at the preset tap and tuned inside the window to 4 and 7 GHz: seeds unserved, least count margin, Kvco/N at lock against nominal, corrected output duty and the corrector's end drift, settling from reset for the nominal circuit and the worst seed, and a hand-set offset against its known shift |
 | buffer | clkbuf | corrected output duty and settling time from the corrector's reset state, input at 40% and 60% duty and 4 and 7 GHz through 600 ohm with edges of 20% of the period, out into 20 fF |
 | pin | every block | move of vc at a fixed band and frequency from -40 to 125 C, and the model calibrated with the -40 C oscillator fit and stepped to the 125 C fit |
 | pump | chargepump | overdrive and Vds - Vdsat of every copied device, the source, the sink and their switches at trim codes 0, 4 and 7 and vc = 0.25 and 0.45 V, supply current at code 4 |
