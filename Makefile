@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 SPICEINIT := build/spiceinit
 CORNERS := tt ss ff
 
-.PHONY: all test unit signoff vco loop model logic params behav plots wires crossings clean
+.PHONY: all test unit signoff vco loop model logic params behav plots wires crossings duty-settled clean
 
 all: test
 
@@ -58,6 +58,14 @@ plots: $(SPICEINIT)/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/$(SPICEINIT) $(PYTHON) benches/plots.py tuning doc/tuning_curves.png \
 	    $(foreach corner,$(CORNERS),build/plots/vco-$(corner)/spec/vco/$(corner))
 
+# the duty bench with every seed's corrector settled, outside CI (about 40 CPU-minutes a corner);
+# JOBS=N runs N corners at a time
+duty-settled:
+	$(MAKE) -j $(JOBS) $(foreach corner,$(CORNERS),build/duty-settled/$(corner))
+
+build/duty-settled/%: FORCE
+	ADASLOPE_DUTY_SETTLED=1 signoff sim $(CONFIG) duty --corner $* -j 1 --out $@
+
 # wire-load study and corner crossings, outside CI
 # Every run is a phony target of its own, so make -j JOBS runs them side by side at one core each.
 # A failed run does not stop the others, and the generator exits non-zero after writing the document.
@@ -109,6 +117,8 @@ crossings:
 	$(MAKE) -j $(JOBS) crossing-runs
 	$(PYTHON) benches/study.py crossings doc/crossings.md --runs build/crossings \
 	    --benches $(CROSSING_BENCHES) --crossings $(CROSSINGS)
+
+FORCE:
 
 clean:
 	rm -rf build

@@ -46,6 +46,11 @@ STEP = "2p"
 # same start for the next length. The trim step of the second short run follows a sensitivity of
 # about -125% per volt (40 to 60% over 0.28 to 0.44 V at the buffer's own bench).
 CORRECTOR_RUNS = (3e-9, 6e-9, 12e-9)
+
+# the corrector's settling runs take about 2300 CPU-s a corner, more than all of CI can spend on
+# this bench, so they run only with ADASLOPE_DUTY_SETTLED=1 (make duty-settled); without it the
+# bench stops at the open duty of every seed at the corrector's reset trim and prints no duty row
+SETTLED = os.environ.get("ADASLOPE_DUTY_SETTLED") == "1"
 DRIFT_SPAN = 1e-9
 DRIFT_LIMIT = 0.1
 TRIM_SENSITIVITY = -125.0
@@ -462,8 +467,10 @@ def main():
             entry["gain"] = local_slope(running, vc, SLOPE_SPAN)
 
     # corrector, from near its settled state
-    locked = [entry for entry in entries if "lock" in entry]
-    corrected(env, bench_state, locked)
+    served = [entry for entry in entries if "lock" in entry]
+    print(f"corrector_settled = {int(SETTLED)}")
+    if SETTLED:
+        corrected(env, bench_state, served)
 
     # nominal
     nominal = {}
@@ -483,8 +490,9 @@ def main():
         print(f"f_{name}_ghz = {result['f'] / 1e9:.4f}")
         print(f"kvco_{name}_ghz_per_v = {entry['gain'] / 1e9:.2f}")
         print(f"duty_open_nominal_{name}_pct = {result['duty']:.3f}")
-        print(f"trim_nominal_{name}_v = {entry['start']:.4f}")
-        print(f"duty_nominal_{name}_pct = {entry['duty']:.3f}")
+        if SETTLED:
+            print(f"trim_nominal_{name}_v = {entry['start']:.4f}")
+            print(f"duty_nominal_{name}_pct = {entry['duty']:.3f}")
 
     # hand-set offset, at the nominal band and vc
     reference = nominal[OFFSET_TARGET]
@@ -502,7 +510,7 @@ def main():
         print(f"offset_expected_pct = {expected:.3f}")
 
     # seeds
-    unserved, margins, ratios, every = set(), [], [], []
+    unserved, margins, ratios, every, opens = set(), [], [], [], []
     for target in TARGETS:
         name = f"{target / 1e9:.0f}ghz"
         answers = [case["search"][target] for case in cases[1:]]
@@ -523,24 +531,42 @@ def main():
         opened = spread([entry["lock"][1]["duty"] for entry in locked])
         print(f"duty_open_{name}_min_pct = {opened['min']:.3f}")
         print(f"duty_open_{name}_max_pct = {opened['max']:.3f}")
-        duty = spread([entry["duty"] for entry in locked])
-        for key in ("min", "max", "mean", "sigma"):
-            print(f"duty_{name}_{key}_pct = {duty[key]:.3f}")
+        opens += [entry["lock"][1]["duty"] for entry in locked]
+        if SETTLED:
+            duty = spread([entry["duty"] for entry in locked])
+            for key in ("min", "max", "mean", "sigma"):
+                print(f"duty_{name}_{key}_pct = {duty[key]:.3f}")
         print(f"vc_{name}_min_v = {min(entry['lock'][0] for entry in locked):.4f}")
         print(f"vc_{name}_max_v = {max(entry['lock'][0] for entry in locked):.4f}")
         least, greatest = ratio_extremes([entry["gain"] for entry in locked], nominal[target]["gain"])
         print(f"gain_ratio_{name}_min = {least:.3f}")
         print(f"gain_ratio_{name}_max = {greatest:.3f}")
         ratios += [least, greatest]
-        every += [entry["duty"] for entry in locked]
+        every += [entry["duty"] for entry in locked] if SETTLED else []
     print(f"seeds_unserved = {len(unserved)}")
     print(f"count_margin_min = {min(margins):.2f}")
     print(f"gain_ratio_min = {min(ratios):.3f}")
     print(f"gain_ratio_max = {max(ratios):.3f}")
-    print(f"duty_min_pct = {min(every):.3f}")
-    print(f"duty_max_pct = {max(every):.3f}")
+    print(f"duty_open_min_pct = {min(opens):.3f}")
+    print(f"duty_open_max_pct = {max(opens):.3f}")
+    if SETTLED:
+        print(f"duty_min_pct = {min(every):.3f}")
+        print(f"duty_max_pct = {max(every):.3f}")
+        settling(env, bench_state, nominal, served)
+    print(f"start_retries = {bench_state['retries']}")
+    print(f"guided_points = {bench_state['guided']}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
-    # settling from reset, nominal and the seed that needs the largest trim
+    if shift <= 0:
+        raise SimulationError(f"hand-set offset moved the duty by {shift:.3f}%, which must be positive")
+    if expected is not None and abs(shift - expected) > OFFSET_TOLERANCE:
+        raise SimulationError(
+            f"hand-set offset moved the duty by {shift:.3f}%, expected {expected:.3f}% within {OFFSET_TOLERANCE}%"
+        )
+
+
+def settling(env, bench_state, nominal, locked):
+    """Settling from reset of the nominal point and the seed that needs the largest trim, and the end drift."""
     seeds = [entry for entry in locked if entry["case"]["seed"] is not None]
     worst = max(seeds, key=lambda entry: abs(entry["start"] - env["vdd"] / 2))
     gaps = []
@@ -556,19 +582,10 @@ def main():
     drift = max(locked, key=lambda entry: abs(entry["drift"]))
     print(f"drift_end_max_pct = {abs(drift['drift']):.4f}")
     print(f"corrector_run_max_ns = {max(entry['length'] for entry in locked) * 1e9:g}")
-    print(f"start_retries = {bench_state['retries']}")
-    print(f"guided_points = {bench_state['guided']}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
-
     if abs(drift["drift"]) > DRIFT_LIMIT:
         raise SimulationError(f"corrector: {drift['case']['seed'] or 'the nominal circuit'} at {drift['target'] / 1e9:.0f} GHz still moves "
                               f"{drift['drift']:.3f}% over its last {DRIFT_SPAN * 1e9:g} ns")
-    if shift <= 0:
-        raise SimulationError(f"hand-set offset moved the duty by {shift:.3f}%, which must be positive")
-    if expected is not None and abs(shift - expected) > OFFSET_TOLERANCE:
-        raise SimulationError(
-            f"hand-set offset moved the duty by {shift:.3f}%, expected {expected:.3f}% within {OFFSET_TOLERANCE}%"
-        )
+
 
 if __name__ == "__main__":
     bench(main, "duty")
