@@ -219,3 +219,75 @@ shortest bench that shows it.
        ratio.
      - Logic bench: div_change relocks at 7 GHz after the write, and div_search lands in the
        band that a clean search finds.
+
+Review of the matching and duty rules
+-------------------------------------
+
+The plan's rules for matching and duty were read against the landed design by hand calculation,
+with no circuit simulated, after the duty bench had shown seeds that tune at up to 270 GHz/V and
+rings that stop. The status column gives what this tree has built and run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - No.
+     - Failing case
+     - Cause
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - ff, N = 16 locks in band 0 near 0.30 to 0.32 V. A follower offset of +45 mV (1.3 sigma of
+       the single-device pair and load) pushes the final count past band 0's bound with no lower
+       band to step to, and a pump trim of 64/count reads the offset as a change of gain.
+     - The follower's offset shifts every band line and is absorbed nowhere at the ends of the
+       band range.
+     - high
+     - The follower's input pair and load under the unit rule, coverage that keeps band 0's lock
+       at ff and band 7's at ss three sigma inside the window, and a trim from a measured slope.
+     - Not built in this tree. The follower is still a single-device pair and load, and the
+       controller still trims nothing. A rework with eight units a device was run and not kept
+       (see the note on output duty under mismatch). The duty bench prints the final count's
+       least margin to its band's bounds and the least and greatest Kvco/N at lock against
+       nominal, as rows that stand in the pending list.
+   * - 16
+     - Slow and cold, top band, 7 GHz: vn = Vth + Vov leaves the converter's copy devices 0.105
+       to 0.135 V, and the pump's up source at a 124% trim has 0.215 V for two devices at
+       vc = 0.45 V.
+     - The 0.1 V overdrive rule leaves no headroom in the copy stacks at 0.665 V.
+     - high
+     - Low-threshold devices on the diode side, the same type on both sides of each mirror.
+     - The pump's copied devices are slvt or long and run at 0.10 to 0.12 V of overdrive
+       (pump bench, pump_overdrive row, met at tt, ss and ff). The vco bench prints the least
+       Vds - Vdsat of the bias, converter and pump devices at vc = 0.45 V: 9.8, -87.9 and
+       29.8 mV at tt, ss and ff, and 11.1 mV slow and cold (`make crossings` runs it). The row
+       is missed at ss on the pump's up source and the converter's vc/R1 source, and stands in
+       the pending list. The converter and bias are not reworked in this tree.
+   * - 17
+     - 30 seeds, two frequencies and three corners of 20 ns corrector runs from reset take about
+       3.5 to 4.5 CPU-hours against 150 CPU-minutes for all of CI.
+     - Settling every seed's corrector from reset does not fit CI.
+     - high
+     - Each seed's integrator starts near its settled state, found from short runs at two trims,
+       and runs until it holds within 0.1% of duty. One full run from reset a corner for the
+       nominal circuit and the worst seed.
+     - DUTY17
+   * - 18
+     - 16 units a side give about 8.7 mV of offset with the load, 1.3% of duty at 0.665 V before
+       any stage outside the loop.
+     - The corrector's own offset fills the duty budget.
+     - high
+     - At least 25 units a device in the corrector's pair and load, sensing out itself.
+     - Built: 25 single-fin units in each of the four pair and load devices, the average taken
+       from out. The buffer bench corrects inputs of 40% and 60% at 4 and 7 GHz to within
+       0.40, 0.74 and 0.26% of 50% at tt, ss and ff, and settles from reset in 8.7, 15.3 and
+       7.3 ns. The planted fault that takes the average from the inverted node fails the duty
+       row at every corner.
+   * - 19
+     - A seed whose lines moved needs vc outside the window in the nominal band and reads as
+       stopped or off target, while the search would pick a neighbour.
+     - The duty bench judged each seed in the nominal band.
+     - medium
+     - Each seed's band by the controller's search rule at Vcal, then vc tuned inside the window.
+     - DUTY19
