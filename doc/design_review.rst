@@ -43,7 +43,8 @@ from the block and model benches and the logic bench run at each corner with `si
        30 seeds of delvtrand at 20 mV on every device, each seed retuned inside the control
        window) gives 40.4 to 76.0% at tt, 41.5 to 58.2% at ss and 38.2 to 100% at ff, where
        a seed's ring stops. Both duty rows stand in the pending list with their figures (see
-       the note on output duty under mismatch). The ring's starving units run in weak
+       the note on output duty under mismatch). Those figures are of the ring and buffer
+       before the duty-cycle corrector of findings 17 and 18. The ring's starving units run in weak
        inversion, and the single-device mirrors of the converter and bias move the pinned
        point under the offsets. The bench's
        hand-set offset (+40 mV on one starving unit) moves the duty by the shift that a
@@ -272,7 +273,13 @@ rings that stop. The status column gives what this tree has built and run.
      - Each seed's integrator starts near its settled state, found from short runs at two trims,
        and runs until it holds within 0.1% of duty. One full run from reset a corner for the
        nominal circuit and the worst seed.
-     - DUTY17
+     - Built, and too slow for CI. The duty bench starts each point's integrator at the trim
+       that two short runs put at 50% and runs 3, 6 and 12 ns until the duty holds within 0.1%,
+       failing a point that still drifts, and runs the nominal circuit and the worst seed from
+       reset. At tt all 49 served points held (largest end drift 0.0996%, the worst seed settled
+       in 7.26 ns), but the kick that starts every run disturbs the average by about 0.5% of duty,
+       and the bench took 2266 CPU-s. These runs are therefore made by `make duty-settled`
+       outside CI, and the duty rows stand in the pending list. ss and ff are not recorded yet.
    * - 18
      - 16 units a side give about 8.7 mV of offset with the load, 1.3% of duty at 0.665 V before
        any stage outside the loop.
@@ -290,4 +297,8 @@ rings that stop. The status column gives what this tree has built and run.
      - The duty bench judged each seed in the nominal band.
      - medium
      - Each seed's band by the controller's search rule at Vcal, then vc tuned inside the window.
-     - DUTY19
+     - Built. The duty bench replays the sequencer's search at the preset tap with the bounds read
+       from the sequencer's source, then tunes vc inside the window. 12, 10 and 15 of 30 seeds are
+       unserved at tt, ss and ff, and Kvco/N at lock spreads 0.55 to 2.13 times nominal, because
+       the converter and bias are still single-device mirrors (finding 15). These rows stand in the
+       pending list.

@@ -31,42 +31,50 @@ fref/(vc - V0) in every band, so the loop bandwidth needs no calibration.
 
 Figures marked schematic are from transistor netlists (no layout is extracted on ASAP7), and
 figures marked model are from the real-number model fitted to the block benches at the same
-corner. Each comes from a bench of this tree run with `signoff sim` at tt, ss and ff (the vco,
-model and loop figures from the nominal runs of the wire-load study), and the clean-clone
-sign-off run of the same tree gave the same figures. The CPU time of every bench is listed in
-CPU time of the sign-off. The loop figures are at N = 28, 7 GHz. Random jitter
-is an estimate from the ring's simulated impulse sensitivity function and the .noise of every
-source, not a transient noise run, and it leaves out the reference's own noise. The two
-corrector rows come from `signoff sim` runs of the buffer bench, and the other rows were
-measured before the duty-cycle corrector was added to clkbuf.
+corner. Each comes from a bench of this tree run with `signoff sim` at tt, ss and ff, with the
+duty-cycle corrector in clkbuf and the pump of the matching rework. The CPU time of every bench is
+listed in CPU time of the sign-off. The loop figures are at N = 28, 7 GHz. Random jitter is an
+estimate from the ring's simulated impulse sensitivity function and the .noise of every source,
+not a transient noise run, and it leaves out the reference's own noise.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| lowest band at vc = 0.25 V | at most 4.0 GHz | 2.43 GHz | 2.01 GHz | 2.95 GHz | vco, schematic |
-| highest band at vc = 0.45 V | at least 7.0 GHz | 12.28 GHz | 9.47 GHz | 15.71 GHz | vco, schematic |
+| lowest band at vc = 0.25 V | at most 4.0 GHz | 2.42 GHz | 2.00 GHz | 2.95 GHz | vco, schematic |
+| highest band at vc = 0.45 V | at least 7.0 GHz | 12.29 GHz | 9.47 GHz | 15.74 GHz | vco, schematic |
 | least adjacent band overlap | at least 15% | 65.9% | 70.4% | 65.7% | vco, schematic |
-| output duty cycle over 30 mismatch seeds, corrected | 45 to 55% | 47.9 to 52.8% | not run | not run | duty, schematic (pending until run at every corner) |
-| corrected duty, largest distance from 50% (inputs of 40% and 60% at 4 and 7 GHz) | at most 1% | 0.41% | 0.74% | 0.26% | buffer, schematic |
+| output duty cycle over 30 mismatch seeds, corrected | 45 to 55% | 47.9 to 52.8% | not run | not run | duty with the corrector settled (`make duty-settled`), schematic, outside CI |
+| output duty over the same seeds at the corrector's reset trim | none | 41.0 to 70.9% | 40.9 to 72.8% | 37.7 to 66.9% | duty, schematic |
+| seeds that no band serves | 0 | 12 | 10 | 15 | duty, schematic (missed) |
+| Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.61 to 1.98 | 0.55 to 2.09 | 0.79 to 2.13 | duty, schematic (missed) |
+| corrected duty, largest distance from 50% (inputs of 40% and 60% at 4 and 7 GHz) | at most 1% | 0.40% | 0.74% | 0.27% | buffer, schematic |
 | corrector settling from its reset state to within 1% of duty | at most 20 ns | 8.7 ns | 15.3 ns | 7.3 ns | buffer, schematic |
-| closed-loop bandwidth, every band and N | 5 to 14 MHz | 6.5 to 11.8 MHz | 5.9 to 11.6 MHz | 7.2 to 13.3 MHz | model |
-| least phase margin | at least 55 deg | 64.0 deg | 64.0 deg | 60.9 deg | model |
+| closed-loop bandwidth, every band and N | 5 to 14 MHz | 6.5 to 11.9 MHz | 5.6 to 11.3 MHz | 7.4 to 13.8 MHz | model |
+| least phase margin | at least 55 deg | 64.0 deg | 64.3 deg | 61.2 deg | model |
 | lock time from reset release, worst N | at most 10 us | 4.27 us | 4.27 us | 4.27 us | model, with the controller |
-| random jitter, 100 kHz to 100 MHz (estimate) | at most 4.0 ps (stretch 3.5) | 3.01 ps | 2.88 ps | 2.89 ps | model |
-| phase drift, last 20 reference cycles | at most 2 ps | 0.27 ps | 0.38 ps | 0.35 ps | loop, schematic |
-| static phase error | at most 200 ps | 2.4 ps | 9.8 ps | 1.3 ps | loop, schematic |
-| reference spur | at most -32 dBc | -90.6 dBc | -67.8 dBc | -85.3 dBc | loop, schematic |
-| model against transistors, phase step | at most 20% | 0.33% | 1.12% | 0.37% | loop, model and schematic |
-| supply power in lock | at most 20 mW at tt (stretch 14) | 7.49 mW | 7.57 mW | 8.00 mW | loop, schematic |
-| least headroom of the copied devices, vc = 0.45 V | at least 0 mV | -112.8 mV | -152.4 mV | -83.0 mV | vco, schematic (missed) |
-| move of vc at a fixed band and frequency, -40 to 125 C | at most 25 mV | 9.8 mV | 5.6 mV | 13.7 mV | pin, schematic |
+| random jitter, 100 kHz to 100 MHz (estimate) | at most 4.0 ps (stretch 3.5) | 2.98 ps | 2.81 ps | 2.79 ps | model |
+| phase drift, last 20 reference cycles | at most 2 ps | 0.34 ps | 0.47 ps | 0.47 ps | loop, schematic |
+| static phase error | at most 200 ps | 2.2 ps | 12.5 ps | 1.3 ps | loop, schematic |
+| reference spur | at most -32 dBc | -78.3 dBc | -67.0 dBc | -76.6 dBc | loop, schematic |
+| model against transistors, phase step | at most 20% | 1.31% | 3.20% | 3.17% | loop, model and schematic |
+| supply power in lock | at most 20 mW at tt (stretch 14) | 7.66 mW | 7.59 mW | 8.05 mW | loop, schematic |
+| least headroom of the copied devices, vc = 0.45 V | at least 0 mV | 9.8 mV | -87.9 mV | 29.8 mV | vco, schematic (missed at ss) |
+| least overdrive of the pump's copied devices, trim codes 0, 4 and 7 | at least 0.1 V | 0.116 V | 0.120 V | 0.102 V | pump, schematic |
+| move of vc at a fixed band and frequency, -40 to 125 C | at most 25 mV | 9.6 mV | 6.2 mV | 13.8 mV | pin, schematic |
 | lock kept when the oscillator fit steps from -40 to 125 C | lock_lost never set | kept | kept | kept | pin, model |
 | preset window error, vc against the tap | at most 1.0% | 0.02% | 0.15% | 0.001% | preset, schematic |
 | preset tie source resistance | at most 400 ohm | 175 ohm | 239 ohm | 130 ohm | preset, schematic |
 | open preset tie leakage at 125 C | at most 0.1 uA | 0.054 uA | 0.045 uA | 0.064 uA | preset, schematic |
-| least overdrive of the pump's copied devices, trim codes 0, 4 and 7 | at least 0.1 V | 0.116 V | 0.120 V | 0.102 V | pump, schematic |
-| analog area (estimate from fins and capacitors) | stretch 8000 um2 | 27068 um2 | | | model bench |
+| analog area (estimate from fins and capacitors) | stretch 8000 um2 | 27226 um2 | | | model bench |
 | logic bench cases, failed of run | 0 failed, at least 6 run | 0 of 34 | | | logic, model with the controller |
 | unknown outputs after reset | 0 | 0 | | | logic, Icarus |
+
+The corrected duty is printed by the duty bench only when its corrector settling runs are made
+(about 40 CPU-minutes a corner), which CI cannot spend, so the sign-off's duty bench stops at the
+open duty of every seed and the two duty rows stand in the pending list. Its other rows (seeds
+served, count margin, loop gain at lock) are missed, because the single-device mirrors of the
+V-I converter and bias still move the band lines under a 20 mV offset a device (see the note on
+output duty under mismatch). The corrected duty at tt is from a run of the same bench before the
+pump rework, whose cells the duty bench does not contain.
 
 The pin, preset, pin-lock, pump and headroom rows are the project's own (the pinned point over
 temperature, the preset of finding 5 and the headroom of finding 16 of the design review, and the
@@ -75,34 +83,34 @@ splits by source as follows (ps rms, model bench).
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| ring | 2.19 | 1.84 | 2.16 |
-| V-I converter and bias | 1.80 | 1.78 | 1.77 |
-| filter resistor | 1.00 | 1.30 | 0.76 |
-| charge pump | 0.20 | 0.26 | 0.15 |
-| total | 3.01 | 2.88 | 2.89 |
+| ring | 2.14 | 1.67 | 2.05 |
+| V-I converter and bias | 1.80 | 1.81 | 1.74 |
+| filter resistor | 1.00 | 1.33 | 0.75 |
+| charge pump | 0.16 | 0.28 | 0.11 |
+| total | 2.98 | 2.81 | 2.79 |
 
-The supply current of each block group in lock at 7 GHz splits as follows (mA, loop bench at
-tt, schematic, each group fed from its own testbench source). The loop bench prints the same
-figures at ss and ff, which were not run for this table.
+The supply current of each block group in lock at 7 GHz splits as follows (mA, loop bench,
+schematic, each group fed from its own testbench source).
 
-| Group | tt |
-|---|---|
-| ring | 0.624 |
-| V-I converter and bias | 9.681 |
-| pump, PFD and dividers | 0.241 |
-| buffer | 0.147 |
-| total | 10.693 |
+| Group | tt | ss | ff |
+|---|---|---|---|
+| ring | 0.624 | 0.612 | 0.664 |
+| V-I converter and bias | 9.886 | 10.427 | 9.764 |
+| pump, PFD and dividers | 0.242 | 0.193 | 0.317 |
+| buffer with its corrector | 0.194 | 0.185 | 0.211 |
+| total | 10.946 | 11.417 | 10.955 |
 
 Rows that are not met yet, and parts that are not built yet, stand with their reasons in the
-pending list of the sign-off configuration, signoff/pending: the output duty cycle under
-mismatch, the pump's source headroom at ss and the controller's OpenROAD flow. The up source
-holds 0.1 V of overdrive at the lowest trim code when cold, and at 125 C with the top code and
-vc = 0.45 V it is then 88 mV out of saturation (see the note on the charge pump source headroom
-at the slow corner). The duty rows are missed because the single-device
-mirrors of the V-I converter and bias move the pinned point under a 20 mV offset a device, and
-the ring's starving units run in weak inversion (see the note on output duty under mismatch).
-The area row is a stretch row and is missed, because the 200 pF integrating capacitor alone is
-estimated at about 20,000 um2.
+pending list of the sign-off configuration, signoff/pending: the duty rows (not judged in CI, see
+above), the duty bench's rows of seeds served and loop gain, the headroom row at ss, the
+controller's OpenROAD flow and three corner crossings. At 125 C and 0.665 V the pump's up source
+at its top trim and the converter's vc/R1 source leave saturation at vc = 0.45 V (see the notes
+on the charge pump source headroom and on the headroom of the copied devices). The area row is a
+stretch row and is missed, because the 200 pF integrating capacitor alone is estimated at about
+20,000 um2.
+
+The wire-load study and the corner crossings below were run on the tree before the corrector and
+the pump rework, and were not run again.
 
 With the loads of the ring nodes, the V-I output and the first divider stage doubled, and with
 every wire load doubled, every row that is met stays met at tt, ss and ff (Wire-load study, runs
@@ -146,6 +154,7 @@ Other targets:
 | `make plots` | the plots in doc/: phase noise by source and tuning curves from model and vco bench runs at every corner, and the lock transient from the last `make loop` |
 | `make wires` | the wire-load study in doc/wire_loads.md: the vco, duty, model and loop benches at every corner with nominal wire loads, with the ring, V-I output and first divider loads doubled (`--at wire_ring=2 --at wire_vi=2 --at wire_tspc=2`), and with every wire load doubled (`--at wire=2`); `JOBS=N` runs N at a time |
 | `make crossings` | the shortest bench of each block once at each corner crossing, in doc/crossings.md (`JOBS=N` as above) |
+| `make duty-settled` | the duty bench at tt, ss and ff with every seed's corrector settled, about 40 CPU-minutes a corner, in build/duty-settled/ (`JOBS=N` as above) |
 
 ## Benches
 
@@ -155,7 +164,7 @@ it says otherwise.
 | Bench | Blocks | Figures |
 |---|---|---|
 | vco | bias, viconv, ring, div2, clkbuf, chargepump | every band at vc = 0.25 and 0.45 V, V0 of each band, and the least headroom of the copied devices and of the pump's source and sink (operating points) |
-| duty | bias, viconv, ring, div2, clkbuf | 30 seeds of delvtrand (20 mV sigma on every device), each in the band that the sequencer's search picks at the preset tap and tuned inside the window to 4 and 7 GHz: seeds unserved, least count margin, Kvco/N at lock against nominal, corrected output duty and the corrector's end drift, settling from reset for the nominal circuit and the worst seed, and a hand-set offset against its known shift |
+| duty | bias, viconv, ring, div2, clkbuf | 30 seeds of delvtrand (20 mV sigma on every device), each in the band that the sequencer's search picks at the preset tap and tuned inside the window to 4 and 7 GHz: seeds unserved, least count margin, Kvco/N at lock against nominal, open duty at the corrector's reset trim, and with `make duty-settled` the corrected output duty and the corrector's end drift and settling from reset for the nominal circuit and the worst seed, and a hand-set offset against its known shift |
 | buffer | clkbuf | corrected output duty and settling time from the corrector's reset state, input at 40% and 60% duty and 4 and 7 GHz through 600 ohm with edges of 20% of the period, out into 20 fF |
 | pin | every block | move of vc at a fixed band and frequency from -40 to 125 C, and the model calibrated with the -40 C oscillator fit and stepped to the 125 C fit |
 | pump | chargepump | overdrive and Vds - Vdsat of every copied device, the source, the sink and their switches at trim codes 0, 4 and 7 and vc = 0.25 and 0.45 V, supply current at code 4 |

@@ -40,6 +40,42 @@ Not fixed, and the duty rows and the rows of seeds unserved, count margin and lo
 
 Each of these changes the oscillator, so the jitter budget, the loop design and every corner must be run again after it.
 
+### Attempts on the converter, bias and ring
+
+The converter, the bias and the ring were then reworked so that copied currents run above weak
+inversion and unit instances sit where an offset sets an uncalibrated figure (the follower's
+input pair and load in eight units a device, the ring's starving units and the vp copy in nine).
+The notes on ring overdrive against top-band headroom, on the bias reference at 0.1 V of
+overdrive and on the V-I source and copy in weak inversion give the steps. Each attempt below is
+the duty bench at tt (signoff sim duty --corner tt, schematic, 30 seeds), ring alone with the
+buffer of this tree and no corrector. The untuned frequencies are the seeds' frequencies at the
+nominal band and vc of the 4 GHz and 7 GHz points.
+
+| Attempt | Run | Duty, 4 GHz | Duty, 7 GHz | Sigma 4 / 7 GHz | Untuned at 4 GHz | Untuned at 7 GHz | Stopped 4 / 7 GHz | Off target 4 / 7 GHz |
+|---|---|---|---|---|---|---|---|---|
+| before | duty-tt-before | 40.37 to 75.96% | 40.84 to 59.20% | 7.00 / 4.88% | 0 to 7.81 GHz | 0 to 10.96 GHz | 2 / 1 | 18 / 15 |
+| follower units, bias diode and mirrors at 0.1 V, ring units of 7 and 14 fins | duty-tt-r3 | 44.98 to 60.90% | 43.97 to 55.58% | 3.46 / 2.93% | 0 to 7.16 GHz | 0 to 10.00 GHz | 3 / 0 | 16 / 14 |
+| and the source split by band segment | duty-tt-r4 | 45.03 to 56.21% | 44.02 to 55.05% | 2.90 / 2.83% | 0 to 6.07 GHz | 4.05 to 8.60 GHz | 1 / 0 | 13 / 9 |
+| and ring units of 10 and 20 fins | duty-tt-r5 | 44.27 to 57.29% | 44.27 to 56.21% | 3.29 / 3.19% | 0 to 6.40 GHz | 4.20 to 9.38 GHz | 1 / 0 | 14 / 6 |
+| and ring units of 12 and 24 fins, wider source segments (last attempt) | duty-tt-r7 | 43.86 to 60.90% | 44.31 to 56.82% | 3.98 / 3.40% | 0 to 6.83 GHz | 4.00 to 9.92 GHz | 1 / 0 | 14 / 6 |
+
+In every reworked run the bench stopped on its hand-set offset check after printing these figures, because one unit of the reworked ring moves the duty by 0.62 to 0.90% instead of the 1.645% that the check expects at tt. The known shifts of the check must be measured again at tt, ss and ff for this ring.
+
+The duty spread of the ring and buffer fell by about half and the 7 GHz seeds no longer stop, but
+the tuning spread is still far from the band plan. An operating point of the seeds at their
+nominal 4 GHz band and vc (scratch deck with the bench's offsets, run duty-tt-r4) shows why: the
+current of the bias reference diode ranges from 9 to 57 uA against 33 uA nominal, because the
+beta multiplier's core pair sets its current from 75 mV across Rb, and the ratio of the R1 copy
+to its source still spans 0.64 to 1.47 at 0.14 V of overdrive. Both enter I_R2, Imin and the vn
+current without calibration inside a band. The duty rows stay on the pending list.
+
+The rework was not kept. With it the pin bench's worst move of vc from -40 to 125 C rose to
+27.7 mV at ss (band 7) against at most 25 mV, a row that the present converter meets (6.2 mV),
+the overdrive rule still held only near the top of the range (the ring's units and the V-I
+source segments at 0.03 to 0.08 V at band 0, vc = 0.25 V, slow and cold), and the converter
+and bias gained 35 instances. The figures above are from its runs, not from this tree.
+
+
 ## Bench
 
 The bench replays the sequencer's search on frequencies simulated at the preset tap. One count window holds 64 f / (N x 250 MHz) feedback edges, with N = 16 at 4 GHz and 28 at 7 GHz, so the band 4 run of a seed serves both targets, and a band is run only when some target's search asks for it. The bounds of the final count are read from the sequencer's source. A seed whose final count lies outside them, or whose target lies beyond a window end in the searched band, is unserved and has no duty. vc is then stepped from the tap point toward the target (1% tolerance), and Kvco is the slope between the lock run and a second run within 30 mV of it. Each run lasts 1.7 periods of the slowest frequency that it must read after 0.1 ns, at a 2 ps step.
@@ -62,5 +98,10 @@ The largest move over the last nanosecond was 0.0996%, and the seed that needed 
 At tt the search took about 280 s of the bench's wall time, the tuning 150 s, the second trim run 90 s, the corrector runs of 3, 6 and 12 ns 360, 500 and 800 s, and the two runs from reset 90 s (file times of the run above). Even with every point settled in one 3 ns run, the search, tuning and trim runs alone would come to about 520 s.
 
 A bench that placed each short run's duty at its mean trim and then ran every open point for 3 ns at a time, with trim and the average starting where the run before ended, was tried at tt and stopped after its second corrector run. After the first 3 ns, 43 of the 49 locked points still moved by more than 0.1% over the last nanosecond (up to 1.45%), and after 6 ns the first eight points still moved by 0.09 to 0.98%. Each run starts the ring from its kick, and in the first 0.5 ns of every run the average rises by 10 to 15 mV and trim by 1 to 5 mV before out cycles evenly, so every run adds a fresh disturbance of about 0.5% of duty that the loop takes several nanoseconds to remove. The average then settles 10 to 15 mV below VDD/2 near 49% duty, not at the duty times VDD. A start near the settled state therefore has to allow for this kick, or the drift runs have to be long enough to remove it, and the bench keeps the latter.
+
+The corrector's settling runs take about 2300 CPU-s a corner, which all of CI cannot spend on
+this bench, so the duty bench of the sign-off stops after the open duty of every seed at the
+corrector's reset trim (514 CPU-s at tt) and prints no duty row figure, and `make duty-settled`
+runs the whole bench with the corrector settled at every corner outside CI.
 
 The recovery aids of the earlier bench are kept, because the present converter and bias still need them at ss: a point whose operating point fails under the ring kick is run again from other ring starts (start_retries, 29 at ss), and a point that fails from every start takes its operating point in steps of its offsets (guided_points, none in these runs).
