@@ -42,7 +42,7 @@ not a transient noise run, and it leaves out the reference's own noise.
 | lowest band at vc = 0.25 V | at most 4.0 GHz | 2.42 GHz | 2.00 GHz | 2.95 GHz | vco, schematic |
 | highest band at vc = 0.45 V | at least 7.0 GHz | 12.29 GHz | 9.47 GHz | 15.74 GHz | vco, schematic |
 | least adjacent band overlap | at least 15% | 65.9% | 70.4% | 65.7% | vco, schematic |
-| output duty cycle over 30 mismatch seeds, corrected | 45 to 55% | 47.9 to 52.8% | not run | not run | duty with the corrector settled (`make duty-settled`), schematic, outside CI |
+| output duty cycle over 30 mismatch seeds, corrected | 45 to 55% | 47.9 to 52.8% | no figure | no figure | duty with the corrector settled (`make duty-settled`), schematic, outside CI |
 | output duty over the same seeds at the corrector's reset trim | none | 41.0 to 70.9% | 40.9 to 72.8% | 37.7 to 66.9% | duty, schematic |
 | seeds that no band serves | 0 | 12 | 10 | 15 | duty, schematic (missed) |
 | Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.61 to 1.98 | 0.55 to 2.09 | 0.79 to 2.13 | duty, schematic (missed) |

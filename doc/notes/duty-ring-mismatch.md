@@ -104,4 +104,10 @@ this bench, so the duty bench of the sign-off stops after the open duty of every
 corrector's reset trim (514 CPU-s at tt) and prints no duty row figure, and `make duty-settled`
 runs the whole bench with the corrector settled at every corner outside CI.
 
+The first `make duty-settled` run of this tree gave no figure at ss or ff. At ss the bench was
+stopped by its 20-minute limit, which is now 60 minutes. At ff it stopped in the second trim
+run, where one served point at trim 0.269 V gave under two cycles of out, so a trim step that
+large (the step is clamped at 0.1 V from VDD/2) moves the merge gate's edge far enough to lose
+pulses. The cause was not looked into further, and the corrected duty is recorded at tt only.
+
 The recovery aids of the earlier bench are kept, because the present converter and bias still need them at ss: a point whose operating point fails under the ring kick is run again from other ring starts (start_retries, 29 at ss), and a point that fails from every start takes its operating point in steps of its offsets (guided_points, none in these runs).
