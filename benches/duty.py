@@ -4,7 +4,7 @@ import subprocess
 
 import numpy as np
 import oscillator
-from spice import _FATAL, ROOT, SimulationError, bench, cpu_seconds, environment, preamble, wave
+from spice import _FATAL, ROOT, SimulationError, bench, cpu_seconds, environment, lines, node_voltages, preamble, wave
 
 from measure.clock import cycle_duties, whole_cycles
 from measure.corrector import end_drift, trim_for
@@ -262,25 +262,6 @@ def operating_point(env, bench_state, index, point, name, extra):
     if not voltages:
         raise SimulationError(f"{name}: the operating point printed no node voltages")
     return voltages
-
-
-def lines(card, voltages):
-    items = [f"v({node})={value:.6e}" for node, value in dict(voltages).items()]
-    return [f"{card} " + " ".join(items[at:at + 8]) for at in range(0, len(items), 8)]
-
-
-def node_voltages(text):
-    """Node voltages printed by print all, without branch currents or internal device nodes."""
-    found = []
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) != 3 or words[1] != "=":
-            continue
-        node = words[0][2:-1] if words[0].startswith("v(") else words[0]
-        if "#" in node or "branch" in node or not re.fullmatch(r"[\w.]+", node):
-            continue
-        found.append((node, float(words[2])))
-    return found
 
 
 def known_shift(corner):

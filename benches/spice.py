@@ -104,6 +104,25 @@ def wave(path, tstop, columns=None):
     return table
 
 
+def lines(card, voltages):
+    items = [f"v({node})={value:.6e}" for node, value in dict(voltages).items()]
+    return [f"{card} " + " ".join(items[at:at + 8]) for at in range(0, len(items), 8)]
+
+
+def node_voltages(text):
+    """Node voltages printed by print all, without branch currents or internal device nodes."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] != "=":
+            continue
+        node = words[0][2:-1] if words[0].startswith("v(") else words[0]
+        if "#" in node or "branch" in node or not re.fullmatch(r"[\w.]+", node):
+            continue
+        found.append((node, float(words[2])))
+    return found
+
+
 def cpu_seconds():
     """User and system time of this bench and every simulator it has run."""
     total = 0.0

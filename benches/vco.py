@@ -1,9 +1,8 @@
 import re
 import subprocess
 
-from duty import lines as lines_of
-from duty import node_voltages
-from spice import _FATAL, ROOT, SimulationError, bench, controls, cpu_seconds, environment, preamble, run
+from spice import _FATAL, ROOT, SimulationError, bench, controls, cpu_seconds, environment, node_voltages, preamble, run
+from spice import lines as lines_of
 from oscillator import VCO, bits, circuit, frequencies
 
 from measure.headroom import device, expand, headroom, least, printed

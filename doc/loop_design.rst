@@ -83,7 +83,11 @@ Loop gain
 ---------
 
 The pump and filter were scaled together for the jitter budget (R down, Icp, C1 and C2 up by two),
-which keeps Icp R, the zero and the pole. The fitted values are:
+which keeps Icp R, the zero and the pole. The fitted values below are from the model bench of
+this tree after the pump's mirrors were moved out of weak inversion and the corrector was added
+to clkbuf (schematic). The pump's shorter, higher-overdrive devices raise its output
+conductance, so up and down now differ by 3% at vc = 0.35 V at tt. The oscillator lines and the
+corner factors above are from the earlier runs, which the pump rework does not touch.
 
 .. list-table::
    :header-rows: 1
@@ -93,29 +97,29 @@ which keeps Icp R, the zero and the pole. The fitted values are:
      - ss
      - ff
    * - Icp, up and down (uA)
-     - 60.4, 60.2
-     - 48.0, 48.4
-     - 79.8, 79.3
+     - 61.4, 59.6
+     - 47.0, 45.3
+     - 82.9, 80.7
    * - R, C1, C2
      - 600 ohm, 200 pF, 6.60 pF
      - 720 ohm, 220 pF, 7.26 pF
      - 480 ohm, 180 pF, 5.94 pF
    * - Icp R (mV)
-     - 36.2
-     - 34.7
-     - 38.2
+     - 36.3
+     - 33.2
+     - 39.2
    * - PFD reset pulse, up and down (ps)
-     - 45, 51
-     - 66, 76
-     - 31, 35
+     - 44, 50
+     - 59, 75
+     - 31, 34
    * - closed-loop bandwidth over every band and N (MHz)
-     - 6.5 to 11.8
-     - 5.9 to 11.6
-     - 7.2 to 13.3
+     - 6.5 to 11.9
+     - 5.6 to 11.3
+     - 7.4 to 13.8
    * - least phase margin (deg)
      - 64.0
-     - 64.0
-     - 60.9
+     - 64.3
+     - 61.2
 
 The bandwidth is the closed-loop -3 dB point of the phase transfer with the PFD's half-period
 delay, taken in every band at the lock vc of each N that the band serves inside the window.

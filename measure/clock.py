@@ -15,33 +15,31 @@ def frequency(edges):
     return 1.0 / period(edges)
 
 
-def duty_cycle(t, v, level):
-    """High time over period, averaged over the whole cycles between the first and last rise."""
+def _cycles(t, v, level, name):
+    """Rising edges and the high time that follows each of them, over the whole cycles."""
     level = number(level, "level")
     rises = crossings(t, v, level, "rise")
     if rises.size < 2:
-        raise ValueError(f"duty_cycle: need at least 2 rising edges, found {rises.size}")
+        raise ValueError(f"{name}: need at least 2 rising edges, found {rises.size}")
     falls = crossings(t, v, level, "fall")
 
     # one fall per cycle, since crossings alternate
     index = np.searchsorted(falls, rises[:-1])
     if index[-1] >= falls.size or np.any(falls[index] >= rises[1:]):
-        raise ValueError("duty_cycle: a cycle has no falling edge")
-    high = falls[index] - rises[:-1]
+        raise ValueError(f"{name}: a cycle has no falling edge")
+    return rises, falls[index] - rises[:-1]
+
+
+def duty_cycle(t, v, level):
+    """High time over period, averaged over the whole cycles between the first and last rise."""
+    rises, high = _cycles(t, v, level, "duty_cycle")
     return high.sum() / (rises[-1] - rises[0])
 
 
 def cycle_duties(t, v, level):
     """End time and duty of every whole cycle, each from one rise to the next."""
-    level = number(level, "level")
-    rises = crossings(t, v, level, "rise")
-    if rises.size < 2:
-        raise ValueError(f"cycle_duties: need at least 2 rising edges, found {rises.size}")
-    falls = crossings(t, v, level, "fall")
-    index = np.searchsorted(falls, rises[:-1])
-    if index[-1] >= falls.size or np.any(falls[index] >= rises[1:]):
-        raise ValueError("cycle_duties: a cycle has no falling edge")
-    return rises[1:], (falls[index] - rises[:-1]) / np.diff(rises)
+    rises, high = _cycles(t, v, level, "cycle_duties")
+    return rises[1:], high / np.diff(rises)
 
 
 def high_fraction(t, v, level):
