@@ -424,7 +424,7 @@ def lock_entries(cases):
 
 
 def main():
-    env = environment()
+    env = environment(merge=False)
     bounds = count_bounds(SEQUENCER.read_text())
     text = env["netlist"].read_text()
     keys = devices(text)

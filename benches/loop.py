@@ -17,7 +17,7 @@ NSEL = 3
 RELEASE = 2e-9
 START = 5e-9
 MAX_STEP = 2.8e-12
-LEAD = 400e-12
+LEAD = 200e-12
 WINDOW = 20
 SPUR_CYCLES = 40
 SEARCH_STEPS = 4
@@ -26,10 +26,11 @@ SEARCH_STEPS = 4
 # bench source: ring, converter and bias, pump with PFD and dividers, and buffer
 SUPPLIES = ("ring", "converter", "feedback", "buffer")
 
-# the transistor run ends once the model's phase error has drifted by at most a quarter of the
-# lock row's 2 ps over a whole window, which the model reaches near 560 ns at tt and 670 ns at ss
+# the transistor run ends once the model's phase error has drifted by at most half of the lock
+# row's 2 ps over a whole window. From a 200 ps step the model reaches it near 450 ns at tt and
+# 520 ns at ss, against 560 and 670 ns for a quarter of the row from a 400 ps step.
 MODEL_CYCLES = 200
-SETTLED_DRIFT = 0.5e-12
+SETTLED_DRIFT = 1.0e-12
 
 
 def choose_band(env):

@@ -8,6 +8,10 @@ from measure.waveform import crossings
 SETTLE = 0.5e-9
 STOP = 2e-9
 
+# a 2 ps step reads the bands 0.02% low at 4.7 GHz and 0.13% low at 11 GHz against a 1 ps step
+# (tt, every band at 0.30 and 0.40 V), in under half the CPU time
+STEP = "2p"
+
 
 # adaslope_vco holds only this cell with its supply ports tied, so the benches place the cell
 # itself and keep the node names (xvco.ring1) one level short
@@ -66,7 +70,7 @@ def deck(env, points, title):
             f"alterparam code1={code[1]}",
             f"alterparam code2={code[2]}",
             "reset",
-            f"tran 1p {STOP} 0 1p",
+            f"tran {STEP} {STOP} 0 {STEP}",
             f"wrdata point{index}.data v(out)",
         ]
     lines += [".endc", ".end", ""]

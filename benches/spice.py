@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure.mismatch import merged_units  # noqa: E402
 from measure.waveform import read_table  # noqa: E402
 
 _FATAL = re.compile(
@@ -22,19 +23,29 @@ class SimulationError(RuntimeError):
     pass
 
 
-def environment():
-    """Corner settings that signoff passes to a command bench."""
+def environment(merge=True):
+    """Corner settings that signoff passes to a command bench.
+
+    With no offsets the unit devices of a cell are one device, so a bench without mismatch runs
+    them merged (about twice as fast), and a bench that adds offsets asks for the netlist as it
+    stands.
+    """
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
-    return {
+    env = {
         "header": Path(os.environ["SIGNOFF_HEADER"]),
         "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
         "folder": Path(os.environ["SIGNOFF_DIR"]),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "corner": os.environ["SIGNOFF_CORNER"],
     }
+    if merge:
+        merged = env["folder"] / "cells_merged.spice"
+        merged.write_text(merged_units(env["netlist"].read_text()))
+        env["netlist"] = merged
+    return env
 
 
 # every wire load multiplies in wire, and the loads of the ring nodes, the V-I output and the

@@ -101,6 +101,38 @@ def with_offsets(text, offsets):
     return "\n".join(lines) + "\n"
 
 
+def merged_units(text):
+    """The netlist with each set of parallel unit devices written as one device of their summed nfin.
+
+    Units merge when they sit in one subcircuit with the same model, terminals and every other
+    instance parameter, which with no offsets makes them the same device. The first unit keeps
+    its name and place. A circuit with offsets must keep its units, so a netlist that carries
+    delvtrand fails.
+    """
+    lines, found = _lines(text)
+    first = {}
+    dropped = set()
+    for index, key, body, comment in found:
+        fields = body.split()
+        sizes = [at for at in range(6, len(fields)) if fields[at].lower().startswith("nfin=")]
+        if len(sizes) != 1:
+            raise ValueError(f"netlist line {index + 1}: {fields[0]} needs exactly one nfin")
+        size = fields[sizes[0]].split("=", 1)[1]
+        if not re.fullmatch(r"\d+", size) or int(size) < 1:
+            raise ValueError(f"netlist line {index + 1}: {fields[0]} has nfin={size}, not a whole number")
+        rest = tuple(field.lower() for at, field in enumerate(fields) if at not in (0, sizes[0]))
+        group = (key.split(".")[0], rest)
+        if group in first:
+            first[group][2] += int(size)
+            dropped.add(index)
+        else:
+            first[group] = [index, fields, int(size), sizes[0], comment]
+    for index, fields, size, at, comment in first.values():
+        fields[at] = f"nfin={size}"
+        lines[index] = " ".join(fields) + (f" ;{comment}" if comment else "")
+    return "\n".join(line for index, line in enumerate(lines) if index not in dropped) + "\n"
+
+
 def spread(values):
     """Least, greatest, mean and standard deviation of a set of figures."""
     values = series(values, "values", minimum=2)

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.mismatch import devices, draw, parameters, spread, with_offsets
+from measure.mismatch import devices, draw, merged_units, parameters, spread, with_offsets
 
 CASES = Path(__file__).parent / "cases"
 CELLS = (CASES / "mismatch_cells.sp").read_text()
@@ -145,3 +145,36 @@ def test_spread_picks_extremes_in_both_orders():
 def test_spread_bad_input_fails(values):
     with pytest.raises(ValueError):
         spread(values)
+
+
+# merged units
+
+def test_parallel_units_merge_into_the_first():
+    merged = merged_units((CASES / "mismatch_units.sp").read_text())
+    assert devices(merged) == ["mirror.nref", "mirror.ncopy", "mirror.nlong", "mirror.nload", "mirror.nload2",
+                               "other.nref"]
+    lines = merged.splitlines()
+    assert lines[1] == "Nref in in vss vss nmos_rvt l=40n nfin=12 ; reference unit"
+    assert "Ncopy out in vss vss nmos_rvt l=40n nfin=4 ; other drain" in lines
+    assert "Nlong in in vss vss nmos_rvt l=80n nfin=4 ; other length" in lines
+    assert "Nload out out vdd vdd pmos_rvt l=40n nfin=2" in lines
+    assert lines[-2] == "Nref in in vss vss nmos_rvt l=40n nfin=4 ; same line, other cell"
+
+
+def test_merged_netlist_keeps_every_fin():
+    text = (CASES / "mismatch_units.sp").read_text()
+    fins = [sum(int(field[5:]) for field in netlist.split() if field.startswith("nfin="))
+            for netlist in (text, merged_units(text))]
+    assert fins[0] == fins[1] == 28
+
+
+def test_units_with_offsets_fail_to_merge():
+    text = with_offsets(CELLS, {key: 0.01 for key in devices(CELLS)})
+    with pytest.raises(ValueError, match="already has delvtrand"):
+        merged_units(text)
+
+
+@pytest.mark.parametrize("size", ["", "nfin=0", "nfin=2.5", "nfin=2 nfin=2"])
+def test_garbled_unit_size_fails(size):
+    with pytest.raises(ValueError, match="nfin"):
+        merged_units(f".subckt a d g s b\nNn d g s b nmos_rvt l=20n {size}\n.ends a\n")
