@@ -3,7 +3,7 @@ import re
 import numpy as np
 
 import oscillator
-from spice import SimulationError, controls, preamble, run, wave
+from spice import SimulationError, controls, preamble, pump_sweep_deck, run, table, wave
 
 from measure.clock import frequency
 from measure.fit import band_line, edge_counts, filter_rc, line, pfd_timing, pulse_width, stage_delay
@@ -15,23 +15,6 @@ PUMP_VC = 0.35
 PFD_LEAD = 200e-12
 DIVIDER_RELEASE = 0.3e-9
 DIVIDER_INTERVALS = 3
-
-
-def table(path, names, rows):
-    """Read a wrdata table whose header names the given columns, with exactly rows rows."""
-    try:
-        lines = [line.split() for line in open(path).read().splitlines() if line.strip()]
-    except OSError as error:
-        raise SimulationError(f"{path}: cannot read ({error.strerror})") from error
-    if not lines or lines[0] != names:
-        raise SimulationError(f"{path}: header {lines[0] if lines else 'missing'}, expected {names}")
-    try:
-        data = np.array([[float(field) for field in fields] for fields in lines[1:]])
-    except ValueError as error:
-        raise SimulationError(f"{path}: unparsed row ({error})") from error
-    if data.shape != (rows, len(names)) or not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path}: {data.shape} finite values expected {(rows, len(names))}")
-    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 # oscillator
@@ -90,32 +73,9 @@ PUMP_STATES = {"up": (1, 0, 0), "down": (0, 1, 0), "off": (0, 0, 0), "preset": (
 
 
 def pump_deck(env):
-    lines = [preamble(env, "adaslope pump currents")]
-    lines += [".param upon=0 dnon=0 tie=0", "vsupply vdd 0 {vdd}"]
-    lines += controls([
-        ("up", "{upon*vdd}"), ("upb", "{(1-upon)*vdd}"),
-        ("dn", "{dnon*vdd}"), ("dnb", "{(1-dnon)*vdd}"),
-        ("preset", "{tie*vdd}"),
-        ("trim0", 0), ("trim1", 0), ("trim2", "{vdd}"),
-    ])
-    lines += [
-        "vvc vc 0 0.35",
-        "xcp up upb dn dnb preset trim0 trim1 trim2 vc vdd 0 chargepump",
-        ".options rshunt=1e9",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-    ]
-    for state, (up, down, tie) in PUMP_STATES.items():
-        lines += [
-            f"alterparam upon={up}", f"alterparam dnon={down}", f"alterparam tie={tie}",
-            "reset",
-            f"dc vvc {WINDOW[0]} {WINDOW[-1]} 0.01",
-            f"wrdata pump_{state}.data i(vvc)",
-        ]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    states = {f"pump_{state}": {"upon": up, "dnon": down, "tie": tie}
+              for state, (up, down, tie) in PUMP_STATES.items()}
+    return pump_sweep_deck(env, "adaslope pump currents", "{tie*vdd}", states, (WINDOW[0], WINDOW[-1], 0.01))
 
 
 def pump_block(env):

@@ -2,7 +2,7 @@ import re
 
 import numpy as np
 
-from spice import SimulationError, bench, controls, cpu_seconds, environment, preamble, run, wave
+from spice import SimulationError, bench, controls, cpu_seconds, environment, preamble, pump_sweep_deck, run, table, wave
 
 from measure.fit import line
 from measure.settle import value_at, worst_abs, worst_error_pct
@@ -115,32 +115,9 @@ def transient_deck(env, stop):
 
 def tie_deck(env):
     """The tie closed with the pump off, then with up and with down steering, vc forced."""
-    lines = [preamble(env, "adaslope preset tie")]
-    lines += [".param upon=0 dnon=0", "vsupply vdd 0 {vdd}"]
-    lines += controls([
-        ("up", "{upon*vdd}"), ("upb", "{(1-upon)*vdd}"),
-        ("dn", "{dnon*vdd}"), ("dnb", "{(1-dnon)*vdd}"),
-        ("preset", "{vdd}"),
-        ("trim0", 0), ("trim1", 0), ("trim2", "{vdd}"),
-    ])
-    lines += [
-        "vvc vc 0 0.35",
-        "xcp up upb dn dnb preset trim0 trim1 trim2 vc vdd 0 chargepump",
-        ".options rshunt=1e9",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-    ]
-    for state, (up, down) in {"off": (0, 0), "up": (1, 0), "down": (0, 1)}.items():
-        lines += [
-            f"alterparam upon={up}", f"alterparam dnon={down}",
-            "reset",
-            f"dc vvc {TIE_SWEEP[0]} {TIE_SWEEP[1]} {TIE_SWEEP[2]}",
-            f"wrdata tie_{state}.data i(vvc)",
-        ]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    states = {f"tie_{state}": {"upon": up, "dnon": down}
+              for state, (up, down) in {"off": (0, 0), "up": (1, 0), "down": (0, 1)}.items()}
+    return pump_sweep_deck(env, "adaslope preset tie", "{vdd}", states, TIE_SWEEP)
 
 
 def leak_deck(env):
@@ -180,22 +157,11 @@ def leak_deck(env):
 
 def sweep(path, names, first, last, step):
     """Read a DC sweep table and check that it holds every point of the sweep."""
-    try:
-        rows = [text.split() for text in open(path).read().splitlines() if text.strip()]
-    except OSError as error:
-        raise SimulationError(f"{path}: cannot read ({error.strerror})") from error
-    if not rows or rows[0] != names:
-        raise SimulationError(f"{path}: header {rows[0] if rows else 'missing'}, expected {names}")
-    try:
-        data = np.array([[float(field) for field in fields] for fields in rows[1:]])
-    except ValueError as error:
-        raise SimulationError(f"{path}: unparsed row ({error})") from error
-    points = int(round((last - first) / step)) + 1
-    if data.shape != (points, len(names)) or not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path}: {data.shape} finite values, expected {(points, len(names))}")
-    if abs(data[0, 0] - first) > step / 100 or abs(data[-1, 0] - last) > step / 100:
-        raise SimulationError(f"{path}: sweep runs {data[0, 0]:.4g} to {data[-1, 0]:.4g} V, not {first} to {last} V")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    data = table(path, names, int(round((last - first) / step)) + 1)
+    volts = data[names[0]]
+    if abs(volts[0] - first) > step / 100 or abs(volts[-1] - last) > step / 100:
+        raise SimulationError(f"{path}: sweep runs {volts[0]:.4g} to {volts[-1]:.4g} V, not {first} to {last} V")
+    return data
 
 
 def tie(env):

@@ -8,6 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import numpy as np  # noqa: E402
+
 from measure.waveform import read_table  # noqa: E402
 
 _FATAL = re.compile(
@@ -77,6 +79,38 @@ def controls(values):
     return lines
 
 
+def pump_sweep_deck(env, title, preset, states, sweep):
+    """The pump alone with vc forced, one DC sweep of vc written to NAME.data for each named state.
+
+    states maps a name to the values of the deck's own switch parameters (upon, dnon, ...),
+    which start at 0, and sweep is the first, last and step of vc.
+    """
+    names = list(next(iter(states.values())))
+    lines = [preamble(env, title)]
+    lines += [".param " + " ".join(f"{name}=0" for name in names), "vsupply vdd 0 {vdd}"]
+    lines += controls([
+        ("up", "{upon*vdd}"), ("upb", "{(1-upon)*vdd}"),
+        ("dn", "{dnon*vdd}"), ("dnb", "{(1-dnon)*vdd}"),
+        ("preset", preset),
+        ("trim0", 0), ("trim1", 0), ("trim2", "{vdd}"),
+    ])
+    lines += [
+        "vvc vc 0 0.35",
+        "xcp up upb dn dnb preset trim0 trim1 trim2 vc vdd 0 chargepump",
+        ".options rshunt=1e9",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    first, last, step = sweep
+    for state, values in states.items():
+        lines += [f"alterparam {name}={values[name]}" for name in names]
+        lines += ["reset", f"dc vvc {first} {last} {step}", f"wrdata {state}.data i(vvc)"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def run(deck, folder, name):
     """Run one ngspice deck in batch mode; fail on any error in its log."""
     folder = Path(folder)
@@ -102,6 +136,23 @@ def wave(path, tstop, columns=None):
     if end < tstop * (1 - 1e-6):
         raise SimulationError(f"{path}: run stopped at {end:.6g} s of {tstop:.6g} s")
     return table
+
+
+def table(path, names, rows):
+    """Read a wrdata table whose header names the given columns, with exactly rows rows."""
+    try:
+        lines = [line.split() for line in open(path).read().splitlines() if line.strip()]
+    except OSError as error:
+        raise SimulationError(f"{path}: cannot read ({error.strerror})") from error
+    if not lines or lines[0] != names:
+        raise SimulationError(f"{path}: header {lines[0] if lines else 'missing'}, expected {names}")
+    try:
+        data = np.array([[float(field) for field in fields] for fields in lines[1:]])
+    except ValueError as error:
+        raise SimulationError(f"{path}: unparsed row ({error})") from error
+    if data.shape != (rows, len(names)) or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: {data.shape} finite values, expected {(rows, len(names))}")
+    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def lines(card, voltages):
