@@ -1,6 +1,7 @@
 import re
 
 from ._check import number
+from .headroom import headroom
 
 _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 _ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
@@ -63,8 +64,8 @@ def printed_values(text):
 def margins(device, voltages, vth, vdssat):
     """Overdrive (Vgs - Vth) and headroom (Vds - Vdsat) of one device, as magnitudes for pmos.
 
-    Node voltages come by net name and ground reads 0. The model's own vth and vdssat carry
-    their sign, which is negative for pmos.
+    Node voltages come by net name and ground reads 0. The model's vth carries its sign, which
+    is negative for pmos, and its vdssat is a magnitude.
     """
     def node(net):
         if net in ("0", "gnd"):
@@ -77,10 +78,9 @@ def margins(device, voltages, vth, vdssat):
     if polarity not in (1, -1):
         raise ValueError(f"polarity: must be 1 or -1, got {polarity!r}")
     vgs = polarity * (node(device["gate"]) - node(device["source"]))
-    vds = polarity * (node(device["drain"]) - node(device["source"]))
     vth = abs(number(vth, "vth"))
-    vdssat = abs(number(vdssat, "vdssat"))
-    return vgs - vth, vds - vdssat
+    drain, source = node(device["drain"]), node(device["source"])
+    return vgs - vth, headroom(drain, source, number(vdssat, "vdssat"), polarity)
 
 
 def least(entries):

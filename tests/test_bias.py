@@ -70,12 +70,12 @@ def test_nmos_margins():
 
 def test_pmos_margins_are_magnitudes():
     voltages = {"d": 0.45, "g": 0.30, "vdd": 0.665}
-    overdrive, headroom = margins(PMOS, voltages, -0.23, -0.19)
+    overdrive, headroom = margins(PMOS, voltages, -0.23, 0.19)
     assert overdrive == pytest.approx(0.135)
     assert headroom == pytest.approx(0.025)
 
     # a device out of saturation reads negative
-    _, headroom = margins(PMOS, voltages, -0.23, -0.30)
+    _, headroom = margins(PMOS, voltages, -0.23, 0.30)
     assert headroom == pytest.approx(-0.085)
 
 
@@ -95,6 +95,10 @@ def test_missing_or_garbled_voltages_fail():
         margins(NMOS, {"d": 0.3, "g": 0.4, "vss": 0.0}, "low", 0.1)
     with pytest.raises(ValueError, match="polarity"):
         margins({**NMOS, "polarity": 0}, {"d": 0.3, "g": 0.4, "vss": 0.0}, 0.3, 0.1)
+    with pytest.raises(ValueError, match="not a number"):
+        margins(NMOS, {"d": 0.3, "g": 0.4, "vss": 0.0}, 0.3, None)
+    with pytest.raises(ValueError, match="negative"):
+        margins(PMOS, {"d": 0.45, "g": 0.30, "vdd": 0.665}, -0.23, -0.19)
 
 
 # least of a set
