@@ -24,7 +24,7 @@ def compile_model(folder, name, params, top, sources=(), overrides=None, package
     package = folder / f"{name}_params.sv"
     package.write_text(params_text(params) if package_text is None else package_text)
     binary = folder / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(binary), "-s", top]
+    command = ["iverilog", "-g2012", "-o", str(binary), "-s", top, f"-I{TESTBENCHES}"]
     command += [f"-P{top}.{key}={value}" for key, value in (overrides or {}).items()]
     command += [str(package)] + [str(path) for path in MODEL] + [str(path) for path in sources]
     command.append(str(TESTBENCHES / f"{top}.sv"))
@@ -121,12 +121,17 @@ def phase_step(folder, params, band, vc, lead, frequency_error, cycles, nsel=3, 
     return phase_errors(ref[:cycles], fb)
 
 
-def cold_start(folder, params, nsel, name, vc=0.0):
-    """Reset release to lock of the model around the controller, from vc = 0 unless given."""
-    folder = Path(folder)
+def controller_sources():
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not any(path.name == "adaslope_ctrl.sv" for path in sources):
         raise SimulationError("rtl/adaslope_ctrl.sv is missing, so the model cannot run around the controller")
+    return sources
+
+
+def cold_start(folder, params, nsel, name, vc=0.0):
+    """Reset release to lock of the model around the controller, from vc = 0 unless given."""
+    folder = Path(folder)
+    sources = controller_sources()
     binary = compile_model(folder, name, params, "lock_tb", sources, {"NSEL": nsel, "VC_START": f"{vc:.6f}"})
     assertions = []
     output = simulate(binary, name, assertions=assertions)
@@ -185,9 +190,7 @@ def heating_package(cold, hot):
 def heating(folder, cold, hot, nsel, name, ramp, settle=2e-6, dwell=4e-6):
     """Start and lock with the cold oscillator fit, then move to the hot fit over ramp (a step if 0)."""
     folder = Path(folder)
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
-    if not any(path.name == "adaslope_ctrl.sv" for path in sources):
-        raise SimulationError("rtl/adaslope_ctrl.sv is missing, so the model cannot run around the controller")
+    sources = controller_sources()
     overrides = {"NSEL": nsel, "SETTLE": settle, "RAMP": ramp, "DWELL": dwell}
     binary = compile_model(folder, name, cold, "temperature_tb", sources, overrides, heating_package(cold, hot))
     assertions = []
