@@ -3,7 +3,7 @@ import re
 import numpy as np
 
 import oscillator
-from spice import SimulationError, controls, preamble, pump_sweep_deck, run, table, wave
+from spice import SimulationError, charge_path, controls, preamble, pump_sweep_deck, run, table, wave
 
 from measure.clock import frequency
 from measure.fit import band_line, edge_counts, filter_rc, line, pfd_timing, pulse_width, stage_delay
@@ -122,13 +122,7 @@ def pfd_deck(env, stop):
         "rfb fbclock fb 50",
     ]
     lines += controls([("preset", 0), ("trim0", 0), ("trim1", 0), ("trim2", "{vdd}")])
-    lines += [
-        "xpfd ref fb en up upb dn dnb vdd 0 pfd",
-        "xcp up upb dn dnb preset trim0 trim1 trim2 vc vdd 0 chargepump",
-        "xlf vc 0 loopfilter",
-        "cw_vc vc 0 {2f*cscale*wire}",
-    ]
-    lines += [f"cw_{net} {net} 0 {{1f*cscale*wire}}" for net in ("ref", "fb", "up", "upb", "dn", "dnb")]
+    lines += charge_path()
     lines += [
         f".ic v(vc)={PUMP_VC} v(xlf.c1)={PUMP_VC}",
         ".options method=trap rshunt=1e9",

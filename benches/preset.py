@@ -2,7 +2,7 @@ import re
 
 import numpy as np
 
-from spice import SimulationError, bench, controls, cpu_seconds, environment, preamble, pump_sweep_deck, run, table, wave
+from spice import SimulationError, bench, charge_path, controls, cpu_seconds, environment, preamble, pump_sweep_deck, run, table, wave
 
 from measure.fit import line
 from measure.settle import value_at, worst_abs, worst_error_pct
@@ -88,14 +88,7 @@ def transient_deck(env, stop):
         "rpreset presetsource preset 1k",
     ]
     lines += controls([("trim0", 0), ("trim1", 0), ("trim2", "{vdd}")])
-    lines += [
-        "xpfd ref fb en up upb dn dnb vdd 0 pfd",
-        "xcp up upb dn dnb preset trim0 trim1 trim2 vc vdd 0 chargepump",
-        "xlf vc 0 loopfilter",
-        "cw_vc vc 0 {2f*cscale*wire}",
-        "cw_preset preset 0 {1f*cscale*wire}",
-    ]
-    lines += [f"cw_{net} {net} 0 {{1f*cscale*wire}}" for net in ("ref", "fb", "up", "upb", "dn", "dnb")]
+    lines += charge_path(["preset"])
     lines += [
         ".ic v(vc)=0 v(xlf.c1)=0",
         ".options method=trap rshunt=1e9",

@@ -79,6 +79,18 @@ def controls(values):
     return lines
 
 
+def charge_path(wired=()):
+    """PFD, pump and filter with the wire load of vc, of each net in wired and of the PFD's nets."""
+    lines = [
+        "xpfd ref fb en up upb dn dnb vdd 0 pfd",
+        "xcp up upb dn dnb preset trim0 trim1 trim2 vc vdd 0 chargepump",
+        "xlf vc 0 loopfilter",
+        "cw_vc vc 0 {2f*cscale*wire}",
+    ]
+    nets = list(wired) + ["ref", "fb", "up", "upb", "dn", "dnb"]
+    return lines + [f"cw_{net} {net} 0 {{1f*cscale*wire}}" for net in nets]
+
+
 def pump_sweep_deck(env, title, preset, states, sweep):
     """The pump alone with vc forced, one DC sweep of vc written to NAME.data for each named state.
 

@@ -1,3 +1,8 @@
+  parameter integer NSEL = 3;
+  parameter real VC_START = 0.0;
+  parameter real REF_PERIOD = 4e-9;
+  parameter real RELEASE = 100e-9;
+
   localparam [1:0] STRAP = NSEL;
 
   reg refclk = 1'b0;

@@ -5,10 +5,6 @@
 // count and the status, and stops HOLD after lock or at STOP.
 module lock_tb;
 
-  parameter integer NSEL = 3;
-  parameter real VC_START = 0.0;
-  parameter real REF_PERIOD = 4e-9;
-  parameter real RELEASE = 100e-9;
   parameter real HOLD = 2e-6;
   parameter real STOP = 20e-6;
 

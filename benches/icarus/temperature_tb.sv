@@ -8,10 +8,6 @@ module temperature_tb;
 
   import adaslope_params::*;
 
-  parameter integer NSEL = 3;
-  parameter real VC_START = 0.0;
-  parameter real REF_PERIOD = 4e-9;
-  parameter real RELEASE = 100e-9;
   parameter real SETTLE = 2e-6;
   parameter real RAMP = 4e-6;
   parameter real DWELL = 4e-6;
