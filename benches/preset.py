@@ -2,7 +2,8 @@ import re
 
 import numpy as np
 
-from spice import SimulationError, bench, charge_path, controls, cpu_seconds, environment, preamble, pump_sweep_deck, run, table, wave
+from spice import (SimulationError, bench, charge_path, controls, cpu_seconds, environment, preamble, pump_sweep_deck,
+                   run, table, wave)
 
 from measure.fit import line
 from measure.settle import value_at, worst_abs, worst_error_pct
