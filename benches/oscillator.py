@@ -8,9 +8,10 @@ from measure.waveform import crossings
 SETTLE = 0.5e-9
 STOP = 2e-9
 
-# a 2 ps step reads the bands 0.02% low at 4.7 GHz and 0.13% low at 11 GHz against a 1 ps step
-# (tt, every band at 0.30 and 0.40 V), in under half the CPU time
-STEP = "2p"
+# a 1.5 ps step reads the bands 0.01% low at 4.7 GHz and 0.06% low at 11 GHz against a 1 ps step
+# (tt, every band at 0.30 and 0.40 V); at 2 ps the run of band 6 at 0.40 V and ff stopped on a
+# time step too small
+STEP = "1.5p"
 
 
 # adaslope_vco holds only this cell with its supply ports tied, so the benches place the cell
