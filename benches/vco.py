@@ -15,11 +15,11 @@ TOP = 0.45
 # current (None for always on); a pattern that matches no device fails the bench
 OSCILLATOR_DEVICES = [
     # vc/r1 source and its copy
-    ("xvco.xvi.nps", None),
-    ("xvco.xvi.npc", None),
+    ("xvco.xvi.nps*", None),
+    ("xvco.xvi.npc*", None),
 
     # i_r2 and i_min mirrors and their reference diodes
-    ("xvco.xvi.nr2", None),
+    ("xvco.xvi.nr2_*", None),
     ("xvco.xvi.nr2b0", 0),
     ("xvco.xvi.nr2b1", 1),
     ("xvco.xvi.nr2b2", 2),
@@ -29,10 +29,10 @@ OSCILLATOR_DEVICES = [
     ("xvco.xvi.npmc", None),
 
     # beta multiplier
-    ("xvco.xbias.nn1", None),
-    ("xvco.xbias.nn2", None),
-    ("xvco.xbias.np1", None),
-    ("xvco.xbias.np2", None),
+    ("xvco.xbias.nn1_*", None),
+    ("xvco.xbias.nn2_*", None),
+    ("xvco.xbias.np1_*", None),
+    ("xvco.xbias.np2_*", None),
 
     # vn and vp diodes
     ("xvco.xvi.ndn*", None),

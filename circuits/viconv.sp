@@ -10,18 +10,60 @@ Cf vbf vss {40p*cscale} ; a longer time constant would still be settling at the 
 
 * follower amplifier
 Ntail tail vbf vss vss nmos_rvt l=20n nfin=320 ; forty times the bias diode, 1.4 mA for a stiff, quiet input pair
-Nia da s tail vss nmos_slvt l=40n nfin=384 ; slvt keeps the pair in saturation down to vc = 0.25 V, large for low flicker noise
-Nib g1 vc tail vss nmos_slvt l=40n nfin=384
-Npa da da vdd vdd pmos_lvt l=40n nfin=192 ; mirror load, scaled with the pair
-Npb g1 da vdd vdd pmos_lvt l=40n nfin=192
+Nia1 da s tail vss nmos_slvt l=40n nfin=96 ; four units a side halve the offset that shifts every band line, slvt keeps the pair in saturation down to vc = 0.25 V
+Nia2 da s tail vss nmos_slvt l=40n nfin=96
+Nia3 da s tail vss nmos_slvt l=40n nfin=96
+Nia4 da s tail vss nmos_slvt l=40n nfin=96
+Nib1 g1 vc tail vss nmos_slvt l=40n nfin=96 ; the pair's 384 fins a side keep its flicker noise low
+Nib2 g1 vc tail vss nmos_slvt l=40n nfin=96
+Nib3 g1 vc tail vss nmos_slvt l=40n nfin=96
+Nib4 g1 vc tail vss nmos_slvt l=40n nfin=96
+Npa1 da da vdd vdd pmos_lvt l=40n nfin=48 ; mirror load, scaled with the pair
+Npa2 da da vdd vdd pmos_lvt l=40n nfin=48
+Npa3 da da vdd vdd pmos_lvt l=40n nfin=48
+Npa4 da da vdd vdd pmos_lvt l=40n nfin=48
+Npb1 g1 da vdd vdd pmos_lvt l=40n nfin=48 ; four units, as for the pair
+Npb2 g1 da vdd vdd pmos_lvt l=40n nfin=48
+Npb3 g1 da vdd vdd pmos_lvt l=40n nfin=48
+Npb4 g1 da vdd vdd pmos_lvt l=40n nfin=48
 Cc g1 vdd {1.6p*cscale} ; dominant pole, scaled with the pair's gm and the source's gate so the loop through the s node keeps its margin
 Npoff g1 en vdd vdd pmos_rvt l=20n nfin=16 ; turns the converter off with en low
 
 * vc/r1 source and its copy
 Rps vdd ps {4.125*rscale} ; 30 mV at full current lowers the noise of the source
-Nps s g1 ps vdd pmos_lvt l=20n nfin=864 ; 7.2 mA with 0.25 V of headroom at vc = 0.45 V, a current set by the converter's noise budget at vc
+Nps1 s g1 ps vdd pmos_lvt l=20n nfin=54 ; 7.2 mA with 0.25 V of headroom at vc = 0.45 V, a current set by the converter's noise budget at vc
+Nps2 s g1 ps vdd pmos_lvt l=20n nfin=54
+Nps3 s g1 ps vdd pmos_lvt l=20n nfin=54
+Nps4 s g1 ps vdd pmos_lvt l=20n nfin=54
+Nps5 s g1 ps vdd pmos_lvt l=20n nfin=54
+Nps6 s g1 ps vdd pmos_lvt l=20n nfin=54
+Nps7 s g1 ps vdd pmos_lvt l=20n nfin=54
+Nps8 s g1 ps vdd pmos_lvt l=20n nfin=54
+Nps9 s g1 ps vdd pmos_lvt l=20n nfin=54
+Nps10 s g1 ps vdd pmos_lvt l=20n nfin=54
+Nps11 s g1 ps vdd pmos_lvt l=20n nfin=54
+Nps12 s g1 ps vdd pmos_lvt l=20n nfin=54
+Nps13 s g1 ps vdd pmos_lvt l=20n nfin=54
+Nps14 s g1 ps vdd pmos_lvt l=20n nfin=54
+Nps15 s g1 ps vdd pmos_lvt l=20n nfin=54
+Nps16 s g1 ps vdd pmos_lvt l=20n nfin=54
 Rpc vdd pc {4.125*rscale}
-Npc vn g1 pc vdd pmos_lvt l=20n nfin=864 ; matched copy of the source into vn
+Npc1 vn g1 pc vdd pmos_lvt l=20n nfin=54 ; the copy's ratio to the source sets the ring current with no calibration inside a band, and one device a side moved it by 31 to 35% for 20 mV, so both are sixteen units
+Npc2 vn g1 pc vdd pmos_lvt l=20n nfin=54
+Npc3 vn g1 pc vdd pmos_lvt l=20n nfin=54
+Npc4 vn g1 pc vdd pmos_lvt l=20n nfin=54
+Npc5 vn g1 pc vdd pmos_lvt l=20n nfin=54
+Npc6 vn g1 pc vdd pmos_lvt l=20n nfin=54
+Npc7 vn g1 pc vdd pmos_lvt l=20n nfin=54
+Npc8 vn g1 pc vdd pmos_lvt l=20n nfin=54
+Npc9 vn g1 pc vdd pmos_lvt l=20n nfin=54
+Npc10 vn g1 pc vdd pmos_lvt l=20n nfin=54
+Npc11 vn g1 pc vdd pmos_lvt l=20n nfin=54
+Npc12 vn g1 pc vdd pmos_lvt l=20n nfin=54
+Npc13 vn g1 pc vdd pmos_lvt l=20n nfin=54
+Npc14 vn g1 pc vdd pmos_lvt l=20n nfin=54
+Npc15 vn g1 pc vdd pmos_lvt l=20n nfin=54
+Npc16 vn g1 pc vdd pmos_lvt l=20n nfin=54
 
 * r1, selected by band
 R1 s r1 {178.75*rscale} ; base line, band 0, low so that the converter's currents meet its noise budget
@@ -35,7 +77,10 @@ Nswb2 r1b2 band2 vss vss nmos_rvt l=20n nfin=512
 
 * i_r2, scaled with r1 so every band passes through the pin
 Nqa vn en q vss nmos_rvt l=20n nfin=64 ; series switches, sized for under 20 mV drop
-Nr2 q vbf vss vss nmos_rvt l=20n nfin=112 ; fourteen times the bias diode, about 0.5 mA with r1 at an eighth, puts the pin at vc = 0.1 V
+Nr2_1 q vbf vss vss nmos_rvt l=20n nfin=28 ; fourteen times the bias diode, about 0.5 mA with r1 at an eighth, puts the pin at vc = 0.1 V, in four units because it moves the pin by 24 mV for 20 mV of offset
+Nr2_2 q vbf vss vss nmos_rvt l=20n nfin=28
+Nr2_3 q vbf vss vss nmos_rvt l=20n nfin=28
+Nr2_4 q vbf vss vss nmos_rvt l=20n nfin=28
 Nqb0 vn band0 qb0 vss nmos_rvt l=20n nfin=32
 Nr2b0 qb0 vzf vss vss nmos_rvt l=20n nfin=32 ; 2/7 of the base
 Nqb1 vn band1 qb1 vss nmos_rvt l=20n nfin=48
@@ -69,33 +114,69 @@ Rz vz vzf {20k*rscale} ; with cz the same 0.4 MHz pole as the bias filter, at ha
 Cz vzf vss {20p*cscale} ; half of cf saves area with no rise in the converter's share of the jitter
 
 * ring bias
-Ndn1 vn vn vss vss nmos_rvt l=20n nfin=192 ; nine units of 192 fins, 4.8 times the ring's starving device, carry the converter's current at the ring's current density
-Ndn2 vn vn vss vss nmos_rvt l=20n nfin=192
-Ndn3 vn vn vss vss nmos_rvt l=20n nfin=192
-Ndn4 vn vn vss vss nmos_rvt l=20n nfin=192
-Ndn5 vn vn vss vss nmos_rvt l=20n nfin=192
-Ndn6 vn vn vss vss nmos_rvt l=20n nfin=192
-Ndn7 vn vn vss vss nmos_rvt l=20n nfin=192
-Ndn8 vn vn vss vss nmos_rvt l=20n nfin=192
-Ndn9 vn vn vss vss nmos_rvt l=20n nfin=192
-Nvc1 vp vn vss vss nmos_rvt l=20n nfin=64 ; nine 64-fin units carry a third of the vn current, enough that the vp branch adds little noise
-Nvc2 vp vn vss vss nmos_rvt l=20n nfin=64
-Nvc3 vp vn vss vss nmos_rvt l=20n nfin=64
-Nvc4 vp vn vss vss nmos_rvt l=20n nfin=64
-Nvc5 vp vn vss vss nmos_rvt l=20n nfin=64
-Nvc6 vp vn vss vss nmos_rvt l=20n nfin=64
-Nvc7 vp vn vss vss nmos_rvt l=20n nfin=64
-Nvc8 vp vn vss vss nmos_rvt l=20n nfin=64
-Nvc9 vp vn vss vss nmos_rvt l=20n nfin=64
-Ndp1 vp vp vdd vdd pmos_rvt l=20n nfin=64 ; matches nvc, and the ring's nine 40-fin pmos units copy it 0.625 times, the current that its nmos units draw
-Ndp2 vp vp vdd vdd pmos_rvt l=20n nfin=64
-Ndp3 vp vp vdd vdd pmos_rvt l=20n nfin=64
-Ndp4 vp vp vdd vdd pmos_rvt l=20n nfin=64
-Ndp5 vp vp vdd vdd pmos_rvt l=20n nfin=64
-Ndp6 vp vp vdd vdd pmos_rvt l=20n nfin=64
-Ndp7 vp vp vdd vdd pmos_rvt l=20n nfin=64
-Ndp8 vp vp vdd vdd pmos_rvt l=20n nfin=64
-Ndp9 vp vp vdd vdd pmos_rvt l=20n nfin=64
+Ndn1 vn vn vss vss nmos_rvt l=20n nfin=64 ; 27 units of 64 fins, 4.8 times the ring's starving device together, carry the converter's current at the ring's current density, and their mean offset sets every starving current
+Ndn2 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn3 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn4 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn5 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn6 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn7 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn8 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn9 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn10 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn11 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn12 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn13 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn14 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn15 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn16 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn17 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn18 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn19 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn20 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn21 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn22 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn23 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn24 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn25 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn26 vn vn vss vss nmos_rvt l=20n nfin=64
+Ndn27 vn vn vss vss nmos_rvt l=20n nfin=64
+Nvc1 vp vn vss vss nmos_rvt l=20n nfin=32 ; eighteen 32-fin units carry a third of the vn current, enough that the vp branch adds little noise
+Nvc2 vp vn vss vss nmos_rvt l=20n nfin=32
+Nvc3 vp vn vss vss nmos_rvt l=20n nfin=32
+Nvc4 vp vn vss vss nmos_rvt l=20n nfin=32
+Nvc5 vp vn vss vss nmos_rvt l=20n nfin=32
+Nvc6 vp vn vss vss nmos_rvt l=20n nfin=32
+Nvc7 vp vn vss vss nmos_rvt l=20n nfin=32
+Nvc8 vp vn vss vss nmos_rvt l=20n nfin=32
+Nvc9 vp vn vss vss nmos_rvt l=20n nfin=32
+Nvc10 vp vn vss vss nmos_rvt l=20n nfin=32
+Nvc11 vp vn vss vss nmos_rvt l=20n nfin=32
+Nvc12 vp vn vss vss nmos_rvt l=20n nfin=32
+Nvc13 vp vn vss vss nmos_rvt l=20n nfin=32
+Nvc14 vp vn vss vss nmos_rvt l=20n nfin=32
+Nvc15 vp vn vss vss nmos_rvt l=20n nfin=32
+Nvc16 vp vn vss vss nmos_rvt l=20n nfin=32
+Nvc17 vp vn vss vss nmos_rvt l=20n nfin=32
+Nvc18 vp vn vss vss nmos_rvt l=20n nfin=32
+Ndp1 vp vp vdd vdd pmos_rvt l=20n nfin=32 ; matches nvc, and the ring's nine 40-fin pmos units a stage copy it 0.625 times in all, the current that its nmos units draw
+Ndp2 vp vp vdd vdd pmos_rvt l=20n nfin=32
+Ndp3 vp vp vdd vdd pmos_rvt l=20n nfin=32
+Ndp4 vp vp vdd vdd pmos_rvt l=20n nfin=32
+Ndp5 vp vp vdd vdd pmos_rvt l=20n nfin=32
+Ndp6 vp vp vdd vdd pmos_rvt l=20n nfin=32
+Ndp7 vp vp vdd vdd pmos_rvt l=20n nfin=32
+Ndp8 vp vp vdd vdd pmos_rvt l=20n nfin=32
+Ndp9 vp vp vdd vdd pmos_rvt l=20n nfin=32
+Ndp10 vp vp vdd vdd pmos_rvt l=20n nfin=32
+Ndp11 vp vp vdd vdd pmos_rvt l=20n nfin=32
+Ndp12 vp vp vdd vdd pmos_rvt l=20n nfin=32
+Ndp13 vp vp vdd vdd pmos_rvt l=20n nfin=32
+Ndp14 vp vp vdd vdd pmos_rvt l=20n nfin=32
+Ndp15 vp vp vdd vdd pmos_rvt l=20n nfin=32
+Ndp16 vp vp vdd vdd pmos_rvt l=20n nfin=32
+Ndp17 vp vp vdd vdd pmos_rvt l=20n nfin=32
+Ndp18 vp vp vdd vdd pmos_rvt l=20n nfin=32
 Nvnoff vn enb vss vss nmos_rvt l=20n nfin=16 ; stops the ring with en low
 Nvpoff vp en vdd vdd pmos_rvt l=20n nfin=16
 
