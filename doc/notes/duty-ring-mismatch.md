@@ -32,7 +32,7 @@ The same mismatch moves the oscillator's tuning. At tt the seeds run at anywhere
 
 ## Fix
 
-Not fixed, and the duty rows and the rows of seeds unserved, count margin and loop gain stay on the pending list with the figures above. Two of the three changes below are to the analog design, not to the bench:
+The duty rows and the rows of seeds unserved, count margin and loop gain stay on the pending list. The unit converter and bias at the end of this section leave one seed unserved at tt, and the figures above are from the tree before it. Two of the three changes below are to the analog design, not to the bench:
 
 - The V-I converter and the bias are built from single large devices (the follower pair, its mirror load, the source and its copy, the I_R2 mirrors, the beta multiplier). Under an offset of 20 mV a device, the pinned point and the converter's gain move far enough that the oscillator's tuning no longer follows the band plan. These devices need the nine-unit construction that the starving devices already have, and the follower needs headroom for an offset source device.
 - The ring's starving units run in weak inversion at 4 to 7 GHz. Moving them toward strong inversion (fewer fins or longer devices at the same current) lowers the current error per millivolt of offset.
@@ -75,6 +75,99 @@ the overdrive rule still held only near the top of the range (the ring's units a
 source segments at 0.03 to 0.08 V at band 0, vc = 0.25 V, slow and cold), and the converter
 and bias gained 35 instances. The figures above are from its runs, not from this tree.
 
+
+### Screen of the converter and bias
+
+The tuning terms were ranked first at tt on the schematic of this tree, with the oscillator deck
+of the duty bench and every device's delvtrand a deck parameter (scratch runs screen-tt and
+blocks-tt, outside the project). Each device of the bias and the converter, and one unit of each
+unit group of the converter and the ring, took +20 mV alone, and the oscillator ran at the
+nominal 4 GHz point (band 0, vc = 0.356 V), the 7 GHz point (band 3, vc = 0.365 V) and at
+vc = 0.30 and 0.40 V in both bands. A line through the three points of a band gives its gain and
+its intercept V0 (nominal 15.14 GHz/V and 0.091 V in band 0, 23.72 GHz/V and 0.071 V in band 3).
+For a unit group, the last column is the shift of one unit times the square root of the group's
+count, the sigma of the whole group.
+
+| Device | Instances | 4 GHz point | 7 GHz point | Gain, band 0 | V0, band 0 | Gain, band 3 | V0, band 3 | Sigma at 4 GHz |
+|---|---|---|---|---|---|---|---|---|
+| viconv Npc, R1 copy | 1 | +34.9% | +21.5% | +8.0% | -65.5 mV | -3.4% | -75.5 mV | 34.9% |
+| viconv Nps, R1 source | 1 | -31.3% | -21.8% | -12.9% | +55.2 mV | -1.6% | +60.0 mV | 31.3% |
+| viconv Ndn1, vn diode unit | 9 | -6.5% | -4.7% | -3.8% | +7.4 mV | -1.6% | +9.2 mV | 19.6% |
+| bias Np1 | 1 | -10.5% | -8.1% | +3.7% | +35.8 mV | +5.2% | +36.9 mV | 10.5% |
+| viconv Nvc1, vp copy unit | 9 | +3.1% | +2.2% | +1.4% | -4.4 mV | +0.5% | -4.8 mV | 9.4% |
+| bias Nn1, bias diode | 1 | +8.6% | +6.5% | -2.4% | -29.7 mV | -3.6% | -30.5 mV | 8.6% |
+| bias Np2 | 1 | +8.6% | +6.4% | -2.4% | -29.6 mV | -3.6% | -30.5 mV | 8.6% |
+| viconv Nr2, I_R2 base | 1 | -8.2% | -4.0% | +1.0% | +24.2 mV | +1.6% | +16.3 mV | 8.2% |
+| viconv Nib, follower pair | 1 | +7.6% | +6.7% | +1.0% | -17.4 mV | -0.4% | -21.1 mV | 7.6% |
+| viconv Ndp1, vp diode unit | 9 | -2.5% | -1.8% | -1.2% | +3.5 mV | -0.5% | +3.6 mV | 7.5% |
+| viconv Nia, follower pair | 1 | -7.4% | -6.7% | -0.7% | +17.8 mV | +0.5% | +21.2 mV | 7.4% |
+| ring Nns1_1, nmos starving unit | 27 | +1.3% | +0.9% | +0.7% | -1.3 mV | +0.2% | -1.9 mV | 6.5% |
+| bias Nn2 | 1 | -4.5% | -3.4% | +1.5% | +15.5 mV | +2.1% | +15.8 mV | 4.5% |
+| viconv Npb, follower load | 1 | -4.4% | -4.0% | -0.6% | +10.4 mV | +0.1% | +12.4 mV | 4.4% |
+| ring Nps1_1, pmos starving unit | 27 | +0.8% | +0.6% | +0.4% | -1.2 mV | +0.1% | -1.3 mV | 4.4% |
+| viconv Npa, follower load | 1 | +4.2% | +3.8% | +0.3% | -10.4 mV | -0.3% | -12.3 mV | 4.2% |
+| viconv Nmin, Npmc, Npm | 1 each | +2.3, +2.1, -1.7% | +1.1, +1.0, -0.8% | under 0.5% | 5 to 7 mV | under 0.6% | 3 to 5 mV | 2.3% |
+
+The band-step devices move only band 3 (Nzd +2.8%, Nzpc -2.6%, Nr2b1 -2.3%, Nzc -2.2%, Nzpd and
+Nrp2 +1.9%, Nzp -1.5%, Nr2b0 -1.2% at the 7 GHz point), and every other device (switches, tail,
+enable, start-up and power-down devices, the ring's inverters) moves either point by under 0.5%.
+An offset mostly moves V0, not the gain: the copy and source move the line by 55 to 75 mV, the
+bias core by 15 to 37 mV and the follower by 10 to 21 mV.
+
+The offsets of each of the 30 seeds of the duty bench, applied to one block at a time at the same
+two points, put the tuning error in the converter (run blocks-tt). The figures are the seed's
+frequency against the nominal one, and a 0 is a stopped ring.
+
+| Seed | Unserved at | 4 GHz point: all, bias, viconv, ring, clkbuf | 7 GHz point: all, bias, viconv, ring, clkbuf |
+|---|---|---|---|
+| 5 | 4 GHz | 0.80, 0.79, 0.96, 1.03, 1.00 | 0.93, 0.82, 1.05, 1.01, 1.00 |
+| 8 | 7 GHz | 0.62, 0.92, 0.65, 1.06, 1.00 | 0.59, 0.94, 0.63, 1.02, 1.00 |
+| 9 | 4 GHz | 1.75, 1.13, 1.68, 0.98, 1.00 | 1.44, 1.10, 1.40, 0.96, 1.00 |
+| 10 | 4 GHz | 1.64, 0.85, 1.67, 1.07, 1.00 | 1.38, 0.88, 1.41, 1.04, 1.00 |
+| 11 | 4 GHz | 1.88, 1.03, 1.70, 1.13, 1.00 | 1.56, 1.02, 1.48, 1.08, 1.00 |
+| 12 | 4 GHz | 1.65, 0.99, 1.56, 1.09, 1.00 | 1.39, 0.99, 1.35, 1.05, 1.00 |
+| 13 | 7 GHz | 0.42, 0.98, 0.41, 1.01, 1.00 | 0.51, 0.98, 0.51, 0.99, 1.00 |
+| 15 | 7 GHz | 0.48, 1.08, 0.38, 1.07, 1.00 | 0.55, 1.06, 0.46, 1.05, 1.00 |
+| 16 | 4 GHz | 0.64, 0.94, 0.66, 1.05, 1.00 | 0.71, 0.95, 0.74, 1.03, 1.00 |
+| 25 | 4 GHz | 1.67, 1.13, 1.51, 1.11, 1.00 | 1.33, 1.10, 1.24, 1.04, 1.00 |
+| 27 | both | 0, 0.84, 0, 1.14, 1.00 | 0, 0.87, 0, 1.08, 1.00 |
+| 29 | 4 GHz | 1.95, 1.14, 1.67, 1.13, 1.00 | 1.55, 1.10, 1.40, 1.07, 1.00 |
+| all 30, log sigma | | 0.544, 0.118, 0.534, 0.054, 0.001 | 0.352, 0.092, 0.363, 0.054, 0.001 |
+
+The unserved seeds fall in two groups. Seeds 9 to 12, 25 and 29 run 51 to 95% fast at the 4 GHz
+point with no band below band 0, and seeds 8, 13, 15 and 27 run slow enough that band 7 misses
+7 GHz or the ring stops, both from the converter. Seeds 5 and 16 are not far off, but their
+search ended on a count under 53 after the step from band 0 or band 1 (see the note on the band
+step against the count bounds).
+
+### Unit converter and bias
+
+The converter and bias were then given unit instances where the screen puts the largest terms,
+with the total fins, lengths and types of each device kept, so that the nominal circuit and its
+currents do not move: the R1 source and copy in sixteen units each, the vn diode in 27 units and
+the vp copy and diode in eighteen, the follower's pair and load and the beta multiplier's four
+devices in four units each, and the I_R2 base mirror in four. The ring and clkbuf are unchanged,
+so the bench's known-answer offset shift holds (1.654% against 1.645%). Each attempt is the duty
+bench at tt (30 seeds, schematic).
+
+| Attempt | Run | seeds_unserved | count_margin_min | Band, 4 GHz | Band, 7 GHz | Kvco/N against nominal, 4 GHz | Kvco/N, 7 GHz | Open duty | cpu_s | Kept |
+|---|---|---|---|---|---|---|---|---|---|---|
+| this tree before the change | duty-tt-base | 12 | -53.00 | 0 to 7 | 0 to 7 | 0.904 to 1.984 | 0.607 to 1.795 | 41.00 to 70.86% | 441 | |
+| units in the converter and bias | duty-tt-u1 | 1 | -0.81 | 0 to 2 | 1 to 7 | 0.838 to 1.464 | 0.830 to 1.614 | 40.99 to 68.73% | 663 | yes |
+
+With the units, no seed stops and every seed but one is served, and the spread of the seeds'
+frequency at the tap against the nominal frequency of their searched band fell from a log sigma of
+0.45 to 0.17 at 4 GHz and from 0.38 to 0.16 at 7 GHz (0.65 to 1.25 times nominal, runs duty-tt-base
+and duty-tt-u1). The one unserved seed ends in band 0 on a count of 52.2, in the gap of the first
+band step. The vco bench's rows are unchanged at tt, ss, ff and slow and cold (runs vco-tt-u1,
+vco-ss-u1, vco-ff-u1, vco-sc-u1), because the nominal circuit is the same.
+
+The units are not free in CPU time. The duty bench at tt took 663 CPU-s against 441 before, and
+every bench that carries the converter pays in proportion. The largest remaining terms are still
+the R1 copy and source (about 12% at 4 GHz), the vn diode (11%), the vp copy and diode (8%), the
+bias core (8%) and the ring's own starving units (8%), each of which would need about twice its
+instances again to halve its share. The gain spread (up to 1.61 times nominal) is left for a pump
+trim, and the open duty is the corrector's to remove.
 
 ## Bench
 
