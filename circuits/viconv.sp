@@ -114,7 +114,7 @@ Rz vz vzf {20k*rscale} ; with cz the same 0.4 MHz pole as the bias filter, at ha
 Cz vzf vss {20p*cscale} ; half of cf saves area with no rise in the converter's share of the jitter
 
 * ring bias
-Ndn1 vn vn vss vss nmos_rvt l=20n nfin=64 ; 27 units of 64 fins, 4.8 times the ring's starving device together, carry the converter's current at the ring's current density, and their mean offset sets every starving current
+Ndn1 vn vn vss vss nmos_rvt l=20n nfin=64 ; 27 units of 64 fins, 4.8 times a stage's starving devices in all, carry the converter's current at the ring's current density, and their mean offset sets every starving current
 Ndn2 vn vn vss vss nmos_rvt l=20n nfin=64
 Ndn3 vn vn vss vss nmos_rvt l=20n nfin=64
 Ndn4 vn vn vss vss nmos_rvt l=20n nfin=64
@@ -159,7 +159,7 @@ Nvc15 vp vn vss vss nmos_rvt l=20n nfin=32
 Nvc16 vp vn vss vss nmos_rvt l=20n nfin=32
 Nvc17 vp vn vss vss nmos_rvt l=20n nfin=32
 Nvc18 vp vn vss vss nmos_rvt l=20n nfin=32
-Ndp1 vp vp vdd vdd pmos_rvt l=20n nfin=32 ; matches nvc, and the ring's nine 40-fin pmos units a stage copy it 0.625 times in all, the current that its nmos units draw
+Ndp1 vp vp vdd vdd pmos_rvt l=20n nfin=32 ; matches nvc, and each stage's nine 40-fin pmos units copy it 0.625 times, the current that its nmos units draw
 Ndp2 vp vp vdd vdd pmos_rvt l=20n nfin=32
 Ndp3 vp vp vdd vdd pmos_rvt l=20n nfin=32
 Ndp4 vp vp vdd vdd pmos_rvt l=20n nfin=32

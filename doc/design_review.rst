@@ -247,9 +247,10 @@ rings that stop. The status column gives what this tree has built and run.
      - high
      - The follower's input pair and load under the unit rule, coverage that keeps band 0's lock
        at ff and band 7's at ss three sigma inside the window, and a trim from a measured slope.
-     - Not built in this tree. The follower is still a single-device pair and load, and the
-       controller still trims nothing. A rework with eight units a device was run and not kept
-       (see the note on output duty under mismatch). The duty bench prints the final count's
+     - Partly built. The follower's pair and load are four units a device, with the R1 source
+       and copy, the bias core, the I_R2 base mirror and the vn and vp diodes also in units, and
+       the duty bench at tt leaves one of 30 seeds unserved (see the note on output duty under
+       mismatch). The controller still trims nothing. The duty bench prints the final count's
        least margin to its band's bounds and the least and greatest Kvco/N at lock against
        nominal, as rows that stand in the pending list.
    * - 16
