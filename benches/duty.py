@@ -7,7 +7,7 @@ import oscillator
 from spice import _FATAL, ROOT, SimulationError, bench, cpu_seconds, environment, lines, node_voltages, preamble, wave
 
 from measure.clock import cycle_duties, whole_cycles
-from measure.corrector import end_drift, trim_for
+from measure.corrector import end_drift, trim_for, trim_steps
 from measure.settle import NotSettled, settling_time
 from measure.mismatch import devices, draw, parameters, spread, with_offsets
 from measure.search import REFERENCE_HZ, WINDOW_CYCLES, count_bounds, count_margin, search, window_count
@@ -363,18 +363,32 @@ def tune(env, bench_state, entries, name):
 def corrected(env, bench_state, entries):
     """Duty of every locked entry with the corrector settled, from a start near its settled state."""
     half = env["vdd"] / 2
-    seconds = []
     for entry in entries:
-        vc, result = entry["lock"]
-        step = (50.0 - result["duty"]) / TRIM_SENSITIVITY
-        step = np.sign(step or 1.0) * min(max(abs(step), TRIM_STEP[0]), TRIM_STEP[1])
-        entry["trims"] = [(half, result["duty"]), (half + step, None)]
-        seconds.append((entry["band"], vc, entry["offsets"], stop(TUNE_SLOWEST * entry["target"]), half + step))
-    for entry, result in zip(entries, simulate(env, bench_state, seconds, "trim")):
-        if result["duty"] is None:
-            raise SimulationError(f"trim: the ring ran under two cycles at trim {entry['trims'][1][0]:.4f} V")
-        entry["trims"][1] = (entry["trims"][1][0], result["duty"])
-        entry["start"] = min(max(trim_for(*entry["trims"], 50.0), 0.0), env["vdd"])
+        entry["steps"] = trim_steps(entry["lock"][1]["duty"], TRIM_SENSITIVITY, *TRIM_STEP)
+
+    # second short run
+    # With the loop open, a forced trim near either end can hold mux at a rail and lose pulses of
+    # out, which the closed loop never reaches. Such a point runs again at half the step, down to
+    # the least step, and fails only when that also loses pulses.
+    waiting = list(entries)
+    for attempt in range(max(len(entry["steps"]) for entry in entries)):
+        seconds = [(entry["band"], entry["lock"][0], entry["offsets"], stop(TUNE_SLOWEST * entry["target"]),
+                    half + entry["steps"][attempt]) for entry in waiting]
+        results = simulate(env, bench_state, seconds, f"trim_retry{attempt}" if attempt else "trim")
+        lost = []
+        for entry, result in zip(waiting, results):
+            trim = half + entry["steps"][attempt]
+            if result["duty"] is not None:
+                entry["trims"] = [(half, entry["lock"][1]["duty"]), (trim, result["duty"])]
+                entry["start"] = min(max(trim_for(*entry["trims"], 50.0), 0.0), env["vdd"])
+            elif attempt + 1 < len(entry["steps"]):
+                lost.append(entry)
+            else:
+                raise SimulationError(f"trim: the ring ran under two cycles at every trim down to {trim:.4f} V")
+        bench_state["trim_retries"] += len(lost)
+        waiting = lost
+        if not waiting:
+            break
 
     waiting = list(entries)
     for length in CORRECTOR_RUNS:
@@ -433,7 +447,7 @@ def main():
     names = parameters(keys)
     netlist = env["folder"] / "cells_offsets.spice"
     netlist.write_text(with_offsets(text, names))
-    bench_state = {"names": names, "netlist": netlist, "data": {}, "retries": 0, "guided": 0}
+    bench_state = {"names": names, "netlist": netlist, "data": {}, "retries": 0, "guided": 0, "trim_retries": 0}
 
     # search and tuning of the nominal circuit and every seed
     cases = [{"seed": None, "offsets": {}, "search": {}}]
@@ -534,6 +548,7 @@ def main():
         print(f"duty_min_pct = {min(every):.3f}")
         print(f"duty_max_pct = {max(every):.3f}")
         settling(env, bench_state, nominal, served)
+        print(f"trim_retries = {bench_state['trim_retries']}")
     print(f"start_retries = {bench_state['retries']}")
     print(f"guided_points = {bench_state['guided']}")
     print(f"cpu_s = {cpu_seconds():.1f}")

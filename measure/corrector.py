@@ -14,6 +14,27 @@ def trim_for(first, second, target):
     return trim1 + (target - duty1) * (trim2 - trim1) / (duty2 - duty1)
 
 
+def trim_steps(duty, sensitivity, least, most):
+    """Steps from the reset trim for a point's second short run, to be tried in order.
+
+    The first is the step that the sensitivity (duty per volt) puts at 50%, held between least and
+    most in size. Each later one halves it, and the last is the least.
+    """
+    duty, sensitivity = number(duty, "duty"), number(sensitivity, "sensitivity")
+    least, most = number(least, "least"), number(most, "most")
+    if sensitivity == 0:
+        raise ValueError("sensitivity: zero, so no step moves the duty")
+    if not 0 < least <= most:
+        raise ValueError(f"clamp: need 0 < least <= most, got {least:.4g} and {most:.4g}")
+    step = (50.0 - duty) / sensitivity
+    sign = 1.0 if step >= 0 else -1.0
+    size = min(max(abs(step), least), most)
+    sizes = [size]
+    while sizes[-1] > least:
+        sizes.append(max(sizes[-1] / 2, least))
+    return [sign * size for size in sizes]
+
+
 def end_drift(times, duties, span):
     """Duty of the last span of a run and its move from the span before, from per-cycle duties.
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.corrector import end_drift, trim_for
+from measure.corrector import end_drift, trim_for, trim_steps
 
 
 def test_trim_for_a_known_line_in_both_orders():
@@ -18,6 +18,33 @@ def test_trim_for_rejects_bad_points():
         trim_for((0.35, 52.5), (0.39, 52.5), 50.0)
     with pytest.raises(ValueError, match="not a number"):
         trim_for((0.35, None), (0.39, 47.5), 50.0)
+
+
+def test_trim_steps_halve_down_to_the_least():
+    # 37.5% at -125%/V asks for -0.1 V, the most allowed
+    assert trim_steps(37.5, -125.0, 0.02, 0.1) == pytest.approx([-0.1, -0.05, -0.025, -0.02])
+    # 55% asks for +0.04 V
+    assert trim_steps(55.0, -125.0, 0.02, 0.1) == pytest.approx([0.04, 0.02])
+    # a huge error is clamped, a small one starts at the least
+    assert trim_steps(99.0, -125.0, 0.02, 0.1)[0] == pytest.approx(0.1)
+    assert trim_steps(49.9, -125.0, 0.02, 0.1) == pytest.approx([-0.02])
+    assert trim_steps(50.1, -125.0, 0.02, 0.1) == pytest.approx([0.02])
+
+
+def test_trim_steps_follow_the_sign_of_the_sensitivity():
+    assert trim_steps(45.0, 125.0, 0.02, 0.1) == pytest.approx([0.04, 0.02])
+    assert trim_steps(45.0, -125.0, 0.02, 0.1) == pytest.approx([-0.04, -0.02])
+
+
+def test_trim_steps_reject_bad_input():
+    with pytest.raises(ValueError, match="not a number"):
+        trim_steps(None, -125.0, 0.02, 0.1)
+    with pytest.raises(ValueError, match="zero"):
+        trim_steps(40.0, 0.0, 0.02, 0.1)
+    with pytest.raises(ValueError, match="least <= most"):
+        trim_steps(40.0, -125.0, 0.1, 0.02)
+    with pytest.raises(ValueError, match="least <= most"):
+        trim_steps(40.0, -125.0, 0.0, 0.1)
 
 
 def ramp(slope, cycles=40, period=0.25e-9, start=50.0):
