@@ -241,8 +241,11 @@ def guided_point(env, bench_state, index, point, name):
                                    lines(".nodeset", voltages))
         if voltages is None:
             raise SimulationError(f"{name}: point {index} failed from every start, and its offsets scaled by {scale:g} do not solve")
+    # with en high the operating point rests trim at a rail, and this .ic comes after the deck's
+    # own, so trim and the average are set here again to the point's start
     kicked = dict(voltages)
-    kicked.update({"xvco.ring1": 0.1 * env["vdd"], "xvco.ring2": 0.9 * env["vdd"]})
+    kicked.update({"xvco.ring1": 0.1 * env["vdd"], "xvco.ring2": 0.9 * env["vdd"],
+                   "xvco.xbuf.trim": trim, "xvco.xbuf.average": env["vdd"] / 2})
     guided = f"{name}_guided{index}"
     if run_points(env, bench_state, [(index, point)], guided, None, lines(".ic", kicked), uic=True):
         raise SimulationError(f"{name}: point {index} failed from every start and from its own operating point")
