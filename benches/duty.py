@@ -89,7 +89,7 @@ MARK = "point_start"
 SOLUTION_FAILED = re.compile(r"solution failed|\bnan\b", re.IGNORECASE)
 
 
-def deck(env, bench_state, points, name, start, extra=(), operating_point=False, uic=False):
+def deck(env, bench_state, points, name, start, extra=(), operating_point=False):
     """The oscillator with its real loads, run once for each numbered (band, vc, offsets) point.
 
     Every device's delvtrand is a deck parameter, set for each point by alterparam before reset.
@@ -130,20 +130,20 @@ def deck(env, bench_state, points, name, start, extra=(), operating_point=False,
             "reset",
         ]
         lines += ["op", "print all"] if operating_point else [
-            f"tran {STEP} {stop:.6e} 0 {STEP}" + (" uic" if uic else ""),
+            f"tran {STEP} {stop:.6e} 0 {STEP}",
             f"wrdata {name}_{index}.data v(out) v(xvco.xbuf.trim)",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_points(env, bench_state, points, name, start, extra=(), uic=False):
+def run_points(env, bench_state, points, name, start, extra=()):
     """Run a deck of numbered points; return the numbers of the points that failed."""
     folder = env["folder"]
     for index, _ in points:
         (folder / f"{name}_{index}.data").unlink(missing_ok=True)
     path = folder / f"{name}.sp"
-    path.write_text(deck(env, bench_state, points, name, start, extra, uic=uic))
+    path.write_text(deck(env, bench_state, points, name, start, extra))
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(text)
@@ -223,7 +223,7 @@ def guided_point(env, bench_state, index, point, name):
     of the offsets that solves on its own is found first, and the offsets are then raised from it
     to the seed's own, each step's node voltages guiding Newton (.nodeset) at the next. The
     transient then starts from the seed's own operating point with the ring kicked as in every
-    other run (.ic with uic). The .nodeset only sets Newton's first guess.
+    other run (.ic on every node). The .nodeset only sets Newton's first guess.
     """
     band, vc, offsets, stop, trim = point
 
@@ -241,13 +241,15 @@ def guided_point(env, bench_state, index, point, name):
                                    lines(".nodeset", voltages))
         if voltages is None:
             raise SimulationError(f"{name}: point {index} failed from every start, and its offsets scaled by {scale:g} do not solve")
-    # with en high the operating point rests trim at a rail, and this .ic comes after the deck's
-    # own, so trim and the average are set here again to the point's start
+    # With en high the operating point rests trim at a rail, and this .ic comes after the deck's
+    # own, so trim and the average are set here again to the point's start. A start under uic
+    # from these voltages failed at ff, so the transient solves its own operating point with
+    # every node held at them.
     kicked = dict(voltages)
     kicked.update({"xvco.ring1": 0.1 * env["vdd"], "xvco.ring2": 0.9 * env["vdd"],
                    "xvco.xbuf.trim": trim, "xvco.xbuf.average": env["vdd"] / 2})
     guided = f"{name}_guided{index}"
-    if run_points(env, bench_state, [(index, point)], guided, None, lines(".ic", kicked), uic=True):
+    if run_points(env, bench_state, [(index, point)], guided, None, lines(".ic", kicked)):
         raise SimulationError(f"{name}: point {index} failed from every start and from its own operating point")
     return env["folder"] / guided
 
