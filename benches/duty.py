@@ -44,8 +44,9 @@ STEP = "2p"
 # The integrator starts at the trim that two short runs put at 50% and runs for the first length;
 # a point that still moves by more than DRIFT_LIMIT between the last two spans runs again from the
 # same start for the next length. The trim step of the second short run follows a sensitivity of
-# about -125% per volt (40 to 60% over 0.28 to 0.44 V at the buffer's own bench).
-CORRECTOR_RUNS = (3e-9, 6e-9, 12e-9)
+# about -125% per volt (40 to 60% over 0.28 to 0.44 V at the buffer's own bench). At ss the duty
+# of some points still rings by 0.1 to 0.15% a nanosecond after 12 ns, hence the last length.
+CORRECTOR_RUNS = (3e-9, 6e-9, 12e-9, 24e-9)
 
 # the corrector's settling runs take about 2300 CPU-s a corner, more than all of CI can spend on
 # this bench, so they run only with ADASLOPE_DUTY_SETTLED=1 (make duty-settled); without it the
