@@ -7,7 +7,7 @@ import oscillator
 from spice import _FATAL, ROOT, SimulationError, bench, cpu_seconds, environment, lines, node_voltages, preamble, wave
 
 from measure.clock import cycle_duties, whole_cycles
-from measure.corrector import end_drift, trim_for
+from measure.corrector import end_drift, trim_for, trim_steps
 from measure.settle import NotSettled, settling_time
 from measure.mismatch import devices, draw, parameters, spread, with_offsets
 from measure.search import REFERENCE_HZ, WINDOW_CYCLES, count_bounds, count_margin, search, window_count
@@ -44,8 +44,9 @@ STEP = "2p"
 # The integrator starts at the trim that two short runs put at 50% and runs for the first length;
 # a point that still moves by more than DRIFT_LIMIT between the last two spans runs again from the
 # same start for the next length. The trim step of the second short run follows a sensitivity of
-# about -125% per volt (40 to 60% over 0.28 to 0.44 V at the buffer's own bench).
-CORRECTOR_RUNS = (3e-9, 6e-9, 12e-9)
+# about -125% per volt (40 to 60% over 0.28 to 0.44 V at the buffer's own bench). At ss the duty
+# of some points still rings by 0.1 to 0.15% a nanosecond after 12 ns, hence the last length.
+CORRECTOR_RUNS = (3e-9, 6e-9, 12e-9, 24e-9)
 
 # the corrector's settling runs take about 2300 CPU-s a corner, more than all of CI can spend on
 # this bench, so they run only with ADASLOPE_DUTY_SETTLED=1 (make duty-settled); without it the
@@ -89,7 +90,7 @@ MARK = "point_start"
 SOLUTION_FAILED = re.compile(r"solution failed|\bnan\b", re.IGNORECASE)
 
 
-def deck(env, bench_state, points, name, start, extra=(), operating_point=False, uic=False):
+def deck(env, bench_state, points, name, start, extra=(), operating_point=False):
     """The oscillator with its real loads, run once for each numbered (band, vc, offsets) point.
 
     Every device's delvtrand is a deck parameter, set for each point by alterparam before reset.
@@ -130,20 +131,20 @@ def deck(env, bench_state, points, name, start, extra=(), operating_point=False,
             "reset",
         ]
         lines += ["op", "print all"] if operating_point else [
-            f"tran {STEP} {stop:.6e} 0 {STEP}" + (" uic" if uic else ""),
+            f"tran {STEP} {stop:.6e} 0 {STEP}",
             f"wrdata {name}_{index}.data v(out) v(xvco.xbuf.trim)",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_points(env, bench_state, points, name, start, extra=(), uic=False):
+def run_points(env, bench_state, points, name, start, extra=()):
     """Run a deck of numbered points; return the numbers of the points that failed."""
     folder = env["folder"]
     for index, _ in points:
         (folder / f"{name}_{index}.data").unlink(missing_ok=True)
     path = folder / f"{name}.sp"
-    path.write_text(deck(env, bench_state, points, name, start, extra, uic=uic))
+    path.write_text(deck(env, bench_state, points, name, start, extra))
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(text)
@@ -223,7 +224,7 @@ def guided_point(env, bench_state, index, point, name):
     of the offsets that solves on its own is found first, and the offsets are then raised from it
     to the seed's own, each step's node voltages guiding Newton (.nodeset) at the next. The
     transient then starts from the seed's own operating point with the ring kicked as in every
-    other run (.ic with uic). The .nodeset only sets Newton's first guess.
+    other run (.ic on every node). The .nodeset only sets Newton's first guess.
     """
     band, vc, offsets, stop, trim = point
 
@@ -241,10 +242,15 @@ def guided_point(env, bench_state, index, point, name):
                                    lines(".nodeset", voltages))
         if voltages is None:
             raise SimulationError(f"{name}: point {index} failed from every start, and its offsets scaled by {scale:g} do not solve")
+    # With en high the operating point rests trim at a rail, and this .ic comes after the deck's
+    # own, so trim and the average are set here again to the point's start. A start under uic
+    # from these voltages failed at ff, so the transient solves its own operating point with
+    # every node held at them.
     kicked = dict(voltages)
-    kicked.update({"xvco.ring1": 0.1 * env["vdd"], "xvco.ring2": 0.9 * env["vdd"]})
+    kicked.update({"xvco.ring1": 0.1 * env["vdd"], "xvco.ring2": 0.9 * env["vdd"],
+                   "xvco.xbuf.trim": trim, "xvco.xbuf.average": env["vdd"] / 2})
     guided = f"{name}_guided{index}"
-    if run_points(env, bench_state, [(index, point)], guided, None, lines(".ic", kicked), uic=True):
+    if run_points(env, bench_state, [(index, point)], guided, None, lines(".ic", kicked)):
         raise SimulationError(f"{name}: point {index} failed from every start and from its own operating point")
     return env["folder"] / guided
 
@@ -363,18 +369,32 @@ def tune(env, bench_state, entries, name):
 def corrected(env, bench_state, entries):
     """Duty of every locked entry with the corrector settled, from a start near its settled state."""
     half = env["vdd"] / 2
-    seconds = []
     for entry in entries:
-        vc, result = entry["lock"]
-        step = (50.0 - result["duty"]) / TRIM_SENSITIVITY
-        step = np.sign(step or 1.0) * min(max(abs(step), TRIM_STEP[0]), TRIM_STEP[1])
-        entry["trims"] = [(half, result["duty"]), (half + step, None)]
-        seconds.append((entry["band"], vc, entry["offsets"], stop(TUNE_SLOWEST * entry["target"]), half + step))
-    for entry, result in zip(entries, simulate(env, bench_state, seconds, "trim")):
-        if result["duty"] is None:
-            raise SimulationError(f"trim: the ring ran under two cycles at trim {entry['trims'][1][0]:.4f} V")
-        entry["trims"][1] = (entry["trims"][1][0], result["duty"])
-        entry["start"] = min(max(trim_for(*entry["trims"], 50.0), 0.0), env["vdd"])
+        entry["steps"] = trim_steps(entry["lock"][1]["duty"], TRIM_SENSITIVITY, *TRIM_STEP)
+
+    # second short run
+    # With the loop open, a forced trim near either end can hold mux at a rail and lose pulses of
+    # out, which the closed loop never reaches. Such a point runs again at half the step, down to
+    # the least step, and fails only when that also loses pulses.
+    waiting = list(entries)
+    for attempt in range(max(len(entry["steps"]) for entry in entries)):
+        seconds = [(entry["band"], entry["lock"][0], entry["offsets"], stop(TUNE_SLOWEST * entry["target"]),
+                    half + entry["steps"][attempt]) for entry in waiting]
+        results = simulate(env, bench_state, seconds, f"trim_retry{attempt}" if attempt else "trim")
+        lost = []
+        for entry, result in zip(waiting, results):
+            trim = half + entry["steps"][attempt]
+            if result["duty"] is not None:
+                entry["trims"] = [(half, entry["lock"][1]["duty"]), (trim, result["duty"])]
+                entry["start"] = min(max(trim_for(*entry["trims"], 50.0), 0.0), env["vdd"])
+            elif attempt + 1 < len(entry["steps"]):
+                lost.append(entry)
+            else:
+                raise SimulationError(f"trim: the ring ran under two cycles at every trim down to {trim:.4f} V")
+        bench_state["trim_retries"] += len(lost)
+        waiting = lost
+        if not waiting:
+            break
 
     waiting = list(entries)
     for length in CORRECTOR_RUNS:
@@ -433,7 +453,7 @@ def main():
     names = parameters(keys)
     netlist = env["folder"] / "cells_offsets.spice"
     netlist.write_text(with_offsets(text, names))
-    bench_state = {"names": names, "netlist": netlist, "data": {}, "retries": 0, "guided": 0}
+    bench_state = {"names": names, "netlist": netlist, "data": {}, "retries": 0, "guided": 0, "trim_retries": 0}
 
     # search and tuning of the nominal circuit and every seed
     cases = [{"seed": None, "offsets": {}, "search": {}}]
@@ -534,6 +554,7 @@ def main():
         print(f"duty_min_pct = {min(every):.3f}")
         print(f"duty_max_pct = {max(every):.3f}")
         settling(env, bench_state, nominal, served)
+        print(f"trim_retries = {bench_state['trim_retries']}")
     print(f"start_retries = {bench_state['retries']}")
     print(f"guided_points = {bench_state['guided']}")
     print(f"cpu_s = {cpu_seconds():.1f}")
