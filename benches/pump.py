@@ -2,13 +2,14 @@ from spice import SimulationError, bench, controls, cpu_seconds, environment, pr
 
 from measure.bias import cell_devices, least, margins, printed_values
 
-# every device whose current is copied, and the trim bit that turns a unit on
-COPIED = ["npass", "ncopy", "nref", "nbase", "nunit0", "nunit1", "nunit2",
-          "npbias", "ncopyn", "nnbias", "nsource", "nsink"]
-UNIT_BITS = {"nunit0": 0, "nunit1": 1, "nunit2": 2}
+# every device whose current is copied, and the trim bit that turns a segment on
+SOURCES = ["nsource", "nsourcehalf", "nsourcebit0", "nsourcebit1", "nsourcebit2"]
+SINKS = ["nsink", "nsinkhalf", "nsinkbit0", "nsinkbit1", "nsinkbit2"]
+COPIED = ["npass", "ncopy", "nref", "nfeed", "npbias", "ncopyn", "nnbias"] + SOURCES + SINKS
+UNIT_BITS = {f"{side}bit{bit}": bit for side in ("nsource", "nsink") for bit in range(3)}
 
-# the source and sink with their switches, each judged at the end of the window where it has least room
-OUTPUTS = {"nsource": 0.45, "nupon": 0.45, "nsink": 0.25, "ndnon": 0.25}
+# the source and sink segments with their switches, each judged at the end of the window where it has least room
+OUTPUTS = {**{name: 0.45 for name in SOURCES}, "nupon": 0.45, **{name: 0.25 for name in SINKS}, "ndnon": 0.25}
 
 # the deck names every port's net as the port, and vss is ground
 PORTS = {"up", "upb", "dn", "dnb", "preset", "trim0", "trim1", "trim2", "vc", "vdd"}
@@ -86,6 +87,8 @@ def main():
                 print(f"{name}_{case}_headroom_v = {values['headroom']:.4f}")
                 print(f"{name}_{case}_ua = {1e6 * values['ids']:.3f}")
             for name, end in OUTPUTS.items():
+                if name in UNIT_BITS and not code >> UNIT_BITS[name] & 1:
+                    continue
                 values = point["devices"][name]
                 print(f"{name}_{case}_headroom_v = {values['headroom']:.4f}")
                 if vc == end:
@@ -98,7 +101,7 @@ def main():
         print(f"{name}_headroom_min_v = {least(by_device(output_headroom, name))[1]:.4f}")
     print(f"overdrive_min_v = {least(overdrive)[1]:.4f}")
     print(f"copy_headroom_min_v = {least(copy_headroom)[1]:.4f}")
-    sources = {key: value for key, value in output_headroom.items() if key.split("_")[0] in ("nsource", "nsink")}
+    sources = {key: value for key, value in output_headroom.items() if key.split("_")[0] in SOURCES + SINKS}
     print(f"headroom_min_v = {least(sources)[1]:.4f}")
     print(f"supply_ua = {1e6 * supply:.2f}")
     print(f"cpu_s = {cpu_seconds():.1f}")

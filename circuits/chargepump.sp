@@ -20,34 +20,62 @@ ccomp pgate vdd {10f*cscale} ; dominant pole of the reference loop, no overshoot
 * rrefhigh lifts the pass drain to vdd/2, close to the drain of ncopy, to keep the copy ratio flat over corners
 Npass passdrain pgate vdd vdd pmos_slvt l=80n nfin=2 ; about 6 uA at 0.12 V or more of overdrive, slvt keeps pgate near v(mirror) for a low amplifier offset
 rrefhigh passdrain sense {27.6k*rscale}
-rreflow sense vss {27.6k*rscale} ; sets 60 uA at code 4 through the 1:5, 1:1 and 1:2 mirrors
+rreflow sense vss {27.6k*rscale} ; sets 60 uA at code 4 through the 1:4, 1:1 and 1:2.5 mirrors
 Ncopy nref pgate vdd vdd pmos_slvt l=80n nfin=2 ; copies npass 1:1
-Nref nref nref vss vss nmos_slvt l=400n nfin=5 ; 1.2 uA per fin like every trim unit, 400n for 0.11 V of overdrive at that density, slvt leaves ncopy its headroom
+Nref nref nref vss vss nmos_slvt l=400n nfin=5 ; 1.2 uA per fin like nfeed, 400n for 0.11 V of overdrive at that density, slvt leaves ncopy its headroom
 
-* trim units
-Nbase pbias nref vss vss nmos_slvt l=400n nfin=17 ; 68% of the reset current
-Nunit0 unit0 nref vss vss nmos_slvt l=400n nfin=2 ; 8% step
-Nunit1 unit1 nref vss vss nmos_slvt l=400n nfin=4 ; 16% step
-Nunit2 unit2 nref vss vss nmos_slvt l=400n nfin=8 ; 32% step
-Ntrim0 pbias trim0 unit0 vss nmos_slvt l=20n nfin=2 ; slvt because pbias sits near 0.3 V, one fin per unit fin
-Ntrim1 pbias trim1 unit1 vss nmos_slvt l=20n nfin=4 ; one fin per unit fin
-Ntrim2 pbias trim2 unit2 vss nmos_slvt l=20n nfin=8 ; one fin per unit fin
+* pump master feed
+Nfeed pbias nref vss vss nmos_slvt l=400n nfin=20 ; 24 uA at every code, 1.2 uA per fin like nref
+
+* trim inverters
+Ntriminvp0 trimb0 trim0 vdd vdd pmos_rvt l=20n nfin=2 ; static input
+Ntriminvn0 trimb0 trim0 vss vss nmos_rvt l=20n nfin=2 ; static input
+Ntriminvp1 trimb1 trim1 vdd vdd pmos_rvt l=20n nfin=2 ; static input
+Ntriminvn1 trimb1 trim1 vss vss nmos_rvt l=20n nfin=2 ; static input
+Ntriminvp2 trimb2 trim2 vdd vdd pmos_rvt l=20n nfin=2 ; static input
+Ntriminvn2 trimb2 trim2 vss vss nmos_rvt l=20n nfin=2 ; static input
 
 * pump bias
 * the replica switches give ncopyn and nnbias the drains of nsource and nsink at vc = v(nbias), where up and down then match
-Npbias pbias pbias vdd vdd pmos_slvt l=24n nfin=4 ; master of nsource, 1:2, 4 uA per fin at code 0 for 0.1 V of overdrive cold
-Ncopyn preplica pbias vdd vdd pmos_slvt l=24n nfin=4 ; same as nsource, hands the trimmed current to the nmos side
-Npreplica nbias vss preplica vdd pmos_rvt l=20n nfin=32 ; half of nupon at half its current
-Nnbias nreplica nbias vss vss nmos_slvt l=20n nfin=2 ; master of nsink, 1:2, 8 uA per fin at code 0 for 0.1 V of overdrive
-Nnreplica nbias vdd nreplica vss nmos_rvt l=20n nfin=16 ; half of ndnon at half its current
+Npbias pbias pbias vdd vdd pmos_slvt l=28n nfin=5 ; master of the source segments, 4.8 uA per fin for 0.1 V of overdrive cold
+Ncopyn preplica pbias vdd vdd pmos_slvt l=28n nfin=5 ; same as npbias, hands the fixed current to the nmos side
+Npreplica nbias vss preplica vdd pmos_rvt l=20n nfin=28 ; 0.4 of nupon at 0.4 of its code 4 current
+Nnbias nreplica nbias vss vss nmos_slvt l=70n nfin=5 ; master of the sink segments, 4.8 uA per fin for 0.1 V of overdrive cold
+Nnreplica nbias vdd nreplica vss nmos_rvt l=20n nfin=14 ; 0.4 of ndnon at 0.4 of its code 4 current
 
-* sources and steering
-Nsource psource pbias vdd vdd pmos_slvt l=24n nfin=8 ; 60 uA at code 4, twice npbias so the filter impedance and its noise can be low, 24n sets 0.1 V of overdrive at code 0 with the least vdsat at code 7
-Nsink nsink nbias vss vss nmos_slvt l=20n nfin=4 ; 60 uA at code 4, twice nnbias, 20n for the least vdsat at code 7
-Nupon vc upb psource vdd pmos_rvt l=20n nfin=64 ; about 15 mV drop at code 7, because nsource needs about 0.2 V of the 0.215 V left at vc = 0.45 V
-Nupoff dump up psource vdd pmos_rvt l=20n nfin=64 ; matches nupon
-Ndnon vc dn nsink vss nmos_rvt l=20n nfin=32 ; under 20 mV at code 7
-Ndnoff dump dnb nsink vss nmos_rvt l=20n nfin=32 ; matches ndnon
+* source segments
+* the trim switches each segment at its gate, so every segment runs at the master's current density at every code.
+* one fin is 8% of the reset current, and the odd 4% of every code comes from one fin of about twice the length
+Nsource psource pbias vdd vdd pmos_slvt l=28n nfin=8 ; 64%, with nsourcehalf the 68% of code 0
+Nsourcehalf psource pbias vdd vdd pmos_slvt l=70n nfin=1 ; 4%, half the current of a 28n fin at the same overdrive
+Nsourcebit0 psource sourcegate0 vdd vdd pmos_slvt l=28n nfin=1 ; 8% step
+Nsourcebit1 psource sourcegate1 vdd vdd pmos_slvt l=28n nfin=2 ; 16% step
+Nsourcebit2 psource sourcegate2 vdd vdd pmos_slvt l=28n nfin=4 ; 32% step
+Nsourcepass0 sourcegate0 trimb0 pbias vdd pmos_lvt l=20n nfin=2 ; pmos so that the pump hold's vdd on pbias also reaches the segment
+Nsourcepass1 sourcegate1 trimb1 pbias vdd pmos_lvt l=20n nfin=2 ; as nsourcepass0
+Nsourcepass2 sourcegate2 trimb2 pbias vdd pmos_lvt l=20n nfin=2 ; as nsourcepass0
+Nsourceoff0 sourcegate0 trim0 vdd vdd pmos_rvt l=20n nfin=2 ; static
+Nsourceoff1 sourcegate1 trim1 vdd vdd pmos_rvt l=20n nfin=2 ; static
+Nsourceoff2 sourcegate2 trim2 vdd vdd pmos_rvt l=20n nfin=2 ; static
+
+* sink segments
+Nsink nsink nbias vss vss nmos_slvt l=70n nfin=8 ; 64%, with nsinkhalf the 68% of code 0
+Nsinkhalf nsink nbias vss vss nmos_slvt l=160n nfin=1 ; 4%, half the current of a 70n fin at the same overdrive
+Nsinkbit0 nsink sinkgate0 vss vss nmos_slvt l=70n nfin=1 ; 8% step
+Nsinkbit1 nsink sinkgate1 vss vss nmos_slvt l=70n nfin=2 ; 16% step
+Nsinkbit2 nsink sinkgate2 vss vss nmos_slvt l=70n nfin=4 ; 32% step
+Nsinkpass0 sinkgate0 trim0 nbias vss nmos_lvt l=20n nfin=2 ; nmos so that the pump hold's vss on nbias also reaches the segment
+Nsinkpass1 sinkgate1 trim1 nbias vss nmos_lvt l=20n nfin=2 ; as nsinkpass0
+Nsinkpass2 sinkgate2 trim2 nbias vss nmos_lvt l=20n nfin=2 ; as nsinkpass0
+Nsinkoff0 sinkgate0 trimb0 vss vss nmos_rvt l=20n nfin=2 ; static
+Nsinkoff1 sinkgate1 trimb1 vss vss nmos_rvt l=20n nfin=2 ; static
+Nsinkoff2 sinkgate2 trimb2 vss vss nmos_rvt l=20n nfin=2 ; static
+
+* steering
+Nupon vc upb psource vdd pmos_rvt l=20n nfin=70 ; about 14 mV drop at code 7, because nsource needs all but that of the 0.215 V left at vc = 0.45 V
+Nupoff dump up psource vdd pmos_rvt l=20n nfin=70 ; matches nupon
+Ndnon vc dn nsink vss nmos_rvt l=20n nfin=35 ; under 20 mV at code 7
+Ndnoff dump dnb nsink vss nmos_rvt l=20n nfin=35 ; matches ndnon
 
 * dump node at mid-supply
 rdumphigh vdd dump {5k*rscale} ; 2.5 kohm Thevenin keeps dump near mid-supply with only one side steered into it
@@ -65,7 +93,7 @@ rpresetlow vc presetlow {250*rscale}
 * pump hold
 * the pfd keeps steering while preset ties vc, and 60 uA through the tie moved vc by 11 mV at ss,
 * so both mirror gates are pulled off for as long as preset is asserted
-Npumpholdp pbias presetb vdd vdd pmos_rvt l=20n nfin=8 ; outruns the trim units' 50 uA at ff with under 0.1 V, so the slvt nsource leaks little at 125 C
+Npumpholdp pbias presetb vdd vdd pmos_rvt l=20n nfin=8 ; outruns nfeed's 31 uA at ff with under 0.1 V, so the slvt source segments leak little at 125 C
 Npumpholdn nbias preset vss vss nmos_rvt l=20n nfin=4 ; outruns the replica current into nbias
 
 * wire loads
@@ -77,9 +105,15 @@ cw_sense sense vss {0.15f*cscale*wire}
 cw_passdrain passdrain vss {0.15f*cscale*wire}
 cw_pgate pgate vss {0.15f*cscale*wire}
 cw_nref nref vss {0.15f*cscale*wire}
-cw_unit0 unit0 vss {0.15f*cscale*wire}
-cw_unit1 unit1 vss {0.15f*cscale*wire}
-cw_unit2 unit2 vss {0.15f*cscale*wire}
+cw_trimb0 trimb0 vss {0.15f*cscale*wire}
+cw_trimb1 trimb1 vss {0.15f*cscale*wire}
+cw_trimb2 trimb2 vss {0.15f*cscale*wire}
+cw_sourcegate0 sourcegate0 vss {0.15f*cscale*wire}
+cw_sourcegate1 sourcegate1 vss {0.15f*cscale*wire}
+cw_sourcegate2 sourcegate2 vss {0.15f*cscale*wire}
+cw_sinkgate0 sinkgate0 vss {0.15f*cscale*wire}
+cw_sinkgate1 sinkgate1 vss {0.15f*cscale*wire}
+cw_sinkgate2 sinkgate2 vss {0.15f*cscale*wire}
 cw_pbias pbias vss {0.15f*cscale*wire}
 cw_nbias nbias vss {0.15f*cscale*wire}
 cw_preplica preplica vss {0.15f*cscale*wire}
