@@ -39,9 +39,9 @@ Ntriminvn2 trimb2 trim2 vss vss nmos_rvt l=20n nfin=2 ; static input
 * the replica switches give ncopyn and nnbias the drains of nsource and nsink at vc = v(nbias), where up and down then match
 Npbias pbias pbias vdd vdd pmos_slvt l=28n nfin=5 ; master of the source segments, 4.8 uA per fin for 0.1 V of overdrive cold
 Ncopyn preplica pbias vdd vdd pmos_slvt l=28n nfin=5 ; same as npbias, hands the fixed current to the nmos side
-Npreplica nbias vss preplica vdd pmos_rvt l=20n nfin=28 ; 0.4 of nupon at 0.4 of its code 4 current
+Npreplica nbias vss preplica vdd pmos_slvt l=20n nfin=30 ; 0.4 of nupon at 0.4 of its code 4 current
 Nnbias nreplica nbias vss vss nmos_slvt l=70n nfin=5 ; master of the sink segments, 4.8 uA per fin for 0.1 V of overdrive cold
-Nnreplica nbias vdd nreplica vss nmos_rvt l=20n nfin=14 ; 0.4 of ndnon at 0.4 of its code 4 current
+Nnreplica nbias vdd nreplica vss nmos_slvt l=20n nfin=18 ; 0.4 of ndnon at 0.4 of its code 4 current
 
 * source segments
 * the trim switches each segment at its gate, so every segment runs at the master's current density at every code.
@@ -72,10 +72,10 @@ Nsinkoff1 sinkgate1 trimb1 vss vss nmos_rvt l=20n nfin=2 ; static
 Nsinkoff2 sinkgate2 trimb2 vss vss nmos_rvt l=20n nfin=2 ; static
 
 * steering
-Nupon vc upb psource vdd pmos_rvt l=20n nfin=70 ; about 14 mV drop at code 7, because nsource needs all but that of the 0.215 V left at vc = 0.45 V
-Nupoff dump up psource vdd pmos_rvt l=20n nfin=70 ; matches nupon
-Ndnon vc dn nsink vss nmos_rvt l=20n nfin=35 ; under 20 mV at code 7
-Ndnoff dump dnb nsink vss nmos_rvt l=20n nfin=35 ; matches ndnon
+Nupon vc upb psource vdd pmos_slvt l=20n nfin=75 ; 11 mV drop at code 7 and ss, slvt because the source needs all but that of the 0.215 V left at vc = 0.45 V
+Nupoff dump up psource vdd pmos_slvt l=20n nfin=75 ; matches nupon
+Ndnon vc dn nsink vss nmos_slvt l=20n nfin=45 ; 13 mV drop at code 7 and ss, for the sink's room at vc = 0.25 V
+Ndnoff dump dnb nsink vss nmos_slvt l=20n nfin=45 ; matches ndnon
 
 * dump node at mid-supply
 rdumphigh vdd dump {5k*rscale} ; 2.5 kohm Thevenin keeps dump near mid-supply with only one side steered into it
