@@ -45,9 +45,9 @@ Nnreplica nbias vdd nreplica vss nmos_slvt l=20n nfin=18 ; 0.4 of ndnon at 0.4 o
 
 * source segments
 * the trim switches each segment at its gate, so every segment runs at the master's current density at every code.
-* one fin is 8% of the reset current, and the odd 4% of every code comes from one fin of about twice the length
-Nsource psource pbias vdd vdd pmos_slvt l=28n nfin=8 ; 64%, with nsourcehalf the 68% of code 0
-Nsourcehalf psource pbias vdd vdd pmos_slvt l=70n nfin=1 ; 4%, half the current of a 28n fin at the same overdrive
+* one fin is 8% of the reset current, and the odd 4% of every code comes from one longer fin
+Nsource psource pbias vdd vdd pmos_slvt l=28n nfin=8 ; 64%, 28n is the shortest channel with 0.1 V of overdrive cold at 4.8 uA per fin
+Nsourcehalf psource pbias vdd vdd pmos_slvt l=70n nfin=1 ; 4%, half the current of a 28n fin within 2% over corners
 Nsourcebit0 psource sourcegate0 vdd vdd pmos_slvt l=28n nfin=1 ; 8% step
 Nsourcebit1 psource sourcegate1 vdd vdd pmos_slvt l=28n nfin=2 ; 16% step
 Nsourcebit2 psource sourcegate2 vdd vdd pmos_slvt l=28n nfin=4 ; 32% step
@@ -59,8 +59,8 @@ Nsourceoff1 sourcegate1 trim1 vdd vdd pmos_rvt l=20n nfin=2 ; static
 Nsourceoff2 sourcegate2 trim2 vdd vdd pmos_rvt l=20n nfin=2 ; static
 
 * sink segments
-Nsink nsink nbias vss vss nmos_slvt l=70n nfin=8 ; 64%, with nsinkhalf the 68% of code 0
-Nsinkhalf nsink nbias vss vss nmos_slvt l=160n nfin=1 ; 4%, half the current of a 70n fin at the same overdrive
+Nsink nsink nbias vss vss nmos_slvt l=70n nfin=8 ; 64%, 70n is the shortest channel with 0.1 V of overdrive cold at 4.8 uA per fin
+Nsinkhalf nsink nbias vss vss nmos_slvt l=160n nfin=1 ; 4%, half the current of a 70n fin within 4% over corners
 Nsinkbit0 nsink sinkgate0 vss vss nmos_slvt l=70n nfin=1 ; 8% step
 Nsinkbit1 nsink sinkgate1 vss vss nmos_slvt l=70n nfin=2 ; 16% step
 Nsinkbit2 nsink sinkgate2 vss vss nmos_slvt l=70n nfin=4 ; 32% step
