@@ -51,12 +51,12 @@ Nsourcehalf psource pbias vdd vdd pmos_slvt l=70n nfin=1 ; 4%, half the current 
 Nsourcebit0 psource sourcegate0 vdd vdd pmos_slvt l=28n nfin=1 ; 8% step
 Nsourcebit1 psource sourcegate1 vdd vdd pmos_slvt l=28n nfin=2 ; 16% step
 Nsourcebit2 psource sourcegate2 vdd vdd pmos_slvt l=28n nfin=4 ; 32% step
-Nsourcepass0 sourcegate0 trimb0 pbias vdd pmos_lvt l=20n nfin=2 ; pmos so that the pump hold's vdd on pbias also reaches the segment
-Nsourcepass1 sourcegate1 trimb1 pbias vdd pmos_lvt l=20n nfin=2 ; as nsourcepass0
-Nsourcepass2 sourcegate2 trimb2 pbias vdd pmos_lvt l=20n nfin=2 ; as nsourcepass0
-Nsourceoff0 sourcegate0 trim0 vdd vdd pmos_rvt l=20n nfin=2 ; static
-Nsourceoff1 sourcegate1 trim1 vdd vdd pmos_rvt l=20n nfin=2 ; static
-Nsourceoff2 sourcegate2 trim2 vdd vdd pmos_rvt l=20n nfin=2 ; static
+Nupgate0 sourcegate0 trimb0 pbias vdd pmos_lvt l=20n nfin=2 ; pmos so that the pump hold's vdd on pbias also reaches the segment
+Nupgate1 sourcegate1 trimb1 pbias vdd pmos_lvt l=20n nfin=2 ; as nupgate0
+Nupgate2 sourcegate2 trimb2 pbias vdd pmos_lvt l=20n nfin=2 ; as nupgate0
+Nupgateoff0 sourcegate0 trim0 vdd vdd pmos_rvt l=20n nfin=2 ; static
+Nupgateoff1 sourcegate1 trim1 vdd vdd pmos_rvt l=20n nfin=2 ; static
+Nupgateoff2 sourcegate2 trim2 vdd vdd pmos_rvt l=20n nfin=2 ; static
 
 * sink segments
 Nsink nsink nbias vss vss nmos_slvt l=70n nfin=8 ; 64%, 70n is the shortest channel with 0.1 V of overdrive cold at 4.8 uA per fin
@@ -64,12 +64,12 @@ Nsinkhalf nsink nbias vss vss nmos_slvt l=160n nfin=1 ; 4%, half the current of 
 Nsinkbit0 nsink sinkgate0 vss vss nmos_slvt l=70n nfin=1 ; 8% step
 Nsinkbit1 nsink sinkgate1 vss vss nmos_slvt l=70n nfin=2 ; 16% step
 Nsinkbit2 nsink sinkgate2 vss vss nmos_slvt l=70n nfin=4 ; 32% step
-Nsinkpass0 sinkgate0 trim0 nbias vss nmos_lvt l=20n nfin=2 ; nmos so that the pump hold's vss on nbias also reaches the segment
-Nsinkpass1 sinkgate1 trim1 nbias vss nmos_lvt l=20n nfin=2 ; as nsinkpass0
-Nsinkpass2 sinkgate2 trim2 nbias vss nmos_lvt l=20n nfin=2 ; as nsinkpass0
-Nsinkoff0 sinkgate0 trimb0 vss vss nmos_rvt l=20n nfin=2 ; static
-Nsinkoff1 sinkgate1 trimb1 vss vss nmos_rvt l=20n nfin=2 ; static
-Nsinkoff2 sinkgate2 trimb2 vss vss nmos_rvt l=20n nfin=2 ; static
+Ndngate0 sinkgate0 trim0 nbias vss nmos_lvt l=20n nfin=2 ; nmos so that the pump hold's vss on nbias also reaches the segment
+Ndngate1 sinkgate1 trim1 nbias vss nmos_lvt l=20n nfin=2 ; as ndngate0
+Ndngate2 sinkgate2 trim2 nbias vss nmos_lvt l=20n nfin=2 ; as ndngate0
+Ndngateoff0 sinkgate0 trimb0 vss vss nmos_rvt l=20n nfin=2 ; static
+Ndngateoff1 sinkgate1 trimb1 vss vss nmos_rvt l=20n nfin=2 ; static
+Ndngateoff2 sinkgate2 trimb2 vss vss nmos_rvt l=20n nfin=2 ; static
 
 * steering
 Nupon vc upb psource vdd pmos_slvt l=20n nfin=75 ; 11 mV drop at code 7 and ss, slvt because the source needs all but that of the 0.215 V left at vc = 0.45 V
