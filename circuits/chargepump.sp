@@ -19,8 +19,8 @@ ccomp pgate vdd {10f*cscale} ; dominant pole of the reference loop, no overshoot
 * reference current
 * rrefhigh lifts the pass drain to vdd/2, close to the drain of ncopy, to keep the copy ratio flat over corners
 Npass passdrain pgate vdd vdd pmos_slvt l=80n nfin=2 ; about 6 uA at 0.12 V or more of overdrive, slvt keeps pgate near v(mirror) for a low amplifier offset
-rrefhigh passdrain sense {27.6k*rscale}
-rreflow sense vss {27.6k*rscale} ; sets 60 uA at code 4 through the 1:4, 1:1 and 1:2.5 mirrors
+rrefhigh passdrain sense {29.2k*rscale}
+rreflow sense vss {29.2k*rscale} ; vdd/4 across it sets 6.0 uA, and 60 uA at code 4 through the 1:4, 1:1 and 1:2.5 mirrors
 Ncopy nref pgate vdd vdd pmos_slvt l=80n nfin=2 ; copies npass 1:1
 Nref nref nref vss vss nmos_slvt l=400n nfin=5 ; 1.2 uA per fin like nfeed, 400n for 0.11 V of overdrive at that density, slvt leaves ncopy its headroom
 
@@ -37,8 +37,8 @@ Ntriminvn2 trimb2 trim2 vss vss nmos_rvt l=20n nfin=2 ; static input
 
 * pump bias
 * the replica switches give ncopyn and nnbias the drains of nsource and nsink at vc = v(nbias), where up and down then match
-Npbias pbias pbias vdd vdd pmos_slvt l=28n nfin=5 ; master of the source segments, 4.8 uA per fin for 0.1 V of overdrive cold
-Ncopyn preplica pbias vdd vdd pmos_slvt l=28n nfin=5 ; same as npbias, hands the fixed current to the nmos side
+Npbias pbias pbias vdd vdd pmos_slvt l=30n nfin=5 ; master of the source segments, 4.8 uA per fin, 30n as the segments
+Ncopyn preplica pbias vdd vdd pmos_slvt l=30n nfin=5 ; same as npbias, hands the fixed current to the nmos side
 Npreplica nbias vss preplica vdd pmos_slvt l=20n nfin=30 ; 0.4 of nupon at 0.4 of its code 4 current
 Nnbias nreplica nbias vss vss nmos_slvt l=70n nfin=5 ; master of the sink segments, 4.8 uA per fin for 0.1 V of overdrive cold
 Nnreplica nbias vdd nreplica vss nmos_slvt l=20n nfin=18 ; 0.4 of ndnon at 0.4 of its code 4 current
@@ -46,11 +46,11 @@ Nnreplica nbias vdd nreplica vss nmos_slvt l=20n nfin=18 ; 0.4 of ndnon at 0.4 o
 * source segments
 * the trim switches each segment at its gate, so every segment runs at the master's current density at every code.
 * one fin is 8% of the reset current, and the odd 4% of every code comes from one longer fin
-Nsource psource pbias vdd vdd pmos_slvt l=28n nfin=8 ; 64%, 28n is the shortest channel with 0.1 V of overdrive cold at 4.8 uA per fin
-Nsourcehalf psource pbias vdd vdd pmos_slvt l=70n nfin=1 ; 4%, half the current of a 28n fin within 2% over corners
-Nsourcebit0 psource sourcegate0 vdd vdd pmos_slvt l=28n nfin=1 ; 8% step
-Nsourcebit1 psource sourcegate1 vdd vdd pmos_slvt l=28n nfin=2 ; 16% step
-Nsourcebit2 psource sourcegate2 vdd vdd pmos_slvt l=28n nfin=4 ; 32% step
+Nsource psource pbias vdd vdd pmos_slvt l=30n nfin=8 ; 64%, 30n is the shortest channel with 0.1 V of overdrive at ff at 4.8 uA per fin (28n gave 0.097 V in the half segment)
+Nsourcehalf psource pbias vdd vdd pmos_slvt l=76n nfin=1 ; 4%, 0.47 to 0.49 of the current of a 30n fin over corners, and 0.1 V of overdrive at ff
+Nsourcebit0 psource sourcegate0 vdd vdd pmos_slvt l=30n nfin=1 ; 8% step
+Nsourcebit1 psource sourcegate1 vdd vdd pmos_slvt l=30n nfin=2 ; 16% step
+Nsourcebit2 psource sourcegate2 vdd vdd pmos_slvt l=30n nfin=4 ; 32% step
 Nupgate0 sourcegate0 trimb0 pbias vdd pmos_lvt l=20n nfin=2 ; pmos so that the pump hold's vdd on pbias also reaches the segment
 Nupgate1 sourcegate1 trimb1 pbias vdd pmos_lvt l=20n nfin=2 ; as nupgate0
 Nupgate2 sourcegate2 trimb2 pbias vdd pmos_lvt l=20n nfin=2 ; as nupgate0
@@ -60,7 +60,7 @@ Nupgateoff2 sourcegate2 trim2 vdd vdd pmos_rvt l=20n nfin=2 ; static
 
 * sink segments
 Nsink nsink nbias vss vss nmos_slvt l=70n nfin=8 ; 64%, 70n is the shortest channel with 0.1 V of overdrive cold at 4.8 uA per fin
-Nsinkhalf nsink nbias vss vss nmos_slvt l=160n nfin=1 ; 4%, half the current of a 70n fin within 4% over corners
+Nsinkhalf nsink nbias vss vss nmos_slvt l=160n nfin=1 ; 4%, 0.50 to 0.52 of the current of a 70n fin over corners
 Nsinkbit0 nsink sinkgate0 vss vss nmos_slvt l=70n nfin=1 ; 8% step
 Nsinkbit1 nsink sinkgate1 vss vss nmos_slvt l=70n nfin=2 ; 16% step
 Nsinkbit2 nsink sinkgate2 vss vss nmos_slvt l=70n nfin=4 ; 32% step

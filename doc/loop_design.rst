@@ -84,9 +84,10 @@ Loop gain
 
 The pump and filter were scaled together for the jitter budget (R down, Icp, C1 and C2 up by two),
 which keeps Icp R, the zero and the pole. The fitted values below are from the model bench of
-this tree after the pump's mirrors were moved out of weak inversion and the corrector was added
-to clkbuf (schematic). The pump's shorter, higher-overdrive devices raise its output
-conductance, so up and down now differ by 3% at vc = 0.35 V at tt. The oscillator lines and the
+this tree, with the pump trimmed at its output segments and its reference at 6.0 uA (see the
+note on the charge pump reference current), runs model-tt, model-ss and model-ff (schematic).
+Up and down differ by 1 to 2% at vc = 0.35 V. The pump's wider slvt steering switches load the
+PFD more than before, which shortens the fitted up reset pulse. The oscillator lines and the
 corner factors above are from the earlier runs, which the pump rework does not touch.
 
 .. list-table::
@@ -97,28 +98,28 @@ corner factors above are from the earlier runs, which the pump rework does not t
      - ss
      - ff
    * - Icp, up and down (uA)
-     - 61.4, 59.6
-     - 47.0, 45.3
-     - 82.9, 80.7
+     - 60.8, 61.6
+     - 47.5, 48.4
+     - 81.6, 82.4
    * - R, C1, C2
      - 600 ohm, 200 pF, 6.60 pF
      - 720 ohm, 220 pF, 7.26 pF
      - 480 ohm, 180 pF, 5.94 pF
    * - Icp R (mV)
-     - 36.3
-     - 33.2
-     - 39.2
+     - 36.7
+     - 34.5
+     - 39.4
    * - PFD reset pulse, up and down (ps)
-     - 44, 50
-     - 59, 75
-     - 31, 34
+     - 32, 51
+     - 44, 76
+     - 22, 36
    * - closed-loop bandwidth over every band and N (MHz)
-     - 6.5 to 11.9
-     - 5.6 to 11.3
-     - 7.4 to 13.8
+     - 6.5 to 12.1
+     - 5.8 to 11.6
+     - 7.4 to 13.9
    * - least phase margin (deg)
+     - 64.1
      - 64.0
-     - 64.3
      - 61.2
 
 The bandwidth is the closed-loop -3 dB point of the phase transfer with the PFD's half-period
@@ -129,8 +130,8 @@ at N = 16, where Kvco/N is highest.
 Settling after the phase step
 -----------------------------
 
-The type-II loop leaves a slow tail after the 400 ps phase step, with a time constant of about
-70 ns at tt and 120 ns at ss, set by the zero. The transistor loop run therefore stops when the
-model, run from the same start, has settled: its phase error drifts by at most 0.5 ps over a
-20-cycle window, a quarter of the lock row's 2 ps. The note on the CPU time of the closed-loop
+The type-II loop leaves a slow tail after the phase step, with a time constant of about
+70 ns at tt and 120 ns at ss, set by the zero. The transistor loop run therefore starts from a
+200 ps step and stops when the model, run from the same start, has settled: its phase error
+drifts by at most 1 ps over a 20-cycle window, half of the lock row's 2 ps. The note on the CPU time of the closed-loop
 run gives the trajectories behind this choice.

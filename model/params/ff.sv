@@ -7,18 +7,18 @@ package adaslope_params;
   localparam real VDD = 0.735;
 
   // pfd
-  localparam real PFD_RESET_UP = 3.062210e-11;
-  localparam real PFD_RESET_DN = 3.405184e-11;
-  localparam real PFD_DN_SKEW = 6.861480e-12;
+  localparam real PFD_RESET_UP = 2.173164e-11;
+  localparam real PFD_RESET_DN = 3.599358e-11;
+  localparam real PFD_DN_SKEW = 8.126305e-12;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 8.287468e-05;
-  localparam real PUMP_UP_SLOPE = -2.510536e-05;
-  localparam real PUMP_DN = 8.065411e-05;
-  localparam real PUMP_DN_SLOPE = 2.693291e-05;
-  localparam real PUMP_LEAK = -2.563635e-09;
-  localparam real PUMP_LEAK_SLOPE = -8.142414e-09;
+  localparam real PUMP_UP = 8.157510e-05;
+  localparam real PUMP_UP_SLOPE = -2.995593e-05;
+  localparam real PUMP_DN = 8.243782e-05;
+  localparam real PUMP_DN_SLOPE = 2.569467e-05;
+  localparam real PUMP_LEAK = -2.558702e-09;
+  localparam real PUMP_LEAK_SLOPE = -8.141742e-09;
   localparam real PRESET_V = 3.743919e-01;
   localparam real PRESET_R = 1.302729e+02;
 
@@ -29,50 +29,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = 9.608696e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.409475e-12;
+  localparam real OSC_SUPPLY = 9.509729e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.411310e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 1.858988e+10;
-      1: return 2.273542e+10;
-      2: return 2.642456e+10;
-      3: return 2.971212e+10;
-      4: return 3.263772e+10;
-      5: return 3.525757e+10;
-      6: return 3.758395e+10;
-      default: return 3.964365e+10;
+      0: return 1.858489e+10;
+      1: return 2.272480e+10;
+      2: return 2.640560e+10;
+      3: return 2.968253e+10;
+      4: return 3.259804e+10;
+      5: return 3.520517e+10;
+      6: return 3.751705e+10;
+      default: return 3.956346e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 9.187419e-02;
-      1: return 8.829482e-02;
-      2: return 8.303647e-02;
-      3: return 7.725298e-02;
-      4: return 7.078870e-02;
-      5: return 6.451849e-02;
-      6: return 5.796823e-02;
-      default: return 5.138047e-02;
+      0: return 9.182523e-02;
+      1: return 8.821363e-02;
+      2: return 8.291334e-02;
+      3: return 7.707876e-02;
+      4: return 7.057644e-02;
+      5: return 6.425466e-02;
+      6: return 5.764603e-02;
+      default: return 5.100739e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 9.187419e-02;
-      1: return 8.829482e-02;
-      2: return 8.303647e-02;
-      3: return 7.725298e-02;
-      4: return 7.078870e-02;
-      5: return 6.451849e-02;
-      6: return 5.796823e-02;
-      default: return 5.138047e-02;
+      0: return 9.182523e-02;
+      1: return 8.821363e-02;
+      2: return 8.291334e-02;
+      3: return 7.707876e-02;
+      4: return 7.057644e-02;
+      5: return 6.425466e-02;
+      6: return 5.764603e-02;
+      default: return 5.100739e-02;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 8.268047e-11;
+  localparam real DIVIDER_DELAY = 8.268741e-11;
 
 endpackage

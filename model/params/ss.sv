@@ -7,18 +7,18 @@ package adaslope_params;
   localparam real VDD = 0.665;
 
   // pfd
-  localparam real PFD_RESET_UP = 5.925925e-11;
-  localparam real PFD_RESET_DN = 7.462011e-11;
-  localparam real PFD_DN_SKEW = 1.611344e-11;
+  localparam real PFD_RESET_UP = 4.377765e-11;
+  localparam real PFD_RESET_DN = 7.577843e-11;
+  localparam real PFD_DN_SKEW = 1.738823e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 4.700426e-05;
-  localparam real PUMP_UP_SLOPE = -4.027469e-05;
-  localparam real PUMP_DN = 4.527023e-05;
-  localparam real PUMP_DN_SLOPE = 1.507389e-05;
-  localparam real PUMP_LEAK = 4.050649e-08;
-  localparam real PUMP_LEAK_SLOPE = -3.162017e-08;
+  localparam real PUMP_UP = 4.748221e-05;
+  localparam real PUMP_UP_SLOPE = -3.335612e-05;
+  localparam real PUMP_DN = 4.842025e-05;
+  localparam real PUMP_DN_SLOPE = 1.762692e-05;
+  localparam real PUMP_LEAK = 4.001734e-08;
+  localparam real PUMP_LEAK_SLOPE = -4.610992e-08;
   localparam real PRESET_V = 3.269228e-01;
   localparam real PRESET_R = 2.389206e+02;
 
@@ -29,50 +29,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = 8.465485e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.447285e-12;
+  localparam real OSC_SUPPLY = 8.441685e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.447941e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 1.484364e+10;
-      1: return 1.753430e+10;
-      2: return 1.950786e+10;
-      3: return 2.083009e+10;
-      4: return 2.156199e+10;
-      5: return 2.187214e+10;
-      6: return 2.183942e+10;
-      default: return 2.157197e+10;
+      0: return 1.484178e+10;
+      1: return 1.753058e+10;
+      2: return 1.950173e+10;
+      3: return 2.082163e+10;
+      4: return 2.155146e+10;
+      5: return 2.185961e+10;
+      6: return 2.182543e+10;
+      default: return 2.155646e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 1.197072e-01;
-      1: return 1.107261e-01;
-      2: return 9.875577e-02;
-      3: return 8.464263e-02;
-      4: return 6.723728e-02;
-      5: return 4.848827e-02;
-      6: return 2.741911e-02;
-      default: return 4.793002e-03;
+      0: return 1.196884e-01;
+      1: return 1.106948e-01;
+      2: return 9.870464e-02;
+      3: return 8.457345e-02;
+      4: return 6.714972e-02;
+      5: return 4.837849e-02;
+      6: return 2.728792e-02;
+      default: return 4.634862e-03;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 1.197072e-01;
-      1: return 1.107261e-01;
-      2: return 9.875577e-02;
-      3: return 8.464263e-02;
-      4: return 6.723728e-02;
-      5: return 4.848827e-02;
-      6: return 2.741911e-02;
-      default: return 4.793002e-03;
+      0: return 1.196884e-01;
+      1: return 1.106948e-01;
+      2: return 9.870464e-02;
+      3: return 8.457345e-02;
+      4: return 6.714972e-02;
+      5: return 4.837849e-02;
+      6: return 2.728792e-02;
+      default: return 4.634862e-03;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 1.618299e-10;
+  localparam real DIVIDER_DELAY = 1.618348e-10;
 
 endpackage

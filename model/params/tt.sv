@@ -7,18 +7,18 @@ package adaslope_params;
   localparam real VDD = 0.7;
 
   // pfd
-  localparam real PFD_RESET_UP = 4.370479e-11;
-  localparam real PFD_RESET_DN = 4.987491e-11;
-  localparam real PFD_DN_SKEW = 1.013005e-11;
+  localparam real PFD_RESET_UP = 3.164806e-11;
+  localparam real PFD_RESET_DN = 5.145908e-11;
+  localparam real PFD_DN_SKEW = 1.164006e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 6.138039e-05;
-  localparam real PUMP_UP_SLOPE = -3.000018e-05;
-  localparam real PUMP_DN = 5.955608e-05;
-  localparam real PUMP_DN_SLOPE = 1.829441e-05;
-  localparam real PUMP_LEAK = -2.154510e-09;
-  localparam real PUMP_LEAK_SLOPE = -8.225073e-09;
+  localparam real PUMP_UP = 6.079162e-05;
+  localparam real PUMP_UP_SLOPE = -2.785634e-05;
+  localparam real PUMP_DN = 6.155587e-05;
+  localparam real PUMP_DN_SLOPE = 1.990467e-05;
+  localparam real PUMP_LEAK = -2.150387e-09;
+  localparam real PUMP_LEAK_SLOPE = -8.247537e-09;
   localparam real PRESET_V = 3.514946e-01;
   localparam real PRESET_R = 1.752159e+02;
 
@@ -29,50 +29,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = 7.717224e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.420828e-12;
+  localparam real OSC_SUPPLY = 7.672038e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.421862e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 1.527726e+10;
-      1: return 1.855892e+10;
-      2: return 2.139081e+10;
-      3: return 2.382081e+10;
-      4: return 2.585389e+10;
-      5: return 2.751888e+10;
-      6: return 2.878722e+10;
-      default: return 2.968412e+10;
+      0: return 1.527475e+10;
+      1: return 1.855334e+10;
+      2: return 2.138174e+10;
+      3: return 2.380705e+10;
+      4: return 2.583534e+10;
+      5: return 2.749503e+10;
+      6: return 2.875821e+10;
+      default: return 2.965028e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 9.216952e-02;
-      1: return 8.696648e-02;
-      2: return 8.017644e-02;
-      3: return 7.280210e-02;
-      4: return 6.420238e-02;
-      5: return 5.520334e-02;
-      6: return 4.479439e-02;
-      default: return 3.316626e-02;
+      0: return 9.214142e-02;
+      1: return 8.691495e-02;
+      2: return 8.010400e-02;
+      3: return 7.270029e-02;
+      4: return 6.407326e-02;
+      5: return 5.504368e-02;
+      6: return 4.460134e-02;
+      default: return 3.294091e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 9.216952e-02;
-      1: return 8.696648e-02;
-      2: return 8.017644e-02;
-      3: return 7.280210e-02;
-      4: return 6.420238e-02;
-      5: return 5.520334e-02;
-      6: return 4.479439e-02;
-      default: return 3.316626e-02;
+      0: return 9.214142e-02;
+      1: return 8.691495e-02;
+      2: return 8.010400e-02;
+      3: return 7.270029e-02;
+      4: return 6.407326e-02;
+      5: return 5.504368e-02;
+      6: return 4.460134e-02;
+      default: return 3.294091e-02;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 1.139854e-10;
+  localparam real DIVIDER_DELAY = 1.139909e-10;
 
 endpackage
