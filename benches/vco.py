@@ -39,8 +39,9 @@ OSCILLATOR_DEVICES = [
     ("xvco.xvi.nvc*", None),
     ("xvco.xvi.ndp*", None),
 ]
-PUMP_SOURCE = ["xcp.nsource"]
-PUMP_SINK = ["xcp.nsink"]
+# every source and sink segment of the pump, each of them on at the top trim
+PUMP_SOURCE = ["xcp.nsource*"]
+PUMP_SINK = ["xcp.nsink*"]
 PUMP_SWITCHES = {"up": "xcp.nupon", "down": "xcp.ndnon"}
 PUMP_TOP_TRIM = 7
 PUMP = "xcp up upb dn dnb preset trim0 trim1 trim2 vc vdd 0 chargepump"
@@ -215,7 +216,11 @@ def pump_headroom(env, text):
     instances = [PUMP]
     cases = [("up", TOP, PUMP_SOURCE), ("down", BOTTOM, PUMP_SINK)]
     lines, names, judged, switches = pump_deck(env), [], [], []
-    for index, (direction, vc, paths) in enumerate(cases):
+    for index, (direction, vc, patterns) in enumerate(cases):
+        try:
+            paths = expand(text, instances, patterns)
+        except ValueError as error:
+            raise SimulationError(f"headroom: {error}") from error
         ends = terminals(text, instances, paths)
         switch = terminals(text, instances, [PUMP_SWITCHES[direction]])
         judged.append(ends)

@@ -27,7 +27,17 @@ then raises the overdrive at code 7 to 0.22 V, and Vdsat to about 0.29 V.
 Not mended. The up switch was widened to 64 fins, which leaves it about 15 mV, and the source
 uses the shortest channel that keeps 0.1 V of overdrive at code 0, which gives the least Vdsat.
 A source that holds saturation at ss and code 7 would need about 2.2 times the fins, which puts
-the cold corners at 0.04 V of overdrive at code 0. A trim at the output (source and sink
-segments switched at their gates, so that the overdrive does not move with the code) would leave
-only about 15 mV at ss, because Vdsat at 0.1 V of overdrive is 0.2 V there. The row stands in
-the pending list.
+the cold corners at 0.04 V of overdrive at code 0.
+
+The trim was then moved to the pump's output: source and sink segments of 64, 4, 8, 16 and 32%
+of the reset current, each switched at its gate, with a fixed current into the masters, so that
+every segment runs at the master's current density at every code. The steering switches are
+slvt, 75 fins up and 45 down. At ss, trim 7 and vc = 0.45 V the up switch drops 10.2 mV, and
+the least Vds - Vdsat of the source segments is -50.5 mV (the half segment, 76n long) against
+-87.9 mV before; the sink segments at vc = 0.25 V keep -14.3 mV. The row is met at tt (27.6 mV)
+and ff (56.3 mV) with the sink's half segment binding (runs vco-CORNER of `signoff sim
+signoff/adaslope.toml vco`, schematic). At ss and 125 C the source segments run at 0.15 V of
+overdrive (the size is set by 0.1 V at ff and -40 C), and the main segment's Vdsat of about
+0.24 V exceeds the 0.205 V that the switch leaves (pump bench at ss). A size that keeps 0.1 V
+of overdrive cold cannot keep saturation hot at this window top, so the row stands in the
+pending list.
