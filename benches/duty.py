@@ -6,7 +6,7 @@ import numpy as np
 import oscillator
 from spice import _FATAL, ROOT, SimulationError, bench, cpu_seconds, environment, lines, node_voltages, preamble, wave
 
-from measure.clock import cycle_duties, whole_cycles
+from measure.clock import after_first_crossing, cycle_duties, whole_cycles
 from measure.corrector import end_drift, trim_for, trim_steps
 from measure.settle import NotSettled, settling_time
 from measure.mismatch import devices, draw, parameters, spread, with_offsets
@@ -28,12 +28,15 @@ INTERCEPT_GUESS = 0.07
 SLOPE_SPAN = 0.03
 SLOPE_STEP = 0.02
 
-# the ring settles within its first cycle: over 153 seed runs at tt the duty from 0.1 to 0.75 ns
-# matched the duty from 0.3 to 0.9 ns within 0.04%, and from cycle to cycle it holds to 0.01%.
-# Each run lasts SPAN periods of the slowest frequency that it must read after SETTLE, enough
-# for one whole cycle at a duty of up to 65%. A slower ring reads 0 Hz.
+# the kick brings the first edge of out after SETTLE forward: at ss a seed at 6.9 GHz made its
+# first fall 16 ps early, and the whole cycle read from it came out 2.4% fast and 1.9% high in
+# duty against the cycles of a 1.2 ns run from 0.3 ns. Every short run therefore drops the first
+# crossing after SETTLE and reads the whole cycles from the next one, which read that seed within
+# 0.2% in frequency and 0.35% in duty. Each run lasts SPAN periods of the slowest frequency that
+# it must read after SETTLE, enough for the dropped crossing and one whole cycle at a duty of up
+# to 65%. A slower ring reads 0 Hz.
 SETTLE = 0.1e-9
-SPAN = 1.7
+SPAN = 2.4
 TUNE_SLOWEST = 0.8
 
 # a 2 ps step moved a 5.6 GHz seed point by 0.04% in frequency and 0.01% in duty against 1 ps,
@@ -67,9 +70,9 @@ OFFSET_TARGET = 4e9
 # known at each sign-off corner's own supply, temperature and passives; elsewhere (a crossing)
 # only the sign is known
 OFFSET_EXPECTED = {
-    "tt": {"shift": 1.645, "vdd": 0.70, "temp": 25, "rscale": 1.0, "cscale": 1.0},
-    "ss": {"shift": 1.117, "vdd": 0.665, "temp": 125, "rscale": 1.2, "cscale": 1.1},
-    "ff": {"shift": 2.388, "vdd": 0.735, "temp": -40, "rscale": 0.8, "cscale": 0.9},
+    "tt": {"shift": 1.625, "vdd": 0.70, "temp": 25, "rscale": 1.0, "cscale": 1.0},
+    "ss": {"shift": 1.148, "vdd": 0.665, "temp": 125, "rscale": 1.2, "cscale": 1.1},
+    "ff": {"shift": 2.275, "vdd": 0.735, "temp": -40, "rscale": 0.8, "cscale": 0.9},
 }
 OFFSET_TOLERANCE = 0.1
 
@@ -182,7 +185,8 @@ def run_points(env, bench_state, points, name, start, extra=()):
 def simulate(env, bench_state, points, name, tables=False):
     """Frequency and duty of out over the whole cycles after SETTLE at each (band, vc, offsets) point.
 
-    A ring with under two rising edges after SETTLE reads 0 Hz and has no duty.
+    The first crossing after SETTLE is dropped, and a ring with under three crossings after it
+    reads 0 Hz and has no duty.
     """
     waiting = list(enumerate(points))
     for start in range(len(STARTS)):
@@ -208,10 +212,10 @@ def simulate(env, bench_state, points, name, tables=False):
             continue
         settled = table["time"] >= SETTLE
         time, out = table["time"][settled], table["v(out)"][settled]
-        if crossings(time, out, level, "rise").size + crossings(time, out, level, "fall").size < 3:
+        if crossings(time, out, level, "rise").size + crossings(time, out, level, "fall").size < 4:
             result.append({"f": 0.0, "duty": None})
             continue
-        frequency, duty = whole_cycles(time, out, level)
+        frequency, duty = whole_cycles(*after_first_crossing(time, out, level), level)
         result.append({"f": frequency, "duty": 100 * duty})
     return result
 
@@ -523,6 +527,14 @@ def main():
         unserved.update(failed)
         unserved.update(entry["case"]["seed"] for entry in outside)
         print(f"seeds_{name}_count_failed = {len(failed)}")
+        for case in cases[1:]:
+            answer = case["search"][target]
+            if answer["margin"] < 0:
+                print(f"seed {case['seed']} unserved at {name}: final count {answer['final']:.2f} in band "
+                      f"{answer['band']}, bands counted {' '.join(str(band) for band in answer['visited'])}")
+        for entry in outside:
+            print(f"seed {entry['case']['seed']} unserved at {name}: the target lies beyond a window end in band "
+                  f"{entry['band']}")
         print(f"seeds_{name}_outside_window = {len(outside)}")
         print(f"count_margin_{name}_min = {min(answer['margin'] for answer in answers):.2f}")
         print(f"band_{name}_min = {min(answer['band'] for answer in answers)}")

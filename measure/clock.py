@@ -30,6 +30,21 @@ def _cycles(t, v, level, name):
     return rises, falls[index] - rises[:-1]
 
 
+def after_first_crossing(t, v, level):
+    """The record after its first crossing of level, in either direction.
+
+    A ring started from a kick makes its first edge early, so a short record is read from the
+    crossing after it. No crossing at all fails.
+    """
+    t, v = pair(t, v, "t", "v")
+    level = number(level, "level")
+    edges = np.concatenate([crossings(t, v, level, "rise"), crossings(t, v, level, "fall")])
+    if edges.size == 0:
+        raise ValueError("after_first_crossing: no crossing of level")
+    keep = t > edges.min()
+    return t[keep], v[keep]
+
+
 def duty_cycle(t, v, level):
     """High time over period, averaged over the whole cycles between the first and last rise."""
     rises, high = _cycles(t, v, level, "duty_cycle")

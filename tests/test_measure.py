@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.clock import duty_cycle, frequency, high_fraction, period, whole_cycles
+from measure.clock import after_first_crossing, duty_cycle, frequency, high_fraction, period, whole_cycles
 from measure.phase import drift, phase_at, phase_errors, settling_cycle, static_phase
 from measure.power import average_power_mw
 from measure.spur import reference_spur_dbc
@@ -202,6 +202,66 @@ def test_whole_cycles_too_few_crossings():
         whole_cycles(t, np.zeros(t.size), 0.5)
     with pytest.raises(ValueError, match="NaN"):
         whole_cycles(t, np.full(t.size, np.nan), 0.5)
+
+
+def kicked(early, first_high):
+    """A 7 GHz clock of 40% duty whose first edge comes early by early seconds.
+
+    The record starts high when first_high, so the early edge is a fall, else low and a rise.
+    square's edges cross 0.5 at 5 ps into their 10 ps ramp.
+    """
+    t, v = square(FOUT, 0.40, cycles=3)
+    period_s = 1 / FOUT
+    if first_high:
+        # from 0.2 periods: high until the fall at 0.4 periods, which the kick brings forward
+        start = 0.2 * period_s
+        wave = v.copy()
+        fall = 0.4 * period_s + 5e-12
+        wave[(t >= fall - early) & (t < fall + 5e-12)] = 0.0
+    else:
+        # from 0.5 periods: low until the rise at 1.0 period, which the kick brings forward
+        start = 0.5 * period_s
+        wave = v.copy()
+        rise = period_s + 5e-12
+        wave[(t >= rise - early) & (t < rise + 5e-12)] = 1.0
+    inside = t >= start
+    return t[inside], wave[inside]
+
+
+def test_after_first_crossing_drops_an_early_edge_of_either_direction():
+    for first_high in (True, False):
+        t, v = kicked(16e-12, first_high)
+        # the early edge biases the whole record by about 16 ps over two periods
+        wrong, _ = whole_cycles(t, v, 0.5)
+        assert abs(wrong / 7e9 - 1) > 0.03
+        kept_t, kept_v = after_first_crossing(t, v, 0.5)
+        assert kept_t[0] > t[0]
+        frequency_hz, duty = whole_cycles(kept_t, kept_v, 0.5)
+        assert frequency_hz == pytest.approx(7e9, rel=2e-3)
+        assert duty == pytest.approx(0.40, abs=0.005)
+
+
+def test_after_first_crossing_keeps_the_samples_after_the_crossing_only():
+    t = np.linspace(0, 1e-9, 11)
+    v = np.array([0, 0, 0, 1, 1, 1, 0, 0, 0, 1, 1], dtype=float)
+    kept_t, kept_v = after_first_crossing(t, v, 0.5)
+    assert kept_t[0] == pytest.approx(0.3e-9)
+    assert np.array_equal(kept_v, v[3:])
+    # the same record inverted drops the same samples
+    kept_t, _ = after_first_crossing(t, 1 - v, 0.5)
+    assert kept_t[0] == pytest.approx(0.3e-9)
+
+
+def test_after_first_crossing_rejects_bad_input():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError, match="no crossing"):
+        after_first_crossing(t, np.zeros(t.size), 0.5)
+    with pytest.raises(ValueError, match="NaN"):
+        after_first_crossing(t, np.full(t.size, np.nan), 0.5)
+    with pytest.raises(ValueError, match="samples against"):
+        after_first_crossing(t, np.zeros(5), 0.5)
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        after_first_crossing(t[::-1], np.zeros(t.size), 0.5)
 
 
 # phase

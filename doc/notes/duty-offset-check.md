@@ -8,19 +8,21 @@ After the search and tuning, the bench runs the nominal circuit's 4 GHz point (i
 
 ## Known shift
 
-The known shift comes from a separate run at each corner that does not use the rewrite. The bench's own offset deck of that corner was run with the unmodified cells netlist, at the band and vc that the bench had found, once as it stands and once after `alter @n.xvco.xring.nns1_1[delvtrand]=0.04` (schematic, 0.7 ns transient, duty over the whole cycles after 0.1 ns).
+The known shift comes from a separate run at each corner that does not use the rewrite. The bench's own offset deck of that corner was run with the unmodified cells netlist, at the band and vc that the bench had found, once as it stands and once after `alter @n.xvco.xring.nns1_1[delvtrand]=0.04` (schematic, the deck's own 0.85 ns transient, duty over the whole cycles from the second crossing after 0.1 ns, as the bench reads every short run; see the note on the first edge of the duty bench's short runs). The runs are those of the duty bench at tt, ss and ff of this tree, with the V-I converter and bias in units and the pump trimmed at its output.
 
 | corner | band | vc (V) | nominal duty (%) | with offset (%) | shift (%) |
 |---|---|---|---|---|---|
-| tt | 0 | 0.3557 | 50.268 | 51.912 | 1.645 |
-| ss | 1 | 0.3510 | 50.524 | 51.640 | 1.117 |
-| ff | 0 | 0.3068 | 50.029 | 52.416 | 2.388 |
+| tt | 0 | 0.3564 | 50.360 | 51.985 | 1.625 |
+| ss | 1 | 0.3472 | 50.859 | 52.007 | 1.148 |
+| ff | 0 | 0.3100 | 49.489 | 51.765 | 2.275 |
+
+Before the bench dropped the first crossing, the same kind of run (0.7 ns, duty from the first crossing after 0.1 ns) gave 1.645, 1.117 and 2.388% on the tree before the unit converter, and the bench then failed at ff with the new reading (2.275%), which is how the table above came to be measured again.
 
 The shift is positive because a stronger pull-down in stage 1 shortens the low time of ring2. One unit of nine moves the duty this far because the starving devices work in weak inversion (see the note on the ring's duty under mismatch). The shift is about a hundred times the bench's resolution, since the duty holds to 0.01% from cycle to cycle.
 
 The search picks the same band at tt and ss as the earlier rule of the band nearest the target at the window centre, and lands vc within 4 mV of the table. The bench now reads the duty over one whole cycle after 0.1 ns at a 2 ps step, and a separate run of the same kind at tt (the bench's own offset deck on the unmodified netlist, as above) gave a shift of 1.684% before the corrector was added, against 1.684% from the bench.
 
-The check reads out in a run of 0.63 ns with the corrector's integrator started at its reset state, trim at VDD/2. In that time the integrator moves trim by a few millivolts, and both the nominal and the offset run include that motion, so the check still measures the uncorrected ring. With the corrector in place a run of three seeds at tt gave 1.654%. The known shifts of the table were not restated at ss and ff with the corrector, and the bench was not run there with it.
+The check reads out in a run of 0.85 ns with the corrector's integrator started at its reset state, trim at VDD/2. In that time the integrator moves trim by a few millivolts, and both the nominal and the offset run include that motion, so the check still measures the uncorrected ring. With the corrector in place a run of three seeds at tt gave 1.654% (reading from the first crossing). The table above was measured with the corrector in place at all three corners.
 
 ## Tolerance
 

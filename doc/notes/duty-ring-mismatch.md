@@ -162,6 +162,25 @@ and duty-tt-u1). The one unserved seed ends in band 0 on a count of 52.2, in the
 band step. The vco bench's rows are unchanged at tt, ss, ff and slow and cold (runs vco-tt-u1,
 vco-ss-u1, vco-ff-u1, vco-sc-u1), because the nominal circuit is the same.
 
+The bench then read every short run from the second crossing after the kick (see the note on
+the first edge of the duty bench's short runs), and with the pump trimmed at its output (which
+the duty bench does not contain) it ran at all three corners (runs duty-tt, duty-ss and duty-ff
+of `signoff sim signoff/adaslope.toml duty`, schematic, corrector at its reset trim):
+
+| Corner | seeds_unserved | count_margin_min | Band, 4 GHz | Band, 7 GHz | Kvco/N against nominal | Open duty | Ring starts retried | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | -1.11 | 0 to 2 | 1 to 7 | 0.841 to 1.573 | 40.98 to 67.89% | | 801 |
+| ss | 4 | -6.66 | 0 to 3 | 4 to 7 | 0.843 to 1.316 | 39.10 to 69.90% | 21 | 1176 |
+| ff | 6 | -7.52 | 0 | 0 to 7 | 0.818 to 2.068 | 39.01 to 64.19% | | 910 |
+
+No seed stops at any corner (12, 10 and 15 seeds were unserved before the units, with rings that
+stopped at tt and ss). The unserved seeds end on a count under the sequencer's low bound of 53:
+at 4 GHz by up to 1.85 counts at ss and 7.52 at ff, where band 0 is the lowest band, and at
+7 GHz by up to 6.66 counts at ss, where band 7 is the highest. The first-band-step gap (see the
+note on the band step against the count bounds) and bounds that do not depend on the band are
+the cause at every corner; the range checks by band and the neighbour step of the controller
+are what remains for these rows.
+
 The units are not free in CPU time. The duty bench at tt took 663 CPU-s against 441 before, and
 every bench that carries the converter pays in proportion. The largest remaining terms are still
 the R1 copy and source (about 12% at 4 GHz), the vn diode (11%), the vp copy and diode (8%), the
@@ -171,7 +190,7 @@ trim, and the open duty is the corrector's to remove.
 
 ## Bench
 
-The bench replays the sequencer's search on frequencies simulated at the preset tap. One count window holds 64 f / (N x 250 MHz) feedback edges, with N = 16 at 4 GHz and 28 at 7 GHz, so the band 4 run of a seed serves both targets, and a band is run only when some target's search asks for it. The bounds of the final count are read from the sequencer's source. A seed whose final count lies outside them, or whose target lies beyond a window end in the searched band, is unserved and has no duty. vc is then stepped from the tap point toward the target (1% tolerance), and Kvco is the slope between the lock run and a second run within 30 mV of it. Each run lasts 1.7 periods of the slowest frequency that it must read after 0.1 ns, at a 2 ps step.
+The bench replays the sequencer's search on frequencies simulated at the preset tap. One count window holds 64 f / (N x 250 MHz) feedback edges, with N = 16 at 4 GHz and 28 at 7 GHz, so the band 4 run of a seed serves both targets, and a band is run only when some target's search asks for it. The bounds of the final count are read from the sequencer's source. A seed whose final count lies outside them, or whose target lies beyond a window end in the searched band, is unserved and has no duty. vc is then stepped from the tap point toward the target (1% tolerance), and Kvco is the slope between the lock run and a second run within 30 mV of it. Each run lasts 2.4 periods of the slowest frequency that it must read after 0.1 ns, at a 2 ps step, and is read from the second crossing of out after 0.1 ns.
 
 With the corrector in clkbuf, each locked point runs once more at a second trim, and its integrator starts at the trim that the two short runs put at 50% with the average at VDD/2. The point runs 3 ns, and again for 6 and 12 ns from the same start while the mean duty of its last nanosecond differs by more than 0.1% from the nanosecond before. One run of 20 ns from the reset state (trim at VDD/2) is made for the nominal circuit at 4 GHz and for the seed that needs the largest trim, and its final duty is compared with the duty from the near-settled start.
 
