@@ -248,9 +248,11 @@ rings that stop. The status column gives what this tree has built and run.
      - The follower's input pair and load under the unit rule, coverage that keeps band 0's lock
        at ff and band 7's at ss three sigma inside the window, and a trim from a measured slope.
      - Partly built. The follower's pair and load are four units a device, with the R1 source
-       and copy, the bias core, the I_R2 base mirror and the vn and vp diodes also in units, and
-       the duty bench at tt leaves one of 30 seeds unserved (see the note on output duty under
-       mismatch). The controller still trims nothing. The duty bench prints the final count's
+       and copy, the bias core, the I_R2 base mirror and the vn and vp diodes also in units. The
+       duty bench leaves 1, 4 and 6 of 30 seeds unserved at tt, ss and ff (12, 10 and 15 before
+       the units), and no seed's ring stops (see the note on output duty under mismatch). The
+       unserved seeds end on a final count outside the sequencer's bounds, which do not depend
+       on the band. The controller still trims nothing. The duty bench prints the final count's
        least margin to its band's bounds and the least and greatest Kvco/N at lock against
        nominal, as rows that stand in the pending list.
    * - 16
@@ -260,12 +262,15 @@ rings that stop. The status column gives what this tree has built and run.
      - The 0.1 V overdrive rule leaves no headroom in the copy stacks at 0.665 V.
      - high
      - Low-threshold devices on the diode side, the same type on both sides of each mirror.
-     - The pump's copied devices are slvt or long and run at 0.10 to 0.12 V of overdrive
-       (pump bench, pump_overdrive row, met at tt, ss and ff). The vco bench prints the least
-       Vds - Vdsat of the bias, converter and pump devices at vc = 0.45 V: 9.8, -87.9 and
-       29.8 mV at tt, ss and ff, and 11.1 mV slow and cold (`make crossings` runs it). The row
-       is missed at ss on the pump's up source and the converter's vc/R1 source, and stands in
-       the pending list. The converter and bias are not reworked in this tree.
+     - The pump's copied devices are slvt or long and run at 0.101 to 0.111 V of overdrive
+       (pump bench, pump_overdrive row, met at tt, ss and ff), with the trim at the output
+       segments so that the overdrive does not move with the code. The vco bench prints the least
+       Vds - Vdsat of the bias, converter and pump devices at vc = 0.45 V (every pump segment at
+       the top trim): 27.6, -50.5 and 56.3 mV at tt, ss and ff. The row is missed at ss on the
+       pump's source segments (-50.5 mV) and the converter's vc/R1 source (-46.5 mV in band 7),
+       and stands in the pending list. The converter's overdrive rework was run and not kept (see
+       the note on output duty under mismatch). The slow and cold crossing (`make crossings`) was
+       not run again on this tree.
    * - 17
      - 30 seeds, two frequencies and three corners of 20 ns corrector runs from reset take about
        3.5 to 4.5 CPU-hours against 150 CPU-minutes for all of CI.
@@ -289,7 +294,7 @@ rings that stop. The status column gives what this tree has built and run.
      - At least 25 units a device in the corrector's pair and load, sensing out itself.
      - Built: 25 single-fin units in each of the four pair and load devices, the average taken
        from out. The buffer bench corrects inputs of 40% and 60% at 4 and 7 GHz to within
-       0.40, 0.74 and 0.26% of 50% at tt, ss and ff, and settles from reset in 8.7, 15.3 and
+       0.40, 0.74 and 0.27% of 50% at tt, ss and ff, and settles from reset in 8.7, 15.3 and
        7.3 ns. The planted fault that takes the average from the inverted node fails the duty
        row at every corner.
    * - 19
@@ -299,7 +304,6 @@ rings that stop. The status column gives what this tree has built and run.
      - medium
      - Each seed's band by the controller's search rule at Vcal, then vc tuned inside the window.
      - Built. The duty bench replays the sequencer's search at the preset tap with the bounds read
-       from the sequencer's source, then tunes vc inside the window. 12, 10 and 15 of 30 seeds are
-       unserved at tt, ss and ff, and Kvco/N at lock spreads 0.55 to 2.13 times nominal, because
-       the converter and bias are still single-device mirrors (finding 15). These rows stand in the
-       pending list.
+       from the sequencer's source, then tunes vc inside the window. 1, 4 and 6 of 30 seeds are
+       unserved at tt, ss and ff, and Kvco/N at lock spreads 0.82 to 2.07 times nominal (finding
+       15). These rows stand in the pending list.

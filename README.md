@@ -32,7 +32,8 @@ fref/(vc - V0) in every band, so the loop bandwidth needs no calibration.
 Figures marked schematic are from transistor netlists (no layout is extracted on ASAP7), and
 figures marked model are from the real-number model fitted to the block benches at the same
 corner. Each comes from a bench of this tree run with `signoff sim` at tt, ss and ff, with the
-duty-cycle corrector in clkbuf and the pump of the matching rework. The CPU time of every bench is
+duty-cycle corrector in clkbuf, the V-I converter and bias in unit instances and the pump trimmed
+at its output segments. The CPU time of every bench is
 listed in CPU time of the sign-off. The loop figures are at N = 28, 7 GHz. Random jitter is an
 estimate from the ring's simulated impulse sensitivity function and the .noise of every source,
 not a transient noise run, and it leaves out the reference's own noise.
@@ -40,25 +41,25 @@ not a transient noise run, and it leaves out the reference's own noise.
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
 | lowest band at vc = 0.25 V | at most 4.0 GHz | 2.42 GHz | 2.00 GHz | 2.95 GHz | vco, schematic |
-| highest band at vc = 0.45 V | at least 7.0 GHz | 12.29 GHz | 9.47 GHz | 15.74 GHz | vco, schematic |
-| least adjacent band overlap | at least 15% | 65.9% | 70.4% | 65.7% | vco, schematic |
+| highest band at vc = 0.45 V | at least 7.0 GHz | 12.28 GHz | 9.46 GHz | 15.72 GHz | vco, schematic |
+| least adjacent band overlap | at least 15% | 65.9% | 70.4% | 65.8% | vco, schematic |
 | output duty cycle over 30 mismatch seeds, corrected | 45 to 55% | 47.9 to 52.8% | no figure | no figure | duty with the corrector settled (`make duty-settled`), schematic, outside CI |
-| output duty over the same seeds at the corrector's reset trim | none | 41.0 to 70.9% | 40.9 to 72.8% | 37.7 to 66.9% | duty, schematic |
-| seeds that no band serves | 0 | 12 | 10 | 15 | duty, schematic (missed) |
-| Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.61 to 1.98 | 0.55 to 2.09 | 0.79 to 2.13 | duty, schematic (missed) |
+| output duty over the same seeds at the corrector's reset trim | none | 41.0 to 67.9% | 39.1 to 69.9% | 39.0 to 64.2% | duty, schematic |
+| seeds that no band serves | 0 | 1 | 4 | 6 | duty, schematic (missed) |
+| Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.84 to 1.57 | 0.84 to 1.32 | 0.82 to 2.07 | duty, schematic (greatest missed) |
 | corrected duty, largest distance from 50% (inputs of 40% and 60% at 4 and 7 GHz) | at most 1% | 0.40% | 0.74% | 0.27% | buffer, schematic |
 | corrector settling from its reset state to within 1% of duty | at most 20 ns | 8.7 ns | 15.3 ns | 7.3 ns | buffer, schematic |
-| closed-loop bandwidth, every band and N | 5 to 14 MHz | 6.5 to 11.9 MHz | 5.6 to 11.3 MHz | 7.4 to 13.8 MHz | model |
-| least phase margin | at least 55 deg | 64.0 deg | 64.3 deg | 61.2 deg | model |
+| closed-loop bandwidth, every band and N | 5 to 14 MHz | 6.5 to 12.1 MHz | 5.8 to 11.6 MHz | 7.4 to 13.9 MHz | model |
+| least phase margin | at least 55 deg | 64.1 deg | 64.0 deg | 61.2 deg | model |
 | lock time from reset release, worst N | at most 10 us | 4.27 us | 4.27 us | 4.27 us | model, with the controller |
-| random jitter, 100 kHz to 100 MHz (estimate) | at most 4.0 ps (stretch 3.5) | 2.98 ps | 2.81 ps | 2.79 ps | model |
-| phase drift, last 20 reference cycles | at most 2 ps | 0.34 ps | 0.47 ps | 0.47 ps | loop, schematic |
-| static phase error | at most 200 ps | 2.2 ps | 12.5 ps | 1.3 ps | loop, schematic |
-| reference spur | at most -32 dBc | -78.3 dBc | -67.0 dBc | -76.6 dBc | loop, schematic |
-| model against transistors, phase step | at most 20% | 1.31% | 3.20% | 3.17% | loop, model and schematic |
-| supply power in lock | at most 20 mW at tt (stretch 14) | 7.66 mW | 7.59 mW | 8.05 mW | loop, schematic |
-| least headroom of the copied devices, vc = 0.45 V | at least 0 mV | 9.8 mV | -87.9 mV | 29.8 mV | vco, schematic (missed at ss) |
-| least overdrive of the pump's copied devices, trim codes 0, 4 and 7 | at least 0.1 V | 0.116 V | 0.120 V | 0.102 V | pump, schematic |
+| random jitter, 100 kHz to 100 MHz (estimate) | at most 4.0 ps (stretch 3.5) | 2.91 ps | 2.73 ps | 2.77 ps | model |
+| phase drift, last 20 reference cycles | at most 2 ps | 0.82 ps | 1.00 ps | 1.09 ps | loop, schematic |
+| static phase error | at most 200 ps | 0.9 ps | 3.5 ps | 2.5 ps | loop, schematic |
+| reference spur | at most -32 dBc | -72.8 dBc | -65.0 dBc | -75.7 dBc | loop, schematic |
+| model against transistors, phase step | at most 20% | 5.64% | 11.76% | 1.91% | loop, model and schematic |
+| supply power in lock | at most 20 mW at tt (stretch 14) | 7.65 mW | 7.59 mW | 8.04 mW | loop, schematic |
+| least headroom of the copied devices, vc = 0.45 V | at least 0 mV | 27.6 mV | -50.5 mV | 56.3 mV | vco, schematic (missed at ss) |
+| least overdrive of the pump's copied devices, trim codes 0, 4 and 7 | at least 0.1 V | 0.106 V | 0.111 V | 0.101 V | pump, schematic |
 | move of vc at a fixed band and frequency, -40 to 125 C | at most 25 mV | 9.6 mV | 6.2 mV | 13.8 mV | pin, schematic |
 | lock kept when the oscillator fit steps from -40 to 125 C | lock_lost never set | kept | kept | kept | pin, model |
 | preset window error, vc against the tap | at most 1.0% | 0.02% | 0.15% | 0.001% | preset, schematic |
@@ -83,11 +84,11 @@ splits by source as follows (ps rms, model bench).
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| ring | 2.14 | 1.67 | 2.05 |
-| V-I converter and bias | 1.80 | 1.81 | 1.74 |
-| filter resistor | 1.00 | 1.33 | 0.75 |
-| charge pump | 0.16 | 0.28 | 0.11 |
-| total | 2.98 | 2.81 | 2.79 |
+| ring | 2.07 | 1.59 | 2.01 |
+| V-I converter and bias | 1.79 | 1.78 | 1.74 |
+| filter resistor | 0.99 | 1.30 | 0.75 |
+| charge pump | 0.18 | 0.25 | 0.13 |
+| total | 2.91 | 2.73 | 2.77 |
 
 The supply current of each block group in lock at 7 GHz splits as follows (mA, loop bench,
 schematic, each group fed from its own testbench source).
@@ -95,22 +96,22 @@ schematic, each group fed from its own testbench source).
 | Group | tt | ss | ff |
 |---|---|---|---|
 | ring | 0.624 | 0.612 | 0.664 |
-| V-I converter and bias | 9.886 | 10.427 | 9.764 |
-| pump, PFD and dividers | 0.242 | 0.193 | 0.317 |
+| V-I converter and bias | 9.885 | 10.426 | 9.763 |
+| pump, PFD and dividers | 0.230 | 0.186 | 0.299 |
 | buffer with its corrector | 0.194 | 0.185 | 0.211 |
-| total | 10.946 | 11.417 | 10.955 |
+| total | 10.933 | 11.409 | 10.936 |
 
 Rows that are not met yet, and parts that are not built yet, stand with their reasons in the
 pending list of the sign-off configuration, signoff/pending: the duty rows (not judged in CI, see
 above), the duty bench's rows of seeds served and loop gain, the headroom row at ss, the
-controller's OpenROAD flow and three corner crossings. At 125 C and 0.665 V the pump's up source
-at its top trim and the converter's vc/R1 source leave saturation at vc = 0.45 V (see the notes
+controller's OpenROAD flow and three corner crossings. At 125 C and 0.665 V the pump's source
+segments at the top trim and the converter's vc/R1 source leave saturation at vc = 0.45 V (see the notes
 on the charge pump source headroom and on the headroom of the copied devices). The area row is a
 stretch row and is missed, because the 200 pF integrating capacitor alone is estimated at about
 20,000 um2.
 
-The wire-load study and the corner crossings below were run on the tree before the corrector and
-the pump rework, and were not run again.
+The wire-load study and the corner crossings below were run on the tree before the corrector,
+the pump rework and the unit converter, and were not run again.
 
 With the loads of the ring nodes, the V-I output and the first divider stage doubled, and with
 every wire load doubled, every row that is met stays met at tt, ss and ff (Wire-load study, runs

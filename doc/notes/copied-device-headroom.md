@@ -37,3 +37,8 @@ at trim 7 (see the note on the pump's source headroom) and the converter's vc/R1
 across it against a Vdsat of 0.271 V in band 7) leave saturation there. A rework of the
 converter that splits its source by band segment kept both saturated at ss, but was not kept in
 this tree (see the note on output duty under mismatch).
+
+With the pump's trim moved to its output segments and every segment judged, the row gives
+27.6 mV at tt and 56.3 mV at ff (the sink's half segment binds) and -50.5 mV at ss (the source's
+half segment; the converter's band 7 source keeps -46.5 mV), runs vco-tt, vco-ss and vco-ff of
+the tree with the unit converter (schematic). The slow and cold crossing was not run again.

@@ -174,12 +174,34 @@ of `signoff sim signoff/adaslope.toml duty`, schematic, corrector at its reset t
 | ff | 6 | -7.52 | 0 | 0 to 7 | 0.818 to 2.068 | 39.01 to 64.19% | | 910 |
 
 No seed stops at any corner (12, 10 and 15 seeds were unserved before the units, with rings that
-stopped at tt and ss). The unserved seeds end on a count under the sequencer's low bound of 53:
-at 4 GHz by up to 1.85 counts at ss and 7.52 at ff, where band 0 is the lowest band, and at
-7 GHz by up to 6.66 counts at ss, where band 7 is the highest. The first-band-step gap (see the
-note on the band step against the count bounds) and bounds that do not depend on the band are
-the cause at every corner; the range checks by band and the neighbour step of the controller
-are what remains for these rows.
+stopped at tt and ss). The bench names each unserved seed with its search:
+
+| Corner | Seed, target | Final count | Band | Bands counted | Cause |
+|---|---|---|---|---|---|
+| tt | 19, 4 GHz | 51.89 | 0 | 4 2 1 0 | gap of the first band step |
+| ss | 6, 4 GHz | 52.75 | 0 | 4 2 1 0 | gap of the first band step |
+| ss | 11, 4 GHz | 51.15 | 0 | 4 2 1 0 | gap of the first band step |
+| ss | 17, 7 GHz | 49.50 | 7 | 4 6 7 7 | highest band slow at the tap |
+| ss | 27, 7 GHz | 46.34 | 7 | 4 6 7 7 | highest band slow at the tap |
+| ff | 5, 4 GHz | 50.33 | 0 | 4 2 1 0 | gap of the first band step |
+| ff | 14, 4 GHz | 104.45 | 0 | 4 2 1 0 | lowest band fast: 6.53 GHz at the tap |
+| ff | 16, 4 GHz | 104.52 | 0 | 4 2 1 0 | lowest band fast: 6.53 GHz at the tap |
+| ff | 4, 7 GHz | 51.89 | 1 | 4 2 1 1 | gap of the step from band 1 to band 2 |
+| ff | 11, 7 GHz | 50.14 | 0 | 4 2 1 0 | gap of the first band step |
+| ff | 20, 7 GHz | 51.87 | 3 | 4 2 3 3 | gap of the step from band 3 to band 4 |
+
+A gap seed ends under the low bound of 53 because the next band's count is over 64 (see the note
+on the band step against the count bounds). Its frequency at the tap is 0.78 to 0.82 of the
+target, and the two slow seeds at ss in band 7 run at 0.72 and 0.77 of 7 GHz. At the nominal
+gains of 15 to 24 GHz/V these targets lie about 50 to 100 mV above the tap, which is inside the
+window for most of them (the tap is 0.08 to 0.12 V under the window's top). These nine are a
+matter of the bounds, which do not depend on the band; whether bounds from each band's V0 and
+the controller's neighbour step serve every one of them is for the bench to show once they are
+built. The two fast seeds
+at ff are not: band 0 runs them at 6.53 GHz at the tap (0.3675 V), and 4 GHz lies about 0.15 V
+lower, below the window. The band plan's coverage at the low end at ff (the nominal 4 GHz lock is
+at 0.310 V in band 0, 60 mV above the window's bottom) does not hold three sigma of the residual
+spread, and the plan was not changed here.
 
 The units are not free in CPU time. The duty bench at tt took 663 CPU-s against 441 before, and
 every bench that carries the converter pays in proportion. The largest remaining terms are still

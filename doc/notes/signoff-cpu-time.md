@@ -45,3 +45,9 @@ tt, ss and ff, scaled): a 200 ps step with a 1 ps drift limit settles in 93, 111
 against 121, 148 and 88 for 400 ps and 0.5 ps. The step error stays a fraction of the step (2.39%
 at tt against 1.31% before) and the transistor drift comes out 0.77 ps at tt, against the lock
 row's 2 ps.
+
+The duty bench's short runs then grew from 1.7 to 2.4 periods of the slowest frequency that
+each must read (see the note on the first edge of the duty bench's short runs), which raised its
+CPU time from 606 to 727 s at tt and from 675 to 824 s at ff; it took 1064 s at ss, where the
+run before the change did not finish. The CPU time of a whole clean-clone run is in CPU time of
+the sign-off.
