@@ -42,6 +42,10 @@ TUNE_SLOWEST = 0.8
 # a 2 ps step moved a 5.6 GHz seed point by 0.04% in frequency and 0.01% in duty against 1 ps,
 # at a third of the CPU time
 STEP = "2p"
+# a point that fails from every ring start runs once more from the first at 1 ps, the kit's step
+# for ASAP7: at ff one seed's 12 ns corrector run stopped on a time step too small at node en
+# from every start and from its own operating point at 2 ps, and completed at 1 ps
+FINE_STEP = "1p"
 
 # duty corrector
 # The integrator starts at the trim that two short runs put at 50% and runs for the first length;
@@ -51,7 +55,7 @@ STEP = "2p"
 # of some points still rings by 0.1 to 0.15% a nanosecond after 12 ns, hence the last length.
 CORRECTOR_RUNS = (3e-9, 6e-9, 12e-9, 24e-9)
 
-# the corrector's settling runs take about 2300 CPU-s a corner, more than all of CI can spend on
+# the corrector's settling runs take about 4100 to 4400 CPU-s a corner, more than all of CI can spend on
 # this bench, so they run only with ADASLOPE_DUTY_SETTLED=1 (make duty-settled); without it the
 # bench stops at the open duty of every seed at the corrector's reset trim and prints no duty row
 SETTLED = os.environ.get("ADASLOPE_DUTY_SETTLED") == "1"
@@ -93,7 +97,7 @@ MARK = "point_start"
 SOLUTION_FAILED = re.compile(r"solution failed|\bnan\b", re.IGNORECASE)
 
 
-def deck(env, bench_state, points, name, start, extra=(), operating_point=False):
+def deck(env, bench_state, points, name, start, extra=(), operating_point=False, step=STEP):
     """The oscillator with its real loads, run once for each numbered (band, vc, offsets) point.
 
     Every device's delvtrand is a deck parameter, set for each point by alterparam before reset.
@@ -134,20 +138,20 @@ def deck(env, bench_state, points, name, start, extra=(), operating_point=False)
             "reset",
         ]
         lines += ["op", "print all"] if operating_point else [
-            f"tran {STEP} {stop:.6e} 0 {STEP}",
+            f"tran {step} {stop:.6e} 0 {step}",
             f"wrdata {name}_{index}.data v(out) v(xvco.xbuf.trim)",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_points(env, bench_state, points, name, start, extra=()):
+def run_points(env, bench_state, points, name, start, extra=(), step=STEP):
     """Run a deck of numbered points; return the numbers of the points that failed."""
     folder = env["folder"]
     for index, _ in points:
         (folder / f"{name}_{index}.data").unlink(missing_ok=True)
     path = folder / f"{name}.sp"
-    path.write_text(deck(env, bench_state, points, name, start, extra))
+    path.write_text(deck(env, bench_state, points, name, start, extra, step=step))
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(text)
@@ -198,6 +202,13 @@ def simulate(env, bench_state, points, name, tables=False):
         if not waiting:
             break
         bench_state["retries"] += len(waiting)
+    if waiting:
+        failed = run_points(env, bench_state, waiting, f"{name}_fine", 0, step=FINE_STEP)
+        for index, _ in waiting:
+            if index not in failed:
+                bench_state["data"][(name, index)] = env["folder"] / f"{name}_fine"
+        bench_state["fine"] += len(waiting) - len(failed)
+        waiting = [(index, point) for index, point in waiting if index in failed]
     for index, point in waiting:
         folder = guided_point(env, bench_state, index, point, name)
         bench_state["data"][(name, index)] = folder
@@ -457,7 +468,7 @@ def main():
     names = parameters(keys)
     netlist = env["folder"] / "cells_offsets.spice"
     netlist.write_text(with_offsets(text, names))
-    bench_state = {"names": names, "netlist": netlist, "data": {}, "retries": 0, "guided": 0, "trim_retries": 0}
+    bench_state = {"names": names, "netlist": netlist, "data": {}, "retries": 0, "fine": 0, "guided": 0, "trim_retries": 0}
 
     # search and tuning of the nominal circuit and every seed
     cases = [{"seed": None, "offsets": {}, "search": {}}]
@@ -568,6 +579,7 @@ def main():
         settling(env, bench_state, nominal, served)
         print(f"trim_retries = {bench_state['trim_retries']}")
     print(f"start_retries = {bench_state['retries']}")
+    print(f"fine_step_points = {bench_state['fine']}")
     print(f"guided_points = {bench_state['guided']}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 

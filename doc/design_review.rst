@@ -269,8 +269,8 @@ rings that stop. The status column gives what this tree has built and run.
        the top trim): 27.6, -50.5 and 56.3 mV at tt, ss and ff. The row is missed at ss on the
        pump's source segments (-50.5 mV) and the converter's vc/R1 source (-46.5 mV in band 7),
        and stands in the pending list. The converter's overdrive rework was run and not kept (see
-       the note on output duty under mismatch). The slow and cold crossing (`make crossings`) was
-       not run again on this tree.
+       the note on output duty under mismatch). Slow and cold, the row gives 32.0 mV on the
+       converter's source in band 7 (the vco run of `make crossings`).
    * - 17
      - 30 seeds, two frequencies and three corners of 20 ns corrector runs from reset take about
        3.5 to 4.5 CPU-hours against 150 CPU-minutes for all of CI.
@@ -280,12 +280,13 @@ rings that stop. The status column gives what this tree has built and run.
        and runs until it holds within 0.1% of duty. One full run from reset a corner for the
        nominal circuit and the worst seed.
      - Built, and too slow for CI. The duty bench starts each point's integrator at the trim
-       that two short runs put at 50% and runs 3, 6 and 12 ns until the duty holds within 0.1%,
-       failing a point that still drifts, and runs the nominal circuit and the worst seed from
-       reset. At tt all 49 served points held (largest end drift 0.0996%, the worst seed settled
-       in 7.26 ns), but the kick that starts every run disturbs the average by about 0.5% of duty,
-       and the bench took 2266 CPU-s. These runs are therefore made by `make duty-settled`
-       outside CI, and the duty rows stand in the pending list. ss and ff are not recorded yet.
+       that two short runs put at 50% and runs 3, 6, 12 and 24 ns until the duty holds within
+       0.1%, failing a point that still drifts, and runs the nominal circuit and the worst seed
+       from reset. With the corrector settled (`make duty-settled`, 4115 and 4416 CPU-s) the
+       duty lies within 47.91 to 52.82% at tt and 47.62 to 52.93% at ss, every served point
+       held within 0.1%, and the worst seed settled within 1% in 6.87 and 13.08 ns from reset.
+       At ff the settled run stopped in its 12 ns corrector runs on a time step too small, and
+       the run with a 1 ps retry had not finished when this was written. These runs are outside CI, and the duty rows stand in the pending list.
    * - 18
      - 16 units a side give about 8.7 mV of offset with the load, 1.3% of duty at 0.665 V before
        any stage outside the loop.

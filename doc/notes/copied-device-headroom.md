@@ -41,4 +41,5 @@ this tree (see the note on output duty under mismatch).
 With the pump's trim moved to its output segments and every segment judged, the row gives
 27.6 mV at tt and 56.3 mV at ff (the sink's half segment binds) and -50.5 mV at ss (the source's
 half segment; the converter's band 7 source keeps -46.5 mV), runs vco-tt, vco-ss and vco-ff of
-the tree with the unit converter (schematic). The slow and cold crossing was not run again.
+the tree with the unit converter (schematic). Slow and cold it gives 32.0 mV, on the converter's
+source in band 7 (run build/crossings/vco-slow_cold of `make crossings`).

@@ -239,9 +239,29 @@ corrector's reset trim (514 CPU-s at tt) and prints no duty row figure, and `mak
 runs the whole bench with the corrector settled at every corner outside CI.
 
 The first `make duty-settled` run of this tree gave no figure at ss or ff. At ss the bench was
-stopped by its 20-minute limit, which is now 60 minutes. At ff it stopped in the second trim
+stopped by its 20-minute limit, which was then raised to 60 minutes and is now 150. At ff it stopped in the second trim
 run, where one served point at trim 0.269 V gave under two cycles of out, so a trim step that
 large (the step is clamped at 0.1 V from VDD/2) moves the merge gate's edge far enough to lose
-pulses. The cause was not looked into further, and the corrected duty is recorded at tt only.
+pulses. The cause was not looked into further, and the corrected duty was recorded at tt only.
+
+The bench then gained three aids for these stops: a second trim run that loses pulses runs again
+at half the step, down to the least step; a point that fails from every ring start takes its own
+operating point in steps of its offsets and holds every node there at the start of its transient;
+and a point that still moves after 12 ns runs for 24 ns. With the unit converter and bias, the
+pump trimmed at its output and the short runs read from the second crossing, `make duty-settled`
+gave the figures below (runs duty-settled/CORNER, schematic, 30 seeds at 4 and 7 GHz):
+
+| Attempt | tt | ss | ff |
+|---|---|---|---|
+| 1, the tree before the unit converter | 47.88 to 52.84% | stopped by the time limit | stopped: a trim run at 0.269 V lost the pulses of out |
+| 2, this tree | 47.91 to 52.82%, sigma 1.05 and 1.07% at 4 and 7 GHz, 4115 CPU-s | 47.62 to 52.93%, sigma 0.82 and 1.28%, 4416 CPU-s | stopped: one point's 12 ns corrector run ended on a time step too small at node en from every ring start and from its own operating point |
+| 3, and a 1 ps retry of a point that fails from every start | | | not finished when this was written: in its 12 ns corrector runs 13 of 37 points stopped on a time step too small at node en from the first ring start and 9 of 14 from the second |
+
+At tt and ss every served point held within 0.1% over its last nanosecond (largest 0.0998% and
+0.0952%), the longest corrector run was 12 and 24 ns, and the worst seed settled within 1% of its
+duty in 6.87 and 13.08 ns from reset. The run from reset and the run from the near-settled start
+agreed within 0.026% at tt and 0.496% at ss. The failing point at ff completed its 12 ns run at
+a 1 ps step in a separate run of the same deck (the kit's step for ASAP7), which the bench now
+tries before it takes a point's own operating point.
 
 The recovery aids of the earlier bench are kept, because the present converter and bias still need them at ss: a point whose operating point fails under the ring kick is run again from other ring starts (start_retries, 29 at ss), and a point that fails from every start takes its operating point in steps of its offsets (guided_points, none in these runs).
