@@ -58,7 +58,7 @@ plots: $(SPICEINIT)/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/$(SPICEINIT) $(PYTHON) benches/plots.py tuning doc/tuning_curves.png \
 	    $(foreach corner,$(CORNERS),build/plots/vco-$(corner)/spec/vco/$(corner))
 
-# the duty bench with every seed's corrector settled, outside CI (about 70 CPU-minutes a corner);
+# the duty bench with every seed's corrector settled, outside CI (about 70 to 90 CPU-minutes a corner);
 # JOBS=N runs N corners at a time
 duty-settled:
 	$(MAKE) -j $(JOBS) $(foreach corner,$(CORNERS),build/duty-settled/$(corner))

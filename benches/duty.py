@@ -55,7 +55,7 @@ FINE_STEP = "1p"
 # of some points still rings by 0.1 to 0.15% a nanosecond after 12 ns, hence the last length.
 CORRECTOR_RUNS = (3e-9, 6e-9, 12e-9, 24e-9)
 
-# the corrector's settling runs take about 4100 to 4400 CPU-s a corner, more than all of CI can spend on
+# the corrector's settling runs take about 4100 to 5400 CPU-s a corner, more than all of CI can spend on
 # this bench, so they run only with ADASLOPE_DUTY_SETTLED=1 (make duty-settled); without it the
 # bench stops at the open duty of every seed at the corrector's reset trim and prints no duty row
 SETTLED = os.environ.get("ADASLOPE_DUTY_SETTLED") == "1"

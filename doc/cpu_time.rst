@@ -3,11 +3,11 @@ CPU time of the sign-off
 
 Each bench prints its own CPU time (cpu_s, user and system time of the bench and of every
 simulator that it runs). The table gives the figures of a clean-clone run of `.ci/run` on commit
-541c96c, with an empty HOME, on an 8-core machine that was running two duty benches and a plot
-outside the sign-off at the same time. The whole run took 44.0 minutes of wall time and 213.8
-CPU-minutes (user 213.2, system 0.7). That is over the 150 CPU-minutes that CI must stay under so
-that it also finishes on a 2-core machine. The run ended in SIGNOFF OPEN, with only rows of the
-pending list failing.
+7073313, with an empty HOME, on an 8-core machine that ran one duty bench outside the sign-off
+(`make duty-settled` at ff) during the first ten minutes. The whole run took 29.5 minutes of wall
+time and 143.6 CPU-minutes (user 143.0, system 0.6), under the 150 CPU-minutes that CI must stay
+under so that it also finishes on a 2-core machine. The run ended in SIGNOFF OPEN, with only rows
+of the pending list failing, and every planted fault was caught.
 
 .. list-table::
    :header-rows: 1
@@ -18,80 +18,87 @@ pending list failing.
      - ff (s)
      - Total (s)
    * - vco
-     - 192.8
-     - 187.8
-     - 192.7
-     - 573.3
+     - 53.8
+     - 55.3
+     - 57.0
+     - 166.1
    * - duty
-     - 469.7
-     - 857.5
-     - 575.0
-     - 1902.2
+     - 949.3
+     - 1386.4
+     - 1070.6
+     - 3406.3
    * - buffer
-     - 117.5
-     - 102.7
-     - 113.8
-     - 334.0
+     - 33.9
+     - 26.3
+     - 25.5
+     - 85.7
    * - model
-     - 447.7
-     - 460.8
-     - 460.1
-     - 1368.6
+     - 222.5
+     - 235.8
+     - 223.1
+     - 681.4
    * - loop
-     - 1753.8
-     - 1920.9
-     - 1406.6
-     - 5081.3
+     - 942.3
+     - 946.9
+     - 873.6
+     - 2762.8
    * - pin
-     - 470.0
-     - 476.6
-     - 469.1
-     - 1415.7
+     - 166.7
+     - 164.9
+     - 190.7
+     - 522.3
    * - preset
-     - 12.2
-     - 12.6
-     - 13.1
-     - 37.9
+     - 16.2
+     - 18.2
+     - 17.0
+     - 51.4
    * - pump
-     - 0.7
-     - 0.7
-     - 0.8
-     - 2.2
+     - 1.7
+     - 1.0
+     - 1.5
+     - 4.2
    * - logic (no corners)
-     - 156.4
+     - 156.3
      -
      -
-     - 156.4
+     - 156.3
    * - fault average_from_drive (buffer)
-     - 114.2
-     - 108.0
-     - 99.9
-     - 322.1
+     - 22.3
+     - 22.0
+     - 23.7
+     - 68.0
    * - fault band2_switch_on_band1 (vco)
-     - 164.3
-     - 146.8
-     - 176.8
-     - 487.9
+     - 46.8
+     - 40.5
+     - 51.7
+     - 139.0
    * - fault integrating_capacitor_tenth (model)
-     - 309.6
-     - 329.2
-     - 304.6
-     - 943.4
+     - 131.7
+     - 139.9
+     - 125.9
+     - 397.5
    * - fault lock_sum_bound_three (logic)
-     - 177.5
+     - 153.5
      -
      -
-     - 177.5
+     - 153.5
    * - all benches
      -
      -
      -
-     - 12802.5
+     - 8594.5
 
-The previous sign-off run took 121.5 CPU-minutes. The duty-cycle corrector in clkbuf adds 100
-unit devices to every oscillator deck, which lengthened the vco, model, loop and pin benches by
-40 to 60% on this loaded machine, and the buffer bench and its fault add about 11 CPU-minutes.
-The duty bench replays the sequencer's search for each seed, which costs 470 to 860 s a corner,
-and its corrector settling runs (about 2300 s a corner) are left to `make duty-settled`. The loop
-bench is still the largest share. No part of the overrun has been taken back yet, and the
-controller's flow bench and its layout fault, which are not built, will add to it.
+The previous clean-clone run (commit 541c96c) took 213.8 CPU-minutes. Three changes took the
+time back without a change to any circuit (see the note on the sign-off's CPU time): benches
+without offsets run the netlist with each set of parallel units merged into one device of their
+summed fins, the oscillator points run at a 1.5 ps step, and the loop run starts from a 200 ps
+phase step and stops when the model drifts by at most 1 ps. The loop, model, pin and vco benches
+fell to about half of their earlier time. The duty bench keeps every unit, since each carries its
+own offset, and is now the largest share: the unit converter and bias and its short runs of 2.4
+periods in place of 1.7 raised it to 949 to 1386 s a corner. Its corrector settling runs (4100 to
+5400 s a corner) are left to `make duty-settled`.
+
+Under the full load of this run every bench took 15 to 30% more CPU time than the same bench run
+alone (loop at tt 942 s against 798 s, duty at tt 949 s against 727 s), so the margin to 150
+CPU-minutes is about 4% here. The controller's flow bench and its layout fault, which are not
+built, will add to it.

@@ -282,11 +282,11 @@ rings that stop. The status column gives what this tree has built and run.
      - Built, and too slow for CI. The duty bench starts each point's integrator at the trim
        that two short runs put at 50% and runs 3, 6, 12 and 24 ns until the duty holds within
        0.1%, failing a point that still drifts, and runs the nominal circuit and the worst seed
-       from reset. With the corrector settled (`make duty-settled`, 4115 and 4416 CPU-s) the
-       duty lies within 47.91 to 52.82% at tt and 47.62 to 52.93% at ss, every served point
-       held within 0.1%, and the worst seed settled within 1% in 6.87 and 13.08 ns from reset.
-       At ff the settled run stopped in its 12 ns corrector runs on a time step too small, and
-       the run with a 1 ps retry had not finished when this was written. These runs are outside CI, and the duty rows stand in the pending list.
+       from reset. With the corrector settled (`make duty-settled`, 4115, 4416 and 5368 CPU-s)
+       the duty lies within 47.91 to 52.82% at tt, 47.62 to 52.93% at ss and 48.13 to 52.62%
+       at ff, every served point held within 0.1%, and the worst seed settled within 1% in
+       6.87, 13.08 and 5.94 ns from reset. At ff four points ran at a 1 ps step after a time
+       step too small at 2 ps from every ring start. These runs are outside CI, and the duty rows stand in the pending list.
    * - 18
      - 16 units a side give about 8.7 mV of offset with the load, 1.3% of duty at 0.665 V before
        any stage outside the loop.

@@ -43,7 +43,7 @@ not a transient noise run, and it leaves out the reference's own noise.
 | lowest band at vc = 0.25 V | at most 4.0 GHz | 2.42 GHz | 2.00 GHz | 2.95 GHz | vco, schematic |
 | highest band at vc = 0.45 V | at least 7.0 GHz | 12.28 GHz | 9.46 GHz | 15.72 GHz | vco, schematic |
 | least adjacent band overlap | at least 15% | 65.9% | 70.4% | 65.8% | vco, schematic |
-| output duty cycle over 30 mismatch seeds, corrected | 45 to 55% | 47.9 to 52.8% | 47.6 to 52.9% | not finished | duty with the corrector settled (`make duty-settled`), schematic, outside CI |
+| output duty cycle over 30 mismatch seeds, corrected | 45 to 55% | 47.9 to 52.8% | 47.6 to 52.9% | 48.1 to 52.6% | duty with the corrector settled (`make duty-settled`), schematic, outside CI |
 | output duty over the same seeds at the corrector's reset trim | none | 41.0 to 67.9% | 39.1 to 69.9% | 39.0 to 64.2% | duty, schematic |
 | seeds that no band serves | 0 | 1 | 4 | 6 | duty, schematic (missed) |
 | Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.84 to 1.57 | 0.84 to 1.32 | 0.82 to 2.07 | duty, schematic (greatest missed) |
@@ -70,10 +70,9 @@ not a transient noise run, and it leaves out the reference's own noise.
 | unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 
 The corrected duty is printed by the duty bench only when its corrector settling runs are made
-(4115 and 4416 CPU-s at tt and ss), which CI cannot spend, so the sign-off's duty bench stops at
+(4115, 4416 and 5368 CPU-s at tt, ss and ff), which CI cannot spend, so the sign-off's duty bench stops at
 the open duty of every seed and the two duty rows stand in the pending list. With the corrector
-settled they are met at tt and ss; at ff the settled run of this tree stopped in its 12 ns
-corrector runs, and its run with a 1 ps retry had not finished when these figures were written. The seeds that no band serves (1, 4 and 6 at tt, ss
+settled they are met at tt, ss and ff. The seeds that no band serves (1, 4 and 6 at tt, ss
 and ff, none of them a stopped ring) end on a final count outside the sequencer's bounds, which
 do not depend on the band, or, for two seeds at ff, run band 0 too fast to reach 4 GHz inside
 the window; the greatest loop gain at lock is missed because the controller trims no pump
@@ -158,7 +157,7 @@ Other targets:
 | `make plots` | the plots in doc/: phase noise by source and tuning curves from model and vco bench runs at every corner, and the lock transient from the last `make loop` |
 | `make wires` | the wire-load study in doc/wire_loads.md: the vco, duty, model and loop benches at every corner with nominal wire loads, with the ring, V-I output and first divider loads doubled (`--at wire_ring=2 --at wire_vi=2 --at wire_tspc=2`), and with every wire load doubled (`--at wire=2`); `JOBS=N` runs N at a time |
 | `make crossings` | the shortest bench of each block once at each corner crossing, in doc/crossings.md (`JOBS=N` as above) |
-| `make duty-settled` | the duty bench at tt, ss and ff with every seed's corrector settled, about 70 CPU-minutes a corner, in build/duty-settled/ (`JOBS=N` as above) |
+| `make duty-settled` | the duty bench at tt, ss and ff with every seed's corrector settled, about 70 to 90 CPU-minutes a corner, in build/duty-settled/ (`JOBS=N` as above) |
 
 ## Benches
 

@@ -255,12 +255,13 @@ gave the figures below (runs duty-settled/CORNER, schematic, 30 seeds at 4 and 7
 |---|---|---|---|
 | 1, the tree before the unit converter | 47.88 to 52.84% | stopped by the time limit | stopped: a trim run at 0.269 V lost the pulses of out |
 | 2, this tree | 47.91 to 52.82%, sigma 1.05 and 1.07% at 4 and 7 GHz, 4115 CPU-s | 47.62 to 52.93%, sigma 0.82 and 1.28%, 4416 CPU-s | stopped: one point's 12 ns corrector run ended on a time step too small at node en from every ring start and from its own operating point |
-| 3, and a 1 ps retry of a point that fails from every start | | | not finished when this was written: in its 12 ns corrector runs 13 of 37 points stopped on a time step too small at node en from the first ring start and 9 of 14 from the second |
+| 3, and a 1 ps retry of a point that fails from every start | | | 48.13 to 52.62%, sigma 0.97 and 1.09%, 5368 CPU-s; 4 points ran at 1 ps (in the 12 ns corrector runs 13 of 37 points stopped on a time step too small at node en from the first ring start) |
 
 At tt and ss every served point held within 0.1% over its last nanosecond (largest 0.0998% and
 0.0952%), the longest corrector run was 12 and 24 ns, and the worst seed settled within 1% of its
 duty in 6.87 and 13.08 ns from reset. The run from reset and the run from the near-settled start
-agreed within 0.026% at tt and 0.496% at ss. The failing point at ff completed its 12 ns run at
+agreed within 0.026% at tt and 0.496% at ss. At ff every served point held within 0.0985%, the
+longest run was 12 ns, the worst seed settled in 5.94 ns, and the two runs agreed within 0.630%. The failing point at ff completed its 12 ns run at
 a 1 ps step in a separate run of the same deck (the kit's step for ASAP7), which the bench now
 tries before it takes a point's own operating point.
 
