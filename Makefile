@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 SPICEINIT := build/spiceinit
 CORNERS := tt ss ff
 
-.PHONY: all test unit signoff vco loop model logic params behav plots wires crossings duty-settled clean
+.PHONY: all test unit signoff vco loop model logic params params-crossings tables behav plots wires crossings duty-settled clean
 
 all: test
 
@@ -37,6 +37,21 @@ params:
 	    cp build/params/model-$$corner/spec/model/$$corner/$$corner.sv model/params/$$corner.sv || exit 1; \
 	done; \
 	if [ -n "$$failed" ]; then echo "model bench failed at$$failed"; exit 1; fi
+
+# each crossing's package from its model run of make crossings, then the controller's tables from
+# every package; a crossing whose model bench stopped before its fit has no package and is named
+params-crossings:
+	mkdir -p model/params/crossings
+	missing=""; \
+	for crossing in $(CROSSINGS); do \
+	    found=$$(ls build/crossings/model-$$crossing/spec/model/*/*.sv 2>/dev/null | head -1); \
+	    if [ -n "$$found" ]; then cp $$found model/params/crossings/$$crossing.sv; else missing="$$missing $$crossing"; fi; \
+	done; \
+	$(PYTHON) model/tables.py; \
+	if [ -n "$$missing" ]; then echo "no model package for$$missing"; exit 1; fi
+
+tables:
+	$(PYTHON) model/tables.py
 
 $(SPICEINIT)/.spiceinit:
 	mkdir -p $(SPICEINIT)

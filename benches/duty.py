@@ -9,8 +9,10 @@ from spice import _FATAL, ROOT, SimulationError, bench, cpu_seconds, environment
 from measure.clock import after_first_crossing, cycle_duties, whole_cycles
 from measure.corrector import end_drift, trim_for, trim_steps
 from measure.settle import NotSettled, settling_time
+from measure.loopgain import response
 from measure.mismatch import devices, draw, parameters, spread, with_offsets
-from measure.search import REFERENCE_HZ, WINDOW_CYCLES, count_bounds, count_margin, search, window_count
+from measure.params import pump_current, pump_scale, read_package
+from measure.search import REFERENCE_HZ, WINDOW_CYCLES, band_tables, count_margin, search, target_count, trim_code, window_count
 from measure.tuning import local_slope, next_control, ratio_extremes
 from measure.waveform import crossings
 
@@ -19,6 +21,8 @@ SEEDS = range(1, 31)
 SIGMA = 0.02
 WINDOW = (0.25, 0.45)
 SEQUENCER = ROOT / "rtl" / "adaslope_sequencer.sv"
+TABLES = ROOT / "rtl" / "adaslope_tables.sv"
+PARAMS = ROOT / "model" / "params"
 
 # tuning inside the window, from the count at the preset tap
 TUNE_STEPS = 8
@@ -308,8 +312,8 @@ def count_search(env, bench_state, cases, bounds):
     """Each case's band for each target by the sequencer's search, counted at the preset tap.
 
     The counts of one band serve every target, so a band is run once a case, and only when the
-    search of some target asks for it. A run only has to read counts above the low bound of the
-    ratios that ask for it, since a lower count fails the bound and steers the search alike.
+    search of some target asks for it. A run only has to read counts above the band's low bound
+    for the ratios that ask for it, since a lower count fails the bound and steers the search alike.
     """
     tap = env["vdd"] / 2
     runs = {}
@@ -318,7 +322,7 @@ def count_search(env, bench_state, cases, bounds):
         for index, case in enumerate(cases):
             for target, ratio in TARGETS.items():
                 counts = {band: window_count(result["f"], ratio) for (at, band), result in runs.items() if at == index}
-                answer = search(counts, bounds["target"])
+                answer = search(counts, bounds["target"], bounds["rows"])
                 if "need" in answer:
                     needed.setdefault((index, answer["need"]), []).append(ratio)
                 else:
@@ -326,7 +330,7 @@ def count_search(env, bench_state, cases, bounds):
         if not needed:
             break
         keys = list(needed)
-        points = [(band, tap, cases[index]["offsets"], stop(slowest_count(bounds, needed[(index, band)])),
+        points = [(band, tap, cases[index]["offsets"], stop(slowest_count(bounds, band, needed[(index, band)])),
                    env["vdd"] / 2)
                   for index, band in keys]
         for key, result in zip(keys, simulate(env, bench_state, points, f"search{step}")):
@@ -335,13 +339,24 @@ def count_search(env, bench_state, cases, bounds):
         raise SimulationError("search: counts still missing after five rounds")
     for index, case in enumerate(cases):
         for target, answer in case["search"].items():
-            answer["margin"] = count_margin(answer["final"], bounds["count_low"], bounds["count_high"])
+            answer["margin"] = count_margin(answer["final"], answer["low"], answer["high"])
+            answer["trim"] = trim_code(bounds["rows"][answer["band"]], np.floor(answer["final"]))
             answer["tap"] = (tap, runs[(index, answer["band"])])
 
 
-def slowest_count(bounds, ratios):
-    """Output frequency at the low bound's count for the smallest of the ratios."""
-    return bounds["count_low"] * min(ratios) * REFERENCE_HZ / WINDOW_CYCLES
+def loop_values(params, entry, target):
+    """The model's loop at a served point: its trimmed pump at the lock vc and its measured Kvco."""
+    vc = entry["lock"][0]
+    return {
+        "icp_a": pump_current(params, vc, entry["case"]["search"][target]["trim"]), "r_ohm": params["filter_r"],
+        "c1_f": params["filter_c1"], "c2_f": params["filter_c2"], "kvco_hz_per_v": entry["gain"],
+        "n": TARGETS[target], "fref_hz": REFERENCE_HZ,
+    }
+
+
+def slowest_count(bounds, band, ratios):
+    """Output frequency at the band's low-bound count for the smallest of the ratios."""
+    return bounds["rows"][band]["low"] * min(ratios) * REFERENCE_HZ / WINDOW_CYCLES
 
 
 def tune(env, bench_state, entries, name):
@@ -460,7 +475,7 @@ def lock_entries(cases):
 
 def main():
     env = environment(merge=False)
-    bounds = count_bounds(SEQUENCER.read_text())
+    bounds = {"target": target_count(SEQUENCER.read_text()), "rows": band_tables(TABLES.read_text())}
     text = env["netlist"].read_text()
     keys = devices(text)
     if OFFSET_DEVICE not in keys:
@@ -526,7 +541,9 @@ def main():
         print(f"offset_expected_pct = {expected:.3f}")
 
     # seeds
+    model_params = read_package((PARAMS / f"{env['corner']}.sv").read_text(), f"{env['corner']}.sv")
     unserved, margins, ratios, every, opens = set(), [], [], [], []
+    trimmed_ratios, loops = [], []
     for target in TARGETS:
         name = f"{target / 1e9:.0f}ghz"
         answers = [case["search"][target] for case in cases[1:]]
@@ -566,11 +583,27 @@ def main():
         print(f"gain_ratio_{name}_min = {least:.3f}")
         print(f"gain_ratio_{name}_max = {greatest:.3f}")
         ratios += [least, greatest]
+        nominal_answer = cases[0]["search"][target]
+        trimmed = [pump_scale(entry["case"]["search"][target]["trim"]) * entry["gain"] for entry in locked]
+        least, greatest = ratio_extremes(trimmed, pump_scale(nominal_answer["trim"]) * nominal[target]["gain"])
+        print(f"trim_nominal_code_{name} = {nominal_answer['trim']}")
+        print(f"trimmed_gain_ratio_{name}_min = {least:.3f}")
+        print(f"trimmed_gain_ratio_{name}_max = {greatest:.3f}")
+        trimmed_ratios += [least, greatest]
+        for entry in locked:
+            loop = response(loop_values(model_params, entry, target))
+            loops.append(loop)
         every += [entry["duty"] for entry in locked] if SETTLED else []
     print(f"seeds_unserved = {len(unserved)}")
     print(f"count_margin_min = {min(margins):.2f}")
     print(f"gain_ratio_min = {min(ratios):.3f}")
     print(f"gain_ratio_max = {max(ratios):.3f}")
+    print(f"trimmed_gain_ratio_min = {min(trimmed_ratios):.3f}")
+    print(f"trimmed_gain_ratio_max = {max(trimmed_ratios):.3f}")
+    print(f"model_params = model/params/{env['corner']}.sv")
+    print(f"seeds_bw_min_mhz = {min(loop['bw_hz'] for loop in loops) / 1e6:.3f}")
+    print(f"seeds_bw_max_mhz = {max(loop['bw_hz'] for loop in loops) / 1e6:.3f}")
+    print(f"seeds_pm_min_deg = {min(loop['pm_deg'] for loop in loops):.2f}")
     print(f"duty_open_min_pct = {min(opens):.3f}")
     print(f"duty_open_max_pct = {max(opens):.3f}")
     if SETTLED:

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -8,14 +9,28 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.logic_output import figure, parse_run  # noqa: E402
+from measure.params import read_package  # noqa: E402
+from measure.search import band_tables, search, trim_code  # noqa: E402
 from spice import cpu_seconds  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
+FREF = 250e6
+TARGET = 64
 
-# case, corners whose parameter files it runs on, cycle bound in loop reference cycles
+# parameter files beside the corners': the passives-high crossing, the ff fit with every band
+# line 45 mV higher (a follower offset of 1.3 sigma), and tt with band 3's gain 20% short, which
+# opens a gap that only the neighbour step crosses
+OFFSET_V = 0.045
+SHORT_BAND = 3
+SHORT_SCALE = 0.8
+
+# case, parameter files it runs on, cycle bound in loop reference cycles
 SEARCH_CASES = ["lock_n16", "lock_n20", "lock_n24", "lock_n28", "above_top", "below_bottom", "ring_off"]
 CASES = [(name, CORNERS, 12000) for name in SEARCH_CASES] + [
-    ("lock_4ghz_ff", ["ff"], 12000),
+    ("lock_4ghz_ff", ["ff", "passives_high"], 12000),
+    ("offset_n16", ["ff_offset"], 12000),
+    ("period_n28", ["tt_band3_short"], 12000),
+    ("manual_trim", ["tt"], 12000),
     ("clean_lock", ["tt"], 70000),
     ("slip", ["tt"], 8000),
     ("drift", ["tt"], 8000),
@@ -30,6 +45,7 @@ CASES = [(name, CORNERS, 12000) for name in SEARCH_CASES] + [
 ]
 
 INTERNAL = {"finished", "checks_failed"}
+REPLAYED = set(SEARCH_CASES) | {"lock_4ghz_ff", "offset_n16", "period_n28", "clean_lock", "manual_trim"}
 
 
 class BenchError(RuntimeError):
@@ -66,6 +82,105 @@ def simulate(image, arguments, name, work):
     return parse_run(result.stdout, name)
 
 
+def shifted(text, offset):
+    """A parameter package with every band line moved up in vc by offset."""
+    def move(match):
+        return f"{match.group(1)}{float(match.group(2)) + offset:.6e};"
+    out, inside = [], False
+    for line in text.splitlines():
+        if re.search(r"function automatic real band_(knee|v0)\(", line):
+            inside = True
+        elif "endfunction" in line:
+            inside = False
+        out.append(re.sub(r"(return )([-+0-9.eE]+);", move, line) if inside else line)
+    return "\n".join(out) + "\n"
+
+
+def short_band(text, band, scale):
+    """A parameter package with one band's gain scaled."""
+    out, inside = [], False
+    for line in text.splitlines():
+        if "function automatic real band_gain(" in line:
+            inside = True
+        elif "endfunction" in line:
+            inside = False
+        match = re.fullmatch(r"(\s*)(\d+|default)(: return )([-+0-9.eE]+);", line)
+        if inside and match and match.group(2) == str(band):
+            line = f"{match.group(1)}{match.group(2)}{match.group(3)}{float(match.group(4)) * scale:.6e};"
+        out.append(line)
+    result = "\n".join(out) + "\n"
+    if result == text + ("\n" if not text.endswith("\n") else ""):
+        raise BenchError(f"band {band} has no gain line to scale")
+    return result
+
+
+def packages(work):
+    """Every parameter file that a case runs on."""
+    paths = {corner: ROOT / "model" / "params" / f"{corner}.sv" for corner in CORNERS}
+    paths["passives_high"] = ROOT / "model" / "params" / "crossings" / "passives_high.sv"
+    for name, path in paths.items():
+        if not path.is_file():
+            raise BenchError(f"no model parameter file {name} ({path})")
+    derived = {
+        "ff_offset": shifted(paths["ff"].read_text(), OFFSET_V),
+        "tt_band3_short": short_band(paths["tt"].read_text(), SHORT_BAND, SHORT_SCALE),
+    }
+    for name, text in derived.items():
+        paths[name] = work / f"params_{name}.sv"
+        paths[name].write_text(text)
+    return paths
+
+
+def tap_frequency(params, band):
+    return params["band_gain"][band] * (params["preset_v"] - params["band_v0"][band])
+
+
+def offset_case(params, rows):
+    """At 4 GHz the shifted lines must end in band 0; the bounds then say lock or cal_fail."""
+    counts = {band: TARGET * tap_frequency(params, band) / (16 * FREF) for band in range(8)}
+    answer = search(counts, TARGET, rows)
+    if answer["band"] != 0:
+        raise BenchError(f"offset case: the search ends in band {answer['band']}, not band 0")
+    return [] if answer["passes"] else ["+expect_fail=1"]
+
+
+def neighbour_period(params, rows):
+    """A reference period at N = 28 whose final count falls under the short band's bound and
+    whose next band passes, in the middle of the range that does so."""
+    low = TARGET * tap_frequency(params, SHORT_BAND) / (rows[SHORT_BAND]["low"] - 1)
+    high = TARGET * tap_frequency(params, SHORT_BAND + 1) / (TARGET + 2)
+    if not low < high:
+        raise BenchError(f"no target between bands {SHORT_BAND} and {SHORT_BAND + 1} takes the neighbour step")
+    target = (low * high) ** 0.5
+    answer = search({band: TARGET * tap_frequency(params, band) / target for band in range(8)}, TARGET, rows)
+    if answer["visited"][-2:] != [SHORT_BAND, SHORT_BAND + 1] or not answer["passes"]:
+        raise BenchError(f"neighbour case: the search visits {answer['visited']}")
+    return 28 / target * 1e9
+
+
+def replay(figures, rows, run, trim_key="lock_trim"):
+    """The recorded search against the tables: the bands counted, the final band and the trim."""
+    steps = []
+    while f"counted{len(steps) + 1}_band" in figures:
+        index = len(steps) + 1
+        steps.append((int(figures[f"counted{index}_band"]), figures[f"counted{index}_count"]))
+    if not steps:
+        return [f"{run}: no search count recorded"]
+    counts = {band: count for band, count in steps}
+    answer = search(counts, TARGET, rows)
+    if "need" in answer:
+        return [f"{run}: the replay needs band {answer['need']}, which was not counted"]
+    failures = []
+    if answer["visited"] != [band for band, _ in steps]:
+        failures.append(f"{run}: bands counted {[band for band, _ in steps]} against {answer['visited']} by the tables")
+    trim = figures.get(trim_key)
+    if trim is not None:
+        expected = trim_code(rows[answer["band"]], answer["final"])
+        if trim != expected:
+            failures.append(f"{run}: trim {trim:g} against {expected} from the tables at count {answer['final']:g}")
+    return failures
+
+
 def main():
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -79,13 +194,16 @@ def main():
         raise BenchError("model/adaslope_core_model.sv is missing")
 
     # one image for each parameter file, the parameter package ahead of the model
+    rows = band_tables((ROOT / "rtl" / "adaslope_tables.sv").read_text())
+    paths = packages(work)
     images = {}
-    for corner in CORNERS:
-        images[corner] = work / f"logic_{corner}.vvp"
-        params = ROOT / "model" / "params" / f"{corner}.sv"
-        if not params.is_file():
-            raise BenchError(f"no model parameter file for corner {corner} ({params})")
-        compile_sources([params] + model + rtl + [ROOT / "benches" / "logic_tb.sv"], images[corner])
+    for name, path in paths.items():
+        images[name] = work / f"logic_{name}.vvp"
+        compile_sources([path] + model + rtl + [ROOT / "benches" / "logic_tb.sv"], images[name])
+    arguments = {
+        "offset_n16": offset_case(read_package(paths["ff_offset"].read_text(), "ff_offset"), rows),
+        "period_n28": [f"+period={neighbour_period(read_package(paths['tt_band3_short'].read_text(), 'tt_band3_short'), rows):.6f}"],
+    }
     reset_image = work / "reset.vvp"
     compile_sources(rtl + [ROOT / "benches" / "reset_tb.sv"], reset_image)
 
@@ -96,8 +214,10 @@ def main():
         for corner in corners:
             run = f"{name}_{corner}"
             figures, failures = simulate(
-                images[corner], [f"+case={name}", f"+bound={bound}"], run, work
+                images[corner], [f"+case={name}", f"+bound={bound}"] + arguments.get(name, []), run, work
             )
+            if name in REPLAYED:
+                failures += replay(figures, rows, run, "trim_auto" if name == "manual_trim" else "lock_trim")
             cases += 1
             failed += bool(failures)
             if name == "above_top":

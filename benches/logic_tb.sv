@@ -13,9 +13,11 @@ module logic_tb;
   // bounds in controller reference cycles from reset release
   localparam int LOCK_BOUND = 2500;
 
-  // reset synchroniser 2, OFF 1, BIAS 128, PRESET 256, four counts of 16 + 64 + 16 with a
-  // cycle each to start and to report, and the fb count synchroniser 3
-  localparam int SEARCH_CYCLES = 4 * (1 + 16 + 64 + 16 + 1);
+  // reset synchroniser 2, OFF 1, BIAS 128, PRESET 256, four counts and the neighbour step's
+  // fifth of 16 + 64 + 16 with a cycle each to start and to report, and the fb count
+  // synchroniser 3
+  localparam int COUNT_CYCLES  = 1 + 16 + 64 + 16 + 1;
+  localparam int SEARCH_CYCLES = 5 * COUNT_CYCLES;
   localparam int CAL_BOUND     = 2 + 1 + 128 + 256 + SEARCH_CYCLES + 3;
 
   // a partial window and one that reads zero, its time-out and the synchroniser
@@ -101,6 +103,17 @@ module logic_tb;
     .bypass    (bypass),
     .lock      (lock)
   );
+
+  // every search count, its band and the trim that the sequencer takes, for the bench to
+  // replay against the tables (SEARCH is state 3)
+  int counted = 0;
+
+  always @(posedge ref_ctrl)
+    if (rst_n === 1'b1 && dut.sequencer.window_done && dut.sequencer.state == 3) begin
+      counted++;
+      $display("counted%0d_band = %0d", counted, dut.sequencer.trial);
+      $display("counted%0d_count = %0d", counted, dut.sequencer.window_count);
+    end
 
   // checks and figures
 
@@ -227,6 +240,7 @@ module logic_tb;
     figure({name, "_cycles"}, cycle);
     figure({name, "_us"}, cycle * ctrl_period / 1000.0);
     figure({name, "_band"}, band);
+    figure({name, "_trim"}, trim);
     check(status_done() && !status_fail(), $sformatf("%s: locked without a clean calibration", name));
     check(status_lock() && !status_lost(), $sformatf("%s: STATUS lock %b lock_lost %b", name, rdata[0], rdata[1]));
     check(status_band() == band, $sformatf("%s: STATUS band %0d, band output %0d", name, status_band(), band));
@@ -255,6 +269,54 @@ module logic_tb;
     check(vc > 0.25 && vc < 0.45, $sformatf("vc %0.4f V outside the 0.25 to 0.45 V window", vc));
     if (expect_band >= 0)
       check(band == expect_band, $sformatf("band %0d against %0d", band, expect_band));
+  endtask
+
+  // a reference period from the bench, for targets between bands
+  task automatic period_case(input int strap);
+    real period;
+    bit  locked;
+
+    if (!$value$plusargs("period=%f", period)) begin
+      check(1'b0, "no +period= given");
+      return;
+    end
+    start(strap, period);
+    expect_lock("lock", strap, locked);
+    if (!locked)
+      return;
+    figure("vc_mv", vc * 1000.0);
+    check(vc > 0.25 && vc < 0.45, $sformatf("vc %0.4f V outside the 0.25 to 0.45 V window", vc));
+  endtask
+
+  // the manual PUMP setting holds through the search and lock, and clearing it hands the trim back
+  task automatic manual_trim_case();
+    bit         locked;
+    int         moved;
+    logic [7:0] value;
+
+    start(3, 4.0);
+    write_reg(PUMP, 8'h82);
+    moved = 0;
+    fork
+      expect_lock("lock", 3, locked);
+      while (lock !== 1'b1 && cycle < LOCK_BOUND) begin
+        @(negedge ref_ctrl);
+        if (trim != 2)
+          moved++;
+      end
+    join
+    check(moved == 0, $sformatf("trim left the manual setting for %0d cycles", moved));
+    if (!locked)
+      return;
+    read_reg(PUMP, value);
+    check(value == 8'ha2, $sformatf("PUMP reads %h with the manual setting 2", value));
+
+    write_reg(PUMP, 8'h02);
+    repeat (2) @(posedge ref_ctrl);
+    read_reg(PUMP, value);
+    figure("trim_auto", trim);
+    check(value[7] == 1'b0 && value[6:4] == trim && value[2:0] == 3'd2,
+          $sformatf("PUMP reads %h, trim %0d after the manual bit is cleared", value, trim));
   endtask
 
   // targets the search cannot reach, and a ring that never runs
@@ -403,7 +465,7 @@ module logic_tb;
 
     cycle = 0;
     await(CAL_DONE, CAL_BOUND, waited);
-    check(waited >= 256 + SEARCH_CYCLES - 8, $sformatf("search after the write took %0d cycles", waited));
+    check(waited >= 256 + 4 * COUNT_CYCLES - 8, $sformatf("search after the write took %0d cycles", waited));
     expect_lock("relock", 3, locked);
     if (locked)
       check(band == clean_band, $sformatf("band %0d after the write, %0d from a clean search", band, clean_band));
@@ -547,7 +609,7 @@ module logic_tb;
       read_reg(BAND, value);
       check(value == 8'h00, $sformatf("BAND resets to %h", value));
       read_reg(PUMP, value);
-      check(value == 8'h04, $sformatf("PUMP resets to %h", value));
+      check(value == 8'h44, $sformatf("PUMP resets to %h", value));
       read_reg(STATUS, value);
       check(value == 8'h00, $sformatf("STATUS resets to %h", value));
       for (int address = 5; address < 16; address++) begin
@@ -564,8 +626,9 @@ module logic_tb;
     read_reg(BAND, value);
     check(value == 8'h87, $sformatf("BAND reads %h after ff", value));
     write_reg(PUMP, 8'hff);
+    repeat (2) @(posedge ref_ctrl);
     read_reg(PUMP, value);
-    check(value == 8'h07 && trim == 7, $sformatf("PUMP reads %h, trim %0d after ff", value, trim));
+    check(value == 8'hf7 && trim == 7, $sformatf("PUMP reads %h, trim %0d after ff", value, trim));
     write_reg(DIV, 8'hfe);
     read_reg(DIV, value);
     check(value == 8'h02 && nsel == 2, $sformatf("DIV reads %h, nsel %0d after fe", value, nsel));
@@ -592,6 +655,14 @@ module logic_tb;
     else if (case_name == "lock_n28")      lock_case(3, 100, -1);
     else if (case_name == "lock_4ghz_ff")  lock_case(0, 100, 0);
     else if (case_name == "clean_lock")    lock_case(3, 1000, -1);
+    else if (case_name == "period_n28")    period_case(3);
+    else if (case_name == "offset_n16") begin
+      if ($test$plusargs("expect_fail"))
+        fail_case(0, 4.0, 0, 1'b0);
+      else
+        lock_case(0, 100, 0);
+    end
+    else if (case_name == "manual_trim")   manual_trim_case();
     else if (case_name == "above_top")     fail_case(3, 1.25, 7, 1'b1);
     else if (case_name == "below_bottom")  fail_case(0, 10.0, 0, 1'b0);
     else if (case_name == "ring_off") begin

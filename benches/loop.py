@@ -1,6 +1,6 @@
 import blocks
 import modelsim
-from spice import SimulationError, bench, controls, cpu_seconds, environment, preamble, run, wave
+from spice import ROOT, SimulationError, bench, controls, cpu_seconds, environment, preamble, run, wave
 from oscillator import bits, frequencies
 
 from measure.clock import frequency
@@ -8,6 +8,7 @@ from measure.fit import band_line, curve_point
 from measure.phase import drift, phase_at, phase_errors, settling_cycle, static_phase
 from measure.step import step_error_pct
 from measure.power import average_power_mw
+from measure.search import band_tables, trim_code
 from measure.spur import reference_spur_dbc
 from measure.waveform import crossings
 
@@ -57,6 +58,18 @@ def choose_band(env):
     return band, vc, values, tuning
 
 
+def controller_trim(env, band, values):
+    """The pump trim that the controller takes from the band's count at the preset tap.
+
+    The count comes from a line through the band's runs at 0.30 and 0.40 V, read at VDD/2.
+    """
+    rows = band_tables((ROOT / "rtl" / "adaslope_tables.sv").read_text())
+    low, high = values[2 * band], values[2 * band + 1]
+    f_tap = low + (env["vdd"] / 2 - 0.30) * (high - low) / 0.10
+    count = 64 * f_tap / ((4 + NSEL) * 4 * FREF)
+    return count, trim_code(rows[band], int(count))
+
+
 def model_params(env, band, values, tuning):
     """The model of this corner from its pump, PFD and filter benches and the band choice's runs.
 
@@ -72,8 +85,9 @@ def model_params(env, band, values, tuning):
                                oscillator, 0.0)
 
 
-def loop_deck(env, band, vc, ref_delay, stop, title):
+def loop_deck(env, band, vc, trim, ref_delay, stop, title):
     code = bits(band)
+    trim_bits = bits(trim)
     vdd = env["vdd"]
     ref = f"pulse(0 {{vdd}} {ref_delay - 10e-12:.6e} 20p 20p 1.98n 4n)" if ref_delay else "0"
     currents = " ".join(f"i(vsupply_{group})" for group in SUPPLIES)
@@ -94,9 +108,9 @@ def loop_deck(env, band, vc, ref_delay, stop, title):
         ("band2", code[2] * vdd),
         ("nsel0", (NSEL & 1) * vdd),
         ("nsel1", (NSEL >> 1) * vdd),
-        ("trim0", 0),
-        ("trim1", 0),
-        ("trim2", "{vdd}"),
+        ("trim0", trim_bits[0] * vdd),
+        ("trim1", trim_bits[1] * vdd),
+        ("trim2", trim_bits[2] * vdd),
         ("bypass", 0),
     ])
     lines += [
@@ -127,9 +141,12 @@ def main():
     band, vc, values, tuning = choose_band(env)
     print(f"band = {band}")
     print(f"lock_vc_v = {vc:.4f}")
+    count, trim = controller_trim(env, band, values)
+    print(f"tap_count = {count:.2f}")
+    print(f"trim = {trim}")
 
     # first feedback edge without a reference
-    run(loop_deck(env, band, vc, None, START, "adaslope loop start"), env["folder"], "start")
+    run(loop_deck(env, band, vc, trim, None, START, "adaslope loop start"), env["folder"], "start")
     table = wave(env["folder"] / "loop.data", START)
     fb = crossings(table["time"], table["v(fb)"], half, "rise")
     fb = fb[fb > RELEASE]
@@ -141,7 +158,8 @@ def main():
 
     # model from the same start, which also sets the run length
     params = model_params(env, band, values, tuning)
-    model_edges, model_phase = modelsim.phase_step(env["folder"], params, band, vc, LEAD, initial, MODEL_CYCLES)
+    model_edges, model_phase = modelsim.phase_step(env["folder"], params, band, vc, LEAD, initial, MODEL_CYCLES,
+                                                      trim=trim)
     settle = settling_cycle(model_phase, WINDOW, SETTLED_DRIFT)
     first = fb[0] - LEAD
     stop = first + (settle + WINDOW) / FREF + 1e-9
@@ -150,7 +168,7 @@ def main():
     print(f"stop_ns = {1e9 * stop:.1f}")
 
     # closed loop, reference leading
-    run(loop_deck(env, band, vc, first, stop, "adaslope loop"), env["folder"], "loop")
+    run(loop_deck(env, band, vc, trim, first, stop, "adaslope loop"), env["folder"], "loop")
     table = wave(env["folder"] / "loop.data", stop)
     time = table["time"]
     ref = crossings(time, table["v(ref)"], half, "rise")

@@ -7,6 +7,8 @@ from spice import ROOT, SimulationError, bench, cpu_seconds, environment
 from measure.area import area_um2, cells, totals
 from measure.fit import curve_point
 from measure.loopgain import count_margins, lock_time, response
+from measure.params import pump_current, pump_scale
+from measure.search import band_tables, trim_code
 
 FREF = 250e6
 WINDOW = (0.25, 0.45)
@@ -20,36 +22,34 @@ AREA_PER_FIN_UM2 = 0.01
 AREA_PER_FARAD_UM2 = 1e14
 
 
-def pump_current(params, vc):
-    """Mean of the up and down currents at vc, trim at its reset code."""
-    up = params["pump_up"] + params["pump_up_slope"] * (vc - params["pump_vc"])
-    down = params["pump_dn"] + params["pump_dn_slope"] * (vc - params["pump_vc"])
-    return 0.5 * (up + down)
-
-
 def lock_vc(params, band, n):
     return params["knee"][band] + (n * FREF - params["f_min"]) / params["gain"][band]
 
 
-def loop_values(params, band, n):
+def tap_count(params, band, n):
+    """The band line's count at the preset tap for a ratio."""
+    f = params["gain"][band] * (params["preset_v"] - params["knee"][band]) + params["f_min"]
+    return 64 * f / (n * FREF)
+
+
+def loop_values(params, band, n, code=4):
     vc = lock_vc(params, band, n)
     return {
-        "icp_a": pump_current(params, vc), "r_ohm": params["filter_r"], "c1_f": params["filter_c1"],
+        "icp_a": pump_current(params, vc, code), "r_ohm": params["filter_r"], "c1_f": params["filter_c1"],
         "c2_f": params["filter_c2"], "kvco_hz_per_v": params["gain"][band], "n": n, "fref_hz": FREF,
         "band": band, "vc_v": vc,
     }
 
 
-def controller_limits():
-    """The range checks' bounds on the final search count, as the controller states them."""
-    text = (ROOT / "rtl" / "adaslope_sequencer.sv").read_text()
-    limits = {}
-    for name in ("COUNT_LOW", "COUNT_HIGH"):
-        match = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
-        if not match:
-            raise SimulationError(f"rtl/adaslope_sequencer.sv: no localparam {name}")
-        limits[name] = int(match.group(1))
-    return limits["COUNT_LOW"], limits["COUNT_HIGH"]
+def controller_rows():
+    """Each band's range-check bounds and trim steps, as the controller's generated tables state them."""
+    path = ROOT / "rtl" / "adaslope_tables.sv"
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    try:
+        return band_tables(path.read_text())
+    except ValueError as error:
+        raise SimulationError(f"rtl/adaslope_tables.sv: {error}") from error
 
 
 def print_blocks(params, details):
@@ -84,16 +84,31 @@ def print_blocks(params, details):
 
 
 def print_loop(params):
-    """Bandwidth and margin in every band at the lock vc of each ratio that the band serves."""
-    bandwidths, margins = [], []
+    """Bandwidth and margin in every band at the lock vc of each ratio that the band serves.
+
+    A point counts when its lock vc lies inside the window and its count at the preset tap passes
+    the band's bounds, so that the search can end there; its pump runs at the trim that the
+    controller takes from that count.
+    """
+    rows = controller_rows()
+    bandwidths, margins, outside = [], [], 0
     for band in range(8):
         for n in RATIOS:
             vc = lock_vc(params, band, n)
             if not WINDOW[0] <= vc <= WINDOW[1]:
                 continue
-            result = response(loop_values(params, band, n))
+            count = tap_count(params, band, n)
             name = f"band{band}_n{n}"
+            if not rows[band]["low"] <= count <= rows[band]["high"]:
+                print(f"count_{name} = {count:.2f} outside the bounds {rows[band]['low']} to {rows[band]['high']}")
+                outside += 1
+                continue
+            code = trim_code(rows[band], int(count))
+            result = response(loop_values(params, band, n, code))
             print(f"lock_vc_{name}_v = {vc:.4f}")
+            print(f"count_{name} = {count:.2f}")
+            print(f"trim_{name} = {code}")
+            print(f"gain_{name}_mhz_per_v = {pump_scale(code) * params['gain'][band] / n / 1e6:.2f}")
             print(f"bw_{name}_mhz = {result['bw_hz'] / 1e6:.3f}")
             print(f"crossover_{name}_mhz = {result['crossover_hz'] / 1e6:.3f}")
             print(f"pm_{name}_deg = {result['pm_deg']:.2f}")
@@ -102,6 +117,7 @@ def print_loop(params):
     if not bandwidths:
         raise SimulationError("no band serves any ratio inside the lock window")
     print(f"loop_points = {len(bandwidths)}")
+    print(f"loop_points_outside_bounds = {outside}")
     print(f"bw_min_mhz = {min(bandwidths) / 1e6:.3f}")
     print(f"bw_max_mhz = {max(bandwidths) / 1e6:.3f}")
     print(f"pm_min_deg = {min(margins):.2f}")
@@ -113,9 +129,7 @@ def print_cold_starts(env, params):
     A start that ends unlocked, in cal_fail or with a model assertion is a result of the design,
     so it is printed and leaves lock_time_us unprinted. Only a run that fails to simulate raises.
     """
-    low, high = controller_limits()
-    print(f"count_limit_low = {low}")
-    print(f"count_limit_high = {high}")
+    rows = controller_rows()
     times, margins, bands, failures = [], [], {}, []
     for n, nsel in RATIOS.items():
         result = modelsim.cold_start(env["folder"], params, nsel, f"cold_n{n}")
@@ -126,14 +140,23 @@ def print_cold_starts(env, params):
         if count is None:
             failures.append(f"N = {n}: the search reported no final count")
             continue
-        below, above = count_margins(count, low, high)
-        print(f"final_count_n{n} = {count:.0f}")
-        print(f"count_margin_low_n{n} = {below:.0f}")
-        print(f"count_margin_high_n{n} = {above:.0f}")
         if result.get("band") is None:
             failures.append(f"N = {n}: the band in use is unknown")
             continue
+        row = rows[int(result["band"])]
+        below, above = count_margins(count, row["low"], row["high"])
+        print(f"final_count_n{n} = {count:.0f}")
         print(f"band_n{n} = {result['band']:.0f}")
+        print(f"count_limit_low_n{n} = {row['low']}")
+        print(f"count_limit_high_n{n} = {row['high']}")
+        print(f"count_margin_low_n{n} = {below:.0f}")
+        print(f"count_margin_high_n{n} = {above:.0f}")
+        if result.get("trim") is None:
+            failures.append(f"N = {n}: the trim in use is unknown")
+            continue
+        print(f"trim_n{n} = {result['trim']:.0f}")
+        if not result.get("cal_fail") and result["trim"] != trim_code(row, int(count)):
+            failures.append(f"N = {n}: trim {result['trim']:.0f} against {trim_code(row, int(count))} from the tables")
         margins += [below, above]
         if result.get("cal_fail"):
             failures.append(f"N = {n}: cal_fail set")
@@ -182,7 +205,10 @@ def print_jitter(env, params, details, band):
         raise SimulationError(f"benches/noise.py cannot be imported ({error}), so rj_ps is not estimated") from error
     points = [point for point in details["oscillator"] if point["band"] == band and point["vc"] >= WINDOW[0]]
     vc, gain = curve_point([p["vc"] for p in points], [p["f"] for p in points], TARGET_N * FREF)
-    loop = {**loop_values(params, band, TARGET_N), "vc_v": vc, "kvco_hz_per_v": gain, "icp_a": pump_current(params, vc)}
+    code = trim_code(controller_rows()[band], int(tap_count(params, band, TARGET_N)))
+    loop = {**loop_values(params, band, TARGET_N, code), "vc_v": vc, "kvco_hz_per_v": gain,
+            "icp_a": pump_current(params, vc, code)}
+    print(f"rj_trim = {code}")
     print(f"rj_band = {band}")
     print(f"rj_vc_v = {vc:.4f}")
     print(f"rj_kvco_ghz_per_v = {gain / 1e9:.3f}")

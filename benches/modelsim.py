@@ -88,7 +88,7 @@ def start_vc(params, band, vc, frequency_error, nsel):
     return params["knee"][band] + (target - params["f_min"]) / params["gain"][band]
 
 
-def phase_step(folder, params, band, vc, lead, frequency_error, cycles, nsel=3, name="step"):
+def phase_step(folder, params, band, vc, lead, frequency_error, cycles, nsel=3, name="step", trim=4):
     """Model from a preset vc with the band fixed and the reference leading the first fb edge by lead.
 
     Returns the reference edge times and the per-cycle phase errors (feedback minus reference)
@@ -96,7 +96,7 @@ def phase_step(folder, params, band, vc, lead, frequency_error, cycles, nsel=3, 
     """
     folder = Path(folder)
     vc_start = start_vc(params, band, vc, frequency_error, nsel)
-    common = {"VC_START": f"{vc_start:.9f}", "BAND": band, "NSEL": nsel, "RELEASE": RELEASE}
+    common = {"VC_START": f"{vc_start:.9f}", "BAND": band, "NSEL": nsel, "TRIM": trim, "RELEASE": RELEASE}
 
     # first feedback edge without a reference
     binary = compile_model(folder, f"{name}_start", params, "step_tb",

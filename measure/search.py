@@ -6,29 +6,56 @@ REFERENCE_HZ = 250e6
 WINDOW_CYCLES = 64
 BANDS = 8
 
-_LOCALPARAM = re.compile(r"^\s*localparam\s+int\s+(\w+)\s*=\s*([^;]*);", re.MULTILINE)
+TRIM_CODES = 8
+
+_ROW = re.compile(
+    r"^\s*(3'd(\d)|default)\s*:\s*begin\s+count_low\s*=\s*WIDTH'\((\d+)\);\s*count_high\s*=\s*WIDTH'\((\d+)\);"
+    r"((?:\s*step\d\s*=\s*WIDTH'\(\d+\);)+)\s*end\s*$", re.MULTILINE)
+_STEP = re.compile(r"step(\d)\s*=\s*WIDTH'\((\d+)\);")
+_TARGET = re.compile(r"^\s*localparam\s+int\s+TARGET\s*=\s*(\d+)\s*;", re.MULTILINE)
 
 
-def count_bounds(text):
-    """Target and final-count bounds (TARGET, COUNT_LOW, COUNT_HIGH) of the sequencer's source."""
+def target_count(text):
+    """The search's target count, TARGET of the sequencer's source."""
     if not isinstance(text, str):
         raise ValueError(f"sequencer: expected text, got {type(text).__name__}")
-    found = {}
-    for name, value in _LOCALPARAM.findall(text):
-        if name in found:
-            raise ValueError(f"sequencer: {name} is declared twice")
-        found[name] = value.strip()
-    bounds = {}
-    for name in ("TARGET", "COUNT_LOW", "COUNT_HIGH"):
-        if name not in found:
-            raise ValueError(f"sequencer: no localparam {name}")
-        if not re.fullmatch(r"\d+", found[name]):
-            raise ValueError(f"sequencer: {name} = {found[name]!r} is not a plain integer")
-        bounds[name.lower()] = int(found[name])
-    if not bounds["count_low"] < bounds["target"] < bounds["count_high"]:
-        raise ValueError(f"sequencer: bounds {bounds['count_low']} and {bounds['count_high']} "
-                         f"do not enclose the target {bounds['target']}")
-    return bounds
+    found = _TARGET.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"sequencer: {'no' if not found else 'more than one'} localparam int TARGET")
+    return int(found[0])
+
+
+def band_tables(text, target=64):
+    """Each band's count bounds and trim steps from the text of rtl/adaslope_tables.sv.
+
+    Returns a list of eight {"low", "high", "steps"} with the seven steps in code order.
+    """
+    if not isinstance(text, str):
+        raise ValueError(f"tables: expected text, got {type(text).__name__}")
+    rows = {}
+    for _, code, low, high, steps in _ROW.findall(text):
+        band = BANDS - 1 if not code else int(code)
+        if band in rows:
+            raise ValueError(f"tables: band {band} is given twice")
+        found = _STEP.findall(steps)
+        if [int(index) for index, _ in found] != list(range(1, TRIM_CODES)):
+            raise ValueError(f"tables: band {band} does not give steps 1 to {TRIM_CODES - 1} in order")
+        rows[band] = {"low": int(low), "high": int(high), "steps": [int(value) for _, value in found]}
+    if sorted(rows) != list(range(BANDS)):
+        missing = sorted(set(range(BANDS)) - set(rows))
+        raise ValueError(f"tables: no row for band {missing[0] if missing else '?'}")
+    for band, row in rows.items():
+        if not row["low"] < target < row["high"]:
+            raise ValueError(f"tables: band {band} bounds {row['low']} and {row['high']} do not enclose the target {target}")
+        if any(later > earlier for earlier, later in zip(row["steps"], row["steps"][1:])):
+            raise ValueError(f"tables: band {band} steps rise with the code")
+    return [rows[band] for band in range(BANDS)]
+
+
+def trim_code(row, count):
+    """The pump trim that the sequencer sets from a whole count read in a band's row."""
+    count = number(count, "count")
+    return sum(1 for step in row["steps"] if count <= step)
 
 
 def window_count(frequency, ratio, reference=REFERENCE_HZ, cycles=WINDOW_CYCLES):
@@ -40,19 +67,24 @@ def window_count(frequency, ratio, reference=REFERENCE_HZ, cycles=WINDOW_CYCLES)
     return cycles * frequency / (ratio * number(reference, "reference"))
 
 
-def search(counts, target):
+def search(counts, target, rows=None):
     """Replay the sequencer's band search on the counts known so far.
 
     counts maps a band code to its count at the preset tap. A count above target clears the bit
-    under test, and a fourth count is taken at the band that the three steps leave. When a count
-    that the search needs is missing, the answer names that band under "need". Otherwise it holds
-    the chosen band, the bands counted in order, and the final count.
+    under test, and a fourth count is taken at the band that the three steps leave. With the bands'
+    rows (band_tables), that final count is judged against its band's bounds: a count under the
+    low bound moves one band up and one over the high bound one band down, where that band exists,
+    for one more count, and the band of the last count is kept. When a count that the search needs
+    is missing, the answer names that band under "need". Otherwise it holds the chosen band, the
+    bands counted in order, the final count and, with rows, whether it passes its band's bounds.
     """
     target = number(target, "target")
     for band, value in counts.items():
         if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS:
             raise ValueError(f"counts: {band!r} is not a band code")
         number(value, f"count of band {band}")
+    if rows is not None and len(rows) != BANDS:
+        raise ValueError(f"rows: expected {BANDS} bands, got {len(rows)}")
     trial, visited = 0b100, []
     for bit in (2, 1, 0):
         if trial not in counts:
@@ -65,7 +97,21 @@ def search(counts, target):
     if trial not in counts:
         return {"need": trial}
     visited.append(trial)
-    return {"band": trial, "visited": visited, "final": float(counts[trial])}
+    answer = {"band": trial, "visited": visited, "final": float(counts[trial])}
+    if rows is None:
+        return answer
+    row = rows[trial]
+    step = 1 if counts[trial] < row["low"] else -1 if counts[trial] > row["high"] else 0
+    if step and 0 <= trial + step < BANDS:
+        trial += step
+        if trial not in counts:
+            return {"need": trial}
+        visited.append(trial)
+        row = rows[trial]
+        answer = {"band": trial, "visited": visited, "final": float(counts[trial])}
+    answer["low"], answer["high"] = row["low"], row["high"]
+    answer["passes"] = row["low"] <= counts[trial] <= row["high"]
+    return answer
 
 
 def count_margin(final, low, high):

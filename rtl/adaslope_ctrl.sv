@@ -33,6 +33,8 @@ module adaslope_ctrl (
   logic             nsel_change;
   logic             override;
   logic [2:0]       override_band;
+  logic             pump_manual;
+  logic [2:0]       pump_setting;
 
   logic             window_start;
   logic             window_back_to_back;
@@ -90,6 +92,8 @@ module adaslope_ctrl (
     .nsel_change         (nsel_change),
     .override            (override),
     .override_band       (override_band),
+    .pump_manual         (pump_manual),
+    .pump_setting        (pump_setting),
     .window_start        (window_start),
     .window_back_to_back (window_back_to_back),
     .window_clear        (window_clear),
@@ -100,6 +104,7 @@ module adaslope_ctrl (
     .rstb                (rstb),
     .preset              (preset),
     .band                (band),
+    .trim                (trim),
     .lock                (lock),
     .lost                (lost),
     .cal_done            (cal_done),
@@ -119,6 +124,7 @@ module adaslope_ctrl (
     .cal_done      (cal_done),
     .cal_fail      (cal_fail),
     .band_in_use   (band),
+    .trim_in_use   (trim),
     .enable        (enable),
     .power_down    (power_down),
     .bypass        (bypass_field),
@@ -128,7 +134,8 @@ module adaslope_ctrl (
     .nsel_change   (nsel_change),
     .override      (override),
     .override_band (override_band),
-    .trim          (trim)
+    .pump_manual   (pump_manual),
+    .pump_setting  (pump_setting)
   );
 
   // power-down keeps the reference off the output too

@@ -15,6 +15,7 @@ module adaslope_regs (
   input  wire        cal_done,
   input  wire        cal_fail,
   input  wire  [2:0] band_in_use,
+  input  wire  [2:0] trim_in_use,
 
   // fields
   output logic       enable,
@@ -26,7 +27,8 @@ module adaslope_regs (
   output logic       nsel_change,
   output logic       override,
   output logic [2:0] override_band,
-  output logic [2:0] trim
+  output logic       pump_manual,
+  output logic [2:0] pump_setting
 );
 
   localparam logic [3:0] CTRL   = 4'd0;
@@ -54,7 +56,8 @@ module adaslope_regs (
       strap_loaded  <= 1'b0;
       override      <= 1'b0;
       override_band <= 3'd0;
-      trim          <= 3'd4;
+      pump_manual   <= 1'b0;
+      pump_setting  <= 3'd4;
       lock_lost     <= 1'b0;
     end else begin
       if (!strap_loaded) begin
@@ -67,7 +70,7 @@ module adaslope_regs (
           CTRL: {auto_recal, open_loop, bypass, power_down, enable} <= wdata[4:0];
           DIV:  if (strap_loaded) nsel_stored <= wdata[1:0];
           BAND: {override, override_band} <= {wdata[7], wdata[2:0]};
-          PUMP: trim <= wdata[2:0];
+          PUMP: {pump_manual, pump_setting} <= {wdata[7], wdata[2:0]};
           default: ;
         endcase
       end
@@ -84,7 +87,7 @@ module adaslope_regs (
       CTRL:    rdata = {3'b000, auto_recal, open_loop, bypass, power_down, enable};
       DIV:     rdata = {6'b000000, nsel};
       BAND:    rdata = {override, 4'b0000, override_band};
-      PUMP:    rdata = {5'b00000, trim};
+      PUMP:    rdata = {pump_manual, trim_in_use, 1'b0, pump_setting};
       STATUS:  rdata = {1'b0, band_in_use, cal_fail, cal_done, lock_lost, lock};
       default: rdata = 8'h00;
     endcase

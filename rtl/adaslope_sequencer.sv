@@ -15,6 +15,8 @@ module adaslope_sequencer #(
   input  wire              nsel_change,
   input  wire              override,
   input  wire  [2:0]       override_band,
+  input  wire              pump_manual,
+  input  wire  [2:0]       pump_setting,
 
   // window counter
   output logic             window_start,
@@ -29,6 +31,7 @@ module adaslope_sequencer #(
   output logic             rstb,
   output logic             preset,
   output logic [2:0]       band,
+  output logic [2:0]       trim,
 
   // status
   output logic             lock,
@@ -40,17 +43,11 @@ module adaslope_sequencer #(
   localparam int BIAS_CYCLES   = 128;
   localparam int PRESET_CYCLES = 256;
   localparam int TARGET        = 64;
+  localparam int RESET_TRIM    = 4;
 
-  // Range of the final count at vc = VDD/2 for a target inside the 0.25 to 0.45 V window.
-  // A band line through V0 gives count = 64 (Vcal - V0)/(vc - V0) at lock voltage vc.
-  // The high bound applies in band 0 and the low bound in band 7, the only bands whose
-  // final count can leave the range. Each bound takes its tightest value over the fitted
-  // model parameters of tt, ss and ff (V0 of band 0: 0.0921, 0.1197, 0.0917 V; of band 7:
-  // 0.0329, 0.0048, 0.0507 V) and over Vcal = 0.3325 to 0.3675 V.
-  //   high: 64 (0.3325 - 0.0917)/(0.25 - 0.0917) = 97.4, so a count of 98 or more fails
-  //   low:  64 (0.3675 - 0.0048)/(0.45 - 0.0048) = 52.1, so a count of 52 or less fails
-  localparam int COUNT_HIGH = 97;
-  localparam int COUNT_LOW  = 53;
+  // the timer holds the longer of the two waits, whatever their lengths
+  localparam int TIMER_CYCLES = (PRESET_CYCLES > BIAS_CYCLES) ? PRESET_CYCLES : BIAS_CYCLES;
+  localparam int TIMER_WIDTH  = $clog2(TIMER_CYCLES);
 
   typedef enum logic [2:0] {
     OFF,
@@ -62,22 +59,42 @@ module adaslope_sequencer #(
     FAIL
   } state_t;
 
-  state_t             state;
-  logic [7:0]         timer;
-  logic [2:0]         trial;
-  logic [1:0]         bit_index;
-  logic               final_count;
-  logic signed [11:0] sum;
-  logic [1:0]         good;
+  state_t                 state;
+  logic [TIMER_WIDTH-1:0] timer;
+  logic [2:0]             trial;
+  logic [1:0]             bit_index;
+  logic                   final_count;
+  logic                   neighbour;
+  logic [2:0]             auto_trim;
+  logic signed [11:0]     sum;
+  logic [1:0]             good;
 
-  logic               powered;
-  logic               running;
-  logic [2:0]         decided;
-  logic signed [11:0] sum_next;
-  logic               sum_out;
+  logic                   powered;
+  logic                   running;
+  logic [2:0]             decided;
+  logic signed [11:0]     sum_next;
+  logic                   sum_out;
+  logic [WIDTH-1:0]       count_low;
+  logic [WIDTH-1:0]       count_high;
+  logic [2:0]             count_trim;
+  logic                   too_slow;
+  logic                   too_fast;
 
   assign powered = enable && !power_down && !bypass;
   assign running = (state == SEARCH) || (state == CLOSE) || (state == TRACK) || (state == FAIL);
+
+  // range checks and pump trim of the band under count, generated from the model's parameter files
+  adaslope_tables #(.WIDTH(WIDTH)) tables (
+    .band       (trial),
+    .count      (window_count),
+    .count_low  (count_low),
+    .count_high (count_high),
+    .trim       (count_trim)
+  );
+
+  // a count under the band's low bound puts vc above the window, one over the high bound below it
+  assign too_slow = window_count < count_low;
+  assign too_fast = window_count > count_high;
 
   // search step: a count above the target clears the bit under test
   always_comb begin
@@ -100,6 +117,8 @@ module adaslope_sequencer #(
       trial        <= '0;
       bit_index    <= '0;
       final_count  <= 1'b0;
+      neighbour    <= 1'b0;
+      auto_trim    <= 3'(RESET_TRIM);
       sum          <= '0;
       good         <= '0;
       lock         <= 1'b0;
@@ -120,23 +139,24 @@ module adaslope_sequencer #(
       // a new ratio, open loop and auto recalibration all begin again at the preset
       end else if ((nsel_change && (state == PRESET || running))
                    || (open_loop && running)) begin
-        state    <= PRESET;
-        timer    <= 8'(PRESET_CYCLES - 1);
-        lock     <= 1'b0;
-        cal_done <= 1'b0;
-        cal_fail <= 1'b0;
+        state     <= PRESET;
+        timer     <= TIMER_WIDTH'(PRESET_CYCLES - 1);
+        lock      <= 1'b0;
+        cal_done  <= 1'b0;
+        cal_fail  <= 1'b0;
+        auto_trim <= 3'(RESET_TRIM);
 
       end else begin
         case (state)
           OFF: begin
             state <= BIAS;
-            timer <= 8'(BIAS_CYCLES - 1);
+            timer <= TIMER_WIDTH'(BIAS_CYCLES - 1);
           end
 
           BIAS:
             if (timer == 0) begin
               state <= PRESET;
-              timer <= 8'(PRESET_CYCLES - 1);
+              timer <= TIMER_WIDTH'(PRESET_CYCLES - 1);
             end else begin
               timer <= timer - 1'b1;
             end
@@ -150,6 +170,8 @@ module adaslope_sequencer #(
               window_start <= 1'b1;
               cal_done     <= 1'b0;
               cal_fail     <= 1'b0;
+              neighbour    <= 1'b0;
+              auto_trim    <= 3'(RESET_TRIM);
               if (override) begin
                 trial       <= override_band;
                 final_count <= 1'b1;
@@ -171,9 +193,16 @@ module adaslope_sequencer #(
                   trial     <= decided | (3'b001 << (bit_index - 1'b1));
                   bit_index <= bit_index - 1'b1;
                 end
+              // the final count: a band that fails toward a neighbour counts once more there,
+              // and the band override holds its band
+              end else if ((too_slow && trial != 3'd7 || too_fast && trial != 3'd0)
+                           && !neighbour && !override) begin
+                trial        <= too_slow ? trial + 3'd1 : trial - 3'd1;
+                neighbour    <= 1'b1;
+                window_start <= 1'b1;
               end else begin
                 cal_done <= 1'b1;
-                if (window_count > WIDTH'(COUNT_HIGH) || window_count < WIDTH'(COUNT_LOW)) begin
+                if (too_slow || too_fast) begin
                   cal_fail <= 1'b1;
                   state    <= FAIL;
                 end else begin
@@ -181,6 +210,7 @@ module adaslope_sequencer #(
                   window_start <= 1'b1;
                   sum          <= '0;
                   good         <= '0;
+                  auto_trim    <= count_trim;
                 end
               end
             end
@@ -199,7 +229,7 @@ module adaslope_sequencer #(
                   lost <= 1'b1;
                   if (auto_recal) begin
                     state <= PRESET;
-                    timer <= 8'(PRESET_CYCLES - 1);
+                    timer <= TIMER_WIDTH'(PRESET_CYCLES - 1);
                   end
                 end
               end else begin
@@ -223,11 +253,13 @@ module adaslope_sequencer #(
       rstb   <= 1'b0;
       preset <= 1'b0;
       band   <= '0;
+      trim   <= 3'(RESET_TRIM);
     end else begin
       en     <= (state != OFF);
       rstb   <= running;
       preset <= (state == PRESET) || (state == SEARCH) || (state == FAIL);
       band   <= override ? override_band : trial;
+      trim   <= pump_manual ? pump_setting : auto_trim;
     end
 
 endmodule

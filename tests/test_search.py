@@ -2,49 +2,107 @@ from pathlib import Path
 
 import pytest
 
-from measure.search import count_bounds, count_margin, search, window_count
+from measure.search import band_tables, count_margin, search, target_count, trim_code, window_count
 
-SEQUENCER = Path(__file__).parent.parent / "rtl" / "adaslope_sequencer.sv"
-BOUNDS = """
-  localparam int TARGET     = 64;
-  localparam int COUNT_HIGH = 97;
-  localparam int COUNT_LOW  = 53;
-"""
+ROOT = Path(__file__).parent.parent
+SEQUENCER = ROOT / "rtl" / "adaslope_sequencer.sv"
+TABLES = ROOT / "rtl" / "adaslope_tables.sv"
 
 
-# bounds from the sequencer
-
-def test_bounds_of_a_known_text():
-    assert count_bounds(BOUNDS) == {"target": 64, "count_low": 53, "count_high": 97}
-
-
-def test_bounds_of_the_sequencer_enclose_its_target():
-    bounds = count_bounds(SEQUENCER.read_text())
-    assert bounds["target"] == 64
-    assert bounds["count_low"] < 64 < bounds["count_high"]
+def table_text(rows):
+    lines = ["  always_comb", "    case (band)"]
+    for band, (low, high, steps) in enumerate(rows):
+        key = "default" if band == 7 else f"3'd{band}"
+        values = " ".join(f"step{code} = WIDTH'({step});" for code, step in enumerate(steps, 1))
+        lines.append(f"      {key}: begin count_low = WIDTH'({low}); count_high = WIDTH'({high}); {values} end")
+    return "\n".join(lines + ["    endcase"])
 
 
-def test_missing_bound_fails():
-    with pytest.raises(ValueError, match="no localparam COUNT_LOW"):
-        count_bounds(BOUNDS.replace("COUNT_LOW ", "COUNT_LEAST "))
+STEPS = [84, 75, 69, 63, 58, 54, 50]
+ROWS = [(51 + band // 4, 101 - 3 * band, [step + band for step in STEPS]) for band in range(8)]
+KNOWN = table_text(ROWS)
 
 
-def test_garbled_bound_fails():
-    with pytest.raises(ValueError, match="not a plain integer"):
-        count_bounds(BOUNDS.replace("= 97", "= 8'd97"))
+# target and tables from the controller
+
+def test_target_of_the_sequencer():
+    assert target_count(SEQUENCER.read_text()) == 64
+    assert target_count("  localparam int TARGET = 60;\n") == 60
+
+
+def test_missing_or_repeated_target_fails():
+    with pytest.raises(ValueError, match="no localparam int TARGET"):
+        target_count("  localparam int TARGETS = 64;\n")
+    with pytest.raises(ValueError, match="more than one"):
+        target_count("  localparam int TARGET = 64;\n  localparam int TARGET = 60;\n")
     with pytest.raises(ValueError, match="expected text"):
-        count_bounds(None)
+        target_count(None)
 
 
-def test_repeated_bound_fails():
-    with pytest.raises(ValueError, match="declared twice"):
-        count_bounds(BOUNDS + "  localparam int COUNT_HIGH = 90;\n")
+def test_tables_of_a_known_text():
+    rows = band_tables(KNOWN)
+    assert [row["low"] for row in rows] == [51, 51, 51, 51, 52, 52, 52, 52]
+    assert [row["high"] for row in rows] == [101, 98, 95, 92, 89, 86, 83, 80]
+    assert rows[0]["steps"] == STEPS
+    assert rows[7]["steps"] == [step + 7 for step in STEPS]
+
+
+def test_tables_of_the_controller_enclose_the_target():
+    rows = band_tables(TABLES.read_text())
+    assert len(rows) == 8
+    assert all(row["low"] < 64 < row["high"] for row in rows)
+
+
+def test_missing_band_fails():
+    text = "\n".join(line for line in KNOWN.splitlines() if "3'd3" not in line)
+    with pytest.raises(ValueError, match="no row for band 3"):
+        band_tables(text)
+
+
+def test_repeated_band_fails():
+    line = next(line for line in KNOWN.splitlines() if "3'd2" in line)
+    with pytest.raises(ValueError, match="band 2 is given twice"):
+        band_tables(KNOWN + "\n" + line)
+
+
+def test_garbled_row_fails():
+    with pytest.raises(ValueError, match="no row for band 0"):
+        band_tables(KNOWN.replace("count_low = WIDTH'(51); count_high = WIDTH'(101)", "count_low = 51; count_high = 101"))
+    with pytest.raises(ValueError, match="steps 1 to 7"):
+        band_tables(KNOWN.replace("step7 = WIDTH'(50); end", "end"))
+    with pytest.raises(ValueError, match="expected text"):
+        band_tables(None)
 
 
 def test_swapped_bounds_fail():
-    swapped = BOUNDS.replace("= 97", "= 5x").replace("= 53", "= 97").replace("= 5x", "= 53")
+    swapped = KNOWN.replace("count_low = WIDTH'(51); count_high = WIDTH'(101)", "count_low = WIDTH'(101); count_high = WIDTH'(51)")
     with pytest.raises(ValueError, match="do not enclose"):
-        count_bounds(swapped)
+        band_tables(swapped)
+
+
+def test_steps_that_rise_fail():
+    with pytest.raises(ValueError, match="steps rise"):
+        band_tables(KNOWN.replace("step1 = WIDTH'(84)", "step1 = WIDTH'(40)"))
+
+
+# trim
+
+def test_trim_counts_the_steps_not_exceeded():
+    row = {"low": 51, "high": 101, "steps": STEPS}
+    assert trim_code(row, 100) == 0
+    assert trim_code(row, 84) == 1
+    assert trim_code(row, 64) == 3
+    assert trim_code(row, 63) == 4
+    assert trim_code(row, 50) == 7
+    assert trim_code(row, 20) == 7
+
+
+def test_trim_falls_as_the_count_rises():
+    row = {"low": 51, "high": 101, "steps": STEPS}
+    codes = [trim_code(row, count) for count in range(45, 105)]
+    assert codes == sorted(codes, reverse=True)
+    with pytest.raises(ValueError, match="not a number"):
+        trim_code(row, None)
 
 
 # count from a frequency
@@ -98,6 +156,77 @@ def test_search_asks_for_the_final_band_when_uncounted():
     assert result["band"] == 0
     assert result["visited"] == [4, 2, 1, 0]
     assert result["final"] == pytest.approx(58.0)
+
+
+# final count against its band's bounds
+
+PASSING = {band: 40 * 1.15 ** band for band in range(8)}
+
+
+def test_search_keeps_a_final_count_inside_its_bounds():
+    rows = band_tables(KNOWN)
+    # 60.8 at band 3, 70.0 at band 4
+    result = search(PASSING, 64, rows)
+    assert result["band"] == 3
+    assert result["visited"] == [4, 2, 3, 3]
+    assert result["passes"] is True
+    assert (result["low"], result["high"]) == (51, 92)
+
+
+def test_search_steps_up_from_a_count_under_the_low_bound():
+    rows = band_tables(KNOWN)
+    # band 2 ends on 60, inside its bounds, and no step is taken
+    assert search({4: 80.0, 2: 60.0, 3: 70.0}, 64, rows)["visited"] == [4, 2, 3, 2]
+    # band 2 ends on 50, under its low bound of 51, so band 3 is counted again and kept
+    result = search({4: 80.0, 2: 50.0, 3: 70.0}, 64, rows)
+    assert result["band"] == 3
+    assert result["visited"] == [4, 2, 3, 2, 3]
+    assert result["final"] == pytest.approx(70.0)
+    assert result["passes"] is True
+
+
+def test_search_over_the_high_bound_at_band_0_fails():
+    rows = band_tables(KNOWN)
+    result = search({4: 200.0, 2: 150.0, 1: 120.0, 0: 104.0}, 64, rows)
+    assert result["band"] == 0
+    assert result["visited"] == [4, 2, 1, 0]
+    assert result["passes"] is False
+    assert count_margin(result["final"], result["low"], result["high"]) == pytest.approx(-3.0)
+
+
+def test_search_under_the_low_bound_at_band_7_fails():
+    rows = band_tables(KNOWN)
+    result = search({4: 30.0, 6: 40.0, 7: 45.0}, 64, rows)
+    assert result["band"] == 7
+    assert result["visited"] == [4, 6, 7, 7]
+    assert result["passes"] is False
+
+
+def test_search_fails_when_the_neighbour_fails_too():
+    rows = band_tables(KNOWN)
+    # band 6 ends on 50, under its bound of 52, and band 7 counts 85, over its bound of 80
+    result = search({4: 40.0, 6: 50.0, 7: 85.0}, 64, rows)
+    assert result["visited"] == [4, 6, 7, 6, 7]
+    assert result["band"] == 7
+    assert result["passes"] is False
+
+
+def test_search_names_the_neighbour_it_needs():
+    rows = band_tables(KNOWN)
+    # the steps 4, 2 and 1 leave band 0, whose 50 is under its bound, and band 1 is then needed
+    assert search({4: 80.0, 2: 70.0, 1: 66.0}, 64, rows) == {"need": 0}
+    result = search({4: 80.0, 2: 70.0, 1: 66.0, 0: 50.0}, 64, rows)
+    assert result["visited"] == [4, 2, 1, 0, 1]
+    assert result["band"] == 1
+    # band 6 ends on 40 and band 7, counted in the search already, is counted again and kept
+    result = search({4: 30.0, 6: 40.0, 7: 70.0}, 64, rows)
+    assert result["visited"] == [4, 6, 7, 6, 7]
+    assert result["band"] == 7
+
+
+def test_search_rejects_bad_rows():
+    with pytest.raises(ValueError, match="expected 8 bands"):
+        search(PASSING, 64, band_tables(KNOWN)[:7])
 
 
 def test_search_rejects_bad_counts():

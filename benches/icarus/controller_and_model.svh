@@ -45,4 +45,8 @@
     $display("cal_fail = %0d", status[3]);
     $display("band = %0d", status[6:4]);
     $display("vc_cal_v = %.6f", vc);
+    // the trim output follows the sequencer's choice one cycle later
+    @(posedge refclk);
+    @(negedge refclk);
+    $display("trim = %0d", trim);
   end

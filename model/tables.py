@@ -1,0 +1,190 @@
+"""Generator of rtl/adaslope_tables.sv, the sequencer's range checks by band and its pump trim.
+
+    python3 model/tables.py            writes rtl/adaslope_tables.sv
+    python3 model/tables.py --check    fails when the committed file differs from what it writes
+
+It reads the model's parameter files, model/params/CORNER.sv for the sign-off corners and
+model/params/crossings/CROSSING.sv for the corner crossings, all written by the model bench.
+
+A band line through V0 gives the count at the preset tap Vcal as count = 64 (Vcal - V0)/(vc - V0)
+for a lock voltage vc, so a target inside the 0.25 to 0.45 V window has a count between
+    low  = 64 (Vcal - V0)/(0.45 - V0)    and    high = 64 (Vcal - V0)/(0.25 - V0).
+Each band's low bound is the greatest and its high bound the least over the files, each file with
+its own Vcal (PRESET_V) and V0, so a count that passes holds vc inside the window at every corner
+and crossing. The window reads a whole count, so low is rounded up and high down.
+
+The count also gives the loop gain: Kvco/N = fref count / (64 (Vcal - V0)). The trim sets the pump
+current to (68 + 8 code)% of its reset value, so that Icp Kvco/N stays near the gain G of the
+reset current at ratio 1 / sqrt(0.68 * 1.24), the middle of the trim range on a log scale. The
+estimate takes V0 and Vcal of the tt file, since the controller cannot tell its corner, and G is
+the geometric mean of the least and greatest estimate over the lock points of tt, ss and ff
+(every band and ratio whose lock vc lies inside the window), so that the codes span that spread.
+The ratio wanted is r = G 64 (Vcal - V0) / (fref count) = A / count, and the code is r rounded to
+the nearest step and held inside 0 to 7: code >= c exactly when count <= A / (0.64 + 0.08 c), so
+each band gets seven thresholds.
+"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.params import pump_scale, read_package  # noqa: E402
+
+PARAMS = ROOT / "model" / "params"
+CORNERS = ["tt", "ss", "ff"]
+OUTPUT = ROOT / "rtl" / "adaslope_tables.sv"
+
+FREF = 250e6
+TARGET = 64
+WINDOW = (0.25, 0.45)
+RATIOS = (16, 20, 24, 28)
+BANDS = 8
+TRIM_CODES = 8
+TRIM_STEP = pump_scale(1) - pump_scale(0)
+WIDTH = 10
+
+# a bound that lands on a whole count within rounding keeps that count
+ROUNDING = 1e-9
+
+
+
+def read_params(text, name):
+    """PRESET_V and the per-band gain and V0 of one parameter package."""
+    package = read_package(text, name)
+    return {"name": name, "preset_v": package["preset_v"], "gain": package["band_gain"], "v0": package["band_v0"]}
+
+
+def parameter_files(folder=PARAMS):
+    """The sign-off corners' files and every crossing's file, in a fixed order."""
+    paths = [folder / f"{corner}.sv" for corner in CORNERS]
+    paths += sorted((folder / "crossings").glob("*.sv"))
+    missing = [str(path) for path in paths[:len(CORNERS)] if not path.is_file()]
+    if missing:
+        raise ValueError(f"missing parameter files: {', '.join(missing)}")
+    return [read_params(path.read_text(), path.relative_to(folder).as_posix()) for path in paths]
+
+
+def bounds(files):
+    """Each band's (low, high) whole-count bounds, tightest over the files."""
+    result = []
+    low_v, high_v = WINDOW
+    for band in range(BANDS):
+        lows, highs = [], []
+        for p in files:
+            v0, vcal = p["v0"][band], p["preset_v"]
+            if not v0 < low_v < vcal < high_v:
+                raise ValueError(f"{p['name']}: band {band} has V0 {v0:.4f} V and Vcal {vcal:.4f} V, "
+                                 f"which do not straddle the window")
+            lows.append(TARGET * (vcal - v0) / (high_v - v0))
+            highs.append(TARGET * (vcal - v0) / (low_v - v0))
+        result.append((math.ceil(max(lows) - ROUNDING), math.floor(min(highs) + ROUNDING)))
+    return result
+
+
+def estimate(nominal, band, count):
+    """Kvco/N that the controller infers from a count in a band, in Hz/V."""
+    return FREF * count / (TARGET * (nominal["preset_v"] - nominal["v0"][band]))
+
+
+def gain_centre(nominal, files):
+    """The gain of the middle trim ratio: geometric mean of the extreme estimates at lock."""
+    estimates = []
+    for p in files:
+        for band in range(BANDS):
+            for n in RATIOS:
+                vc = p["v0"][band] + n * FREF / p["gain"][band]
+                if WINDOW[0] <= vc <= WINDOW[1]:
+                    count = TARGET * p["gain"][band] * (p["preset_v"] - p["v0"][band]) / (n * FREF)
+                    estimates.append(estimate(nominal, band, count))
+    if not estimates:
+        raise ValueError("no band serves any ratio inside the window")
+    centre = math.sqrt(pump_scale(0) * pump_scale(TRIM_CODES - 1))
+    return centre * math.sqrt(min(estimates) * max(estimates))
+
+
+def thresholds(nominal, gain):
+    """Each band's seven counts: code >= c when the count is at or below the c-th."""
+    result = []
+    for band in range(BANDS):
+        scale = gain * TARGET * (nominal["preset_v"] - nominal["v0"][band]) / FREF
+        result.append([math.floor(scale / (pump_scale(code) - TRIM_STEP / 2) + ROUNDING)
+                       for code in range(1, TRIM_CODES)])
+    return result
+
+
+def trim_code(steps, count):
+    """The code that a band's thresholds give a count: how many thresholds it does not exceed."""
+    return sum(1 for step in steps if count <= step)
+
+
+def tables(files):
+    nominal = files[0]
+    if nominal["name"] != "tt.sv":
+        raise ValueError(f"the first parameter file must be tt.sv, got {nominal['name']}")
+    gain = gain_centre(nominal, files[:len(CORNERS)])
+    return {"files": [p["name"] for p in files], "bounds": bounds(files), "gain": gain,
+            "thresholds": thresholds(nominal, gain)}
+
+
+def verilog(table):
+    lines = [
+        "// generated by python3 model/tables.py from the model's parameter files, do not edit",
+        f"// files: {', '.join('model/params/' + name for name in table['files'])}",
+        "// Range checks by band and the pump trim from the final count; model/tables.py states the rules.",
+        f"// Kvco/N of the middle trim ratio: {table['gain'] / 1e6:.3f} MHz/V",
+        "`timescale 1ns / 1ps",
+        "",
+        "module adaslope_tables #(",
+        f"  parameter int WIDTH = {WIDTH}",
+        ") (",
+        "  input  wire  [2:0]       band,",
+        "  input  wire  [WIDTH-1:0] count,",
+        "  output logic [WIDTH-1:0] count_low,",
+        "  output logic [WIDTH-1:0] count_high,",
+        "  output logic [2:0]       trim",
+        ");",
+        "",
+        "  logic [WIDTH-1:0] " + ", ".join(f"step{code}" for code in range(1, TRIM_CODES)) + ";",
+        "",
+        "  // a count below count_low or above count_high fails the band;",
+        "  // the trim code rises by one for each step that the count does not exceed",
+        "  always_comb",
+        "    case (band)",
+    ]
+    for band, ((low, high), steps) in enumerate(zip(table["bounds"], table["thresholds"])):
+        key = "default" if band == BANDS - 1 else f"3'd{band}"
+        values = " ".join(f"step{code} = WIDTH'({step});" for code, step in enumerate(steps, 1))
+        lines.append(f"      {key}: begin count_low = WIDTH'({low}); count_high = WIDTH'({high}); {values} end")
+    lines += [
+        "    endcase",
+        "",
+        "  always_comb",
+        "    trim = " + "\n         + ".join(f"3'(count <= step{code})" for code in range(1, TRIM_CODES)) + ";",
+        "",
+        "endmodule",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--check", action="store_true", help="fail when the committed file differs")
+    args = parser.parse_args(argv)
+    text = verilog(tables(parameter_files()))
+    if args.check:
+        if not OUTPUT.is_file() or OUTPUT.read_text() != text:
+            print(f"{OUTPUT.relative_to(ROOT)} differs from what model/tables.py writes", file=sys.stderr)
+            return 1
+        return 0
+    OUTPUT.write_text(text)
+    print(f"wrote {OUTPUT.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
