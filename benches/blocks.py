@@ -13,6 +13,7 @@ from measure.waveform import crossings
 WINDOW = (0.25, 0.35, 0.45)
 PUMP_VC = 0.35
 PFD_LEAD = 200e-12
+PFD_RELEASE = 0.2e-9
 DIVIDER_RELEASE = 0.3e-9
 DIVIDER_INTERVALS = 3
 
@@ -110,11 +111,14 @@ def pump_block(env):
 # phase detector
 
 def pfd_deck(env, stop):
+    # en is released after the operating point so that each run starts from the PFD's own reset.
+    # With en high at DC both output latches solve near mid-supply, and one that resolves set is
+    # cleared by the other input's first edge, which leaves the run a cycle out of step.
     lines = [preamble(env, "adaslope pfd reset pulse")]
     lines += [
         ".param tref=1n tfb=1.2n",
         "vsupply vdd 0 {vdd}",
-        "ven ensource 0 {vdd}",
+        f"ven ensource 0 pwl(0 0 {PFD_RELEASE:.3e} 0 {PFD_RELEASE + 20e-12:.3e} {{vdd}})",
         "ren ensource en 1k",
         "vrefclock refclock 0 pulse(0 {vdd} {tref-10p} 20p 20p 1.98n 4n)",
         "rref refclock ref 50",
