@@ -14,6 +14,7 @@ WINDOW = (0.25, 0.35, 0.45)
 PUMP_VC = 0.35
 PFD_LEAD = 200e-12
 DIVIDER_RELEASE = 0.3e-9
+DIVIDER_POWER_UP = 0.1e-9
 DIVIDER_INTERVALS = 3
 
 
@@ -196,18 +197,28 @@ def filter_block(env):
 
 def divider_deck(env, clock, stop, codes):
     period = 1.0 / clock
+
+    def ramped(value):
+        return f"pwl(0 0 {DIVIDER_POWER_UP:.3e} {{{value}}})"
+
     lines = [preamble(env, "adaslope divider chain")]
     lines += [
         ".param select0=0 select1=0",
-        "vsupply vdd 0 {vdd}",
-        f"vclock clocksource 0 pulse(0 {{vdd}} 0.1n {0.3 * period:.4e} {0.3 * period:.4e} "
+        # the supply and the controls ramp up from 0 V before the first clock edge, so that the
+        # operating point is solved with every node at 0 V. With the clock held, the floating div2
+        # nodes settle on their leakage near mid-supply at ff and 125 C, and no operating point is
+        # found from there at 0.665 V.
+        f"vsupply vdd 0 {ramped('vdd')}",
+        f"vclock clocksource 0 pulse(0 {{vdd}} {DIVIDER_POWER_UP:.3e} {0.3 * period:.4e} {0.3 * period:.4e} "
         f"{0.2 * period:.4e} {period:.6e})",
         "rclock clocksource clk 1k",
         "cw_clk clk 0 {2f*cscale*wire*wire_ring}",
         f"vrstb rstbsource 0 pwl(0 0 {DIVIDER_RELEASE:.3e} 0 {DIVIDER_RELEASE + 20e-12:.3e} {{vdd}})",
         "rrstb rstbsource rstb 1k",
     ]
-    lines += controls([("nsel0", "{select0*vdd}"), ("nsel1", "{select1*vdd}"), ("en", "{vdd}"), ("refload", 0)])
+    lines += controls([
+        ("nsel0", ramped("select0*vdd")), ("nsel1", ramped("select1*vdd")), ("en", ramped("vdd")), ("refload", 0),
+    ])
     lines += [
         "xd2a clk d2a d2ab vdd 0 div2 stage_wire={wire_tspc}",
         "xd2b d2a d2b d2bb vdd 0 div2",
@@ -252,10 +263,13 @@ def divider_block(env, clock, codes=range(4)):
         if fb.size < DIVIDER_INTERVALS + 1:
             raise SimulationError(f"divider code {code}: {fb.size} fb edges, need {DIVIDER_INTERVALS + 1}")
         result["counts"][code] = [int(count) for count in edge_counts(edges["clk"], fb)]
-        late = edges["clk"] > DIVIDER_RELEASE
+
+        # the supply ramp moves d2a and d2b before the first clock edge, so every stage is timed
+        # from its input edges after the release
+        clk, d2a = (edges[net][edges[net] > DIVIDER_RELEASE] for net in ("clk", "d2a"))
         result["delay"].append(
-            stage_delay(edges["clk"][late], edges["d2a"][edges["d2a"] > edges["clk"][late][0]])
-            + stage_delay(edges["d2a"], edges["d2b"][edges["d2b"] > edges["d2a"][0]])
+            stage_delay(clk, edges["d2a"][edges["d2a"] > clk[0]])
+            + stage_delay(d2a, edges["d2b"][edges["d2b"] > d2a[0]])
             + stage_delay(edges["d2b"], fb)
         )
     return result

@@ -18,4 +18,4 @@ Not analysed in full. The bandwidth moves with Kvco/N and with the filter, and a
 
 ## Fix
 
-Not made. Each failing crossing stands in the pending list of the sign-off configuration (crossing_slow_cold, crossing_fast_hot, crossing_passives_high), the duty bench's stop when slow and cold under crossing_slow_cold.
+The divider chain's stop at fast and hot is mended in the bench, which now powers the chain up from 0 V (see the note on the divider chain's operating point at fast, hot, low supply). The bench then runs to its end there and misses the greatest closed-loop bandwidth with 16.459 MHz against at most 14 MHz. The other failures are not mended. Each failing crossing stands in the pending list of the sign-off configuration (crossing_slow_cold, crossing_fast_hot, crossing_passives_high), the duty bench's stop when slow and cold under crossing_slow_cold.
