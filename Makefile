@@ -44,7 +44,7 @@ params-crossings:
 	mkdir -p model/params/crossings
 	missing=""; \
 	for crossing in $(CROSSINGS); do \
-	    found=$$(ls build/crossings/model-$$crossing/spec/model/*/*.sv 2>/dev/null | head -1); \
+	    found=$$(ls build/crossings/model-$$crossing/spec/model/*/[tsf][tsf].sv 2>/dev/null | head -1); \
 	    if [ -n "$$found" ]; then cp $$found model/params/crossings/$$crossing.sv; else missing="$$missing $$crossing"; fi; \
 	done; \
 	$(PYTHON) model/tables.py; \
