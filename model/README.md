@@ -8,7 +8,7 @@ The parameters of one corner are the package adaslope_params in params/CORNER.sv
 iverilog -g2012 model/params/tt.sv model/*.sv rtl/*.sv TESTBENCH.sv
 ```
 
-The files in params/ are written by the model bench from the block benches at that corner, and `make params` copies them into the tree.
+The files in params/ are written by the model bench from the block benches at that corner, and `make params` copies them into the tree. params/crossings/ holds the same package for each corner crossing of `make crossings`, copied by `make params-crossings`. tables.py reads every one of them and writes the controller's range checks and pump trim steps by band, rtl/adaslope_tables.sv (`make tables`).
 
 ## Blocks
 

@@ -29,4 +29,12 @@ frequency). A lower count bound in the sequencer, or a fourth band bit, is the r
 
 ## Fix
 
-Not fixed. The seed stays on the pending list under seeds_unserved and count_margin_min.
+The final count is now judged against bounds of the band that it was taken in, from each band's
+V0 and Vcal at its worst corner and crossing, and a count under its band's low bound takes one
+more count in the band above. The low bound is 51 in bands 0 to 2 and 52 in bands 3 to 7
+(rtl/adaslope_tables.sv, generated from the model's parameter files), so a step of up to
+64/51 = 1.255 passes, and a seed in the gap of a wider step lands in the next band. In the duty
+bench at tt (`signoff sim signoff/adaslope.toml duty --corner tt`, schematic) every seed is
+served, with a least count margin of 0.89 counts. At ff three seeds stay unserved, each in band 0
+at 4 GHz with a count over that band's high bound of 92 and no band below (see the note on
+output duty under mismatch).
