@@ -13,7 +13,7 @@ adaslope behavioural closed loop at 7 GHz
 .include ../behav/divm.sp
 .include ../behav/clkbuf.sp
 
-xcore ref en rstb preset band0 band1 band2 nsel0 nsel1 trim0 trim1 trim2 bypass vc fb out vdd 0 adaslope_core
+xcore ref en rstb preset slope band0 band1 band2 nsel0 nsel1 trim0 trim1 trim2 bypass vc fb out vdd 0 adaslope_core
 
 * supply
 vsupply vdd 0 {vdd}
@@ -33,6 +33,7 @@ vband1 band1 0 {vdd}
 vband2 band2 0 {vdd}
 vnsel0 nsel0 0 {vdd}
 vnsel1 nsel1 0 {vdd}
+vslope slope 0 0
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 {vdd}

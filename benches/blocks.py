@@ -72,12 +72,13 @@ def oscillator_block(env):
 
 # pump
 
-PUMP_STATES = {"up": (1, 0, 0), "down": (0, 1, 0), "off": (0, 0, 0), "preset": (0, 0, 1)}
+PUMP_STATES = {"up": (1, 0, 0, 0), "down": (0, 1, 0, 0), "off": (0, 0, 0, 0), "preset": (0, 0, 1, 0),
+               "slope": (0, 0, 1, 1)}
 
 
 def pump_deck(env):
-    states = {f"pump_{state}": {"upon": up, "dnon": down, "tie": tie}
-              for state, (up, down, tie) in PUMP_STATES.items()}
+    states = {f"pump_{state}": {"upon": up, "dnon": down, "tie": tie, "slopeon": slope}
+              for state, (up, down, tie, slope) in PUMP_STATES.items()}
     return pump_sweep_deck(env, "adaslope pump currents", "{tie*vdd}", states, (WINDOW[0], WINDOW[-1], 0.01))
 
 
@@ -101,12 +102,22 @@ def pump_block(env):
     slope = tie["slope"] - off["slope"]
     if slope >= 0:
         raise SimulationError("pump: the preset tie does not pull vc toward a fixed voltage")
+    high = result["slope"]
+    high_slope = high["slope"] - off["slope"]
+    if high_slope >= 0:
+        raise SimulationError("pump: the slope tap does not pull vc toward a fixed voltage")
+    preset_v = PUMP_VC + (tie["current"] - off["current"]) / -slope
+    preset_high_v = PUMP_VC + (high["current"] - off["current"]) / -high_slope
+    if preset_high_v <= preset_v:
+        raise SimulationError(f"pump: the slope tap at {preset_high_v:.4f} V does not lie above the preset tap at {preset_v:.4f} V")
     return {
         "up": up, "up_slope": result["up"]["slope"] - off["slope"],
         "down": down, "down_slope": off["slope"] - result["down"]["slope"],
         "leak": off["current"], "leak_slope": off["slope"],
         "preset_r": -1.0 / slope,
-        "preset_v": PUMP_VC + (tie["current"] - off["current"]) / -slope,
+        "preset_v": preset_v,
+        "preset_high_r": -1.0 / high_slope,
+        "preset_high_v": preset_high_v,
     }
 
 
@@ -127,7 +138,7 @@ def pfd_deck(env, stop):
         "vfbclock fbclock 0 pulse(0 {vdd} {tfb-10p} 20p 20p 1.98n 4n)",
         "rfb fbclock fb 50",
     ]
-    lines += controls([("preset", 0), ("trim0", 0), ("trim1", 0), ("trim2", "{vdd}")])
+    lines += controls([("preset", 0), ("slope", 0), ("trim0", 0), ("trim1", 0), ("trim2", "{vdd}")])
     lines += charge_path()
     lines += [
         f".ic v(vc)={PUMP_VC} v(xlf.c1)={PUMP_VC}",
@@ -311,6 +322,7 @@ def model_params(env, pfd, pump, lf, osc, divider_delay):
         "pump_dn": pump["down"], "pump_dn_slope": pump["down_slope"],
         "pump_leak": pump["leak"], "pump_leak_slope": pump["leak_slope"],
         "preset_v": pump["preset_v"], "preset_r": pump["preset_r"],
+        "preset_high_v": pump["preset_high_v"], "preset_high_r": pump["preset_high_r"],
         "filter_r": lf["r"], "filter_c1": lf["c1"], "filter_c2": lf["c2"],
         "f_min": osc["f_min"],
         "osc_supply": osc["osc_supply"], "osc_supply_per_hz": osc["osc_supply_per_hz"],
@@ -370,6 +382,8 @@ def params_text(params):
         f"  localparam real PUMP_LEAK_SLOPE = {p['pump_leak_slope']:.6e};",
         f"  localparam real PRESET_V = {p['preset_v']:.6e};",
         f"  localparam real PRESET_R = {p['preset_r']:.6e};",
+        f"  localparam real PRESET_HIGH_V = {p['preset_high_v']:.6e};",
+        f"  localparam real PRESET_HIGH_R = {p['preset_high_r']:.6e};",
         "",
         "  // loop filter",
         f"  localparam real FILTER_R = {p['filter_r']:.6e};",

@@ -12,7 +12,8 @@ from measure.settle import NotSettled, settling_time
 from measure.loopgain import response
 from measure.mismatch import devices, draw, parameters, spread, with_offsets
 from measure.params import pump_current, pump_scale, read_package
-from measure.search import REFERENCE_HZ, WINDOW_CYCLES, band_tables, count_margin, search, target_count, trim_code, window_count
+from measure.search import (REFERENCE_HZ, WINDOW_CYCLES, band_tables, count_margin, search, slope_count, slope_steps,
+                            target_count, trim_code, window_count)
 from measure.tuning import local_slope, next_control, ratio_extremes
 from measure.waveform import crossings
 
@@ -314,6 +315,8 @@ def count_search(env, bench_state, cases, bounds):
     The counts of one band serve every target, so a band is run once a case, and only when the
     search of some target asks for it. A run only has to read counts above the band's low bound
     for the ratios that ask for it, since a lower count fails the bound and steers the search alike.
+    Each band that a search keeps then runs at the raised tap for the slope count and the trim, and
+    that run is also the second point of the tuning.
     """
     tap = env["vdd"] / 2
     runs = {}
@@ -340,8 +343,23 @@ def count_search(env, bench_state, cases, bounds):
     for index, case in enumerate(cases):
         for target, answer in case["search"].items():
             answer["margin"] = count_margin(answer["final"], answer["low"], answer["high"])
-            answer["trim"] = trim_code(bounds["rows"][answer["band"]], np.floor(answer["final"]))
             answer["tap"] = (tap, runs[(index, answer["band"])])
+
+    # the slope count at the raised tap, in every band that a search keeps
+    raised = tap + bounds["rise"]
+    keys = sorted({(index, answer["band"]) for index, case in enumerate(cases)
+                   for answer in case["search"].values() if answer["margin"] >= 0})
+    points = [(band, raised, cases[index]["offsets"], stop(runs[(index, band)]["f"]), env["vdd"] / 2)
+              for index, band in keys]
+    high = dict(zip(keys, simulate(env, bench_state, points, "slope")))
+    for index, case in enumerate(cases):
+        for target, answer in case["search"].items():
+            if answer["margin"] < 0:
+                continue
+            result = high[(index, answer["band"])]
+            answer["raised"] = (raised, result)
+            answer["slope"] = slope_count(answer["tap"][1]["f"], result["f"], TARGETS[target])
+            answer["trim"] = trim_code(bounds["steps"], np.floor(answer["slope"]))
 
 
 def loop_values(params, entry, target):
@@ -468,14 +486,17 @@ def lock_entries(cases):
                 continue
             entries.append({
                 "case": case, "target": target, "band": answer["band"], "offsets": case["offsets"],
-                "runs": [answer["tap"]],
+                "runs": [answer["tap"], answer["raised"]],
             })
     return entries
 
 
 def main():
     env = environment(merge=False)
-    bounds = {"target": target_count(SEQUENCER.read_text()), "rows": band_tables(TABLES.read_text())}
+    tables = TABLES.read_text()
+    package = read_package((PARAMS / f"{env['corner']}.sv").read_text(), f"{env['corner']}.sv")
+    bounds = {"target": target_count(SEQUENCER.read_text()), "rows": band_tables(tables), "steps": slope_steps(tables),
+              "rise": package["preset_high_v"] - package["preset_v"]}
     text = env["netlist"].read_text()
     keys = devices(text)
     if OFFSET_DEVICE not in keys:
@@ -517,6 +538,8 @@ def main():
         vc, result = entry["lock"]
         print(f"band_{name} = {answer['band']}")
         print(f"count_{name} = {answer['final']:.2f}")
+        print(f"slope_count_{name} = {answer['slope']:.2f}")
+        print(f"trim_{name} = {answer['trim']}")
         print(f"vc_{name}_v = {vc:.4f}")
         print(f"f_{name}_ghz = {result['f'] / 1e9:.4f}")
         print(f"kvco_{name}_ghz_per_v = {entry['gain'] / 1e9:.2f}")
@@ -541,7 +564,7 @@ def main():
         print(f"offset_expected_pct = {expected:.3f}")
 
     # seeds
-    model_params = read_package((PARAMS / f"{env['corner']}.sv").read_text(), f"{env['corner']}.sv")
+    model_params = package
     unserved, margins, ratios, every, opens = set(), [], [], [], []
     trimmed_ratios, loops = [], []
     for target in TARGETS:
@@ -586,7 +609,6 @@ def main():
         nominal_answer = cases[0]["search"][target]
         trimmed = [pump_scale(entry["case"]["search"][target]["trim"]) * entry["gain"] for entry in locked]
         least, greatest = ratio_extremes(trimmed, pump_scale(nominal_answer["trim"]) * nominal[target]["gain"])
-        print(f"trim_nominal_code_{name} = {nominal_answer['trim']}")
         print(f"trimmed_gain_ratio_{name}_min = {least:.3f}")
         print(f"trimmed_gain_ratio_{name}_max = {greatest:.3f}")
         trimmed_ratios += [least, greatest]

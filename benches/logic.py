@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.logic_output import figure, parse_run  # noqa: E402
 from measure.params import read_package  # noqa: E402
-from measure.search import band_tables, search, trim_code  # noqa: E402
+from measure.search import SLOPE_CYCLES, band_tables, search, slope_steps, trim_code  # noqa: E402
 from spice import cpu_seconds  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
@@ -46,6 +46,13 @@ CASES = [(name, CORNERS, 12000) for name in SEARCH_CASES] + [
 
 INTERNAL = {"finished", "checks_failed"}
 REPLAYED = set(SEARCH_CASES) | {"lock_4ghz_ff", "offset_n16", "period_n28", "clean_lock", "manual_trim"}
+
+# divide ratio of each case that locks, for the slope count that its band line gives
+RATIO = {"lock_n16": 16, "lock_n20": 20, "lock_n24": 24, "lock_n28": 28, "lock_4ghz_ff": 16, "offset_n16": 16,
+         "period_n28": 28, "clean_lock": 28, "manual_trim": 28}
+
+# four windows a side, each read as a whole count
+SLOPE_TOLERANCE = 3
 
 
 class BenchError(RuntimeError):
@@ -158,26 +165,33 @@ def neighbour_period(params, rows):
     return 28 / target * 1e9
 
 
-def replay(figures, rows, run, trim_key="lock_trim"):
+def replay(figures, rows, steps, run, params=None, n=None, reference=FREF, key="lock"):
     """The recorded search against the tables: the bands counted, the final band and the trim."""
-    steps = []
-    while f"counted{len(steps) + 1}_band" in figures:
-        index = len(steps) + 1
-        steps.append((int(figures[f"counted{index}_band"]), figures[f"counted{index}_count"]))
-    if not steps:
+    counted_steps = []
+    while f"counted{len(counted_steps) + 1}_band" in figures:
+        index = len(counted_steps) + 1
+        counted_steps.append((int(figures[f"counted{index}_band"]), figures[f"counted{index}_count"]))
+    if not counted_steps:
         return [f"{run}: no search count recorded"]
-    counts = {band: count for band, count in steps}
+    counts = {band: count for band, count in counted_steps}
     answer = search(counts, TARGET, rows)
     if "need" in answer:
         return [f"{run}: the replay needs band {answer['need']}, which was not counted"]
     failures = []
-    if answer["visited"] != [band for band, _ in steps]:
-        failures.append(f"{run}: bands counted {[band for band, _ in steps]} against {answer['visited']} by the tables")
-    trim = figures.get(trim_key)
-    if trim is not None:
-        expected = trim_code(rows[answer["band"]], answer["final"])
-        if trim != expected:
-            failures.append(f"{run}: trim {trim:g} against {expected} from the tables at count {answer['final']:g}")
+    recorded = [band for band, _ in counted_steps]
+    if answer["visited"] != recorded:
+        failures.append(f"{run}: bands counted {recorded} against {answer['visited']} by the tables")
+    trim = figures.get(f"{key}_trim")
+    counted = figures.get(f"{key}_slope_count")
+    if trim is None or counted is None:
+        return failures
+    expected = trim_code(steps, counted)
+    if trim != expected:
+        failures.append(f"{run}: trim {trim:g} against {expected} from the tables at slope count {counted:g}")
+    if params is not None:
+        line = SLOPE_CYCLES * params["band_gain"][answer["band"]] * (params["preset_high_v"] - params["preset_v"]) / (n * reference)
+        if abs(counted - line) > SLOPE_TOLERANCE:
+            failures.append(f"{run}: slope count {counted:g} against {line:.1f} from band {answer['band']}'s line")
     return failures
 
 
@@ -194,15 +208,18 @@ def main():
         raise BenchError("model/adaslope_core_model.sv is missing")
 
     # one image for each parameter file, the parameter package ahead of the model
-    rows = band_tables((ROOT / "rtl" / "adaslope_tables.sv").read_text())
+    text = (ROOT / "rtl" / "adaslope_tables.sv").read_text()
+    rows, steps = band_tables(text), slope_steps(text)
     paths = packages(work)
     images = {}
     for name, path in paths.items():
         images[name] = work / f"logic_{name}.vvp"
         compile_sources([path] + model + rtl + [ROOT / "benches" / "logic_tb.sv"], images[name])
+    packages_read = {name: read_package(path.read_text(), name) for name, path in paths.items()}
+    period = neighbour_period(packages_read["tt_band3_short"], rows)
     arguments = {
-        "offset_n16": offset_case(read_package(paths["ff_offset"].read_text(), "ff_offset"), rows),
-        "period_n28": [f"+period={neighbour_period(read_package(paths['tt_band3_short'].read_text(), 'tt_band3_short'), rows):.6f}"],
+        "offset_n16": offset_case(packages_read["ff_offset"], rows),
+        "period_n28": [f"+period={period:.6f}"],
     }
     reset_image = work / "reset.vvp"
     compile_sources(rtl + [ROOT / "benches" / "reset_tb.sv"], reset_image)
@@ -217,7 +234,9 @@ def main():
                 images[corner], [f"+case={name}", f"+bound={bound}"] + arguments.get(name, []), run, work
             )
             if name in REPLAYED:
-                failures += replay(figures, rows, run, "trim_auto" if name == "manual_trim" else "lock_trim")
+                reference = 1e9 / period if name == "period_n28" else FREF
+                failures += replay(figures, rows, steps, run, packages_read[corner], RATIO.get(name), reference,
+                                   "released" if name == "manual_trim" else "lock")
             cases += 1
             failed += bool(failures)
             if name == "above_top":

@@ -47,7 +47,7 @@ module logic_tb;
   wire        fb_ctrl;
   wire        out;
   real        vc;
-  wire        en, rstb, preset, bypass, lock;
+  wire        en, rstb, preset, slope, bypass, lock;
   wire  [2:0] band;
   wire  [2:0] trim;
   wire  [1:0] nsel;
@@ -71,6 +71,7 @@ module logic_tb;
     .en     (en),
     .rstb   (rstb),
     .preset (preset),
+    .slope  (slope),
     .band0  (band[0]),
     .band1  (band[1]),
     .band2  (band[2]),
@@ -97,6 +98,7 @@ module logic_tb;
     .en        (en),
     .rstb      (rstb),
     .preset    (preset),
+    .slope     (slope),
     .band      (band),
     .nsel      (nsel),
     .trim      (trim),
@@ -193,8 +195,8 @@ module logic_tb;
   endtask
 
   // the outputs that a quiet state must hold still
-  function automatic logic [13:0] outputs();
-    return {en, rstb, preset, bypass, lock, band, nsel, trim};
+  function automatic logic [14:0] outputs();
+    return {en, rstb, preset, slope, bypass, lock, band, nsel, trim};
   endfunction
 
   // stimulus
@@ -241,6 +243,7 @@ module logic_tb;
     figure({name, "_us"}, cycle * ctrl_period / 1000.0);
     figure({name, "_band"}, band);
     figure({name, "_trim"}, trim);
+    figure({name, "_slope_count"}, dut.sequencer.slope_sum);
     check(status_done() && !status_fail(), $sformatf("%s: locked without a clean calibration", name));
     check(status_lock() && !status_lost(), $sformatf("%s: STATUS lock %b lock_lost %b", name, rdata[0], rdata[1]));
     check(status_band() == band, $sformatf("%s: STATUS band %0d, band output %0d", name, status_band(), band));
@@ -314,7 +317,8 @@ module logic_tb;
     write_reg(PUMP, 8'h02);
     repeat (2) @(posedge ref_ctrl);
     read_reg(PUMP, value);
-    figure("trim_auto", trim);
+    figure("released_trim", trim);
+    figure("released_slope_count", dut.sequencer.slope_sum);
     check(value[7] == 1'b0 && value[6:4] == trim && value[2:0] == 3'd2,
           $sformatf("PUMP reads %h, trim %0d after the manual bit is cleared", value, trim));
   endtask

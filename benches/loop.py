@@ -8,7 +8,7 @@ from measure.fit import band_line, curve_point
 from measure.phase import drift, phase_at, phase_errors, settling_cycle, static_phase
 from measure.step import step_error_pct
 from measure.power import average_power_mw
-from measure.search import band_tables, trim_code
+from measure.search import SLOPE_CYCLES, slope_steps, trim_code
 from measure.spur import reference_spur_dbc
 from measure.waveform import crossings
 
@@ -58,16 +58,16 @@ def choose_band(env):
     return band, vc, values, tuning
 
 
-def controller_trim(env, band, values):
-    """The pump trim that the controller takes from the band's count at the preset tap.
+def controller_trim(params, band, values):
+    """The pump trim that the controller takes from the band's slope count.
 
-    The count comes from a line through the band's runs at 0.30 and 0.40 V, read at VDD/2.
+    The slope comes from a line through the band's runs at 0.30 and 0.40 V, and the tap's rise
+    from the pump block.
     """
-    rows = band_tables((ROOT / "rtl" / "adaslope_tables.sv").read_text())
-    low, high = values[2 * band], values[2 * band + 1]
-    f_tap = low + (env["vdd"] / 2 - 0.30) * (high - low) / 0.10
-    count = 64 * f_tap / ((4 + NSEL) * 4 * FREF)
-    return count, trim_code(rows[band], int(count))
+    steps = slope_steps((ROOT / "rtl" / "adaslope_tables.sv").read_text())
+    gain = (values[2 * band + 1] - values[2 * band]) / 0.10
+    count = SLOPE_CYCLES * gain * (params["preset_high_v"] - params["preset_v"]) / ((4 + NSEL) * 4 * FREF)
+    return count, trim_code(steps, int(count))
 
 
 def model_params(env, band, values, tuning):
@@ -108,13 +108,14 @@ def loop_deck(env, band, vc, trim, ref_delay, stop, title):
         ("band2", code[2] * vdd),
         ("nsel0", (NSEL & 1) * vdd),
         ("nsel1", (NSEL >> 1) * vdd),
+        ("slope", 0),
         ("trim0", trim_bits[0] * vdd),
         ("trim1", trim_bits[1] * vdd),
         ("trim2", trim_bits[2] * vdd),
         ("bypass", 0),
     ])
     lines += [
-        "xcore ref en rstb preset band0 band1 band2 nsel0 nsel1 trim0 trim1 trim2 bypass vc fb out "
+        "xcore ref en rstb preset slope band0 band1 band2 nsel0 nsel1 trim0 trim1 trim2 bypass vc fb out "
         + " ".join(f"vdd_{group}" for group in SUPPLIES) + " 0 adaslope_core_groups",
         "cload out 0 {20f*cscale}",
         f".ic v(vc)={vc:.6f} v(xcore.xlf.c1)={vc:.6f} v(xcore.xvco.ring1)=0 v(xcore.xvco.ring2)={{vdd}}",
@@ -141,8 +142,9 @@ def main():
     band, vc, values, tuning = choose_band(env)
     print(f"band = {band}")
     print(f"lock_vc_v = {vc:.4f}")
-    count, trim = controller_trim(env, band, values)
-    print(f"tap_count = {count:.2f}")
+    params = model_params(env, band, values, tuning)
+    count, trim = controller_trim(params, band, values)
+    print(f"slope_count = {count:.2f}")
     print(f"trim = {trim}")
 
     # first feedback edge without a reference
@@ -157,7 +159,6 @@ def main():
     print(f"init_freq_error_pct = {100 * initial:.3f}")
 
     # model from the same start, which also sets the run length
-    params = model_params(env, band, values, tuning)
     model_edges, model_phase = modelsim.phase_step(env["folder"], params, band, vc, LEAD, initial, MODEL_CYCLES,
                                                       trim=trim)
     settle = settling_cycle(model_phase, WINDOW, SETTLED_DRIFT)

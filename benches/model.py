@@ -8,7 +8,7 @@ from measure.area import area_um2, cells, totals
 from measure.fit import curve_point
 from measure.loopgain import count_margins, lock_time, response
 from measure.params import pump_current, pump_scale
-from measure.search import band_tables, trim_code
+from measure.search import SLOPE_CYCLES, band_tables, slope_steps, trim_code
 
 FREF = 250e6
 WINDOW = (0.25, 0.45)
@@ -32,6 +32,11 @@ def tap_count(params, band, n):
     return 64 * f / (n * FREF)
 
 
+def line_slope_count(params, band, n):
+    """The band line's slope count between the preset tap and the raised tap for a ratio."""
+    return SLOPE_CYCLES * params["gain"][band] * (params["preset_high_v"] - params["preset_v"]) / (n * FREF)
+
+
 def loop_values(params, band, n, code=4):
     vc = lock_vc(params, band, n)
     return {
@@ -41,13 +46,13 @@ def loop_values(params, band, n, code=4):
     }
 
 
-def controller_rows():
-    """Each band's range-check bounds and trim steps, as the controller's generated tables state them."""
+def controller_tables():
+    """Each band's range-check bounds and the trim's slope steps, as the controller's generated tables state them."""
     path = ROOT / "rtl" / "adaslope_tables.sv"
     if not path.is_file():
         raise SimulationError(f"{path} is missing")
     try:
-        return band_tables(path.read_text())
+        return band_tables(path.read_text()), slope_steps(path.read_text())
     except ValueError as error:
         raise SimulationError(f"rtl/adaslope_tables.sv: {error}") from error
 
@@ -69,6 +74,9 @@ def print_blocks(params, details):
     print(f"pump_leak_na = {params['pump_leak'] * 1e9:.3f}")
     print(f"preset_v = {params['preset_v']:.4f}")
     print(f"preset_ohm = {params['preset_r']:.1f}")
+    print(f"preset_high_v = {params['preset_high_v']:.4f}")
+    print(f"preset_high_ohm = {params['preset_high_r']:.1f}")
+    print(f"slope_step_mv = {1e3 * (params['preset_high_v'] - params['preset_v']):.2f}")
     print(f"pfd_reset_up_ps = {params['pfd_reset_up'] * 1e12:.2f}")
     print(f"pfd_reset_dn_ps = {params['pfd_reset_dn'] * 1e12:.2f}")
     print(f"pfd_dn_skew_ps = {params['pfd_dn_skew'] * 1e12:.2f}")
@@ -88,9 +96,9 @@ def print_loop(params):
 
     A point counts when its lock vc lies inside the window and its count at the preset tap passes
     the band's bounds, so that the search can end there; its pump runs at the trim that the
-    controller takes from that count.
+    controller takes from the band's slope count.
     """
-    rows = controller_rows()
+    rows, steps = controller_tables()
     bandwidths, margins, outside = [], [], 0
     for band in range(8):
         for n in RATIOS:
@@ -103,10 +111,12 @@ def print_loop(params):
                 print(f"count_{name} = {count:.2f} outside the bounds {rows[band]['low']} to {rows[band]['high']}")
                 outside += 1
                 continue
-            code = trim_code(rows[band], int(count))
+            slope = line_slope_count(params, band, n)
+            code = trim_code(steps, int(slope))
             result = response(loop_values(params, band, n, code))
             print(f"lock_vc_{name}_v = {vc:.4f}")
             print(f"count_{name} = {count:.2f}")
+            print(f"slope_count_{name} = {slope:.2f}")
             print(f"trim_{name} = {code}")
             print(f"gain_{name}_mhz_per_v = {pump_scale(code) * params['gain'][band] / n / 1e6:.2f}")
             print(f"bw_{name}_mhz = {result['bw_hz'] / 1e6:.3f}")
@@ -129,7 +139,7 @@ def print_cold_starts(env, params):
     A start that ends unlocked, in cal_fail or with a model assertion is a result of the design,
     so it is printed and leaves lock_time_us unprinted. Only a run that fails to simulate raises.
     """
-    rows = controller_rows()
+    rows, steps = controller_tables()
     times, margins, bands, failures = [], [], {}, []
     for n, nsel in RATIOS.items():
         result = modelsim.cold_start(env["folder"], params, nsel, f"cold_n{n}")
@@ -151,16 +161,17 @@ def print_cold_starts(env, params):
         print(f"count_limit_high_n{n} = {row['high']}")
         print(f"count_margin_low_n{n} = {below:.0f}")
         print(f"count_margin_high_n{n} = {above:.0f}")
-        if result.get("trim") is None:
-            failures.append(f"N = {n}: the trim in use is unknown")
-            continue
-        print(f"trim_n{n} = {result['trim']:.0f}")
-        if not result.get("cal_fail") and result["trim"] != trim_code(row, int(count)):
-            failures.append(f"N = {n}: trim {result['trim']:.0f} against {trim_code(row, int(count))} from the tables")
         margins += [below, above]
         if result.get("cal_fail"):
             failures.append(f"N = {n}: cal_fail set")
             continue
+        if result.get("slope_count") is None or result.get("trim") is None:
+            failures.append(f"N = {n}: the slope count or the trim in use is unknown")
+            continue
+        print(f"slope_count_n{n} = {result['slope_count']:.0f}")
+        print(f"trim_n{n} = {result['trim']:.0f}")
+        if result["trim"] != trim_code(steps, result["slope_count"]):
+            failures.append(f"N = {n}: trim {result['trim']:.0f} against {trim_code(steps, result['slope_count'])} from the tables")
         bands[n] = int(result["band"])
         try:
             elapsed = lock_time([t for t, _ in result["lock"]], [v for _, v in result["lock"]], result["release"])
@@ -205,7 +216,7 @@ def print_jitter(env, params, details, band):
         raise SimulationError(f"benches/noise.py cannot be imported ({error}), so rj_ps is not estimated") from error
     points = [point for point in details["oscillator"] if point["band"] == band and point["vc"] >= WINDOW[0]]
     vc, gain = curve_point([p["vc"] for p in points], [p["f"] for p in points], TARGET_N * FREF)
-    code = trim_code(controller_rows()[band], int(tap_count(params, band, TARGET_N)))
+    code = trim_code(controller_tables()[1], int(line_slope_count(params, band, TARGET_N)))
     loop = {**loop_values(params, band, TARGET_N, code), "vc_v": vc, "kvco_hz_per_v": gain,
             "icp_a": pump_current(params, vc, code)}
     print(f"rj_trim = {code}")

@@ -330,10 +330,10 @@ def pulse_deck(env, loop, stop):
         f"vfbclock fbclock 0 {edge}",
         "rfb fbclock fb 50",
     ]
-    lines += controls([("preset", 0), ("trim0", 0), ("trim1", 0), ("trim2", "{vdd}")])
+    lines += controls([("preset", 0), ("slope", 0), ("trim0", 0), ("trim1", 0), ("trim2", "{vdd}")])
     lines += [
         "xpfd ref fb en up upb dn dnb vdd 0 pfd",
-        "xcp up upb dn dnb preset trim0 trim1 trim2 vc vdd 0 chargepump",
+        "xcp up upb dn dnb preset slope trim0 trim1 trim2 vc vdd 0 chargepump",
         f"vhold hold 0 {loop['vc_v']:.6f}",
         "rhold hold vc {1.2k*rscale}",
         "cw_vc vc 0 {2f*cscale*wire}",
@@ -356,11 +356,11 @@ def pulse_deck(env, loop, stop):
 def pump_deck(env, loop, devices):
     lines = [preamble(env, "adaslope noise pump")]
     lines += controls([("up", "{vdd}"), ("upb", 0), ("dn", "{vdd}"), ("dnb", 0), ("preset", 0),
-                       ("trim0", 0), ("trim1", 0), ("trim2", "{vdd}")])
+                       ("slope", 0), ("trim0", 0), ("trim1", 0), ("trim2", "{vdd}")])
     vectors = " ".join(f"onoise_n.xcp.{name}_1overf" for name, _, _ in devices)
     lines += [
         "vsupply vdd 0 {vdd}",
-        "xcp up upb dn dnb preset trim0 trim1 trim2 vc vdd 0 chargepump",
+        "xcp up upb dn dnb preset slope trim0 trim1 trim2 vc vdd 0 chargepump",
         f"vhold hold 0 {loop['vc_v']:.6f} ac 1",
         "rsense hold vc 1 noisy=0",
         ".options sparse rshunt=1e9",

@@ -88,7 +88,7 @@ def transient_deck(env, stop):
         f"vpresetsource presetsource 0 {rising(edge(steps['preset_rise']) + CLOCK_TO_Q)}",
         "rpreset presetsource preset 1k",
     ]
-    lines += controls([("trim0", 0), ("trim1", 0), ("trim2", "{vdd}")])
+    lines += controls([("slope", 0), ("trim0", 0), ("trim1", 0), ("trim2", "{vdd}")])
     lines += charge_path(["preset"])
     lines += [
         ".ic v(vc)=0 v(xlf.c1)=0",
@@ -123,11 +123,11 @@ def leak_deck(env):
     lines += controls([
         ("up", 0), ("upb", "{vdd}"), ("dn", 0), ("dnb", "{vdd}"),
         ("preset", 0),
-        ("trim0", 0), ("trim1", 0), ("trim2", "{vdd}"),
+        ("slope", 0), ("trim0", 0), ("trim1", 0), ("trim2", "{vdd}"),
     ])
     lines += [
         "vvc vc 0 0.35",
-        "xcp up upb dn dnb preset trim0 trim1 trim2 vc vdd 0 chargepump",
+        "xcp up upb dn dnb preset slope trim0 trim1 trim2 vc vdd 0 chargepump",
 
         # thermometer: a resistor with a temperature coefficient against one without
         "vthermometer thermometer 0 1",

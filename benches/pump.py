@@ -12,7 +12,7 @@ UNIT_BITS = {f"{side}bit{bit}": bit for side in ("nsource", "nsink") for bit in 
 OUTPUTS = {**{name: 0.45 for name in SOURCES}, "nupon": 0.45, **{name: 0.25 for name in SINKS}, "ndnon": 0.25}
 
 # the deck names every port's net as the port, and vss is ground
-PORTS = {"up", "upb", "dn", "dnb", "preset", "trim0", "trim1", "trim2", "vc", "vdd"}
+PORTS = {"up", "upb", "dn", "dnb", "preset", "slope", "trim0", "trim1", "trim2", "vc", "vdd"}
 
 CODES = (0, 4, 7)
 WINDOW = (0.25, 0.45)
@@ -28,7 +28,7 @@ def deck(env, code, vc, steering):
                       + [(name, "{vdd}" if bit else 0) for name, bit in bits])
     lines += [
         f"vvc vc 0 {vc}",
-        "xcp up upb dn dnb preset trim0 trim1 trim2 vc vdd 0 chargepump",
+        "xcp up upb dn dnb preset slope trim0 trim1 trim2 vc vdd 0 chargepump",
         ".options rshunt=1e9",
         "",
         ".control",

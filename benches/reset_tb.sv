@@ -2,7 +2,7 @@
 
 module reset_tb;
 
-  localparam int PORTS = 9;
+  localparam int PORTS = 10;
 
   logic       refclk = 1'b0;
   logic       running = 1'b1;
@@ -15,7 +15,7 @@ module reset_tb;
   logic       we = 1'b0;
 
   wire  [7:0] rdata;
-  wire        en, rstb, preset, bypass, lock;
+  wire        en, rstb, preset, slope, bypass, lock;
   wire  [2:0] band;
   wire  [1:0] nsel;
   wire  [2:0] trim;
@@ -39,6 +39,7 @@ module reset_tb;
     .en        (en),
     .rstb      (rstb),
     .preset    (preset),
+    .slope     (slope),
     .band      (band),
     .nsel      (nsel),
     .trim      (trim),
@@ -62,6 +63,7 @@ module reset_tb;
     if ($isunknown(trim))   unknown[6] = 1'b1;
     if ($isunknown(bypass)) unknown[7] = 1'b1;
     if ($isunknown(lock))   unknown[8] = 1'b1;
+    if ($isunknown(slope))  unknown[9] = 1'b1;
     samples++;
   endtask
 

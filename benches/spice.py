@@ -94,7 +94,7 @@ def charge_path(wired=()):
     """PFD, pump and filter with the wire load of vc, of each net in wired and of the PFD's nets."""
     lines = [
         "xpfd ref fb en up upb dn dnb vdd 0 pfd",
-        "xcp up upb dn dnb preset trim0 trim1 trim2 vc vdd 0 chargepump",
+        "xcp up upb dn dnb preset slope trim0 trim1 trim2 vc vdd 0 chargepump",
         "xlf vc 0 loopfilter",
         "cw_vc vc 0 {2f*cscale*wire}",
     ]
@@ -115,11 +115,12 @@ def pump_sweep_deck(env, title, preset, states, sweep):
         ("up", "{upon*vdd}"), ("upb", "{(1-upon)*vdd}"),
         ("dn", "{dnon*vdd}"), ("dnb", "{(1-dnon)*vdd}"),
         ("preset", preset),
+        ("slope", "{slopeon*vdd}" if "slopeon" in names else 0),
         ("trim0", 0), ("trim1", 0), ("trim2", "{vdd}"),
     ])
     lines += [
         "vvc vc 0 0.35",
-        "xcp up upb dn dnb preset trim0 trim1 trim2 vc vdd 0 chargepump",
+        "xcp up upb dn dnb preset slope trim0 trim1 trim2 vc vdd 0 chargepump",
         ".options rshunt=1e9",
         "",
         ".control",

@@ -25,15 +25,15 @@ cw_vn vn vss {1f*cscale*wire*wire_vi}
 cw_d2ab d2ab vss {1f*cscale*wire*wire_tspc}
 .ends adaslope_vco_groups
 
-.subckt adaslope_core ref en rstb preset band0 band1 band2 nsel0 nsel1 trim0 trim1 trim2 bypass vc fb out vdd vss
-xgroups ref en rstb preset band0 band1 band2 nsel0 nsel1 trim0 trim1 trim2 bypass vc fb out vdd vdd vdd vdd vss adaslope_core_groups
+.subckt adaslope_core ref en rstb preset slope band0 band1 band2 nsel0 nsel1 trim0 trim1 trim2 bypass vc fb out vdd vss
+xgroups ref en rstb preset slope band0 band1 band2 nsel0 nsel1 trim0 trim1 trim2 bypass vc fb out vdd vdd vdd vdd vss adaslope_core_groups
 .ends adaslope_core
 
-.subckt adaslope_core_groups ref en rstb preset band0 band1 band2 nsel0 nsel1 trim0 trim1 trim2 bypass vc fb out vdd_ring vdd_converter vdd_feedback vdd_buffer vss
+.subckt adaslope_core_groups ref en rstb preset slope band0 band1 band2 nsel0 nsel1 trim0 trim1 trim2 bypass vc fb out vdd_ring vdd_converter vdd_feedback vdd_buffer vss
 
 * phase detector, pump and filter
 xpfd ref fb en up upb dn dnb vdd_feedback vss pfd
-xcp up upb dn dnb preset trim0 trim1 trim2 vc vdd_feedback vss chargepump
+xcp up upb dn dnb preset slope trim0 trim1 trim2 vc vdd_feedback vss chargepump
 xlf vc vss loopfilter
 
 * oscillator and output

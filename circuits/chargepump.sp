@@ -1,4 +1,4 @@
-.subckt chargepump up upb dn dnb preset trim0 trim1 trim2 vc vdd vss
+.subckt chargepump up upb dn dnb preset slope trim0 trim1 trim2 vc vdd vss
 
 * quarter-supply reference
 rquarterhigh vdd quarter {60k*rscale} ; 9 uA through the divider
@@ -90,6 +90,16 @@ Npresetlow presetlow preset vss vss nmos_rvt l=40n nfin=95 ; on-resistance match
 rpresethigh presethigh vc {250*rscale} ; with the switches, 240 ohm or less seen from vc
 rpresetlow vc presetlow {250*rscale}
 
+* slope tap
+* a third leg to vdd lifts the tie by about 60 mV for the controller's second count; its switch
+* carries the same share of the leg as npresethigh does of its own, so the step tracks the divider
+Nslopenandp1 slopegate preset vdd vdd pmos_rvt l=20n nfin=2 ; static input
+Nslopenandp2 slopegate slope vdd vdd pmos_rvt l=20n nfin=2 ; static input
+Nslopenandn1 slopegate preset slopestack vss nmos_rvt l=20n nfin=2 ; static input
+Nslopenandn2 slopestack slope vss vss nmos_rvt l=20n nfin=2 ; static input
+Nslopehigh slopehigh slopegate vdd vdd pmos_rvt l=40n nfin=58 ; 140 fins scaled by 250/604
+rslopehigh slopehigh vc {604*rscale} ; 250/604 of the high leg's conductance lifts the tap to 0.586 vdd
+
 * pump hold
 * the pfd keeps steering while preset ties vc, and 60 uA through the tie moved vc by 11 mV at ss,
 * so both mirror gates are pulled off for as long as preset is asserted
@@ -124,4 +134,7 @@ cw_dump dump vss {0.15f*cscale*wire}
 cw_presetb presetb vss {0.15f*cscale*wire}
 cw_presethigh presethigh vss {0.15f*cscale*wire}
 cw_presetlow presetlow vss {0.15f*cscale*wire}
+cw_slopegate slopegate vss {0.15f*cscale*wire}
+cw_slopestack slopestack vss {0.15f*cscale*wire}
+cw_slopehigh slopehigh vss {0.15f*cscale*wire}
 .ends chargepump

@@ -8,7 +8,7 @@ _FUNCTION = re.compile(r"function\s+automatic\s+real\s+(\w+)\s*\(input\s+integer
 _CASE = re.compile(r"^\s*(\d+|default)\s*:\s*return\s+([^;]*);", re.MULTILINE)
 _NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
-NEEDED = ("PRESET_V", "PUMP_VC", "PUMP_UP", "PUMP_UP_SLOPE", "PUMP_DN", "PUMP_DN_SLOPE",
+NEEDED = ("PRESET_V", "PRESET_HIGH_V", "PUMP_VC", "PUMP_UP", "PUMP_UP_SLOPE", "PUMP_DN", "PUMP_DN_SLOPE",
           "FILTER_R", "FILTER_C1", "FILTER_C2")
 FUNCTIONS = ("band_gain", "band_v0")
 

@@ -8,10 +8,12 @@ BANDS = 8
 
 TRIM_CODES = 8
 
+SLOPE_CYCLES = 4 * WINDOW_CYCLES
+
 _ROW = re.compile(
     r"^\s*(3'd(\d)|default)\s*:\s*begin\s+count_low\s*=\s*WIDTH'\((\d+)\);\s*count_high\s*=\s*WIDTH'\((\d+)\);"
-    r"((?:\s*step\d\s*=\s*WIDTH'\(\d+\);)+)\s*end\s*$", re.MULTILINE)
-_STEP = re.compile(r"step(\d)\s*=\s*WIDTH'\((\d+)\);")
+    r"\s*end\s*$", re.MULTILINE)
+_STEP = re.compile(r"^\s*localparam\s+int\s+SLOPE_STEP(\d+)\s*=\s*(\d+)\s*;", re.MULTILINE)
 _TARGET = re.compile(r"^\s*localparam\s+int\s+TARGET\s*=\s*(\d+)\s*;", re.MULTILINE)
 
 
@@ -26,36 +28,53 @@ def target_count(text):
 
 
 def band_tables(text, target=64):
-    """Each band's count bounds and trim steps from the text of rtl/adaslope_tables.sv.
-
-    Returns a list of eight {"low", "high", "steps"} with the seven steps in code order.
-    """
+    """Each band's count bounds from the text of rtl/adaslope_tables.sv, band 0 first."""
     if not isinstance(text, str):
         raise ValueError(f"tables: expected text, got {type(text).__name__}")
     rows = {}
-    for _, code, low, high, steps in _ROW.findall(text):
+    for _, code, low, high in _ROW.findall(text):
         band = BANDS - 1 if not code else int(code)
         if band in rows:
             raise ValueError(f"tables: band {band} is given twice")
-        found = _STEP.findall(steps)
-        if [int(index) for index, _ in found] != list(range(1, TRIM_CODES)):
-            raise ValueError(f"tables: band {band} does not give steps 1 to {TRIM_CODES - 1} in order")
-        rows[band] = {"low": int(low), "high": int(high), "steps": [int(value) for _, value in found]}
+        rows[band] = {"low": int(low), "high": int(high)}
     if sorted(rows) != list(range(BANDS)):
         missing = sorted(set(range(BANDS)) - set(rows))
         raise ValueError(f"tables: no row for band {missing[0] if missing else '?'}")
     for band, row in rows.items():
         if not row["low"] < target < row["high"]:
             raise ValueError(f"tables: band {band} bounds {row['low']} and {row['high']} do not enclose the target {target}")
-        if any(later > earlier for earlier, later in zip(row["steps"], row["steps"][1:])):
-            raise ValueError(f"tables: band {band} steps rise with the code")
     return [rows[band] for band in range(BANDS)]
 
 
-def trim_code(row, count):
-    """The pump trim that the sequencer sets from a whole count read in a band's row."""
+def slope_steps(text):
+    """The seven slope-count thresholds of the trim, SLOPE_STEP1 to SLOPE_STEP7, in code order."""
+    if not isinstance(text, str):
+        raise ValueError(f"tables: expected text, got {type(text).__name__}")
+    found = {}
+    for code, value in _STEP.findall(text):
+        if int(code) in found:
+            raise ValueError(f"tables: SLOPE_STEP{code} is given twice")
+        found[int(code)] = int(value)
+    if sorted(found) != list(range(1, TRIM_CODES)):
+        raise ValueError(f"tables: the slope steps are not SLOPE_STEP1 to SLOPE_STEP{TRIM_CODES - 1}")
+    steps = [found[code] for code in range(1, TRIM_CODES)]
+    if any(later > earlier for earlier, later in zip(steps, steps[1:])):
+        raise ValueError("tables: the slope steps rise with the code")
+    return steps
+
+
+def trim_code(steps, count):
+    """The pump trim that the sequencer sets from a whole slope count."""
     count = number(count, "count")
-    return sum(1 for step in row["steps"] if count <= step)
+    if len(steps) != TRIM_CODES - 1:
+        raise ValueError(f"steps: expected {TRIM_CODES - 1}, got {len(steps)}")
+    return sum(1 for step in steps if count <= step)
+
+
+def slope_count(low, high, ratio, reference=REFERENCE_HZ):
+    """The slope count of a ring that runs at low Hz at the preset tap and high Hz at the raised tap."""
+    low, high = number(low, "low"), number(high, "high")
+    return SLOPE_CYCLES * (high - low) / (count(ratio, "ratio") * number(reference, "reference"))
 
 
 def window_count(frequency, ratio, reference=REFERENCE_HZ, cycles=WINDOW_CYCLES):

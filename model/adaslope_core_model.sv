@@ -3,7 +3,7 @@
 module adaslope_core_model #(
   parameter real VC_START = 0.0
 ) (
-  input  wire refclk, en, rstb, preset,
+  input  wire refclk, en, rstb, preset, slope,
   input  wire band0, band1, band2, nsel0, nsel1, trim0, trim1, trim2, bypass,
   output real vc,
   output wire fb, out
@@ -15,7 +15,7 @@ module adaslope_core_model #(
   // phase detector, pump and filter
   adaslope_pfd_model pfd (.refclk(refclk), .fb(fb), .en(en), .up(up), .dn(dn));
   adaslope_chargepump_model pump (
-    .up(up), .dn(dn), .preset(preset), .trim({trim2, trim1, trim0}),
+    .up(up), .dn(dn), .preset(preset), .slope(slope), .trim({trim2, trim1, trim0}),
     .current(current), .conductance(conductance)
   );
   adaslope_loopfilter_model #(.VC_START(VC_START)) filter (

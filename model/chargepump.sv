@@ -5,7 +5,7 @@
 module adaslope_chargepump_model
   import adaslope_params::*;
 (
-  input  wire       up, dn, preset,
+  input  wire       up, dn, preset, slope,
   input  wire [2:0] trim,
   output real       current,
   output real       conductance
@@ -17,7 +17,8 @@ module adaslope_chargepump_model
   always @* scale = (17.0 + 2.0 * trim[0] + 4.0 * trim[1] + 8.0 * trim[2]) / 25.0;
 
   // I(vc) = I(PUMP_VC) + slope * (vc - PUMP_VC) for each switch that conducts, and preset
-  // holds both mirrors off, so up and dn carry nothing while the tie is closed
+  // holds both mirrors off, so up and dn carry nothing while the tie is closed; slope raises
+  // the tie's tap
   always @* begin
     current = PUMP_LEAK - PUMP_LEAK_SLOPE * PUMP_VC;
     conductance = -PUMP_LEAK_SLOPE;
@@ -29,7 +30,10 @@ module adaslope_chargepump_model
       current -= scale * (PUMP_DN - PUMP_DN_SLOPE * PUMP_VC);
       conductance += scale * PUMP_DN_SLOPE;
     end
-    if (preset) begin
+    if (preset && slope) begin
+      current += PRESET_HIGH_V / PRESET_HIGH_R;
+      conductance += 1.0 / PRESET_HIGH_R;
+    end else if (preset) begin
       current += PRESET_V / PRESET_R;
       conductance += 1.0 / PRESET_R;
     end

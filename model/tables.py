@@ -13,15 +13,18 @@ Each band's low bound is the greatest and its high bound the least over the file
 its own Vcal (PRESET_V) and V0, so a count that passes holds vc inside the window at every corner
 and crossing. The window reads a whole count, so low is rounded up and high down.
 
-The count also gives the loop gain: Kvco/N = fref count / (64 (Vcal - V0)). The trim sets the pump
-current to (68 + 8 code)% of its reset value, so that Icp Kvco/N stays near the gain G of the
-reset current at ratio 1 / sqrt(0.68 * 1.24), the middle of the trim range on a log scale. The
-estimate takes V0 and Vcal of the tt file, since the controller cannot tell its corner, and G is
-the geometric mean of the least and greatest estimate over the lock points of tt, ss and ff
-(every band and ratio whose lock vc lies inside the window), so that the codes span that spread.
-The ratio wanted is r = G 64 (Vcal - V0) / (fref count) = A / count, and the code is r rounded to
-the nearest step and held inside 0 to 7: code >= c exactly when count <= A / (0.64 + 0.08 c), so
-each band gets seven thresholds.
+The trim comes from the slope count: after the final count the sequencer sums four 64-cycle
+windows at Vcal, raises the tap to PRESET_HIGH_V and sums four more there. On a band line the
+difference of the sums is slope_count = 256 Kvco dV/(N fref) with dV = PRESET_HIGH_V - PRESET_V,
+so Kvco/N = fref slope_count/(256 dV) whatever V0 is. The trim sets the pump current to
+(68 + 8 code)% of its reset value, so that Icp Kvco/N stays near the gain G of the reset current
+at ratio 1/sqrt(0.68 * 1.24), the middle of the trim range on a log scale. The estimate takes dV
+of the tt file, since the controller cannot tell its corner, and G is the geometric mean of the
+least and greatest estimate over the lock points of tt, ss and ff (every band and ratio whose
+lock vc lies inside the window), so that the codes span that spread. The ratio wanted is
+r = G 256 dV/(fref slope_count) = A/slope_count, and the code is r rounded to the nearest step
+and held inside 0 to 7: code >= c exactly when slope_count <= A/(0.64 + 0.08 c), seven
+thresholds for every band.
 """
 
 import argparse
@@ -55,7 +58,8 @@ ROUNDING = 1e-9
 def read_params(text, name):
     """PRESET_V and the per-band gain and V0 of one parameter package."""
     package = read_package(text, name)
-    return {"name": name, "preset_v": package["preset_v"], "gain": package["band_gain"], "v0": package["band_v0"]}
+    return {"name": name, "preset_v": package["preset_v"], "preset_high_v": package["preset_high_v"],
+            "gain": package["band_gain"], "v0": package["band_v0"]}
 
 
 def parameter_files(folder=PARAMS):
@@ -85,9 +89,25 @@ def bounds(files):
     return result
 
 
-def estimate(nominal, band, count):
-    """Kvco/N that the controller infers from a count in a band, in Hz/V."""
-    return FREF * count / (TARGET * (nominal["preset_v"] - nominal["v0"][band]))
+SLOPE_CYCLES = 4 * TARGET
+
+
+def step(p):
+    """The tap's rise for the slope count, in V."""
+    rise = p["preset_high_v"] - p["preset_v"]
+    if rise <= 0:
+        raise ValueError(f"{p['name']}: PRESET_HIGH_V {p['preset_high_v']:.4f} V does not lie above PRESET_V")
+    return rise
+
+
+def slope_count(p, band, n):
+    """The slope count of a band line at a ratio."""
+    return SLOPE_CYCLES * p["gain"][band] * step(p) / (n * FREF)
+
+
+def estimate(nominal, count):
+    """Kvco/N that the controller infers from a slope count, in Hz/V."""
+    return FREF * count / (SLOPE_CYCLES * step(nominal))
 
 
 def gain_centre(nominal, files):
@@ -98,8 +118,7 @@ def gain_centre(nominal, files):
             for n in RATIOS:
                 vc = p["v0"][band] + n * FREF / p["gain"][band]
                 if WINDOW[0] <= vc <= WINDOW[1]:
-                    count = TARGET * p["gain"][band] * (p["preset_v"] - p["v0"][band]) / (n * FREF)
-                    estimates.append(estimate(nominal, band, count))
+                    estimates.append(estimate(nominal, slope_count(p, band, n)))
     if not estimates:
         raise ValueError("no band serves any ratio inside the window")
     centre = math.sqrt(pump_scale(0) * pump_scale(TRIM_CODES - 1))
@@ -107,17 +126,13 @@ def gain_centre(nominal, files):
 
 
 def thresholds(nominal, gain):
-    """Each band's seven counts: code >= c when the count is at or below the c-th."""
-    result = []
-    for band in range(BANDS):
-        scale = gain * TARGET * (nominal["preset_v"] - nominal["v0"][band]) / FREF
-        result.append([math.floor(scale / (pump_scale(code) - TRIM_STEP / 2) + ROUNDING)
-                       for code in range(1, TRIM_CODES)])
-    return result
+    """The seven slope counts: code >= c when the slope count is at or below the c-th."""
+    scale = gain * SLOPE_CYCLES * step(nominal) / FREF
+    return [math.floor(scale / (pump_scale(code) - TRIM_STEP / 2) + ROUNDING) for code in range(1, TRIM_CODES)]
 
 
 def trim_code(steps, count):
-    """The code that a band's thresholds give a count: how many thresholds it does not exceed."""
+    """The code that the thresholds give a slope count: how many thresholds it does not exceed."""
     return sum(1 for step in steps if count <= step)
 
 
@@ -134,7 +149,7 @@ def verilog(table):
     lines = [
         "// generated by python3 model/tables.py from the model's parameter files, do not edit",
         f"// files: {', '.join('model/params/' + name for name in table['files'])}",
-        "// Range checks by band and the pump trim from the final count; model/tables.py states the rules.",
+        "// Range checks by band and the pump trim from the slope count; model/tables.py states the rules.",
         f"// Kvco/N of the middle trim ratio: {table['gain'] / 1e6:.3f} MHz/V",
         "`timescale 1ns / 1ps",
         "",
@@ -143,27 +158,30 @@ def verilog(table):
         ") (",
         "  input  wire  [2:0]       band,",
         "  input  wire  [WIDTH-1:0] count,",
+        "  input  wire  [WIDTH+1:0] slope_count,",
         "  output logic [WIDTH-1:0] count_low,",
         "  output logic [WIDTH-1:0] count_high,",
         "  output logic [2:0]       trim",
         ");",
         "",
-        "  logic [WIDTH-1:0] " + ", ".join(f"step{code}" for code in range(1, TRIM_CODES)) + ";",
+    ]
+    lines += [f"  localparam int SLOPE_STEP{code} = {value};" for code, value in enumerate(table["thresholds"], 1)]
+    lines += [
         "",
-        "  // a count below count_low or above count_high fails the band;",
-        "  // the trim code rises by one for each step that the count does not exceed",
+        "  // a count below count_low or above count_high fails the band",
         "  always_comb",
         "    case (band)",
     ]
-    for band, ((low, high), steps) in enumerate(zip(table["bounds"], table["thresholds"])):
+    for band, (low, high) in enumerate(table["bounds"]):
         key = "default" if band == BANDS - 1 else f"3'd{band}"
-        values = " ".join(f"step{code} = WIDTH'({step});" for code, step in enumerate(steps, 1))
-        lines.append(f"      {key}: begin count_low = WIDTH'({low}); count_high = WIDTH'({high}); {values} end")
+        lines.append(f"      {key}: begin count_low = WIDTH'({low}); count_high = WIDTH'({high}); end")
     lines += [
         "    endcase",
         "",
+        "  // the trim code rises by one for each step that the slope count does not exceed",
         "  always_comb",
-        "    trim = " + "\n         + ".join(f"3'(count <= step{code})" for code in range(1, TRIM_CODES)) + ";",
+        "    trim = " + "\n         + ".join(f"3'(slope_count <= (WIDTH+2)'(SLOPE_STEP{code}))"
+                                         for code in range(1, TRIM_CODES)) + ";",
         "",
         "endmodule",
         "",

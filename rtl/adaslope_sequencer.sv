@@ -32,6 +32,7 @@ module adaslope_sequencer #(
   output logic             preset,
   output logic [2:0]       band,
   output logic [2:0]       trim,
+  output logic             slope,
 
   // status
   output logic             lock,
@@ -45,8 +46,14 @@ module adaslope_sequencer #(
   localparam int TARGET        = 64;
   localparam int RESET_TRIM    = 4;
 
+  // the slope count: four windows at the preset tap, the tap raised by about 60 mV, a wait for
+  // C1 to follow it through R, and four windows there
+  localparam int SLOPE_WINDOWS = 4;
+  localparam int SLOPE_WAIT    = 256;
+
   // the timer holds the longer of the two waits, whatever their lengths
-  localparam int TIMER_CYCLES = (PRESET_CYCLES > BIAS_CYCLES) ? PRESET_CYCLES : BIAS_CYCLES;
+  localparam int LONGEST      = (PRESET_CYCLES > BIAS_CYCLES) ? PRESET_CYCLES : BIAS_CYCLES;
+  localparam int TIMER_CYCLES = (SLOPE_WAIT > LONGEST) ? SLOPE_WAIT : LONGEST;
   localparam int TIMER_WIDTH  = $clog2(TIMER_CYCLES);
 
   typedef enum logic [2:0] {
@@ -56,8 +63,15 @@ module adaslope_sequencer #(
     SEARCH,
     CLOSE,
     TRACK,
-    FAIL
+    FAIL,
+    SLOPE
   } state_t;
+
+  typedef enum logic [1:0] {
+    LOW,
+    RAISE,
+    HIGH
+  } slope_phase_t;
 
   state_t                 state;
   logic [TIMER_WIDTH-1:0] timer;
@@ -67,6 +81,9 @@ module adaslope_sequencer #(
   logic                   neighbour;
   logic [2:0]             auto_trim;
   logic signed [11:0]     sum;
+  slope_phase_t           slope_phase;
+  logic [1:0]             slope_window;
+  logic signed [WIDTH+2:0] slope_sum;
   logic [1:0]             good;
 
   logic                   powered;
@@ -79,18 +96,28 @@ module adaslope_sequencer #(
   logic [2:0]             count_trim;
   logic                   too_slow;
   logic                   too_fast;
+  logic signed [WIDTH+2:0] slope_next;
+  logic [WIDTH+1:0]       slope_count;
+  logic                   slope_counting;
 
   assign powered = enable && !power_down && !bypass;
-  assign running = (state == SEARCH) || (state == CLOSE) || (state == TRACK) || (state == FAIL);
+  assign running = (state == SEARCH) || (state == SLOPE) || (state == CLOSE) || (state == TRACK)
+                   || (state == FAIL);
 
   // range checks and pump trim of the band under count, generated from the model's parameter files
   adaslope_tables #(.WIDTH(WIDTH)) tables (
-    .band       (trial),
-    .count      (window_count),
-    .count_low  (count_low),
-    .count_high (count_high),
-    .trim       (count_trim)
+    .band        (trial),
+    .count       (window_count),
+    .slope_count (slope_count),
+    .count_low   (count_low),
+    .count_high  (count_high),
+    .trim        (count_trim)
   );
+
+  // difference of the high and low sums, the last high window included; a ring that slowed
+  // reads as no slope and gets the most current
+  assign slope_next  = slope_sum + $signed({3'b000, window_count});
+  assign slope_count = (slope_next > 0) ? slope_next[WIDTH+1:0] : '0;
 
   // a count under the band's low bound puts vc above the window, one over the high bound below it
   assign too_slow = window_count < count_low;
@@ -107,8 +134,9 @@ module adaslope_sequencer #(
   assign sum_next = sum + $signed({2'b00, window_count}) - 12'sd64;
   assign sum_out  = (sum_next >= 12'sd2) || (sum_next <= -12'sd2);
 
-  assign window_back_to_back = (state == CLOSE) || (state == TRACK);
-  assign window_clear        = !((state == SEARCH) || (state == CLOSE) || (state == TRACK));
+  assign slope_counting      = (state == SLOPE) && (slope_phase != RAISE);
+  assign window_back_to_back = (state == CLOSE) || (state == TRACK) || slope_counting;
+  assign window_clear        = !((state == SEARCH) || (state == CLOSE) || (state == TRACK) || slope_counting);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -121,6 +149,9 @@ module adaslope_sequencer #(
       auto_trim    <= 3'(RESET_TRIM);
       sum          <= '0;
       good         <= '0;
+      slope_phase  <= LOW;
+      slope_window <= '0;
+      slope_sum    <= '0;
       lock         <= 1'b0;
       lost         <= 1'b0;
       cal_done     <= 1'b0;
@@ -206,14 +237,50 @@ module adaslope_sequencer #(
                   cal_fail <= 1'b1;
                   state    <= FAIL;
                 end else begin
-                  state        <= CLOSE;
+                  state        <= SLOPE;
+                  slope_phase  <= LOW;
+                  slope_window <= '0;
+                  slope_sum    <= '0;
                   window_start <= 1'b1;
-                  sum          <= '0;
-                  good         <= '0;
-                  auto_trim    <= count_trim;
                 end
               end
             end
+
+          // the low sum counts down and the high sum up, so slope_sum ends as their difference
+          SLOPE:
+            case (slope_phase)
+              LOW:
+                if (window_done) begin
+                  slope_sum <= slope_sum - $signed({3'b000, window_count});
+                  if (slope_window == 2'(SLOPE_WINDOWS - 1)) begin
+                    slope_phase  <= RAISE;
+                    slope_window <= '0;
+                    timer        <= TIMER_WIDTH'(SLOPE_WAIT - 1);
+                  end else begin
+                    slope_window <= slope_window + 1'b1;
+                  end
+                end
+              RAISE:
+                if (timer == 0) begin
+                  slope_phase  <= HIGH;
+                  window_start <= 1'b1;
+                end else begin
+                  timer <= timer - 1'b1;
+                end
+              default:
+                if (window_done) begin
+                  slope_sum <= slope_next;
+                  if (slope_window == 2'(SLOPE_WINDOWS - 1)) begin
+                    state        <= CLOSE;
+                    window_start <= 1'b1;
+                    sum          <= '0;
+                    good         <= '0;
+                    auto_trim    <= count_trim;
+                  end else begin
+                    slope_window <= slope_window + 1'b1;
+                  end
+                end
+            endcase
 
           CLOSE:
             if (window_counting)
@@ -254,10 +321,12 @@ module adaslope_sequencer #(
       preset <= 1'b0;
       band   <= '0;
       trim   <= 3'(RESET_TRIM);
+      slope  <= 1'b0;
     end else begin
       en     <= (state != OFF);
       rstb   <= running;
-      preset <= (state == PRESET) || (state == SEARCH) || (state == FAIL);
+      preset <= (state == PRESET) || (state == SEARCH) || (state == SLOPE) || (state == FAIL);
+      slope  <= (state == SLOPE) && (slope_phase != LOW);
       band   <= override ? override_band : trial;
       trim   <= pump_manual ? pump_setting : auto_trim;
     end

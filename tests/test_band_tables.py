@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from measure.search import band_tables, trim_code
+from measure.search import band_tables, slope_steps, trim_code
 
 ROOT = Path(__file__).parent.parent
 
@@ -13,8 +13,8 @@ generator = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(generator)
 
 
-def params(name, preset_v, v0, gain=2e10):
-    return {"name": name, "preset_v": preset_v, "v0": [v0] * 8, "gain": [gain] * 8}
+def params(name, preset_v, v0, gain=2e10, rise=0.06):
+    return {"name": name, "preset_v": preset_v, "preset_high_v": preset_v + rise, "v0": [v0] * 8, "gain": [gain] * 8}
 
 
 def test_committed_tables_match_the_generator():
@@ -43,14 +43,27 @@ def test_a_file_that_misses_the_window_fails():
 def test_trim_reset_code_at_the_centre_gain():
     nominal = params("tt.sv", 0.35, 0.05)
     gain = 1e9
-    steps = generator.thresholds(nominal, gain)[0]
-    # a count whose estimate is the centre gain wants ratio 1.0, the reset code 4
-    count = gain * 64 * 0.30 / 250e6
-    assert count == pytest.approx(76.8)
+    steps = generator.thresholds(nominal, gain)
+    # a slope count whose estimate is the centre gain wants ratio 1.0, the reset code 4:
+    # 256 * 0.06 V * 1 GHz/V / 250 MHz = 61.44
+    count = gain * 256 * 0.06 / 250e6
+    assert count == pytest.approx(61.44)
     assert generator.trim_code(steps, math.floor(count)) == 4
     # a count 24% lower wants 1.24 (code 7) and one 32% higher wants 0.76 (code 1)
     assert generator.trim_code(steps, math.floor(count / 1.24)) == 7
     assert generator.trim_code(steps, math.floor(count / 0.76)) == 1
+
+
+def test_slope_count_ignores_v0():
+    low, high = params("a", 0.35, 0.05), params("b", 0.35, 0.10)
+    assert generator.slope_count(low, 3, 28) == pytest.approx(generator.slope_count(high, 3, 28))
+    # 256 * 2e10 * 0.06 / (28 * 250e6) = 43.89
+    assert generator.slope_count(low, 3, 28) == pytest.approx(43.886, abs=1e-3)
+
+
+def test_a_tap_that_does_not_rise_fails():
+    with pytest.raises(ValueError, match="does not lie above"):
+        generator.step(params("a", 0.35, 0.05, rise=0.0))
 
 
 def test_generated_text_reads_back():
@@ -58,8 +71,8 @@ def test_generated_text_reads_back():
     table = generator.tables(files)
     rows = band_tables(generator.verilog(table))
     assert [(row["low"], row["high"]) for row in rows] == table["bounds"]
-    assert [row["steps"] for row in rows] == table["thresholds"]
-    assert trim_code(rows[0], 60) == generator.trim_code(table["thresholds"][0], 60)
+    assert slope_steps(generator.verilog(table)) == table["thresholds"]
+    assert trim_code(table["thresholds"], 60) == generator.trim_code(table["thresholds"], 60)
 
 
 def test_the_first_file_must_be_tt():

@@ -12,6 +12,7 @@ def package(v0_band3="7.270029e-02", preset="3.514946e-01"):
     gains = "\n".join(f"      {band}: return {1.5e10 + 1e9 * band:.6e};" for band in range(7))
     return f"""package adaslope_params;
   localparam real PRESET_V = {preset};
+  localparam real PRESET_HIGH_V = 0.41;
   localparam real PUMP_VC = 0.35;
   localparam real PUMP_UP = 6.0e-05;
   localparam real PUMP_UP_SLOPE = -2.0e-05;
@@ -39,6 +40,7 @@ endpackage
 def test_known_package():
     params = read_package(package())
     assert params["preset_v"] == pytest.approx(0.3514946)
+    assert params["preset_high_v"] == pytest.approx(0.41)
     assert params["band_v0"][0] == pytest.approx(0.1)
     assert params["band_v0"][3] == pytest.approx(0.07270029)
     assert params["band_v0"][7] == pytest.approx(0.03)
@@ -63,6 +65,8 @@ def test_garbled_value_fails():
 
 
 def test_missing_parts_fail():
+    with pytest.raises(ValueError, match="no localparam real PRESET_HIGH_V"):
+        read_package(package().replace("PRESET_HIGH_V", "PRESET_TOP_V"))
     with pytest.raises(ValueError, match="no localparam real FILTER_R"):
         read_package(package().replace("FILTER_R", "FILTER_RR"))
     with pytest.raises(ValueError, match="no function band_v0"):

@@ -2,25 +2,25 @@ from pathlib import Path
 
 import pytest
 
-from measure.search import band_tables, count_margin, search, target_count, trim_code, window_count
+from measure.search import band_tables, count_margin, search, slope_count, slope_steps, target_count, trim_code, window_count
 
 ROOT = Path(__file__).parent.parent
 SEQUENCER = ROOT / "rtl" / "adaslope_sequencer.sv"
 TABLES = ROOT / "rtl" / "adaslope_tables.sv"
 
 
-def table_text(rows):
-    lines = ["  always_comb", "    case (band)"]
-    for band, (low, high, steps) in enumerate(rows):
+def table_text(rows, steps):
+    lines = [f"  localparam int SLOPE_STEP{code} = {step};" for code, step in enumerate(steps, 1)]
+    lines += ["  always_comb", "    case (band)"]
+    for band, (low, high) in enumerate(rows):
         key = "default" if band == 7 else f"3'd{band}"
-        values = " ".join(f"step{code} = WIDTH'({step});" for code, step in enumerate(steps, 1))
-        lines.append(f"      {key}: begin count_low = WIDTH'({low}); count_high = WIDTH'({high}); {values} end")
+        lines.append(f"      {key}: begin count_low = WIDTH'({low}); count_high = WIDTH'({high}); end")
     return "\n".join(lines + ["    endcase"])
 
 
 STEPS = [84, 75, 69, 63, 58, 54, 50]
-ROWS = [(51 + band // 4, 101 - 3 * band, [step + band for step in STEPS]) for band in range(8)]
-KNOWN = table_text(ROWS)
+ROWS = [(51 + band // 4, 101 - 3 * band) for band in range(8)]
+KNOWN = table_text(ROWS, STEPS)
 
 
 # target and tables from the controller
@@ -43,14 +43,15 @@ def test_tables_of_a_known_text():
     rows = band_tables(KNOWN)
     assert [row["low"] for row in rows] == [51, 51, 51, 51, 52, 52, 52, 52]
     assert [row["high"] for row in rows] == [101, 98, 95, 92, 89, 86, 83, 80]
-    assert rows[0]["steps"] == STEPS
-    assert rows[7]["steps"] == [step + 7 for step in STEPS]
+    assert slope_steps(KNOWN) == STEPS
 
 
 def test_tables_of_the_controller_enclose_the_target():
     rows = band_tables(TABLES.read_text())
     assert len(rows) == 8
     assert all(row["low"] < 64 < row["high"] for row in rows)
+    steps = slope_steps(TABLES.read_text())
+    assert steps == sorted(steps, reverse=True)
 
 
 def test_missing_band_fails():
@@ -68,10 +69,14 @@ def test_repeated_band_fails():
 def test_garbled_row_fails():
     with pytest.raises(ValueError, match="no row for band 0"):
         band_tables(KNOWN.replace("count_low = WIDTH'(51); count_high = WIDTH'(101)", "count_low = 51; count_high = 101"))
-    with pytest.raises(ValueError, match="steps 1 to 7"):
-        band_tables(KNOWN.replace("step7 = WIDTH'(50); end", "end"))
+    with pytest.raises(ValueError, match="SLOPE_STEP1 to SLOPE_STEP7"):
+        slope_steps(KNOWN.replace("SLOPE_STEP7", "SLOPE_STEP8"))
+    with pytest.raises(ValueError, match="SLOPE_STEP3 is given twice"):
+        slope_steps(KNOWN + "\n  localparam int SLOPE_STEP3 = 60;")
     with pytest.raises(ValueError, match="expected text"):
         band_tables(None)
+    with pytest.raises(ValueError, match="expected text"):
+        slope_steps(None)
 
 
 def test_swapped_bounds_fail():
@@ -82,27 +87,46 @@ def test_swapped_bounds_fail():
 
 def test_steps_that_rise_fail():
     with pytest.raises(ValueError, match="steps rise"):
-        band_tables(KNOWN.replace("step1 = WIDTH'(84)", "step1 = WIDTH'(40)"))
+        slope_steps(KNOWN.replace("SLOPE_STEP1 = 84", "SLOPE_STEP1 = 40"))
 
 
 # trim
 
 def test_trim_counts_the_steps_not_exceeded():
-    row = {"low": 51, "high": 101, "steps": STEPS}
-    assert trim_code(row, 100) == 0
-    assert trim_code(row, 84) == 1
-    assert trim_code(row, 64) == 3
-    assert trim_code(row, 63) == 4
-    assert trim_code(row, 50) == 7
-    assert trim_code(row, 20) == 7
+    assert trim_code(STEPS, 100) == 0
+    assert trim_code(STEPS, 84) == 1
+    assert trim_code(STEPS, 64) == 3
+    assert trim_code(STEPS, 63) == 4
+    assert trim_code(STEPS, 50) == 7
+    assert trim_code(STEPS, 20) == 7
 
 
 def test_trim_falls_as_the_count_rises():
-    row = {"low": 51, "high": 101, "steps": STEPS}
-    codes = [trim_code(row, count) for count in range(45, 105)]
+    codes = [trim_code(STEPS, count) for count in range(45, 105)]
     assert codes == sorted(codes, reverse=True)
     with pytest.raises(ValueError, match="not a number"):
-        trim_code(row, None)
+        trim_code(STEPS, None)
+    with pytest.raises(ValueError, match="expected 7"):
+        trim_code(STEPS[:6], 60)
+
+
+# slope count
+
+def test_slope_count_of_a_known_ring():
+    # 1.0 GHz more at the raised tap, N = 16: 256 * 1e9 / (16 * 250e6) = 64
+    assert slope_count(4.0e9, 5.0e9, 16) == pytest.approx(64.0)
+    assert slope_count(7.0e9, 7.7e9, 28) == pytest.approx(25.6)
+
+
+def test_slope_count_keeps_the_sign_of_the_difference():
+    assert slope_count(5.0e9, 4.0e9, 16) == pytest.approx(-64.0)
+
+
+def test_bad_slope_input_fails():
+    with pytest.raises(ValueError, match="not a number"):
+        slope_count(None, 5e9, 16)
+    with pytest.raises(ValueError, match="positive integer"):
+        slope_count(4e9, 5e9, 0)
 
 
 # count from a frequency

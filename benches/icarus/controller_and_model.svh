@@ -7,7 +7,7 @@
 
   reg refclk = 1'b0;
   reg rst_n;
-  wire fb, out, en, rstb, preset, bypass, lock;
+  wire fb, out, en, rstb, preset, slope, bypass, lock;
   wire [2:0] band, trim;
   wire [1:0] nsel;
   wire [7:0] status;
@@ -16,12 +16,12 @@
   adaslope_ctrl control (
     .refclk(refclk), .rst_n(rst_n), .div_strap(STRAP),
     .addr(4'd4), .wdata(8'd0), .we(1'b0), .rdata(status),
-    .fb(fb), .en(en), .rstb(rstb), .preset(preset), .band(band), .nsel(nsel),
+    .fb(fb), .en(en), .rstb(rstb), .preset(preset), .slope(slope), .band(band), .nsel(nsel),
     .trim(trim), .bypass(bypass), .lock(lock)
   );
 
   adaslope_core_model #(.VC_START(VC_START)) core (
-    .refclk(refclk), .en(en), .rstb(rstb), .preset(preset),
+    .refclk(refclk), .en(en), .rstb(rstb), .preset(preset), .slope(slope),
     .band0(band[0]), .band1(band[1]), .band2(band[2]),
     .nsel0(nsel[0]), .nsel1(nsel[1]),
     .trim0(trim[0]), .trim1(trim[1]), .trim2(trim[2]), .bypass(bypass),
@@ -45,8 +45,12 @@
     $display("cal_fail = %0d", status[3]);
     $display("band = %0d", status[6:4]);
     $display("vc_cal_v = %.6f", vc);
-    // the trim output follows the sequencer's choice one cycle later
-    @(posedge refclk);
-    @(negedge refclk);
-    $display("trim = %0d", trim);
   end
+
+  // the slope count ends as the tie opens, and the trim output follows with it
+  always @(negedge preset)
+    if (rstb === 1'b1) begin
+      @(negedge refclk);
+      $display("slope_count = %0d", control.sequencer.slope_sum);
+      $display("trim = %0d", trim);
+    end

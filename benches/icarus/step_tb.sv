@@ -25,7 +25,7 @@ module step_tb;
   localparam [2:0] PUMP = TRIM;
 
   adaslope_core_model #(.VC_START(VC_START)) core (
-    .refclk(refclk), .en(1'b1), .rstb(rstb), .preset(1'b0),
+    .refclk(refclk), .en(1'b1), .rstb(rstb), .preset(1'b0), .slope(1'b0),
     .band0(CODE[0]), .band1(CODE[1]), .band2(CODE[2]),
     .nsel0(SELECT[0]), .nsel1(SELECT[1]),
     .trim0(PUMP[0]), .trim1(PUMP[1]), .trim2(PUMP[2]), .bypass(1'b0),

@@ -8,19 +8,21 @@ package adaslope_params;
 
   // pfd
   localparam real PFD_RESET_UP = 2.173165e-11;
-  localparam real PFD_RESET_DN = 3.599358e-11;
-  localparam real PFD_DN_SKEW = 8.126307e-12;
+  localparam real PFD_RESET_DN = 3.599359e-11;
+  localparam real PFD_DN_SKEW = 8.126320e-12;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
   localparam real PUMP_UP = 8.157510e-05;
-  localparam real PUMP_UP_SLOPE = -2.995593e-05;
+  localparam real PUMP_UP_SLOPE = -2.995592e-05;
   localparam real PUMP_DN = 8.243782e-05;
-  localparam real PUMP_DN_SLOPE = 2.569467e-05;
-  localparam real PUMP_LEAK = -2.558702e-09;
-  localparam real PUMP_LEAK_SLOPE = -8.141742e-09;
+  localparam real PUMP_DN_SLOPE = 2.569468e-05;
+  localparam real PUMP_LEAK = -3.256195e-09;
+  localparam real PUMP_LEAK_SLOPE = -1.014298e-08;
   localparam real PRESET_V = 3.743919e-01;
   localparam real PRESET_R = 1.302729e+02;
+  localparam real PRESET_HIGH_V = 4.387021e-01;
+  localparam real PRESET_HIGH_R = 1.076362e+02;
 
   // loop filter
   localparam real FILTER_R = 4.800000e+02;

@@ -7,20 +7,22 @@ package adaslope_params;
   localparam real VDD = 0.665;
 
   // pfd
-  localparam real PFD_RESET_UP = 4.377753e-11;
-  localparam real PFD_RESET_DN = 7.577846e-11;
-  localparam real PFD_DN_SKEW = 1.738849e-11;
+  localparam real PFD_RESET_UP = 4.377782e-11;
+  localparam real PFD_RESET_DN = 7.577826e-11;
+  localparam real PFD_DN_SKEW = 1.738840e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 4.748221e-05;
-  localparam real PUMP_UP_SLOPE = -3.335612e-05;
+  localparam real PUMP_UP = 4.748220e-05;
+  localparam real PUMP_UP_SLOPE = -3.335620e-05;
   localparam real PUMP_DN = 4.842025e-05;
-  localparam real PUMP_DN_SLOPE = 1.762692e-05;
-  localparam real PUMP_LEAK = 4.001734e-08;
-  localparam real PUMP_LEAK_SLOPE = -4.610992e-08;
+  localparam real PUMP_DN_SLOPE = 1.762700e-05;
+  localparam real PUMP_LEAK = 6.143332e-08;
+  localparam real PUMP_LEAK_SLOPE = -5.657927e-08;
   localparam real PRESET_V = 3.269228e-01;
   localparam real PRESET_R = 2.389206e+02;
+  localparam real PRESET_HIGH_V = 3.880272e-01;
+  localparam real PRESET_HIGH_R = 1.983564e+02;
 
   // loop filter
   localparam real FILTER_R = 7.200000e+02;

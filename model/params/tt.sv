@@ -8,19 +8,21 @@ package adaslope_params;
 
   // pfd
   localparam real PFD_RESET_UP = 3.164801e-11;
-  localparam real PFD_RESET_DN = 5.145908e-11;
-  localparam real PFD_DN_SKEW = 1.164011e-11;
+  localparam real PFD_RESET_DN = 5.145909e-11;
+  localparam real PFD_DN_SKEW = 1.164012e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
   localparam real PUMP_UP = 6.079162e-05;
-  localparam real PUMP_UP_SLOPE = -2.785634e-05;
-  localparam real PUMP_DN = 6.155587e-05;
+  localparam real PUMP_UP_SLOPE = -2.785633e-05;
+  localparam real PUMP_DN = 6.155586e-05;
   localparam real PUMP_DN_SLOPE = 1.990467e-05;
-  localparam real PUMP_LEAK = -2.150387e-09;
-  localparam real PUMP_LEAK_SLOPE = -8.247537e-09;
+  localparam real PUMP_LEAK = -2.584551e-09;
+  localparam real PUMP_LEAK_SLOPE = -1.037671e-08;
   localparam real PRESET_V = 3.514946e-01;
   localparam real PRESET_R = 1.752159e+02;
+  localparam real PRESET_HIGH_V = 4.139465e-01;
+  localparam real PRESET_HIGH_R = 1.451267e+02;
 
   // loop filter
   localparam real FILTER_R = 6.000000e+02;

@@ -7,20 +7,22 @@ package adaslope_params;
   localparam real VDD = 0.665;
 
   // pfd
-  localparam real PFD_RESET_UP = 2.923399e-11;
-  localparam real PFD_RESET_DN = 5.468487e-11;
+  localparam real PFD_RESET_UP = 2.923428e-11;
+  localparam real PFD_RESET_DN = 5.468460e-11;
   localparam real PFD_DN_SKEW = 1.249725e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 7.392552e-05;
-  localparam real PUMP_UP_SLOPE = -5.155551e-05;
-  localparam real PUMP_DN = 7.631400e-05;
-  localparam real PUMP_DN_SLOPE = 2.842378e-05;
-  localparam real PUMP_LEAK = 5.374021e-08;
-  localparam real PUMP_LEAK_SLOPE = -7.304865e-08;
+  localparam real PUMP_UP = 7.392551e-05;
+  localparam real PUMP_UP_SLOPE = -5.155556e-05;
+  localparam real PUMP_DN = 7.631401e-05;
+  localparam real PUMP_DN_SLOPE = 2.842381e-05;
+  localparam real PUMP_LEAK = 8.659981e-08;
+  localparam real PUMP_LEAK_SLOPE = -8.933894e-08;
   localparam real PRESET_V = 3.347138e-01;
   localparam real PRESET_R = 1.513865e+02;
+  localparam real PRESET_HIGH_V = 3.945394e-01;
+  localparam real PRESET_HIGH_R = 1.252043e+02;
 
   // loop filter
   localparam real FILTER_R = 4.800000e+02;

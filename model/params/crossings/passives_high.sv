@@ -8,19 +8,21 @@ package adaslope_params;
 
   // pfd
   localparam real PFD_RESET_UP = 2.278007e-11;
-  localparam real PFD_RESET_DN = 3.726356e-11;
-  localparam real PFD_DN_SKEW = 8.188510e-12;
+  localparam real PFD_RESET_DN = 3.726357e-11;
+  localparam real PFD_DN_SKEW = 8.188517e-12;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
   localparam real PUMP_UP = 5.640263e-05;
   localparam real PUMP_UP_SLOPE = -1.993488e-05;
   localparam real PUMP_DN = 5.795298e-05;
-  localparam real PUMP_DN_SLOPE = 1.697693e-05;
-  localparam real PUMP_LEAK = -2.558744e-09;
-  localparam real PUMP_LEAK_SLOPE = -8.142015e-09;
+  localparam real PUMP_DN_SLOPE = 1.697694e-05;
+  localparam real PUMP_LEAK = -3.256192e-09;
+  localparam real PUMP_LEAK_SLOPE = -1.014328e-08;
   localparam real PRESET_V = 3.723463e-01;
   localparam real PRESET_R = 1.781418e+02;
+  localparam real PRESET_HIGH_V = 4.358094e-01;
+  localparam real PRESET_HIGH_R = 1.472861e+02;
 
   // loop filter
   localparam real FILTER_R = 7.200000e+02;

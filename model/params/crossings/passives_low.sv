@@ -7,20 +7,22 @@ package adaslope_params;
   localparam real VDD = 0.665;
 
   // pfd
-  localparam real PFD_RESET_UP = 4.130236e-11;
-  localparam real PFD_RESET_DN = 7.219006e-11;
-  localparam real PFD_DN_SKEW = 1.638498e-11;
+  localparam real PFD_RESET_UP = 4.130263e-11;
+  localparam real PFD_RESET_DN = 7.218986e-11;
+  localparam real PFD_DN_SKEW = 1.638495e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
   localparam real PUMP_UP = 6.240371e-05;
-  localparam real PUMP_UP_SLOPE = -5.218313e-05;
+  localparam real PUMP_UP_SLOPE = -5.218321e-05;
   localparam real PUMP_DN = 6.179592e-05;
-  localparam real PUMP_DN_SLOPE = 2.530392e-05;
-  localparam real PUMP_LEAK = 4.006233e-08;
-  localparam real PUMP_LEAK_SLOPE = -4.609180e-08;
+  localparam real PUMP_DN_SLOPE = 2.530399e-05;
+  localparam real PUMP_LEAK = 6.147824e-08;
+  localparam real PUMP_LEAK_SLOPE = -5.656269e-08;
   localparam real PRESET_V = 3.241364e-01;
   localparam real PRESET_R = 2.065934e+02;
+  localparam real PRESET_HIGH_V = 3.901904e-01;
+  localparam real PRESET_HIGH_R = 1.713565e+02;
 
   // loop filter
   localparam real FILTER_R = 4.800000e+02;

@@ -14,13 +14,15 @@ package adaslope_params;
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
   localparam real PUMP_UP = 4.550625e-05;
-  localparam real PUMP_UP_SLOPE = -2.035068e-05;
+  localparam real PUMP_UP_SLOPE = -2.035067e-05;
   localparam real PUMP_DN = 4.591896e-05;
-  localparam real PUMP_DN_SLOPE = 1.294126e-05;
-  localparam real PUMP_LEAK = -2.503150e-09;
-  localparam real PUMP_LEAK_SLOPE = -7.582100e-09;
+  localparam real PUMP_DN_SLOPE = 1.294125e-05;
+  localparam real PUMP_LEAK = -3.201484e-09;
+  localparam real PUMP_LEAK_SLOPE = -9.582730e-09;
   localparam real PRESET_V = 3.333695e-01;
   localparam real PRESET_R = 2.105082e+02;
+  localparam real PRESET_HIGH_V = 3.930714e-01;
+  localparam real PRESET_HIGH_R = 1.741554e+02;
 
   // loop filter
   localparam real FILTER_R = 7.200000e+02;
@@ -73,6 +75,6 @@ package adaslope_params;
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 1.459735e-10;
+  localparam real DIVIDER_DELAY = 1.459555e-10;
 
 endpackage
