@@ -156,28 +156,12 @@ def run_points(env, bench_state, points, name, start, extra=(), step=STEP):
         (folder / f"{name}_{index}.data").unlink(missing_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck(env, bench_state, points, name, start, extra, step=step))
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(text)
-
-    # the log splits at each point's mark, and an error before the first mark fails the deck
-    failed, current, seen = set(), None, set()
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0] == MARK:
-            current = int(words[1])
-            seen.add(current)
-        elif _FATAL.search(line) or SOLUTION_FAILED.search(line):
-            if current is None:
-                raise SimulationError(f"{name}: {line.strip()} (see {name}.log)")
-            failed.add(current)
-    missing = {index for index, _ in points} - seen
-    if missing:
-        raise SimulationError(f"{name}: the log has no mark for point {min(missing)}")
+    returncode, log, console = ngspice(folder, path, name)
+    failed = failed_points(log, console, [index for index, _ in points], name)
 
     # ngspice exits non-zero when the deck's last point failed, which the marks have named
-    if result.returncode != 0 and not failed:
-        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    if returncode != 0 and not failed:
+        raise SimulationError(f"{name}: ngspice exited with {returncode}, see {name}.log")
 
     # a run whose operating point diverges leaves NaN node voltages and no rows, with no error line
     for index, point in points:
@@ -187,6 +171,53 @@ def run_points(env, bench_state, points, name, start, extra=(), step=STEP):
             wave(folder / f"{name}_{index}.data", point[3])
         except (SimulationError, ValueError, OSError):
             failed.add(index)
+    return failed
+
+
+def ngspice(folder, path, name):
+    """Run a deck in batch mode; return its exit code, its log and what it wrote to the console.
+
+    ngspice writes its errors unbuffered and the rest buffered, so read from two pipes every
+    point's errors came after the last point's mark, and at slow and cold a deck with one failing
+    point blamed its last point from every start. With -o both streams go to one log in the order
+    written, the console line-buffered.
+    """
+    log = folder / f"{name}.log"
+    log.unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", "-o", log.name, str(path)], cwd=folder, capture_output=True, text=True)
+    console = result.stdout + result.stderr
+    if not log.exists():
+        raise SimulationError(f"{name}: ngspice wrote no log (exit {result.returncode}): {console.strip()[-400:]}")
+    return result.returncode, log.read_text(errors="replace"), console
+
+
+def failed_points(log, console, indices, name):
+    """Numbers of the points whose part of an ordered log holds an error or a failed solution.
+
+    The log splits at each point's mark. An error before the first mark or on the console, which
+    no point can own, fails the deck, and so do a missing, repeated or unknown mark.
+    """
+    for line in console.splitlines():
+        if _FATAL.search(line) or SOLUTION_FAILED.search(line):
+            raise SimulationError(f"{name}: {line.strip()} (on the console)")
+    expected = set(indices)
+    failed, current, seen = set(), None, set()
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == [MARK]:
+            if len(words) != 2 or not words[1].isdigit() or int(words[1]) not in expected:
+                raise SimulationError(f"{name}: unknown mark {line.strip()!r} in {name}.log")
+            current = int(words[1])
+            if current in seen:
+                raise SimulationError(f"{name}: point {current} is marked twice in {name}.log")
+            seen.add(current)
+        elif _FATAL.search(line) or SOLUTION_FAILED.search(line):
+            if current is None:
+                raise SimulationError(f"{name}: {line.strip()} (see {name}.log)")
+            failed.add(current)
+    missing = expected - seen
+    if missing:
+        raise SimulationError(f"{name}: the log has no mark for point {min(missing)}")
     return failed
 
 
@@ -278,10 +309,8 @@ def operating_point(env, bench_state, index, point, name, extra):
     """Node voltages of one point's operating point, or None when it does not solve."""
     path = env["folder"] / f"{name}.sp"
     path.write_text(deck(env, bench_state, [(index, point)], name, None, extra, operating_point=True))
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=env["folder"], capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (env["folder"] / f"{name}.log").write_text(text)
-    if result.returncode != 0 or _FATAL.search(text) or SOLUTION_FAILED.search(text):
+    returncode, text, console = ngspice(env["folder"], path, name)
+    if returncode != 0 or failed_points(text, console, [index], name):
         return None
     voltages = node_voltages(text)
     if not voltages:
