@@ -141,10 +141,15 @@ from the block and model benches and the logic bench run at each corner with `si
      - A fixed +-30% range check is tighter than the control window.
      - high
      - cal_fail when the final count is above 64 (Vcal - V0)/(0.25 - V0) or below
-       64 (Vcal - V0)/(0.45 - V0), with V0 at the worst corner: a count of 98 or more, or 52 or
-       less (52 since the fix of finding 9 lowered band 7's V0 at ss to 0.0048 V).
-     - Logic bench: the search cases on the tt, ss and ff parameter files, lock_4ghz_ff. The
-       model bench prints both count margins at each N, at least 5 counts at every corner.
+       64 (Vcal - V0)/(0.45 - V0), with V0 and Vcal of each band at its worst corner and
+       crossing, and one more count in the neighbouring band when the count fails toward it.
+     - Built. rtl/adaslope_tables.sv holds the bounds of each band (51 to 92 in band 0, 52 to 77
+       in band 7), generated from the parameter files of the three corners and four crossings.
+       Logic bench: the search cases on the tt, ss and ff parameter files, lock_4ghz_ff on ff and
+       on the passives-high crossing (band 0 on a count of 52), offset_n16 (ff with every line
+       45 mV higher) and period_n28 (a target in the gap that band 3 cut 20% short leaves, which
+       takes the neighbour step), each replayed against the tables by the bench. The model bench
+       prints both count margins at each N.
    * - 12
      - The loop bench had to fall from 1728 s to 1200 s with block runs, fit and model added,
        while device evaluation is over 90% of its time.
@@ -249,12 +254,11 @@ rings that stop. The status column gives what this tree has built and run.
        at ff and band 7's at ss three sigma inside the window, and a trim from a measured slope.
      - Partly built. The follower's pair and load are four units a device, with the R1 source
        and copy, the bias core, the I_R2 base mirror and the vn and vp diodes also in units. The
-       duty bench leaves 1, 4 and 6 of 30 seeds unserved at tt, ss and ff (12, 10 and 15 before
-       the units), and no seed's ring stops (see the note on output duty under mismatch). The
-       unserved seeds end on a final count outside the sequencer's bounds, which do not depend
-       on the band. The controller still trims nothing. The duty bench prints the final count's
-       least margin to its band's bounds and the least and greatest Kvco/N at lock against
-       nominal, as rows that stand in the pending list.
+       range checks depend on the band and take the neighbour step (finding 11). The trim comes
+       from a slope count between the preset tap and a tap raised by about 62 mV, so it does not
+       see V0. Over the duty bench's 30 seeds Icp Kvco/N at lock lies within DUTYTRIM of the
+       nominal circuit's (a trim from the count gave 0.82 to 2.37, see the note on the pump trim
+       under mismatch). SERVED. Band 0's coverage at ff and band 7's at ss are not changed.
    * - 16
      - Slow and cold, top band, 7 GHz: vn = Vth + Vov leaves the converter's copy devices 0.105
        to 0.135 V, and the pump's up source at a 124% trim has 0.215 V for two devices at
