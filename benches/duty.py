@@ -344,8 +344,9 @@ def count_search(env, bench_state, cases, bounds):
     The counts of one band serve every target, so a band is run once a case, and only when the
     search of some target asks for it. A run only has to read counts above the band's low bound
     for the ratios that ask for it, since a lower count fails the bound and steers the search alike.
-    Each band that a search keeps then runs at the raised tap for the slope count and the trim, and
-    that run is also the second point of the tuning.
+    Each band that a search keeps then runs at the raised tap for the slope count and the trim.
+    That run is not a tuning point: Kvco at lock is the secant of the two runs nearest the lock vc,
+    and a point the tuning did not choose moved that secant by up to 16% at ss.
     """
     tap = env["vdd"] / 2
     runs = {}
@@ -385,9 +386,7 @@ def count_search(env, bench_state, cases, bounds):
         for target, answer in case["search"].items():
             if answer["margin"] < 0:
                 continue
-            result = high[(index, answer["band"])]
-            answer["raised"] = (raised, result)
-            answer["slope"] = slope_count(answer["tap"][1]["f"], result["f"], TARGETS[target])
+            answer["slope"] = slope_count(answer["tap"][1]["f"], high[(index, answer["band"])]["f"], TARGETS[target])
             answer["trim"] = trim_code(bounds["steps"], np.floor(answer["slope"]))
 
 
@@ -515,7 +514,7 @@ def lock_entries(cases):
                 continue
             entries.append({
                 "case": case, "target": target, "band": answer["band"], "offsets": case["offsets"],
-                "runs": [answer["tap"], answer["raised"]],
+                "runs": [answer["tap"]],
             })
     return entries
 

@@ -653,18 +653,20 @@ module logic_tb;
       bound = 20000;
 
     // Icarus mismatches a case statement on a string, so the cases are an if chain
-    if      (case_name == "lock_n16")      lock_case(0, 100, -1);
-    else if (case_name == "lock_n20")      lock_case(1, 100, -1);
-    else if (case_name == "lock_n24")      lock_case(2, 100, -1);
-    else if (case_name == "lock_n28")      lock_case(3, 100, -1);
-    else if (case_name == "lock_4ghz_ff")  lock_case(0, 100, 0);
+    // every parameter file's lock is held for 25 windows, five times the drift bound, and the
+    // long hold is clean_lock's
+    if      (case_name == "lock_n16")      lock_case(0, 25, -1);
+    else if (case_name == "lock_n20")      lock_case(1, 25, -1);
+    else if (case_name == "lock_n24")      lock_case(2, 25, -1);
+    else if (case_name == "lock_n28")      lock_case(3, 25, -1);
+    else if (case_name == "lock_4ghz_ff")  lock_case(0, 25, 0);
     else if (case_name == "clean_lock")    lock_case(3, 1000, -1);
     else if (case_name == "period_n28")    period_case(3);
     else if (case_name == "offset_n16") begin
       if ($test$plusargs("expect_fail"))
         fail_case(0, 4.0, 0, 1'b0);
       else
-        lock_case(0, 100, 0);
+        lock_case(0, 25, 0);
     end
     else if (case_name == "manual_trim")   manual_trim_case();
     else if (case_name == "above_top")     fail_case(3, 1.25, 7, 1'b1);

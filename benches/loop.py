@@ -4,11 +4,12 @@ from spice import ROOT, SimulationError, bench, controls, cpu_seconds, environme
 from oscillator import bits, frequencies
 
 from measure.clock import frequency
-from measure.fit import band_line, curve_point
+from measure.fit import curve_point
 from measure.phase import drift, phase_at, phase_errors, settling_cycle, static_phase
 from measure.step import step_error_pct
 from measure.power import average_power_mw
-from measure.search import SLOPE_CYCLES, slope_steps, trim_code
+from measure.params import read_package
+from measure.search import SLOPE_CYCLES, band_tables, search, slope_steps, trim_code, window_count
 from measure.spur import reference_spur_dbc
 from measure.waveform import crossings
 
@@ -35,19 +36,27 @@ SETTLED_DRIFT = 1.0e-12
 
 
 def choose_band(env):
-    """Band that puts the target nearest the window centre, and the lock vc inside it."""
-    points = [(band, vc) for band in range(8) for vc in (0.30, 0.40)]
-    values = frequencies(env, points, "bands")
-    best = None
-    for band in range(8):
-        low, high = values[2 * band], values[2 * band + 1]
-        vc = 0.30 + (TARGET - low) * 0.10 / (high - low)
-        if best is None or abs(vc - 0.35) < abs(best[1] - 0.35):
-            best = (band, vc, (high - low) / 0.10)
-    band, vc, slope = best
+    """The band that the controller's search picks for the target, and the lock vc inside it.
+
+    The search runs on the band lines of the corner's parameter file, which the model bench fits
+    on the same netlist, so only the chosen band is run on transistors.
+    """
+    package = read_package((ROOT / "model" / "params" / f"{env['corner']}.sv").read_text(), f"{env['corner']}.sv")
+    tables = (ROOT / "rtl" / "adaslope_tables.sv").read_text()
+    counts = {code: window_count(package["band_gain"][code] * (package["preset_v"] - package["band_v0"][code]),
+                                 4 * (4 + NSEL)) for code in range(8)}
+    answer = search(counts, 64, band_tables(tables))
+    if not answer["passes"]:
+        raise SimulationError(f"the search on the model's lines ends in band {answer['band']} on a count of "
+                              f"{answer['final']:.2f}, outside its bounds")
+    band = answer["band"]
+    values = frequencies(env, [(band, 0.30), (band, 0.40)], "band")
+    low, high = values
+    vc = 0.30 + (TARGET - low) * 0.10 / (high - low)
+    slope = (high - low) / 0.10
 
     # fixed-slope steps on the chosen band
-    tuning = [(0.30, values[2 * band]), (0.40, values[2 * band + 1])]
+    tuning = [(0.30, low), (0.40, high)]
     for step in range(SEARCH_STEPS):
         (measured,) = frequencies(env, [(band, vc)], f"search{step}")
         tuning.append((vc, measured))
@@ -55,7 +64,7 @@ def choose_band(env):
         if abs(error) < 1e-3:
             break
         vc -= (measured - TARGET) / slope
-    return band, vc, values, tuning
+    return band, vc, values, tuning, package
 
 
 def controller_trim(params, band, values):
@@ -65,19 +74,20 @@ def controller_trim(params, band, values):
     from the pump block.
     """
     steps = slope_steps((ROOT / "rtl" / "adaslope_tables.sv").read_text())
-    gain = (values[2 * band + 1] - values[2 * band]) / 0.10
+    gain = (values[1] - values[0]) / 0.10
     count = SLOPE_CYCLES * gain * (params["preset_high_v"] - params["preset_v"]) / ((4 + NSEL) * 4 * FREF)
     return count, trim_code(steps, int(count))
 
 
-def model_params(env, band, values, tuning):
+def model_params(env, band, package, tuning):
     """The model of this corner from its pump, PFD and filter benches and the band choice's runs.
 
     The searched band takes its gain at the target from a quadratic through its runs, the other
-    bands a line through 0.30 and 0.40 V. The ring supply and the divider delay do not enter
-    the phase-step response, so they are left at zero.
+    bands, which the phase step never runs, the lines of the corner's parameter file. The ring
+    supply and the divider delay do not enter the phase-step response, so they are left at zero.
     """
-    lines = [band_line([0.30, 0.40], values[2 * code:2 * code + 2], 0.0) for code in range(8)]
+    lines = [{"gain": package["band_gain"][code], "knee": package["band_v0"][code], "v0": package["band_v0"][code]}
+             for code in range(8)]
     vc, gain = curve_point([point[0] for point in tuning], [point[1] for point in tuning], TARGET)
     lines[band] = {"gain": gain, "knee": vc - TARGET / gain, "v0": vc - TARGET / gain}
     oscillator = {"f_min": 0.0, "osc_supply": 0.0, "osc_supply_per_hz": 0.0, "bands": lines}
@@ -139,10 +149,10 @@ def main():
     env = environment()
     vdd = env["vdd"]
     half = vdd / 2
-    band, vc, values, tuning = choose_band(env)
+    band, vc, values, tuning, package = choose_band(env)
     print(f"band = {band}")
     print(f"lock_vc_v = {vc:.4f}")
-    params = model_params(env, band, values, tuning)
+    params = model_params(env, band, package, tuning)
     count, trim = controller_trim(params, band, values)
     print(f"slope_count = {count:.2f}")
     print(f"trim = {trim}")

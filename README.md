@@ -32,9 +32,10 @@ fref/(vc - V0) in every band, so the loop bandwidth needs no calibration.
 Figures marked schematic are from transistor netlists (no layout is extracted on ASAP7), and
 figures marked model are from the real-number model fitted to the block benches at the same
 corner. Each comes from a bench of this tree run with `signoff sim` at tt, ss and ff, with the
-duty-cycle corrector in clkbuf, the V-I converter and bias in unit instances and the pump trimmed
-at its output segments. The CPU time of every bench is
-listed in CPU time of the sign-off. The loop figures are at N = 28, 7 GHz. Random jitter is an
+controller's range checks by band and its pump trim from the slope count. The corrected duty,
+the buffer, pin and preset rows come from runs of the same circuits before the slope tap was
+added to the charge pump's preset divider, which none of those benches drives. The CPU time of
+every bench is listed in CPU time of the sign-off. The loop figures are at N = 28, 7 GHz. Random jitter is an
 estimate from the ring's simulated impulse sensitivity function and the .noise of every source,
 not a transient noise run, and it leaves out the reference's own noise.
 
@@ -45,19 +46,20 @@ not a transient noise run, and it leaves out the reference's own noise.
 | least adjacent band overlap | at least 15% | 65.9% | 70.4% | 65.8% | vco, schematic |
 | output duty cycle over 30 mismatch seeds, corrected | 45 to 55% | 47.9 to 52.8% | 47.6 to 52.9% | 48.1 to 52.6% | duty with the corrector settled (`make duty-settled`), schematic, outside CI |
 | output duty over the same seeds at the corrector's reset trim | none | 41.0 to 67.9% | 39.1 to 69.9% | 39.0 to 64.2% | duty, schematic |
-| seeds that no band serves | 0 | 1 | 4 | 6 | duty, schematic (missed) |
-| Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.84 to 1.57 | 0.84 to 1.32 | 0.82 to 2.07 | duty, schematic (greatest missed) |
+| seeds that no band serves | 0 | 0 | 2 | 3 | duty, schematic (missed at ss and ff) |
+| Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.84 to 1.59 | 0.71 to 1.31 | 0.80 to 2.02 | duty, schematic (greatest missed) |
+| Icp Kvco/N at lock against nominal, pump trimmed from the slope count | 0.85 to 1.15 | 0.93 to 1.08 | 0.71 to 1.26 | 0.87 to 1.19 | duty, schematic (missed at ss and ff) |
 | corrected duty, largest distance from 50% (inputs of 40% and 60% at 4 and 7 GHz) | at most 1% | 0.40% | 0.74% | 0.27% | buffer, schematic |
 | corrector settling from its reset state to within 1% of duty | at most 20 ns | 8.7 ns | 15.3 ns | 7.3 ns | buffer, schematic |
-| closed-loop bandwidth, every band and N | 5 to 14 MHz | 6.5 to 12.1 MHz | 5.8 to 11.6 MHz | 7.4 to 13.9 MHz | model |
-| least phase margin | at least 55 deg | 64.1 deg | 64.0 deg | 61.2 deg | model |
-| lock time from reset release, worst N | at most 10 us | 4.27 us | 4.27 us | 4.27 us | model, with the controller |
-| random jitter, 100 kHz to 100 MHz (estimate) | at most 4.0 ps (stretch 3.5) | 2.91 ps | 2.73 ps | 2.77 ps | model |
-| phase drift, last 20 reference cycles | at most 2 ps | 0.82 ps | 1.00 ps | 1.09 ps | loop, schematic |
-| static phase error | at most 200 ps | 0.9 ps | 3.5 ps | 2.5 ps | loop, schematic |
-| reference spur | at most -32 dBc | -72.8 dBc | -65.0 dBc | -75.7 dBc | loop, schematic |
-| model against transistors, phase step | at most 20% | 5.64% | 11.76% | 1.91% | loop, model and schematic |
-| supply power in lock | at most 20 mW at tt (stretch 14) | 7.65 mW | 7.59 mW | 8.04 mW | loop, schematic |
+| closed-loop bandwidth, every band and N that the search can end in | 5 to 14 MHz | 7.83 to 8.60 MHz | 7.50 to 8.26 MHz | 8.39 to 9.09 MHz | model |
+| least phase margin | at least 55 deg | 64.8 deg | 65.8 deg | 62.2 deg | model |
+| lock time from reset release, worst N | at most 10 us | 7.62 us | 7.87 us | 8.13 us | model, with the controller |
+| random jitter, 100 kHz to 100 MHz (estimate) | at most 4.0 ps (stretch 3.5) | 2.72 ps | 2.47 ps | 2.58 ps | model |
+| phase drift, last 20 reference cycles | at most 2 ps | 0.82 ps | 0.93 ps | 1.09 ps | loop, schematic |
+| static phase error | at most 200 ps | 0.8 ps | 4.7 ps | 2.5 ps | loop, schematic |
+| reference spur | at most -32 dBc | -71.6 dBc | -62.1 dBc | -76.2 dBc | loop, schematic |
+| model against transistors, phase step | at most 20% | 5.58% | 11.26% | 1.91% | loop, model and schematic |
+| supply power in lock | at most 20 mW at tt (stretch 14) | 7.66 mW | 7.59 mW | 8.04 mW | loop, schematic |
 | least headroom of the copied devices, vc = 0.45 V | at least 0 mV | 27.6 mV | -50.5 mV | 56.3 mV | vco, schematic (missed at ss) |
 | least overdrive of the pump's copied devices, trim codes 0, 4 and 7 | at least 0.1 V | 0.106 V | 0.111 V | 0.101 V | pump, schematic |
 | move of vc at a fixed band and frequency, -40 to 125 C | at most 25 mV | 9.6 mV | 6.2 mV | 13.8 mV | pin, schematic |
@@ -66,18 +68,19 @@ not a transient noise run, and it leaves out the reference's own noise.
 | preset tie source resistance | at most 400 ohm | 175 ohm | 239 ohm | 130 ohm | preset, schematic |
 | open preset tie leakage at 125 C | at most 0.1 uA | 0.054 uA | 0.045 uA | 0.064 uA | preset, schematic |
 | analog area (estimate from fins and capacitors) | stretch 8000 um2 | 27226 um2 | | | model bench |
-| logic bench cases, failed of run | 0 failed, at least 6 run | 0 of 34 | | | logic, model with the controller |
+| logic bench cases, failed of run | 0 failed, at least 6 run | 0 of 38 | | | logic, model with the controller |
 | unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 
 The corrected duty is printed by the duty bench only when its corrector settling runs are made
-(4115, 4416 and 5368 CPU-s at tt, ss and ff), which CI cannot spend, so the sign-off's duty bench stops at
-the open duty of every seed and the two duty rows stand in the pending list. With the corrector
-settled they are met at tt, ss and ff. The seeds that no band serves (1, 4 and 6 at tt, ss
-and ff, none of them a stopped ring) end on a final count outside the sequencer's bounds, which
-do not depend on the band, or, for two seeds at ff, run band 0 too fast to reach 4 GHz inside
-the window; the greatest loop gain at lock is missed because the controller trims no pump
-current yet (see the notes on output duty under mismatch and on the band step against the count
-bounds).
+(4115, 4416 and 5368 CPU-s at tt, ss and ff), which CI cannot spend, so the sign-off's duty bench
+stops at the open duty of every seed and the two duty rows stand in the pending list. With the
+corrector settled they are met at tt, ss and ff. Every seed is served at tt. At ss two seeds run
+band 7 too slowly for 7 GHz, and at ff three seeds run band 0 too fast for 4 GHz, each at an end
+of the band range with no band beyond it (see the notes on output duty under mismatch and on the
+band step against the count bounds). The untrimmed Kvco/N at lock is kept as a row, and the loop
+gain with the trimmed pump spreads 0.93 to 1.08 times nominal at tt, and wider at ss and ff,
+where the tuning curve's bend between the taps and the lock point is left (see the note on the
+pump trim under mismatch).
 
 The pin, preset, pin-lock, pump and headroom rows are the project's own (the pinned point over
 temperature, the preset of finding 5 and the headroom of finding 16 of the design review, and the
@@ -86,11 +89,11 @@ splits by source as follows (ps rms, model bench).
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| ring | 2.07 | 1.59 | 2.01 |
-| V-I converter and bias | 1.79 | 1.78 | 1.74 |
-| filter resistor | 0.99 | 1.30 | 0.75 |
-| charge pump | 0.18 | 0.25 | 0.13 |
-| total | 2.91 | 2.73 | 2.77 |
+| ring | 1.94 | 1.46 | 1.88 |
+| V-I converter and bias | 1.66 | 1.59 | 1.62 |
+| filter resistor | 0.93 | 1.18 | 0.70 |
+| charge pump | 0.16 | 0.22 | 0.12 |
+| total | 2.72 | 2.47 | 2.58 |
 
 The supply current of each block group in lock at 7 GHz splits as follows (mA, loop bench,
 schematic, each group fed from its own testbench source).
@@ -99,30 +102,25 @@ schematic, each group fed from its own testbench source).
 |---|---|---|---|
 | ring | 0.624 | 0.612 | 0.664 |
 | V-I converter and bias | 9.885 | 10.426 | 9.763 |
-| pump, PFD and dividers | 0.230 | 0.186 | 0.299 |
+| pump, PFD and dividers | 0.235 | 0.193 | 0.299 |
 | buffer with its corrector | 0.194 | 0.185 | 0.211 |
-| total | 10.933 | 11.409 | 10.936 |
+| total | 10.938 | 11.416 | 10.936 |
 
 Rows that are not met yet, and parts that are not built yet, stand with their reasons in the
 pending list of the sign-off configuration, signoff/pending: the duty rows (not judged in CI, see
-above), the duty bench's rows of seeds served and loop gain, the headroom row at ss, the
-controller's OpenROAD flow and three corner crossings. At 125 C and 0.665 V the pump's source
-segments at the top trim and the converter's vc/R1 source leave saturation at vc = 0.45 V (see the notes
-on the charge pump source headroom and on the headroom of the copied devices). The area row is a
+above), the duty bench's rows of seeds served and loop gain at ss and ff, the headroom row at ss,
+and the controller's OpenROAD flow. At 125 C and 0.665 V the pump's source segments at the top
+trim and the converter's vc/R1 source leave saturation at vc = 0.45 V (see the notes on the
+charge pump source headroom and on the headroom of the copied devices). The area row is a
 stretch row and is missed, because the 200 pF integrating capacitor alone is estimated at about
 20,000 um2.
 
-The wire-load study and the corner crossings below were run on the tree before the corrector,
-the pump rework and the unit converter, and were not run again.
+The wire-load study below was run on the tree before the corrector, the pump rework and the unit
+converter, and was not run again. With the loads of the ring nodes, the V-I output and the first
+divider stage doubled, and with every wire load doubled, every row that was met stayed met at tt,
+ss and ff (Wire-load study, runs of `make wires`, schematic and model).
 
-With the loads of the ring nodes, the V-I output and the first divider stage doubled, and with
-every wire load doubled, every row that is met stays met at tt, ss and ff (Wire-load study, runs
-of `make wires`, schematic and model). The top band slows by about 5%, and the smallest margins
-are the least bandwidth at ss (5.58 MHz against 5) and the phase margin at ff (60.5 deg against
-55). At the crossings of the corners (Corner crossings, runs of `make crossings`) the vco and
-preset benches meet every row, while the model bench misses the least bandwidth when slow and
-cold (4.68 MHz), stops in the divider's operating point when fast and hot at 0.665 V, and fails
-two cold starts with fast transistors and high passives. These three stand in the pending list.
+CROSSINGS_PARAGRAPH
 
 ![tuning curves](doc/tuning_curves.png)
 ![lock transient](doc/lock_transient.png)
@@ -169,13 +167,13 @@ it says otherwise.
 | Bench | Blocks | Figures |
 |---|---|---|
 | vco | bias, viconv, ring, div2, clkbuf, chargepump | every band at vc = 0.25 and 0.45 V, V0 of each band, and the least headroom of the copied devices and of the pump's source and sink (operating points) |
-| duty | bias, viconv, ring, div2, clkbuf | 30 seeds of delvtrand (20 mV sigma on every device), each in the band that the sequencer's search picks at the preset tap and tuned inside the window to 4 and 7 GHz: seeds unserved, least count margin, Kvco/N at lock against nominal, open duty at the corrector's reset trim, and with `make duty-settled` the corrected output duty and the corrector's end drift and settling from reset for the nominal circuit and the worst seed, and a hand-set offset against its known shift |
+| duty | bias, viconv, ring, div2, clkbuf | 30 seeds of delvtrand (20 mV sigma on every device), each in the band that the sequencer's search picks at the preset tap and tuned inside the window to 4 and 7 GHz: seeds unserved, least count margin, Kvco/N at lock against nominal, the same with the pump at the trim of the seed's slope count, open duty at the corrector's reset trim, and with `make duty-settled` the corrected output duty and the corrector's end drift and settling from reset for the nominal circuit and the worst seed, and a hand-set offset against its known shift |
 | buffer | clkbuf | corrected output duty and settling time from the corrector's reset state, input at 40% and 60% duty and 4 and 7 GHz through 600 ohm with edges of 20% of the period, out into 20 fF |
 | pin | every block | move of vc at a fixed band and frequency from -40 to 125 C, and the model calibrated with the -40 C oscillator fit and stepped to the 125 C fit |
 | pump | chargepump | overdrive and Vds - Vdsat of every copied device, the source, the sink and their switches at trim codes 0, 4 and 7 and vc = 0.25 and 0.45 V, supply current at code 4 |
 | preset | pfd, chargepump, loopfilter | vc and C1 through PRESET and the four search windows from vc = 0, tie resistance, open-tie leakage at 125 C |
 | model | every block | block benches, model fit, loop analysis, cold starts around the controller, noise budget, area |
-| loop | every block | block benches, model fit, the closed loop on transistors at 7 GHz, the model against it, and the supply current of each block group in lock |
+| loop | every block | the closed loop on transistors at 7 GHz in the band that the controller's search picks on the corner's model lines, at the trim that the band's slope count gives, the model against it, and the supply current of each block group in lock |
 | logic | none, no corners | the self-checking controller bench around the model, and the reset test in Icarus |
 
 ## Blocks

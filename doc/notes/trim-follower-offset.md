@@ -26,10 +26,27 @@ band, which only a seed with lines shifted far up reaches.
 
 ## Fix
 
-Not built. The count cannot tell a shift of V0 from a change of gain. A second count at a preset
-tap about 60 mV above VDD/2 measures Kvco/N directly, from the difference of the two counts, and
-is independent of V0. It needs a second tap in the charge pump's preset divider, about 1 us
-more of the search for the tap to settle and for two counts long enough to resolve the
-difference, and a trim table on that difference. Until then the duty bench prints the trimmed
-gain's extremes and the model's bandwidth and margin at the seeds, and the row on the greatest
-loop gain at lock stays on the pending list.
+The trim now comes from a slope count instead. With the tie held after the search, the sequencer
+sums four 64-cycle windows at the preset tap and four more at a tap raised by about 62 mV (a third
+leg of the preset divider, switched by a new slope input of the charge pump), and the difference
+of the sums is 256 Kvco dV/(N fref), which does not depend on V0. The trim steps are generated
+from the model's parameter files. The first runs of the slope trim gave the following
+(`signoff sim signoff/adaslope.toml duty --corner C`, schematic Kvco and trim, model loop):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Icp Kvco/N at lock against nominal, slope trim | 0.934 to 1.084 | 0.708 to 1.255 | 0.869 to 1.187 |
+| model bandwidth at the seeds' gains and trims | 7.61 to 8.86 MHz | 5.76 to 9.38 MHz | 7.64 to 10.91 MHz |
+
+The raised tap lies 62.5, 61.1 and 64.3 mV above the preset tap at tt, ss and ff (model bench),
+and the measurement adds 836 reference cycles to the start, so the lock time from reset release
+is 7.62 to 8.13 us against at most 10 us (model bench, with the controller).
+
+The trimmed spread is within 15% at tt but not at ss and ff. The trim takes the mean slope
+between the two taps, and the duty bench takes Kvco as the secant of the two runs nearest the
+lock vc, so a seed whose tuning curve bends between the taps and its lock point keeps part of
+its spread. The same secant also moved with the runs that the tuning made: adding the raised
+tap's run as a tuning point moved the least untrimmed ratio at ss from 0.844 to 0.708, which
+shows how much of the spread at ss is the secant's own spread. A least-squares slope over every
+run inside the span is the measurement to try next. The rows trimmed_gain_ratio_min and
+trimmed_gain_ratio_max stand in the pending list at ss and ff.
