@@ -24,7 +24,7 @@ def deck(env, code, vc, steering):
     on = "{vdd}" if steering else 0
     off = 0 if steering else "{vdd}"
     bits = [("trim0", code & 1), ("trim1", code >> 1 & 1), ("trim2", code >> 2 & 1)]
-    lines += controls([("up", on), ("upb", off), ("dn", on), ("dnb", off), ("preset", 0)]
+    lines += controls([("up", on), ("upb", off), ("dn", on), ("dnb", off), ("preset", 0), ("slope", 0)]
                       + [(name, "{vdd}" if bit else 0) for name, bit in bits])
     lines += [
         f"vvc vc 0 {vc}",

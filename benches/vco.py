@@ -74,6 +74,7 @@ def pump_deck(env):
         ("up", "{upon*vdd}"), ("upb", "{(1-upon)*vdd}"),
         ("dn", "{dnon*vdd}"), ("dnb", "{(1-dnon)*vdd}"),
         ("preset", 0),
+        ("slope", 0),
         *[(f"trim{bit}", "{vdd}" if trim[bit] else 0) for bit in range(3)],
     ])
     lines += ["vvc vc 0 {vctl}", PUMP]

@@ -256,7 +256,7 @@ rings that stop. The status column gives what this tree has built and run.
        and copy, the bias core, the I_R2 base mirror and the vn and vp diodes also in units. The
        range checks depend on the band and take the neighbour step (finding 11). The trim comes
        from a slope count between the preset tap and a tap raised by about 62 mV, so it does not
-       see V0. Over the duty bench's 30 seeds Icp Kvco/N at lock lies within 0.934 to 1.084 at tt, 0.708 to 1.255 at ss and 0.869 to 1.187 at ff of the
+       see V0. Over the duty bench's 30 seeds Icp Kvco/N at lock lies within 0.917 to 1.064 at tt, 0.844 to 1.227 at ss and 0.885 to 1.212 at ff of the
        nominal circuit's (a trim from the count gave 0.82 to 2.37, see the note on the pump trim
        under mismatch). Every seed is served at tt, two are not at ss (band 7 too slow for 7 GHz) and three are not at ff (band 0 too fast for 4 GHz). Band 0's coverage at ff and band 7's at ss are not changed.
    * - 16
@@ -311,5 +311,5 @@ rings that stop. The status column gives what this tree has built and run.
      - Built. The duty bench replays the sequencer's search at the preset tap with the bounds and
        the neighbour step read from the controller's tables, takes each seed's slope count at the
        raised tap, then tunes vc inside the window. 0, 2 and 3 of 30 seeds are unserved at tt, ss
-       and ff, and Kvco/N at lock spreads 0.71 to 2.02 times nominal (0.71 to 1.26 with the
+       and ff, and Kvco/N at lock spreads 0.82 to 2.07 times nominal (0.84 to 1.23 with the
        trimmed pump, finding 15). These rows stand in the pending list at ss and ff.

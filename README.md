@@ -32,9 +32,9 @@ fref/(vc - V0) in every band, so the loop bandwidth needs no calibration.
 Figures marked schematic are from transistor netlists (no layout is extracted on ASAP7), and
 figures marked model are from the real-number model fitted to the block benches at the same
 corner. Each comes from a bench of this tree run with `signoff sim` at tt, ss and ff, with the
-controller's range checks by band and its pump trim from the slope count. The corrected duty,
-the buffer, pin and preset rows come from runs of the same circuits before the slope tap was
-added to the charge pump's preset divider, which none of those benches drives. The CPU time of
+controller's range checks by band and its pump trim from the slope count. The corrected duty
+and the buffer rows come from runs of the same ring, converter and buffer before the slope tap
+was added to the charge pump's preset divider, which neither bench contains. The CPU time of
 every bench is listed in CPU time of the sign-off. The loop figures are at N = 28, 7 GHz. Random jitter is an
 estimate from the ring's simulated impulse sensitivity function and the .noise of every source,
 not a transient noise run, and it leaves out the reference's own noise.
@@ -47,25 +47,25 @@ not a transient noise run, and it leaves out the reference's own noise.
 | output duty cycle over 30 mismatch seeds, corrected | 45 to 55% | 47.9 to 52.8% | 47.6 to 52.9% | 48.1 to 52.6% | duty with the corrector settled (`make duty-settled`), schematic, outside CI |
 | output duty over the same seeds at the corrector's reset trim | none | 41.0 to 67.9% | 39.1 to 69.9% | 39.0 to 64.2% | duty, schematic |
 | seeds that no band serves | 0 | 0 | 2 | 3 | duty, schematic (missed at ss and ff) |
-| Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.84 to 1.59 | 0.71 to 1.31 | 0.80 to 2.02 | duty, schematic (greatest missed) |
-| Icp Kvco/N at lock against nominal, pump trimmed from the slope count | 0.85 to 1.15 | 0.93 to 1.08 | 0.71 to 1.26 | 0.87 to 1.19 | duty, schematic (missed at ss and ff) |
+| Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.84 to 1.57 | 0.84 to 1.32 | 0.82 to 2.07 | duty, schematic (greatest missed) |
+| Icp Kvco/N at lock against nominal, pump trimmed from the slope count | 0.85 to 1.15 | 0.92 to 1.06 | 0.84 to 1.23 | 0.89 to 1.21 | duty, schematic (missed at ss and ff) |
 | corrected duty, largest distance from 50% (inputs of 40% and 60% at 4 and 7 GHz) | at most 1% | 0.40% | 0.74% | 0.27% | buffer, schematic |
 | corrector settling from its reset state to within 1% of duty | at most 20 ns | 8.7 ns | 15.3 ns | 7.3 ns | buffer, schematic |
 | closed-loop bandwidth, every band and N that the search can end in | 5 to 14 MHz | 7.83 to 8.60 MHz | 7.50 to 8.26 MHz | 8.39 to 9.09 MHz | model |
 | least phase margin | at least 55 deg | 64.8 deg | 65.8 deg | 62.2 deg | model |
 | lock time from reset release, worst N | at most 10 us | 7.62 us | 7.87 us | 8.13 us | model, with the controller |
 | random jitter, 100 kHz to 100 MHz (estimate) | at most 4.0 ps (stretch 3.5) | 2.72 ps | 2.47 ps | 2.58 ps | model |
-| phase drift, last 20 reference cycles | at most 2 ps | 0.82 ps | 0.93 ps | 1.09 ps | loop, schematic |
-| static phase error | at most 200 ps | 0.8 ps | 4.7 ps | 2.5 ps | loop, schematic |
-| reference spur | at most -32 dBc | -71.6 dBc | -62.1 dBc | -76.2 dBc | loop, schematic |
-| model against transistors, phase step | at most 20% | 5.58% | 11.26% | 1.91% | loop, model and schematic |
-| supply power in lock | at most 20 mW at tt (stretch 14) | 7.66 mW | 7.59 mW | 8.04 mW | loop, schematic |
+| phase drift, last 20 reference cycles | at most 2 ps | 0.99 ps | 1.82 ps | 0.94 ps | loop, schematic |
+| static phase error | at most 200 ps | 1.6 ps | 9.4 ps | 3.0 ps | loop, schematic |
+| reference spur | at most -32 dBc | -71.8 dBc | -49.3 dBc | -74.9 dBc | loop, schematic |
+| model against transistors, phase step | at most 20% | 5.96% | 11.33% | 2.21% | loop, model and schematic |
+| supply power in lock | at most 20 mW at tt (stretch 14) | 7.52 mW | 7.71 mW | 7.82 mW | loop, schematic |
 | least headroom of the copied devices, vc = 0.45 V | at least 0 mV | 27.6 mV | -50.5 mV | 56.3 mV | vco, schematic (missed at ss) |
 | least overdrive of the pump's copied devices, trim codes 0, 4 and 7 | at least 0.1 V | 0.106 V | 0.111 V | 0.101 V | pump, schematic |
 | move of vc at a fixed band and frequency, -40 to 125 C | at most 25 mV | 9.6 mV | 6.2 mV | 13.8 mV | pin, schematic |
 | lock kept when the oscillator fit steps from -40 to 125 C | lock_lost never set | kept | kept | kept | pin, model |
 | preset window error, vc against the tap | at most 1.0% | 0.02% | 0.15% | 0.001% | preset, schematic |
-| preset tie source resistance | at most 400 ohm | 175 ohm | 239 ohm | 130 ohm | preset, schematic |
+| preset tie source resistance | at most 400 ohm | 175 ohm | 238.5 ohm | 130.2 ohm | preset, schematic |
 | open preset tie leakage at 125 C | at most 0.1 uA | 0.054 uA | 0.045 uA | 0.064 uA | preset, schematic |
 | analog area (estimate from fins and capacitors) | stretch 8000 um2 | 27226 um2 | | | model bench |
 | logic bench cases, failed of run | 0 failed, at least 6 run | 0 of 38 | | | logic, model with the controller |
@@ -78,7 +78,7 @@ corrector settled they are met at tt, ss and ff. Every seed is served at tt. At 
 band 7 too slowly for 7 GHz, and at ff three seeds run band 0 too fast for 4 GHz, each at an end
 of the band range with no band beyond it (see the notes on output duty under mismatch and on the
 band step against the count bounds). The untrimmed Kvco/N at lock is kept as a row, and the loop
-gain with the trimmed pump spreads 0.93 to 1.08 times nominal at tt, and wider at ss and ff,
+gain with the trimmed pump spreads 0.92 to 1.06 times nominal at tt, and wider at ss and ff,
 where the tuning curve's bend between the taps and the lock point is left (see the note on the
 pump trim under mismatch).
 
@@ -96,15 +96,15 @@ splits by source as follows (ps rms, model bench).
 | total | 2.72 | 2.47 | 2.58 |
 
 The supply current of each block group in lock at 7 GHz splits as follows (mA, loop bench,
-schematic, each group fed from its own testbench source).
+schematic, each group fed from its own testbench source, in band 3, 7 and 1 at tt, ss and ff).
 
 | Group | tt | ss | ff |
 |---|---|---|---|
 | ring | 0.624 | 0.612 | 0.664 |
-| V-I converter and bias | 9.885 | 10.426 | 9.763 |
-| pump, PFD and dividers | 0.235 | 0.193 | 0.299 |
+| V-I converter and bias | 9.681 | 10.610 | 9.458 |
+| pump, PFD and dividers | 0.240 | 0.193 | 0.312 |
 | buffer with its corrector | 0.194 | 0.185 | 0.211 |
-| total | 10.938 | 11.416 | 10.936 |
+| total | 10.738 | 11.600 | 10.644 |
 
 Rows that are not met yet, and parts that are not built yet, stand with their reasons in the
 pending list of the sign-off configuration, signoff/pending: the duty rows (not judged in CI, see
@@ -120,7 +120,12 @@ converter, and was not run again. With the loads of the ring nodes, the V-I outp
 divider stage doubled, and with every wire load doubled, every row that was met stayed met at tt,
 ss and ff (Wire-load study, runs of `make wires`, schematic and model).
 
-CROSSINGS_PARAGRAPH
+At the crossings of the corners (Corner crossings, runs of `make crossings`, schematic and model)
+the model bench meets every row, with the bandwidth at 6.26 to 9.69 MHz and the phase margin at
+59.4 deg or more, and the vco and preset benches meet their range, overlap and preset rows. Fast
+and hot at low supply misses the headroom row (-22.6 mV) and the least trimmed loop gain over the
+seeds (0.822), which its ff corner meets, and slow and cold the duty bench stops in its slope
+stage on one seed's operating point. These two stand in the pending list.
 
 ![tuning curves](doc/tuning_curves.png)
 ![lock transient](doc/lock_transient.png)

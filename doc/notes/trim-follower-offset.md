@@ -35,8 +35,8 @@ from the model's parameter files. The first runs of the slope trim gave the foll
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Icp Kvco/N at lock against nominal, slope trim | 0.934 to 1.084 | 0.708 to 1.255 | 0.869 to 1.187 |
-| model bandwidth at the seeds' gains and trims | 7.61 to 8.86 MHz | 5.76 to 9.38 MHz | 7.64 to 10.91 MHz |
+| Icp Kvco/N at lock against nominal, slope trim | 0.917 to 1.064 | 0.844 to 1.227 | 0.885 to 1.212 |
+| model bandwidth at the seeds' gains and trims | 7.60 to 8.80 MHz | 6.84 to 9.16 MHz | 7.72 to 10.90 MHz |
 
 The raised tap lies 62.5, 61.1 and 64.3 mV above the preset tap at tt, ss and ff (model bench),
 and the measurement adds 836 reference cycles to the start, so the lock time from reset release
@@ -45,8 +45,8 @@ is 7.62 to 8.13 us against at most 10 us (model bench, with the controller).
 The trimmed spread is within 15% at tt but not at ss and ff. The trim takes the mean slope
 between the two taps, and the duty bench takes Kvco as the secant of the two runs nearest the
 lock vc, so a seed whose tuning curve bends between the taps and its lock point keeps part of
-its spread. The same secant also moved with the runs that the tuning made: adding the raised
-tap's run as a tuning point moved the least untrimmed ratio at ss from 0.844 to 0.708, which
-shows how much of the spread at ss is the secant's own spread. A least-squares slope over every
+its spread. The same secant also moves with the runs that the tuning makes: a duty bench run
+at ss that took the raised tap's run as a tuning point (not kept) gave a least untrimmed ratio
+of 0.708 against 0.844, which shows how much of the spread is the secant's own. A least-squares slope over every
 run inside the span is the measurement to try next. The rows trimmed_gain_ratio_min and
 trimmed_gain_ratio_max stand in the pending list at ss and ff.
