@@ -353,6 +353,7 @@ module logic_tb;
   task automatic slip_case();
     bit locked;
     int waited;
+    int pulses;
     logic [7:0] status;
 
     start(3, 4.0);
@@ -361,9 +362,18 @@ module logic_tb;
       return;
     repeat (8 * WINDOW) @(posedge ref_ctrl);
 
-    swallow(2);
+    // the running sum may stand at -1, 0 or +1 in lock, so the slip is sized to walk it to
+    // exactly -2, the detector's bound, right after a window has been added
+    @(posedge dut.sequencer.window_done);
+    @(negedge ref_ctrl);
+    pulses = 2 + int'(dut.sequencer.sum);
+    figure("slip_pulses", pulses);
+    check(pulses >= 1 && pulses <= 3, $sformatf("running sum %0d in lock", dut.sequencer.sum));
+    if (pulses < 1 || pulses > 3)
+      return;
+    swallow(pulses);
     await(LOST, 3 * WINDOW, waited);
-    check(waited >= 0, "a slip of two fb cycles did not set lock_lost");
+    check(waited >= 0, "a slip that walks the running sum to two did not set lock_lost");
     if (waited < 0)
       return;
     figure("lost_cycles", waited);
