@@ -51,7 +51,7 @@ module adaslope_sequencer #(
   localparam int SLOPE_WINDOWS = 4;
   localparam int SLOPE_WAIT    = 256;
 
-  // the timer holds the longer of the two waits, whatever their lengths
+  // the timer holds the longest of the waits, whatever their lengths
   localparam int LONGEST      = (PRESET_CYCLES > BIAS_CYCLES) ? PRESET_CYCLES : BIAS_CYCLES;
   localparam int TIMER_CYCLES = (SLOPE_WAIT > LONGEST) ? SLOPE_WAIT : LONGEST;
   localparam int TIMER_WIDTH  = $clog2(TIMER_CYCLES);
@@ -104,7 +104,8 @@ module adaslope_sequencer #(
   assign running = (state == SEARCH) || (state == SLOPE) || (state == CLOSE) || (state == TRACK)
                    || (state == FAIL);
 
-  // range checks and pump trim of the band under count, generated from the model's parameter files
+  // range checks of the band under count and the trim of the slope count, generated from the
+  // model's parameter files
   adaslope_tables #(.WIDTH(WIDTH)) tables (
     .band        (trial),
     .count       (window_count),
