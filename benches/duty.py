@@ -592,7 +592,6 @@ def main():
         print(f"offset_expected_pct = {expected:.3f}")
 
     # seeds
-    model_params = package
     unserved, margins, ratios, every, opens = set(), [], [], [], []
     trimmed_ratios, loops = [], []
     for target in TARGETS:
@@ -641,7 +640,7 @@ def main():
         print(f"trimmed_gain_ratio_{name}_max = {greatest:.3f}")
         trimmed_ratios += [least, greatest]
         for entry in locked:
-            loop = response(loop_values(model_params, entry, target))
+            loop = response(loop_values(package, entry, target))
             loops.append(loop)
         every += [entry["duty"] for entry in locked] if SETTLED else []
     print(f"seeds_unserved = {len(unserved)}")

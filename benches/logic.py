@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.logic_output import figure, parse_run  # noqa: E402
 from measure.params import read_package  # noqa: E402
-from measure.search import SLOPE_CYCLES, band_tables, search, slope_steps, trim_code  # noqa: E402
+from measure.search import band_tables, search, slope_count, slope_steps, trim_code  # noqa: E402
 from spice import cpu_seconds  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
@@ -89,36 +89,26 @@ def simulate(image, arguments, name, work):
     return parse_run(result.stdout, name)
 
 
-def shifted(text, offset):
-    """A parameter package with every band line moved up in vc by offset."""
-    def move(match):
-        return f"{match.group(1)}{float(match.group(2)) + offset:.6e};"
-    out, inside = [], False
+def with_band_values(text, functions, change):
+    """A parameter package with the band values of the named functions replaced by change(band, value)."""
+    out, inside, changed = [], False, 0
     for line in text.splitlines():
-        if re.search(r"function automatic real band_(knee|v0)\(", line):
-            inside = True
-        elif "endfunction" in line:
-            inside = False
-        out.append(re.sub(r"(return )([-+0-9.eE]+);", move, line) if inside else line)
-    return "\n".join(out) + "\n"
-
-
-def short_band(text, band, scale):
-    """A parameter package with one band's gain scaled."""
-    out, inside = [], False
-    for line in text.splitlines():
-        if "function automatic real band_gain(" in line:
-            inside = True
+        opened = re.search(r"function automatic real (\w+)\(", line)
+        if opened:
+            inside = opened.group(1) in functions
         elif "endfunction" in line:
             inside = False
         match = re.fullmatch(r"(\s*)(\d+|default)(: return )([-+0-9.eE]+);", line)
-        if inside and match and match.group(2) == str(band):
-            line = f"{match.group(1)}{match.group(2)}{match.group(3)}{float(match.group(4)) * scale:.6e};"
+        if inside and match:
+            band = 7 if match.group(2) == "default" else int(match.group(2))
+            value = float(match.group(4))
+            new = change(band, value)
+            changed += new != value
+            line = f"{match.group(1)}{match.group(2)}{match.group(3)}{new:.6e};"
         out.append(line)
-    result = "\n".join(out) + "\n"
-    if result == text + ("\n" if not text.endswith("\n") else ""):
-        raise BenchError(f"band {band} has no gain line to scale")
-    return result
+    if not changed:
+        raise BenchError(f"no band value of {', '.join(functions)} changed")
+    return "\n".join(out) + "\n"
 
 
 def packages(work):
@@ -129,8 +119,10 @@ def packages(work):
         if not path.is_file():
             raise BenchError(f"no model parameter file {name} ({path})")
     derived = {
-        "ff_offset": shifted(paths["ff"].read_text(), OFFSET_V),
-        "tt_band3_short": short_band(paths["tt"].read_text(), SHORT_BAND, SHORT_SCALE),
+        "ff_offset": with_band_values(paths["ff"].read_text(), ("band_knee", "band_v0"),
+                                      lambda band, value: value + OFFSET_V),
+        "tt_band3_short": with_band_values(paths["tt"].read_text(), ("band_gain",),
+                                           lambda band, value: value * SHORT_SCALE if band == SHORT_BAND else value),
     }
     for name, text in derived.items():
         paths[name] = work / f"params_{name}.sv"
@@ -189,7 +181,8 @@ def replay(figures, rows, steps, run, params=None, n=None, reference=FREF, key="
     if trim != expected:
         failures.append(f"{run}: trim {trim:g} against {expected} from the tables at slope count {counted:g}")
     if params is not None:
-        line = SLOPE_CYCLES * params["band_gain"][answer["band"]] * (params["preset_high_v"] - params["preset_v"]) / (n * reference)
+        rise = params["band_gain"][answer["band"]] * (params["preset_high_v"] - params["preset_v"])
+        line = slope_count(0.0, rise, n, reference)
         if abs(counted - line) > SLOPE_TOLERANCE:
             failures.append(f"{run}: slope count {counted:g} against {line:.1f} from band {answer['band']}'s line")
     return failures

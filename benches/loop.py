@@ -9,7 +9,7 @@ from measure.phase import drift, phase_at, phase_errors, settling_cycle, static_
 from measure.step import step_error_pct
 from measure.power import average_power_mw
 from measure.params import read_package
-from measure.search import SLOPE_CYCLES, band_tables, search, slope_steps, trim_code, window_count
+from measure.search import band_tables, search, slope_count, slope_steps, trim_code, window_count
 from measure.spur import reference_spur_dbc
 from measure.waveform import crossings
 
@@ -75,7 +75,7 @@ def controller_trim(params, band, values):
     """
     steps = slope_steps((ROOT / "rtl" / "adaslope_tables.sv").read_text())
     gain = (values[1] - values[0]) / 0.10
-    count = SLOPE_CYCLES * gain * (params["preset_high_v"] - params["preset_v"]) / ((4 + NSEL) * 4 * FREF)
+    count = slope_count(0.0, gain * (params["preset_high_v"] - params["preset_v"]), 4 * (4 + NSEL), FREF)
     return count, trim_code(steps, int(count))
 
 

@@ -8,7 +8,7 @@ from measure.area import area_um2, cells, totals
 from measure.fit import curve_point
 from measure.loopgain import count_margins, lock_time, response
 from measure.params import pump_current, pump_scale
-from measure.search import SLOPE_CYCLES, band_tables, slope_steps, trim_code
+from measure.search import band_tables, slope_count, slope_steps, trim_code, window_count
 
 FREF = 250e6
 WINDOW = (0.25, 0.45)
@@ -29,12 +29,12 @@ def lock_vc(params, band, n):
 def tap_count(params, band, n):
     """The band line's count at the preset tap for a ratio."""
     f = params["gain"][band] * (params["preset_v"] - params["knee"][band]) + params["f_min"]
-    return 64 * f / (n * FREF)
+    return window_count(f, n, FREF)
 
 
 def line_slope_count(params, band, n):
     """The band line's slope count between the preset tap and the raised tap for a ratio."""
-    return SLOPE_CYCLES * params["gain"][band] * (params["preset_high_v"] - params["preset_v"]) / (n * FREF)
+    return slope_count(0.0, params["gain"][band] * (params["preset_high_v"] - params["preset_v"]), n, FREF)
 
 
 def loop_values(params, band, n, code=4):

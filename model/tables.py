@@ -35,7 +35,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure.loopgain import range_limits  # noqa: E402
 from measure.params import pump_scale, read_package  # noqa: E402
+from measure.search import SLOPE_CYCLES, slope_count, trim_code  # noqa: E402
 
 PARAMS = ROOT / "model" / "params"
 CORNERS = ["tt", "ss", "ff"]
@@ -83,13 +85,11 @@ def bounds(files):
             if not v0 < low_v < vcal < high_v:
                 raise ValueError(f"{p['name']}: band {band} has V0 {v0:.4f} V and Vcal {vcal:.4f} V, "
                                  f"which do not straddle the window")
-            lows.append(TARGET * (vcal - v0) / (high_v - v0))
-            highs.append(TARGET * (vcal - v0) / (low_v - v0))
+            low, high = range_limits(vcal, v0, low_v, high_v, TARGET)
+            lows.append(low)
+            highs.append(high)
         result.append((math.ceil(max(lows) - ROUNDING), math.floor(min(highs) + ROUNDING)))
     return result
-
-
-SLOPE_CYCLES = 4 * TARGET
 
 
 def step(p):
@@ -100,9 +100,9 @@ def step(p):
     return rise
 
 
-def slope_count(p, band, n):
+def line_slope_count(p, band, n):
     """The slope count of a band line at a ratio."""
-    return SLOPE_CYCLES * p["gain"][band] * step(p) / (n * FREF)
+    return slope_count(0.0, p["gain"][band] * step(p), n, FREF)
 
 
 def estimate(nominal, count):
@@ -118,7 +118,7 @@ def gain_centre(nominal, files):
             for n in RATIOS:
                 vc = p["v0"][band] + n * FREF / p["gain"][band]
                 if WINDOW[0] <= vc <= WINDOW[1]:
-                    estimates.append(estimate(nominal, slope_count(p, band, n)))
+                    estimates.append(estimate(nominal, line_slope_count(p, band, n)))
     if not estimates:
         raise ValueError("no band serves any ratio inside the window")
     centre = math.sqrt(pump_scale(0) * pump_scale(TRIM_CODES - 1))
@@ -129,11 +129,6 @@ def thresholds(nominal, gain):
     """The seven slope counts: code >= c when the slope count is at or below the c-th."""
     scale = gain * SLOPE_CYCLES * step(nominal) / FREF
     return [math.floor(scale / (pump_scale(code) - TRIM_STEP / 2) + ROUNDING) for code in range(1, TRIM_CODES)]
-
-
-def trim_code(steps, count):
-    """The code that the thresholds give a slope count: how many thresholds it does not exceed."""
-    return sum(1 for step in steps if count <= step)
 
 
 def tables(files):

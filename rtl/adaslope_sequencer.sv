@@ -50,6 +50,7 @@ module adaslope_sequencer #(
   // C1 to follow it through R, and four windows there
   localparam int SLOPE_WINDOWS = 4;
   localparam int SLOPE_WAIT    = 256;
+  localparam int SLOPE_WIDTH   = $clog2(SLOPE_WINDOWS);
 
   // the timer holds the longest of the waits, whatever their lengths
   localparam int LONGEST      = (PRESET_CYCLES > BIAS_CYCLES) ? PRESET_CYCLES : BIAS_CYCLES;
@@ -82,7 +83,7 @@ module adaslope_sequencer #(
   logic [2:0]             auto_trim;
   logic signed [11:0]     sum;
   slope_phase_t           slope_phase;
-  logic [1:0]             slope_window;
+  logic [SLOPE_WIDTH-1:0] slope_window;
   logic signed [WIDTH+2:0] slope_sum;
   logic [1:0]             good;
 
@@ -253,7 +254,7 @@ module adaslope_sequencer #(
               LOW:
                 if (window_done) begin
                   slope_sum <= slope_sum - $signed({3'b000, window_count});
-                  if (slope_window == 2'(SLOPE_WINDOWS - 1)) begin
+                  if (slope_window == SLOPE_WIDTH'(SLOPE_WINDOWS - 1)) begin
                     slope_phase  <= RAISE;
                     slope_window <= '0;
                     timer        <= TIMER_WIDTH'(SLOPE_WAIT - 1);
@@ -271,7 +272,7 @@ module adaslope_sequencer #(
               default:
                 if (window_done) begin
                   slope_sum <= slope_next;
-                  if (slope_window == 2'(SLOPE_WINDOWS - 1)) begin
+                  if (slope_window == SLOPE_WIDTH'(SLOPE_WINDOWS - 1)) begin
                     state        <= CLOSE;
                     window_start <= 1'b1;
                     sum          <= '0;

@@ -56,9 +56,9 @@ def test_trim_reset_code_at_the_centre_gain():
 
 def test_slope_count_ignores_v0():
     low, high = params("a", 0.35, 0.05), params("b", 0.35, 0.10)
-    assert generator.slope_count(low, 3, 28) == pytest.approx(generator.slope_count(high, 3, 28))
+    assert generator.line_slope_count(low, 3, 28) == pytest.approx(generator.line_slope_count(high, 3, 28))
     # 256 * 2e10 * 0.06 / (28 * 250e6) = 43.89
-    assert generator.slope_count(low, 3, 28) == pytest.approx(43.886, abs=1e-3)
+    assert generator.line_slope_count(low, 3, 28) == pytest.approx(43.886, abs=1e-3)
 
 
 def test_a_tap_that_does_not_rise_fails():
