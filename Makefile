@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 SPICEINIT := build/spiceinit
 CORNERS := tt ss ff
 
-.PHONY: all test unit signoff vco loop model logic params params-crossings tables behav plots wires crossings duty-settled clean
+.PHONY: all test unit signoff vco loop model logic flow params params-crossings tables behav plots wires crossings duty-settled clean
 
 all: test
 
@@ -27,6 +27,9 @@ model:
 
 logic:
 	signoff sim $(CONFIG) logic --corner tt
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt
 
 # each corner's package is written by the model bench at that corner, right after the fit,
 # so it is copied even when a later step of the bench fails
