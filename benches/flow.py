@@ -14,8 +14,8 @@ PLATFORM = "asap7"
 DESIGN = "adaslope_ctrl"
 VARIANT = "base"
 
-# a guard against a hang only; the flow takes minutes
-TIME_OUT_S = 3600
+# a guard against a hang, inside the bench's 30 minutes
+TIME_OUT_S = 1500
 
 
 class BenchError(RuntimeError):
