@@ -103,6 +103,6 @@ keeps (the slope count at the raised tap), stays the largest share. Its correcto
 (4100 to 5400 s a corner) are left to `make duty-settled`.
 
 The controller's flow bench and its layout fault were added after this run, so the table leaves
-them out. One run of the flow bench at one thread took 350.4 CPU-s and 5.8 minutes of wall time,
-and its run with the derate left out of the SDC took 360.2 CPU-s (`signoff sim`, see Controller
-layout flow, section Results).
+them out. One run of the flow bench at one thread took 254.6 CPU-s, and its run with the derate
+left out of the SDC took 254.8 CPU-s (`signoff sim`, see Controller layout flow, sections Results
+and CPU time).

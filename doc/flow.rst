@@ -36,10 +36,24 @@ Settings
      - HOLD_SLACK_MARGIN = 20 ps
    * - Floorplan
      - CORE_UTILIZATION = 40%, CORE_MARGIN = 2 um, PLACE_DENSITY = 0.6
+   * - Cell padding
+     - CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2 and CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2 sites
+   * - Detailed routing
+     - DETAILED_ROUTE_ARGS = the stock arguments (seed, 64 iterations at most) and -no_pin_access
+   * - Antenna repair
+     - SKIP_ANTENNA_REPAIR = 1 and SKIP_ANTENNA_REPAIR_POST_DRT = 1
    * - Seed
      - OR_SEED = 1
    * - Threads
      - NUM_CORES from the environment, 1 when unset
+
+The cell padding spreads the pins of neighbouring cells, so that the pin access of global
+routing takes less time and the first pass of the detailed router leaves fewer violations to
+repair. The detailed router reuses the pin access that global routing has computed instead of
+computing it again. Because DETAILED_ROUTE_ARGS replaces the stock arguments of the router, the
+seed (OR_SEED) and the iteration limit are passed in it. The asap7 library has no antenna diode,
+so antenna repair has nothing to insert and is skipped. The antenna check after detailed routing
+still runs.
 
 The SDC is in ps and fF, the units of the asap7 Liberty. Because the flow writes the SDC out
 after each step and reads it back in the next, the derate is applied at every step, repair
@@ -99,10 +113,10 @@ after detailed routing and OpenRCX extraction. Synthesis gave 192 registers and 
      - Value
    * - worst setup slack, slow and fast, 5% derate
      - at least 0 ps
-     - 364.97 ps (slow, fb counter at 1 GHz)
+     - 353.94 ps (slow, fb counter at 1 GHz)
    * - worst hold slack, slow and fast, 5% derate
      - at least 0 ps
-     - 23.42 ps (fast)
+     - 23.53 ps (fast)
    * - Liberty corners timed
      - at least 2
      - 2
@@ -117,14 +131,62 @@ after detailed routing and OpenRCX extraction. Synthesis gave 192 registers and 
      - 425.5 um2
    * - CPU time of the bench (cpu_s)
      - none
-     - 350.4 s
-   * - wall time of the run
-     - none
-     - 5.8 minutes
+     - 254.6 s
 
-The Gray count crossing meets its maximum delay with 829.77 ps to spare at the slow corner.
+The Gray count crossing meets its maximum delay with 828.59 ps to spare at the slow corner.
+
+CPU time
+--------
+
+The table gives the user and system time of each step, from the last line of the step's log,
+for one run of the same command before the cell padding, the reuse of the pin access and the
+skipped antenna repair, and one run after them. The rest of cpu_s is spent by make and the
+flow's own scripts between the steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Before (s)
+     - After (s)
+   * - synthesis (1_1 to 1_synth)
+     - 7.7
+     - 7.6
+   * - floorplan (2_1 to 2_4)
+     - 15.0
+     - 14.8
+   * - placement (3_1 to 3_5)
+     - 24.3
+     - 25.0
+   * - clock tree (4_1_cts)
+     - 8.6
+     - 8.6
+   * - global routing (5_1_grt)
+     - 35.5
+     - 19.2
+   * - detailed routing (5_2_route)
+     - 193.0
+     - 139.3
+   * - fill cells, density fill and GDS merge
+     - 8.9
+     - 10.1
+   * - final report (6_report)
+     - 7.6
+     - 10.9
+   * - all steps
+     - 300.4
+     - 235.6
+   * - cpu_s of the bench
+     - 318.5
+     - 254.6
+
+Pin access took 29 s in global routing and another 29 s in detailed routing before, and takes
+13 s in global routing only after. The detailed router needed four iterations before (309, 22,
+18 and 0 violations) and needs three after (279, 11 and 0). Each of its first iterations reroutes
+every net and takes about one minute, so detailed routing stays the largest step. The run of the
+after column ran beside the fault run below, which explains the small rise of the final steps.
 
 With the derate left out of the SDC (the fault tests/faults/flow_derate_left_out.patch, run the
 same way in a copy of the tree), the timer's constraints hold no derate, the bench reads 0%, and
-the slack_derate row fails. The slacks of that run are 399.36 ps (setup) and 27.10 ps (hold), and
-its CPU time 360.2 s.
+the slack_derate row fails. The slacks of that run are 381.42 ps (setup) and 28.19 ps (hold), and
+its CPU time 254.8 s.
