@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 SPICEINIT := build/spiceinit
 CORNERS := tt ss ff
 
-.PHONY: all test unit signoff vco loop model logic flow params params-crossings tables behav plots wires crossings duty-settled clean
+.PHONY: all test unit signoff vco loop model logic flow params params-crossings tables behav plots wires crossings duty-settled buffer-units clean
 
 all: test
 
@@ -83,6 +83,11 @@ duty-settled:
 
 build/duty-settled/%: FORCE
 	ADASLOPE_DUTY_SETTLED=1 signoff sim $(CONFIG) duty --corner $* -j 1 --out $@
+
+# the buffer bench under mismatch with every unit device its own offset, outside CI, against the
+# sign-off's run in which each unit group is one device at the mean of its units' offsets
+buffer-units:
+	ADASLOPE_BUFFER_UNITS=1 signoff sim $(CONFIG) buffer_mismatch --corner tt -j 1 --out build/buffer-units
 
 # wire-load study and corner crossings, outside CI
 # Every run is a phony target of its own, so make -j JOBS runs them side by side at one core each.

@@ -17,21 +17,28 @@ EDGE = 0.2
 SOURCE_OHMS = 600
 
 
-def deck(env):
-    lines = [preamble(env, "adaslope buffer"), ".param period=250p width=100p edge=50p"]
-    lines += [
+def circuit(delay, low):
+    """clkbuf driven through the source impedance into its load, en rising at RELEASE from low."""
+    lines = [
         "vsupply vdd 0 {vdd}",
-        "vsource source 0 pulse(0 {vdd} 0.1n {edge} {edge} {width} {period})",
+        f"vsource source 0 pulse(0 {{vdd}} {delay} {{edge}} {{edge}} {{width}} {{period}})",
         f"rsource source in {{{SOURCE_OHMS}*rscale}}",
         "cw_in in 0 {2f*cscale*wire*wire_ring}",
-        f"ven ensource 0 pwl(0 0 {RELEASE:.3e} 0 {RELEASE + 20e-12:.3e} {{vdd}})",
+        f"ven ensource 0 pwl(0 {low} {RELEASE:.3e} {low} {RELEASE + 20e-12:.3e} {{vdd}})",
         "ren ensource en 1k",
     ]
     lines += controls([("ref", 0), ("bypass", 0)])
-    lines += [
+    return lines + [
         "xbuf in ref bypass en out vdd 0 clkbuf",
         "cload out 0 {20f*cscale}",
         "cw_out out 0 {1f*cscale*wire}",
+    ]
+
+
+def deck(env):
+    lines = [preamble(env, "adaslope buffer"), ".param period=250p width=100p edge=50p"]
+    lines += circuit("0.1n", 0)
+    lines += [
         ".options method=trap rshunt=1e9",
         "",
         ".control",

@@ -144,7 +144,7 @@ def deck(env, bench_state, points, name, start, extra=(), operating_point=False,
         ]
         lines += ["op", "print all"] if operating_point else [
             f"tran {step} {stop:.6e} 0 {step}",
-            f"wrdata {name}_{index}.data v(out) v(xvco.xbuf.trim)",
+            f"wrdata {name}_{index}.data v(out) v(xvco.xbuf.trim) v(xvco.ring2)",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -258,12 +258,14 @@ def simulate(env, bench_state, points, name, tables=False):
             result.append(table)
             continue
         settled = table["time"] >= SETTLE
-        time, out = table["time"][settled], table["v(out)"][settled]
-        if crossings(time, out, level, "rise").size + crossings(time, out, level, "fall").size < 4:
-            result.append({"f": 0.0, "duty": None})
+        time, out, ring = table["time"][settled], table["v(out)"][settled], table["v(xvco.ring2)"][settled]
+        if any(crossings(time, signal, level, "rise").size + crossings(time, signal, level, "fall").size < 4
+               for signal in (out, ring)):
+            result.append({"f": 0.0, "duty": None, "ring_duty": None})
             continue
         frequency, duty = whole_cycles(*after_first_crossing(time, out, level), level)
-        result.append({"f": frequency, "duty": 100 * duty})
+        _, ring_duty = whole_cycles(*after_first_crossing(time, ring, level), level)
+        result.append({"f": frequency, "duty": 100 * duty, "ring_duty": 100 * ring_duty})
     return result
 
 
@@ -593,7 +595,7 @@ def main():
 
     # seeds
     unserved, margins, ratios, every, opens = set(), [], [], [], []
-    trimmed_ratios, loops = [], []
+    trimmed_ratios, loops, rings = [], [], []
     for target in TARGETS:
         name = f"{target / 1e9:.0f}ghz"
         answers = [case["search"][target] for case in cases[1:]]
@@ -623,6 +625,15 @@ def main():
         print(f"duty_open_{name}_min_pct = {opened['min']:.3f}")
         print(f"duty_open_{name}_max_pct = {opened['max']:.3f}")
         opens += [entry["lock"][1]["duty"] for entry in locked]
+
+        # open duty at clkbuf's input, which the buffer bench under mismatch must cover
+        for entry in [nominal[target]] + locked:
+            label = "nominal" if entry["case"]["seed"] is None else f"seed{entry['case']['seed']}"
+            print(f"duty_ring_{label}_{name}_pct = {entry['lock'][1]['ring_duty']:.3f}")
+        ringed = spread([entry["lock"][1]["ring_duty"] for entry in [nominal[target]] + locked])
+        print(f"duty_ring_{name}_min_pct = {ringed['min']:.3f}")
+        print(f"duty_ring_{name}_max_pct = {ringed['max']:.3f}")
+        rings += [ringed["min"], ringed["max"]]
         if SETTLED:
             duty = spread([entry["duty"] for entry in locked])
             for key in ("min", "max", "mean", "sigma"):
@@ -655,6 +666,8 @@ def main():
     print(f"seeds_pm_min_deg = {min(loop['pm_deg'] for loop in loops):.2f}")
     print(f"duty_open_min_pct = {min(opens):.3f}")
     print(f"duty_open_max_pct = {max(opens):.3f}")
+    print(f"duty_ring_min_pct = {min(rings):.3f}")
+    print(f"duty_ring_max_pct = {max(rings):.3f}")
     if SETTLED:
         print(f"duty_min_pct = {min(every):.3f}")
         print(f"duty_max_pct = {max(every):.3f}")

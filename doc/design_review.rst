@@ -290,7 +290,9 @@ rings that stop. The status column gives what this tree has built and run.
        the duty lies within 47.91 to 52.82% at tt, 47.62 to 52.93% at ss and 48.13 to 52.62%
        at ff, every served point held within 0.1%, and the worst seed settled within 1% in
        6.87, 13.08 and 5.94 ns from reset. At ff four points ran at a 1 ps step after a time
-       step too small at 2 ps from every ring start. These runs are outside CI, and the duty rows stand in the pending list.
+       step too small at 2 ps from every ring start. These runs stay outside CI as a cross-check
+       of the buffer bench under mismatch, which judges the duty rows (findings 20 and 26), and
+       the duty bench of the sign-off settles no corrector.
    * - 18
      - 16 units a side give about 8.7 mV of offset with the load, 1.3% of duty at 0.665 V before
        any stage outside the loop.
@@ -313,3 +315,35 @@ rings that stop. The status column gives what this tree has built and run.
        raised tap, then tunes vc inside the window. 0, 2 and 3 of 30 seeds are unserved at tt, ss
        and ff, and Kvco/N at lock spreads 0.82 to 2.07 times nominal (0.84 to 1.23 with the
        trimmed pump, finding 15). These rows stand in the pending list at ss and ff.
+   * - 20
+     - Settling every seed's corrector inside the whole oscillator costs 4115 to 5368 CPU-s a
+       corner, so the sign-off's duty bench stopped at the open duty and printed no duty row.
+     - The duty rows were not judged in CI.
+     - high
+     - Judge the duty rows on the buffer bench, as the specification names them: clkbuf alone
+       under 30 seeds of its own offsets, inputs at the stated ends of the ring's open-duty
+       spread, with the ring's spread held inside them as a row of the duty bench.
+     - Built. buffer_mismatch drives clkbuf at 34% and 62% input duty (the ring's open duty
+       spans 41.12 to 57.32%, 44.08 to 56.14% and 37.80 to 58.84% at tt, ss and ff, each end
+       widened by at least 3 points) at 4 and 7 GHz and prints 47.88 to 53.17%, 47.32 to 53.66%
+       and 47.97 to 52.87% (duty_low and duty_high, met). The duty bench prints the ring's
+       output duty of every seed and target, held inside 34 to 62% by the rows ring_duty_low and
+       ring_duty_high, met at every corner.
+   * - 26
+     - The buffer bench takes about 1.05 CPU-s a simulated ns with clkbuf's 146 instances, so 30
+       seeds, two frequencies and two input ends from reset cost about 3150 CPU-s a corner, and
+       the corrector's fault reruns the whole bench.
+     - CI cannot carry 30 clkbuf seeds from reset.
+     - high
+     - A bench of its own, so that the fault reruns only the nominal buffer bench. Cases per
+       seed by arithmetic, near-settled starts that prove their hold, and unit groups lumped only
+       with a recorded check against the unit netlist.
+     - Built. The arithmetic in the configuration's comment on buffer_mismatch keeps both input
+       ends and both frequencies for every seed. Each point starts at the hold point of its
+       short runs and its sense path's DC transfer, with the signal path at the phase where the
+       nominal's run from reset ends, and passes only when its duty moves by at most 0.1% over
+       its last nanosecond. Each unit group runs as one device at the mean of its units' offsets
+       (34 devices in place of 146, 0.26 against 0.93 CPU-s a simulated ns), and `make
+       buffer-units` compares the two netlists at tt (see the note on the buffer bench under
+       mismatch). The bench takes 222, 242 and 266 CPU-s at tt, ss and ff (runs of `signoff sim`
+       on this tree).

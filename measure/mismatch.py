@@ -101,17 +101,10 @@ def with_offsets(text, offsets):
     return "\n".join(lines) + "\n"
 
 
-def merged_units(text):
-    """The netlist with each set of parallel unit devices written as one device of their summed nfin.
-
-    Units merge when they sit in one subcircuit with the same model, terminals and every other
-    instance parameter, which with no offsets makes them the same device. The first unit keeps
-    its name and place. A circuit with offsets must keep its units, so a netlist that carries
-    delvtrand fails.
-    """
+def _groups(text):
+    """Sets of parallel unit devices: the netlist's lines, and for each set its lines and summed nfin."""
     lines, found = _lines(text)
     first = {}
-    dropped = set()
     for index, key, body, comment in found:
         fields = body.split()
         sizes = [at for at in range(6, len(fields)) if fields[at].lower().startswith("nfin=")]
@@ -123,14 +116,50 @@ def merged_units(text):
         rest = tuple(field.lower() for at, field in enumerate(fields) if at not in (0, sizes[0]))
         group = (key.split(".")[0], rest)
         if group in first:
-            first[group][2] += int(size)
-            dropped.add(index)
+            first[group]["size"] += int(size)
+            first[group]["members"].append((index, key))
         else:
-            first[group] = [index, fields, int(size), sizes[0], comment]
-    for index, fields, size, at, comment in first.values():
-        fields[at] = f"nfin={size}"
-        lines[index] = " ".join(fields) + (f" ;{comment}" if comment else "")
+            first[group] = {"fields": fields, "size": int(size), "at": sizes[0], "comment": comment,
+                            "members": [(index, key)]}
+    return lines, list(first.values())
+
+
+def merged_units(text):
+    """The netlist with each set of parallel unit devices written as one device of their summed nfin.
+
+    Units merge when they sit in one subcircuit with the same model, terminals and every other
+    instance parameter, which with no offsets makes them the same device. The first unit keeps
+    its name and place. A circuit with offsets must keep its units, so a netlist that carries
+    delvtrand fails.
+    """
+    lines, groups = _groups(text)
+    dropped = set()
+    for group in groups:
+        index = group["members"][0][0]
+        fields = list(group["fields"])
+        fields[group["at"]] = f"nfin={group['size']}"
+        lines[index] = " ".join(fields) + (f" ;{group['comment']}" if group["comment"] else "")
+        dropped.update(at for at, _ in group["members"][1:])
     return "\n".join(line for index, line in enumerate(lines) if index not in dropped) + "\n"
+
+
+def unit_groups(text):
+    """For each device of merged_units(text), keyed by its first unit, the keys of every unit it holds."""
+    return {group["members"][0][1]: [key for _, key in group["members"]] for group in _groups(text)[1]}
+
+
+def lumped(groups, offsets):
+    """Offset of each merged device as the mean of its units' offsets.
+
+    n units of sigma s give a mean of sigma s/sqrt(n). The mean is the first-order offset of the
+    units in parallel, and it leaves out the shift of a group's total current that the spread of
+    its units gives in weak inversion.
+    """
+    missing = sorted({key for members in groups.values() for key in members} - set(offsets))
+    if missing:
+        raise ValueError(f"offsets: none given for {', '.join(missing[:3])}")
+    return {first: float(np.mean([number(offsets[key], f"offset of {key}") for key in members]))
+            for first, members in groups.items()}
 
 
 def spread(values):

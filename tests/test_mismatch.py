@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.mismatch import devices, draw, merged_units, parameters, spread, with_offsets
+from measure.mismatch import devices, draw, lumped, merged_units, parameters, spread, unit_groups, with_offsets
 
 CASES = Path(__file__).parent / "cases"
 CELLS = (CASES / "mismatch_cells.sp").read_text()
@@ -178,3 +178,40 @@ def test_units_with_offsets_fail_to_merge():
 def test_garbled_unit_size_fails(size):
     with pytest.raises(ValueError, match="nfin"):
         merged_units(f".subckt a d g s b\nNn d g s b nmos_rvt l=20n {size}\n.ends a\n")
+
+
+# unit groups and their lumped offsets
+
+def test_unit_groups_follow_the_merge():
+    text = (CASES / "mismatch_units.sp").read_text()
+    groups = unit_groups(text)
+    assert list(groups) == devices(merged_units(text))
+    assert groups["mirror.nref"] == ["mirror.nref", "mirror.nref2", "mirror.nref3"]
+    assert groups["other.nref"] == ["other.nref"]
+
+
+def test_lumped_offset_is_the_mean_of_its_units():
+    groups = unit_groups((CASES / "mismatch_units.sp").read_text())
+    offsets = {key: 0.0 for members in groups.values() for key in members}
+    offsets.update({"mirror.nref": 0.01, "mirror.nref2": 0.02, "mirror.nref3": 0.06, "mirror.ncopy": -0.02})
+    result = lumped(groups, offsets)
+    assert result["mirror.nref"] == pytest.approx(0.03)
+    assert result["mirror.ncopy"] == pytest.approx(-0.02)
+    assert result["mirror.nload"] == 0.0
+
+
+def test_lumped_sigma_falls_as_root_n():
+    groups = {"cell.n1": [f"cell.n{index}" for index in range(1, 26)]}
+    values = [lumped(groups, draw(groups["cell.n1"], seed, 0.02))["cell.n1"] for seed in range(1, 401)]
+    assert np.std(values, ddof=1) == pytest.approx(0.004, rel=0.1)
+
+
+def test_lumped_missing_or_garbled_offset_fails():
+    groups = unit_groups((CASES / "mismatch_units.sp").read_text())
+    offsets = {key: 0.0 for members in groups.values() for key in members}
+    del offsets["mirror.nref2"]
+    with pytest.raises(ValueError, match="none given for mirror.nref2"):
+        lumped(groups, offsets)
+    offsets["mirror.nref2"] = "twenty"
+    with pytest.raises(ValueError, match="not a number"):
+        lumped(groups, offsets)

@@ -181,7 +181,7 @@ def test_crossing_document(tmp_path):
     assert "| slow, cold | ss, 0.665 V, -40 C, rscale 1.2, cscale 1.1 |" in text
     assert "| settle_ns | preset, schematic | 3.25 | none at ss | no limit |" in text
     assert "| f_bottom_ghz | vco, schematic | failed | unknown | failed |" in text
-    assert "| duty_max_pct | duty, schematic | failed | unknown | failed |" in text
+    assert "| no figure printed | duty, schematic | failed | unknown | failed |" in text
 
 
 def test_rows_of_the_configuration_include_its_own_and_the_locked_ones():

@@ -32,10 +32,10 @@ fref/(vc - V0) in every band, so the loop bandwidth needs no calibration.
 Figures marked schematic are from transistor netlists (no layout is extracted on ASAP7), and
 figures marked model are from the real-number model fitted to the block benches at the same
 corner. Each comes from a bench of this tree run with `signoff sim` at tt, ss and ff, with the
-controller's range checks by band and its pump trim from the slope count. The corrected duty
-and the buffer rows come from runs of the same ring, converter and buffer before the slope tap
-was added to the charge pump's preset divider, which neither bench contains. The CPU time of
-every bench is listed in CPU time of the sign-off. The loop figures are at N = 28, 7 GHz. Random jitter is an
+controller's range checks by band and its pump trim from the slope count. The buffer rows come
+from runs of the same buffer before the slope tap was added to the charge pump's preset divider,
+which the buffer bench does not contain. The CPU time of every bench is listed in CPU time of the
+sign-off. The loop figures are at N = 28, 7 GHz. Random jitter is an
 estimate from the ring's simulated impulse sensitivity function and the .noise of every source,
 not a transient noise run, and it leaves out the reference's own noise.
 
@@ -44,7 +44,9 @@ not a transient noise run, and it leaves out the reference's own noise.
 | lowest band at vc = 0.25 V | at most 4.0 GHz | 2.42 GHz | 2.00 GHz | 2.95 GHz | vco, schematic |
 | highest band at vc = 0.45 V | at least 7.0 GHz | 12.28 GHz | 9.46 GHz | 15.72 GHz | vco, schematic |
 | least adjacent band overlap | at least 15% | 65.9% | 70.4% | 65.8% | vco, schematic |
-| output duty cycle over 30 mismatch seeds, corrected | 45 to 55% | 47.9 to 52.8% | 47.6 to 52.9% | 48.1 to 52.6% | duty with the corrector settled (`make duty-settled`), schematic, outside CI |
+| output duty cycle over 30 mismatch seeds of clkbuf, corrected, inputs at 34% and 62% at 4 and 7 GHz | 45 to 55% | 47.88 to 53.17% | 47.32 to 53.66% | 47.97 to 52.87% | buffer_mismatch, schematic, each unit group as one device |
+| duty at the ring's output into clkbuf, nominal and 30 seeds at 4 and 7 GHz | 34 to 62% | 41.12 to 57.32% | 44.08 to 56.14% | 37.80 to 58.84% | duty, schematic |
+| output duty of the whole oscillator over its 30 seeds, corrected | none (cross-check) | 47.9 to 52.8% | 47.6 to 52.9% | 48.1 to 52.6% | duty with the corrector settled (`make duty-settled`), schematic, outside CI |
 | output duty over the same seeds at the corrector's reset trim | none | 41.0 to 67.9% | 39.1 to 69.9% | 39.0 to 64.2% | duty, schematic |
 | seeds that no band serves | 0 | 0 | 2 | 3 | duty, schematic (missed at ss and ff) |
 | Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.84 to 1.57 | 0.84 to 1.32 | 0.82 to 2.07 | duty, schematic (greatest missed) |
@@ -74,11 +76,18 @@ not a transient noise run, and it leaves out the reference's own noise.
 | controller router violations | 0 | 0 | | | flow, routed |
 | controller core area | stretch 2000 um2 | 425.5 um2 | | | flow, routed |
 
-The corrected duty is printed by the duty bench only when its corrector settling runs are made
-(4115, 4416 and 5368 CPU-s at tt, ss and ff), which CI cannot spend, so the sign-off's duty bench
-stops at the open duty of every seed and the two duty rows stand in the pending list. With the
-corrector settled they are met at tt, ss and ff. Every seed is served at tt. At ss two seeds run
-band 7 too slowly for 7 GHz, and at ff three seeds run band 0 too fast for 4 GHz, each at an end
+The output duty rows are judged on the buffer bench under mismatch (buffer_mismatch). It drives
+clkbuf alone through the buffer bench's source impedance at 34% and 62% input duty, the ends of
+the ring's open duty over every corner (37.80 to 58.84%) each widened by at least 3 points, and
+runs 30 seeds of offsets on clkbuf's devices. Each seed's corrector starts at the hold point that
+short runs and a DC sweep of its sense path give, and a point passes only when its duty then
+moves by at most 0.1% from one nanosecond to the next. The duty bench holds the ring's output of
+every seed inside 34 to 62% as a project row, so a wider ring spread fails CI. The whole
+oscillator with every seed's corrector settled (`make duty-settled`, 70 to 90 CPU-minutes a
+corner) is a cross-check outside CI. Each unit group of clkbuf runs as one device at the mean of
+its units' offsets, and at tt the unit netlist reads the least duty 0.26 points lower (47.63%,
+`make buffer-units`). The note on the hold runs of the buffer bench under mismatch compares the
+netlists and the two benches. Every seed is served at tt. At ss two seeds run band 7 too slowly for 7 GHz, and at ff three seeds run band 0 too fast for 4 GHz, each at an end
 of the band range with no band beyond it (see the notes on output duty under mismatch and on the
 band step against the count bounds). The untrimmed Kvco/N at lock is kept as a row, and the loop
 gain with the trimmed pump spreads 0.92 to 1.06 times nominal at tt, and wider at ss and ff,
@@ -110,9 +119,8 @@ schematic, each group fed from its own testbench source, in band 3, 7 and 1 at t
 | total | 10.738 | 11.600 | 10.644 |
 
 Rows that are not met yet, and parts that are not built yet, stand with their reasons in the
-pending list of the sign-off configuration, signoff/pending: the duty rows (not judged in CI, see
-above), the duty bench's rows of seeds served and loop gain at ss and ff, the headroom row at ss,
-and the controller's OpenROAD flow. At 125 C and 0.665 V the pump's source segments at the top
+pending list of the sign-off configuration, signoff/pending: the duty bench's rows of seeds
+served and loop gain at ss and ff, and the headroom row at ss. At 125 C and 0.665 V the pump's source segments at the top
 trim and the converter's vc/R1 source leave saturation at vc = 0.45 V (see the notes on the
 charge pump source headroom and on the headroom of the copied devices). The area row is a
 stretch row and is missed, because the 200 pF integrating capacitor alone is estimated at about
@@ -167,6 +175,7 @@ Other targets:
 | `make wires` | the wire-load study in doc/wire_loads.md: the vco, duty, model and loop benches at every corner with nominal wire loads, with the ring, V-I output and first divider loads doubled (`--at wire_ring=2 --at wire_vi=2 --at wire_tspc=2`), and with every wire load doubled (`--at wire=2`); `JOBS=N` runs N at a time |
 | `make crossings` | the shortest bench of each block once at each corner crossing, in doc/crossings.md (`JOBS=N` as above) |
 | `make duty-settled` | the duty bench at tt, ss and ff with every seed's corrector settled, about 70 to 90 CPU-minutes a corner, in build/duty-settled/ (`JOBS=N` as above) |
+| `make buffer-units` | the buffer bench under mismatch at tt with every unit device its own offset, for comparison with the sign-off's lumped unit groups, in build/buffer-units/ |
 
 ## Benches
 
@@ -176,8 +185,9 @@ it says otherwise.
 | Bench | Blocks | Figures |
 |---|---|---|
 | vco | bias, viconv, ring, div2, clkbuf, chargepump | every band at vc = 0.25 and 0.45 V, V0 of each band, and the least headroom of the copied devices and of the pump's source and sink (operating points) |
-| duty | bias, viconv, ring, div2, clkbuf | 30 seeds of delvtrand (20 mV sigma on every device), each in the band that the sequencer's search picks at the preset tap and tuned inside the window to 4 and 7 GHz: seeds unserved, least count margin, Kvco/N at lock against nominal, the same with the pump at the trim of the seed's slope count, open duty at the corrector's reset trim, and with `make duty-settled` the corrected output duty and the corrector's end drift and settling from reset for the nominal circuit and the worst seed, and a hand-set offset against its known shift |
+| duty | bias, viconv, ring, div2, clkbuf | 30 seeds of delvtrand (20 mV sigma on every device), each in the band that the sequencer's search picks at the preset tap and tuned inside the window to 4 and 7 GHz: seeds unserved, least count margin, Kvco/N at lock against nominal, the same with the pump at the trim of the seed's slope count, open duty at the corrector's reset trim, the duty at the ring's output into clkbuf, and with `make duty-settled` the corrected output duty and the corrector's end drift and settling from reset for the nominal circuit and the worst seed, and a hand-set offset against its known shift |
 | buffer | clkbuf | corrected output duty and settling time from the corrector's reset state, input at 40% and 60% duty and 4 and 7 GHz through 600 ohm with edges of 20% of the period, out into 20 fF |
+| buffer_mismatch | clkbuf | the buffer bench's drive and load at 34% and 62% input duty and 4 and 7 GHz, 30 seeds of delvtrand on clkbuf's devices (each unit group as one device at the mean of its units' offsets): least and greatest corrected duty, each point's corrector started at its hold point and held within 0.1% of duty |
 | pin | every block | move of vc at a fixed band and frequency from -40 to 125 C, and the model calibrated with the -40 C oscillator fit and stepped to the 125 C fit |
 | pump | chargepump | overdrive and Vds - Vdsat of every copied device, the source, the sink and their switches at trim codes 0, 4 and 7 and vc = 0.25 and 0.45 V, supply current at code 4 |
 | preset | pfd, chargepump, loopfilter | vc and C1 through PRESET and the four search windows from vc = 0, tie resistance, open-tie leakage at 125 C |
