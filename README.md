@@ -155,7 +155,8 @@ make test
 
 Both need the `signoff` command, which is not part of this repository and must be installed on
 the machine, with ngspice 45 built with OSDI and KLU, the ASAP7 PDK under $PDK_ROOT, Icarus
-Verilog 13, and Python 3.11 with numpy, scipy, matplotlib and pytest. Only a last line
+Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME (for the controller's
+flow), and Python 3.11 with numpy, scipy, matplotlib and pytest. Only a last line
 of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that every failure is
 on the pending list.
 
