@@ -26,8 +26,10 @@ def folder():
     if not os.environ.get("SIGNOFF_DIR"):
         raise BenchError("not run by signoff: SIGNOFF_DIR unset")
     path = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    if path == ROOT or ROOT in path.parents:
-        raise BenchError(f"run folder {path} lies inside the repository")
+    # the sign-off runs in build/, which git ignores; anywhere else in the tree the flow would leave files
+    build = ROOT / "build"
+    if (path == ROOT or ROOT in path.parents) and build not in path.parents:
+        raise BenchError(f"run folder {path} lies inside the repository outside build/")
     path.mkdir(parents=True, exist_ok=True)
     return path
 
