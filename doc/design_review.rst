@@ -290,7 +290,9 @@ rings that stop. The status column gives what this tree has built and run.
        the duty lies within 47.91 to 52.82% at tt, 47.62 to 52.93% at ss and 48.13 to 52.62%
        at ff, every served point held within 0.1%, and the worst seed settled within 1% in
        6.87, 13.08 and 5.94 ns from reset. At ff four points ran at a 1 ps step after a time
-       step too small at 2 ps from every ring start. These runs stay outside CI as a cross-check
+       step too small at 2 ps from every ring start. A second run on the tree with the buffer
+       bench under mismatch gave the same least and greatest duty at each corner. These runs
+       stay outside CI as a cross-check
        of the buffer bench under mismatch, which judges the duty rows (findings 20 and 26), and
        the duty bench of the sign-off settles no corrector.
    * - 18

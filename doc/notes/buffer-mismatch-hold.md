@@ -58,3 +58,26 @@ The lumped netlist therefore reads a point within about half a point of duty, wh
 fifth of the 2.6-point margin of the least duty to the specification's 45%. The sign-off keeps
 the lumped netlist, because the unit netlist would take about 46 CPU-minutes over the three
 corners.
+
+## Against the whole oscillator
+
+`make duty-settled` runs the duty bench with every seed's corrector settled inside the whole
+oscillator, in which each seed's ring drives clkbuf at its own duty (41.12 to 57.32%, 44.08 to
+56.14% and 37.80 to 58.84% at tt, ss and ff). The seeds draw the same offsets for clkbuf's
+devices as buffer_mismatch, since each device's draw depends only on the seed and its name.
+Runs of this tree, schematic:
+
+| Corner | whole oscillator, settled | buffer_mismatch | sigma, whole oscillator | sigma, buffer_mismatch |
+|---|---|---|---|---|
+| tt | 47.91 to 52.82% | 47.88 to 53.17% | 1.06 and 1.07% | 1.03 to 1.09% |
+| ss | 47.62 to 52.93% | 47.32 to 53.66% | 0.86 and 1.28% | 1.04 to 1.11% |
+| ff | 48.13 to 52.62% | 47.97 to 52.87% | 1.07 and 1.09% | 1.00 to 1.02% |
+
+The whole oscillator's sigmas are those at 4 and 7 GHz, and buffer_mismatch's those of its four
+cases. Both spread by the corrector's own offset, about 1% of duty, and the buffer bench under
+mismatch reads wider at every corner because its inputs sit at the widened ends, where the
+integrator's finite gain leaves more of the input error (0.4% at tt and 1.0% at ss between the
+nominal's runs at 34% and 62%), while the ring's own duty lies well inside them. The whole
+oscillator also runs every unit device with its own offset, which at tt moved a point by up to
+half a point of duty against the lumped groups. The settled runs took 4935, 5596 and 6513 CPU-s
+at tt, ss and ff, with the three corners running side by side and other runs sharing the machine.
