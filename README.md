@@ -72,7 +72,7 @@ not a transient noise run, and it leaves out the reference's own noise.
 | analog area (estimate from fins and capacitors) | stretch 8000 um2 | 27226 um2 | | | model bench |
 | logic bench cases, failed of run | 0 failed, at least 6 run | 0 of 38 | | | logic, model with the controller |
 | unknown outputs after reset | 0 | 0 | | | logic, Icarus |
-| controller worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ps | 364.97 and 23.42 ps | | | flow, routed |
+| controller worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ps | 353.94 and 23.53 ps | | | flow, routed |
 | controller router violations | 0 | 0 | | | flow, routed |
 | controller core area | stretch 2000 um2 | 425.5 um2 | | | flow, routed |
 
