@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 SPICEINIT := build/spiceinit
 CORNERS := tt ss ff
 
-.PHONY: all test unit signoff vco loop model logic flow params params-crossings tables behav plots wires crossings duty-settled buffer-units clean
+.PHONY: all test unit signoff vco loop model logic flow params params-crossings tables behav plots wires crossings duty-settled duty-units buffer-units clean
 
 all: test
 
@@ -88,6 +88,11 @@ build/duty-settled/%: FORCE
 # sign-off's run in which each unit group is one device at the mean of its units' offsets
 buffer-units:
 	ADASLOPE_BUFFER_UNITS=1 signoff sim $(CONFIG) buffer_mismatch --corner tt -j 1 --out build/buffer-units
+
+# the duty bench at tt with clkbuf's unit devices each at its own offset, outside CI, against
+# the sign-off's clkbuf with its unit groups lumped
+duty-units:
+	ADASLOPE_DUTY_UNITS=1 signoff sim $(CONFIG) duty --corner tt -j 1 --out build/duty-units
 
 # wire-load study and corner crossings, outside CI
 # Every run is a phony target of its own, so make -j JOBS runs them side by side at one core each.

@@ -10,7 +10,7 @@ from measure.clock import after_first_crossing, cycle_duties, whole_cycles
 from measure.corrector import end_drift, trim_for, trim_steps
 from measure.settle import NotSettled, settling_time
 from measure.loopgain import response
-from measure.mismatch import devices, draw, parameters, spread, with_offsets
+from measure.mismatch import devices, draw, lumped, merged_units, parameters, spread, unit_groups, with_offsets
 from measure.params import pump_current, pump_scale, read_package
 from measure.search import (REFERENCE_HZ, WINDOW_CYCLES, band_tables, count_margin, search, slope_count, slope_steps,
                             target_count, trim_code, window_count)
@@ -64,6 +64,16 @@ CORRECTOR_RUNS = (3e-9, 6e-9, 12e-9, 24e-9)
 # this bench, so they run only with ADASLOPE_DUTY_SETTLED=1 (make duty-settled); without it the
 # bench stops at the open duty of every seed at the corrector's reset trim and prints no duty row
 SETTLED = os.environ.get("ADASLOPE_DUTY_SETTLED") == "1"
+
+# Without the settled runs no figure of this bench is read after clkbuf's input: the counts and
+# gains come from the frequency, which clkbuf passes unchanged, and the ring's duty is read at
+# its input. clkbuf's mismatch is the buffer bench under mismatch's, which judges the duty rows
+# with the same draws. So clkbuf then runs with each set of its units as one device at the mean
+# of its units' offsets, as on that bench, while every other cell keeps one offset a unit: 146 of
+# the deck's 392 devices become 34, for about a quarter less CPU time. The settled runs, and
+# ADASLOPE_DUTY_UNITS=1 (make duty-units), keep every unit.
+UNITS = SETTLED or os.environ.get("ADASLOPE_DUTY_UNITS") == "1"
+LUMPED_CELLS = ("clkbuf",)
 DRIFT_SPAN = 1e-9
 DRIFT_LIMIT = 0.1
 TRIM_SENSITIVITY = -125.0
@@ -96,13 +106,33 @@ STARTS = (
     (".ic v(xvco.ring1)={0.1*vdd} v(xvco.ring2)={0.9*vdd}", ".options method=trap rshunt=1e9"),
     (".ic v(xvco.ring1)=0 v(xvco.ring2)={vdd}", ".options method=trap rshunt=1e8"),
 )
+# operating-point guesses
+# From zero, Newton fails at every point under the ring kick and gmin stepping took about 40% of
+# a point's iterations at tt. Each point therefore sets .nodeset to the nominal circuit's own
+# operating point in its band at the nearest vc of GUESS_VC, from which Newton mostly converges
+# in a few iterations to the point's own solution, within Newton's tolerance. On 16 points of
+# each corner a run moved by at most 176 ppm in frequency and 0.0002% in duty. At ss a third of
+# the points still need gmin stepping.
+GUESS_VC = (0.25, 0.30, 0.35, 0.40, 0.45)
+GUESS_STOP = 4e-12
+HELD = {"xvco.ring1", "xvco.ring2", "xvco.xbuf.trim", "xvco.xbuf.average"}
+
 GUIDE_SCALES = (0.9, 0.75, 0.5, 0.25, 0.0)
 CLIMB = (0.25, 0.5, 0.75, 0.9, 0.95, 1.0)
 MARK = "point_start"
 SOLUTION_FAILED = re.compile(r"solution failed|\bnan\b", re.IGNORECASE)
 
 
-def deck(env, bench_state, points, name, start, extra=(), operating_point=False, step=STEP):
+def guess_key(point):
+    band, vc = point[0], point[1]
+    return band, min(GUESS_VC, key=lambda grid: abs(grid - vc))
+
+
+def guess_name(node):
+    return "guess_" + re.sub(r"\W", "_", node)
+
+
+def deck(env, bench_state, points, name, start, extra=(), operating_point=False, step=STEP, record=False):
     """The oscillator with its real loads, run once for each numbered (band, vc, offsets) point.
 
     Every device's delvtrand is a deck parameter, set for each point by alterparam before reset.
@@ -115,6 +145,13 @@ def deck(env, bench_state, points, name, start, extra=(), operating_point=False,
     ordered = sorted(names)
     lines += [".param " + " ".join(f"{names[key]}=0" for key in ordered[at:at + 16]) for at in range(0, len(ordered), 16)]
     lines += oscillator.circuit()
+    guessed = start is not None and not record and bench_state.get("guess_nodes")
+    if guessed:
+        nodes = bench_state["guess_nodes"]
+        lines += [".param " + " ".join(f"{guess_name(node)}=0" for node in nodes[at:at + 16])
+                  for at in range(0, len(nodes), 16)]
+        lines += [".nodeset " + " ".join(f"v({node})={{{guess_name(node)}}}" for node in nodes[at:at + 8])
+                  for at in range(0, len(nodes), 8)]
     lines += [
         *(STARTS[start] if start is not None else STARTS[0][1:]),
         # the corrector's integrator starts where each point sets it and its average at VDD/2: with
@@ -140,8 +177,14 @@ def deck(env, bench_state, points, name, start, extra=(), operating_point=False,
             f"alterparam code1={code[1]}",
             f"alterparam code2={code[2]}",
             f"alterparam trimstart={trim:.6f}",
-            "reset",
         ]
+        if guessed:
+            guess = nearest_guess(bench_state, (band, vc))
+            lines += [f"alterparam {guess_name(node)}={guess[node]:.6e}" for node in nodes]
+        lines.append("reset")
+        if record:
+            lines += [f"tran {step} {GUESS_STOP:.3e} 0 {step}", f"wrdata {name}_{index}.data all"]
+            continue
         lines += ["op", "print all"] if operating_point else [
             f"tran {step} {stop:.6e} 0 {step}",
             f"wrdata {name}_{index}.data v(out) v(xvco.xbuf.trim) v(xvco.ring2)",
@@ -150,13 +193,13 @@ def deck(env, bench_state, points, name, start, extra=(), operating_point=False,
     return "\n".join(lines)
 
 
-def run_points(env, bench_state, points, name, start, extra=(), step=STEP):
+def run_points(env, bench_state, points, name, start, extra=(), step=STEP, record=False):
     """Run a deck of numbered points; return the numbers of the points that failed."""
     folder = env["folder"]
     for index, _ in points:
         (folder / f"{name}_{index}.data").unlink(missing_ok=True)
     path = folder / f"{name}.sp"
-    path.write_text(deck(env, bench_state, points, name, start, extra, step=step))
+    path.write_text(deck(env, bench_state, points, name, start, extra, step=step, record=record))
     returncode, log, console = ngspice(folder, path, name)
     failed = failed_points(log, console, [index for index, _ in points], name)
 
@@ -166,7 +209,7 @@ def run_points(env, bench_state, points, name, start, extra=(), step=STEP):
 
     # a run whose operating point diverges leaves NaN node voltages and no rows, with no error line
     for index, point in points:
-        if index in failed:
+        if index in failed or record:
             continue
         try:
             wave(folder / f"{name}_{index}.data", point[3])
@@ -228,6 +271,7 @@ def simulate(env, bench_state, points, name, tables=False):
     The first crossing after SETTLE is dropped, and a ring with under three crossings after it
     reads 0 Hz and has no duty.
     """
+    guesses(env, bench_state, points)
     waiting = list(enumerate(points))
     for start in range(len(STARTS)):
         failed = run_points(env, bench_state, waiting, f"{name}_start{start}" if start else name, start)
@@ -267,6 +311,74 @@ def simulate(env, bench_state, points, name, tables=False):
         _, ring_duty = whole_cycles(*after_first_crossing(time, ring, level), level)
         result.append({"f": frequency, "duty": 100 * duty, "ring_duty": 100 * ring_duty})
     return result
+
+
+def guesses(env, bench_state, points):
+    """The nominal circuit's operating point under the ring kick for every new guess key of points.
+
+    A key whose run fails keeps no guess, and its points take the nearest guess of their band.
+    """
+    known = bench_state.setdefault("guesses", {})
+    keys = sorted({guess_key(point) for point in points} - set(known))
+    if not keys:
+        return
+    name = f"guess{len(known)}"
+    runs = [(band, vc, {}, GUESS_STOP, env["vdd"] / 2) for band, vc in keys]
+    failed = run_points(env, bench_state, list(enumerate(runs)), name, 0, record=True)
+    for index, key in enumerate(keys):
+        if index in failed:
+            known[key] = None
+            continue
+        voltages = first_row(env["folder"] / f"{name}_{index}.data")
+        if voltages is None:
+            known[key] = None
+            continue
+        voltages = {node: value for node, value in voltages.items()
+                    if "#" not in node and not node.startswith("i(") and node not in HELD}
+        nodes = bench_state.setdefault("guess_nodes", sorted(voltages))
+        if sorted(voltages) != nodes:
+            raise SimulationError(f"{name}: point {index} names other nodes than the first guess")
+        known[key] = voltages
+
+
+def first_row(path):
+    """Node voltages of the first row of a wrdata table of every vector, or None for a run that left no finite row.
+
+    wrdata writes the time scale twice in such a table, and the copies must agree.
+    """
+    try:
+        text = path.read_text()
+    except OSError:
+        return None
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if len(rows) < 2:
+        return None
+    names, values = rows[0], rows[1]
+    if names[0] != "time" or len(values) != len(names):
+        raise SimulationError(f"{path}: {len(values)} values under {len(names)} names")
+    found = {}
+    for name, field in zip(names, values):
+        try:
+            value = float(field)
+        except ValueError as error:
+            raise SimulationError(f"{path}: unparsed value {field!r} of {name}") from error
+        if not np.isfinite(value):
+            return None
+        if name in found and found[name] != value:
+            raise SimulationError(f"{path}: two values of {name}")
+        found[name] = value
+    del found["time"]
+    return found
+
+
+def nearest_guess(bench_state, point):
+    """The guess of a point's key, or else the nearest guess in its band, or else in any band."""
+    band, vc = guess_key(point)
+    found = [(key, value) for key, value in bench_state["guesses"].items() if value is not None]
+    if not found:
+        raise SimulationError("no operating-point guess solved")
+    same = [(key, value) for key, value in found if key[0] == band] or found
+    return min(same, key=lambda item: (abs(item[0][0] - band), abs(item[0][1] - vc)))[1]
 
 
 def guided_point(env, bench_state, index, point, name):
@@ -528,17 +640,27 @@ def main():
     bounds = {"target": target_count(SEQUENCER.read_text()), "rows": band_tables(tables), "steps": slope_steps(tables),
               "rise": package["preset_high_v"] - package["preset_v"]}
     text = env["netlist"].read_text()
-    keys = devices(text)
+    units = devices(text)
+    groups = unit_groups(text, LUMPED_CELLS)
+    if UNITS:
+        circuit, keys = text, units
+    else:
+        circuit, keys = merged_units(text, LUMPED_CELLS), list(groups)
     if OFFSET_DEVICE not in keys:
         raise SimulationError(f"{env['netlist']}: no device {OFFSET_DEVICE}")
     names = parameters(keys)
     netlist = env["folder"] / "cells_offsets.spice"
-    netlist.write_text(with_offsets(text, names))
+    netlist.write_text(with_offsets(circuit, names))
     bench_state = {"names": names, "netlist": netlist, "data": {}, "retries": 0, "fine": 0, "guided": 0, "trim_retries": 0}
 
     # search and tuning of the nominal circuit and every seed
     cases = [{"seed": None, "offsets": {}, "search": {}}]
-    cases += [{"seed": seed, "offsets": draw(keys, seed, SIGMA), "search": {}} for seed in SEEDS]
+    # every seed draws one offset a unit; a merged device takes the mean of its units'
+    for seed in SEEDS:
+        offsets = draw(units, seed, SIGMA)
+        cases.append({"seed": seed, "offsets": offsets if UNITS else lumped(groups, offsets), "search": {}})
+    print(f"unit_netlist = {int(UNITS)}")
+    print(f"devices = {len(keys)}")
     count_search(env, bench_state, cases, bounds)
     entries = lock_entries(cases)
     tune(env, bench_state, entries, "tune")

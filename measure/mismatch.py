@@ -101,9 +101,18 @@ def with_offsets(text, offsets):
     return "\n".join(lines) + "\n"
 
 
-def _groups(text):
-    """Sets of parallel unit devices: the netlist's lines, and for each set its lines and summed nfin."""
+def _groups(text, cells=None):
+    """Sets of parallel unit devices: the netlist's lines, and for each set its lines and summed nfin.
+
+    With cells, only units inside those subcircuits form sets; every other device is a set of one.
+    """
     lines, found = _lines(text)
+    if cells is not None:
+        cells = {cell.lower() for cell in cells}
+        known = {key.split(".")[0] for _, key, _, _ in found}
+        unknown = sorted(cells - known)
+        if unknown:
+            raise ValueError(f"netlist: no devices in subcircuit {', '.join(unknown)}")
     first = {}
     for index, key, body, comment in found:
         fields = body.split()
@@ -115,6 +124,8 @@ def _groups(text):
             raise ValueError(f"netlist line {index + 1}: {fields[0]} has nfin={size}, not a whole number")
         rest = tuple(field.lower() for at, field in enumerate(fields) if at not in (0, sizes[0]))
         group = (key.split(".")[0], rest)
+        if cells is not None and group[0] not in cells:
+            group = (key,)
         if group in first:
             first[group]["size"] += int(size)
             first[group]["members"].append((index, key))
@@ -124,15 +135,15 @@ def _groups(text):
     return lines, list(first.values())
 
 
-def merged_units(text):
+def merged_units(text, cells=None):
     """The netlist with each set of parallel unit devices written as one device of their summed nfin.
 
     Units merge when they sit in one subcircuit with the same model, terminals and every other
     instance parameter, which with no offsets makes them the same device. The first unit keeps
     its name and place. A circuit with offsets must keep its units, so a netlist that carries
-    delvtrand fails.
+    delvtrand fails. With cells, only the units of those subcircuits merge.
     """
-    lines, groups = _groups(text)
+    lines, groups = _groups(text, cells)
     dropped = set()
     for group in groups:
         index = group["members"][0][0]
@@ -143,9 +154,9 @@ def merged_units(text):
     return "\n".join(line for index, line in enumerate(lines) if index not in dropped) + "\n"
 
 
-def unit_groups(text):
-    """For each device of merged_units(text), keyed by its first unit, the keys of every unit it holds."""
-    return {group["members"][0][1]: [key for _, key in group["members"]] for group in _groups(text)[1]}
+def unit_groups(text, cells=None):
+    """For each device of merged_units(text, cells), keyed by its first unit, the keys of every unit it holds."""
+    return {group["members"][0][1]: [key for _, key in group["members"]] for group in _groups(text, cells)[1]}
 
 
 def lumped(groups, offsets):

@@ -180,6 +180,33 @@ def test_garbled_unit_size_fails(size):
         merged_units(f".subckt a d g s b\nNn d g s b nmos_rvt l=20n {size}\n.ends a\n")
 
 
+TWO_CELLS = """.subckt a d g s
+Nn1 d g s s nmos_rvt l=20n nfin=2
+Nn2 d g s s nmos_rvt l=20n nfin=2
+.ends a
+.subckt b d g s
+Nn1 d g s s nmos_rvt l=20n nfin=3
+Nn2 d g s s nmos_rvt l=20n nfin=3
+Nn3 d g s s nmos_rvt l=20n nfin=3
+.ends b
+"""
+
+
+def test_only_the_named_cells_merge():
+    merged = merged_units(TWO_CELLS, cells=["B"])
+    assert devices(merged) == ["a.nn1", "a.nn2", "b.nn1"]
+    assert "Nn1 d g s s nmos_rvt l=20n nfin=9" in merged.splitlines()
+    assert merged.splitlines()[1] == "Nn1 d g s s nmos_rvt l=20n nfin=2"
+    groups = unit_groups(TWO_CELLS, cells=["b"])
+    assert groups == {"a.nn1": ["a.nn1"], "a.nn2": ["a.nn2"], "b.nn1": ["b.nn1", "b.nn2", "b.nn3"]}
+    assert devices(merged_units(TWO_CELLS, cells=["a"])) == ["a.nn1", "b.nn1", "b.nn2", "b.nn3"]
+
+
+def test_merge_of_an_unknown_cell_fails():
+    with pytest.raises(ValueError, match="no devices in subcircuit nocell"):
+        merged_units(TWO_CELLS, cells=["nocell"])
+
+
 # unit groups and their lumped offsets
 
 def test_unit_groups_follow_the_merge():
