@@ -176,6 +176,7 @@ Other targets:
 | `make wires` | the wire-load study in doc/wire_loads.md: the vco, duty, model and loop benches at every corner with nominal wire loads, with the ring, V-I output and first divider loads doubled (`--at wire_ring=2 --at wire_vi=2 --at wire_tspc=2`), and with every wire load doubled (`--at wire=2`); `JOBS=N` runs N at a time |
 | `make crossings` | the shortest bench of each block once at each corner crossing, in doc/crossings.md (`JOBS=N` as above) |
 | `make duty-settled` | the duty bench at tt, ss and ff with every seed's corrector settled, about 70 to 90 CPU-minutes a corner, in build/duty-settled/ (`JOBS=N` as above) |
+| `make duty-units` | the duty bench at tt with clkbuf's unit devices each at its own offset, for comparison with the sign-off's lumped clkbuf, in build/duty-units/ |
 | `make buffer-units` | the buffer bench under mismatch at tt with every unit device its own offset, for comparison with the sign-off's lumped unit groups, in build/buffer-units/ |
 
 ## Benches
@@ -186,7 +187,7 @@ it says otherwise.
 | Bench | Blocks | Figures |
 |---|---|---|
 | vco | bias, viconv, ring, div2, clkbuf, chargepump | every band at vc = 0.25 and 0.45 V, V0 of each band, and the least headroom of the copied devices and of the pump's source and sink (operating points) |
-| duty | bias, viconv, ring, div2, clkbuf | 30 seeds of delvtrand (20 mV sigma on every device), each in the band that the sequencer's search picks at the preset tap and tuned inside the window to 4 and 7 GHz: seeds unserved, least count margin, Kvco/N at lock against nominal, the same with the pump at the trim of the seed's slope count, open duty at the corrector's reset trim, the duty at the ring's output into clkbuf, and with `make duty-settled` the corrected output duty and the corrector's end drift and settling from reset for the nominal circuit and the worst seed, and a hand-set offset against its known shift |
+| duty | bias, viconv, ring, div2, clkbuf | 30 seeds of delvtrand (20 mV sigma on every device, clkbuf's unit groups each one device at the mean of its units' offsets outside `make duty-settled`), each in the band that the sequencer's search picks at the preset tap and tuned inside the window to 4 and 7 GHz: seeds unserved, least count margin, Kvco/N at lock against nominal, the same with the pump at the trim of the seed's slope count, open duty at the corrector's reset trim, the duty at the ring's output into clkbuf, and with `make duty-settled` the corrected output duty and the corrector's end drift and settling from reset for the nominal circuit and the worst seed, and a hand-set offset against its known shift |
 | buffer | clkbuf | corrected output duty and settling time from the corrector's reset state, input at 40% and 60% duty and 4 and 7 GHz through 600 ohm with edges of 20% of the period, out into 20 fF |
 | buffer_mismatch | clkbuf | the buffer bench's drive and load at 34% and 62% input duty and 4 and 7 GHz, 30 seeds of delvtrand on clkbuf's devices (each unit group as one device at the mean of its units' offsets): least and greatest corrected duty, each point's corrector started at its hold point and held within 0.1% of duty |
 | pin | every block | move of vc at a fixed band and frequency from -40 to 125 C, and the model calibrated with the -40 C oscillator fit and stepped to the 125 C fit |
