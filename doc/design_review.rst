@@ -347,5 +347,6 @@ rings that stop. The status column gives what this tree has built and run.
        its last nanosecond. Each unit group runs as one device at the mean of its units' offsets
        (34 devices in place of 146, 0.26 against 0.93 CPU-s a simulated ns), and `make
        buffer-units` compares the two netlists at tt (see the note on the buffer bench under
-       mismatch). The bench takes 222, 242 and 266 CPU-s at tt, ss and ff (runs of `signoff sim`
-       on this tree).
+       mismatch). The bench takes 254, 271 and 298 CPU-s at tt, ss and ff in the clean-clone CI
+       run of 4256636. The duty bench runs clkbuf the same way outside its settled runs, and
+       that CI run took 131.7 CPU-minutes in all (CPU time of the sign-off).

@@ -47,10 +47,10 @@ not a transient noise run, and it leaves out the reference's own noise.
 | output duty cycle over 30 mismatch seeds of clkbuf, corrected, inputs at 34% and 62% at 4 and 7 GHz | 45 to 55% | 47.88 to 53.17% | 47.32 to 53.66% | 47.97 to 52.87% | buffer_mismatch, schematic, each unit group as one device |
 | duty at the ring's output into clkbuf, nominal and 30 seeds at 4 and 7 GHz | 34 to 62% | 41.12 to 57.32% | 44.08 to 56.14% | 37.80 to 58.84% | duty, schematic |
 | output duty of the whole oscillator over its 30 seeds, corrected | none (cross-check) | 47.9 to 52.8% | 47.6 to 52.9% | 48.1 to 52.6% | duty with the corrector settled (`make duty-settled`), schematic, outside CI |
-| output duty over the same seeds at the corrector's reset trim | none | 41.0 to 67.9% | 39.1 to 69.9% | 39.0 to 64.2% | duty, schematic |
+| output duty over the same seeds at the corrector's reset trim | none | 41.0 to 67.9% | 39.1 to 69.9% | 39.0 to 64.2% | duty, schematic, clkbuf's unit groups lumped |
 | seeds that no band serves | 0 | 0 | 2 | 3 | duty, schematic (missed at ss and ff) |
-| Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.84 to 1.57 | 0.84 to 1.32 | 0.82 to 2.07 | duty, schematic (greatest missed) |
-| Icp Kvco/N at lock against nominal, pump trimmed from the slope count | 0.85 to 1.15 | 0.92 to 1.06 | 0.84 to 1.23 | 0.89 to 1.21 | duty, schematic (missed at ss and ff) |
+| Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.84 to 1.57 | 0.84 to 1.32 | 0.82 to 2.28 | duty, schematic (greatest missed) |
+| Icp Kvco/N at lock against nominal, pump trimmed from the slope count | 0.85 to 1.15 | 0.92 to 1.06 | 0.84 to 1.23 | 0.89 to 1.34 | duty, schematic (missed at ss and ff) |
 | corrected duty, largest distance from 50% (inputs of 40% and 60% at 4 and 7 GHz) | at most 1% | 0.40% | 0.74% | 0.27% | buffer, schematic |
 | corrector settling from its reset state to within 1% of duty | at most 20 ns | 8.7 ns | 15.3 ns | 7.3 ns | buffer, schematic |
 | closed-loop bandwidth, every band and N that the search can end in | 5 to 14 MHz | 7.83 to 8.60 MHz | 7.50 to 8.26 MHz | 8.39 to 9.09 MHz | model |
@@ -92,7 +92,9 @@ of the band range with no band beyond it (see the notes on output duty under mis
 band step against the count bounds). The untrimmed Kvco/N at lock is kept as a row, and the loop
 gain with the trimmed pump spreads 0.92 to 1.06 times nominal at tt, and wider at ss and ff,
 where the tuning curve's bend between the taps and the lock point is left (see the note on the
-pump trim under mismatch).
+pump trim under mismatch). Kvco is the secant of two runs about 20 mV apart, each read over a
+cycle or two, so one seed's ratio at ff read 2.07 in a run whose operating points started from
+zero and 2.28 in the sign-off run (see the note on the CPU time of the duty bench).
 
 The pin, preset, pin-lock, pump and headroom rows are the project's own (the pinned point over
 temperature, the preset of finding 5 and the headroom of finding 16 of the design review, and the

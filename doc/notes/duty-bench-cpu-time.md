@@ -25,6 +25,9 @@ bias, converter, ring and divider keep one offset a unit. `make duty-settled` an
 operating point in its band at the nearest of five vc values, from which Newton converges in a
 few iterations at tt and ff. At ss a third of the points still need gmin stepping.
 
+The clean-clone CI run of 4256636 then took 131.7 CPU-minutes, the duty bench 516, 1049 and 632
+CPU-s at tt, ss and ff (CPU time of the sign-off).
+
 Each row below is a `signoff sim ... duty -j 1` run of this tree, three or four benches sharing
 the machine.
 
