@@ -344,12 +344,13 @@ def guesses(env, bench_state, points):
 def first_row(path):
     """Node voltages of the first row of a wrdata table of every vector, or None for a run that left no finite row.
 
-    wrdata writes the time scale twice in such a table, and the copies must agree.
+    wrdata writes the time scale twice in such a table, and the copies must agree. A run whose
+    operating point diverged writes the header alone or NaN.
     """
     try:
         text = path.read_text()
-    except OSError:
-        return None
+    except OSError as error:
+        raise SimulationError(f"{path}: cannot read ({error.strerror})") from error
     rows = [line.split() for line in text.splitlines() if line.strip()]
     if len(rows) < 2:
         return None

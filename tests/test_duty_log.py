@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from duty import failed_points  # noqa: E402
+from duty import failed_points, first_row  # noqa: E402
 from spice import SimulationError  # noqa: E402
 
 # ngspice -b -o of a search deck at slow and cold: seed 3 fails its operating point, seed 30 runs
@@ -77,3 +77,37 @@ def test_unknown_or_garbled_mark_fails_the_deck(mark):
 def test_repeated_mark_fails_the_deck():
     with pytest.raises(SimulationError, match="marked twice"):
         failed_points(point(1) + point(1), CONSOLE, [1], "deck")
+
+
+# first row of an operating-point guess
+
+def test_guess_row_known_answer(tmp_path):
+    path = tmp_path / "guess.data"
+    path.write_text(" time  vc  time  xvco.d2a\n 0.0  0.35  0.0  0.68\n 2e-12  0.36  2e-12  0.10\n")
+    assert first_row(path) == {"vc": 0.35, "xvco.d2a": 0.68}
+
+
+def test_guess_row_of_a_diverged_run_is_none(tmp_path):
+    path = tmp_path / "guess.data"
+    path.write_text(" time  vc\n")
+    assert first_row(path) is None
+    path.write_text(" time  vc\n 0.0  nan\n")
+    assert first_row(path) is None
+
+
+@pytest.mark.parametrize("text", [
+    " time  vc  time\n 0.0  0.35  1e-12\n",
+    " time  vc\n 0.0  0.3x5\n",
+    " time  vc\n 0.0\n",
+    " vc  time\n 0.35  0.0\n",
+])
+def test_garbled_guess_row_fails(tmp_path, text):
+    path = tmp_path / "guess.data"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        first_row(path)
+
+
+def test_missing_guess_file_fails(tmp_path):
+    with pytest.raises(SimulationError, match="cannot read"):
+        first_row(tmp_path / "none.data")
