@@ -34,8 +34,8 @@ figures marked model are from the real-number model fitted to the block benches 
 corner. Each comes from a bench of this tree run with `signoff sim` at tt, ss and ff, with the
 controller's range checks by band and its pump trim from the slope count. The buffer rows come
 from runs of the same buffer before the slope tap was added to the charge pump's preset divider,
-which the buffer bench does not contain. The CPU time of every bench is listed in CPU time of the
-sign-off. The loop figures are at N = 28, 7 GHz. Random jitter is an
+which the buffer bench does not contain. The duty bench's rows are from the clean-clone sign-off run of 4256636. The CPU time of every
+bench is listed in CPU time of the sign-off. The loop figures are at N = 28, 7 GHz. Random jitter is an
 estimate from the ring's simulated impulse sensitivity function and the .noise of every source,
 not a transient noise run, and it leaves out the reference's own noise.
 

@@ -25,6 +25,11 @@ bias, converter, ring and divider keep one offset a unit. `make duty-settled` an
 operating point in its band at the nearest of five vc values, from which Newton converges in a
 few iterations at tt and ff. At ss a third of the points still need gmin stepping.
 
+The first version read each guess with the project's table reader. That reader refuses a
+second time column, and wrdata writes one in a table of every vector, so every guess was
+dropped and the points ran from zero with no error. The guesses now have a reader of their own,
+with tests, and a missing guess table fails the bench.
+
 The clean-clone CI run of 4256636 then took 131.7 CPU-minutes, the duty bench 516, 1049 and 632
 CPU-s at tt, ss and ff (CPU time of the sign-off).
 
