@@ -7,7 +7,10 @@ simulator that it runs). The table gives the figures of a clean-clone run of `.c
 minutes of wall time and 131.7 CPU-minutes (user 130.4, system 1.3), under the 150 CPU-minutes
 that CI must stay under so that it also finishes on a 2-core machine. The run ended in SIGNOFF
 OPEN, with only rows of the pending list failing, and all six planted faults, the layout fault
-included, were caught.
+included, were caught. A second clean-clone run on 7dc4055, which changed only how the duty
+bench reads its operating-point guesses when a table is missing, took 129.2 CPU-minutes (user
+128.0, system 1.3) and 28.8 minutes of wall time. It ended in SIGNOFF OPEN and printed the same
+rows.
 
 .. list-table::
    :header-rows: 1
