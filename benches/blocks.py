@@ -10,8 +10,9 @@ from measure.clock import frequency
 from measure.fit import band_line, edge_counts, filter_rc, line, pfd_timing, pulse_width, stage_delay
 from measure.power import average_power_mw
 from measure.waveform import crossings
+from measure.window import BOTTOM, middle, window
 
-WINDOW = (0.25, 0.35, 0.45)
+PUMP_STEP = 0.01
 PUMP_VC = 0.35
 PFD_LEAD = 200e-12
 PFD_RELEASE = 0.2e-9
@@ -53,20 +54,30 @@ def fit_oscillator(measured):
     f_min = below[0]["f"]
     bands = []
     for band in range(8):
-        inside = [point for point in measured if point["band"] == band and point["vc"] >= WINDOW[0]]
+        inside = [point for point in measured if point["band"] == band and point["vc"] >= BOTTOM]
         if len(inside) < 3 or min(point["f"] for point in inside) <= 0:
             raise SimulationError(f"oscillator: band {band} has a stopped or missing window point")
         bands.append(band_line([p["vc"] for p in inside], [p["f"] for p in inside], f_min))
-    window = [point for point in measured if point["vc"] >= WINDOW[0]]
-    supply, per_hz, _ = line([p["f"] for p in window], [p["supply"] for p in window], 0.0)
+    inside = [point for point in measured if point["vc"] >= BOTTOM]
+    supply, per_hz, _ = line([p["f"] for p in inside], [p["supply"] for p in inside], 0.0)
     return {"f_min": f_min, "bands": bands, "osc_supply": supply, "osc_supply_per_hz": per_hz}
 
 
+def fit_controls(vdd):
+    """The control voltages of every band's fit: the window's ends and centre."""
+    low, high = window(vdd)
+    return (low, middle(vdd), high)
+
+
+def oscillator_points_of(vdd):
+    """One point below the pin for F_MIN and every band at its fit controls."""
+    return [(0, 0.0)] + [(band, vc) for band in range(8) for vc in fit_controls(vdd)]
+
+
 def oscillator_block(env):
-    points = [(0, 0.0)] + [(band, vc) for band in range(8) for vc in WINDOW]
-    measured = oscillator_points(env, points)
+    measured = oscillator_points(env, oscillator_points_of(env["vdd"]))
     fit = fit_oscillator(measured)
-    top = [p["f"] for p in measured if p["band"] == 7 and p["vc"] == WINDOW[-1]][0]
+    top = [p["f"] for p in measured if p["band"] == 7 and p["vc"] == fit_controls(env["vdd"])[-1]][0]
     return measured, fit, top
 
 
@@ -79,13 +90,21 @@ PUMP_STATES = {"up": (1, 0, 0, 0), "down": (0, 1, 0, 0), "off": (0, 0, 0, 0), "p
 def pump_deck(env):
     states = {f"pump_{state}": {"upon": up, "dnon": down, "tie": tie, "slopeon": slope}
               for state, (up, down, tie, slope) in PUMP_STATES.items()}
-    return pump_sweep_deck(env, "adaslope pump currents", "{tie*vdd}", states, (WINDOW[0], WINDOW[-1], 0.01))
+    return pump_sweep_deck(env, "adaslope pump currents", "{tie*vdd}", states, pump_sweep(env["vdd"]))
+
+
+def pump_sweep(vdd):
+    """The pump's sweep over the window, from its bottom in whole steps."""
+    low, high = window(vdd)
+    steps = int((high - low) / PUMP_STEP + 1e-9)
+    return (low, round(low + steps * PUMP_STEP, 6), PUMP_STEP)
 
 
 def pump_block(env):
     """Currents into vc over the window for each switch state, as lines about PUMP_VC."""
     run(pump_deck(env), env["folder"], "pump")
-    points = int(round((WINDOW[-1] - WINDOW[0]) / 0.01)) + 1
+    low, high, step = pump_sweep(env["vdd"])
+    points = int(round((high - low) / step)) + 1
     result = {}
     for state in PUMP_STATES:
         data = table(env["folder"] / f"pump_{state}.data", ["v-sweep", "i(vvc)"], points)

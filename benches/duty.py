@@ -9,18 +9,20 @@ from spice import _FATAL, ROOT, SimulationError, bench, cpu_seconds, environment
 from measure.clock import after_first_crossing, cycle_duties, whole_cycles
 from measure.corrector import end_drift, trim_for, trim_steps
 from measure.settle import NotSettled, settling_time
+from measure.tails import log_spread, tail_count
 from measure.loopgain import response
 from measure.mismatch import devices, draw, lumped, merged_units, parameters, spread, unit_groups, with_offsets
-from measure.params import pump_current, pump_scale, read_package
+from measure.params import matching, pump_current, pump_scale, read_package
 from measure.search import (REFERENCE_HZ, WINDOW_CYCLES, band_tables, count_margin, search, slope_count, slope_steps,
                             target_count, trim_code, window_count)
 from measure.tuning import local_slope, next_control, ratio_extremes
 from measure.waveform import crossings
+from measure.window import window
 
 TARGETS = {4e9: 16, 7e9: 28}
 SEEDS = range(1, 31)
 SIGMA = 0.02
-WINDOW = (0.25, 0.45)
+BANDS = 8
 SEQUENCER = ROOT / "rtl" / "adaslope_sequencer.sv"
 TABLES = ROOT / "rtl" / "adaslope_tables.sv"
 PARAMS = ROOT / "model" / "params"
@@ -461,9 +463,10 @@ def count_search(env, bench_state, cases, bounds):
     for the ratios that ask for it, since a lower count fails the bound and steers the search alike.
     Each band that a search keeps then runs at the raised tap for the slope count and the trim.
     That run is not a tuning point: Kvco at lock is the secant of the two runs nearest the lock vc,
-    and a point the tuning did not choose moved that secant by up to 16% at ss.
+    and a point the tuning did not choose moved that secant by up to 16% at ss. Both taps are the
+    preset tie's own voltages from the model's parameter package at the run's conditions.
     """
-    tap = env["vdd"] / 2
+    tap = bounds["tap"]
     runs = {}
     for step in range(5):
         needed = {}
@@ -485,13 +488,20 @@ def count_search(env, bench_state, cases, bounds):
             runs[key] = result
     else:
         raise SimulationError("search: counts still missing after five rounds")
+    # the nominal circuit's end bands, for the seeds' spread against them
+    ends = [band for band in (0, BANDS - 1) if (0, band) not in runs]
+    if ends:
+        points = [(band, tap, {}, stop(slowest_count(bounds, band, list(TARGETS.values()))), env["vdd"] / 2) for band in ends]
+        for band, result in zip(ends, simulate(env, bench_state, points, "ends")):
+            runs[(0, band)] = result
+    bench_state["tap_runs"] = runs
     for index, case in enumerate(cases):
         for target, answer in case["search"].items():
             answer["margin"] = count_margin(answer["final"], answer["low"], answer["high"])
             answer["tap"] = (tap, runs[(index, answer["band"])])
 
     # the slope count at the raised tap, in every band that a search keeps
-    raised = tap + bounds["rise"]
+    raised = bounds["raised"]
     keys = sorted({(index, answer["band"]) for index, case in enumerate(cases)
                    for answer in case["search"].values() if answer["margin"] >= 0})
     points = [(band, raised, cases[index]["offsets"], stop(runs[(index, band)]["f"]), env["vdd"] / 2)
@@ -503,6 +513,32 @@ def count_search(env, bench_state, cases, bounds):
                 continue
             answer["slope"] = slope_count(answer["tap"][1]["f"], high[(index, answer["band"])]["f"], TARGETS[target])
             answer["trim"] = trim_code(bounds["steps"], np.floor(answer["slope"]))
+
+
+def print_tails(cases, runs, bounds):
+    """Log spread of the seeds' frequency at the preset tap in each end band, and the count of a seed three sigma out.
+
+    Only the seeds whose search counted the end band are in the spread, so it is taken on the seeds
+    nearest to needing that band. The three-sigma count of 4 GHz in band 0 is taken on the fast side
+    against band 0's high bound, and that of 7 GHz in band 7 on the slow side against its low bound.
+    """
+    for target, band, side in ((4e9, 0, "fast"), (7e9, 7, "slow")):
+        name = f"{target / 1e9:.0f}ghz"
+        nominal = runs.get((0, band))
+        seeds = [runs[(index, band)]["f"] for index in range(1, len(cases)) if (index, band) in runs]
+        print(f"tail_seeds_band{band} = {len(seeds)}")
+        if nominal is None or nominal["f"] <= 0 or len(seeds) < 3 or min(seeds) <= 0:
+            stopped = sum(1 for f in seeds if f <= 0) + int(nominal is not None and nominal["f"] <= 0)
+            print(f"tail_margin_{name} = not measured: band {band} was counted for {len(seeds)} seeds, "
+                  f"at least 3 are needed, and {stopped} counts read a stopped ring")
+            continue
+        mean, sigma, _ = log_spread(seeds, nominal["f"])
+        count = tail_count(window_count(nominal["f"], TARGETS[target]), mean, sigma, side)
+        row = bounds["rows"][band]
+        print(f"tail_log_mean_band{band} = {mean:.3f}")
+        print(f"tail_log_sigma_band{band} = {sigma:.3f}")
+        print(f"tail_count_{name} = {count:.2f}")
+        print(f"tail_margin_{name} = {row['high'] - count if side == 'fast' else count - row['low']:.2f}")
 
 
 def loop_values(params, entry, target):
@@ -526,7 +562,7 @@ def tune(env, bench_state, entries, name):
     An entry ends with the run nearest its target and a second run within SLOPE_SPAN of it for the
     local slope, or outside when the target lies beyond a window end that it has run.
     """
-    low, high = WINDOW
+    low, high = window(env["vdd"])
     for step in range(TUNE_STEPS):
         waiting = []
         for entry in entries:
@@ -634,12 +670,31 @@ def lock_entries(cases):
     return entries
 
 
+def conditions_package(env):
+    """Text and name of the model's parameter package at the run's corner, supply, temperature and passives."""
+    wanted = {"corner": env["corner"]}
+    for name in ("vdd", "temp", "rscale", "cscale"):
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value is None:
+            raise SimulationError(f"SIGNOFF_{name.upper()} is not set")
+        wanted[name] = value
+    paths = sorted(PARAMS.glob("*.sv")) + sorted((PARAMS / "crossings").glob("*.sv"))
+    packages = {path.relative_to(PARAMS).as_posix(): path.read_text() for path in paths}
+    try:
+        name = matching(packages, wanted)
+    except ValueError as error:
+        raise SimulationError(f"preset taps: {error}, see make params and make params-crossings") from error
+    return packages[name], name
+
+
 def main():
     env = environment(merge=False)
     tables = TABLES.read_text()
-    package = read_package((PARAMS / f"{env['corner']}.sv").read_text(), f"{env['corner']}.sv")
+    package = read_package(*conditions_package(env))
     bounds = {"target": target_count(SEQUENCER.read_text()), "rows": band_tables(tables), "steps": slope_steps(tables),
-              "rise": package["preset_high_v"] - package["preset_v"]}
+              "tap": package["preset_v"], "raised": package["preset_high_v"]}
+    print(f"preset_tap_v = {bounds['tap']:.4f}")
+    print(f"slope_tap_v = {bounds['raised']:.4f}")
     text = env["netlist"].read_text()
     units = devices(text)
     groups = unit_groups(text, LUMPED_CELLS)
@@ -777,6 +832,7 @@ def main():
             loop = response(loop_values(package, entry, target))
             loops.append(loop)
         every += [entry["duty"] for entry in locked] if SETTLED else []
+    print_tails(cases, bench_state["tap_runs"], bounds)
     print(f"seeds_unserved = {len(unserved)}")
     print(f"count_margin_min = {min(margins):.2f}")
     print(f"gain_ratio_min = {min(ratios):.3f}")

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.logic_output import figure, parse_run  # noqa: E402
 from measure.params import read_package  # noqa: E402
+from measure.window import window  # noqa: E402
 from measure.search import band_tables, search, slope_count, slope_steps, trim_code  # noqa: E402
 from spice import cpu_seconds  # noqa: E402
 
@@ -18,9 +19,10 @@ FREF = 250e6
 TARGET = 64
 
 # parameter files beside the corners': the passives-high crossing, the ff fit with every band
-# line 45 mV higher (a follower offset of 1.3 sigma), and tt with band 3's gain 20% short, which
-# opens a gap that only the neighbour step crosses
-OFFSET_V = 0.045
+# line 45 mV lower (a follower offset of 1.3 sigma), and tt with band 3's gain 20% short, which
+# opens a gap that only the neighbour step crosses. The offset lowers the lines because band 0 at
+# ff serves 4 GHz only from the fast side: 45 mV higher moved the search to band 1.
+OFFSET_V = -0.045
 SHORT_BAND = 3
 SHORT_SCALE = 0.8
 
@@ -143,6 +145,12 @@ def offset_case(params, rows):
     return [] if answer["passes"] else ["+expect_fail=1"]
 
 
+def searched_band(params, rows, ratio):
+    """The band that the search reaches on a parameter file's lines at a ratio."""
+    counts = {band: TARGET * tap_frequency(params, band) / (ratio * FREF) for band in range(8)}
+    return search(counts, TARGET, rows)["band"]
+
+
 def neighbour_period(params, rows):
     """A reference period at N = 28 whose final count falls under the short band's bound and
     whose next band passes, in the middle of the range that does so."""
@@ -223,8 +231,12 @@ def main():
     for name, corners, bound in CASES:
         for corner in corners:
             run = f"{name}_{corner}"
+            bottom, top = window(packages_read[corner]["vdd"])
+            limits = [f"+window_bottom={bottom:.6f}", f"+window_top={top:.6f}"]
+            if name == "lock_4ghz_ff":
+                limits.append(f"+expect_band={searched_band(packages_read[corner], rows, 16)}")
             figures, failures = simulate(
-                images[corner], [f"+case={name}", f"+bound={bound}"] + arguments.get(name, []), run, work
+                images[corner], [f"+case={name}", f"+bound={bound}"] + limits + arguments.get(name, []), run, work
             )
             if name in REPLAYED:
                 reference = 1e9 / period if name == "period_n28" else FREF

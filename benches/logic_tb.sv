@@ -28,6 +28,9 @@ module logic_tb;
 
   string case_name;
   int    bound;
+  real   window_bottom;
+  real   window_top;
+  int    expect_band;
   int    failures = 0;
 
   real  loop_period = 4.0;
@@ -269,7 +272,8 @@ module logic_tb;
     check(!status_lost(), "lock_lost set in a clean lock");
     figure("held_windows", windows);
     figure("vc_mv", vc * 1000.0);
-    check(vc > 0.25 && vc < 0.45, $sformatf("vc %0.4f V outside the 0.25 to 0.45 V window", vc));
+    check(vc > window_bottom && vc < window_top,
+          $sformatf("vc %0.4f V outside the %0.3f to %0.3f V window", vc, window_bottom, window_top));
     if (expect_band >= 0)
       check(band == expect_band, $sformatf("band %0d against %0d", band, expect_band));
   endtask
@@ -288,7 +292,8 @@ module logic_tb;
     if (!locked)
       return;
     figure("vc_mv", vc * 1000.0);
-    check(vc > 0.25 && vc < 0.45, $sformatf("vc %0.4f V outside the 0.25 to 0.45 V window", vc));
+    check(vc > window_bottom && vc < window_top,
+          $sformatf("vc %0.4f V outside the %0.3f to %0.3f V window", vc, window_bottom, window_top));
   endtask
 
   // the manual PUMP setting holds through the search and lock, and clearing it hands the trim back
@@ -552,7 +557,7 @@ module logic_tb;
     int moved;
 
     start(3, 4.0);
-    write_reg(BAND, 8'h85);
+    write_reg(BAND, 8'h84);
     write_reg(CTRL, 8'h09);
     await(PRESET_ON, 400, waited);
     check(waited >= 0, "open loop never reached PRESET");
@@ -560,18 +565,18 @@ module logic_tb;
     moved = 0;
     repeat (2000) begin
       @(negedge ref_ctrl);
-      if (preset !== 1'b1 || rstb !== 1'b0 || lock !== 1'b0 || band != 5 || status_band() != 5 || status_done())
+      if (preset !== 1'b1 || rstb !== 1'b0 || lock !== 1'b0 || band != 4 || status_band() != 4 || status_done())
         moved++;
     end
     figure("open_loop_moved_cycles", moved);
-    check(moved == 0, "open loop did not hold the preset and band 5");
+    check(moved == 0, "open loop did not hold the preset and band 4");
 
     // the override band keeps its range check and closes the loop
     write_reg(CTRL, 8'h01);
     cycle = 0;
     expect_lock("closed", 3, locked);
     if (locked)
-      check(band == 5, $sformatf("locked in band %0d, not the override", band));
+      check(band == 4, $sformatf("locked in band %0d, not the override", band));
   endtask
 
   task automatic override_case();
@@ -662,6 +667,13 @@ module logic_tb;
     if (!$value$plusargs("bound=%d", bound))
       bound = 20000;
 
+    // the control window at the parameter file's supply, which the bench computes
+    if (!$value$plusargs("window_bottom=%f", window_bottom) || !$value$plusargs("window_top=%f", window_top)) begin
+      window_bottom = 1.0;
+      window_top = 0.0;
+      check(1'b0, "no +window_bottom= or +window_top= given");
+    end
+
     // Icarus mismatches a case statement on a string, so the cases are an if chain
     // every parameter file's lock is held for 25 windows, five times the drift bound, and the
     // long hold is clean_lock's
@@ -669,7 +681,12 @@ module logic_tb;
     else if (case_name == "lock_n20")      lock_case(1, 25, -1);
     else if (case_name == "lock_n24")      lock_case(2, 25, -1);
     else if (case_name == "lock_n28")      lock_case(3, 25, -1);
-    else if (case_name == "lock_4ghz_ff")  lock_case(0, 25, 0);
+    else if (case_name == "lock_4ghz_ff") begin
+      if ($value$plusargs("expect_band=%d", expect_band))
+        lock_case(0, 25, expect_band);
+      else
+        check(1'b0, "no +expect_band= given");
+    end
     else if (case_name == "clean_lock")    lock_case(3, 1000, -1);
     else if (case_name == "period_n28")    period_case(3);
     else if (case_name == "offset_n16") begin
@@ -680,7 +697,7 @@ module logic_tb;
     end
     else if (case_name == "manual_trim")   manual_trim_case();
     else if (case_name == "above_top")     fail_case(3, 1.25, 7, 1'b1);
-    else if (case_name == "below_bottom")  fail_case(0, 10.0, 0, 1'b0);
+    else if (case_name == "below_bottom")  fail_case(0, 12.0, 0, 1'b0);
     else if (case_name == "ring_off") begin
       force fb_model = 1'b0;
       fail_case(3, 4.0, 7, 1'b0);

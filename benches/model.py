@@ -9,9 +9,9 @@ from measure.fit import curve_point
 from measure.loopgain import count_margins, lock_time, response
 from measure.params import pump_current, pump_scale
 from measure.search import band_tables, slope_count, slope_steps, trim_code, window_count
+from measure.window import BOTTOM, window
 
 FREF = 250e6
-WINDOW = (0.25, 0.45)
 RATIOS = {16: 0, 20: 1, 24: 2, 28: 3}
 TARGET_N = 28
 
@@ -99,11 +99,12 @@ def print_loop(params):
     controller takes from the band's slope count.
     """
     rows, steps = controller_tables()
+    low, high = window(params["vdd"])
     bandwidths, margins, outside = [], [], 0
     for band in range(8):
         for n in RATIOS:
             vc = lock_vc(params, band, n)
-            if not WINDOW[0] <= vc <= WINDOW[1]:
+            if not low <= vc <= high:
                 continue
             count = tap_count(params, band, n)
             name = f"band{band}_n{n}"
@@ -214,7 +215,7 @@ def print_jitter(env, params, details, band):
         import noise
     except ImportError as error:
         raise SimulationError(f"benches/noise.py cannot be imported ({error}), so rj_ps is not estimated") from error
-    points = [point for point in details["oscillator"] if point["band"] == band and point["vc"] >= WINDOW[0]]
+    points = [point for point in details["oscillator"] if point["band"] == band and point["vc"] >= BOTTOM]
     vc, gain = curve_point([p["vc"] for p in points], [p["f"] for p in points], TARGET_N * FREF)
     code = trim_code(controller_tables()[1], int(line_slope_count(params, band, TARGET_N)))
     loop = {**loop_values(params, band, TARGET_N, code), "vc_v": vc, "kvco_hz_per_v": gain,

@@ -8,15 +8,13 @@ import oscillator
 from spice import SimulationError, bench, cpu_seconds, environment, run
 
 from measure.drift import pin_drift, worst_drift
+from measure.window import BOTTOM, window
 
 COLD = -40
 HOT = 125
 PIN_VC = 0.35
-WINDOW = (0.25, 0.45)
 RATIOS = {16: 0, 20: 1, 24: 2, 28: 3}
 
-# the band fit takes the three window points of every band and one point below the pin for F_MIN
-POINTS = [(0, 0.0)] + [(band, vc) for band in range(8) for vc in blocks.WINDOW]
 
 KICK = ".ic v(xvco.ring1)={0.1*vdd} v(xvco.ring2)={0.9*vdd}"
 KICK_SWAPPED = ".ic v(xvco.ring1)={0.9*vdd} v(xvco.ring2)={0.1*vdd}"
@@ -71,9 +69,10 @@ def tuning(env, temperature):
     side and gives the same settled frequency. A point that fails twice fails the bench.
     """
     name = "oscillator"
+    points = blocks.oscillator_points_of(env["vdd"])
     local = temperature_env(env, temperature, f"temp{temperature}")
     error = None
-    deck = point_deck(local, POINTS, f"adaslope oscillator at {temperature} C", KICK)
+    deck = point_deck(local, points, f"adaslope oscillator at {temperature} C", KICK)
     try:
         run(deck, local["folder"], name)
     except SimulationError as failure:
@@ -81,7 +80,7 @@ def tuning(env, temperature):
     check_temperature(local, name)
 
     measured, failed = [], []
-    for index, (band, vc) in enumerate(POINTS):
+    for index, (band, vc) in enumerate(points):
         try:
             measured.append(blocks.oscillator_point(local, index, band, vc))
         except (SimulationError, OSError, ValueError):
@@ -91,17 +90,17 @@ def tuning(env, temperature):
         raise SimulationError(f"{error}, and no point can be named as the failed one")
 
     for index in failed:
-        band, vc = POINTS[index]
+        band, vc = points[index]
         again = temperature_env(env, temperature, f"temp{temperature}_point{index}")
-        run(point_deck(again, [POINTS[index]], f"adaslope oscillator point {index} at {temperature} C",
+        run(point_deck(again, [points[index]], f"adaslope oscillator point {index} at {temperature} C",
                        KICK_SWAPPED), again["folder"], name)
         check_temperature(again, name)
         measured[index] = blocks.oscillator_point(again, 0, band, vc)
-    return measured, [POINTS[index] for index in failed]
+    return measured, [points[index] for index in failed]
 
 
 def band_points(measured, band):
-    inside = [point for point in measured if point["band"] == band and point["vc"] >= blocks.WINDOW[0]]
+    inside = [point for point in measured if point["band"] == band and point["vc"] >= BOTTOM]
     return [point["vc"] for point in inside], [point["f"] for point in inside]
 
 
@@ -130,7 +129,7 @@ def fits(env, cold, hot):
         print(f"f_min_{label}_ghz = {fit['f_min'] / 1e9:.4f}")
 
     # the divider counts at the fastest top of either temperature
-    top = max(p["f"] for p in cold + hot if p["band"] == 7 and p["vc"] == blocks.WINDOW[-1])
+    top = max(p["f"] for p in cold + hot if p["band"] == 7 and p["vc"] == blocks.fit_controls(env["vdd"])[-1])
     pump = blocks.pump_block(env)
     pfd = blocks.pfd_block(env)
     lf = blocks.filter_block(env)
@@ -165,7 +164,8 @@ def print_case(env, cold, hot):
             print(f"temperature case N = {n}: {assertion}")
         lost = int(bool(result["assertions"]) or result["lock_lost"] != 0 or result["lock_drops"] != 0
                    or result["lock_end"] != 1)
-        margin = min(result["vc_low_v"] - WINDOW[0], WINDOW[1] - result["vc_high_v"])
+        low, high = window(env["vdd"])
+        margin = min(result["vc_low_v"] - low, high - result["vc_high_v"])
         cases[n] = {"lost": lost, "margin": margin, "start": result["vc_start_v"], "end": result["vc_end_v"],
                     "band": int(result["band_start"])}
         if result["band_end"] != result["band_start"]:

@@ -1,21 +1,21 @@
 from spice import SimulationError, bench, controls, cpu_seconds, environment, preamble, run
 
 from measure.bias import cell_devices, least, margins, printed_values
+from measure.window import window
 
 # every device whose current is copied, and the trim bit that turns a segment on
-SOURCES = ["nsource", "nsourcehalf", "nsourcebit0", "nsourcebit1", "nsourcebit2"]
-SINKS = ["nsink", "nsinkhalf", "nsinkbit0", "nsinkbit1", "nsinkbit2"]
+SOURCES = ["nsource", "nsourcebit0", "nsourcebit1", "nsourcebit2"]
+SINKS = ["nsink", "nsinkbit0", "nsinkbit1", "nsinkbit2"]
 COPIED = ["npass", "ncopy", "nref", "nfeed", "npbias", "ncopyn", "nnbias"] + SOURCES + SINKS
 UNIT_BITS = {f"{side}bit{bit}": bit for side in ("nsource", "nsink") for bit in range(3)}
 
 # the source and sink segments with their switches, each judged at the end of the window where it has least room
-OUTPUTS = {**{name: 0.45 for name in SOURCES}, "nupon": 0.45, **{name: 0.25 for name in SINKS}, "ndnon": 0.25}
+OUTPUTS = {**{name: "top" for name in SOURCES}, "nupon": "top", **{name: "bottom" for name in SINKS}, "ndnon": "bottom"}
 
 # the deck names every port's net as the port, and vss is ground
 PORTS = {"up", "upb", "dn", "dnb", "preset", "slope", "trim0", "trim1", "trim2", "vc", "vdd"}
 
 CODES = (0, 4, 7)
-WINDOW = (0.25, 0.45)
 SUPPLY_CASE = (4, 0.35)
 
 
@@ -45,7 +45,7 @@ def operating_point(env, devices, code, vc, steering=True):
     lines = deck(env, code, vc, steering)
     lines += [f"print {vector}" for vector in vectors + ["i(vsupply)"]]
     lines += [".endc", ".end", ""]
-    name = f"bias_code{code}_vc{round(vc * 100)}" + ("" if steering else "_off")
+    name = f"bias_code{code}_vc{round(vc * 1000)}" + ("" if steering else "_off")
     values = printed_values(run("\n".join(lines), env["folder"], name))
     missing = [vector for vector in vectors + ["i(vsupply)"] if vector.lower() not in values]
     if missing:
@@ -73,10 +73,11 @@ def main():
         raise SimulationError(f"chargepump has no device {', '.join(absent)}")
 
     overdrive, copy_headroom, output_headroom = {}, {}, {}
+    ends = dict(zip(("bottom", "top"), window(env["vdd"])))
     for code in CODES:
-        for vc in WINDOW:
+        for vc in ends.values():
             point = operating_point(env, devices, code, vc)
-            case = f"code{code}_vc{round(vc * 100)}"
+            case = f"code{code}_vc{round(vc * 1000)}"
             for name in COPIED:
                 if name in UNIT_BITS and not code >> UNIT_BITS[name] & 1:
                     continue
@@ -91,7 +92,7 @@ def main():
                     continue
                 values = point["devices"][name]
                 print(f"{name}_{case}_headroom_v = {values['headroom']:.4f}")
-                if vc == end:
+                if vc == ends[end]:
                     output_headroom[f"{name}_{case}"] = values["headroom"]
 
     supply = operating_point(env, devices, *SUPPLY_CASE, steering=False)["supply"]

@@ -7,9 +7,7 @@ from oscillator import VCO, bits, circuit, frequencies
 
 from measure.headroom import device, expand, headroom, least, printed
 from measure.tuning import overlaps_pct, zero_intercept
-
-BOTTOM = 0.25
-TOP = 0.45
+from measure.window import window
 
 # headroom devices, by path in the headroom decks, with the band bit that a device needs to carry
 # current (None for always on); a pattern that matches no device fails the bench
@@ -22,8 +20,8 @@ OSCILLATOR_DEVICES = [
     ("xvco.xvi.nr2_*", None),
     ("xvco.xvi.nr2b0", 0),
     ("xvco.xvi.nr2b1", 1),
-    ("xvco.xvi.nr2b2", 2),
-    ("xvco.xvi.nzd", None),
+    ("xvco.xvi.nr2b2_*", 2),
+    ("xvco.xvi.nzd_*", None),
     ("xvco.xvi.nmin", None),
     ("xvco.xvi.npm", None),
     ("xvco.xvi.npmc", None),
@@ -58,9 +56,9 @@ SOLUTION_FAILED = re.compile(r"solution failed|\bnan\b", re.IGNORECASE)
 RING_OFF = VCO.replace(" out vdd ", " out ringsupply ", 1)
 
 
-def oscillator_deck(env, guide=None):
-    """The oscillator with its real loads and its ring unpowered, vc held by the bench at the top of the window."""
-    lines = [preamble(env, "adaslope oscillator headroom"), f".param vctl={TOP} code0=0 code1=0 code2=0"]
+def oscillator_deck(env, vc, guide=None):
+    """The oscillator with its real loads and its ring unpowered, vc held by the bench."""
+    lines = [preamble(env, "adaslope oscillator headroom"), f".param vctl={vc} code0=0 code1=0 code2=0"]
     lines += [RING_OFF if line == VCO else line for line in circuit()] + ["vring ringsupply 0 0"]
     lines += lines_of(".nodeset", guide) if guide else []
     return lines + [".options rshunt=1e9", "", ".control"]
@@ -69,7 +67,7 @@ def oscillator_deck(env, guide=None):
 def pump_deck(env):
     """The pump at its top trim, its inputs driven like the PFD's outputs, vc held as the filter holds it."""
     trim = bits(PUMP_TOP_TRIM)
-    lines = [preamble(env, "adaslope pump headroom"), f".param upon=0 dnon=0 vctl={TOP}", "vsupply vdd 0 {vdd}"]
+    lines = [preamble(env, "adaslope pump headroom"), f".param upon=0 dnon=0 vctl={window(env['vdd'])[1]}", "vsupply vdd 0 {vdd}"]
     lines += controls([
         ("up", "{upon*vdd}"), ("upb", "{(1-upon)*vdd}"),
         ("dn", "{dnon*vdd}"), ("dnb", "{(1-dnon)*vdd}"),
@@ -137,9 +135,9 @@ def point_values(env, name, lines, names):
     return values
 
 
-def band_points(env, name, bands, names, guide=None):
+def band_points(env, name, vc, bands, names, guide=None):
     """Printed values and node voltages of each band whose operating point solves, in one deck."""
-    lines = oscillator_deck(env, guide)
+    lines = oscillator_deck(env, vc, guide)
     for band in bands:
         code = bits(band)
         lines += [f"echo {MARK} {band}", *[f"alterparam code{bit}={code[bit]}" for bit in range(3)], "reset", "op"]
@@ -180,8 +178,8 @@ def band_points(env, name, bands, names, guide=None):
     return solved, failed
 
 
-def oscillator_headroom(env, text):
-    """Headroom of every listed oscillator device in each band at vc = TOP, and the bands run again.
+def oscillator_headroom(env, text, end, vc):
+    """Headroom of every listed oscillator device in each band at one end of the window, and the bands run again.
 
     At ff and when slow and cold the operating point of some bands is not found from scratch
     (gmin and source stepping fail, which costs about 20 s of CPU each). Such a band is run again
@@ -199,23 +197,25 @@ def oscillator_headroom(env, text):
         code = bits(band)
         judged[band] = {path: terminal for path, terminal in every.items() if gates[path] is None or code[gates[path]]}
         names[band] = wanted(judged[band])
-    solved, failed = band_points(env, "headroom_oscillator", range(8), names)
+    name = f"headroom_oscillator_{end}"
+    solved, failed = band_points(env, name, vc, range(8), names)
     if not solved:
-        raise SimulationError("headroom_oscillator: no band's operating point solves")
+        raise SimulationError(f"{name}: no band's operating point solves")
     for band in failed:
         nearest = min(solved, key=lambda other: abs(other - band))
-        again, _ = band_points(env, f"headroom_oscillator{band}", [band], names, solved[nearest][1])
+        again, _ = band_points(env, f"{name}{band}", vc, [band], names, solved[nearest][1])
         if band not in again:
-            raise SimulationError(f"headroom_oscillator: band {band} does not solve from band {nearest}'s operating point")
+            raise SimulationError(f"{name}: band {band} does not solve from band {nearest}'s operating point")
         solved[band] = again[band]
     margin = [margins(judged[band], solved[band][0]) for band in range(8)]
     return margin, failed
 
 
 def pump_headroom(env, text):
-    """Headroom of the source with the up switch on at TOP and of the sink with the down switch on at BOTTOM."""
+    """Headroom of the source with the up switch on at the window's top and of the sink with the down switch on at its bottom."""
     instances = [PUMP]
-    cases = [("up", TOP, PUMP_SOURCE), ("down", BOTTOM, PUMP_SINK)]
+    bottom, top = window(env["vdd"])
+    cases = [("up", top, PUMP_SOURCE), ("down", bottom, PUMP_SINK)]
     lines, names, judged, switches = pump_deck(env), [], [], []
     for index, (direction, vc, patterns) in enumerate(cases):
         try:
@@ -240,30 +240,35 @@ def pump_headroom(env, text):
 
 def print_headroom(env):
     text = env["netlist"].read_text() + (ROOT / "circuits" / "adaslope_core.sp").read_text()
-    bands, guided = oscillator_headroom(env, text)
+    worst, oscillator, guided = {}, {}, 0
+    for end, vc in zip(("bottom", "top"), window(env["vdd"])):
+        bands, again = oscillator_headroom(env, text, end, vc)
+        guided += len(again)
+        for band, values in enumerate(bands):
+            path, value = least(values)
+            print(f"headroom_band{band}_{end}_mv = {1e3 * value:.1f}")
+            worst[f"{path} in band {band} at the window's {end}"] = value
+            oscillator[(band, end)] = value
     pump = pump_headroom(env, text)
-    print(f"headroom_bands_guided = {len(guided)}")
+    print(f"headroom_bands_guided = {guided}")
 
-    worst = {}
-    for band, values in enumerate(bands):
-        path, value = least(values)
-        print(f"headroom_band{band}_mv = {1e3 * value:.1f}")
-        worst[f"{path} in band {band}"] = value
     for direction, name in (("up", "source"), ("down", "sink")):
         path, value = least(pump[direction]["margins"])
         print(f"headroom_{name}_mv = {1e3 * value:.1f}")
         print(f"switch_{direction}_drop_mv = {1e3 * pump[direction]['switch_drop']:.1f}")
         worst[f"{path} at trim {PUMP_TOP_TRIM}"] = value
     where, value = least(worst)
-    oscillator = [least(values)[1] for values in bands]
-    print(f"headroom_band = {min(range(8), key=lambda band: oscillator[band])}")
+    print(f"headroom_band = {min(oscillator, key=oscillator.get)[0]}")
     print(f"headroom_min_mv = {1e3 * value:.1f}")
     print(f"headroom binds at {where}")
 
 
 def main():
     env = environment()
-    points = [(band, vc) for band in range(8) for vc in (BOTTOM, TOP)]
+    low, high = window(env["vdd"])
+    print(f"window_bottom_v = {low:.4f}")
+    print(f"window_top_v = {high:.4f}")
+    points = [(band, vc) for band in range(8) for vc in (low, high)]
     values = frequencies(env, points, "vco")
     bottom = [values[2 * band] for band in range(8)]
     top = [values[2 * band + 1] for band in range(8)]
@@ -272,7 +277,7 @@ def main():
         print(f"f_band{band}_bottom_ghz = {bottom[band] / 1e9:.4f}")
         print(f"f_band{band}_top_ghz = {top[band] / 1e9:.4f}")
         if top[band] > bottom[band]:
-            print(f"v0_band{band}_v = {zero_intercept(BOTTOM, bottom[band], TOP, top[band]):.4f}")
+            print(f"v0_band{band}_v = {zero_intercept(low, bottom[band], high, top[band]):.4f}")
     print(f"f_bottom_ghz = {min(bottom) / 1e9:.4f}")
     print(f"f_top_ghz = {max(top) / 1e9:.4f}")
     print(f"overlap_min_pct = {min(overlaps_pct(bottom, top)):.2f}")

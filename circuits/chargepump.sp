@@ -20,7 +20,7 @@ ccomp pgate vdd {10f*cscale} ; dominant pole of the reference loop, no overshoot
 * rrefhigh lifts the pass drain to vdd/2, close to the drain of ncopy, to keep the copy ratio flat over corners
 Npass passdrain pgate vdd vdd pmos_slvt l=80n nfin=2 ; about 6 uA at 0.12 V or more of overdrive, slvt keeps pgate near v(mirror) for a low amplifier offset
 rrefhigh passdrain sense {29.2k*rscale}
-rreflow sense vss {29.2k*rscale} ; vdd/4 across it sets 6.0 uA, and 60 uA at code 4 through the 1:4, 1:1 and 1:2.5 mirrors
+rreflow sense vss {29.2k*rscale} ; vdd/4 across it sets 6.0 uA, and 62.4 uA at code 4 through the 1:4, 1:1 and 1:2.6 mirrors
 Ncopy nref pgate vdd vdd pmos_slvt l=80n nfin=2 ; copies npass 1:1
 Nref nref nref vss vss nmos_slvt l=400n nfin=5 ; 1.2 uA per fin like nfeed, 400n for 0.11 V of overdrive at that density, slvt leaves ncopy its headroom
 
@@ -39,18 +39,18 @@ Ntriminvn2 trimb2 trim2 vss vss nmos_rvt l=20n nfin=2 ; static input
 * the replica switches give ncopyn and nnbias the drains of nsource and nsink at vc = v(nbias), where up and down then match
 Npbias pbias pbias vdd vdd pmos_slvt l=30n nfin=5 ; master of the source segments, 4.8 uA per fin, 30n as the segments
 Ncopyn preplica pbias vdd vdd pmos_slvt l=30n nfin=5 ; same as npbias, hands the fixed current to the nmos side
-Npreplica nbias vss preplica vdd pmos_slvt l=20n nfin=30 ; 0.4 of nupon at 0.4 of its code 4 current
+Npreplica nbias vss preplica vdd pmos_slvt l=20n nfin=38 ; 0.38 of nupon at 0.38 of its code 4 current
 Nnbias nreplica nbias vss vss nmos_slvt l=70n nfin=5 ; master of the sink segments, 4.8 uA per fin for 0.1 V of overdrive cold
-Nnreplica nbias vdd nreplica vss nmos_slvt l=20n nfin=18 ; 0.4 of ndnon at 0.4 of its code 4 current
+Nnreplica nbias vdd nreplica vss nmos_slvt l=20n nfin=23 ; 0.38 of ndnon at 0.38 of its code 4 current
 
 * source segments
 * the trim switches each segment at its gate, so every segment runs at the master's current density at every code.
-* one fin is 8% of the reset current, and the odd 4% of every code comes from one longer fin
-Nsource psource pbias vdd vdd pmos_slvt l=30n nfin=8 ; 64%, 30n is the shortest channel with 0.1 V of overdrive at ff at 4.8 uA per fin (28n gave 0.097 V in the half segment)
-Nsourcehalf psource pbias vdd vdd pmos_slvt l=76n nfin=1 ; 4%, 0.47 to 0.49 of the current of a 30n fin over corners, and 0.1 V of overdrive at ff
-Nsourcebit0 psource sourcegate0 vdd vdd pmos_slvt l=30n nfin=1 ; 8% step
-Nsourcebit1 psource sourcegate1 vdd vdd pmos_slvt l=30n nfin=2 ; 16% step
-Nsourcebit2 psource sourcegate2 vdd vdd pmos_slvt l=30n nfin=4 ; 32% step
+* one fin is 1/13 of the reset current. Every segment has the main one's length, because a longer
+* half-current fin needed 20 mV more drain voltage at 125 C than a 30n fin and set the window's top
+Nsource psource pbias vdd vdd pmos_slvt l=30n nfin=9 ; 69%, 30n is the shortest channel with 0.1 V of overdrive at ff at 4.8 uA per fin
+Nsourcebit0 psource sourcegate0 vdd vdd pmos_slvt l=30n nfin=1 ; 7.7% step
+Nsourcebit1 psource sourcegate1 vdd vdd pmos_slvt l=30n nfin=2 ; 15.4% step
+Nsourcebit2 psource sourcegate2 vdd vdd pmos_slvt l=30n nfin=4 ; 30.8% step
 Nupgate0 sourcegate0 trimb0 pbias vdd pmos_lvt l=20n nfin=2 ; pmos so that the pump hold's vdd on pbias also reaches the segment
 Nupgate1 sourcegate1 trimb1 pbias vdd pmos_lvt l=20n nfin=2 ; as nupgate0
 Nupgate2 sourcegate2 trimb2 pbias vdd pmos_lvt l=20n nfin=2 ; as nupgate0
@@ -59,11 +59,10 @@ Nupgateoff1 sourcegate1 trim1 vdd vdd pmos_rvt l=20n nfin=2 ; static
 Nupgateoff2 sourcegate2 trim2 vdd vdd pmos_rvt l=20n nfin=2 ; static
 
 * sink segments
-Nsink nsink nbias vss vss nmos_slvt l=70n nfin=8 ; 64%, 70n is the shortest channel with 0.1 V of overdrive cold at 4.8 uA per fin
-Nsinkhalf nsink nbias vss vss nmos_slvt l=160n nfin=1 ; 4%, 0.50 to 0.52 of the current of a 70n fin over corners
-Nsinkbit0 nsink sinkgate0 vss vss nmos_slvt l=70n nfin=1 ; 8% step
-Nsinkbit1 nsink sinkgate1 vss vss nmos_slvt l=70n nfin=2 ; 16% step
-Nsinkbit2 nsink sinkgate2 vss vss nmos_slvt l=70n nfin=4 ; 32% step
+Nsink nsink nbias vss vss nmos_slvt l=70n nfin=9 ; 69%, 70n is the shortest channel with 0.1 V of overdrive cold at 4.8 uA per fin
+Nsinkbit0 nsink sinkgate0 vss vss nmos_slvt l=70n nfin=1 ; 7.7% step
+Nsinkbit1 nsink sinkgate1 vss vss nmos_slvt l=70n nfin=2 ; 15.4% step
+Nsinkbit2 nsink sinkgate2 vss vss nmos_slvt l=70n nfin=4 ; 30.8% step
 Ndngate0 sinkgate0 trim0 nbias vss nmos_lvt l=20n nfin=2 ; nmos so that the pump hold's vss on nbias also reaches the segment
 Ndngate1 sinkgate1 trim1 nbias vss nmos_lvt l=20n nfin=2 ; as ndngate0
 Ndngate2 sinkgate2 trim2 nbias vss nmos_lvt l=20n nfin=2 ; as ndngate0
@@ -72,10 +71,10 @@ Ndngateoff1 sinkgate1 trimb1 vss vss nmos_rvt l=20n nfin=2 ; static
 Ndngateoff2 sinkgate2 trimb2 vss vss nmos_rvt l=20n nfin=2 ; static
 
 * steering
-Nupon vc upb psource vdd pmos_slvt l=20n nfin=75 ; 11 mV drop at code 7 and ss, slvt because the source needs all but that of the 0.215 V left at vc = 0.45 V
-Nupoff dump up psource vdd pmos_slvt l=20n nfin=75 ; matches nupon
-Ndnon vc dn nsink vss nmos_slvt l=20n nfin=45 ; 13 mV drop at code 7 and ss, for the sink's room at vc = 0.25 V
-Ndnoff dump dnb nsink vss nmos_slvt l=20n nfin=45 ; matches ndnon
+Nupon vc upb psource vdd pmos_slvt l=20n nfin=100 ; 15 mV drop at code 7 with resistors 20% low at ss, where every millivolt of it comes off the window's top
+Nupoff dump up psource vdd pmos_slvt l=20n nfin=100 ; matches nupon
+Ndnon vc dn nsink vss nmos_slvt l=20n nfin=60 ; 12 mV drop at code 7 with resistors 20% low at ss, for the sink's room at the window's bottom
+Ndnoff dump dnb nsink vss nmos_slvt l=20n nfin=60 ; matches ndnon
 
 * dump node at mid-supply
 rdumphigh vdd dump {5k*rscale} ; 2.5 kohm Thevenin keeps dump near mid-supply with only one side steered into it
@@ -91,14 +90,14 @@ rpresethigh presethigh vc {250*rscale} ; with the switches, 240 ohm or less seen
 rpresetlow vc presetlow {250*rscale}
 
 * slope tap
-* a third leg to vdd lifts the tie by about 60 mV for the controller's second count; its switch
+* a third leg to vdd lifts the tie by about 45 mV for the controller's second count; its switch
 * carries the same share of the leg as npresethigh does of its own, so the step tracks the divider
 Nslopenandp1 slopegate preset vdd vdd pmos_rvt l=20n nfin=2 ; static input
 Nslopenandp2 slopegate slope vdd vdd pmos_rvt l=20n nfin=2 ; static input
 Nslopenandn1 slopegate preset slopestack vss nmos_rvt l=20n nfin=2 ; static input
 Nslopenandn2 slopestack slope vss vss nmos_rvt l=20n nfin=2 ; static input
-Nslopehigh slopehigh slopegate vdd vdd pmos_rvt l=40n nfin=58 ; 140 fins scaled by 250/604
-rslopehigh slopehigh vc {604*rscale} ; 250/604 of the high leg's conductance lifts the tap to 0.586 vdd
+Nslopehigh slopehigh slopegate vdd vdd pmos_rvt l=40n nfin=42 ; 140 fins scaled by 250/836
+rslopehigh slopehigh vc {836*rscale} ; 250/836 of the high leg's conductance lifts the tap to 0.565 vdd, inside the window's top at 0.665 V
 
 * pump hold
 * the pfd keeps steering while preset ties vc, and 60 uA through the tie moved vc by 11 mV at ss,

@@ -30,63 +30,68 @@ Cc g1 vdd {1.6p*cscale} ; dominant pole, scaled with the pair's gm and the sourc
 Npoff g1 en vdd vdd pmos_rvt l=20n nfin=16 ; turns the converter off with en low
 
 * vc/r1 source and its copy
-Rps vdd ps {4.125*rscale} ; 30 mV at full current lowers the noise of the source
-Nps1 s g1 ps vdd pmos_lvt l=20n nfin=54 ; 7.2 mA with 0.25 V of headroom at vc = 0.45 V, a current set by the converter's noise budget at vc
-Nps2 s g1 ps vdd pmos_lvt l=20n nfin=54
-Nps3 s g1 ps vdd pmos_lvt l=20n nfin=54
-Nps4 s g1 ps vdd pmos_lvt l=20n nfin=54
-Nps5 s g1 ps vdd pmos_lvt l=20n nfin=54
-Nps6 s g1 ps vdd pmos_lvt l=20n nfin=54
-Nps7 s g1 ps vdd pmos_lvt l=20n nfin=54
-Nps8 s g1 ps vdd pmos_lvt l=20n nfin=54
-Nps9 s g1 ps vdd pmos_lvt l=20n nfin=54
-Nps10 s g1 ps vdd pmos_lvt l=20n nfin=54
-Nps11 s g1 ps vdd pmos_lvt l=20n nfin=54
-Nps12 s g1 ps vdd pmos_lvt l=20n nfin=54
-Nps13 s g1 ps vdd pmos_lvt l=20n nfin=54
-Nps14 s g1 ps vdd pmos_lvt l=20n nfin=54
-Nps15 s g1 ps vdd pmos_lvt l=20n nfin=54
-Nps16 s g1 ps vdd pmos_lvt l=20n nfin=54
-Rpc vdd pc {4.125*rscale}
-Npc1 vn g1 pc vdd pmos_lvt l=20n nfin=54 ; the copy's ratio to the source sets the ring current with no calibration inside a band, and one device a side moved it by 31 to 35% for 20 mV, so both are sixteen units
-Npc2 vn g1 pc vdd pmos_lvt l=20n nfin=54
-Npc3 vn g1 pc vdd pmos_lvt l=20n nfin=54
-Npc4 vn g1 pc vdd pmos_lvt l=20n nfin=54
-Npc5 vn g1 pc vdd pmos_lvt l=20n nfin=54
-Npc6 vn g1 pc vdd pmos_lvt l=20n nfin=54
-Npc7 vn g1 pc vdd pmos_lvt l=20n nfin=54
-Npc8 vn g1 pc vdd pmos_lvt l=20n nfin=54
-Npc9 vn g1 pc vdd pmos_lvt l=20n nfin=54
-Npc10 vn g1 pc vdd pmos_lvt l=20n nfin=54
-Npc11 vn g1 pc vdd pmos_lvt l=20n nfin=54
-Npc12 vn g1 pc vdd pmos_lvt l=20n nfin=54
-Npc13 vn g1 pc vdd pmos_lvt l=20n nfin=54
-Npc14 vn g1 pc vdd pmos_lvt l=20n nfin=54
-Npc15 vn g1 pc vdd pmos_lvt l=20n nfin=54
-Npc16 vn g1 pc vdd pmos_lvt l=20n nfin=54
+Rps vdd ps {3.3*rscale} ; 30 mV at full current lowers the noise of the source
+Nps1 s g1 ps vdd pmos_lvt l=20n nfin=68 ; 7.7 mA in the top band at the window's top at ff, and its headroom at ss
+Nps2 s g1 ps vdd pmos_lvt l=20n nfin=68
+Nps3 s g1 ps vdd pmos_lvt l=20n nfin=68
+Nps4 s g1 ps vdd pmos_lvt l=20n nfin=68
+Nps5 s g1 ps vdd pmos_lvt l=20n nfin=68
+Nps6 s g1 ps vdd pmos_lvt l=20n nfin=68
+Nps7 s g1 ps vdd pmos_lvt l=20n nfin=68
+Nps8 s g1 ps vdd pmos_lvt l=20n nfin=68
+Nps9 s g1 ps vdd pmos_lvt l=20n nfin=68
+Nps10 s g1 ps vdd pmos_lvt l=20n nfin=68
+Nps11 s g1 ps vdd pmos_lvt l=20n nfin=68
+Nps12 s g1 ps vdd pmos_lvt l=20n nfin=68
+Nps13 s g1 ps vdd pmos_lvt l=20n nfin=68
+Nps14 s g1 ps vdd pmos_lvt l=20n nfin=68
+Nps15 s g1 ps vdd pmos_lvt l=20n nfin=68
+Nps16 s g1 ps vdd pmos_lvt l=20n nfin=68
+Rpc vdd pc {3.3*rscale}
+Npc1 vn g1 pc vdd pmos_lvt l=20n nfin=68 ; the copy's ratio to the source sets the ring current with no calibration inside a band, and one device a side moved it by 31 to 35% for 20 mV, so both are sixteen units
+Npc2 vn g1 pc vdd pmos_lvt l=20n nfin=68
+Npc3 vn g1 pc vdd pmos_lvt l=20n nfin=68
+Npc4 vn g1 pc vdd pmos_lvt l=20n nfin=68
+Npc5 vn g1 pc vdd pmos_lvt l=20n nfin=68
+Npc6 vn g1 pc vdd pmos_lvt l=20n nfin=68
+Npc7 vn g1 pc vdd pmos_lvt l=20n nfin=68
+Npc8 vn g1 pc vdd pmos_lvt l=20n nfin=68
+Npc9 vn g1 pc vdd pmos_lvt l=20n nfin=68
+Npc10 vn g1 pc vdd pmos_lvt l=20n nfin=68
+Npc11 vn g1 pc vdd pmos_lvt l=20n nfin=68
+Npc12 vn g1 pc vdd pmos_lvt l=20n nfin=68
+Npc13 vn g1 pc vdd pmos_lvt l=20n nfin=68
+Npc14 vn g1 pc vdd pmos_lvt l=20n nfin=68
+Npc15 vn g1 pc vdd pmos_lvt l=20n nfin=68
+Npc16 vn g1 pc vdd pmos_lvt l=20n nfin=68
 
 * r1, selected by band
-R1 s r1 {178.75*rscale} ; base line, band 0, low so that the converter's currents meet its noise budget
-R1b0 s r1b0 {625*rscale} ; adds 2/7 of the base conductance
-R1b1 s r1b1 {312.5*rscale} ; adds 4/7
-R1b2 s r1b2 {156.25*rscale} ; adds 8/7
-Nsw r1 en vss vss nmos_rvt l=20n nfin=448 ; every branch has the same switch-to-resistor ratio so the lines stay scaled copies
-Nswb0 r1b0 band0 vss vss nmos_rvt l=20n nfin=128
-Nswb1 r1b1 band1 vss vss nmos_rvt l=20n nfin=256
-Nswb2 r1b2 band2 vss vss nmos_rvt l=20n nfin=512
+* the legs add 0.45, 1.10 and 2.70 times the base conductance, so that no step between neighbouring
+* bands exceeds 1.45, the least ratio of a band's count bounds, and band 7 carries 5.25 times band 0
+R1 s r1 {250.25*rscale} ; base line, band 0
+R1b0 s r1b0 {556.1*rscale} ; adds 0.45 of the base conductance
+R1b1 s r1b1 {227*rscale} ; adds 1.10
+R1b2 s r1b2 {92.65*rscale} ; adds 2.70
+Nsw r1 en vss vss nmos_rvt l=20n nfin=320 ; every branch has the same switch-to-resistor ratio so the lines stay scaled copies
+Nswb0 r1b0 band0 vss vss nmos_rvt l=20n nfin=144
+Nswb1 r1b1 band1 vss vss nmos_rvt l=20n nfin=353
+Nswb2 r1b2 band2 vss vss nmos_rvt l=20n nfin=864
 
 * i_r2, scaled with r1 so every band passes through the pin
 Nqa vn en q vss nmos_rvt l=20n nfin=64 ; series switches, sized for under 20 mV drop
-Nr2_1 q vbf vss vss nmos_rvt l=20n nfin=28 ; fourteen times the bias diode, about 0.5 mA with r1 at an eighth, puts the pin at vc = 0.1 V, in four units because it moves the pin by 24 mV for 20 mV of offset
-Nr2_2 q vbf vss vss nmos_rvt l=20n nfin=28
-Nr2_3 q vbf vss vss nmos_rvt l=20n nfin=28
-Nr2_4 q vbf vss vss nmos_rvt l=20n nfin=28
+Nr2_1 q vbf vss vss nmos_rvt l=20n nfin=20 ; ten times the bias diode puts the pin at vc = 0.1 V with the base r1, in four units because it moves the pin by 24 mV for 20 mV of offset
+Nr2_2 q vbf vss vss nmos_rvt l=20n nfin=20
+Nr2_3 q vbf vss vss nmos_rvt l=20n nfin=20
+Nr2_4 q vbf vss vss nmos_rvt l=20n nfin=20
 Nqb0 vn band0 qb0 vss nmos_rvt l=20n nfin=32
-Nr2b0 qb0 vzf vss vss nmos_rvt l=20n nfin=32 ; 2/7 of the base
-Nqb1 vn band1 qb1 vss nmos_rvt l=20n nfin=48
-Nr2b1 qb1 vzf vss vss nmos_rvt l=20n nfin=64 ; 4/7
-Nqb2 vn band2 qb2 vss nmos_rvt l=20n nfin=80
-Nr2b2 qb2 vzf vss vss nmos_rvt l=20n nfin=128 ; 8/7
+Nr2b0 qb0 vzf vss vss nmos_rvt l=20n nfin=36 ; 0.45 of the base
+Nqb1 vn band1 qb1 vss nmos_rvt l=20n nfin=64
+Nr2b1 qb1 vzf vss vss nmos_rvt l=20n nfin=88 ; 1.10
+Nqb2 vn band2 qb2 vss nmos_rvt l=20n nfin=160
+Nr2b2_1 qb2 vzf vss vss nmos_rvt l=20n nfin=54 ; 2.70, in four units because the top band takes most of its i_r2 from this leg
+Nr2b2_2 qb2 vzf vss vss nmos_rvt l=20n nfin=54
+Nr2b2_3 qb2 vzf vss vss nmos_rvt l=20n nfin=54
+Nr2b2_4 qb2 vzf vss vss nmos_rvt l=20n nfin=54
 
 * i_min
 Nmin pm vbf vss vss nmos_rvt l=20n nfin=32 ; four times the bias diode, about 0.15 mA, keeps the ring near 0.5 GHz at the pin
@@ -96,18 +101,41 @@ Npmc vn pm vdd vdd pmos_rvt l=20n nfin=32
 * reference for the band steps
 * the base of i_r2 follows the bias current and the band steps follow this sum, which rises far
 * less with temperature, so the pin's drift falls with the band as the ring's own drift does
-Nrg1 ca cg vss vss nmos_slvt l=20n nfin=32 ; low current density, so its vgs across rg falls by about a third from -40 to 125 C
+Nrg1_1 ca cg vss vss nmos_slvt l=20n nfin=8 ; low current density, so its vgs across rg falls by about a third from -40 to 125 C, in four units because its offset sets the rg current
+Nrg1_2 ca cg vss vss nmos_slvt l=20n nfin=8
+Nrg1_3 ca cg vss vss nmos_slvt l=20n nfin=8
+Nrg1_4 ca cg vss vss nmos_slvt l=20n nfin=8
 Nrg2 cc ca cg vss nmos_slvt l=20n nfin=16 ; drives rg, slvt for headroom at 0.665 V and -40 C
 Rg cg vss {10k*rscale} ; about 18 uA at tt and 25 C from the 0.18 V of nrg1
-Nrp1 ca cc vdd vdd pmos_lvt l=20n nfin=16 ; equal pair holds nrg1 at the rg current
-Nrp2 cc cc vdd vdd pmos_lvt l=20n nfin=16 ; carries the rg current
+Nrp1_1 ca cc vdd vdd pmos_lvt l=20n nfin=4 ; equal pair holds nrg1 at the rg current, and the reference's copies are units because one device's offset moves every band step's current
+Nrp1_2 ca cc vdd vdd pmos_lvt l=20n nfin=4
+Nrp1_3 ca cc vdd vdd pmos_lvt l=20n nfin=4
+Nrp1_4 ca cc vdd vdd pmos_lvt l=20n nfin=4
+Nrp2_1 cc cc vdd vdd pmos_lvt l=20n nfin=4 ; carries the rg current
+Nrp2_2 cc cc vdd vdd pmos_lvt l=20n nfin=4
+Nrp2_3 cc cc vdd vdd pmos_lvt l=20n nfin=4
+Nrp2_4 cc cc vdd vdd pmos_lvt l=20n nfin=4
 Ntrk ca zp vdd vdd pmos_lvt l=20n nfin=1 ; start-up, a trickle of the bias current under 1 uA leaves the loop no off state
 Nroff cc en vdd vdd pmos_rvt l=20n nfin=4 ; turns the reference off with en low
-Nzc vz cc vdd vdd pmos_lvt l=20n nfin=13 ; falling share, 13/16 of the rg current
-Nzp zp vbf vss vss nmos_rvt l=20n nfin=3 ; rising share, 3/8 of the bias diode's current
-Nzpd zp zp vdd vdd pmos_lvt l=20n nfin=16 ; turns the rising share around, matched to nrp2
-Nzpc vz zp vdd vdd pmos_lvt l=20n nfin=19 ; 19/16, so the sum rises by about 20% from -40 to 125 C, against 70% for the bias current
-Nzd vz vz vss vss nmos_rvt l=20n nfin=8 ; the bias diode's size, so the band steps keep their fins
+Nzc_1 vz cc vdd vdd pmos_lvt l=20n nfin=3 ; falling share, 13/16 of the rg current
+Nzc_2 vz cc vdd vdd pmos_lvt l=20n nfin=3
+Nzc_3 vz cc vdd vdd pmos_lvt l=20n nfin=3
+Nzc_4 vz cc vdd vdd pmos_lvt l=20n nfin=4
+Nzp_1 zp vbf vss vss nmos_rvt l=20n nfin=1 ; rising share, 3/8 of the bias diode's current
+Nzp_2 zp vbf vss vss nmos_rvt l=20n nfin=1
+Nzp_3 zp vbf vss vss nmos_rvt l=20n nfin=1
+Nzpd_1 zp zp vdd vdd pmos_lvt l=20n nfin=4 ; turns the rising share around, matched to nrp2
+Nzpd_2 zp zp vdd vdd pmos_lvt l=20n nfin=4
+Nzpd_3 zp zp vdd vdd pmos_lvt l=20n nfin=4
+Nzpd_4 zp zp vdd vdd pmos_lvt l=20n nfin=4
+Nzpc_1 vz zp vdd vdd pmos_lvt l=20n nfin=5 ; 19/16, so the sum rises by about 20% from -40 to 125 C, against 70% for the bias current
+Nzpc_2 vz zp vdd vdd pmos_lvt l=20n nfin=5
+Nzpc_3 vz zp vdd vdd pmos_lvt l=20n nfin=5
+Nzpc_4 vz zp vdd vdd pmos_lvt l=20n nfin=4
+Nzd_1 vz vz vss vss nmos_rvt l=20n nfin=2 ; the bias diode's size, so the band steps keep their fins
+Nzd_2 vz vz vss vss nmos_rvt l=20n nfin=2
+Nzd_3 vz vz vss vss nmos_rvt l=20n nfin=2
+Nzd_4 vz vz vss vss nmos_rvt l=20n nfin=2
 * the sum is 0.92 of the bias diode's current at 25 C, which keeps band 7 at 7 GHz from locking
 * at the calibration voltage at ss, where the band search would read a count of exactly 64
 Rz vz vzf {20k*rscale} ; with cz the same 0.4 MHz pole as the bias filter, at half its capacitance

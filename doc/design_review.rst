@@ -143,11 +143,13 @@ from the block and model benches and the logic bench run at each corner with `si
      - cal_fail when the final count is above 64 (Vcal - V0)/(0.25 - V0) or below
        64 (Vcal - V0)/(0.45 - V0), with V0 and Vcal of each band at its worst corner and
        crossing, and one more count in the neighbouring band when the count fails toward it.
-     - Built. rtl/adaslope_tables.sv holds the bounds of each band (51 to 92 in band 0, 52 to 77
-       in band 7), generated from the parameter files of the three corners and four crossings.
+     - Built. rtl/adaslope_tables.sv holds the bounds of each band (55 to 93 in band 0, 57 to 79
+       in band 7), generated from the parameter files of the three corners and four crossings,
+       each with the control window at its own supply.
        Logic bench: the search cases on the tt, ss and ff parameter files, lock_4ghz_ff on ff and
-       on the passives-high crossing (band 0 on a count of 52), offset_n16 (ff with every line
-       45 mV higher) and period_n28 (a target in the gap that band 3 cut 20% short leaves, which
+       on the passives-high crossing (band 0 at ff, band 2 after the neighbour step with passives
+       high, as the bench's own replay of the search expects), offset_n16 (ff with every line
+       45 mV lower) and period_n28 (a target in the gap that band 3 cut 20% short leaves, which
        takes the neighbour step), each replayed against the tables by the bench. The model bench
        prints both count margins at each N.
    * - 12
@@ -350,3 +352,78 @@ rings that stop. The status column gives what this tree has built and run.
        mismatch). The bench takes 254, 271 and 298 CPU-s at tt, ss and ff in the clean-clone CI
        run of 4256636. The duty bench runs clkbuf the same way outside its settled runs, and
        that CI run took 131.7 CPU-minutes in all (CPU time of the sign-off).
+
+Review of the band ends and the window
+--------------------------------------
+
+A check of the oscillator's band ends under 30 seeds of offsets that the project does not use,
+and a reading of the landed window, search and bounds by hand calculation, gave four more
+findings. Each was worked on the tree as below. The figures are from `signoff sim` runs of the
+vco, duty and model benches at tt, ss and ff (schematic), and the attempts are listed in the
+note on the band range against the mismatch tails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - No.
+     - Failing case
+     - Cause
+     - Severity
+     - Fix
+     - Test or run
+   * - 21
+     - Band 0 at vc = 0.25 V reaches 4.92 GHz at tt and 6.48 GHz at ff for the worst of 30
+       seeds, and band 7 at vc = 0.45 V falls to 4.45 GHz at ss, so 1, 4 and 2 of 30 seeds have
+       no band for 4 or 7 GHz. The project's seeds gave 0, 2 and 3 unserved at tt, ss and ff.
+     - The band range did not reach the mismatch tails. The ring's current is the difference of
+       the vc/R1 copy and I_R2, so the offsets of the converter move it most, with a log sigma
+       of 0.124 to 0.183 at the end bands and a skew toward slow.
+     - high
+     - A wider band plan: the base conductance lowered to 0.714 of 1/178.75 S and legs of 0.45,
+       1.10 and 2.70 times the base (band 7 at 5.25 times band 0 against 3 before), with the
+       source and copy 1.25 times wider, and the reference of the band steps in units.
+     - Built. The duty bench serves all 30 seeds at tt, ss and ff, with a least count margin of
+       0.23, 1.17 and 0.01 counts (seeds_unserved and count_margin_min met). A seed three sigma
+       out is not served: at ff the seeds' log spread in band 0 (mean -0.032, sigma 0.183 over
+       28 seeds) puts it at 104.26 counts against a bound of 93. Three binary-weighted legs
+       cannot span the 7.8 that both tails need with neighbour steps inside the bounds, and the
+       span that attempt 2 took ran the ring past what clkbuf passes when slow and cold.
+   * - 22
+     - At ss, vc = 0.45 V and trim 7 the pump's up source read -50.5 mV and the converter's
+       vc/R1 source in band 7 -46.5 mV, and the passives-low crossing -83.8 mV.
+     - At 125 C the kit's Vdsat is the overdrive plus about 0.1 V, and the window's top left
+       0.215 V at 0.665 V. The pump's 4% half segments, longer fins at half current, needed 20
+       and 45 mV more than the main segments.
+     - high
+     - The half segments removed (trim of 9 + code fins of 13, 69 to 123% of 62.4 uA), the
+       switches widened to 100 and 60 fins, and the window set from the pump (below).
+     - Built. The headroom row, which now judges the converter at both ends of the window,
+       reads 60.4, 15.2 and 82.0 mV at tt, ss and ff (met). At the passives-low crossing the
+       converter's copy in band 7 at the window's top reads -34.1 mV (make crossings).
+   * - 24
+     - Band 7 at ss is served only up to vc = 0.401 V and band 0 at ff only down to 0.288 V,
+       because each bound is the tightest over every parameter file, and the duty bench counted
+       at VDD/2, 6.9 mV below the preset tie at ff.
+     - Coverage was judged at the window's ends, not as the controller serves it.
+     - high
+     - Coverage stated as the count margin against the regenerated bounds, counted at the
+       preset tie's own voltages from the model's parameter package at the run's conditions.
+     - Built. The duty bench reads PRESET_V and PRESET_HIGH_V of the package whose corner,
+       supply, temperature and passives match its run, and prints the seeds' log spread at the
+       end bands with the count of a seed three sigma out (tail_count_4ghz, tail_margin_4ghz
+       and the 7 GHz pair). The bounds are 55 to 93 in band 0 and 57 to 79 in band 7.
+   * - 27
+     - A window sized at ss still leaves about -30 mV at the passives-low crossing, and one
+       sized there was thought to put the slope tap outside and lose 4 GHz in band 0 at ff.
+     - Neither headroom branch held at every crossing as first framed.
+     - high
+     - The window's bottom from the pump's sink and its top from its source at trim 7 at the
+       passives-low crossing: 0.25 V to VDD - 0.285 V (0.38 V at 0.665 V, 0.415 V at tt,
+       0.45 V at ff), the slope tap lowered to 0.565 VDD so that it lies inside, and coverage
+       and bounds redone on that window before the band steps were chosen.
+     - Built. The source leaves saturation at 0.387 V and the sink at 0.244 V at the
+       passives-low crossing. The range rows, the headroom row, the pump bench, the model's fit
+       and lock check, the bounds, the duty bench and the logic bench take the window from
+       measure/window.py. The range rows read 1.82, 1.54 and 2.18 GHz at the bottom and 13.29,
+       9.65 and 18.30 GHz at the top, with at least 39.6% overlap (vco bench).

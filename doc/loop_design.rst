@@ -9,7 +9,8 @@ block's own testbench on the sign-off netlist and fits the real-number model to 
 Oscillator
 ----------
 
-Each band is a line through the pinned point of the V-I converter. The fitted lines at tt are:
+Each band is a line through the pinned point of the V-I converter. The fitted lines at tt, over
+the control window's ends and centre, are (run model-tt of the final tree):
 
 .. list-table::
    :header-rows: 1
@@ -18,33 +19,36 @@ Each band is a line through the pinned point of the V-I converter. The fitted li
      - Gain (GHz/V)
      - V0 (V)
    * - 0
-     - 15.3
-     - 0.092
+     - 11.4
+     - 0.091
    * - 1
-     - 18.6
-     - 0.087
+     - 15.6
+     - 0.089
    * - 2
-     - 21.4
-     - 0.080
+     - 20.7
+     - 0.081
    * - 3
-     - 23.8
-     - 0.073
+     - 23.7
+     - 0.074
    * - 4
-     - 25.9
-     - 0.064
-   * - 5
-     - 27.5
+     - 29.5
      - 0.055
+   * - 5
+     - 31.2
+     - 0.047
    * - 6
-     - 28.8
-     - 0.045
+     - 33.3
+     - 0.035
    * - 7
-     - 29.7
-     - 0.033
+     - 34.4
+     - 0.027
 
-The controller's search puts 7 GHz in band 3 at tt, band 7 at ss and band 1 at ff. At the lock
-point the gain is 23.8, 21.6 and 22.7 GHz/V, so Kvco/N at N = 28 is 0.77 to 0.85 GHz/V against
-the plan's 1.0 GHz/V. V0 lies at 0.005 to 0.12 V against the plan's pin at 0.10 V. It falls from
+The band legs add 0.45, 1.10 and 2.70 times the base conductance, so band 7 carries 5.25 times
+band 0's current, against 3 times in the plan, to reach the mismatch tails (see the note on the
+band range against the mismatch tails). The controller's search puts 7 GHz in band 3 at tt, band
+4 at ss and band 2 at ff. At the lock point the gain is 23.3, 23.7 and 25.8 GHz/V, so Kvco/N at
+N = 28 is 0.83 to 0.92 GHz/V against the plan's 1.0 GHz/V. V0 lies at -0.02 to 0.10 V against
+the plan's pin at 0.10 V. It falls from
 band 0 to band 7 because the ring's frequency grows more slowly than its current at the top of
 the range, so the upper lines are not exact scaled copies, and because the band steps of I_R2
 follow a reference that is held nearly flat over temperature (see the note on the temperature
@@ -52,8 +56,10 @@ drift of V0).
 
 The plan expected the ring to run at about 0.5 GHz at the pinned point. It does not: below the
 knee of each line the ring stops, so the model's F_MIN fits to zero at every corner. Every band
-runs inside the control window (0.25 to 0.45 V) at every corner, which is what the search and
-the loop need.
+runs inside the control window at every corner, which is what the search and the loop need. The
+window is 0.25 V to VDD - 0.285 V, not the plan's 0.25 to 0.45 V at every supply: at 125 C the
+pump's source at its top trim leaves saturation above VDD - 0.279 V with resistors 20% low (see
+the note on the control window).
 
 Corner factors
 --------------
@@ -68,27 +74,27 @@ current, and the current is set by R1 and the bias rather than by the devices.
    * - Point
      - ss / tt
      - ff / tt
-   * - band 7, vc = 0.45 V
-     - 0.77
-     - 1.28
-   * - band 0, vc = 0.25 V
-     - 0.83
-     - 1.22
+   * - band 7, vc = 0.38 V (fitted lines)
+     - 0.80
+     - 1.26
+   * - band 0, vc = 0.25 V (vco bench)
+     - 0.84
+     - 1.20
 
 The range rows hold with margin at every corner. The lowest band at the bottom of the window
-runs at 2.0 to 3.0 GHz, the highest band at the top at 9.5 to 15.7 GHz, and adjacent bands
-overlap by at least 65% of the wider band (vco bench).
+runs at 1.54 to 2.18 GHz, the highest band at the top at 9.65 to 18.30 GHz, and adjacent bands
+overlap by at least 39.6% of the wider band (vco bench, final tree).
 
 Loop gain
 ---------
 
 The pump and filter were scaled together for the jitter budget (R down, Icp, C1 and C2 up by two),
 which keeps Icp R, the zero and the pole. The fitted values below are from the model bench of
-this tree, with the pump trimmed at its output segments and its reference at 6.0 uA (see the
-note on the charge pump reference current), runs model-tt, model-ss and model-ff (schematic).
+this tree, with the pump trimmed at its output segments of 9 + code fins of 13 and its
+reference at 6.0 uA (see the notes on the charge pump reference current and on the control
+window), runs model-tt, model-ss and model-ff of the final tree (schematic).
 Up and down differ by 1 to 2% at vc = 0.35 V. The pump's wider slvt steering switches load the
-PFD more than before, which shortens the fitted up reset pulse. The oscillator lines and the
-corner factors above are from the earlier runs, which the pump rework does not touch.
+PFD more than before, which shortens the fitted up reset pulse.
 
 .. list-table::
    :header-rows: 1
@@ -98,21 +104,21 @@ corner factors above are from the earlier runs, which the pump rework does not t
      - ss
      - ff
    * - Icp, up and down (uA)
-     - 60.8, 61.6
-     - 47.5, 48.4
-     - 81.6, 82.4
+     - 63.6, 64.2
+     - 49.9, 50.6
+     - 85.0, 85.7
    * - R, C1, C2
      - 600 ohm, 200 pF, 6.60 pF
      - 720 ohm, 220 pF, 7.26 pF
      - 480 ohm, 180 pF, 5.94 pF
    * - Icp R (mV)
-     - 36.7
-     - 34.5
-     - 39.4
+     - 38.3
+     - 36.2
+     - 41.0
    * - PFD reset pulse, up and down (ps)
-     - 32, 51
-     - 44, 76
-     - 22, 36
+     - 22, 50
+     - 30, 73
+     - 15, 35
    * - closed-loop bandwidth at trim code 4 over every band and N (MHz)
      - 6.5 to 12.1
      - 5.8 to 11.6
@@ -134,7 +140,8 @@ Pump trim
 The controller measures Kvco/N before it closes the loop and trims the pump against it. With the
 tie held, it sums four 64-cycle windows at the tap and four more at a tap raised by dV, and the
 difference is the slope count 256 Kvco dV/(N fref). The raised tap is a third leg of the preset
-divider, and dV is 62.5, 61.1 and 64.3 mV at tt, ss and ff, so it follows VDD within 3%. The
+divider, lowered to 0.565 VDD so that it stays inside the window at 0.665 V, and dV is 47.5,
+46.6 and 48.8 mV at tt, ss and ff, so it follows VDD within 3%. The
 trim code is the slope count's place among seven steps (rtl/adaslope_tables.sv, generated with
 its rules from the model's parameter files), set so that Icp Kvco/N lands near 0.95 GHz/V at
 the reset current. The count itself would not serve, because it carries V0: a follower offset
@@ -148,24 +155,24 @@ moves the count with no change of gain (see the note on the pump trim under mism
      - ss
      - ff
    * - Kvco/N scaled by the trimmed pump current over every band and N (MHz/V)
-     - 905 to 992
-     - 926 to 1008
-     - 883 to 960
+     - 972 to 1062
+     - 1013 to 1082
+     - 953 to 1025
    * - closed-loop bandwidth over every band and N (MHz)
-     - 7.83 to 8.60
-     - 7.50 to 8.26
-     - 8.39 to 9.09
+     - 8.81 to 9.69
+     - 8.69 to 9.35
+     - 9.40 to 10.16
    * - least phase margin (deg)
-     - 64.8
-     - 65.8
-     - 62.2
+     - 64.9
+     - 65.4
+     - 62.9
    * - lock time from reset release, worst N (us)
-     - 7.62
-     - 7.87
-     - 8.13
+     - 8.27
+     - 8.27
+     - 8.01
 
-These are from the model bench of this tree (runs model-tt, model-ss and model-ff, model). The
-plan's 8.5 MHz at typical now holds within 8% at every corner, and the measurement costs 836
+These are from the model bench of the final tree (runs model-tt, model-ss and model-ff, model).
+The plan's 8.5 MHz at typical now holds within 20% at every corner, and the measurement costs 836
 reference cycles of lock time.
 
 Settling after the phase step

@@ -8,7 +8,7 @@ _FUNCTION = re.compile(r"function\s+automatic\s+real\s+(\w+)\s*\(input\s+integer
 _CASE = re.compile(r"^\s*(\d+|default)\s*:\s*return\s+([^;]*);", re.MULTILINE)
 _NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
-NEEDED = ("PRESET_V", "PRESET_HIGH_V", "PUMP_VC", "PUMP_UP", "PUMP_UP_SLOPE", "PUMP_DN", "PUMP_DN_SLOPE",
+NEEDED = ("VDD", "PRESET_V", "PRESET_HIGH_V", "PUMP_VC", "PUMP_UP", "PUMP_UP_SLOPE", "PUMP_DN", "PUMP_DN_SLOPE",
           "FILTER_R", "FILTER_C1", "FILTER_C2")
 FUNCTIONS = ("band_gain", "band_v0")
 
@@ -52,10 +52,10 @@ def read_package(text, name="package"):
 
 
 def pump_scale(code):
-    """Pump current at a trim code against code 4: 17 + 2 trim0 + 4 trim1 + 8 trim2 fins of 25."""
+    """Pump current at a trim code against code 4: 9 + trim0 + 2 trim1 + 4 trim2 fins of 13."""
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 8:
         raise ValueError(f"trim: {code!r} is not a code from 0 to 7")
-    return (17 + 2 * code) / 25
+    return (9 + code) / 13
 
 
 def pump_current(params, vc, code=4):
@@ -63,3 +63,31 @@ def pump_current(params, vc, code=4):
     up = params["pump_up"] + params["pump_up_slope"] * (vc - params["pump_vc"])
     down = params["pump_dn"] + params["pump_dn_slope"] * (vc - params["pump_vc"])
     return 0.5 * (up + down) * pump_scale(code)
+
+
+_CONDITIONS = re.compile(r"at the (\w+) corner, ([-+\d.eE]+) V, ([-+\d.eE]+) C, rscale ([-+\d.eE]+), cscale ([-+\d.eE]+)")
+
+
+def conditions(text, name="package"):
+    """The corner, supply, temperature and passive scales that a package's first line states."""
+    if not isinstance(text, str):
+        raise ValueError(f"{name}: expected text, got {type(text).__name__}")
+    first = text.splitlines()[0] if text else ""
+    found = _CONDITIONS.search(first)
+    if not found:
+        raise ValueError(f"{name}: the first line states no conditions")
+    corner, *values = found.groups()
+    return {"corner": corner, **dict(zip(("vdd", "temp", "rscale", "cscale"), (_value(v, name) for v in values)))}
+
+
+def matching(packages, wanted, tolerance=1e-6):
+    """The name of the one package whose stated conditions are wanted's; packages maps names to text."""
+    found = []
+    for name, text in packages.items():
+        stated = conditions(text, name)
+        if stated["corner"] == wanted["corner"] and all(abs(stated[key] - float(wanted[key])) <= tolerance
+                                                         for key in ("vdd", "temp", "rscale", "cscale")):
+            found.append(name)
+    if len(found) != 1:
+        raise ValueError(f"{'no' if not found else 'more than one'} parameter package at {wanted}")
+    return found[0]

@@ -13,8 +13,8 @@ module adaslope_chargepump_model
 
   real scale;
 
-  // trim units of 2, 4 and 8 fins beside a base of 17, against 25 fins at code 4
-  always @* scale = (17.0 + 2.0 * trim[0] + 4.0 * trim[1] + 8.0 * trim[2]) / 25.0;
+  // trim units of 1, 2 and 4 fins beside a base of 9, against 13 fins at code 4
+  always @* scale = (9.0 + 1.0 * trim[0] + 2.0 * trim[1] + 4.0 * trim[2]) / 13.0;
 
   // I(vc) = I(PUMP_VC) + slope * (vc - PUMP_VC) for each switch that conducts, and preset
   // holds both mirrors off, so up and dn carry nothing while the tie is closed; slope raises

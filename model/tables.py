@@ -7,24 +7,25 @@ It reads the model's parameter files, model/params/CORNER.sv for the sign-off co
 model/params/crossings/CROSSING.sv for the corner crossings, all written by the model bench.
 
 A band line through V0 gives the count at the preset tap Vcal as count = 64 (Vcal - V0)/(vc - V0)
-for a lock voltage vc, so a target inside the 0.25 to 0.45 V window has a count between
-    low  = 64 (Vcal - V0)/(0.45 - V0)    and    high = 64 (Vcal - V0)/(0.25 - V0).
+for a lock voltage vc, so a target inside the control window (bottom, top) has a count between
+    low  = 64 (Vcal - V0)/(top - V0)    and    high = 64 (Vcal - V0)/(bottom - V0).
 Each band's low bound is the greatest and its high bound the least over the files, each file with
-its own Vcal (PRESET_V) and V0, so a count that passes holds vc inside the window at every corner
-and crossing. The window reads a whole count, so low is rounded up and high down.
+its own Vcal (PRESET_V), V0 and window at its own VDD, so a count that passes holds vc inside the
+window at every corner and crossing. The window reads a whole count, so low is rounded up and high
+down.
 
 The trim comes from the slope count: after the final count the sequencer sums four 64-cycle
 windows at Vcal, raises the tap to PRESET_HIGH_V and sums four more there. On a band line the
 difference of the sums is slope_count = 256 Kvco dV/(N fref) with dV = PRESET_HIGH_V - PRESET_V,
 so Kvco/N = fref slope_count/(256 dV) whatever V0 is. The trim sets the pump current to
 (68 + 8 code)% of its reset value, so that Icp Kvco/N stays near the gain G of the reset current
-at ratio 1/sqrt(0.68 * 1.24), the middle of the trim range on a log scale. The estimate takes dV
+at the middle of the trim range on a log scale. The estimate takes dV
 of the tt file, since the controller cannot tell its corner, and G is the geometric mean of the
 least and greatest estimate over the lock points of tt, ss and ff (every band and ratio whose
-lock vc lies inside the window), so that the codes span that spread. The ratio wanted is
+lock vc lies inside its file's window), so that the codes span that spread. The ratio wanted is
 r = G 256 dV/(fref slope_count) = A/slope_count, and the code is r rounded to the nearest step
-and held inside 0 to 7: code >= c exactly when slope_count <= A/(0.64 + 0.08 c), seven
-thresholds for every band.
+and held inside 0 to 7: code >= c exactly when slope_count <= A/(scale(c) - step/2), with the
+trim's scale and step of measure/params.py, seven thresholds for every band.
 """
 
 import argparse
@@ -38,6 +39,7 @@ sys.path.insert(0, str(ROOT))
 from measure.loopgain import range_limits  # noqa: E402
 from measure.params import pump_scale, read_package  # noqa: E402
 from measure.search import SLOPE_CYCLES, slope_count, trim_code  # noqa: E402
+from measure.window import window  # noqa: E402
 
 PARAMS = ROOT / "model" / "params"
 CORNERS = ["tt", "ss", "ff"]
@@ -45,7 +47,6 @@ OUTPUT = ROOT / "rtl" / "adaslope_tables.sv"
 
 FREF = 250e6
 TARGET = 64
-WINDOW = (0.25, 0.45)
 RATIOS = (16, 20, 24, 28)
 BANDS = 8
 TRIM_CODES = 8
@@ -61,7 +62,7 @@ def read_params(text, name):
     """PRESET_V and the per-band gain and V0 of one parameter package."""
     package = read_package(text, name)
     return {"name": name, "preset_v": package["preset_v"], "preset_high_v": package["preset_high_v"],
-            "gain": package["band_gain"], "v0": package["band_v0"]}
+            "gain": package["band_gain"], "v0": package["band_v0"], "window": window(package["vdd"])}
 
 
 def parameter_files(folder=PARAMS):
@@ -77,11 +78,11 @@ def parameter_files(folder=PARAMS):
 def bounds(files):
     """Each band's (low, high) whole-count bounds, tightest over the files."""
     result = []
-    low_v, high_v = WINDOW
     for band in range(BANDS):
         lows, highs = [], []
         for p in files:
             v0, vcal = p["v0"][band], p["preset_v"]
+            low_v, high_v = p["window"]
             if not v0 < low_v < vcal < high_v:
                 raise ValueError(f"{p['name']}: band {band} has V0 {v0:.4f} V and Vcal {vcal:.4f} V, "
                                  f"which do not straddle the window")
@@ -117,7 +118,7 @@ def gain_centre(nominal, files):
         for band in range(BANDS):
             for n in RATIOS:
                 vc = p["v0"][band] + n * FREF / p["gain"][band]
-                if WINDOW[0] <= vc <= WINDOW[1]:
+                if p["window"][0] <= vc <= p["window"][1]:
                     estimates.append(estimate(nominal, line_slope_count(p, band, n)))
     if not estimates:
         raise ValueError("no band serves any ratio inside the window")

@@ -13,8 +13,10 @@ generator = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(generator)
 
 
-def params(name, preset_v, v0, gain=2e10, rise=0.06):
-    return {"name": name, "preset_v": preset_v, "preset_high_v": preset_v + rise, "v0": [v0] * 8, "gain": [gain] * 8}
+def params(name, preset_v, v0, gain=2e10, rise=0.06, vdd=0.735):
+    # at 0.735 V the window is 0.25 to 0.45 V
+    return {"name": name, "preset_v": preset_v, "preset_high_v": preset_v + rise, "v0": [v0] * 8, "gain": [gain] * 8,
+            "window": generator.window(vdd)}
 
 
 def test_committed_tables_match_the_generator():
@@ -25,6 +27,12 @@ def test_bounds_of_one_file():
     # 64 (0.35 - 0.05)/(0.45 - 0.05) = 48 and 64 (0.35 - 0.05)/(0.25 - 0.05) = 96
     low, high = generator.bounds([params("a", 0.35, 0.05)])[0]
     assert (low, high) == (48, 96)
+
+
+def test_bounds_follow_the_window_at_the_file_supply():
+    # at 0.665 V the top is 0.38 V: 64 (0.35 - 0.05)/(0.38 - 0.05) = 58.18, and the bottom holds
+    low, high = generator.bounds([params("a", 0.35, 0.05, vdd=0.665)])[0]
+    assert (low, high) == (59, 96)
 
 
 def test_bounds_take_the_tightest_file_in_both_orders():

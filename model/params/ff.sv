@@ -7,22 +7,22 @@ package adaslope_params;
   localparam real VDD = 0.735;
 
   // pfd
-  localparam real PFD_RESET_UP = 2.173165e-11;
-  localparam real PFD_RESET_DN = 3.599359e-11;
-  localparam real PFD_DN_SKEW = 8.126320e-12;
+  localparam real PFD_RESET_UP = 1.463689e-11;
+  localparam real PFD_RESET_DN = 3.497041e-11;
+  localparam real PFD_DN_SKEW = 1.057718e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 8.157510e-05;
-  localparam real PUMP_UP_SLOPE = -2.995592e-05;
-  localparam real PUMP_DN = 8.243782e-05;
-  localparam real PUMP_DN_SLOPE = 2.569468e-05;
-  localparam real PUMP_LEAK = -3.256195e-09;
-  localparam real PUMP_LEAK_SLOPE = -1.014298e-08;
+  localparam real PUMP_UP = 8.504128e-05;
+  localparam real PUMP_UP_SLOPE = -3.198889e-05;
+  localparam real PUMP_DN = 8.571965e-05;
+  localparam real PUMP_DN_SLOPE = 2.666278e-05;
+  localparam real PUMP_LEAK = -3.264790e-09;
+  localparam real PUMP_LEAK_SLOPE = -1.023822e-08;
   localparam real PRESET_V = 3.743919e-01;
   localparam real PRESET_R = 1.302729e+02;
-  localparam real PRESET_HIGH_V = 4.387021e-01;
-  localparam real PRESET_HIGH_R = 1.076362e+02;
+  localparam real PRESET_HIGH_V = 4.232295e-01;
+  localparam real PRESET_HIGH_R = 1.130801e+02;
 
   // loop filter
   localparam real FILTER_R = 4.800000e+02;
@@ -31,50 +31,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = 9.509729e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.411310e-12;
+  localparam real OSC_SUPPLY = 4.270780e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.510885e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 1.858489e+10;
-      1: return 2.272480e+10;
-      2: return 2.640560e+10;
-      3: return 2.968253e+10;
-      4: return 3.259804e+10;
-      5: return 3.520517e+10;
-      6: return 3.751705e+10;
-      default: return 3.956346e+10;
+      0: return 1.415669e+10;
+      1: return 1.938594e+10;
+      2: return 2.582975e+10;
+      3: return 2.960948e+10;
+      4: return 3.736590e+10;
+      5: return 3.983765e+10;
+      6: return 4.290989e+10;
+      default: return 4.467404e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 9.182523e-02;
-      1: return 8.821363e-02;
-      2: return 8.291334e-02;
-      3: return 7.707876e-02;
-      4: return 7.057644e-02;
-      5: return 6.425466e-02;
-      6: return 5.764603e-02;
-      default: return 5.100739e-02;
+      0: return 9.709200e-02;
+      1: return 9.590534e-02;
+      2: return 8.787729e-02;
+      3: return 8.117967e-02;
+      4: return 6.290913e-02;
+      5: return 5.592784e-02;
+      6: return 4.553702e-02;
+      default: return 3.815461e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 9.182523e-02;
-      1: return 8.821363e-02;
-      2: return 8.291334e-02;
-      3: return 7.707876e-02;
-      4: return 7.057644e-02;
-      5: return 6.425466e-02;
-      6: return 5.764603e-02;
-      default: return 5.100739e-02;
+      0: return 9.709200e-02;
+      1: return 9.590534e-02;
+      2: return 8.787729e-02;
+      3: return 8.117967e-02;
+      4: return 6.290913e-02;
+      5: return 5.592784e-02;
+      6: return 4.553702e-02;
+      default: return 3.815461e-02;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 8.267082e-11;
+  localparam real DIVIDER_DELAY = 8.178468e-11;
 
 endpackage

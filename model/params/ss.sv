@@ -7,22 +7,22 @@ package adaslope_params;
   localparam real VDD = 0.665;
 
   // pfd
-  localparam real PFD_RESET_UP = 4.377782e-11;
-  localparam real PFD_RESET_DN = 7.577826e-11;
-  localparam real PFD_DN_SKEW = 1.738840e-11;
+  localparam real PFD_RESET_UP = 3.010105e-11;
+  localparam real PFD_RESET_DN = 7.335662e-11;
+  localparam real PFD_DN_SKEW = 2.094357e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 4.748220e-05;
-  localparam real PUMP_UP_SLOPE = -3.335620e-05;
-  localparam real PUMP_DN = 4.842025e-05;
-  localparam real PUMP_DN_SLOPE = 1.762700e-05;
-  localparam real PUMP_LEAK = 6.143332e-08;
-  localparam real PUMP_LEAK_SLOPE = -5.657927e-08;
-  localparam real PRESET_V = 3.269228e-01;
-  localparam real PRESET_R = 2.389206e+02;
-  localparam real PRESET_HIGH_V = 3.880272e-01;
-  localparam real PRESET_HIGH_R = 1.983564e+02;
+  localparam real PUMP_UP = 4.990380e-05;
+  localparam real PUMP_UP_SLOPE = -2.774501e-05;
+  localparam real PUMP_DN = 5.062684e-05;
+  localparam real PUMP_DN_SLOPE = 2.222438e-05;
+  localparam real PUMP_LEAK = 5.573751e-08;
+  localparam real PUMP_LEAK_SLOPE = -4.567285e-08;
+  localparam real PRESET_V = 3.269295e-01;
+  localparam real PRESET_R = 2.389266e+02;
+  localparam real PRESET_HIGH_V = 3.734902e-01;
+  localparam real PRESET_HIGH_R = 2.087185e+02;
 
   // loop filter
   localparam real FILTER_R = 7.200000e+02;
@@ -31,50 +31,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = 8.441685e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.447941e-12;
+  localparam real OSC_SUPPLY = 4.288269e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.580112e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 1.484178e+10;
-      1: return 1.753058e+10;
-      2: return 1.950173e+10;
-      3: return 2.082163e+10;
-      4: return 2.155146e+10;
-      5: return 2.185961e+10;
-      6: return 2.182543e+10;
-      default: return 2.155646e+10;
+      0: return 9.789393e+09;
+      1: return 1.342828e+10;
+      2: return 1.772190e+10;
+      3: return 2.008801e+10;
+      4: return 2.432339e+10;
+      5: return 2.538659e+10;
+      6: return 2.638860e+10;
+      default: return 2.675012e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 1.196884e-01;
-      1: return 1.106948e-01;
-      2: return 9.870464e-02;
-      3: return 8.457345e-02;
-      4: return 6.714972e-02;
-      5: return 4.837849e-02;
-      6: return 2.728792e-02;
-      default: return 4.634862e-03;
+      0: return 9.381453e-02;
+      1: return 9.271803e-02;
+      2: return 8.428345e-02;
+      3: return 7.705013e-02;
+      4: return 5.502354e-02;
+      5: return 4.535355e-02;
+      6: return 2.951626e-02;
+      default: return 1.754153e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 1.196884e-01;
-      1: return 1.106948e-01;
-      2: return 9.870464e-02;
-      3: return 8.457345e-02;
-      4: return 6.714972e-02;
-      5: return 4.837849e-02;
-      6: return 2.728792e-02;
-      default: return 4.634862e-03;
+      0: return 9.381453e-02;
+      1: return 9.271803e-02;
+      2: return 8.428345e-02;
+      3: return 7.705013e-02;
+      4: return 5.502354e-02;
+      5: return 4.535355e-02;
+      6: return 2.951626e-02;
+      default: return 1.754153e-02;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 1.618425e-10;
+  localparam real DIVIDER_DELAY = 1.615976e-10;
 
 endpackage

@@ -7,22 +7,22 @@ package adaslope_params;
   localparam real VDD = 0.7;
 
   // pfd
-  localparam real PFD_RESET_UP = 3.164801e-11;
-  localparam real PFD_RESET_DN = 5.145909e-11;
-  localparam real PFD_DN_SKEW = 1.164012e-11;
+  localparam real PFD_RESET_UP = 2.218095e-11;
+  localparam real PFD_RESET_DN = 4.977910e-11;
+  localparam real PFD_DN_SKEW = 1.434878e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 6.079162e-05;
-  localparam real PUMP_UP_SLOPE = -2.785633e-05;
-  localparam real PUMP_DN = 6.155586e-05;
-  localparam real PUMP_DN_SLOPE = 1.990467e-05;
-  localparam real PUMP_LEAK = -2.584551e-09;
-  localparam real PUMP_LEAK_SLOPE = -1.037671e-08;
-  localparam real PRESET_V = 3.514946e-01;
-  localparam real PRESET_R = 1.752159e+02;
-  localparam real PRESET_HIGH_V = 4.139465e-01;
-  localparam real PRESET_HIGH_R = 1.451267e+02;
+  localparam real PUMP_UP = 6.355115e-05;
+  localparam real PUMP_UP_SLOPE = -2.663116e-05;
+  localparam real PUMP_DN = 6.415537e-05;
+  localparam real PUMP_DN_SLOPE = 2.264521e-05;
+  localparam real PUMP_LEAK = -2.657360e-09;
+  localparam real PUMP_LEAK_SLOPE = -1.026803e-08;
+  localparam real PRESET_V = 3.515010e-01;
+  localparam real PRESET_R = 1.752397e+02;
+  localparam real PRESET_HIGH_V = 3.989916e-01;
+  localparam real PRESET_HIGH_R = 1.525265e+02;
 
   // loop filter
   localparam real FILTER_R = 6.000000e+02;
@@ -31,50 +31,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = 7.672038e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.421862e-12;
+  localparam real OSC_SUPPLY = 3.360795e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.529280e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 1.527475e+10;
-      1: return 1.855334e+10;
-      2: return 2.138174e+10;
-      3: return 2.380705e+10;
-      4: return 2.583534e+10;
-      5: return 2.749503e+10;
-      6: return 2.875821e+10;
-      default: return 2.965028e+10;
+      0: return 1.140352e+10;
+      1: return 1.562256e+10;
+      2: return 2.073175e+10;
+      3: return 2.366292e+10;
+      4: return 2.947922e+10;
+      5: return 3.121825e+10;
+      6: return 3.326124e+10;
+      default: return 3.437688e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 9.214142e-02;
-      1: return 8.691495e-02;
-      2: return 8.010400e-02;
-      3: return 7.270029e-02;
-      4: return 6.407326e-02;
-      5: return 5.504368e-02;
-      6: return 4.460134e-02;
-      default: return 3.294091e-02;
+      0: return 9.081615e-02;
+      1: return 8.917383e-02;
+      2: return 8.069461e-02;
+      3: return 7.368955e-02;
+      4: return 5.452367e-02;
+      5: return 4.680167e-02;
+      6: return 3.495821e-02;
+      default: return 2.654560e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 9.214142e-02;
-      1: return 8.691495e-02;
-      2: return 8.010400e-02;
-      3: return 7.270029e-02;
-      4: return 6.407326e-02;
-      5: return 5.504368e-02;
-      6: return 4.460134e-02;
-      default: return 3.294091e-02;
+      0: return 9.081615e-02;
+      1: return 8.917383e-02;
+      2: return 8.069461e-02;
+      3: return 7.368955e-02;
+      4: return 5.452367e-02;
+      5: return 4.680167e-02;
+      6: return 3.495821e-02;
+      default: return 2.654560e-02;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 1.139705e-10;
+  localparam real DIVIDER_DELAY = 1.132727e-10;
 
 endpackage

@@ -7,22 +7,22 @@ package adaslope_params;
   localparam real VDD = 0.665;
 
   // pfd
-  localparam real PFD_RESET_UP = 2.923428e-11;
-  localparam real PFD_RESET_DN = 5.468460e-11;
-  localparam real PFD_DN_SKEW = 1.249725e-11;
+  localparam real PFD_RESET_UP = 1.893462e-11;
+  localparam real PFD_RESET_DN = 5.366473e-11;
+  localparam real PFD_DN_SKEW = 1.519436e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 7.392551e-05;
-  localparam real PUMP_UP_SLOPE = -5.155556e-05;
-  localparam real PUMP_DN = 7.631401e-05;
-  localparam real PUMP_DN_SLOPE = 2.842381e-05;
-  localparam real PUMP_LEAK = 8.659981e-08;
-  localparam real PUMP_LEAK_SLOPE = -8.933894e-08;
-  localparam real PRESET_V = 3.347138e-01;
-  localparam real PRESET_R = 1.513865e+02;
-  localparam real PRESET_HIGH_V = 3.945394e-01;
-  localparam real PRESET_HIGH_R = 1.252043e+02;
+  localparam real PUMP_UP = 7.767763e-05;
+  localparam real PUMP_UP_SLOPE = -4.341647e-05;
+  localparam real PUMP_DN = 7.973851e-05;
+  localparam real PUMP_DN_SLOPE = 3.570992e-05;
+  localparam real PUMP_LEAK = 7.790610e-08;
+  localparam real PUMP_LEAK_SLOPE = -7.379257e-08;
+  localparam real PRESET_V = 3.347187e-01;
+  localparam real PRESET_R = 1.513899e+02;
+  localparam real PRESET_HIGH_V = 3.803055e-01;
+  localparam real PRESET_HIGH_R = 1.317662e+02;
 
   // loop filter
   localparam real FILTER_R = 4.800000e+02;
@@ -31,50 +31,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = 1.666699e-03;
-  localparam real OSC_SUPPLY_PER_HZ = 1.358697e-12;
+  localparam real OSC_SUPPLY = 9.762019e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.491805e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 2.395121e+10;
-      1: return 2.827413e+10;
-      2: return 3.145224e+10;
-      3: return 3.362157e+10;
-      4: return 3.490180e+10;
-      5: return 3.554644e+10;
-      6: return 3.566547e+10;
-      default: return 3.542583e+10;
+      0: return 1.555537e+10;
+      1: return 2.142130e+10;
+      2: return 2.844994e+10;
+      3: return 3.235980e+10;
+      4: return 3.943918e+10;
+      5: return 4.128242e+10;
+      6: return 4.312059e+10;
+      default: return 4.390931e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 1.255836e-01;
-      1: return 1.168859e-01;
-      2: return 1.051642e-01;
-      3: return 9.145539e-02;
-      4: return 7.488540e-02;
-      5: return 5.727671e-02;
-      6: return 3.771155e-02;
-      default: return 1.696575e-02;
+      0: return 9.675157e-02;
+      1: return 9.708698e-02;
+      2: return 9.010523e-02;
+      3: return 8.351561e-02;
+      4: return 6.263080e-02;
+      5: return 5.352176e-02;
+      6: return 3.877451e-02;
+      default: return 2.792701e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 1.255836e-01;
-      1: return 1.168859e-01;
-      2: return 1.051642e-01;
-      3: return 9.145539e-02;
-      4: return 7.488540e-02;
-      5: return 5.727671e-02;
-      6: return 3.771155e-02;
-      default: return 1.696575e-02;
+      0: return 9.675157e-02;
+      1: return 9.708698e-02;
+      2: return 9.010523e-02;
+      3: return 8.351561e-02;
+      4: return 6.263080e-02;
+      5: return 5.352176e-02;
+      6: return 3.877451e-02;
+      default: return 2.792701e-02;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 1.052110e-10;
+  localparam real DIVIDER_DELAY = 1.050665e-10;
 
 endpackage

@@ -7,22 +7,22 @@ package adaslope_params;
   localparam real VDD = 0.735;
 
   // pfd
-  localparam real PFD_RESET_UP = 2.278007e-11;
-  localparam real PFD_RESET_DN = 3.726357e-11;
-  localparam real PFD_DN_SKEW = 8.188517e-12;
+  localparam real PFD_RESET_UP = 1.613332e-11;
+  localparam real PFD_RESET_DN = 3.628766e-11;
+  localparam real PFD_DN_SKEW = 1.028389e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 5.640263e-05;
-  localparam real PUMP_UP_SLOPE = -1.993488e-05;
-  localparam real PUMP_DN = 5.795298e-05;
-  localparam real PUMP_DN_SLOPE = 1.697694e-05;
-  localparam real PUMP_LEAK = -3.256192e-09;
-  localparam real PUMP_LEAK_SLOPE = -1.014328e-08;
+  localparam real PUMP_UP = 5.885195e-05;
+  localparam real PUMP_UP_SLOPE = -2.133999e-05;
+  localparam real PUMP_DN = 6.030108e-05;
+  localparam real PUMP_DN_SLOPE = 1.764707e-05;
+  localparam real PUMP_LEAK = -3.264823e-09;
+  localparam real PUMP_LEAK_SLOPE = -1.023849e-08;
   localparam real PRESET_V = 3.723463e-01;
   localparam real PRESET_R = 1.781418e+02;
-  localparam real PRESET_HIGH_V = 4.358094e-01;
-  localparam real PRESET_HIGH_R = 1.472861e+02;
+  localparam real PRESET_HIGH_V = 4.205266e-01;
+  localparam real PRESET_HIGH_R = 1.547154e+02;
 
   // loop filter
   localparam real FILTER_R = 7.200000e+02;
@@ -31,50 +31,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = 1.086990e-03;
-  localparam real OSC_SUPPLY_PER_HZ = 1.432144e-12;
+  localparam real OSC_SUPPLY = 7.805363e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.521177e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 1.166401e+10;
-      1: return 1.452210e+10;
-      2: return 1.718230e+10;
-      3: return 1.965007e+10;
-      4: return 2.193230e+10;
-      5: return 2.404607e+10;
-      6: return 2.600115e+10;
-      default: return 2.780596e+10;
+      0: return 8.771560e+09;
+      1: return 1.222325e+10;
+      2: return 1.677637e+10;
+      3: return 1.960600e+10;
+      4: return 2.580321e+10;
+      5: return 2.788719e+10;
+      6: return 3.061497e+10;
+      default: return 3.231388e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 9.365387e-02;
-      1: return 9.340448e-02;
-      2: return 9.120843e-02;
-      3: return 8.812164e-02;
-      4: return 8.422988e-02;
-      5: return 8.020780e-02;
-      6: return 7.590290e-02;
-      default: return 7.149306e-02;
+      0: return 9.685180e-02;
+      1: return 9.928239e-02;
+      2: return 9.637768e-02;
+      3: return 9.269433e-02;
+      4: return 8.079635e-02;
+      5: return 7.581342e-02;
+      6: return 6.840304e-02;
+      default: return 6.333625e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 9.365387e-02;
-      1: return 9.340448e-02;
-      2: return 9.120843e-02;
-      3: return 8.812164e-02;
-      4: return 8.422988e-02;
-      5: return 8.020780e-02;
-      6: return 7.590290e-02;
-      default: return 7.149306e-02;
+      0: return 9.685180e-02;
+      1: return 9.928239e-02;
+      2: return 9.637768e-02;
+      3: return 9.269433e-02;
+      4: return 8.079635e-02;
+      5: return 7.581342e-02;
+      6: return 6.840304e-02;
+      default: return 6.333625e-02;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 9.092840e-11;
+  localparam real DIVIDER_DELAY = 8.991185e-11;
 
 endpackage

@@ -7,22 +7,22 @@ package adaslope_params;
   localparam real VDD = 0.665;
 
   // pfd
-  localparam real PFD_RESET_UP = 4.130263e-11;
-  localparam real PFD_RESET_DN = 7.218986e-11;
-  localparam real PFD_DN_SKEW = 1.638495e-11;
+  localparam real PFD_RESET_UP = 2.722558e-11;
+  localparam real PFD_RESET_DN = 6.968941e-11;
+  localparam real PFD_DN_SKEW = 2.012713e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 6.240371e-05;
-  localparam real PUMP_UP_SLOPE = -5.218321e-05;
-  localparam real PUMP_DN = 6.179592e-05;
-  localparam real PUMP_DN_SLOPE = 2.530399e-05;
-  localparam real PUMP_LEAK = 6.147824e-08;
-  localparam real PUMP_LEAK_SLOPE = -5.656269e-08;
-  localparam real PRESET_V = 3.241364e-01;
-  localparam real PRESET_R = 2.065934e+02;
-  localparam real PRESET_HIGH_V = 3.901904e-01;
-  localparam real PRESET_HIGH_R = 1.713565e+02;
+  localparam real PUMP_UP = 6.570565e-05;
+  localparam real PUMP_UP_SLOPE = -4.304836e-05;
+  localparam real PUMP_DN = 6.470108e-05;
+  localparam real PUMP_DN_SLOPE = 3.241193e-05;
+  localparam real PUMP_LEAK = 5.578830e-08;
+  localparam real PUMP_LEAK_SLOPE = -4.567043e-08;
+  localparam real PRESET_V = 3.240827e-01;
+  localparam real PRESET_R = 2.059302e+02;
+  localparam real PRESET_HIGH_V = 3.745186e-01;
+  localparam real PRESET_HIGH_R = 1.803990e+02;
 
   // loop filter
   localparam real FILTER_R = 4.800000e+02;
@@ -31,50 +31,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = -7.655275e-05;
-  localparam real OSC_SUPPLY_PER_HZ = 1.520067e-12;
+  localparam real OSC_SUPPLY = -6.866477e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.669941e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 2.714150e+10;
-      1: return 2.802162e+10;
-      2: return 2.799502e+10;
-      3: return 2.746981e+10;
-      4: return 2.653342e+10;
-      5: return 2.548391e+10;
-      6: return 2.429159e+10;
-      default: return 2.306275e+10;
+      0: return 1.613533e+10;
+      1: return 2.104378e+10;
+      2: return 2.604105e+10;
+      3: return 2.840233e+10;
+      4: return 3.126614e+10;
+      5: return 3.141884e+10;
+      6: return 3.085936e+10;
+      default: return 3.009783e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 1.377057e-01;
-      1: return 1.112342e-01;
-      2: return 8.199510e-02;
-      3: return 5.161254e-02;
-      4: return 1.701015e-02;
-      5: return -1.759573e-02;
-      6: return -5.531038e-02;
-      default: return -9.472910e-02;
+      0: return 9.718437e-02;
+      1: return 8.976399e-02;
+      2: return 7.278029e-02;
+      3: return 6.031453e-02;
+      4: return 2.183274e-02;
+      5: return 4.066057e-03;
+      6: return -2.623240e-02;
+      default: return -4.961416e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 1.377057e-01;
-      1: return 1.112342e-01;
-      2: return 8.199510e-02;
-      3: return 5.161254e-02;
-      4: return 1.701015e-02;
-      5: return -1.759573e-02;
-      6: return -5.531038e-02;
-      default: return -9.472910e-02;
+      0: return 9.718437e-02;
+      1: return 8.976399e-02;
+      2: return 7.278029e-02;
+      3: return 6.031453e-02;
+      4: return 2.183274e-02;
+      5: return 4.066057e-03;
+      6: return -2.623240e-02;
+      default: return -4.961416e-02;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 1.460866e-10;
+  localparam real DIVIDER_DELAY = 1.455635e-10;
 
 endpackage

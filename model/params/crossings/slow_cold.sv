@@ -7,22 +7,22 @@ package adaslope_params;
   localparam real VDD = 0.665;
 
   // pfd
-  localparam real PFD_RESET_UP = 4.482765e-11;
-  localparam real PFD_RESET_DN = 5.844098e-11;
-  localparam real PFD_DN_SKEW = 1.225691e-11;
+  localparam real PFD_RESET_UP = 3.631195e-11;
+  localparam real PFD_RESET_DN = 5.600004e-11;
+  localparam real PFD_DN_SKEW = 1.572897e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 4.550625e-05;
-  localparam real PUMP_UP_SLOPE = -2.035067e-05;
-  localparam real PUMP_DN = 4.591896e-05;
-  localparam real PUMP_DN_SLOPE = 1.294125e-05;
-  localparam real PUMP_LEAK = -3.201484e-09;
-  localparam real PUMP_LEAK_SLOPE = -9.582730e-09;
-  localparam real PRESET_V = 3.333695e-01;
-  localparam real PRESET_R = 2.105082e+02;
-  localparam real PRESET_HIGH_V = 3.930714e-01;
-  localparam real PRESET_HIGH_R = 1.741554e+02;
+  localparam real PUMP_UP = 4.762093e-05;
+  localparam real PUMP_UP_SLOPE = -1.777188e-05;
+  localparam real PUMP_DN = 4.792063e-05;
+  localparam real PUMP_DN_SLOPE = 1.608710e-05;
+  localparam real PUMP_LEAK = -3.197637e-09;
+  localparam real PUMP_LEAK_SLOPE = -9.456421e-09;
+  localparam real PRESET_V = 3.333534e-01;
+  localparam real PRESET_R = 2.103617e+02;
+  localparam real PRESET_HIGH_V = 3.788009e-01;
+  localparam real PRESET_HIGH_R = 1.831357e+02;
 
   // loop filter
   localparam real FILTER_R = 7.200000e+02;
@@ -31,50 +31,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = -2.978884e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.534706e-12;
+  localparam real OSC_SUPPLY = -4.783107e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.627375e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 1.161949e+10;
-      1: return 1.387653e+10;
-      2: return 1.581441e+10;
-      3: return 1.744595e+10;
-      4: return 1.871428e+10;
-      5: return 1.963862e+10;
-      6: return 2.025651e+10;
-      default: return 2.059424e+10;
+      0: return 8.958396e+09;
+      1: return 1.195889e+10;
+      2: return 1.557039e+10;
+      3: return 1.768699e+10;
+      4: return 2.201811e+10;
+      5: return 2.332898e+10;
+      6: return 2.490384e+10;
+      default: return 2.585226e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 6.182605e-02;
-      1: return 5.532958e-02;
-      2: return 4.773279e-02;
-      3: return 3.937132e-02;
-      4: return 2.864217e-02;
-      5: return 1.623120e-02;
-      6: return 1.761214e-03;
-      default: return -1.467150e-02;
+      0: return 6.837682e-02;
+      1: return 6.381703e-02;
+      2: return 5.388367e-02;
+      3: return 4.710623e-02;
+      4: return 2.977967e-02;
+      5: return 2.258572e-02;
+      6: return 1.168272e-02;
+      default: return 4.594711e-03;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 6.182605e-02;
-      1: return 5.532958e-02;
-      2: return 4.773279e-02;
-      3: return 3.937132e-02;
-      4: return 2.864217e-02;
-      5: return 1.623120e-02;
-      6: return 1.761214e-03;
-      default: return -1.467150e-02;
+      0: return 6.837682e-02;
+      1: return 6.381703e-02;
+      2: return 5.388367e-02;
+      3: return 4.710623e-02;
+      4: return 2.977967e-02;
+      5: return 2.258572e-02;
+      6: return 1.168272e-02;
+      default: return 4.594711e-03;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 1.459555e-10;
+  localparam real DIVIDER_DELAY = 1.457184e-10;
 
 endpackage

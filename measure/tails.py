@@ -1,0 +1,23 @@
+import numpy as np
+
+from ._check import number, series
+
+
+def log_spread(values, nominal):
+    """Mean and sample sigma of ln(value/nominal) over values, and their number."""
+    nominal = number(nominal, "nominal")
+    values = series(values, "values", minimum=3)
+    if nominal <= 0 or np.any(values <= 0):
+        raise ValueError("values and nominal must be positive")
+    logs = np.log(values / nominal)
+    return float(logs.mean()), float(logs.std(ddof=1)), int(logs.size)
+
+
+def tail_count(count, mean, sigma, side, sigmas=3.0):
+    """The count of a seed sigmas out on a side ("fast" or "slow") of a log spread."""
+    count, mean, sigma = number(count, "count"), number(mean, "mean"), number(sigma, "sigma")
+    if sigma < 0:
+        raise ValueError(f"sigma: must not be negative, got {sigma}")
+    if side not in ("fast", "slow"):
+        raise ValueError(f"side: {side!r} is neither fast nor slow")
+    return count * float(np.exp(mean + (sigmas if side == "fast" else -sigmas) * sigma))

@@ -34,42 +34,44 @@ figures marked model are from the real-number model fitted to the block benches 
 corner. Each comes from a bench of this tree run with `signoff sim` at tt, ss and ff, with the
 controller's range checks by band and its pump trim from the slope count. The buffer rows come
 from runs of the same buffer before the slope tap was added to the charge pump's preset divider,
-which the buffer bench does not contain. The duty bench's rows are from the clean-clone sign-off run of 4256636. The CPU time of every
-bench is listed in CPU time of the sign-off. The loop figures are at N = 28, 7 GHz. Random jitter is an
+which the buffer bench does not contain. The control window is 0.25 V to VDD - 0.285 V (0.415 V
+at tt, 0.38 V at ss and 0.45 V at ff). The CPU time of every bench is listed in CPU time of the
+sign-off. The loop figures are at N = 28, 7 GHz. Random jitter is an
 estimate from the ring's simulated impulse sensitivity function and the .noise of every source,
 not a transient noise run, and it leaves out the reference's own noise.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| lowest band at vc = 0.25 V | at most 4.0 GHz | 2.42 GHz | 2.00 GHz | 2.95 GHz | vco, schematic |
-| highest band at vc = 0.45 V | at least 7.0 GHz | 12.28 GHz | 9.46 GHz | 15.72 GHz | vco, schematic |
-| least adjacent band overlap | at least 15% | 65.9% | 70.4% | 65.8% | vco, schematic |
+| lowest band at the window's bottom | at most 4.0 GHz | 1.82 GHz | 1.54 GHz | 2.18 GHz | vco, schematic |
+| highest band at the window's top | at least 7.0 GHz | 13.29 GHz | 9.65 GHz | 18.30 GHz | vco, schematic |
+| least adjacent band overlap | at least 15% | 46.1% | 39.6% | 52.0% | vco, schematic |
 | output duty cycle over 30 mismatch seeds of clkbuf, corrected, inputs at 34% and 62% at 4 and 7 GHz | 45 to 55% | 47.88 to 53.17% | 47.32 to 53.66% | 47.97 to 52.87% | buffer_mismatch, schematic, each unit group as one device |
-| duty at the ring's output into clkbuf, nominal and 30 seeds at 4 and 7 GHz | 34 to 62% | 41.12 to 57.32% | 44.08 to 56.14% | 37.80 to 58.84% | duty, schematic |
-| output duty of the whole oscillator over its 30 seeds, corrected | none (cross-check) | 47.9 to 52.8% | 47.6 to 52.9% | 48.1 to 52.6% | duty with the corrector settled (`make duty-settled`), schematic, outside CI |
-| output duty over the same seeds at the corrector's reset trim | none | 41.0 to 67.9% | 39.1 to 69.9% | 39.0 to 64.2% | duty, schematic, clkbuf's unit groups lumped |
-| seeds that no band serves | 0 | 0 | 2 | 3 | duty, schematic (missed at ss and ff) |
-| Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.84 to 1.57 | 0.84 to 1.32 | 0.82 to 2.28 | duty, schematic (greatest missed) |
-| Icp Kvco/N at lock against nominal, pump trimmed from the slope count | 0.85 to 1.15 | 0.92 to 1.06 | 0.84 to 1.23 | 0.89 to 1.34 | duty, schematic (missed at ss and ff) |
+| duty at the ring's output into clkbuf, nominal and 30 seeds at 4 and 7 GHz | 34 to 62% | 41.15 to 57.32% | 44.08 to 56.14% | 37.84 to 58.85% | duty, schematic |
+| output duty of the whole oscillator over its 30 seeds, corrected | none (cross-check) | 47.9 to 52.8% | 47.6 to 52.9% | 48.1 to 52.6% | duty with the corrector settled (`make duty-settled`), schematic, outside CI, on the band plan before the one of the note on the band range against the mismatch tails, not run again |
+| output duty over the same seeds at the corrector's reset trim | none | 40.9 to 67.8% | 39.0 to 70.0% | 39.1 to 64.2% | duty, schematic, clkbuf's unit groups lumped |
+| seeds that no band serves | 0 | 0 | 0 | 0 | duty, schematic |
+| least final count margin to its band's bounds over the seeds | at least 0 counts | 0.23 | 1.17 | 0.01 | duty, schematic |
+| Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.776 to 1.525 | 0.760 to 1.523 | 0.760 to 1.569 | duty, schematic (greatest missed) |
+| Icp Kvco/N at lock against nominal, pump trimmed from the slope count | 0.85 to 1.15 | 0.848 to 1.144 | 0.876 to 1.154 | 0.869 to 1.076 | duty, schematic (missed at tt and ss) |
 | corrected duty, largest distance from 50% (inputs of 40% and 60% at 4 and 7 GHz) | at most 1% | 0.40% | 0.74% | 0.27% | buffer, schematic |
 | corrector settling from its reset state to within 1% of duty | at most 20 ns | 8.7 ns | 15.3 ns | 7.3 ns | buffer, schematic |
-| closed-loop bandwidth, every band and N that the search can end in | 5 to 14 MHz | 7.83 to 8.60 MHz | 7.50 to 8.26 MHz | 8.39 to 9.09 MHz | model |
-| least phase margin | at least 55 deg | 64.8 deg | 65.8 deg | 62.2 deg | model |
-| lock time from reset release, worst N | at most 10 us | 7.62 us | 7.87 us | 8.13 us | model, with the controller |
-| random jitter, 100 kHz to 100 MHz (estimate) | at most 4.0 ps (stretch 3.5) | 2.72 ps | 2.47 ps | 2.58 ps | model |
-| phase drift, last 20 reference cycles | at most 2 ps | 0.99 ps | 1.82 ps | 0.94 ps | loop, schematic |
-| static phase error | at most 200 ps | 1.6 ps | 9.4 ps | 3.0 ps | loop, schematic |
-| reference spur | at most -32 dBc | -71.8 dBc | -49.3 dBc | -74.9 dBc | loop, schematic |
-| model against transistors, phase step | at most 20% | 5.96% | 11.33% | 2.21% | loop, model and schematic |
-| supply power in lock | at most 20 mW at tt (stretch 14) | 7.52 mW | 7.71 mW | 7.82 mW | loop, schematic |
-| least headroom of the copied devices, vc = 0.45 V | at least 0 mV | 27.6 mV | -50.5 mV | 56.3 mV | vco, schematic (missed at ss) |
+| closed-loop bandwidth, every band and N that the search can end in | 5 to 14 MHz | 8.81 to 9.69 MHz | 8.69 to 9.35 MHz | 9.40 to 10.16 MHz | model |
+| least phase margin | at least 55 deg | 64.9 deg | 65.4 deg | 62.9 deg | model |
+| lock time from reset release, worst N | at most 10 us | 8.27 us | 8.27 us | 8.01 us | model, with the controller |
+| random jitter, 100 kHz to 100 MHz (estimate) | at most 4.0 ps (stretch 3.5) | 2.63 ps | 2.71 ps | 2.52 ps | model |
+| phase drift, last 20 reference cycles | at most 2 ps | 0.85 ps | 1.06 ps | 0.67 ps | loop, schematic |
+| static phase error | at most 200 ps | 3.5 ps | 0.2 ps | 3.9 ps | loop, schematic |
+| reference spur | at most -32 dBc | -68.8 dBc | -61.4 dBc | -73.6 dBc | loop, schematic |
+| model against transistors, phase step | at most 20% | 8.44% | 13.82% | 3.05% | loop, model and schematic |
+| supply power in lock | at most 20 mW at tt (stretch 14) | 7.49 mW | 7.54 mW | 8.01 mW | loop, schematic |
+| least headroom of the copied devices at the window's ends | at least 0 mV | 60.4 mV | 15.2 mV | 82.0 mV | vco, schematic |
 | least overdrive of the pump's copied devices, trim codes 0, 4 and 7 | at least 0.1 V | 0.106 V | 0.111 V | 0.101 V | pump, schematic |
-| move of vc at a fixed band and frequency, -40 to 125 C | at most 25 mV | 9.6 mV | 6.2 mV | 13.8 mV | pin, schematic |
+| move of vc at a fixed band and frequency, -40 to 125 C | at most 25 mV | 8.5 mV | 6.3 mV | 13.7 mV | pin, schematic |
 | lock kept when the oscillator fit steps from -40 to 125 C | lock_lost never set | kept | kept | kept | pin, model |
 | preset window error, vc against the tap | at most 1.0% | 0.02% | 0.15% | 0.001% | preset, schematic |
 | preset tie source resistance | at most 400 ohm | 175 ohm | 238.5 ohm | 130.2 ohm | preset, schematic |
 | open preset tie leakage at 125 C | at most 0.1 uA | 0.054 uA | 0.045 uA | 0.064 uA | preset, schematic |
-| analog area (estimate from fins and capacitors) | stretch 8000 um2 | 27226 um2 | | | model bench |
+| analog area (estimate from fins and capacitors) | stretch 8000 um2 | 27237 um2 | | | model bench |
 | logic bench cases, failed of run | 0 failed, at least 6 run | 0 of 38 | | | logic, model with the controller |
 | unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | controller worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ps | 353.94 and 23.53 ps | | | flow, routed |
@@ -78,7 +80,7 @@ not a transient noise run, and it leaves out the reference's own noise.
 
 The output duty rows are judged on the buffer bench under mismatch (buffer_mismatch). It drives
 clkbuf alone through the buffer bench's source impedance at 34% and 62% input duty, the ends of
-the ring's open duty over every corner (37.80 to 58.84%) each widened by at least 3 points, and
+the ring's open duty over every corner (37.84 to 58.85%) each widened by at least 3 points, and
 runs 30 seeds of offsets on clkbuf's devices. Each seed's corrector starts at the hold point that
 short runs and a DC sweep of its sense path give, and a point passes only when its duty then
 moves by at most 0.1% from one nanosecond to the next. The duty bench holds the ring's output of
@@ -87,14 +89,15 @@ oscillator with every seed's corrector settled (`make duty-settled`, 70 to 90 CP
 corner) is a cross-check outside CI. Each unit group of clkbuf runs as one device at the mean of
 its units' offsets, and at tt the unit netlist reads the least duty 0.26 points lower (47.63%,
 `make buffer-units`). The note on the hold runs of the buffer bench under mismatch compares the
-netlists and the two benches. Every seed is served at tt. At ss two seeds run band 7 too slowly for 7 GHz, and at ff three seeds run band 0 too fast for 4 GHz, each at an end
-of the band range with no band beyond it (see the notes on output duty under mismatch and on the
-band step against the count bounds). The untrimmed Kvco/N at lock is kept as a row, and the loop
-gain with the trimmed pump spreads 0.92 to 1.06 times nominal at tt, and wider at ss and ff,
-where the tuning curve's bend between the taps and the lock point is left (see the note on the
-pump trim under mismatch). Kvco is the secant of two runs about 20 mV apart, each read over a
-cycle or two, so one seed's ratio at ff read 2.07 in a run whose operating points started from
-zero and 2.28 in the sign-off run (see the note on the CPU time of the duty bench).
+netlists and the two benches. Every seed is served at tt, ss and ff, each counted at the preset
+tie's own voltage, but the least margin at ff is 0.01 counts, and a seed three sigma out on the
+seeds' spread is not served: at ff it would end band 0 on 104.26 counts against the bound of 93
+(see the note on the band range against the mismatch tails). The untrimmed Kvco/N at lock is
+kept as a row, and the loop gain with the trimmed pump spreads 0.848 to 1.144 times nominal at
+tt, 0.876 to 1.154 at ss and 0.869 to 1.076 at ff, where the tuning curve's bend between the taps
+and the lock point is left (see the note on the pump trim under mismatch). Kvco is the secant of
+two runs about 20 mV apart, each read over a cycle or two (see the note on the CPU time of the
+duty bench).
 
 The pin, preset, pin-lock, pump and headroom rows are the project's own (the pinned point over
 temperature, the preset of finding 5 and the headroom of finding 16 of the design review, and the
@@ -103,28 +106,29 @@ splits by source as follows (ps rms, model bench).
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| ring | 1.94 | 1.46 | 1.88 |
-| V-I converter and bias | 1.66 | 1.59 | 1.62 |
-| filter resistor | 0.93 | 1.18 | 0.70 |
-| charge pump | 0.16 | 0.22 | 0.12 |
-| total | 2.72 | 2.47 | 2.58 |
+| ring | 1.88 | 1.85 | 1.78 |
+| V-I converter and bias | 1.60 | 1.61 | 1.62 |
+| filter resistor | 0.88 | 1.15 | 0.76 |
+| charge pump | 0.15 | 0.20 | 0.13 |
+| total | 2.63 | 2.71 | 2.52 |
 
 The supply current of each block group in lock at 7 GHz splits as follows (mA, loop bench,
-schematic, each group fed from its own testbench source, in band 3, 7 and 1 at tt, ss and ff).
+schematic, each group fed from its own testbench source, in band 3, 4 and 2 at tt, ss and ff).
 
 | Group | tt | ss | ff |
 |---|---|---|---|
 | ring | 0.624 | 0.612 | 0.664 |
-| V-I converter and bias | 9.681 | 10.610 | 9.458 |
-| pump, PFD and dividers | 0.240 | 0.193 | 0.312 |
+| V-I converter and bias | 9.634 | 10.345 | 9.715 |
+| pump, PFD and dividers | 0.247 | 0.200 | 0.309 |
 | buffer with its corrector | 0.194 | 0.185 | 0.211 |
-| total | 10.738 | 11.600 | 10.644 |
+| total | 10.700 | 11.341 | 10.898 |
 
 Rows that are not met yet, and parts that are not built yet, stand with their reasons in the
-pending list of the sign-off configuration, signoff/pending: the duty bench's rows of seeds
-served and loop gain at ss and ff, and the headroom row at ss. At 125 C and 0.665 V the pump's source segments at the top
-trim and the converter's vc/R1 source leave saturation at vc = 0.45 V (see the notes on the
-charge pump source headroom and on the headroom of the copied devices). The area row is a
+pending list of the sign-off configuration, signoff/pending: the duty bench's rows of loop gain,
+Kvco/N at lock at most 1.3 times nominal at every corner and the trimmed gain at tt and ss, and
+the four corner crossings. The converter's current in lock is 9.63 mA at tt against 9.68 mA
+before the band plan was widened, and 9.72 mA at ff against 9.46 mA, where 7 GHz now locks in
+band 2 in place of band 1. The area row is a
 stretch row and is missed, because the 200 pF integrating capacitor alone is estimated at about
 20,000 um2.
 
@@ -133,12 +137,16 @@ converter, and was not run again. With the loads of the ring nodes, the V-I outp
 divider stage doubled, and with every wire load doubled, every row that was met stayed met at tt,
 ss and ff (Wire-load study, runs of `make wires`, schematic and model).
 
-At the crossings of the corners (Corner crossings, runs of `make crossings`, schematic and model)
-the model bench meets every row, with the bandwidth at 6.26 to 9.69 MHz and the phase margin at
-59.4 deg or more, and the vco and preset benches meet their range, overlap and preset rows. Fast
-and hot at low supply misses the headroom row (-22.6 mV) and the least trimmed loop gain over the
-seeds (0.822), which its ff corner meets, and slow and cold the duty bench stops in its slope
-stage on one seed's operating point. These two stand in the pending list.
+At the crossings of the corners (Corner crossings, runs of `make crossings` on the final tree,
+schematic and model) the model bench meets every row, with the bandwidth at 6.95 to 10.85 MHz
+and the phase margin at 60.5 deg or more, and the vco and preset benches meet their range,
+overlap and preset rows. The headroom row is met except with passives low (-34.1 mV, the
+converter's copy in band 7 at the window's top). Every seed is served fast and hot and with
+passives low. With passives high one seed is unserved (-1.93 counts) and the least Kvco/N is
+0.725, and slow and cold five seeds read a stopped output at the preset tap (in the two of them
+that were examined the ring runs and clkbuf at its reset trim does not pass its edges). The
+loop-gain rows miss at every
+crossing. All four stand in the pending list with their figures.
 
 ![tuning curves](doc/tuning_curves.png)
 ![lock transient](doc/lock_transient.png)
@@ -166,7 +174,7 @@ Other targets:
 
 | Target | Runs |
 |---|---|
-| `make vco` | ring and V-I converter bench at tt, every band at vc = 0.25 and 0.45 V |
+| `make vco` | ring and V-I converter bench at tt, every band at both ends of the control window |
 | `make model` | block benches, model fit, loop analysis, cold starts around the controller and the noise budget at tt |
 | `make logic` | the self-checking controller bench and the reset test in Icarus |
 | `make flow` | the controller's OpenROAD flow on asap7, synthesis to routing, timed at the slow and fast Liberty corners |
@@ -188,12 +196,12 @@ it says otherwise.
 
 | Bench | Blocks | Figures |
 |---|---|---|
-| vco | bias, viconv, ring, div2, clkbuf, chargepump | every band at vc = 0.25 and 0.45 V, V0 of each band, and the least headroom of the copied devices and of the pump's source and sink (operating points) |
+| vco | bias, viconv, ring, div2, clkbuf, chargepump | every band at both ends of the control window, V0 of each band, and the least headroom of the copied devices at both ends and of the pump's source and sink (operating points) |
 | duty | bias, viconv, ring, div2, clkbuf | 30 seeds of delvtrand (20 mV sigma on every device, clkbuf's unit groups each one device at the mean of its units' offsets outside `make duty-settled`), each in the band that the sequencer's search picks at the preset tap and tuned inside the window to 4 and 7 GHz: seeds unserved, least count margin, Kvco/N at lock against nominal, the same with the pump at the trim of the seed's slope count, open duty at the corrector's reset trim, the duty at the ring's output into clkbuf, and with `make duty-settled` the corrected output duty and the corrector's end drift and settling from reset for the nominal circuit and the worst seed, and a hand-set offset against its known shift |
 | buffer | clkbuf | corrected output duty and settling time from the corrector's reset state, input at 40% and 60% duty and 4 and 7 GHz through 600 ohm with edges of 20% of the period, out into 20 fF |
 | buffer_mismatch | clkbuf | the buffer bench's drive and load at 34% and 62% input duty and 4 and 7 GHz, 30 seeds of delvtrand on clkbuf's devices (each unit group as one device at the mean of its units' offsets): least and greatest corrected duty, each point's corrector started at its hold point and held within 0.1% of duty |
 | pin | every block | move of vc at a fixed band and frequency from -40 to 125 C, and the model calibrated with the -40 C oscillator fit and stepped to the 125 C fit |
-| pump | chargepump | overdrive and Vds - Vdsat of every copied device, the source, the sink and their switches at trim codes 0, 4 and 7 and vc = 0.25 and 0.45 V, supply current at code 4 |
+| pump | chargepump | overdrive and Vds - Vdsat of every copied device, the source, the sink and their switches at trim codes 0, 4 and 7 and vc at both ends of the control window, supply current at code 4 |
 | preset | pfd, chargepump, loopfilter | vc and C1 through PRESET and the four search windows from vc = 0, tie resistance, open-tie leakage at 125 C |
 | model | every block | block benches, model fit, loop analysis, cold starts around the controller, noise budget, area |
 | loop | every block | the closed loop on transistors at 7 GHz in the band that the controller's search picks on the corner's model lines, at the trim that the band's slope count gives, the model against it, and the supply current of each block group in lock |
@@ -205,7 +213,7 @@ it says otherwise.
 | Cell | Ports | Function |
 |---|---|---|
 | pfd | ref fb en up upb dn dnb vdd vss | tri-state phase-frequency detector with a reset delay |
-| chargepump | up upb dn dnb preset slope trim0 trim1 trim2 vc vdd vss | current-steering pump, Icp from VDD/4 across a filter-type resistor, preset tie to VDD/2, raised to 0.586 VDD by slope |
+| chargepump | up upb dn dnb preset slope trim0 trim1 trim2 vc vdd vss | current-steering pump, Icp from VDD/4 across a filter-type resistor, preset tie to VDD/2, raised to 0.565 VDD by slope |
 | loopfilter | vc vss | R in series with C1, C2 across |
 | bias | en vbn vbp vdd vss | beta multiplier with start-up |
 | viconv | vc band0 band1 band2 en vbn vp vn vdd vss | pinned-point V-I converter |
@@ -245,7 +253,7 @@ After reset release the sequencer enables the bias for 128 cycles, ties vc to VD
 cycles, and searches the band with the tie held: a binary search over the three band bits and a
 fourth count at the chosen band, each count 64 reference cycles of feedback edges after a
 16-cycle wait. The fourth count is judged against the bounds of its own band, which keep the
-lock vc inside the 0.25 to 0.45 V window at every corner and crossing. A count under its band's
+lock vc inside the control window (0.25 V to VDD - 0.285 V) at every corner and crossing. A count under its band's
 low bound takes one more count in the band above, and a count over its high bound one in the
 band below, where that band exists, and the band of that count is kept if it passes. cal_fail
 is set when no band passes, and the sequencer then waits with the tie held. Otherwise the
@@ -259,28 +267,28 @@ falling reference edge, so that the sample falls half a period away from the fee
 lock.
 
 The gain is measured with the tie held. Four 64-cycle windows are summed at the tap, the slope
-output raises the tap by about 60 mV (62.5 mV at tt), and after 256 cycles for C1 to follow
+output raises the tap by about 47 mV (47.5 mV at tt), and after 256 cycles for C1 to follow
 through R four more windows are summed there. The difference of the two sums is the slope count
 256 Kvco dV/(N fref), which gives Kvco/N whatever the band's V0, so an offset that moves the band
-lines does not move the trim. The trim sets the pump to (68 + 8 code)% of its reset current so
+lines does not move the trim. The trim sets the pump to (9 + code)/13 of its reset current so
 that Icp Kvco/N stays near one value, and the measurement adds 836 cycles (3.3 us) to the start.
 With PUMP bit 7 set the pump runs at the code in PUMP bits 2:0 instead, as BAND bit 7 holds a
 band. The bounds of each band and the slope steps of the trim are the module adaslope_tables in
 rtl/adaslope_tables.sv, generated by `make tables` (model/tables.py) from the model's parameter
 files of the corners and the crossings, with the rules in the generator's own text. The tree's
 tables give the following bounds, and trim code c for a slope count at or below the c-th of the
-steps 84, 75, 68, 63, 58, 54 and 50 (code 0 above 84).
+steps 66, 60, 55, 50, 47, 43 and 41 (code 0 above 66).
 
 | Band | Low bound | High bound |
 |---|---|---|
-| 0 | 51 | 92 |
-| 1 | 51 | 91 |
-| 2 | 51 | 90 |
-| 3 | 52 | 87 |
-| 4 | 52 | 84 |
-| 5 | 52 | 81 |
-| 6 | 52 | 79 |
-| 7 | 52 | 77 |
+| 0 | 55 | 93 |
+| 1 | 55 | 92 |
+| 2 | 55 | 90 |
+| 3 | 56 | 88 |
+| 4 | 56 | 84 |
+| 5 | 56 | 83 |
+| 6 | 56 | 81 |
+| 7 | 57 | 79 |
 
 ## Model
 

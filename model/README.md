@@ -15,7 +15,7 @@ The files in params/ are written by the model bench from the block benches at th
 | Module | Behaviour |
 |---|---|
 | adaslope_pfd_model | up on a rising refclk, dn on a rising fb PFD_DN_SKEW later (up later when it is negative), both cleared after their measured reset delays once both are high, held clear while en is low |
-| adaslope_chargepump_model | up, down and leakage currents as lines in vc about PUMP_VC, scaled by the trim fins (17 + 2 trim0 + 4 trim1 + 8 trim2 of 25), and the preset tie as PRESET_V behind PRESET_R, or PRESET_HIGH_V behind PRESET_HIGH_R while slope is high. The result is a Norton source (current, conductance) into vc |
+| adaslope_chargepump_model | up, down and leakage currents as lines in vc about PUMP_VC, scaled by the trim fins (9 + trim0 + 2 trim1 + 4 trim2 of 13), and the preset tie as PRESET_V behind PRESET_R, or PRESET_HIGH_V behind PRESET_HIGH_R while slope is high. The result is a Norton source (current, conductance) into vc |
 | adaslope_loopfilter_model | R in series with C1, C2 across, integrated exactly between changes of the pump source and at least every 100 ps |
 | adaslope_oscillator_model | bias, V-I converter and ring: f = gain (vc - knee) + F_MIN above the band's knee and F_MIN below it, integrated as a phase at least every 100 ps, stopped low while en is low, with a supply current OSC_SUPPLY + OSC_SUPPLY_PER_HZ f |
 | adaslope_div2_model | toggles on every rising edge |

@@ -41,3 +41,6 @@ overdrive (the size is set by 0.1 V at ff and -40 C), and the main segment's Vds
 0.24 V exceeds the 0.205 V that the switch leaves (pump bench at ss). A size that keeps 0.1 V
 of overdrive cold cannot keep saturation hot at this window top, so the row stands in the
 pending list.
+
+The half segments were later removed and the window was set from the pump at the passives-low
+crossing, which meets the row at tt, ss and ff (see the note on the control window).

@@ -43,3 +43,9 @@ With the pump's trim moved to its output segments and every segment judged, the 
 half segment; the converter's band 7 source keeps -46.5 mV), runs vco-tt, vco-ss and vco-ff of
 the tree with the unit converter (schematic). Slow and cold it gives 32.0 mV, on the converter's
 source in band 7 (run build/crossings/vco-slow_cold of `make crossings`).
+
+The row now judges the converter at both ends of the control window, whose top follows the
+supply (see the note on the control window). With the final band plan it gives 60.4, 15.2 and
+82.0 mV at tt, ss and ff, and 68.8 mV slow and cold, and -34.1 mV on the converter's copy in
+band 7 at the window's top at the passives-low crossing (runs vco-CORNER and
+build/crossings/vco-CROSSING).
