@@ -3,14 +3,13 @@ CPU time of the sign-off
 
 Each bench prints its own CPU time (cpu_s, user and system time of the bench and of every
 simulator that it runs). The table gives the figures of a clean-clone run of `.ci/run` on commit
-4256636, with an empty HOME, on an 8-core machine that ran nothing else. The whole run took 29.9
-minutes of wall time and 131.7 CPU-minutes (user 130.4, system 1.3), under the 150 CPU-minutes
+0521807, with an empty HOME, on an 8-core machine that ran nothing else. The whole run took 29.0
+minutes of wall time and 129.9 CPU-minutes (user 128.7, system 1.2), under the 150 CPU-minutes
 that CI must stay under so that it also finishes on a 2-core machine. The run ended in SIGNOFF
 OPEN, with only rows of the pending list failing, and all six planted faults, the layout fault
-included, were caught. A second clean-clone run on 7dc4055, which changed only how the duty
-bench reads its operating-point guesses when a table is missing, took 129.2 CPU-minutes (user
-128.0, system 1.3) and 28.8 minutes of wall time. It ended in SIGNOFF OPEN and printed the same
-rows.
+included, were caught. The last column is the clean-clone run of 4256636, before the control
+window and the band plan of the notes on the control window and on the band range against the
+mismatch tails.
 
 .. list-table::
    :header-rows: 1
@@ -20,122 +19,123 @@ rows.
      - ss (s)
      - ff (s)
      - Total (s)
-     - Run of cf1d3c0, tt, ss, ff (s)
+     - Run of 4256636, tt, ss, ff (s)
    * - vco
-     - 50.1
-     - 48.2
-     - 57.2
-     - 155.5
-     - 54.4, 48.1, 56.3
+     - 46.6
+     - 45.8
+     - 50.6
+     - 143.0
+     - 50.1, 48.2, 57.2
    * - duty
-     - 516.4
-     - 1049.1
-     - 632.2
-     - 2197.7
-     - 1158.7, 1671.3, 1264.6
+     - 480.7
+     - 1040.1
+     - 594.0
+     - 2114.8
+     - 516.4, 1049.1, 632.2
    * - buffer
-     - 26.1
-     - 23.9
-     - 26.2
+     - 24.5
+     - 24.7
+     - 27.0
      - 76.2
-     - 32.3, 30.7, 29.6
+     - 26.1, 23.9, 26.2
    * - buffer_mismatch
-     - 254.3
-     - 271.3
-     - 298.1
-     - 823.7
-     - 292.9, 311.6, 327.5
+     - 235.1
+     - 244.2
+     - 271.9
+     - 751.2
+     - 254.3, 271.3, 298.1
    * - model
-     - 188.0
-     - 205.4
-     - 189.2
-     - 582.6
-     - 232.1, 241.3, 223.0
+     - 182.0
+     - 194.8
+     - 179.5
+     - 556.3
+     - 188.0, 205.4, 189.2
    * - loop
-     - 800.1
-     - 390.5
-     - 735.6
-     - 1926.2
-     - 981.8, 451.6, 881.8
+     - 719.6
+     - 672.6
+     - 676.3
+     - 2068.5
+     - 800.1, 390.5, 735.6
    * - pin
-     - 170.1
-     - 177.0
-     - 178.9
-     - 526.0
-     - 230.7, 246.2, 250.2
+     - 167.2
+     - 172.4
+     - 160.3
+     - 499.9
+     - 170.1, 177.0, 178.9
    * - preset
-     - 17.7
-     - 19.0
-     - 18.6
-     - 55.3
-     - 18.7, 20.7, 17.6
+     - 15.7
+     - 15.9
+     - 15.3
+     - 46.9
+     - 17.7, 19.0, 18.6
    * - pump
-     - 1.3
+     - 1.0
      - 0.9
-     - 1.2
-     - 3.4
-     - 1.1, 0.9, 1.1
+     - 1.0
+     - 2.9
+     - 1.3, 0.9, 1.2
    * - logic (no corners)
-     - 148.4
+     - 122.3
      - 
      - 
+     - 122.3
      - 148.4
-     - 147.2
    * - flow (no corners)
-     - 275.0
+     - 245.7
      - 
      - 
+     - 245.7
      - 275.0
-     - 307.8
    * - fault average_from_drive (buffer)
-     - 23.0
-     - 23.4
-     - 21.0
-     - 67.4
-     - 23.3, 23.8, 26.8
+     - 26.8
+     - 24.9
+     - 23.1
+     - 74.8
+     - 23.0, 23.4, 21.0
    * - fault band2_switch_on_band1 (vco)
-     - 42.8
-     - 41.8
-     - 48.0
-     - 132.6
-     - 52.4, 41.1, 75.5
+     - 46.0
+     - 44.5
+     - 47.2
+     - 137.7
+     - 42.8, 41.8, 48.0
    * - fault integrating_capacitor_tenth (model)
-     - 136.2
-     - 139.8
-     - 129.3
-     - 405.3
-     - 145.9, 180.3, 158.9
+     - 127.1
+     - 147.7
+     - 123.6
+     - 398.4
+     - 136.2, 139.8, 129.3
    * - fault lock_sum_bound_three (logic)
-     - 124.2
+     - 128.6
      - 
      - 
+     - 128.6
      - 124.2
-     - 157.5
    * - fault trim_table_reversed (logic)
-     - 123.9
+     - 129.3
      - 
      - 
+     - 129.3
      - 123.9
-     - 157.3
    * - fault flow_derate_left_out (flow)
-     - 257.2
+     - 277.5
      - 
      - 
+     - 277.5
      - 257.2
-     - 306.3
    * - all benches
      -
      -
      -
+     - 7774.0
      - 7880.6
-     - 10880.9
 
-The duty bench came down from 68 to 37 CPU-minutes. Outside its settled runs, clkbuf now runs in
-it with each unit group as one device at the mean of its units' offsets, as on the buffer bench
-under mismatch, and each point's operating point starts from the nominal circuit's in the same
-band (see the note on the CPU time of the duty bench). The other benches are unchanged. They took
-up to 28% less than in the run of cf1d3c0, which shared the machine with a run of the flow
-bench outside the sign-off for its first five minutes. The same bench run alone or beside
-seven others on this machine differed by about 19% (the buffer bench, 26.7 against 31.8 s), so
-the figures carry a spread of that size from the machine's load. The largest shares are now the
-duty bench (37 CPU-minutes), the loop bench (32) and the buffer bench under mismatch (14).
+The vco bench now judges the converter's headroom at both ends of the window, and the duty bench
+counts the nominal circuit's end bands for the seeds' spread; both changes cost little. The duty
+bench came down from 68 to 37 CPU-minutes in the run of 4256636, when clkbuf began to run in it
+with each unit group as one device at the mean of its units' offsets, as on the buffer bench
+under mismatch, and each point's operating point began to start from the nominal circuit's in
+the same band (see the note on the CPU time of the duty bench). The same bench run alone or
+beside seven others on this machine differed by about 19% (the buffer bench, 26.7 against
+31.8 s), so the figures carry a spread of that size from the machine's load. The largest shares
+are the duty bench (35 CPU-minutes), the loop bench (34) and the buffer bench under mismatch
+(13).
