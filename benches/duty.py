@@ -13,8 +13,8 @@ from measure.tails import log_spread, tail_count
 from measure.loopgain import response
 from measure.mismatch import devices, draw, lumped, merged_units, parameters, spread, unit_groups, with_offsets
 from measure.params import matching, pump_current, pump_scale, read_package
-from measure.search import (REFERENCE_HZ, WINDOW_CYCLES, band_tables, count_margin, search, slope_count, slope_steps,
-                            target_count, trim_code, window_count)
+from measure.search import (BANDS, REFERENCE_HZ, WINDOW_CYCLES, band_tables, count_margin, search, slope_count,
+                            slope_steps, target_count, trim_code, window_count)
 from measure.tuning import local_slope, next_control, ratio_extremes
 from measure.waveform import crossings
 from measure.window import window
@@ -22,7 +22,6 @@ from measure.window import window
 TARGETS = {4e9: 16, 7e9: 28}
 SEEDS = range(1, 31)
 SIGMA = 0.02
-BANDS = 8
 SEQUENCER = ROOT / "rtl" / "adaslope_sequencer.sv"
 TABLES = ROOT / "rtl" / "adaslope_tables.sv"
 PARAMS = ROOT / "model" / "params"
@@ -436,17 +435,25 @@ def operating_point(env, bench_state, index, point, name, extra):
     return voltages
 
 
+def run_conditions():
+    """The supply, temperature and passive scales that signoff runs the bench at."""
+    found = {}
+    for name in ("vdd", "temp", "rscale", "cscale"):
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value is None:
+            raise SimulationError(f"SIGNOFF_{name.upper()} is not set")
+        found[name] = float(value)
+    return found
+
+
 def known_shift(corner):
     """The known duty shift of the hand-set offset, or None away from the corner's own conditions."""
     known = OFFSET_EXPECTED.get(corner)
     if known is None:
         return None
-    for name in ("vdd", "temp", "rscale", "cscale"):
-        value = os.environ.get(f"SIGNOFF_{name.upper()}")
-        if value is None:
-            raise SimulationError(f"SIGNOFF_{name.upper()} is not set")
-        if abs(float(value) - known[name]) > 1e-6:
-            return None
+    conditions = run_conditions()
+    if any(abs(conditions[name] - known[name]) > 1e-6 for name in conditions):
+        return None
     return known["shift"]
 
 
@@ -672,12 +679,7 @@ def lock_entries(cases):
 
 def conditions_package(env):
     """Text and name of the model's parameter package at the run's corner, supply, temperature and passives."""
-    wanted = {"corner": env["corner"]}
-    for name in ("vdd", "temp", "rscale", "cscale"):
-        value = os.environ.get(f"SIGNOFF_{name.upper()}")
-        if value is None:
-            raise SimulationError(f"SIGNOFF_{name.upper()} is not set")
-        wanted[name] = value
+    wanted = {"corner": env["corner"], **run_conditions()}
     paths = sorted(PARAMS.glob("*.sv")) + sorted((PARAMS / "crossings").glob("*.sv"))
     packages = {path.relative_to(PARAMS).as_posix(): path.read_text() for path in paths}
     try:

@@ -71,7 +71,7 @@ Ndngateoff1 sinkgate1 trimb1 vss vss nmos_rvt l=20n nfin=2 ; static
 Ndngateoff2 sinkgate2 trimb2 vss vss nmos_rvt l=20n nfin=2 ; static
 
 * steering
-Nupon vc upb psource vdd pmos_slvt l=20n nfin=100 ; 15 mV drop at code 7 with resistors 20% low at ss, where every millivolt of it comes off the window's top
+Nupon vc upb psource vdd pmos_slvt l=20n nfin=100 ; 14 mV drop at code 7 with resistors 20% low at ss, where every millivolt of it comes off the window's top
 Nupoff dump up psource vdd pmos_slvt l=20n nfin=100 ; matches nupon
 Ndnon vc dn nsink vss nmos_slvt l=20n nfin=60 ; 12 mV drop at code 7 with resistors 20% low at ss, for the sink's room at the window's bottom
 Ndnoff dump dnb nsink vss nmos_slvt l=20n nfin=60 ; matches ndnon

@@ -30,8 +30,8 @@ Cc g1 vdd {1.6p*cscale} ; dominant pole, scaled with the pair's gm and the sourc
 Npoff g1 en vdd vdd pmos_rvt l=20n nfin=16 ; turns the converter off with en low
 
 * vc/r1 source and its copy
-Rps vdd ps {3.3*rscale} ; 30 mV at full current lowers the noise of the source
-Nps1 s g1 ps vdd pmos_lvt l=20n nfin=68 ; 7.7 mA in the top band at the window's top at ff, and its headroom at ss
+Rps vdd ps {3.3*rscale} ; about 30 mV at tt's full current lowers the noise of the source
+Nps1 s g1 ps vdd pmos_lvt l=20n nfin=68 ; about 12 mA in band 7 at the window's top at ff, sized for its headroom there at ss
 Nps2 s g1 ps vdd pmos_lvt l=20n nfin=68
 Nps3 s g1 ps vdd pmos_lvt l=20n nfin=68
 Nps4 s g1 ps vdd pmos_lvt l=20n nfin=68

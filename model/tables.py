@@ -18,7 +18,7 @@ The trim comes from the slope count: after the final count the sequencer sums fo
 windows at Vcal, raises the tap to PRESET_HIGH_V and sums four more there. On a band line the
 difference of the sums is slope_count = 256 Kvco dV/(N fref) with dV = PRESET_HIGH_V - PRESET_V,
 so Kvco/N = fref slope_count/(256 dV) whatever V0 is. The trim sets the pump current to
-(68 + 8 code)% of its reset value, so that Icp Kvco/N stays near the gain G of the reset current
+(9 + code)/13 of its reset value, so that Icp Kvco/N stays near the gain G of the reset current
 at the middle of the trim range on a log scale. The estimate takes dV
 of the tt file, since the controller cannot tell its corner, and G is the geometric mean of the
 least and greatest estimate over the lock points of tt, ss and ff (every band and ratio whose
