@@ -13,7 +13,9 @@ too fast for 4 GHz, each with no band beyond it.
 The seeds' frequency at the preset tap spreads far more than the ring's own offsets explain.
 Runs of the duty bench's oscillator deck at the preset tap with the same 30 draws, with offsets
 on all devices and then on one group of devices at a time (ss and ff, before the changes of this
-note, schematic), gave the log spread of the frequency against the nominal circuit:
+note, schematic), gave the log spread of the frequency against the nominal circuit. They were
+made by a script outside the tree that called the duty bench's own deck and draws, and the
+script is not kept; the duty bench now prints the spread at the end bands itself.
 
 | Offsets on | ss band 0 | ss band 7 | ff band 0 | ff band 7 |
 |---|---|---|---|---|
@@ -89,3 +91,10 @@ What is left is the three-sigma tail. Either the band network gets a decoded leg
 with even steps of about 1.34 and clkbuf a faster path for the top band when slow and cold, or
 the converter's follower, source and copy get more units (the largest shares of the spread in
 the table above), at loop-bench time.
+
+Four logic bench cases assumed the earlier band plan and were moved with it: below_bottom now
+asks for 1.33 GHz at N = 16 (12 ns), under every corner's lowest band; open_loop holds band 4,
+which reaches 7 GHz at tt inside its bounds where band 5 no longer does; lock_4ghz_ff takes its
+expected band from the bench's own replay of the search on each parameter file (band 0 at ff,
+band 2 after the neighbour step with passives high); and offset_n16 moves the ff lines 45 mV
+down, because 45 mV up now ends the search in band 1. The logic bench passes 38 of 38 cases.
