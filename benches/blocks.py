@@ -26,7 +26,7 @@ DIVIDER_INTERVALS = 3
 def oscillator_points(env, points, name="oscillator"):
     """Frequency and supply current at each (band, vc) point, from the vco bench's own deck."""
     deck = oscillator.deck(env, points, f"adaslope oscillator {name}")
-    deck, replaced = re.subn(r"(wrdata point\d+\.data) v\(out\)", r"\1 v(out) i(vsupply)", deck)
+    deck, replaced = re.subn(r"(wrdata point\d+\.data) " + re.escape(oscillator.PROBES), r"\1 " + oscillator.PROBES + " i(vsupply)", deck)
     if replaced != len(points):
         raise SimulationError(f"oscillator deck: {replaced} wrdata lines of {len(points)} extended")
     run(deck, env["folder"], name)
@@ -36,8 +36,7 @@ def oscillator_points(env, points, name="oscillator"):
 def oscillator_point(env, index, band, vc):
     """Frequency and supply current of one numbered point of an oscillator run."""
     data = wave(env["folder"] / f"point{index}.data", oscillator.STOP)
-    edges = crossings(data["time"], data["v(out)"], env["vdd"] / 2, "rise")
-    edges = edges[edges > oscillator.SETTLE]
+    edges = oscillator.ring_edges(env, data, f"oscillator point {index} (band {band}, vc {vc} V)")
 
     # a stopped ring reads 0 Hz, as in the vco bench, and its current is taken after the settling time
     running = edges.size >= 2

@@ -1,6 +1,6 @@
-from spice import controls, preamble, run, wave
+from spice import SimulationError, controls, preamble, run, wave
 
-from measure.clock import frequency
+from measure.clock import check_divided, frequency
 from measure.waveform import crossings
 
 # the ring settles within 0.4 ns of its start, so a 1.5 ns window reads every band as a 4 ns
@@ -16,6 +16,10 @@ STEP = "1.5p"
 
 # adaslope_vco holds only this cell with its supply ports tied, so the benches place the cell
 # itself and keep the node names (xvco.ring1) one level short
+# the search counts ring1 through the first divide-by-2, so the frequency is read there and d2a
+# checked; clkbuf's output is read for duty alone
+PROBES = "v(xvco.ring1) v(d2a)"
+
 VCO = "xvco vc band0 band1 band2 en ref bypass d2a out vdd vdd vdd vdd 0 adaslope_vco_groups"
 
 
@@ -72,20 +76,32 @@ def deck(env, points, title):
             f"alterparam code2={code[2]}",
             "reset",
             f"tran {STEP} {STOP} 0 {STEP}",
-            f"wrdata point{index}.data v(out)",
+            f"wrdata point{index}.data {PROBES}",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def ring_edges(env, table, name):
+    """Rising edges of ring1 after SETTLE, with d2a checked to count them."""
+    level = env["vdd"] / 2
+    edges = crossings(table["time"], table["v(xvco.ring1)"], level, "rise")
+    edges = edges[edges > SETTLE]
+    if edges.size >= 2:
+        try:
+            check_divided(edges, crossings(table["time"], table["v(d2a)"], level, "rise"))
+        except ValueError as error:
+            raise SimulationError(f"{name}: {error}") from error
+    return edges
+
+
 def frequencies(env, points, name):
-    """Output frequency in Hz at each (band, vc) point."""
+    """Oscillator frequency in Hz at each (band, vc) point, read at ring1."""
     run(deck(env, points, f"adaslope oscillator {name}"), env["folder"], name)
     result = []
-    for index in range(len(points)):
+    for index, point in enumerate(points):
         table = wave(env["folder"] / f"point{index}.data", STOP)
-        edges = crossings(table["time"], table["v(out)"], env["vdd"] / 2, "rise")
-        edges = edges[edges > SETTLE]
+        edges = ring_edges(env, table, f"{name} point {index} (band {point[0]}, vc {point[1]} V)")
 
         # a run that reached its end with under two cycles is a stopped ring, not a failed run
         result.append(frequency(edges) if edges.size >= 2 else 0.0)

@@ -47,7 +47,7 @@ def point_deck(env, points, title, kick):
     if deck.count(KICK) != 1:
         raise SimulationError("oscillator deck: its ring kick line has changed")
     deck = deck.replace(KICK, kick)
-    deck, replaced = re.subn(r"(wrdata point\d+\.data) v\(out\)", r"\1 v(out) i(vsupply)", deck)
+    deck, replaced = re.subn(r"(wrdata point\d+\.data) " + re.escape(oscillator.PROBES), r"\1 " + oscillator.PROBES + " i(vsupply)", deck)
     if replaced != len(points):
         raise SimulationError(f"oscillator deck: {replaced} wrdata lines of {len(points)} extended")
     return deck

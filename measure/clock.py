@@ -93,3 +93,42 @@ def whole_cycles(t, v, level):
     span = edges[last][0] - edges[0][0]
     high = sum(edges[at + 1][0] - edges[at][0] for at in range(last) if edges[at][1] == 1)
     return (len(same) - 1) / span, high / span
+
+
+def check_divided(edges, divided):
+    """Fail unless divided rises once for every two ring edges between the first and last of edges.
+
+    edges are successive edges of one direction of the ring, and divided the rising edges of the
+    divide-by-2 stage that counts the ring. Over n ring cycles the stage rises n/2 times, rounded
+    either way, with exactly two ring edges between its successive rises and at most two before
+    its first and after its last, whatever its delay, as long as that delay is the same on every
+    edge and under two cycles.
+    """
+    edges = increasing(edges, "edges")
+    divided = np.asarray(divided, dtype=float)
+    if divided.ndim != 1 or not np.all(np.isfinite(divided)):
+        raise ValueError("divided: expected a 1-D array of finite edge times")
+    cycles = edges.size - 1
+    inside = divided[(divided > edges[0]) & (divided <= edges[-1])]
+    if inside.size not in (cycles // 2, (cycles + 1) // 2):
+        raise ValueError(f"divided: {inside.size} rising edges over {cycles} ring cycles, expected {cycles / 2:g}")
+    bounds = np.concatenate([[edges[0]], inside, [edges[-1]]])
+    between = np.diff(np.searchsorted(edges, bounds, side="right"))
+    if np.any(between[1:-1] != 2) or (inside.size and (between[0] > 2 or between[-1] > 2)):
+        raise ValueError(f"divided: ring edges between its rises {between.tolist()}, expected 2 each")
+    return int(inside.size)
+
+
+def counted_frequency(t, ring, divided, level):
+    """Frequency of the ring over its rising edges, with the divide-by-2 that counts it checked.
+
+    The search counts the ring through the first divide-by-2, so the frequency is read at the
+    ring's node and the divided node must rise once for every two of its cycles.
+    """
+    t, ring = pair(t, ring, "t", "ring")
+    _, divided = pair(t, divided, "t", "divided")
+    rises = crossings(t, ring, level, "rise")
+    if rises.size < 2:
+        raise ValueError(f"ring: need at least 2 rising edges, found {rises.size}")
+    check_divided(rises, crossings(t, divided, level, "rise"))
+    return frequency(rises)

@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.clock import after_first_crossing, duty_cycle, frequency, high_fraction, period, whole_cycles
+from measure.clock import (after_first_crossing, check_divided, counted_frequency, duty_cycle, frequency, high_fraction,
+                           period, whole_cycles)
 from measure.phase import drift, phase_at, phase_errors, settling_cycle, static_phase
 from measure.power import average_power_mw
 from measure.spur import reference_spur_dbc
@@ -438,3 +439,51 @@ def test_high_fraction_rejects_bad_input():
         high_fraction([0.0, 1.0], [1.0], 0.5)
     with pytest.raises(ValueError):
         high_fraction([0.0, 1.0], [1.0, float("nan")], 0.5)
+
+
+# frequency at ring1, as the search counts it
+
+def test_counted_frequency_of_a_recorded_ring_whose_out_stands_still():
+    # tt, band 3 at vc = 0.35 V with bypass high: the ring runs and out stays at ref
+    table = read_table(CASES / "ring1_out_stopped.txt")
+    assert crossings(table["time"], table["v(out)"], 0.35, "rise").size == 0
+    f = counted_frequency(table["time"], table["v(xvco.ring1)"], table["v(d2a)"], 0.35)
+    # the vco bench's line of band 3 at tt runs 6.57 GHz at the preset tap, 0.3515 V
+    assert f == pytest.approx(6.55e9, rel=0.01)
+    halves = crossings(table["time"], table["v(d2a)"], 0.35, "rise")
+    assert frequency(halves) == pytest.approx(f / 2, rel=0.01)
+    with pytest.raises(ValueError, match="need at least 2 rising edges, found 0"):
+        counted_frequency(table["time"], table["v(out)"], table["v(d2a)"], 0.35)
+
+
+def test_counted_frequency_fails_on_a_divider_that_drops_or_adds_an_edge():
+    table = read_table(CASES / "ring1_out_stopped.txt")
+    t, ring, divided = table["time"], table["v(xvco.ring1)"], table["v(d2a)"]
+    # d2a held low over one of its pulses drops an edge
+    rises = crossings(t, divided, 0.35, "rise")
+    falls = crossings(t, divided, 0.35, "fall")
+    dropped = divided.copy()
+    dropped[(t > rises[2] - 5e-12) & (t < falls[falls > rises[2]][0] + 5e-12)] = 0.0
+    with pytest.raises(ValueError, match="divided: "):
+        counted_frequency(t, ring, dropped, 0.35)
+    # d2a that follows the ring rises twice as often
+    with pytest.raises(ValueError, match="divided: .* rising edges over"):
+        counted_frequency(t, ring, ring, 0.35)
+    with pytest.raises(ValueError, match="samples against"):
+        counted_frequency(t, ring, divided[:-3], 0.35)
+
+
+def test_check_divided_counts_half_the_cycles_either_way():
+    edges = np.arange(8) * 100e-12
+    # seven cycles: three or four rises of the divided node, each 20 ps after a ring edge
+    assert check_divided(edges, edges[0::2] + 20e-12) == 4
+    assert check_divided(edges, edges[1::2] + 20e-12) == 3
+    with pytest.raises(ValueError, match="2 rising edges over 7 ring cycles"):
+        check_divided(edges, edges[1:5:2] + 20e-12)
+    # the right number of rises with one of them a cycle late
+    with pytest.raises(ValueError, match=r"ring edges between its rises \[1, 3, 2, 1\]"):
+        check_divided(edges, np.array([1, 4, 6]) * 100e-12 + 20e-12)
+    with pytest.raises(ValueError, match="edges: not strictly increasing"):
+        check_divided(edges[::-1], edges)
+    with pytest.raises(ValueError, match="finite"):
+        check_divided(edges, [np.nan])
