@@ -6,7 +6,7 @@ import numpy as np
 import oscillator
 from spice import _FATAL, ROOT, SimulationError, bench, cpu_seconds, environment, lines, node_voltages, preamble, wave
 
-from measure.clock import after_first_crossing, cycle_duties, whole_cycles
+from measure.clock import after_first_crossing, check_divided, cycle_duties, whole_cycles
 from measure.corrector import end_drift, trim_for, trim_steps
 from measure.settle import NotSettled, settling_time
 from measure.tails import log_spread, tail_count
@@ -21,6 +21,9 @@ from measure.window import window
 
 TARGETS = {4e9: 16, 7e9: 28}
 SEEDS = range(1, 31)
+
+# the search counts ring1 through the first divide-by-2 and clkbuf loads ring2; out is read for duty alone
+PROBES = {"ring1": "xvco.ring1", "d2a": "d2a", "ring2": "xvco.ring2", "out": "out"}
 SIGMA = 0.02
 SEQUENCER = ROOT / "rtl" / "adaslope_sequencer.sv"
 TABLES = ROOT / "rtl" / "adaslope_tables.sv"
@@ -44,6 +47,8 @@ SLOPE_STEP = 0.02
 SETTLE = 0.1e-9
 SPAN = 2.4
 TUNE_SLOWEST = 0.8
+# the end bands' runs read a seed down to half the frequency of its band's low bound
+TAIL_SLOWEST = 0.5
 
 # a 2 ps step moved a 5.6 GHz seed point by 0.04% in frequency and 0.01% in duty against 1 ps,
 # at a third of the CPU time
@@ -188,7 +193,7 @@ def deck(env, bench_state, points, name, start, extra=(), operating_point=False,
             continue
         lines += ["op", "print all"] if operating_point else [
             f"tran {step} {stop:.6e} 0 {step}",
-            f"wrdata {name}_{index}.data v(out) v(xvco.xbuf.trim) v(xvco.ring2)",
+            f"wrdata {name}_{index}.data v(xvco.xbuf.trim) " + " ".join(f"v({node})" for node in PROBES.values()),
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -303,15 +308,32 @@ def simulate(env, bench_state, points, name, tables=False):
             result.append(table)
             continue
         settled = table["time"] >= SETTLE
-        time, out, ring = table["time"][settled], table["v(out)"][settled], table["v(xvco.ring2)"][settled]
-        if any(crossings(time, signal, level, "rise").size + crossings(time, signal, level, "fall").size < 4
-               for signal in (out, ring)):
+        time = table["time"][settled]
+        signals = {key: table[f"v({node})"][settled] for key, node in PROBES.items()}
+        running = {key: crossings(time, signal, level, "rise").size + crossings(time, signal, level, "fall").size >= 4
+                   for key, signal in signals.items()}
+        if not (running["ring1"] and running["ring2"]):
             result.append({"f": 0.0, "duty": None, "ring_duty": None})
             continue
-        frequency, duty = whole_cycles(*after_first_crossing(time, out, level), level)
-        _, ring_duty = whole_cycles(*after_first_crossing(time, ring, level), level)
-        result.append({"f": frequency, "duty": 100 * duty, "ring_duty": 100 * ring_duty})
+
+        # frequency where the search counts it, the ring's duty at clkbuf's input and out's duty
+        kept_time, kept_ring = after_first_crossing(time, signals["ring1"], level)
+        frequency, _ = whole_cycles(kept_time, kept_ring, level)
+        check_point(kept_time, kept_ring, crossings(time, signals["d2a"], level, "rise"), level, f"{name} point {index}")
+        _, ring_duty = whole_cycles(*after_first_crossing(time, signals["ring2"], level), level)
+        duty = 100 * whole_cycles(*after_first_crossing(time, signals["out"], level), level)[1] if running["out"] else None
+        result.append({"f": frequency, "duty": duty, "ring_duty": 100 * ring_duty})
     return result
+
+
+def check_point(time, ring, divided, level, name):
+    """Fail unless d2a rises once for every two cycles of ring1 between ring1's first and last edges of one direction."""
+    edges = [crossings(time, ring, level, edge) for edge in ("rise", "fall")]
+    edges = max(edges, key=lambda found: found.size)
+    try:
+        check_divided(edges, divided)
+    except ValueError as error:
+        raise SimulationError(f"{name}: {error}") from error
 
 
 def guesses(env, bench_state, points):
@@ -495,12 +517,16 @@ def count_search(env, bench_state, cases, bounds):
             runs[key] = result
     else:
         raise SimulationError("search: counts still missing after five rounds")
-    # the nominal circuit's end bands, for the seeds' spread against them
-    ends = [band for band in (0, BANDS - 1) if (0, band) not in runs]
+    # both end bands of every case, so that the seeds' spread there stands for the tails and not
+    # only for the seeds whose search reached them; a search run that read too slow a ring for
+    # its length runs again for longer
+    ends = [(index, band) for index in range(len(cases)) for band in (0, BANDS - 1)
+            if (index, band) not in runs or runs[(index, band)]["f"] <= 0]
     if ends:
-        points = [(band, tap, {}, stop(slowest_count(bounds, band, list(TARGETS.values()))), env["vdd"] / 2) for band in ends]
-        for band, result in zip(ends, simulate(env, bench_state, points, "ends")):
-            runs[(0, band)] = result
+        points = [(band, tap, cases[index]["offsets"], stop(TAIL_SLOWEST * slowest_count(bounds, band, list(TARGETS.values()))),
+                   env["vdd"] / 2) for index, band in ends]
+        for key, result in zip(ends, simulate(env, bench_state, points, "ends")):
+            runs[key] = result
     bench_state["tap_runs"] = runs
     for index, case in enumerate(cases):
         for target, answer in case["search"].items():
@@ -525,8 +551,7 @@ def count_search(env, bench_state, cases, bounds):
 def print_tails(cases, runs, bounds):
     """Log spread of the seeds' frequency at the preset tap in each end band, and the count of a seed three sigma out.
 
-    Only the seeds whose search counted the end band are in the spread, so it is taken on the seeds
-    nearest to needing that band. The three-sigma count of 4 GHz in band 0 is taken on the fast side
+    Every seed counts both end bands, whether or not its search reached them. The three-sigma count of 4 GHz in band 0 is taken on the fast side
     against band 0's high bound, and that of 7 GHz in band 7 on the slow side against its low bound.
     """
     for target, band, side in ((4e9, 0, "fast"), (7e9, 7, "slow")):
@@ -577,7 +602,7 @@ def tune(env, bench_state, entries, name):
                 continue
             target = entry["target"]
             near = [(vc, result) for vc, result in entry["runs"]
-                    if result["duty"] is not None and abs(result["f"] / target - 1) <= TOLERANCE and low <= vc <= high]
+                    if result["ring_duty"] is not None and abs(result["f"] / target - 1) <= TOLERANCE and low <= vc <= high]
             if near:
                 vc, result = min(near, key=lambda run: abs(np.log(run[1]["f"] / target)))
                 if any(0 < abs(other - vc) <= SLOPE_SPAN for other, _ in entry["runs"]):
@@ -604,6 +629,9 @@ def corrected(env, bench_state, entries):
     """Duty of every locked entry with the corrector settled, from a start near its settled state."""
     half = env["vdd"] / 2
     for entry in entries:
+        if entry["lock"][1]["duty"] is None:
+            raise SimulationError(f"trim: out stands still at the reset trim for seed {entry['case']['seed']} at "
+                                  f"{entry['target'] / 1e9:.0f} GHz, so no short run can start the corrector")
         entry["steps"] = trim_steps(entry["lock"][1]["duty"], TRIM_SENSITIVITY, *TRIM_STEP)
 
     # second short run
@@ -753,7 +781,7 @@ def main():
         print(f"vc_{name}_v = {vc:.4f}")
         print(f"f_{name}_ghz = {result['f'] / 1e9:.4f}")
         print(f"kvco_{name}_ghz_per_v = {entry['gain'] / 1e9:.2f}")
-        print(f"duty_open_nominal_{name}_pct = {result['duty']:.3f}")
+        print(f"duty_open_nominal_{name}_pct = {'stopped' if result['duty'] is None else format(result['duty'], '.3f')}")
         if SETTLED:
             print(f"trim_nominal_{name}_v = {entry['start']:.4f}")
             print(f"duty_nominal_{name}_pct = {entry['duty']:.3f}")
@@ -764,8 +792,8 @@ def main():
     shifted = simulate(env, bench_state, [(reference["band"], vc, {OFFSET_DEVICE: OFFSET_V}, stop(TUNE_SLOWEST * OFFSET_TARGET),
                                          env["vdd"] / 2)],
                        "offset")[0]
-    if shifted["duty"] is None:
-        raise SimulationError("offset: the ring ran under two cycles")
+    if shifted["duty"] is None or result["duty"] is None:
+        raise SimulationError("offset: out ran under two cycles at the corrector's reset trim")
     shift = shifted["duty"] - result["duty"]
     expected = known_shift(env["corner"])
     print(f"offset_shift_pct = {shift:.3f}")
@@ -801,10 +829,15 @@ def main():
         print(f"band_{name}_max = {max(answer['band'] for answer in answers)}")
         if len(locked) < 2:
             raise SimulationError(f"{name}: {len(locked)} seeds served, too few for a spread")
-        opened = spread([entry["lock"][1]["duty"] for entry in locked])
-        print(f"duty_open_{name}_min_pct = {opened['min']:.3f}")
-        print(f"duty_open_{name}_max_pct = {opened['max']:.3f}")
-        opens += [entry["lock"][1]["duty"] for entry in locked]
+        # out at the corrector's reset trim, which the product leaves at BIAS; an out that stands
+        # still there is counted, and its ring is still served
+        running = [entry["lock"][1]["duty"] for entry in locked if entry["lock"][1]["duty"] is not None]
+        print(f"duty_open_{name}_stopped = {len(locked) - len(running)}")
+        if running:
+            opened = spread(running) if len(running) > 1 else {"min": running[0], "max": running[0]}
+            print(f"duty_open_{name}_min_pct = {opened['min']:.3f}")
+            print(f"duty_open_{name}_max_pct = {opened['max']:.3f}")
+        opens += running
 
         # open duty at clkbuf's input, which the buffer bench under mismatch must cover
         for entry in [nominal[target]] + locked:
@@ -845,8 +878,9 @@ def main():
     print(f"seeds_bw_min_mhz = {min(loop['bw_hz'] for loop in loops) / 1e6:.3f}")
     print(f"seeds_bw_max_mhz = {max(loop['bw_hz'] for loop in loops) / 1e6:.3f}")
     print(f"seeds_pm_min_deg = {min(loop['pm_deg'] for loop in loops):.2f}")
-    print(f"duty_open_min_pct = {min(opens):.3f}")
-    print(f"duty_open_max_pct = {max(opens):.3f}")
+    if opens:
+        print(f"duty_open_min_pct = {min(opens):.3f}")
+        print(f"duty_open_max_pct = {max(opens):.3f}")
     print(f"duty_ring_min_pct = {min(rings):.3f}")
     print(f"duty_ring_max_pct = {max(rings):.3f}")
     if SETTLED:
