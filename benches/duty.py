@@ -47,8 +47,13 @@ SLOPE_STEP = 0.02
 SETTLE = 0.1e-9
 SPAN = 2.4
 TUNE_SLOWEST = 0.8
-# the end bands' runs read a seed down to half the frequency of its band's low bound
+# the end bands' runs read a seed down to half the frequency of its band's low bound, and a seed
+# read as stopped runs again down to a quarter and an eighth of it (band 0 at the slow-cold
+# crossing runs some seeds under half)
 TAIL_SLOWEST = 0.5
+TAIL_ROUNDS = 3
+# the ratio of each end band's tail: band 0 serves 4 GHz and band 7 serves 7 GHz
+TAIL_RATIOS = {0: TARGETS[4e9], BANDS - 1: TARGETS[7e9]}
 
 # a 2 ps step moved a 5.6 GHz seed point by 0.04% in frequency and 0.01% in duty against 1 ps,
 # at a third of the CPU time
@@ -95,9 +100,9 @@ OFFSET_TARGET = 4e9
 # known at each sign-off corner's own supply, temperature and passives; elsewhere (a crossing)
 # only the sign is known
 OFFSET_EXPECTED = {
-    "tt": {"shift": 1.625, "vdd": 0.70, "temp": 25, "rscale": 1.0, "cscale": 1.0},
-    "ss": {"shift": 1.148, "vdd": 0.665, "temp": 125, "rscale": 1.2, "cscale": 1.1},
-    "ff": {"shift": 2.275, "vdd": 0.735, "temp": -40, "rscale": 0.8, "cscale": 0.9},
+    "tt": {"shift": 1.629, "vdd": 0.70, "temp": 25, "rscale": 1.0, "cscale": 1.0},
+    "ss": {"shift": 1.152, "vdd": 0.665, "temp": 125, "rscale": 1.2, "cscale": 1.1},
+    "ff": {"shift": 2.277, "vdd": 0.735, "temp": -40, "rscale": 0.8, "cscale": 0.9},
 }
 OFFSET_TOLERANCE = 0.1
 
@@ -518,14 +523,18 @@ def count_search(env, bench_state, cases, bounds):
     else:
         raise SimulationError("search: counts still missing after five rounds")
     # both end bands of every case, so that the seeds' spread there stands for the tails and not
-    # only for the seeds whose search reached them; a search run that read too slow a ring for
-    # its length runs again for longer
-    ends = [(index, band) for index in range(len(cases)) for band in (0, BANDS - 1)
-            if (index, band) not in runs or runs[(index, band)]["f"] <= 0]
-    if ends:
-        points = [(band, tap, cases[index]["offsets"], stop(TAIL_SLOWEST * slowest_count(bounds, band, list(TARGETS.values()))),
+    # only for the seeds whose search reached them; a run that read too slow a ring for its length
+    # runs again, each round twice as long, and one still stopped after TAIL_ROUNDS leaves the
+    # tail unmeasured
+    for attempt in range(TAIL_ROUNDS):
+        ends = [(index, band) for index in range(len(cases)) for band in (0, BANDS - 1)
+                if (index, band) not in runs or runs[(index, band)]["f"] <= 0]
+        if not ends:
+            break
+        slowest = TAIL_SLOWEST / 2 ** attempt
+        points = [(band, tap, cases[index]["offsets"], stop(slowest * slowest_count(bounds, band, [TAIL_RATIOS[band]])),
                    env["vdd"] / 2) for index, band in ends]
-        for key, result in zip(ends, simulate(env, bench_state, points, "ends")):
+        for key, result in zip(ends, simulate(env, bench_state, points, f"ends{attempt}" if attempt else "ends")):
             runs[key] = result
     bench_state["tap_runs"] = runs
     for index, case in enumerate(cases):

@@ -173,12 +173,13 @@ def replay(figures, rows, steps, run, params=None, n=None, reference=FREF, key="
         counted_steps.append((int(figures[f"counted{index}_band"]), figures[f"counted{index}_count"]))
     if not counted_steps:
         return [f"{run}: no search count recorded"]
-    counts = {band: count for band, count in counted_steps}
-    answer = search(counts, TARGET, rows)
-    if "need" in answer:
-        return [f"{run}: the replay needs band {answer['need']}, which was not counted"]
-    failures = []
+    # each count in its turn: a band counted on a step and again at the end may read one count
+    # apart, and the step was taken on the first
+    answer = search(counted_steps, TARGET, rows)
     recorded = [band for band, _ in counted_steps]
+    if "need" in answer:
+        return [f"{run}: bands counted {recorded}, where the tables count band {answer['need']} next"]
+    failures = []
     if answer["visited"] != recorded:
         failures.append(f"{run}: bands counted {recorded} against {answer['visited']} by the tables")
     trim = figures.get(f"{key}_trim")

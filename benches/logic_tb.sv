@@ -697,7 +697,7 @@ module logic_tb;
     end
     else if (case_name == "manual_trim")   manual_trim_case();
     else if (case_name == "above_top")     fail_case(3, 1.25, 7, 1'b1);
-    else if (case_name == "below_bottom")  fail_case(0, 12.0, 0, 1'b0);
+    else if (case_name == "below_bottom")  fail_case(0, 13.0, 0, 1'b0);
     else if (case_name == "ring_off") begin
       force fb_model = 1'b0;
       fail_case(3, 4.0, 7, 1'b0);

@@ -89,47 +89,70 @@ def window_count(frequency, ratio, reference=REFERENCE_HZ, cycles=WINDOW_CYCLES)
 def search(counts, target, rows=None):
     """Replay the sequencer's band search on the counts known so far.
 
-    counts maps a band code to its count at the preset tap. A count above target clears the bit
-    under test, and a fourth count is taken at the band that the three steps leave. With the bands'
-    rows (band_tables), that final count is judged against its band's bounds: a count under the
-    low bound moves one band up and one over the high bound one band down, where that band exists,
-    for one more count, and the band of the last count is kept. When a count that the search needs
-    is missing, the answer names that band under "need". Otherwise it holds the chosen band, the
-    bands counted in order, the final count and, with rows, whether it passes its band's bounds.
+    counts maps a band code to its count at the preset tap, or is the list of (band, count) pairs
+    in the order that a run counted them, where a band counted twice gives each count in its turn.
+    A count above target clears the bit under test, and a fourth count is taken at the band that
+    the three steps leave. With the bands' rows (band_tables), that final count is judged against
+    its band's bounds: a count under the low bound moves one band up and one over the high bound
+    one band down, where that band exists, for one more count, and the band of the last count is
+    kept. When a count that the search needs is missing, or an ordered count was taken at another
+    band, the answer names the band that the rule counts next under "need". Otherwise it holds the
+    chosen band, the bands counted in order, the final count and, with rows, whether it passes its
+    band's bounds.
     """
     target = number(target, "target")
-    for band, value in counts.items():
+    ordered = isinstance(counts, (list, tuple))
+    pairs = list(counts) if ordered else list(counts.items())
+    for pair in pairs:
+        if not isinstance(pair, tuple) or len(pair) != 2:
+            raise ValueError(f"counts: {pair!r} is not a (band, count) pair")
+        band, value = pair
         if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS:
             raise ValueError(f"counts: {band!r} is not a band code")
         number(value, f"count of band {band}")
     if rows is not None and len(rows) != BANDS:
         raise ValueError(f"rows: expected {BANDS} bands, got {len(rows)}")
+
+    taken = []
+
+    def count_at(band):
+        """The count that the rule reads at band next, or None when it was not counted."""
+        if not ordered:
+            return counts.get(band)
+        if len(taken) == len(pairs) or pairs[len(taken)][0] != band:
+            return None
+        taken.append(band)
+        return pairs[len(taken) - 1][1]
+
     trial, visited = 0b100, []
     for bit in (2, 1, 0):
-        if trial not in counts:
+        value = count_at(trial)
+        if value is None:
             return {"need": trial}
         visited.append(trial)
-        if counts[trial] > target:
+        if value > target:
             trial &= ~(1 << bit)
         if bit:
             trial |= 1 << (bit - 1)
-    if trial not in counts:
+    final = count_at(trial)
+    if final is None:
         return {"need": trial}
     visited.append(trial)
-    answer = {"band": trial, "visited": visited, "final": float(counts[trial])}
+    answer = {"band": trial, "visited": visited, "final": float(final)}
     if rows is None:
         return answer
     row = rows[trial]
-    step = 1 if counts[trial] < row["low"] else -1 if counts[trial] > row["high"] else 0
+    step = 1 if final < row["low"] else -1 if final > row["high"] else 0
     if step and 0 <= trial + step < BANDS:
         trial += step
-        if trial not in counts:
+        final = count_at(trial)
+        if final is None:
             return {"need": trial}
         visited.append(trial)
         row = rows[trial]
-        answer = {"band": trial, "visited": visited, "final": float(counts[trial])}
+        answer = {"band": trial, "visited": visited, "final": float(final)}
     answer["low"], answer["high"] = row["low"], row["high"]
-    answer["passes"] = row["low"] <= counts[trial] <= row["high"]
+    answer["passes"] = row["low"] <= final <= row["high"]
     return answer
 
 

@@ -248,6 +248,39 @@ def test_search_names_the_neighbour_it_needs():
     assert result["band"] == 7
 
 
+def test_search_takes_ordered_counts_in_their_turn():
+    rows = band_tables(KNOWN)
+    # band 2 counts 64 on its step and 65 when counted again at the end: the step keeps bit 1 on
+    # the first count, and the second is the one judged against band 2's bounds
+    steps = [(4, 109.0), (2, 64.0), (3, 87.0), (2, 65.0)]
+    result = search(steps, 64, rows)
+    assert result["visited"] == [4, 2, 3, 2]
+    assert result["band"] == 2
+    assert result["final"] == pytest.approx(65.0)
+    assert result["passes"] is True
+    # the same counts with the later count of band 2 in every turn send the search to band 1
+    assert search(dict(steps), 64, rows) == {"need": 1}
+    # in the other order the 65 sends the step down and band 1 comes next
+    assert search([(4, 109.0), (2, 65.0), (3, 87.0), (2, 64.0)], 64, rows) == {"need": 1}
+
+
+def test_search_names_the_band_where_an_ordered_count_departs():
+    rows = band_tables(KNOWN)
+    # the rule counts band 2 after 80 at band 4; a run that counted band 6 there departs from it
+    assert search([(4, 80.0), (6, 60.0)], 64, rows) == {"need": 2}
+    # a run that stopped after three counts lacks the fourth
+    assert search([(4, 80.0), (2, 60.0), (3, 70.0)], 64, rows) == {"need": 2}
+
+
+def test_search_rejects_garbled_ordered_counts():
+    with pytest.raises(ValueError, match="not a .band, count. pair"):
+        search([(4, 80.0, 1)], 64)
+    with pytest.raises(ValueError, match="not a band code"):
+        search([(9, 80.0)], 64)
+    with pytest.raises(ValueError, match="count of band 2"):
+        search([(4, 80.0), (2, "x")], 64)
+
+
 def test_search_rejects_bad_rows():
     with pytest.raises(ValueError, match="expected 8 bands"):
         search(PASSING, 64, band_tables(KNOWN)[:7])

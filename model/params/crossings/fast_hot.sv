@@ -31,50 +31,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = 9.762019e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.491805e-12;
+  localparam real OSC_SUPPLY = -1.438428e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.670597e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 1.555537e+10;
-      1: return 2.142130e+10;
-      2: return 2.844994e+10;
-      3: return 3.235980e+10;
-      4: return 3.943918e+10;
-      5: return 4.128242e+10;
-      6: return 4.312059e+10;
-      default: return 4.390931e+10;
+      0: return 1.331090e+10;
+      1: return 1.942681e+10;
+      2: return 2.687031e+10;
+      3: return 3.440424e+10;
+      4: return 4.035702e+10;
+      5: return 4.450313e+10;
+      6: return 4.672003e+10;
+      default: return 4.688506e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 9.675157e-02;
-      1: return 9.708698e-02;
-      2: return 9.010523e-02;
-      3: return 8.351561e-02;
-      4: return 6.263080e-02;
-      5: return 5.352176e-02;
-      6: return 3.877451e-02;
-      default: return 2.792701e-02;
+      0: return 9.279375e-02;
+      1: return 9.669145e-02;
+      2: return 9.224147e-02;
+      3: return 7.959729e-02;
+      4: return 6.177429e-02;
+      5: return 3.945968e-02;
+      6: return 1.042600e-02;
+      default: return -2.120052e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 9.675157e-02;
-      1: return 9.708698e-02;
-      2: return 9.010523e-02;
-      3: return 8.351561e-02;
-      4: return 6.263080e-02;
-      5: return 5.352176e-02;
-      6: return 3.877451e-02;
-      default: return 2.792701e-02;
+      0: return 9.279375e-02;
+      1: return 9.669145e-02;
+      2: return 9.224147e-02;
+      3: return 7.959729e-02;
+      4: return 6.177429e-02;
+      5: return 3.945968e-02;
+      6: return 1.042600e-02;
+      default: return -2.120052e-02;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 1.050665e-10;
+  localparam real DIVIDER_DELAY = 1.033536e-10;
 
 endpackage

@@ -31,50 +31,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = -6.866477e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.669941e-12;
+  localparam real OSC_SUPPLY = -2.123710e-03;
+  localparam real OSC_SUPPLY_PER_HZ = 1.929072e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 1.613533e+10;
-      1: return 2.104378e+10;
-      2: return 2.604105e+10;
-      3: return 2.840233e+10;
-      4: return 3.126614e+10;
-      5: return 3.141884e+10;
-      6: return 3.085936e+10;
-      default: return 3.009783e+10;
+      0: return 1.419149e+10;
+      1: return 1.954435e+10;
+      2: return 2.516538e+10;
+      3: return 2.987866e+10;
+      4: return 3.249881e+10;
+      5: return 3.292065e+10;
+      6: return 3.133052e+10;
+      default: return 2.881299e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 9.718437e-02;
-      1: return 8.976399e-02;
-      2: return 7.278029e-02;
-      3: return 6.031453e-02;
-      4: return 2.183274e-02;
-      5: return 4.066057e-03;
-      6: return -2.623240e-02;
-      default: return -4.961416e-02;
+      0: return 9.908328e-02;
+      1: return 9.366585e-02;
+      2: return 7.892412e-02;
+      3: return 5.524825e-02;
+      4: return 2.431742e-02;
+      5: return -1.707173e-02;
+      6: return -7.522040e-02;
+      default: return -1.410468e-01;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 9.718437e-02;
-      1: return 8.976399e-02;
-      2: return 7.278029e-02;
-      3: return 6.031453e-02;
-      4: return 2.183274e-02;
-      5: return 4.066057e-03;
-      6: return -2.623240e-02;
-      default: return -4.961416e-02;
+      0: return 9.908328e-02;
+      1: return 9.366585e-02;
+      2: return 7.892412e-02;
+      3: return 5.524825e-02;
+      4: return 2.431742e-02;
+      5: return -1.707173e-02;
+      6: return -7.522040e-02;
+      default: return -1.410468e-01;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 1.455635e-10;
+  localparam real DIVIDER_DELAY = 1.436509e-10;
 
 endpackage

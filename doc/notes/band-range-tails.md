@@ -93,7 +93,8 @@ the converter's follower, source and copy get more units (the largest shares of 
 the table above), at loop-bench time.
 
 Four logic bench cases assumed the earlier band plan and were moved with it: below_bottom now
-asks for 1.33 GHz at N = 16 (12 ns), under every corner's lowest band; open_loop holds band 4,
+asks for 1.33 GHz at N = 16 (12 ns), under every corner's lowest band (13 ns since the decoded
+legs, note on the logic bench cases on the decoded legs); open_loop holds band 4,
 which reaches 7 GHz at tt inside its bounds where band 5 no longer does; lock_4ghz_ff takes its
 expected band from the bench's own replay of the search on each parameter file (band 0 at ff,
 band 2 after the neighbour step with passives high); and offset_n16 moves the ff lines 45 mV

@@ -8,15 +8,15 @@ After the search and tuning, the bench runs the nominal circuit's 4 GHz point (i
 
 ## Known shift
 
-The known shift comes from a separate run at each corner that does not use the rewrite. The bench's own offset deck of that corner was run with the unmodified cells netlist, at the band and vc that the bench had found, once as it stands and once after `alter @n.xvco.xring.nns1_1[delvtrand]=0.04` (schematic, the deck's own 0.85 ns transient, duty over the whole cycles from the second crossing after 0.1 ns, as the bench reads every short run; see the note on the first edge of the duty bench's short runs). The runs are those of the duty bench at tt, ss and ff of this tree, with the V-I converter and bias in units and the pump trimmed at its output.
+The known shift comes from a separate run at each corner that does not use the rewrite. The bench's own offset deck of that corner was run with the cells netlist as it stands (clkbuf's units merged, as the bench runs them, and no delvtrand parameter), at the band and vc that the bench had found, once as it stands and once after `alter @n.xvco.xring.nns1_1[delvtrand]=0.04` (schematic, the deck's own 0.85 ns transient, duty of out over the whole cycles from the second crossing after 0.1 ns, as the bench reads every short run; see the note on the first edge of the duty bench's short runs). The runs are those of the duty bench at tt, ss and ff of this tree, with the decoded band legs and the search counted at ring1.
 
 | corner | band | vc (V) | nominal duty (%) | with offset (%) | shift (%) |
 |---|---|---|---|---|---|
-| tt | 0 | 0.3564 | 50.360 | 51.985 | 1.625 |
-| ss | 1 | 0.3472 | 50.859 | 52.007 | 1.148 |
-| ff | 0 | 0.3100 | 49.489 | 51.765 | 2.275 |
+| tt | 1 | 0.3786 | 50.357 | 51.986 | 1.629 |
+| ss | 2 | 0.3269 | 50.857 | 52.008 | 1.152 |
+| ff | 1 | 0.3340 | 49.499 | 51.776 | 2.277 |
 
-Before the bench dropped the first crossing, the same kind of run (0.7 ns, duty from the first crossing after 0.1 ns) gave 1.645, 1.117 and 2.388% on the tree before the unit converter, and the bench then failed at ff with the new reading (2.275%), which is how the table above came to be measured again.
+On the binary-weighted band legs the same runs gave 1.625, 1.148 and 2.275% (bands 0, 1 and 0), and before the bench dropped the first crossing, the same kind of run (0.7 ns, duty from the first crossing after 0.1 ns) gave 1.645, 1.117 and 2.388% on the tree before the unit converter. With the search counted at ring1 on the binary-weighted legs, the bench at ff read 2.553% at its new 4 GHz point against the 2.275% of the table, and the check failed there, which is how the table above came to be measured again on the decoded legs, where the 4 GHz point sits in band 1 at tt and ff and band 2 at ss.
 
 The shift is positive because a stronger pull-down in stage 1 shortens the low time of ring2. One unit of nine moves the duty this far because the starving devices work in weak inversion (see the note on the ring's duty under mismatch). The shift is about a hundred times the bench's resolution, since the duty holds to 0.01% from cycle to cycle.
 
