@@ -6,7 +6,7 @@ import numpy as np
 import oscillator
 from spice import _FATAL, ROOT, SimulationError, bench, cpu_seconds, environment, lines, node_voltages, preamble, wave
 
-from measure.clock import after_first_crossing, check_divided, cycle_duties, whole_cycles
+from measure.clock import after_first_crossing, check_divided, clearest_edges, cycle_duties, whole_cycles
 from measure.corrector import end_drift, trim_for, trim_steps
 from measure.settle import NotSettled, settling_time
 from measure.tails import log_spread, tail_count
@@ -100,9 +100,9 @@ OFFSET_TARGET = 4e9
 # known at each sign-off corner's own supply, temperature and passives; elsewhere (a crossing)
 # only the sign is known
 OFFSET_EXPECTED = {
-    "tt": {"shift": 1.629, "vdd": 0.70, "temp": 25, "rscale": 1.0, "cscale": 1.0},
-    "ss": {"shift": 1.152, "vdd": 0.665, "temp": 125, "rscale": 1.2, "cscale": 1.1},
-    "ff": {"shift": 2.277, "vdd": 0.735, "temp": -40, "rscale": 0.8, "cscale": 0.9},
+    "tt": {"shift": 1.633, "vdd": 0.70, "temp": 25, "rscale": 1.0, "cscale": 1.0},
+    "ss": {"shift": 1.154, "vdd": 0.665, "temp": 125, "rscale": 1.2, "cscale": 1.1},
+    "ff": {"shift": 2.229, "vdd": 0.735, "temp": -40, "rscale": 0.8, "cscale": 0.9},
 }
 OFFSET_TOLERANCE = 0.1
 
@@ -304,7 +304,29 @@ def simulate(env, bench_state, points, name, tables=False):
         folder = guided_point(env, bench_state, index, point, name)
         bench_state["data"][(name, index)] = folder
         bench_state["guided"] += 1
+    return read_points(env, bench_state, points, name, tables)
 
+
+def same_start(env, bench_state, points, name):
+    """Run points from one ring start, the first from which every one of them runs, and read them.
+
+    Points compared with each other (the offset check's nominal and shifted runs) must share the
+    start, since the start's transient is still in the short run's duty.
+    """
+    guesses(env, bench_state, points)
+    waiting = list(enumerate(points))
+    for start in range(len(STARTS)):
+        run = f"{name}_start{start}" if start else name
+        if not run_points(env, bench_state, waiting, run, start):
+            for index, _ in waiting:
+                bench_state["data"][(name, index)] = env["folder"] / run
+            return read_points(env, bench_state, points, name)
+        bench_state["retries"] += len(waiting)
+    raise SimulationError(f"{name}: no ring start runs all {len(points)} points")
+
+
+def read_points(env, bench_state, points, name, tables=False):
+    """Frequency at ring1 and duty of ring2 and out of each point that a run of name left."""
     level = env["vdd"] / 2
     result = []
     for index, point in enumerate(points):
@@ -332,10 +354,9 @@ def simulate(env, bench_state, points, name, tables=False):
 
 
 def check_point(time, ring, divided, level, name):
-    """Fail unless d2a rises once for every two cycles of ring1 between ring1's first and last edges of one direction."""
-    edges = [crossings(time, ring, level, edge) for edge in ("rise", "fall")]
-    edges = max(edges, key=lambda found: found.size)
+    """Fail unless d2a rises once for every two cycles of ring1 between ring1's first and last edges of the direction farther from d2a's rises."""
     try:
+        edges = clearest_edges(crossings(time, ring, level, "rise"), crossings(time, ring, level, "fall"), divided)
         check_divided(edges, divided)
     except ValueError as error:
         raise SimulationError(f"{name}: {error}") from error
@@ -795,12 +816,12 @@ def main():
             print(f"trim_nominal_{name}_v = {entry['start']:.4f}")
             print(f"duty_nominal_{name}_pct = {entry['duty']:.3f}")
 
-    # hand-set offset, at the nominal band and vc
+    # hand-set offset, at the nominal band and vc, against the nominal run again from the same start
     reference = nominal[OFFSET_TARGET]
-    vc, result = reference["lock"]
-    shifted = simulate(env, bench_state, [(reference["band"], vc, {OFFSET_DEVICE: OFFSET_V}, stop(TUNE_SLOWEST * OFFSET_TARGET),
-                                         env["vdd"] / 2)],
-                       "offset")[0]
+    vc, _ = reference["lock"]
+    result, shifted = same_start(env, bench_state, [
+        (reference["band"], vc, offsets, stop(TUNE_SLOWEST * OFFSET_TARGET), env["vdd"] / 2)
+        for offsets in ({}, {OFFSET_DEVICE: OFFSET_V})], "offset")
     if shifted["duty"] is None or result["duty"] is None:
         raise SimulationError("offset: out ran under two cycles at the corrector's reset trim")
     shift = shifted["duty"] - result["duty"]

@@ -9,7 +9,7 @@ from measure.headroom import device, expand, headroom, least, printed
 from measure.tuning import overlaps_pct, zero_intercept
 from measure.window import window
 
-# headroom devices, by path in the headroom decks, with the lowest band in which a device carries
+# headroom devices, by path in the headroom decks, with the band bit that a device needs to carry
 # current (None for always on); a pattern that matches no device fails the bench
 OSCILLATOR_DEVICES = [
     # vc/r1 source and its copy
@@ -18,7 +18,9 @@ OSCILLATOR_DEVICES = [
 
     # i_r2 and i_min mirrors and their reference diodes
     ("xvco.xvi.nr2_*", None),
-    *[(f"xvco.xvi.nr2l{leg}", leg) for leg in range(1, 8)],
+    ("xvco.xvi.nr2b0", 0),
+    ("xvco.xvi.nr2b1", 1),
+    ("xvco.xvi.nr2b2_*", 2),
     ("xvco.xvi.nzd_*", None),
     ("xvco.xvi.nmin_*", None),
     ("xvco.xvi.npm_*", None),
@@ -192,7 +194,8 @@ def oscillator_headroom(env, text, end, vc):
 
     judged, names = {}, {}
     for band in range(8):
-        judged[band] = {path: terminal for path, terminal in every.items() if gates[path] is None or band >= gates[path]}
+        code = bits(band)
+        judged[band] = {path: terminal for path, terminal in every.items() if gates[path] is None or code[gates[path]]}
         names[band] = wanted(judged[band])
     name = f"headroom_oscillator_{end}"
     solved, failed = band_points(env, name, vc, range(8), names)

@@ -427,3 +427,60 @@ note on the band range against the mismatch tails.
        and lock check, the bounds, the duty bench and the logic bench take the window from
        measure/window.py. The range rows read 1.82, 1.54 and 2.18 GHz at the bottom and 13.29,
        9.65 and 18.30 GHz at the top, with at least 39.6% overlap (vco bench).
+
+Review of counting at ring1 and the band range
+----------------------------------------------
+
+A separate check of band service on 30 seeds that the project does not use, which replayed the
+controller's search on the oscillator's frequency at ring1, gave two more findings. Each was
+worked on the tree as below; the figures are from `signoff sim` runs of the vco, duty, model and
+logic benches at tt, ss and ff and from `make crossings` (schematic), and the attempts are in
+the notes on the band range from a decoded leg for each band, on band 0's tail at ff and the
+units of the source and copy, and on headroom at the passives-low crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - No.
+     - Failing case
+     - Cause
+     - Severity
+     - Fix
+     - Test or run
+   * - 29
+     - At the slow-cold crossing the duty bench read 5 of 30 seeds as stopped (count margin
+       -57) while their rings ran, because clkbuf's output stayed above 0.29 V; the model
+       bench's fit there read the same node.
+     - The vco, model and duty benches read the oscillator at clkbuf's output with the
+       corrector at its reset state, while the product counts ring1 through the first
+       divide-by-2.
+     - high
+     - The benches read the frequency at ring1 and check that d2a rises once for every two of
+       its cycles over the same span (measure/clock.py); out is read for duty alone. The
+       parameter files and the controller's tables were regenerated from the model bench
+       counting at ring1, which moved the trim steps (SLOPE_STEP1 66 to 63, STEP7 41 to 38).
+     - Built. The reader has tests on a recorded run in which out is stopped and ring1 runs
+       (tests/cases/ring1_out_stopped). At the slow-cold crossing every seed now reads a
+       running ring; one seed is unserved for a real cause (band 7 too slow for 7 GHz, count
+       margin -0.09). The d2a check chooses the ring edge direction farther from d2a's rises
+       after a run at the passives-low crossing whose d2a rise fell 0.2 ps after ring1's last
+       fall (note on the divided-edge check).
+   * - 30
+     - At ff band 0's three-sigma seed counts over band 0's bound at 4 GHz, and with resistors
+       20% high band 7's three-sigma seed counts under its bound at 7 GHz.
+     - The band range does not reach the mismatch tails where the bounds are tightest, and in
+       band 0 at ff the converter's source and copy, in weak inversion, carry most of the
+       spread.
+     - high
+     - Tail margins printed by the duty bench from every seed's count in both end bands and
+       judged as project rows; the source and copy in 32 units and i_min in 4 units, which
+       cut band 0's log sigma at ff from 0.260 to 0.224 on the same draws. A decoded leg for
+       each band (span 9.3 against 5.25) was built and met both tails at tt, ss and ff, but
+       the specification's least Kvco/N at lock fell from 0.760 to 0.686 at ff, so it was not
+       kept.
+     - Partly built. On the binary legs with the units the tail margins read 18.11, 39.73 and
+       -10.68 counts at 4 GHz and 12.97, -0.40 and 31.39 counts at 7 GHz at tt, ss and ff,
+       every seed is served (least margin 0.00, 0.68 and 0.30 counts) and the least Kvco/N is
+       0.772, 0.753 and 0.754. The two misses stand on the pending list with three attempts
+       each; with three code bits no band plan meets the tails and the Kvco/N row together.

@@ -119,6 +119,35 @@ def check_divided(edges, divided):
     return int(inside.size)
 
 
+def clearest_edges(rises, falls, divided):
+    """Of a ring's rising and falling edges, the direction whose edges lie farthest from divided.
+
+    check_divided counts the divided rises between the first and last ring edge, so a divided
+    rise that falls within a step of a ring edge of the chosen direction can land on either side
+    of it. The direction whose nearest edge to any divided rise is farther is taken; with no
+    divided rise, or a tie, the direction with more edges. A direction with under two edges (a
+    short run of a slow ring) is not taken.
+    """
+    candidates = []
+    for edges, name in ((rises, "rises"), (falls, "falls")):
+        edges = np.asarray(edges, dtype=float)
+        if edges.ndim == 1 and edges.size < 2:
+            continue
+        candidates.append(increasing(edges, name))
+    if not candidates:
+        raise ValueError("edges: neither direction has two edges")
+    divided = np.asarray(divided, dtype=float)
+    if divided.ndim != 1 or not np.all(np.isfinite(divided)):
+        raise ValueError("divided: expected a 1-D array of finite edge times")
+
+    def clearance(edges):
+        if divided.size == 0:
+            return np.inf
+        return float(np.min(np.abs(edges[:, None] - divided[None, :])))
+
+    return max(candidates, key=lambda edges: (clearance(edges), edges.size))
+
+
 def counted_frequency(t, ring, divided, level):
     """Frequency of the ring over its rising edges, with the divide-by-2 that counts it checked.
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.clock import (after_first_crossing, check_divided, counted_frequency, duty_cycle, frequency, high_fraction,
+from measure.clock import (after_first_crossing, check_divided, clearest_edges, counted_frequency, duty_cycle, frequency, high_fraction,
                            period, whole_cycles)
 from measure.phase import drift, phase_at, phase_errors, settling_cycle, static_phase
 from measure.power import average_power_mw
@@ -471,6 +471,37 @@ def test_counted_frequency_fails_on_a_divider_that_drops_or_adds_an_edge():
         counted_frequency(t, ring, ring, 0.35)
     with pytest.raises(ValueError, match="samples against"):
         counted_frequency(t, ring, divided[:-3], 0.35)
+
+
+def test_clearest_edges_takes_the_direction_away_from_the_divided_rises():
+    # a duty bench run at the passives-low crossing (band 7, 11.4 GHz): the divided node rose
+    # 0.2 ps after ring1's last falling edge, and its first period was still 8 ps long
+    rises = np.array([190.5, 278.1, 365.8, 453.4, 541.1, 628.7, 716.4, 804.0]) * 1e-12
+    falls = np.array([144.5, 232.1, 319.8, 407.4, 495.1, 582.7, 670.3, 758.0, 845.6]) * 1e-12
+    divided = np.array([136.3, 319.5, 495.2, 670.2, 845.8]) * 1e-12
+    with pytest.raises(ValueError, match="3 rising edges over 8 ring cycles"):
+        check_divided(falls, divided)
+    chosen = clearest_edges(rises, falls, divided)
+    assert chosen is not falls and np.array_equal(chosen, rises)
+    assert check_divided(chosen, divided) == 3
+    # in the other order of arguments the same direction is taken
+    assert np.array_equal(clearest_edges(falls, rises, divided), rises)
+    # rises 0.05 ps before the divided rises lose to the falls, whose nearest is 0.1 ps away
+    assert np.array_equal(clearest_edges(divided[1:] - 0.05e-12, falls, divided), falls)
+
+
+def test_clearest_edges_takes_more_edges_with_no_divided_rise_and_fails_on_garbage():
+    edges = np.arange(8) * 100e-12
+    assert clearest_edges(edges[:5], edges, np.array([])).size == 8
+    with pytest.raises(ValueError, match="finite"):
+        clearest_edges(edges, edges, [np.nan])
+    with pytest.raises(ValueError, match="rises: not strictly increasing"):
+        clearest_edges(edges[::-1], edges, edges)
+    # a short run with two rises and one fall takes the rises, in either order
+    assert np.array_equal(clearest_edges(edges[:2], edges[1:2] + 50e-12, []), edges[:2])
+    assert np.array_equal(clearest_edges(edges[1:2] + 50e-12, edges[:2], []), edges[:2])
+    with pytest.raises(ValueError, match="neither direction has two edges"):
+        clearest_edges(edges[:1], edges[1:2], [])
 
 
 def test_check_divided_counts_half_the_cycles_either_way():

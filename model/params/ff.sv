@@ -31,50 +31,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = -4.580543e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.663431e-12;
+  localparam real OSC_SUPPLY = 4.043729e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.514545e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 1.222069e+10;
-      1: return 1.779067e+10;
-      2: return 2.468007e+10;
-      3: return 3.208315e+10;
-      4: return 3.867843e+10;
-      5: return 4.438539e+10;
-      6: return 4.920490e+10;
-      default: return 5.224574e+10;
+      0: return 1.415663e+10;
+      1: return 1.938133e+10;
+      2: return 2.581821e+10;
+      3: return 2.958707e+10;
+      4: return 3.729525e+10;
+      5: return 3.971642e+10;
+      6: return 4.270034e+10;
+      default: return 4.441590e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 1.053203e-01;
-      1: return 1.067875e-01;
-      2: return 1.002305e-01;
-      3: return 8.697379e-02;
-      4: return 7.069155e-02;
-      5: return 5.277637e-02;
-      6: return 3.223376e-02;
-      default: return 1.182646e-02;
+      0: return 9.702723e-02;
+      1: return 9.580512e-02;
+      2: return 8.776775e-02;
+      3: return 8.100596e-02;
+      4: return 6.252017e-02;
+      5: return 5.527680e-02;
+      6: return 4.446047e-02;
+      default: return 3.684408e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 1.053203e-01;
-      1: return 1.067875e-01;
-      2: return 1.002305e-01;
-      3: return 8.697379e-02;
-      4: return 7.069155e-02;
-      5: return 5.277637e-02;
-      6: return 3.223376e-02;
-      default: return 1.182646e-02;
+      0: return 9.702723e-02;
+      1: return 9.580512e-02;
+      2: return 8.776775e-02;
+      3: return 8.100596e-02;
+      4: return 6.252017e-02;
+      5: return 5.527680e-02;
+      6: return 4.446047e-02;
+      default: return 3.684408e-02;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 8.037404e-11;
+  localparam real DIVIDER_DELAY = 8.180595e-11;
 
 endpackage

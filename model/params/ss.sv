@@ -31,50 +31,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = -2.995933e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.767396e-12;
+  localparam real OSC_SUPPLY = 4.295377e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.579533e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 8.284897e+09;
-      1: return 1.207829e+10;
-      2: return 1.662590e+10;
-      3: return 2.119974e+10;
-      4: return 2.480385e+10;
-      5: return 2.726300e+10;
-      6: return 2.845397e+10;
-      default: return 2.834827e+10;
+      0: return 9.793717e+09;
+      1: return 1.343328e+10;
+      2: return 1.772668e+10;
+      3: return 2.009614e+10;
+      4: return 2.433487e+10;
+      5: return 2.539865e+10;
+      6: return 2.639291e+10;
+      default: return 2.674834e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 8.931721e-02;
-      1: return 9.182281e-02;
-      2: return 8.576455e-02;
-      3: return 7.196924e-02;
-      4: return 5.341534e-02;
-      5: return 3.013933e-02;
-      6: return -7.654438e-04;
-      default: return -3.507081e-02;
+      0: return 9.386124e-02;
+      1: return 9.274113e-02;
+      2: return 8.428217e-02;
+      3: return 7.707698e-02;
+      4: return 5.506124e-02;
+      5: return 4.539260e-02;
+      6: return 2.947533e-02;
+      default: return 1.743932e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 8.931721e-02;
-      1: return 9.182281e-02;
-      2: return 8.576455e-02;
-      3: return 7.196924e-02;
-      4: return 5.341534e-02;
-      5: return 3.013933e-02;
-      6: return -7.654438e-04;
-      default: return -3.507081e-02;
+      0: return 9.386124e-02;
+      1: return 9.274113e-02;
+      2: return 8.428217e-02;
+      3: return 7.707698e-02;
+      4: return 5.506124e-02;
+      5: return 4.539260e-02;
+      6: return 2.947533e-02;
+      default: return 1.743932e-02;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 1.591649e-10;
+  localparam real DIVIDER_DELAY = 1.615957e-10;
 
 endpackage

@@ -31,50 +31,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = -4.063484e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.688059e-12;
+  localparam real OSC_SUPPLY = 3.310742e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.529638e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 9.670615e+09;
-      1: return 1.412145e+10;
-      2: return 1.955485e+10;
-      3: return 2.527860e+10;
-      4: return 3.023554e+10;
-      5: return 3.430269e+10;
-      6: return 3.736790e+10;
-      default: return 3.884518e+10;
+      0: return 1.140694e+10;
+      1: return 1.562700e+10;
+      2: return 2.073921e+10;
+      3: return 2.367498e+10;
+      4: return 2.949087e+10;
+      5: return 3.121503e+10;
+      6: return 3.322463e+10;
+      default: return 3.428439e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 9.304243e-02;
-      1: return 9.461688e-02;
-      2: return 8.795267e-02;
-      3: return 7.449784e-02;
-      4: return 5.788619e-02;
-      5: return 3.893320e-02;
-      6: return 1.577490e-02;
-      default: return -8.951641e-03;
+      0: return 9.077779e-02;
+      1: return 8.915172e-02;
+      2: return 8.068807e-02;
+      3: return 7.372134e-02;
+      4: return 5.452611e-02;
+      5: return 4.668556e-02;
+      6: return 3.459542e-02;
+      default: return 2.576640e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 9.304243e-02;
-      1: return 9.461688e-02;
-      2: return 8.795267e-02;
-      3: return 7.449784e-02;
-      4: return 5.788619e-02;
-      5: return 3.893320e-02;
-      6: return 1.577490e-02;
-      default: return -8.951641e-03;
+      0: return 9.077779e-02;
+      1: return 8.915172e-02;
+      2: return 8.068807e-02;
+      3: return 7.372134e-02;
+      4: return 5.452611e-02;
+      5: return 4.668556e-02;
+      6: return 3.459542e-02;
+      default: return 2.576640e-02;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 1.114246e-10;
+  localparam real DIVIDER_DELAY = 1.132794e-10;
 
 endpackage

@@ -31,50 +31,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = 3.329859e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.639123e-12;
+  localparam real OSC_SUPPLY = 7.791402e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.521180e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 7.571910e+09;
-      1: return 1.119776e+10;
-      2: return 1.599518e+10;
-      3: return 2.158786e+10;
-      4: return 2.696691e+10;
-      5: return 3.196889e+10;
-      6: return 3.666937e+10;
-      default: return 4.027623e+10;
+      0: return 8.774037e+09;
+      1: return 1.222471e+10;
+      2: return 1.677782e+10;
+      3: return 1.960778e+10;
+      4: return 2.580360e+10;
+      5: return 2.788594e+10;
+      6: return 3.061107e+10;
+      default: return 3.230487e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 1.050311e-01;
-      1: return 1.098467e-01;
-      2: return 1.082493e-01;
-      3: return 1.008225e-01;
-      4: return 8.994864e-02;
-      5: return 7.708165e-02;
-      6: return 6.242054e-02;
-      default: return 4.890987e-02;
+      0: return 9.684561e-02;
+      1: return 9.924145e-02;
+      2: return 9.633376e-02;
+      3: return 9.266284e-02;
+      4: return 8.075864e-02;
+      5: return 7.576296e-02;
+      6: return 6.833911e-02;
+      default: return 6.324058e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 1.050311e-01;
-      1: return 1.098467e-01;
-      2: return 1.082493e-01;
-      3: return 1.008225e-01;
-      4: return 8.994864e-02;
-      5: return 7.708165e-02;
-      6: return 6.242054e-02;
-      default: return 4.890987e-02;
+      0: return 9.684561e-02;
+      1: return 9.924145e-02;
+      2: return 9.633376e-02;
+      3: return 9.266284e-02;
+      4: return 8.075864e-02;
+      5: return 7.576296e-02;
+      6: return 6.833911e-02;
+      default: return 6.324058e-02;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 8.841604e-11;
+  localparam real DIVIDER_DELAY = 8.991212e-11;
 
 endpackage

@@ -31,50 +31,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = -2.123710e-03;
-  localparam real OSC_SUPPLY_PER_HZ = 1.929072e-12;
+  localparam real OSC_SUPPLY = -7.197720e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.675227e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 1.419149e+10;
-      1: return 1.954435e+10;
-      2: return 2.516538e+10;
-      3: return 2.987866e+10;
-      4: return 3.249881e+10;
-      5: return 3.292065e+10;
-      6: return 3.133052e+10;
-      default: return 2.881299e+10;
+      0: return 1.613998e+10;
+      1: return 2.105344e+10;
+      2: return 2.605859e+10;
+      3: return 2.841191e+10;
+      4: return 3.116215e+10;
+      5: return 3.122696e+10;
+      6: return 3.046905e+10;
+      default: return 2.954599e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 9.908328e-02;
-      1: return 9.366585e-02;
-      2: return 7.892412e-02;
-      3: return 5.524825e-02;
-      4: return 2.431742e-02;
-      5: return -1.707173e-02;
-      6: return -7.522040e-02;
-      default: return -1.410468e-01;
+      0: return 9.716878e-02;
+      1: return 8.978149e-02;
+      2: return 7.283744e-02;
+      3: return 6.030004e-02;
+      4: return 2.089850e-02;
+      5: return 2.330993e-03;
+      6: return -3.010616e-02;
+      default: return -5.557189e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 9.908328e-02;
-      1: return 9.366585e-02;
-      2: return 7.892412e-02;
-      3: return 5.524825e-02;
-      4: return 2.431742e-02;
-      5: return -1.707173e-02;
-      6: return -7.522040e-02;
-      default: return -1.410468e-01;
+      0: return 9.716878e-02;
+      1: return 8.978149e-02;
+      2: return 7.283744e-02;
+      3: return 6.030004e-02;
+      4: return 2.089850e-02;
+      5: return 2.330993e-03;
+      6: return -3.010616e-02;
+      default: return -5.557189e-02;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 1.436509e-10;
+  localparam real DIVIDER_DELAY = 1.456272e-10;
 
 endpackage

@@ -31,50 +31,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = -8.408633e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.740144e-12;
+  localparam real OSC_SUPPLY = -4.249141e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.609618e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 7.692169e+09;
-      1: return 1.092913e+10;
-      2: return 1.482965e+10;
-      3: return 1.908231e+10;
-      4: return 2.301333e+10;
-      5: return 2.647343e+10;
-      6: return 2.929844e+10;
-      default: return 3.083135e+10;
+      0: return 8.971811e+09;
+      1: return 1.198723e+10;
+      2: return 1.563606e+10;
+      3: return 1.779458e+10;
+      4: return 2.229564e+10;
+      5: return 2.372163e+10;
+      6: return 2.546488e+10;
+      default: return 2.645151e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 7.667108e-02;
-      1: return 7.427238e-02;
-      2: return 6.541584e-02;
-      3: return 5.273161e-02;
-      4: return 3.905556e-02;
-      5: return 2.389157e-02;
-      6: return 4.817403e-03;
-      default: return -1.669247e-02;
+      0: return 6.843291e-02;
+      1: return 6.404337e-02;
+      2: return 5.446507e-02;
+      3: return 4.805887e-02;
+      4: return 3.209908e-02;
+      5: return 2.587478e-02;
+      6: return 1.627831e-02;
+      default: return 9.281659e-03;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 7.667108e-02;
-      1: return 7.427238e-02;
-      2: return 6.541584e-02;
-      3: return 5.273161e-02;
-      4: return 3.905556e-02;
-      5: return 2.389157e-02;
-      6: return 4.817403e-03;
-      default: return -1.669247e-02;
+      0: return 6.843291e-02;
+      1: return 6.404337e-02;
+      2: return 5.446507e-02;
+      3: return 4.805887e-02;
+      4: return 3.209908e-02;
+      5: return 2.587478e-02;
+      6: return 1.627831e-02;
+      default: return 9.281659e-03;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 1.431212e-10;
+  localparam real DIVIDER_DELAY = 1.455993e-10;
 
 endpackage

@@ -43,16 +43,18 @@ not a transient noise run, and it leaves out the reference's own noise.
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
 | lowest band at the window's bottom | at most 4.0 GHz | 1.82 GHz | 1.54 GHz | 2.18 GHz | vco, schematic |
-| highest band at the window's top | at least 7.0 GHz | 13.29 GHz | 9.65 GHz | 18.30 GHz | vco, schematic |
+| highest band at the window's top | at least 7.0 GHz | 13.27 GHz | 9.65 GHz | 18.25 GHz | vco, schematic |
 | least adjacent band overlap | at least 15% | 46.1% | 39.6% | 52.0% | vco, schematic |
 | output duty cycle over 30 mismatch seeds of clkbuf, corrected, inputs at 34% and 62% at 4 and 7 GHz | 45 to 55% | 47.88 to 53.17% | 47.32 to 53.66% | 47.97 to 52.87% | buffer_mismatch, schematic, each unit group as one device |
-| duty at the ring's output into clkbuf, nominal and 30 seeds at 4 and 7 GHz | 34 to 62% | 41.15 to 57.32% | 44.08 to 56.14% | 37.84 to 58.85% | duty, schematic |
+| duty at the ring's output into clkbuf, nominal and 30 seeds at 4 and 7 GHz | 34 to 62% | 41.13 to 57.33% | 44.08 to 56.14% | 37.81 to 58.86% | duty, schematic |
 | output duty of the whole oscillator over its 30 seeds, corrected | none (cross-check) | 47.9 to 52.8% | 47.6 to 52.9% | 48.1 to 52.6% | duty with the corrector settled (`make duty-settled`), schematic, outside CI, on the band plan before the one of the note on the band range against the mismatch tails, not run again |
-| output duty over the same seeds at the corrector's reset trim | none | 40.9 to 67.8% | 39.0 to 70.0% | 39.1 to 64.2% | duty, schematic, clkbuf's unit groups lumped |
+| output duty over the same seeds at the corrector's reset trim | none | 40.9 to 67.8% | 39.0 to 69.8% | 39.0 to 64.2% | duty, schematic, clkbuf's unit groups lumped |
 | seeds that no band serves | 0 | 0 | 0 | 0 | duty, schematic |
-| least final count margin to its band's bounds over the seeds | at least 0 counts | 0.23 | 1.17 | 0.01 | duty, schematic |
-| Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.776 to 1.525 | 0.760 to 1.523 | 0.760 to 1.569 | duty, schematic (greatest missed) |
-| Icp Kvco/N at lock against nominal, pump trimmed from the slope count | 0.85 to 1.15 | 0.848 to 1.144 | 0.876 to 1.154 | 0.869 to 1.076 | duty, schematic (missed at tt and ss) |
+| least final count margin to its band's bounds over the seeds | at least 0 counts | 0.00 | 0.68 | 0.30 | duty, schematic, counted at ring1 |
+| band 0's bound less the count at 4 GHz of a seed three sigma fast | at least 0 counts (project) | 18.11 | 39.73 | -10.68 | duty, schematic (missed at ff, pending) |
+| the count at 7 GHz of a seed three sigma slow less band 7's bound | at least 0 counts (project) | 12.97 | -0.40 | 31.39 | duty, schematic (missed at ss, pending) |
+| Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.772 to 1.447 | 0.753 to 1.306 | 0.754 to 1.444 | duty, schematic (greatest missed) |
+| Icp Kvco/N at lock against nominal, pump trimmed from the slope count | 0.85 to 1.15 | 0.902 to 1.061 | 0.942 to 1.108 | 0.928 to 1.061 | duty, schematic |
 | corrected duty, largest distance from 50% (inputs of 40% and 60% at 4 and 7 GHz) | at most 1% | 0.40% | 0.74% | 0.27% | buffer, schematic |
 | corrector settling from its reset state to within 1% of duty | at most 20 ns | 8.7 ns | 15.3 ns | 7.3 ns | buffer, schematic |
 | closed-loop bandwidth, every band and N that the search can end in | 5 to 14 MHz | 8.81 to 9.69 MHz | 8.69 to 9.35 MHz | 9.40 to 10.16 MHz | model |
@@ -89,13 +91,17 @@ oscillator with every seed's corrector settled (`make duty-settled`, 70 to 90 CP
 corner) is a cross-check outside CI. Each unit group of clkbuf runs as one device at the mean of
 its units' offsets, and at tt the unit netlist reads the least duty 0.26 points lower (47.63%,
 `make buffer-units`). The note on the hold runs of the buffer bench under mismatch compares the
-netlists and the two benches. Every seed is served at tt, ss and ff, each counted at the preset
-tie's own voltage, but the least margin at ff is 0.01 counts, and a seed three sigma out on the
-seeds' spread is not served: at ff it would end band 0 on 104.26 counts against the bound of 93
-(see the note on the band range against the mismatch tails). The untrimmed Kvco/N at lock is
-kept as a row, and the loop gain with the trimmed pump spreads 0.848 to 1.144 times nominal at
-tt, 0.876 to 1.154 at ss and 0.869 to 1.076 at ff, where the tuning curve's bend between the taps
-and the lock point is left (see the note on the pump trim under mismatch). Kvco is the secant of
+netlists and the two benches. The duty bench reads each seed's frequency at ring1, where the
+controller's search counts it through the first divide-by-2, and checks that d2a rises once for
+every two of ring1's cycles; clkbuf's output is read for duty alone. Every seed is served at tt,
+ss and ff, each counted at the preset tie's own voltage, with a least margin of 0.00, 0.68 and
+0.30 counts. Each seed also counts both end bands, and a seed three sigma out on that spread is
+served everywhere but at 4 GHz at ff (band 0 counts 103.68 against its bound of 93) and at 7 GHz
+at ss (band 7 counts 55.60 against 56): both tail rows stand on the pending list, and the note on
+the band range from a decoded leg for each band shows why a band plan of three code bits cannot
+meet them with the least Kvco/N row. The untrimmed Kvco/N at lock is kept as a row, and the loop
+gain with the trimmed pump spreads 0.902 to 1.061 times nominal at tt, 0.942 to 1.108 at ss and
+0.928 to 1.061 at ff (see the note on the pump trim under mismatch). Kvco is the secant of
 two runs about 20 mV apart, each read over a cycle or two (see the note on the CPU time of the
 duty bench).
 
@@ -138,15 +144,16 @@ divider stage doubled, and with every wire load doubled, every row that was met 
 ss and ff (Wire-load study, runs of `make wires`, schematic and model).
 
 At the crossings of the corners (Corner crossings, runs of `make crossings` on the final tree,
-schematic and model) the model bench meets every row, with the bandwidth at 6.95 to 10.85 MHz
-and the phase margin at 60.5 deg or more, and the vco and preset benches meet their range,
+schematic and model) the model bench meets every row, with the bandwidth at 6.85 to 10.14 MHz
+and the phase margin at 60.35 deg or more, and the vco and preset benches meet their range,
 overlap and preset rows. The headroom row is met except with passives low (-34.1 mV, the
-converter's copy in band 7 at the window's top). Every seed is served fast and hot and with
-passives low. With passives high one seed is unserved (-1.93 counts) and the least Kvco/N is
-0.725, and slow and cold five seeds read a stopped output at the preset tap (in the two of them
-that were examined the ring runs and clkbuf at its reset trim does not pass its edges). The
-loop-gain rows miss at every
-crossing. All four stand in the pending list with their figures.
+converter's copy in band 7 at the window's top, and -10.1 mV on the bias's np1 in every band;
+see the note on headroom at the passives-low crossing). The duty bench counts at ring1 there as
+at the corners. Every seed is served fast and hot and with passives low, with both tails met.
+Slow and cold and with passives high one seed is unserved (count margin -0.09 and -2.94) and
+band 7's three-sigma seed counts about 6 under its bound at 7 GHz, and the least Kvco/N is 0.728
+and 0.717. The loop-gain rows miss at every crossing but passives low's untrimmed ones. All four
+stand in the pending list with their figures.
 
 ![tuning curves](doc/tuning_curves.png)
 ![lock transient](doc/lock_transient.png)
@@ -197,7 +204,7 @@ it says otherwise.
 | Bench | Blocks | Figures |
 |---|---|---|
 | vco | bias, viconv, ring, div2, clkbuf, chargepump | every band at both ends of the control window, V0 of each band, and the least headroom of the copied devices at both ends and of the pump's source and sink (operating points) |
-| duty | bias, viconv, ring, div2, clkbuf | 30 seeds of delvtrand (20 mV sigma on every device, clkbuf's unit groups each one device at the mean of its units' offsets outside `make duty-settled`), each in the band that the sequencer's search picks at the preset tap and tuned inside the window to 4 and 7 GHz: seeds unserved, least count margin, Kvco/N at lock against nominal, the same with the pump at the trim of the seed's slope count, open duty at the corrector's reset trim, the duty at the ring's output into clkbuf, and with `make duty-settled` the corrected output duty and the corrector's end drift and settling from reset for the nominal circuit and the worst seed, and a hand-set offset against its known shift |
+| duty | bias, viconv, ring, div2, clkbuf | 30 seeds of delvtrand (20 mV sigma on every device, the frequency read at ring1 with d2a checked, clkbuf's unit groups each one device at the mean of its units' offsets outside `make duty-settled`), each in the band that the sequencer's search picks at the preset tap and tuned inside the window to 4 and 7 GHz: seeds unserved, least count margin, the tail margins of both end bands, Kvco/N at lock against nominal, the same with the pump at the trim of the seed's slope count, open duty at the corrector's reset trim, the duty at the ring's output into clkbuf, and with `make duty-settled` the corrected output duty and the corrector's end drift and settling from reset for the nominal circuit and the worst seed, and a hand-set offset against its known shift |
 | buffer | clkbuf | corrected output duty and settling time from the corrector's reset state, input at 40% and 60% duty and 4 and 7 GHz through 600 ohm with edges of 20% of the period, out into 20 fF |
 | buffer_mismatch | clkbuf | the buffer bench's drive and load at 34% and 62% input duty and 4 and 7 GHz, 30 seeds of delvtrand on clkbuf's devices (each unit group as one device at the mean of its units' offsets): least and greatest corrected duty, each point's corrector started at its hold point and held within 0.1% of duty |
 | pin | every block | move of vc at a fixed band and frequency from -40 to 125 C, and the model calibrated with the -40 C oscillator fit and stepped to the 125 C fit |

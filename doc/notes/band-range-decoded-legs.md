@@ -60,3 +60,44 @@ copy must carry at 0.665 V. At ss the copy's Vdsat there is 0.252 V with 96-fin 
 source and copy units go from 68 to 128 fins and their source resistors from 3.3 to 1.5 ohm,
 which gave 31.5 mV of headroom at ss and -28.5 mV at the passives-low crossing in band 7 at the
 window's top (vco bench, schematic), against 15.2 and -34.1 mV before.
+
+## Result, and why the decoded legs were not kept
+
+The decoded legs were built (commit fee93d4 of this tree: 44 static decoder devices, seven legs
+of R1 and I_R2, source and copy in 128 fins and 1.5 ohm) and the duty bench was run at tt, ss
+and ff with every parameter file and the tables regenerated from them (`signoff sim
+signoff/adaslope.toml duty --corner CORNER`, schematic; the 32-unit rows are the clean-clone CI
+run of fee93d4):
+
+| Source and copy | Corner | Tail margin 4 GHz | Tail margin 7 GHz | Kvco/N least, greatest | Icp Kvco/N least, greatest |
+|---|---|---|---|---|---|
+| 16 units of 128 fins | tt | 20.65 | 27.86 | 0.759, 1.523 | 0.810, 1.056 |
+| | ss | 41.86 | 11.06 | 0.780, 1.362 | 0.780, 1.095 |
+| | ff | -12.17 | 50.60 | 0.706, 1.556 | 0.890, 1.116 |
+| 32 units of 64 fins, i_min in units | tt | 27.80 | 28.22 | 0.752, 1.615 | 0.802, 1.054 |
+| | ss | 46.67 | 11.50 | 0.756, 1.484 | 0.771, 1.070 |
+| | ff | 0.71 | 51.30 | 0.686, 1.586 | 0.812, 1.114 |
+
+Every seed was served at every corner in both. The second row set meets both tails at tt, ss
+and ff (the note on band 0's tail at ff and the units of the source and copy gives the units),
+and at the slow-cold and passives-high crossings the 16-unit plan left 3.46 and 4.54 counts at
+7 GHz. But the specification's least Kvco/N at lock against nominal, 0.760 at ff on the binary
+legs, fell to 0.686: at ff the nominal circuit ends 4 GHz in band 1 (band 0 counts 51.9 at the
+tap, under its low bound of 55), and a seed only 6% fast stays in band 0, whose conductance is
+0.646 of band 1's, and locks near the window's top.
+
+The conflict is arithmetic. A seed that ends one band below the nominal's has about the ratio of
+the two bands' conductances times its own slope factor, so the least Kvco/N holds 0.75 only
+where the step between the bands that seeds cross is under about 1.33. The top bands' bounds
+(56 to 79 or 80) cap their steps at 1.20 to 1.30, so a span of 9.3 puts steps of 1.46 to 1.55 on
+the low bands, and 4 GHz at ff needs band 0 under 52.3 counts at the tap for its three-sigma
+seed (bound 94 over exp(-0.084 + 3 x 0.224)) while the nominal circuit needs 55 to stay in band
+0, so the nominal at ff sits in band 1 and its fast seeds drop a step of 1.55. Steps of 1.33 from
+band 0 would reach only about 5.7 of the 9.3 span. With three band-code bits and this window no
+band plan meets both the three-sigma tails and the least Kvco/N row.
+
+The least Kvco/N row is the specification's and was met; the tail margins are the project's own
+rows for this review. The binary-weighted legs of the note on the band range against the mismatch
+tails are therefore kept, with the source and copy in 32 units of 34 fins and i_min in units of
+four (same fins, so the same nominal circuit and parameter files), and the tails that they miss
+stand on the pending list with these attempts.

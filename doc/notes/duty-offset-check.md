@@ -4,19 +4,23 @@
 
 The duty bench adds a threshold offset to every device through the BSIM-CMG instance parameter delvtrand. Its netlist rewrite turns each device line of the sign-off netlist into one with `delvtrand={dvt_cell_device}`, and each run sets those parameters by alterparam. A positive delvtrand lowers the threshold magnitude of both nmos and pmos. In a DC run of single-fin rvt devices at tt (gate at 0.35 V, drain at full swing), +20 mV moved the nmos threshold from 0.353 to 0.333 V and the pmos threshold from -0.308 to -0.288 V, and raised both drain currents.
 
-After the search and tuning, the bench runs the nominal circuit's 4 GHz point (its searched band and tuned vc) once more with +40 mV on the nmos starving unit Nns1_1 of ring stage 1 alone. It prints the duty shift against the nominal run as offset_shift_pct and fails when the shift is not positive or, at a sign-off corner's own supply, temperature and passives, differs from the known shift below by more than 0.1%. Away from those conditions (the runs at the crossings of the corners) only the sign is known, and the bench prints offset_known_answer = 0.
+After the search and tuning, the bench runs the nominal circuit's 4 GHz point (its searched band and tuned vc) twice in one deck, once as it is and once with +40 mV on the nmos starving unit Nns1_1 of ring stage 1 alone, both from the first ring start from which both run. It prints the duty shift between the two as offset_shift_pct and fails when the shift is not positive or, at a sign-off corner's own supply, temperature and passives, differs from the known shift below by more than 0.1%. Away from those conditions (the runs at the crossings of the corners) only the sign is known, and the bench prints offset_known_answer = 0.
 
 ## Known shift
 
-The known shift comes from a separate run at each corner that does not use the rewrite. The bench's own offset deck of that corner was run with the cells netlist as it stands (clkbuf's units merged, as the bench runs them, and no delvtrand parameter), at the band and vc that the bench had found, once as it stands and once after `alter @n.xvco.xring.nns1_1[delvtrand]=0.04` (schematic, the deck's own 0.85 ns transient, duty of out over the whole cycles from the second crossing after 0.1 ns, as the bench reads every short run; see the note on the first edge of the duty bench's short runs). The runs are those of the duty bench at tt, ss and ff of this tree, with the decoded band legs and the search counted at ring1.
+The known shift comes from a separate run at each corner that does not use the rewrite. The bench's own offset deck of that corner was run with the cells netlist as it stands (clkbuf's units merged, as the bench runs them, and no delvtrand parameter), at the band and vc that the bench had found, from the ring start that the bench's pair took, once as it stands and once after `alter @n.xvco.xring.nns1_1[delvtrand]=0.04` (schematic, the deck's own 0.85 ns transient, duty of out over the whole cycles from the second crossing after 0.1 ns, as the bench reads every short run; see the note on the first edge of the duty bench's short runs). The runs are those of the duty bench at tt, ss and ff of this tree, with the binary-weighted band legs, the source and copy in units and the search counted at ring1.
 
-| corner | band | vc (V) | nominal duty (%) | with offset (%) | shift (%) |
-|---|---|---|---|---|---|
-| tt | 1 | 0.3786 | 50.357 | 51.986 | 1.629 |
-| ss | 2 | 0.3269 | 50.857 | 52.008 | 1.152 |
-| ff | 1 | 0.3340 | 49.499 | 51.776 | 2.277 |
+| corner | band | vc (V) | ring start | nominal duty (%) | with offset (%) | shift (%) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 0.3454 | first | 50.357 | 51.990 | 1.633 |
+| ss | 2 | 0.3094 | first | 50.855 | 52.009 | 1.154 |
+| ff | 0 | 0.3828 | second | 49.820 | 52.049 | 2.229 |
 
-On the binary-weighted band legs the same runs gave 1.625, 1.148 and 2.275% (bands 0, 1 and 0), and before the bench dropped the first crossing, the same kind of run (0.7 ns, duty from the first crossing after 0.1 ns) gave 1.645, 1.117 and 2.388% on the tree before the unit converter. With the search counted at ring1 on the binary-weighted legs, the bench at ff read 2.553% at its new 4 GHz point against the 2.275% of the table, and the check failed there, which is how the table above came to be measured again on the decoded legs, where the 4 GHz point sits in band 1 at tt and ff and band 2 at ss.
+## Failure: the offset against a nominal from another start
+
+With the search counted at ring1 the 4 GHz point at ff moved to vc = 0.3828 V in band 0, where the run with the offset fails from the first ring start ("timestep too small" at en) and runs from the second. The bench then compared it with the nominal circuit's tuning run, which had run from the first start, and read 2.553% against the 2.275% of the earlier table; the two starts alone put 0.32 points between the nominal runs (49.496% from the first, 49.820% from the second, no offset), because the start's transient is still in a 0.85 ns run. The bench now runs the nominal point again beside the shifted one and takes the first start from which both run, and the known shifts above were measured the same way.
+
+Earlier tables: on the tree before the search counted at ring1 the same runs gave 1.625, 1.148 and 2.275% (bands 0, 1 and 0), and before the bench dropped the first crossing, runs of 0.7 ns with the duty from the first crossing after 0.1 ns gave 1.645, 1.117 and 2.388% on the tree before the unit converter. On the decoded band legs (commit fee93d4) the same runs gave 1.629, 1.152 and 2.277%.
 
 The shift is positive because a stronger pull-down in stage 1 shortens the low time of ring2. One unit of nine moves the duty this far because the starving devices work in weak inversion (see the note on the ring's duty under mismatch). The shift is about a hundred times the bench's resolution, since the duty holds to 0.01% from cycle to cycle.
 

@@ -38,3 +38,9 @@ rail check stopped the run. The transistor pump's source leaves saturation near 
 the tie pulls vc back in PRESET.
 
 With both changes the logic bench passes 38 of 38 cases.
+
+The decoded legs were not kept (note on the band range from a decoded leg for each band). On the
+binary-weighted legs, with the tables regenerated from the model bench counting at ring1, both
+changes stay: the replay takes the counts in their turn, and below_bottom's 13 ns reference
+counts 155, 119 and 204 in band 0 at tt, ss and ff, over band 0's bound of 93. The logic
+bench passes 38 of 38 cases (`signoff sim signoff/adaslope.toml logic --corner tt`).
