@@ -1,6 +1,23 @@
 CPU time of the sign-off
 ========================
 
+The clean-clone run of `.ci/run` on commit da09008, with an empty HOME, on an 8-core machine that
+ran nothing else, ended in SIGNOFF OPEN (42 of 45 specification items met, the three misses on
+the pending list; faults 6 of 6) and took 43.1 minutes of wall time and 170.4 CPU-minutes (user
+10128 s, system 96 s). That is over the 150 CPU-minutes that CI must stay under so that it also
+finishes on a 2-core machine; it is not met. The benches' own CPU times in that run (cpu_s,
+seconds) were: vco 60.7, 57.2, 67.4; duty 793.4, 1715.8, 932.8; buffer 28.6, 27.6, 30.4;
+buffer_mismatch 314.6, 335.9, 328.7; model 245.0, 254.2, 237.8; loop 846.0, 666.0, 838.3; pin
+172.5, 178.1, 199.1; preset 20.4, 19.2, 18.5; pump 1.5, 1.1, 1.8 (tt, ss, ff); logic 158.5 and
+flow 294.2, 8845 s in all, with the six faults in about 1280 s more. Against the run of 0521807
+below, the duty bench grew from 35 to 57 CPU-minutes: it now reads every seed in both end bands
+for the tail rows (about a quarter of its simulated time) and its search runs read ring1 with
+d2a checked. The clean-clone run of fee93d4, with the decoded band legs and other jobs running
+beside it, took 171.6 CPU-minutes. Cutting the duty bench's end-band runs and the loop bench's
+time is open work.
+
+The table below is the earlier record.
+
 Each bench prints its own CPU time (cpu_s, user and system time of the bench and of every
 simulator that it runs). The table gives the figures of a clean-clone run of `.ci/run` on commit
 0521807, with an empty HOME, on an 8-core machine that ran nothing else. The whole run took 29.0

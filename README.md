@@ -32,7 +32,8 @@ fref/(vc - V0) in every band, so the loop bandwidth needs no calibration.
 Figures marked schematic are from transistor netlists (no layout is extracted on ASAP7), and
 figures marked model are from the real-number model fitted to the block benches at the same
 corner. Each comes from a bench of this tree run with `signoff sim` at tt, ss and ff, with the
-controller's range checks by band and its pump trim from the slope count. The buffer rows come
+controller's range checks by band and its pump trim from the slope count; the vco, duty, model,
+loop, pin, preset and pump rows are those of the clean-clone CI run of da09008. The buffer rows come
 from runs of the same buffer before the slope tap was added to the charge pump's preset divider,
 which the buffer bench does not contain. The control window is 0.25 V to VDD - 0.285 V (0.415 V
 at tt, 0.38 V at ss and 0.45 V at ff). The CPU time of every bench is listed in CPU time of the
@@ -57,18 +58,18 @@ not a transient noise run, and it leaves out the reference's own noise.
 | Icp Kvco/N at lock against nominal, pump trimmed from the slope count | 0.85 to 1.15 | 0.902 to 1.061 | 0.942 to 1.108 | 0.928 to 1.061 | duty, schematic |
 | corrected duty, largest distance from 50% (inputs of 40% and 60% at 4 and 7 GHz) | at most 1% | 0.40% | 0.74% | 0.27% | buffer, schematic |
 | corrector settling from its reset state to within 1% of duty | at most 20 ns | 8.7 ns | 15.3 ns | 7.3 ns | buffer, schematic |
-| closed-loop bandwidth, every band and N that the search can end in | 5 to 14 MHz | 8.81 to 9.69 MHz | 8.69 to 9.35 MHz | 9.40 to 10.16 MHz | model |
-| least phase margin | at least 55 deg | 64.9 deg | 65.4 deg | 62.9 deg | model |
+| closed-loop bandwidth, every band and N that the search can end in | 5 to 14 MHz | 8.39 to 9.11 MHz | 8.09 to 8.78 MHz | 9.00 to 9.64 MHz | model |
+| least phase margin | at least 55 deg | 65.0 deg | 65.6 deg | 62.7 deg | model |
 | lock time from reset release, worst N | at most 10 us | 8.27 us | 8.27 us | 8.01 us | model, with the controller |
-| random jitter, 100 kHz to 100 MHz (estimate) | at most 4.0 ps (stretch 3.5) | 2.63 ps | 2.71 ps | 2.52 ps | model |
-| phase drift, last 20 reference cycles | at most 2 ps | 0.85 ps | 1.06 ps | 0.67 ps | loop, schematic |
-| static phase error | at most 200 ps | 3.5 ps | 0.2 ps | 3.9 ps | loop, schematic |
-| reference spur | at most -32 dBc | -68.8 dBc | -61.4 dBc | -73.6 dBc | loop, schematic |
-| model against transistors, phase step | at most 20% | 8.44% | 13.82% | 3.05% | loop, model and schematic |
+| random jitter, 100 kHz to 100 MHz (estimate) | at most 4.0 ps (stretch 3.5) | 2.79 ps | 2.83 ps | 2.61 ps | model |
+| phase drift, last 20 reference cycles | at most 2 ps | 0.83 ps | 1.25 ps | 0.70 ps | loop, schematic |
+| static phase error | at most 200 ps | 3.7 ps | 0.5 ps | 4.0 ps | loop, schematic |
+| reference spur | at most -32 dBc | -70.0 dBc | -61.3 dBc | -74.8 dBc | loop, schematic |
+| model against transistors, phase step | at most 20% | 8.59% | 14.03% | 3.04% | loop, model and schematic |
 | supply power in lock | at most 20 mW at tt (stretch 14) | 7.49 mW | 7.54 mW | 8.01 mW | loop, schematic |
 | least headroom of the copied devices at the window's ends | at least 0 mV | 60.4 mV | 15.2 mV | 82.0 mV | vco, schematic |
 | least overdrive of the pump's copied devices, trim codes 0, 4 and 7 | at least 0.1 V | 0.106 V | 0.111 V | 0.101 V | pump, schematic |
-| move of vc at a fixed band and frequency, -40 to 125 C | at most 25 mV | 8.5 mV | 6.3 mV | 13.7 mV | pin, schematic |
+| move of vc at a fixed band and frequency, -40 to 125 C | at most 25 mV | 8.6 mV | 5.6 mV | 13.5 mV | pin, schematic |
 | lock kept when the oscillator fit steps from -40 to 125 C | lock_lost never set | kept | kept | kept | pin, model |
 | preset window error, vc against the tap | at most 1.0% | 0.02% | 0.15% | 0.001% | preset, schematic |
 | preset tie source resistance | at most 400 ohm | 175 ohm | 238.5 ohm | 130.2 ohm | preset, schematic |
@@ -112,14 +113,14 @@ splits by source as follows (ps rms, model bench).
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| ring | 1.88 | 1.85 | 1.78 |
-| V-I converter and bias | 1.60 | 1.61 | 1.62 |
-| filter resistor | 0.88 | 1.15 | 0.76 |
-| charge pump | 0.15 | 0.20 | 0.13 |
-| total | 2.63 | 2.71 | 2.52 |
+| ring | 2.06 | 1.96 | 1.84 |
+| V-I converter and bias | 1.65 | 1.66 | 1.68 |
+| filter resistor | 0.90 | 1.18 | 0.78 |
+| charge pump | 0.15 | 0.21 | 0.13 |
+| total | 2.79 | 2.83 | 2.61 |
 
 The supply current of each block group in lock at 7 GHz splits as follows (mA, loop bench,
-schematic, each group fed from its own testbench source, in band 3, 4 and 2 at tt, ss and ff).
+schematic, from the run before the parameter files were fitted at ring1, not read again, each group fed from its own testbench source, in band 3, 4 and 2 at tt, ss and ff).
 
 | Group | tt | ss | ff |
 |---|---|---|---|
