@@ -9,7 +9,7 @@ finishes on a 2-core machine; it is not met. The benches' own CPU times in that 
 seconds) were: vco 60.7, 57.2, 67.4; duty 793.4, 1715.8, 932.8; buffer 28.6, 27.6, 30.4;
 buffer_mismatch 314.6, 335.9, 328.7; model 245.0, 254.2, 237.8; loop 846.0, 666.0, 838.3; pin
 172.5, 178.1, 199.1; preset 20.4, 19.2, 18.5; pump 1.5, 1.1, 1.8 (tt, ss, ff); logic 158.5 and
-flow 294.2, 8845 s in all, with the six faults in about 1280 s more. Against the run of 0521807
+flow 294.2, 8845 s in all; the six faults, the unit tests and the set-up took the other 1379 s. Against the run of 0521807
 below, the duty bench grew from 35 to 57 CPU-minutes: it now reads every seed in both end bands
 for the tail rows (about a quarter of its simulated time) and its search runs read ring1 with
 d2a checked. The clean-clone run of fee93d4, with the decoded band legs and other jobs running
