@@ -47,13 +47,16 @@ SLOPE_STEP = 0.02
 SETTLE = 0.1e-9
 SPAN = 2.4
 TUNE_SLOWEST = 0.8
-# the end bands' runs read a seed down to half the frequency of its band's low bound, and a seed
-# read as stopped runs again down to a quarter and an eighth of it (band 0 at the slow-cold
-# crossing runs some seeds under half)
-TAIL_SLOWEST = 0.5
-TAIL_ROUNDS = 3
 # the ratio of each end band's tail: band 0 serves 4 GHz and band 7 serves 7 GHz
 TAIL_RATIOS = {0: TARGETS[4e9], BANDS - 1: TARGETS[7e9]}
+# The end bands' runs read a seed down to a share of the frequency of its band's low bound, and a
+# seed read as stopped runs again, each round twice as long. Band 7 reads down to 0.8 of it, as the
+# tuning runs read their target: its seeds count near or above its low bound (three sigma slow
+# at 55.6 counts against 56 at ss). Band 0 reads down to half of it, since it runs under its low
+# bound at ss (the nominal counts about 36 against 55 there) and some seeds at the slow-cold
+# crossing run under half.
+TAIL_SLOWEST = {0: 0.5, BANDS - 1: 0.8}
+TAIL_ROUNDS = 3
 
 # a 2 ps step moved a 5.6 GHz seed point by 0.04% in frequency and 0.01% in duty against 1 ps,
 # at a third of the CPU time
@@ -102,7 +105,7 @@ OFFSET_TARGET = 4e9
 OFFSET_EXPECTED = {
     "tt": {"shift": 1.633, "vdd": 0.70, "temp": 25, "rscale": 1.0, "cscale": 1.0},
     "ss": {"shift": 1.154, "vdd": 0.665, "temp": 125, "rscale": 1.2, "cscale": 1.1},
-    "ff": {"shift": 2.229, "vdd": 0.735, "temp": -40, "rscale": 0.8, "cscale": 0.9},
+    "ff": {"shift": 2.275, "vdd": 0.735, "temp": -40, "rscale": 0.8, "cscale": 0.9},
 }
 OFFSET_TOLERANCE = 0.1
 
@@ -127,6 +130,14 @@ STARTS = (
 GUESS_VC = (0.25, 0.30, 0.35, 0.40, 0.45)
 GUESS_STOP = 4e-12
 HELD = {"xvco.ring1", "xvco.ring2", "xvco.xbuf.trim", "xvco.xbuf.average"}
+# With ring1 held by the kick, the nodes of the two divide-by-2 stages rest on leakage alone, and a
+# seed's offsets can put them at the other rail from the nominal guess. Newton then failed from
+# the guess: at ss 12 of 20 points needed gmin or source stepping, about 1000 to 3300 iterations
+# against 5 to 7, and one failed. Each guessed point therefore also starts these nodes at the
+# nominal's values (.ic), which only sets the dividers' state at the start: on those 20 points
+# ring1's frequency moved by at most 0.03% and the duties by at most 0.015%, and every point
+# solved in at most 9 iterations.
+DIVIDER_NODE = re.compile(r"^(d2a|d2b|d2bb|xvco\.d2ab|(xvco\.xd2a|xd2b)\.\w+)$")
 
 GUIDE_SCALES = (0.9, 0.75, 0.5, 0.25, 0.0)
 CLIMB = (0.25, 0.5, 0.75, 0.9, 0.95, 1.0)
@@ -163,6 +174,11 @@ def deck(env, bench_state, points, name, start, extra=(), operating_point=False,
                   for at in range(0, len(nodes), 16)]
         lines += [".nodeset " + " ".join(f"v({node})={{{guess_name(node)}}}" for node in nodes[at:at + 8])
                   for at in range(0, len(nodes), 8)]
+        dividers = [node for node in nodes if DIVIDER_NODE.match(node)]
+        if len(dividers) != 16:
+            raise SimulationError(f"{name}: the guesses hold {len(dividers)} nodes of the two dividers, expected 16")
+        lines += [".ic " + " ".join(f"v({node})={{{guess_name(node)}}}" for node in dividers[at:at + 8])
+                  for at in range(0, len(dividers), 8)]
     lines += [
         *(STARTS[start] if start is not None else STARTS[0][1:]),
         # the corrector's integrator starts where each point sets it and its average at VDD/2: with
@@ -552,8 +568,8 @@ def count_search(env, bench_state, cases, bounds):
                 if (index, band) not in runs or runs[(index, band)]["f"] <= 0]
         if not ends:
             break
-        slowest = TAIL_SLOWEST / 2 ** attempt
-        points = [(band, tap, cases[index]["offsets"], stop(slowest * slowest_count(bounds, band, [TAIL_RATIOS[band]])),
+        points = [(band, tap, cases[index]["offsets"],
+                   stop(TAIL_SLOWEST[band] / 2 ** attempt * slowest_count(bounds, band, [TAIL_RATIOS[band]])),
                    env["vdd"] / 2) for index, band in ends]
         for key, result in zip(ends, simulate(env, bench_state, points, f"ends{attempt}" if attempt else "ends")):
             runs[key] = result

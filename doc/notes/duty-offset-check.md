@@ -8,13 +8,15 @@ After the search and tuning, the bench runs the nominal circuit's 4 GHz point (i
 
 ## Known shift
 
-The known shift comes from a separate run at each corner that does not use the rewrite. The bench's own offset deck of that corner was run with the cells netlist as it stands (clkbuf's units merged, as the bench runs them, and no delvtrand parameter), at the band and vc that the bench had found, from the ring start that the bench's pair took, once as it stands and once after `alter @n.xvco.xring.nns1_1[delvtrand]=0.04` (schematic, the deck's own 0.85 ns transient, duty of out over the whole cycles from the second crossing after 0.1 ns, as the bench reads every short run; see the note on the first edge of the duty bench's short runs). The runs are those of the duty bench at tt, ss and ff of this tree, with the binary-weighted band legs, the source and copy in units and the search counted at ring1.
+The known shift comes from a separate run at each corner that does not use the rewrite. The bench's own offset deck of that corner was run with the cells netlist as it stands (clkbuf's units merged, as the bench runs them, and no delvtrand parameter), at the band and vc that the bench had found, from the ring start that the bench's pair took, once as it stands and once after `alter @n.xvco.xring.nns1_1[delvtrand]=0.04` (schematic, the deck's own 0.85 ns transient, duty of out over the whole cycles from the second crossing after 0.1 ns, as the bench reads every short run; see the note on the first edge of the duty bench's short runs). The runs are those of the duty bench at tt, ss and ff of this tree, with the binary-weighted band legs, the source and copy in units, the search counted at ring1 and the dividers' nodes started at the nominal's values (note on the operating points of the duty bench at ss and the dividers' start).
 
 | corner | band | vc (V) | ring start | nominal duty (%) | with offset (%) | shift (%) |
 |---|---|---|---|---|---|---|
 | tt | 1 | 0.3454 | first | 50.357 | 51.990 | 1.633 |
 | ss | 2 | 0.3094 | first | 50.855 | 52.009 | 1.154 |
-| ff | 0 | 0.3828 | second | 49.820 | 52.049 | 2.229 |
+| ff | 0 | 0.3828 | first | 49.496 | 51.770 | 2.275 |
+
+Before the dividers' nodes were started at the nominal's values, the pair at ff failed from the first start and ran from the second, which gave 49.820%, 52.049% and a shift of 2.229%; tt and ss gave the same figures as above. With the dividers started, both points at ff run from the first start.
 
 ## Failure: the offset against a nominal from another start
 
