@@ -1,11 +1,31 @@
 CPU time of the sign-off
 ========================
 
+The clean-clone run of `.ci/run` on commit ebf7951, with an empty HOME, on an 8-core machine that
+ran nothing else, ended in SIGNOFF OPEN (42 of 45 specification items met, the three misses on
+the pending list; faults 6 of 6) and took 26.7 minutes of wall time and 145.1 CPU-minutes (user
+8614 s, system 90 s), under the 150 CPU-minutes that CI must stay under so that it also finishes
+on a 2-core machine. The benches' own CPU times in that run (cpu_s, seconds, at tt, ss and ff)
+were: vco 61.0, 51.3, 60.6; duty 742.9, 754.7, 798.0; buffer 27.9, 24.6, 28.4; buffer_mismatch
+275.9, 277.5, 318.6; model 203.5, 210.9, 196.7; loop 811.2, 646.2, 796.7; pin 214.5, 202.6, 200.4;
+preset 16.6, 17.4, 18.1; pump 1.2, 1.1, 1.4; logic 148.7 and flow 296.4, 7405 s in all. The six
+faults took 1275 s (model at three corners 444 s, flow 296 s, logic twice 294 s, vco at three
+corners 161 s, buffer at three corners 80 s) and the unit tests and set-up the other 24 s.
+
+Against the run of da09008 below, the duty bench fell from 3442 to 2296 CPU-s. Its points now
+start the dividers' nodes at the nominal's values, so that at ss no operating point needs gmin or
+source stepping (the duty bench at ss went from 1716 to 755 CPU-s), and band 7's end runs are
+shorter (note on the operating points of the duty bench at ss). No other bench changed between
+the two runs, and every figure that they print is the same. Their CPU times still moved: the
+model bench took 611 CPU-s against 737, and the same ss duty bench of this tree took 765 and 848
+CPU-s in two runs alone on the machine an hour apart, with the same figures. CPU times on this
+machine therefore move by a tenth to a sixth between runs of the same work, and the 4.9
+CPU-minutes under the limit are within that spread.
+
 The clean-clone run of `.ci/run` on commit da09008, with an empty HOME, on an 8-core machine that
 ran nothing else, ended in SIGNOFF OPEN (42 of 45 specification items met, the three misses on
 the pending list; faults 6 of 6) and took 43.1 minutes of wall time and 170.4 CPU-minutes (user
-10128 s, system 96 s). That is over the 150 CPU-minutes that CI must stay under so that it also
-finishes on a 2-core machine; it is not met. The benches' own CPU times in that run (cpu_s,
+10128 s, system 96 s), over the limit. The benches' own CPU times in that run (cpu_s,
 seconds) were: vco 60.7, 57.2, 67.4; duty 793.4, 1715.8, 932.8; buffer 28.6, 27.6, 30.4;
 buffer_mismatch 314.6, 335.9, 328.7; model 245.0, 254.2, 237.8; loop 846.0, 666.0, 838.3; pin
 172.5, 178.1, 199.1; preset 20.4, 19.2, 18.5; pump 1.5, 1.1, 1.8 (tt, ss, ff); logic 158.5 and
@@ -13,8 +33,7 @@ flow 294.2, 8845 s in all; the six faults, the unit tests and the set-up took th
 below, the duty bench grew from 35 to 57 CPU-minutes: it now reads every seed in both end bands
 for the tail rows (about a quarter of its simulated time) and its search runs read ring1 with
 d2a checked. The clean-clone run of fee93d4, with the decoded band legs and other jobs running
-beside it, took 171.6 CPU-minutes. Cutting the duty bench's end-band runs and the loop bench's
-time is open work.
+beside it, took 171.6 CPU-minutes.
 
 The table below is the earlier record.
 

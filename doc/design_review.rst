@@ -479,8 +479,9 @@ units of the source and copy, and on headroom at the passives-low crossing.
        each band (span 9.3 against 5.25) was built and met both tails at tt, ss and ff, but
        the specification's least Kvco/N at lock fell from 0.760 to 0.686 at ff, so it was not
        kept.
-     - Partly built. On the binary legs with the units the tail margins read 18.11, 39.73 and
-       -10.68 counts at 4 GHz and 12.97, -0.40 and 31.39 counts at 7 GHz at tt, ss and ff,
-       every seed is served (least margin 0.00, 0.68 and 0.30 counts) and the least Kvco/N is
-       0.772, 0.753 and 0.754. The two misses stand on the pending list with three attempts
+     - Partly built. In the clean-clone CI run of ebf7951, on the binary legs with the units,
+       the tail margins read 18.11, 39.73 and -10.68 counts at 4 GHz and 12.97, -0.40 and
+       31.39 counts at 7 GHz at tt, ss and ff, every seed is served (least margin 0.00, 0.68
+       and 0.30 counts) and the least Kvco/N is 0.772, 0.757 and 0.754 (0.753 at ss in the
+       run of da09008, before the duty bench's dividers were started at the nominal's values). The two misses stand on the pending list with three attempts
        each; with three code bits no band plan meets the tails and the Kvco/N row together.

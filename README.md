@@ -33,7 +33,7 @@ Figures marked schematic are from transistor netlists (no layout is extracted on
 figures marked model are from the real-number model fitted to the block benches at the same
 corner. Each comes from a bench of this tree run with `signoff sim` at tt, ss and ff, with the
 controller's range checks by band and its pump trim from the slope count; the vco, duty, model,
-loop, pin, preset and pump rows are those of the clean-clone CI run of da09008. The buffer rows come
+loop, pin, preset and pump rows are those of the clean-clone CI run of ebf7951. The buffer rows come
 from runs of the same buffer before the slope tap was added to the charge pump's preset divider,
 which the buffer bench does not contain. The control window is 0.25 V to VDD - 0.285 V (0.415 V
 at tt, 0.38 V at ss and 0.45 V at ff). The CPU time of every bench is listed in CPU time of the
@@ -54,8 +54,8 @@ not a transient noise run, and it leaves out the reference's own noise.
 | least final count margin to its band's bounds over the seeds | at least 0 counts | 0.00 | 0.68 | 0.30 | duty, schematic, counted at ring1 |
 | band 0's bound less the count at 4 GHz of a seed three sigma fast | at least 0 counts (project) | 18.11 | 39.73 | -10.68 | duty, schematic (missed at ff, pending) |
 | the count at 7 GHz of a seed three sigma slow less band 7's bound | at least 0 counts (project) | 12.97 | -0.40 | 31.39 | duty, schematic (missed at ss, pending) |
-| Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.772 to 1.447 | 0.753 to 1.306 | 0.754 to 1.444 | duty, schematic (greatest missed) |
-| Icp Kvco/N at lock against nominal, pump trimmed from the slope count | 0.85 to 1.15 | 0.902 to 1.061 | 0.942 to 1.108 | 0.928 to 1.061 | duty, schematic |
+| Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.772 to 1.447 | 0.757 to 1.306 | 0.754 to 1.444 | duty, schematic (greatest missed) |
+| Icp Kvco/N at lock against nominal, pump trimmed from the slope count | 0.85 to 1.15 | 0.902 to 1.061 | 0.942 to 1.108 | 0.928 to 1.059 | duty, schematic |
 | corrected duty, largest distance from 50% (inputs of 40% and 60% at 4 and 7 GHz) | at most 1% | 0.40% | 0.74% | 0.27% | buffer, schematic |
 | corrector settling from its reset state to within 1% of duty | at most 20 ns | 8.7 ns | 15.3 ns | 7.3 ns | buffer, schematic |
 | closed-loop bandwidth, every band and N that the search can end in | 5 to 14 MHz | 8.39 to 9.11 MHz | 8.09 to 8.78 MHz | 9.00 to 9.64 MHz | model |
@@ -102,7 +102,7 @@ at ss (band 7 counts 55.60 against 56): both tail rows stand on the pending list
 the band range from a decoded leg for each band shows why a band plan of three code bits cannot
 meet them with the least Kvco/N row. The untrimmed Kvco/N at lock is kept as a row, and the loop
 gain with the trimmed pump spreads 0.902 to 1.061 times nominal at tt, 0.942 to 1.108 at ss and
-0.928 to 1.061 at ff (see the note on the pump trim under mismatch). Kvco is the secant of
+0.928 to 1.059 at ff (see the note on the pump trim under mismatch). Kvco is the secant of
 two runs about 20 mV apart, each read over a cycle or two (see the note on the CPU time of the
 duty bench).
 

@@ -56,3 +56,10 @@ offset pair now runs from the first ring start, where it had needed the second, 
 check). Otherwise at ff the 4 GHz tail margin read -10.69 counts against -10.68, the greatest
 trimmed gain ratio 1.059 against 1.061 and the greatest seed bandwidth 9.606 against 9.623 MHz,
 and 8 points ran again from a later start against 24.
+
+In the clean-clone CI run of ebf7951, with the dividers started and band 7 alone at 0.8, the duty
+bench took 742.9, 754.7 and 798.0 CPU-s at tt, ss and ff, against 793.4, 1715.8 and 932.8 in the
+run of da09008. Every row printed the same figure as in that run except the least Kvco/N at ss
+(0.757 against 0.753) and the greatest trimmed gain ratio at ff (1.059 against 1.061); the 4 GHz
+tail margin at ff read -10.68 counts again, with band 0's end runs as long as before. The whole
+run took 145.1 CPU-minutes against 170.4 (CPU time of the sign-off).
