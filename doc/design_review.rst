@@ -483,5 +483,6 @@ units of the source and copy, and on headroom at the passives-low crossing.
        the tail margins read 18.11, 39.73 and -10.68 counts at 4 GHz and 12.97, -0.40 and
        31.39 counts at 7 GHz at tt, ss and ff, every seed is served (least margin 0.00, 0.68
        and 0.30 counts) and the least Kvco/N is 0.772, 0.757 and 0.754 (0.753 at ss in the
-       run of da09008, before the duty bench's dividers were started at the nominal's values). The two misses stand on the pending list with three attempts
+       run of da09008, before the duty bench's dividers were started at the nominal's
+       values). The two misses stand on the pending list with three attempts
        each; with three code bits no band plan meets the tails and the Kvco/N row together.

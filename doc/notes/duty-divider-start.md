@@ -5,9 +5,9 @@
 The clean-clone CI run of da09008 took 170.4 CPU-minutes against at most 150, and the duty
 bench alone 3442 CPU-s of them (793, 1716 and 933 at tt, ss and ff). Per simulated nanosecond
 the ss decks cost about twice the tt ones, although a single point's transient ran no slower
-at ss. In that run's logs 238 of the 385 points at ss started gmin stepping and 88 source
-stepping, against 16 of 355 at tt and 43 of 364 at ff, and 28 points at ss failed from the
-first ring start and ran again from the next.
+at ss. That run's logs at ss hold 385 point runs, retries included, with 238 starts of dynamic
+gmin stepping and 88 of source stepping, against 16 gmin starts in 355 point runs at tt and 43
+in 364 at ff, and 28 points at ss failed from the first ring start and ran again from the next.
 
 ## Cause
 
