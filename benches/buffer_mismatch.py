@@ -1,10 +1,11 @@
 import os
+import sys
 
 import numpy as np
 import buffer
 from spice import SimulationError, bench, cpu_seconds, environment, preamble, run, table, wave
 
-from measure.clock import cycle_duties, duty_cycle
+from measure.clock import cycle_duties, duty_cycle, missed_edges
 from measure.corrector import cycle_mean, end_drift, hold_point
 from measure.mismatch import devices, draw, lumped, merged_units, parameters, spread, unit_groups, with_offsets
 from measure.waveform import crossings
@@ -197,6 +198,12 @@ def held(table, case, level):
     return end_drift(times, 100 * duties, DRIFT_SPAN)
 
 
+def missed(table, start, level):
+    """Input periods after start in which out does not rise exactly once."""
+    late = table["time"] >= start
+    return missed_edges(table["time"][late], table["v(in)"][late], table["v(out)"][late], level)
+
+
 def main():
     env = environment(merge=False)
     half = env["vdd"] / 2
@@ -227,9 +234,13 @@ def main():
     points = [{"offsets": {}, "case": case, "reset": True, "stop": RESET_RUN, "save": RESET_RUN - RESET_SAVED}
               for case in cases()]
     nominal = {}
+    reset_missed = []
     for case, result in zip(cases(), simulate(env, state, points, "reset")):
         check_input(result, case, RESET_RUN - 4e-9, half, "nominal")
         duty, drift = held(result, case, half)
+        nominal_missed = missed(result, RESET_RUN - RESET_SAVED + 1 / case[0], half)
+        print(f"nominal_reset_{label(case)}_missed_edges = {nominal_missed}")
+        reset_missed.append(nominal_missed)
         nominal[case] = final_state(result, case)
         nominal[case]["phase"] = {node: float(result[f"v({node})"][-1]) for node in state["phase_nodes"]}
         print(f"nominal_reset_{label(case)}_pct = {duty:.3f}")
@@ -291,6 +302,7 @@ def main():
         for start, result in zip(waiting, simulate(env, state, points, f"hold{length * 1e9:g}", phase=True)):
             check_input(result, start["case"], START + SHORT_LEAD / start["case"][0], half, start["who"])
             start["duty"], start["drift"] = held(result, start["case"], half)
+            start["missed"] = missed(result, START + SHORT_LEAD / start["case"][0], half)
             start["length"] = length
         waiting = [start for start in waiting if abs(start["drift"]) > DRIFT_LIMIT]
         if not waiting:
@@ -308,6 +320,15 @@ def main():
     print(f"hold_drift_max_pct = {abs(worst['drift']):.4f}")
     print(f"hold_run_max_ns = {max(start['length'] for start in starts) * 1e9:g}")
     print(f"hold_longer_points = {sum(start['length'] > HOLD_RUNS[0] for start in starts)}")
+    # every output edge of every point's last hold run, after its first input period, and of the
+    # nominal's saved span from reset, is counted against the input's, and a point that drops or
+    # splits one fails the buffer_edges row
+    dropping = [start for start in starts if start["missed"]]
+    for start in dropping:
+        print(f"{start['who']} {label(start['case'])}: {start['missed']} input periods without exactly one output rise",
+              file=sys.stderr)
+    print(f"edges_missed = {sum(start['missed'] for start in starts) + sum(reset_missed)}")
+    print(f"edges_missed_points = {len(dropping) + sum(1 for count in reset_missed if count)}")
     print(f"duty_min_pct = {min(start['duty'] for start in seeded):.3f}")
     print(f"duty_max_pct = {max(start['duty'] for start in seeded):.3f}")
     print(f"cpu_s = {cpu_seconds():.1f}")

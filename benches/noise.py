@@ -107,7 +107,11 @@ def kick_deck(env, loop, period, kicks):
     step = period / STEPS_PER_CYCLE
     probes = "v(xvco.ring1) v(xvco.ring2) v(xvco.ring3) v(xvco.xring.sp1) v(xvco.xring.sn1) v(xvco.vp) v(xvco.vn)"
     lines += [
-        ".ic v(xvco.ring1)=0 v(xvco.ring2)={vdd}",
+        # the ring starts at 0.1 and 0.9 VDD, not at the rails: with ring2 held at VDD the operating
+        # point failed at the fast-hot crossing (note on the operating point of the oscillator at
+        # typical process and 125 C); the kicks come after the ring has settled, so the start only
+        # sets the phase of the oscillation
+        ".ic v(xvco.ring1)={0.1*vdd} v(xvco.ring2)={0.9*vdd}",
         ".options method=trap rshunt=1e9",
         f".save {probes}",
         "",

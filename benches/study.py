@@ -350,7 +350,9 @@ def crossings_document(root, benches, crossings, rows):
         "Each block's shortest bench is run once at the crossings of process, supply, temperature and "
         "passive spread that the specification's ranges allow, outside the sign-off corners. "
         "The vco bench covers the bias, the V-I converter, the ring, the divide-by-2 and the output buffer, "
-        "the duty bench the output clock under mismatch, the preset bench the pump and the loop filter, "
+        "the duty bench the ring's open duty, band service and loop gain under mismatch, the buffer bench "
+        "the output buffer's corrected duty and settling from its corrector's reset state, the buffer bench "
+        "under mismatch its corrected duty and passed edges over 30 seeds, the preset bench the pump and the loop filter, "
         "and the model bench the phase detector and the divider, whose block benches run inside it. "
         "The margin is the distance from the figure to its limit in the figure's unit, positive when the row is met, "
         "and a row's limit is that of the sign-off corner whose transistors the crossing uses.",

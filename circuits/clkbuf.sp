@@ -34,9 +34,18 @@ Nmergen2 mux_mid refb mux_foot vss nmos_rvt l=20n nfin=6 ; same ratio as the rin
 
 * trimmed edges
 * trim starves the merge gate from both rails, so a rise in trim delays the rise of mux and
-* hastens its fall; near VDD/2 the two devices are about equal and the duty sits near 50%
-Nheadp mux_head trim vdd vdd pmos_slvt l=20n nfin=4 ; slvt keeps the rise alive with trim near 0.45 V, and four fins spread 40 to 60% of input duty over about 0.28 to 0.44 V
-Ntrimn mux_foot trim vss vss nmos_lvt l=20n nfin=4 ; lvt puts the balance with the head device near 0.36 V, where the integrator keeps its gain
+* hastens its fall; where the two sides are about equal the duty sits near 50%
+* each side is a set of units, since a single device near threshold when slow and cold moved
+* its current about twofold on one 20 mV offset, and a seed with both sides weak dropped edges
+Nheadp1 mux_head trim vdd vdd pmos_slvt l=20n nfin=1 ; six single-fin units: slvt keeps the rise alive with trim near 0.47 V; six fins rather than four let mux swing within a 7 GHz half period when slow and cold, and six units average one 20 mV offset to 8 mV
+Nheadp2 mux_head trim vdd vdd pmos_slvt l=20n nfin=1
+Nheadp3 mux_head trim vdd vdd pmos_slvt l=20n nfin=1
+Nheadp4 mux_head trim vdd vdd pmos_slvt l=20n nfin=1
+Nheadp5 mux_head trim vdd vdd pmos_slvt l=20n nfin=1
+Nheadp6 mux_head trim vdd vdd pmos_slvt l=20n nfin=1
+Ntrimn1 mux_foot trim vss vss nmos_lvt l=20n nfin=1 ; three single-fin units: lvt, and three fins against the head's six, put the trim range at 0.28 to 0.47 V at ss, where the integrator keeps its gain; three units average one 20 mV offset to 12 mV
+Ntrimn2 mux_foot trim vss vss nmos_lvt l=20n nfin=1
+Ntrimn3 mux_foot trim vss vss nmos_lvt l=20n nfin=1
 
 * first inverter
 Nfirstn1 drive mux vss vss nmos_rvt l=20n nfin=1 ; nine single-fin units average threshold mismatch
@@ -75,8 +84,8 @@ Nrunn run hold vss vss nmos_rvt l=20n nfin=1 ; static control, minimum
 * duty sense
 Raverage out average {100k*rscale} ; with caverage a 1 ns mean, about 40 mV of ripple at 4 GHz
 Caverage average vss {10f*cscale}
-Rupper vdd half {40k*rscale} ; equal pair, VDD/2
-Rlower half vss {40k*rscale}
+Rupper vdd half {40.195k*rscale} ; 0.4976 VDD: with an equal pair and the six-fin head the nominal read 49.69 to 50.97% at ss over inputs of 34% and 62%, and a quarter point lower centres it between ss and ff
+Rlower half vss {39.805k*rscale}
 Chalf half vss {10f*cscale} ; as caverage, so both inputs see the same filter
 
 * integrator
@@ -185,7 +194,8 @@ Nloadout24 trim mirror vdd vdd pmos_rvt l=40n nfin=1
 Nloadout25 trim mirror vdd vdd pmos_rvt l=40n nfin=1
 Rtail common sink {2.4k*rscale} ; about 38 uA at tt, 0.75 uA a unit, from the 0.14 V under the pair
 Ntail sink run vss vss nmos_slvt l=20n nfin=4 ; switch, drops about 50 mV
-Cintegrator trim vss {1.5p*cscale} ; settles from reset in 9 ns at tt and 15 ns at ss
+Cintegrator trim zero {1.3p*cscale} ; settles from reset in 7.8 ns at tt and 13.8 ns at ss over the wider trim range that the six-fin head needs
+Rzero zero vss {200*rscale} ; a zero near 600 MHz: without it a slow-cold seed whose trim gain is steep rang at 250 MHz for over 40 ns, and 200 ohm damps it within 10 ns while its ripple moves the duty by under 0.01%
 
 * reset
 Nreset trim hold half vss nmos_slvt l=20n nfin=2 ; passes VDD/2 with its gate at VDD
@@ -211,4 +221,5 @@ Cw_common common vss {0.15f*cscale*wire}
 Cw_sink sink vss {0.15f*cscale*wire}
 Cw_mirror mirror vss {0.15f*cscale*wire}
 Cw_trim trim vss {0.15f*cscale*wire}
+Cw_zero zero vss {0.15f*cscale*wire}
 .ends clkbuf

@@ -486,3 +486,40 @@ units of the source and copy, and on headroom at the passives-low crossing.
        run of da09008, before the duty bench's dividers were started at the nominal's
        values). The two misses stand on the pending list with three attempts
        each; with three code bits no band plan meets the tails and the Kvco/N row together.
+
+Review of the output buffer when slow and cold
+----------------------------------------------
+
+A separate check of clkbuf on 30 seeds that the project does not use, every unit its own offset,
+gave one more finding. It was worked on the tree as below; the figures are from `make crossings`
+and `signoff sim` runs of the buffer bench and the buffer bench under mismatch (schematic), and
+the attempts are in the note on clkbuf when slow and cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - No.
+     - Failing case
+     - Cause
+     - Severity
+     - Fix
+     - Test or run
+   * - 34
+     - At the slow-cold crossing some dies dropped output edges at 7 GHz and never settled (3 of
+       30 seeds at 34% input and 1 of 30 at 62%, duty 44.55 to 57.33%).
+     - The trim devices starve the merge gate from both rails, and slow and cold both sat near
+       threshold at the trim that the corrector held, so mux swung only 0.04 to 0.62 V in the
+       nominal. Each was one device with one 20 mV offset, which near threshold moved its current
+       about twofold; every failing seed had a weak head device.
+     - high
+     - The head device in six single-fin units, the foot in three, the reference at 0.4976 VDD,
+       1.3 pF on the integrator with 200 ohm in series, whose zero damps the ring that a
+       slow-cold seed with a steep trim showed (0.18% still moving after 24 ns). The buffer bench
+       under mismatch counts every input period in which out does not rise exactly once
+       (buffer_edges, at most 0), and make crossings runs it and the buffer bench at all four
+       crossings.
+     - Built. At the slow-cold crossing every seed passes every edge and corrects to 48.18 to
+       53.67%, and the nominal settles in 9.14 ns; at the other three crossings 47.22 to 53.76%
+       with every edge passed (make crossings, schematic). With every unit its own offset the
+       slow-cold crossing reads 47.89 to 53.54%, every edge passed (ADASLOPE_BUFFER_UNITS=1).

@@ -57,6 +57,24 @@ def cycle_duties(t, v, level):
     return rises[1:], high / np.diff(rises)
 
 
+def missed_edges(t, given, passed, level):
+    """Periods of given, each from one of its rises to the next, in which passed does not rise exactly once.
+
+    A buffer passes one rise for every rise of its input, whatever its delay, once the record
+    starts after its first output edge. A dropped pulse leaves a period with no rise and a split
+    one gives two, and either counts once.
+    """
+    t, given = pair(t, given, "t", "given")
+    _, passed = pair(t, passed, "t", "passed")
+    level = number(level, "level")
+    rises = crossings(t, given, level, "rise")
+    if rises.size < 2:
+        raise ValueError(f"missed_edges: need at least 2 rising edges of the input, found {rises.size}")
+    passed_rises = crossings(t, passed, level, "rise")
+    counts = np.diff(np.searchsorted(passed_rises, rises))
+    return int(np.count_nonzero(counts != 1))
+
+
 def high_fraction(t, v, level):
     """Share of the run for which v lies above level, with crossings interpolated."""
     t, v = pair(t, v, "t", "v")

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.clock import (after_first_crossing, check_divided, clearest_edges, counted_frequency, duty_cycle, frequency, high_fraction,
-                           period, whole_cycles)
+                           missed_edges, period, whole_cycles)
 from measure.phase import drift, phase_at, phase_errors, settling_cycle, static_phase
 from measure.power import average_power_mw
 from measure.spur import reference_spur_dbc
@@ -518,3 +518,63 @@ def test_check_divided_counts_half_the_cycles_either_way():
         check_divided(edges[::-1], edges)
     with pytest.raises(ValueError, match="finite"):
         check_divided(edges, [np.nan])
+
+
+# edges passed by a buffer
+
+def delayed(t, v, delay):
+    return np.interp(t - delay, t, v, left=v[0])
+
+
+def test_missed_edges_of_a_delayed_clock_is_zero():
+    t, v = square(7e9, 0.34)
+    # a delay of 0.3 period and one of 1.4 periods both pass every edge
+    assert missed_edges(t, v, delayed(t, v, 0.3 / 7e9), 0.5) == 0
+    late = t >= 2 / 7e9
+    assert missed_edges(t[late], v[late], delayed(t, v, 1.4 / 7e9)[late], 0.5) == 0
+
+
+def test_missed_edges_counts_one_dropped_pulse_and_one_split_pulse():
+    t, v = square(7e9, 0.5)
+    out = delayed(t, v, 20e-12)
+    period = 1 / 7e9
+    dropped = out.copy()
+    dropped[(t > 10 * period) & (t < 11 * period)] = 0.0
+    assert missed_edges(t, v, dropped, 0.5) == 1
+
+    # a notch in the middle of one high time splits its pulse in two
+    split = out.copy()
+    split[(t > 20 * period + 20e-12 + 0.2 * period) & (t < 20 * period + 20e-12 + 0.3 * period)] = 0.0
+    assert missed_edges(t, v, split, 0.5) == 1
+    assert missed_edges(t, v, np.minimum(dropped, split), 0.5) == 2
+
+
+def test_missed_edges_of_a_stopped_or_doubled_output():
+    t, v = square(4e9, 0.5, cycles=20)
+    assert missed_edges(t, v, np.zeros_like(t), 0.5) == 19
+    assert missed_edges(t, v, np.ones_like(t), 0.5) == 19
+    _, doubled = square(8e9, 0.5, cycles=40)
+    assert missed_edges(t, v, doubled[:t.size], 0.5) == 19
+
+
+def test_missed_edges_of_an_output_at_half_the_rate():
+    # 40 input rises make 39 periods, of which the 20 output rises fill 20 and leave 19 empty
+    t, v = square(8e9, 0.5, cycles=40)
+    _, half = square(4e9, 0.5, cycles=20)
+    assert missed_edges(t, v, half[:t.size], 0.5) == 19
+
+
+def test_missed_edges_rejects_bad_input():
+    t, v = square(7e9, 0.5)
+    with pytest.raises(ValueError):
+        missed_edges(t, np.zeros_like(t), v, 0.5)
+    with pytest.raises(ValueError):
+        missed_edges(t, v, v[:-1], 0.5)
+    bad = v.copy()
+    bad[5] = np.nan
+    with pytest.raises(ValueError):
+        missed_edges(t, v, bad, 0.5)
+    with pytest.raises(ValueError):
+        missed_edges(t[::-1], v, v, 0.5)
+    with pytest.raises(ValueError):
+        missed_edges(t, v, v, "mid")

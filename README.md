@@ -33,9 +33,7 @@ Figures marked schematic are from transistor netlists (no layout is extracted on
 figures marked model are from the real-number model fitted to the block benches at the same
 corner. Each comes from a bench of this tree run with `signoff sim` at tt, ss and ff, with the
 controller's range checks by band and its pump trim from the slope count; the vco, duty, model,
-loop, pin, preset and pump rows are those of the clean-clone CI run of ebf7951. The buffer rows come
-from runs of the same buffer before the slope tap was added to the charge pump's preset divider,
-which the buffer bench does not contain. The control window is 0.25 V to VDD - 0.285 V (0.415 V
+loop, pin, preset, pump and buffer rows are those of the clean-clone CI run of ebf7951. The control window is 0.25 V to VDD - 0.285 V (0.415 V
 at tt, 0.38 V at ss and 0.45 V at ff). The CPU time of every bench is listed in CPU time of the
 sign-off. The loop figures are at N = 28, 7 GHz. Random jitter is an
 estimate from the ring's simulated impulse sensitivity function and the .noise of every source,
@@ -47,8 +45,9 @@ not a transient noise run, and it leaves out the reference's own noise.
 | highest band at the window's top | at least 7.0 GHz | 13.27 GHz | 9.65 GHz | 18.25 GHz | vco, schematic |
 | least adjacent band overlap | at least 15% | 46.1% | 39.6% | 52.0% | vco, schematic |
 | output duty cycle over 30 mismatch seeds of clkbuf, corrected, inputs at 34% and 62% at 4 and 7 GHz | 45 to 55% | 47.88 to 53.17% | 47.32 to 53.66% | 47.97 to 52.87% | buffer_mismatch, schematic, each unit group as one device |
+| input periods in which the corrected output does not rise exactly once, same seeds and inputs | 0 | 0 | 0 | 0 | buffer_mismatch, schematic |
 | duty at the ring's output into clkbuf, nominal and 30 seeds at 4 and 7 GHz | 34 to 62% | 41.13 to 57.33% | 44.08 to 56.14% | 37.81 to 58.86% | duty, schematic |
-| output duty of the whole oscillator over its 30 seeds, corrected | none (cross-check) | 47.9 to 52.8% | 47.6 to 52.9% | 48.1 to 52.6% | duty with the corrector settled (`make duty-settled`), schematic, outside CI, on the band plan before the one of the note on the band range against the mismatch tails, not run again |
+| output duty of the whole oscillator over its 30 seeds, corrected | none (cross-check) | 47.9 to 52.8% | 47.6 to 52.9% | 48.1 to 52.6% | duty with the corrector settled (`make duty-settled`), schematic, outside CI, on the band plan before the one of the note on the band range against the mismatch tails and on clkbuf before the rework of the note on clkbuf when slow and cold, not run again |
 | output duty over the same seeds at the corrector's reset trim | none | 40.9 to 67.8% | 39.0 to 69.8% | 39.0 to 64.2% | duty, schematic, clkbuf's unit groups lumped |
 | seeds that no band serves | 0 | 0 | 0 | 0 | duty, schematic |
 | least final count margin to its band's bounds over the seeds | at least 0 counts | 0.00 | 0.68 | 0.30 | duty, schematic, counted at ring1 |
@@ -90,7 +89,7 @@ moves by at most 0.1% from one nanosecond to the next. The duty bench holds the 
 every seed inside 34 to 62% as a project row, so a wider ring spread fails CI. The whole
 oscillator with every seed's corrector settled (`make duty-settled`, 70 to 90 CPU-minutes a
 corner) is a cross-check outside CI. Each unit group of clkbuf runs as one device at the mean of
-its units' offsets, and at tt the unit netlist reads the least duty 0.26 points lower (47.63%,
+its units' offsets, and at tt the unit netlist reads the least duty 0.24 points lower (47.75%,
 `make buffer-units`). The note on the hold runs of the buffer bench under mismatch compares the
 netlists and the two benches. The duty bench reads each seed's frequency at ring1, where the
 controller's search counts it through the first divide-by-2, and checks that d2a rises once for
@@ -207,7 +206,7 @@ it says otherwise.
 | vco | bias, viconv, ring, div2, clkbuf, chargepump | every band at both ends of the control window, V0 of each band, and the least headroom of the copied devices at both ends and of the pump's source and sink (operating points) |
 | duty | bias, viconv, ring, div2, clkbuf | 30 seeds of delvtrand (20 mV sigma on every device, the frequency read at ring1 with d2a checked, clkbuf's unit groups each one device at the mean of its units' offsets outside `make duty-settled`), each in the band that the sequencer's search picks at the preset tap and tuned inside the window to 4 and 7 GHz: seeds unserved, least count margin, the tail margins of both end bands, Kvco/N at lock against nominal, the same with the pump at the trim of the seed's slope count, open duty at the corrector's reset trim, the duty at the ring's output into clkbuf, and with `make duty-settled` the corrected output duty and the corrector's end drift and settling from reset for the nominal circuit and the worst seed, and a hand-set offset against its known shift |
 | buffer | clkbuf | corrected output duty and settling time from the corrector's reset state, input at 40% and 60% duty and 4 and 7 GHz through 600 ohm with edges of 20% of the period, out into 20 fF |
-| buffer_mismatch | clkbuf | the buffer bench's drive and load at 34% and 62% input duty and 4 and 7 GHz, 30 seeds of delvtrand on clkbuf's devices (each unit group as one device at the mean of its units' offsets): least and greatest corrected duty, each point's corrector started at its hold point and held within 0.1% of duty |
+| buffer_mismatch | clkbuf | the buffer bench's drive and load at 34% and 62% input duty and 4 and 7 GHz, 30 seeds of delvtrand on clkbuf's devices (each unit group as one device at the mean of its units' offsets): least and greatest corrected duty, each point's corrector started at its hold point and held within 0.1% of duty, and the input periods of each point's last hold run and of the nominal's run from reset in which the output does not rise exactly once |
 | pin | every block | move of vc at a fixed band and frequency from -40 to 125 C, and the model calibrated with the -40 C oscillator fit and stepped to the 125 C fit |
 | pump | chargepump | overdrive and Vds - Vdsat of every copied device, the source, the sink and their switches at trim codes 0, 4 and 7 and vc at both ends of the control window, supply current at code 4 |
 | preset | pfd, chargepump, loopfilter | vc and C1 through PRESET and the four search windows from vc = 0, tie resistance, open-tie leakage at 125 C |

@@ -59,6 +59,10 @@ fifth of the 2.6-point margin of the least duty to the specification's 45%. The 
 the lumped netlist, because the unit netlist would take about 46 CPU-minutes over the three
 corners.
 
+These figures are of clkbuf before the rework in the note on clkbuf when slow and cold. With it,
+`make buffer-units` at tt reads 47.754 to 53.129% (760 CPU-s) against 47.99 to 53.12% lumped, a
+least duty 0.24 points lower.
+
 ## Against the whole oscillator
 
 `make duty-settled` runs the duty bench with every seed's corrector settled inside the whole
