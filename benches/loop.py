@@ -101,6 +101,9 @@ def loop_deck(env, band, vc, trim, ref_delay, stop, title):
     vdd = env["vdd"]
     ref = f"pulse(0 {{vdd}} {ref_delay - 10e-12:.6e} 20p 20p 1.98n 4n)" if ref_delay else "0"
     currents = " ".join(f"i(vsupply_{group})" for group in SUPPLIES)
+    # the start run, which sets the model's initial frequency error, also keeps ring1, where the
+    # product counts the oscillator
+    probes = f"v(ref) v(fb) v(vc) v(out) {currents}" + ("" if ref_delay else " v(xcore.xvco.ring1)")
     lines = [preamble(env, title)]
     lines += [f"vsupply_{group} vdd_{group} 0 {{vdd}}" for group in SUPPLIES]
     lines += [
@@ -131,13 +134,13 @@ def loop_deck(env, band, vc, trim, ref_delay, stop, title):
         f".ic v(vc)={vc:.6f} v(xcore.xlf.c1)={vc:.6f} v(xcore.xvco.ring1)=0 v(xcore.xvco.ring2)={{vdd}}",
         ".ic v(xcore.xvco.xbuf.trim)={vdd/2} v(xcore.xvco.xbuf.average)={vdd/2}",
         ".options method=trap rshunt=1e9",
-        f".save v(ref) v(fb) v(vc) v(out) {currents}",
+        f".save {probes}",
         "",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 1p {stop} 0 {MAX_STEP}",
-        f"wrdata loop.data v(ref) v(fb) v(vc) v(out) {currents}",
+        f"wrdata loop.data {probes}",
         ".endc",
         ".end",
         "",
@@ -164,8 +167,10 @@ def main():
     fb = fb[fb > RELEASE]
     if fb.size == 0:
         raise SimulationError("no feedback edge after the divider reset is released")
-    out = crossings(table["time"], table["v(out)"], half, "rise")
-    initial = frequency(out[(out > 1e-9) & (out < fb[0])]) / TARGET - 1
+    # read at ring1, not at out: out's rising edges move while clkbuf's corrector settles from
+    # its reset state over the same few nanoseconds (at tt -0.243% read there against -0.102% at ring1)
+    ring = crossings(table["time"], table["v(xcore.xvco.ring1)"], half, "rise")
+    initial = frequency(ring[(ring > 1e-9) & (ring < fb[0])]) / TARGET - 1
     print(f"init_freq_error_pct = {100 * initial:.3f}")
 
     # model from the same start, which also sets the run length
