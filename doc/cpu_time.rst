@@ -1,6 +1,27 @@
 CPU time of the sign-off
 ========================
 
+The clean-clone run of `.ci/run` on commit afb5244, with an empty HOME, on an 8-core machine that
+ran nothing else, ended in SIGNOFF OPEN (43 of 46 specification items met, the three misses on
+the pending list; faults 6 of 6) and took 19.9 minutes of wall time and 105.9 CPU-minutes (user
+6276 s, system 81 s), under the 150 CPU-minutes that CI must stay under. The benches' own CPU
+times in that run (cpu_s, seconds, at tt, ss and ff) were: vco 39.7, 35.5, 42.5; duty 556.7,
+534.6, 598.7; buffer 20.9, 21.2, 20.9; buffer_mismatch 168.5, 172.2, 176.4; model 148.4, 150.3,
+139.9; loop 582.6, 522.7, 570.0; pin 138.9, 141.3, 139.2; preset 14.5, 14.1, 13.5; pump 1.0,
+0.8, 0.9; logic 107.9 and flow 249.6, 5323 s in all. The six faults took 1007 s (model at three
+corners 328 s, flow 268 s, logic twice 234 s, vco at three corners 118 s, buffer at three
+corners 59 s) and the unit tests and set-up the other 26 s.
+
+Against the run of ebf7951 below, which took 145.1 CPU-minutes, the buffer bench under
+mismatch fell from 872 to 517 CPU-s on clkbuf reworked for the slow-cold crossing (its hold
+runs were not counted against the earlier run's). The other benches did about the same work
+(the loop bench's runs end within a cycle of where they ended then), and most took a quarter to a third less CPU time in this run (the duty bench 1690 against 2296 CPU-s, the loop
+bench 1675 against 2254), which is more than the spread of a tenth to a sixth that the machine
+showed between runs of the same work before. The margin to the 150 CPU-minutes is therefore
+taken from the run of ebf7951, about 5 CPU-minutes, plus the 6 CPU-minutes that the buffer bench
+under mismatch saves. The clean-clone run of 41a1a99 just before, which missed two loop rows
+(note on the loop bench's start frequency), took 21.1 minutes and 108.3 CPU-minutes.
+
 The clean-clone run of `.ci/run` on commit ebf7951, with an empty HOME, on an 8-core machine that
 ran nothing else, ended in SIGNOFF OPEN (42 of 45 specification items met, the three misses on
 the pending list; faults 6 of 6) and took 26.7 minutes of wall time and 145.1 CPU-minutes (user

@@ -523,3 +523,7 @@ the attempts are in the note on clkbuf when slow and cold.
        53.67%, and the nominal settles in 9.14 ns; at the other three crossings 47.22 to 53.76%
        with every edge passed (make crossings, schematic). With every unit its own offset the
        slow-cold crossing reads 47.89 to 53.54%, every edge passed (ADASLOPE_BUFFER_UNITS=1).
+       In the clean-clone CI run of afb5244 the seeds read 47.99 to 53.12%, 47.89 to 53.80% and
+       47.92 to 52.75% at tt, ss and ff with no edge missed; the greatest at ss is 0.14 points
+       and the least at ff 0.05 points worse than in the run of ebf7951, set by the
+       integrator's gain of about 25 (note on clkbuf when slow and cold).

@@ -33,7 +33,8 @@ Figures marked schematic are from transistor netlists (no layout is extracted on
 figures marked model are from the real-number model fitted to the block benches at the same
 corner. Each comes from a bench of this tree run with `signoff sim` at tt, ss and ff, with the
 controller's range checks by band and its pump trim from the slope count; the vco, duty, model,
-loop, pin, preset, pump and buffer rows are those of the clean-clone CI run of ebf7951. The control window is 0.25 V to VDD - 0.285 V (0.415 V
+loop, pin, preset, pump and buffer rows are those of the clean-clone CI run of afb5244. The control
+window is 0.25 V to VDD - 0.285 V (0.415 V
 at tt, 0.38 V at ss and 0.45 V at ff). The CPU time of every bench is listed in CPU time of the
 sign-off. The loop figures are at N = 28, 7 GHz. Random jitter is an
 estimate from the ring's simulated impulse sensitivity function and the .noise of every source,
@@ -44,27 +45,27 @@ not a transient noise run, and it leaves out the reference's own noise.
 | lowest band at the window's bottom | at most 4.0 GHz | 1.82 GHz | 1.54 GHz | 2.18 GHz | vco, schematic |
 | highest band at the window's top | at least 7.0 GHz | 13.27 GHz | 9.65 GHz | 18.25 GHz | vco, schematic |
 | least adjacent band overlap | at least 15% | 46.1% | 39.6% | 52.0% | vco, schematic |
-| output duty cycle over 30 mismatch seeds of clkbuf, corrected, inputs at 34% and 62% at 4 and 7 GHz | 45 to 55% | 47.88 to 53.17% | 47.32 to 53.66% | 47.97 to 52.87% | buffer_mismatch, schematic, each unit group as one device |
+| output duty cycle over 30 mismatch seeds of clkbuf, corrected, inputs at 34% and 62% at 4 and 7 GHz | 45 to 55% | 47.99 to 53.12% | 47.89 to 53.80% | 47.92 to 52.75% | buffer_mismatch, schematic, each unit group as one device |
 | input periods in which the corrected output does not rise exactly once, same seeds and inputs | 0 | 0 | 0 | 0 | buffer_mismatch, schematic |
 | duty at the ring's output into clkbuf, nominal and 30 seeds at 4 and 7 GHz | 34 to 62% | 41.13 to 57.33% | 44.08 to 56.14% | 37.81 to 58.86% | duty, schematic |
 | output duty of the whole oscillator over its 30 seeds, corrected | none (cross-check) | 47.9 to 52.8% | 47.6 to 52.9% | 48.1 to 52.6% | duty with the corrector settled (`make duty-settled`), schematic, outside CI, on the band plan before the one of the note on the band range against the mismatch tails and on clkbuf before the rework of the note on clkbuf when slow and cold, not run again |
-| output duty over the same seeds at the corrector's reset trim | none | 40.9 to 67.8% | 39.0 to 69.8% | 39.0 to 64.2% | duty, schematic, clkbuf's unit groups lumped |
+| output duty over the same seeds at the corrector's reset trim | none | 45.1 to 67.4% | 47.4 to 69.1% | 40.9 to 65.7% | duty, schematic, clkbuf's unit groups lumped |
 | seeds that no band serves | 0 | 0 | 0 | 0 | duty, schematic |
 | least final count margin to its band's bounds over the seeds | at least 0 counts | 0.00 | 0.68 | 0.30 | duty, schematic, counted at ring1 |
 | band 0's bound less the count at 4 GHz of a seed three sigma fast | at least 0 counts (project) | 18.11 | 39.73 | -10.68 | duty, schematic (missed at ff, pending) |
 | the count at 7 GHz of a seed three sigma slow less band 7's bound | at least 0 counts (project) | 12.97 | -0.40 | 31.39 | duty, schematic (missed at ss, pending) |
-| Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.772 to 1.447 | 0.757 to 1.306 | 0.754 to 1.444 | duty, schematic (greatest missed) |
+| Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.772 to 1.446 | 0.757 to 1.306 | 0.754 to 1.444 | duty, schematic (greatest missed) |
 | Icp Kvco/N at lock against nominal, pump trimmed from the slope count | 0.85 to 1.15 | 0.902 to 1.061 | 0.942 to 1.108 | 0.928 to 1.059 | duty, schematic |
-| corrected duty, largest distance from 50% (inputs of 40% and 60% at 4 and 7 GHz) | at most 1% | 0.40% | 0.74% | 0.27% | buffer, schematic |
-| corrector settling from its reset state to within 1% of duty | at most 20 ns | 8.7 ns | 15.3 ns | 7.3 ns | buffer, schematic |
+| corrected duty, largest distance from 50% (inputs of 40% and 60% at 4 and 7 GHz) | at most 1% | 0.28% | 0.75% | 0.27% | buffer, schematic |
+| corrector settling from its reset state to within 1% of duty | at most 20 ns | 7.8 ns | 13.8 ns | 6.5 ns | buffer, schematic |
 | closed-loop bandwidth, every band and N that the search can end in | 5 to 14 MHz | 8.39 to 9.11 MHz | 8.09 to 8.78 MHz | 9.00 to 9.64 MHz | model |
 | least phase margin | at least 55 deg | 65.0 deg | 65.6 deg | 62.7 deg | model |
 | lock time from reset release, worst N | at most 10 us | 8.27 us | 8.27 us | 8.01 us | model, with the controller |
-| random jitter, 100 kHz to 100 MHz (estimate) | at most 4.0 ps (stretch 3.5) | 2.79 ps | 2.83 ps | 2.61 ps | model |
-| phase drift, last 20 reference cycles | at most 2 ps | 0.83 ps | 1.25 ps | 0.70 ps | loop, schematic |
-| static phase error | at most 200 ps | 3.7 ps | 0.5 ps | 4.0 ps | loop, schematic |
-| reference spur | at most -32 dBc | -70.0 dBc | -61.3 dBc | -74.8 dBc | loop, schematic |
-| model against transistors, phase step | at most 20% | 8.59% | 14.03% | 3.04% | loop, model and schematic |
+| random jitter, 100 kHz to 100 MHz (estimate) | at most 4.0 ps (stretch 3.5) | 2.75 ps | 2.82 ps | 2.66 ps | model |
+| phase drift, last 20 reference cycles | at most 2 ps | 0.85 ps | 0.78 ps | 0.58 ps | loop, schematic |
+| static phase error | at most 200 ps | 3.7 ps | 0.2 ps | 4.0 ps | loop, schematic |
+| reference spur | at most -32 dBc | -73.8 dBc | -63.1 dBc | -81.9 dBc | loop, schematic |
+| model against transistors, phase step | at most 20% | 7.54% | 12.03% | 4.82% | loop, model and schematic |
 | supply power in lock | at most 20 mW at tt (stretch 14) | 7.49 mW | 7.54 mW | 8.01 mW | loop, schematic |
 | least headroom of the copied devices at the window's ends | at least 0 mV | 60.4 mV | 15.2 mV | 82.0 mV | vco, schematic |
 | least overdrive of the pump's copied devices, trim codes 0, 4 and 7 | at least 0.1 V | 0.106 V | 0.111 V | 0.101 V | pump, schematic |
@@ -73,10 +74,10 @@ not a transient noise run, and it leaves out the reference's own noise.
 | preset window error, vc against the tap | at most 1.0% | 0.02% | 0.15% | 0.001% | preset, schematic |
 | preset tie source resistance | at most 400 ohm | 175 ohm | 238.5 ohm | 130.2 ohm | preset, schematic |
 | open preset tie leakage at 125 C | at most 0.1 uA | 0.054 uA | 0.045 uA | 0.064 uA | preset, schematic |
-| analog area (estimate from fins and capacitors) | stretch 8000 um2 | 27237 um2 | | | model bench |
+| analog area (estimate from fins and capacitors) | stretch 8000 um2 | 27217 um2 | | | model bench |
 | logic bench cases, failed of run | 0 failed, at least 6 run | 0 of 38 | | | logic, model with the controller |
 | unknown outputs after reset | 0 | 0 | | | logic, Icarus |
-| controller worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ps | 353.94 and 23.53 ps | | | flow, routed |
+| controller worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ps | 352.90 and 23.19 ps | | | flow, routed |
 | controller router violations | 0 | 0 | | | flow, routed |
 | controller core area | stretch 2000 um2 | 425.5 um2 | | | flow, routed |
 

@@ -116,3 +116,25 @@ The same bench with every unit its own offset (`ADASLOPE_BUFFER_UNITS=1 signoff 
 signoff/adaslope.toml buffer_mismatch` at the slow-cold crossing, build/buffer-units-slow_cold,
 schematic, 153 devices) read 47.89 to 53.54% with no edge missed and every seed held, and at
 tt (`make buffer-units`) 47.75 to 53.13% against 47.99 to 53.12% with the unit groups lumped.
+
+At tt, ss and ff, from the clean-clone CI run of afb5244 against `signoff sim` runs of the
+buffer bench on 39af137 and the clean-clone CI run of ebf7951 for the buffer bench under
+mismatch (schematic):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| buffer bench, largest distance from 50% | 0.276% (0.398) | 0.746% (0.743) | 0.265% (0.265) |
+| buffer bench, settling | 7.84 ns (8.70) | 13.77 ns (15.27) | 6.50 ns (7.25) |
+| buffer bench under mismatch, least and greatest duty | 47.99 to 53.12% (47.88 to 53.17) | 47.89 to 53.80% (47.32 to 53.66) | 47.92 to 52.75% (47.97 to 52.87) |
+| buffer bench under mismatch, edges missed | 0 | 0 | 0 |
+
+The settling is shorter at every corner and the seeds' spread narrower (5.13, 5.91 and 4.83
+points against 5.29, 6.34 and 4.90), but three figures move the wrong way, each inside its
+limit: the largest distance from 50% at ss by 0.003 points, the greatest duty of the seeds at
+ss by 0.14 points and their least duty at ff by 0.05 points. The reference sets the centre at
+every corner at once, and the integrator's gain of about 25 (above) leaves a spread with trim
+that no one reference setting places inside the earlier figures at both ss and ff. The ring's
+duty rows of the duty bench read as before (41.13 to 57.33%, 44.08 to 56.14% and 37.81 to
+58.86%), the corrector fault (the average taken from drive) still fails the buffer bench (50%
+from 50% at tt, ss and ff in that run), and the loop rows are met once the loop bench reads its start frequency at
+ring1 (note on the loop bench's start frequency).
