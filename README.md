@@ -33,9 +33,8 @@ Figures marked schematic are from transistor netlists (no layout is extracted on
 figures marked model are from the real-number model fitted to the block benches at the same
 corner. Each comes from a bench of this tree run with `signoff sim` at tt, ss and ff, with the
 controller's range checks by band and its pump trim from the slope count; the vco, duty, model,
-loop, pin, preset, pump and buffer rows are those of the clean-clone CI run of afb5244. The control
-window is 0.25 V to VDD - 0.285 V (0.415 V
-at tt, 0.38 V at ss and 0.45 V at ff). The CPU time of every bench is listed in CPU time of the
+loop, pin, preset, pump and buffer rows are those of the clean-clone CI run of afb5244. The
+control window is 0.25 V to VDD - 0.285 V (0.415 V at tt, 0.38 V at ss and 0.45 V at ff). The CPU time of every bench is listed in CPU time of the
 sign-off. The loop figures are at N = 28, 7 GHz. Random jitter is an
 estimate from the ring's simulated impulse sensitivity function and the .noise of every source,
 not a transient noise run, and it leaves out the reference's own noise.
@@ -154,7 +153,10 @@ at the corners. Every seed is served fast and hot and with passives low, with bo
 Slow and cold and with passives high one seed is unserved (count margin -0.09 and -2.94) and
 band 7's three-sigma seed counts about 6 under its bound at 7 GHz, and the least Kvco/N is 0.728
 and 0.717. The loop-gain rows miss at every crossing but passives low's untrimmed ones. All four
-stand in the pending list with their figures.
+stand in the pending list with their figures. The buffer bench and the buffer bench under
+mismatch meet every row at all four: slow and cold every seed passes every edge and corrects to
+48.18 to 53.67% with the nominal settled in 9.14 ns, and over the four crossings the seeds read
+47.22 to 53.76% (see the note on clkbuf when slow and cold).
 
 ![tuning curves](doc/tuning_curves.png)
 ![lock transient](doc/lock_transient.png)
