@@ -1,3 +1,4 @@
+import math
 import re
 
 from ._check import count, number
@@ -75,6 +76,28 @@ def slope_count(low, high, ratio, reference=REFERENCE_HZ):
     """The slope count of a ring that runs at low Hz at the preset tap and high Hz at the raised tap."""
     low, high = number(low, "low"), number(high, "high")
     return SLOPE_CYCLES * (high - low) / (count(ratio, "ratio") * number(reference, "reference"))
+
+
+def reachable_slope_counts(low, high, ratio, reference=REFERENCE_HZ):
+    """Every slope count that the sequencer can read for a ring at low Hz at the preset tap and high Hz at the raised tap.
+
+    Four back-to-back windows telescope, so each sum is the number of feedback edges in 256 reference
+    cycles: the real count rounded down or up, depending on where the windows fall against the
+    edges. The slope count is the raised sum less the preset sum, so it reads every whole number from
+    floor(high sum) - ceil(low sum) to ceil(high sum) - floor(low sum).
+    """
+    sums = [number(value, name) * SLOPE_CYCLES / (count(ratio, "ratio") * number(reference, "reference"))
+            for value, name in ((low, "low"), (high, "high"))]
+    if min(sums) < 0:
+        raise ValueError(f"frequency: must not be negative, got {min(low, high)}")
+    least = math.floor(sums[1]) - math.ceil(sums[0])
+    greatest = math.ceil(sums[1]) - math.floor(sums[0])
+    return list(range(least, greatest + 1))
+
+
+def reachable_codes(steps, low, high, ratio, reference=REFERENCE_HZ):
+    """The trim codes of every slope count that the sequencer can read, lowest first."""
+    return sorted({trim_code(steps, value) for value in reachable_slope_counts(low, high, ratio, reference)})
 
 
 def window_count(frequency, ratio, reference=REFERENCE_HZ, cycles=WINDOW_CYCLES):

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from measure.search import band_tables, count_margin, search, slope_count, slope_steps, target_count, trim_code, window_count
+from measure.search import (band_tables, count_margin, reachable_codes, reachable_slope_counts, search, slope_count, slope_steps,
+                            target_count, trim_code, window_count)
 
 ROOT = Path(__file__).parent.parent
 SEQUENCER = ROOT / "rtl" / "adaslope_sequencer.sv"
@@ -127,6 +128,50 @@ def test_bad_slope_input_fails():
         slope_count(None, 5e9, 16)
     with pytest.raises(ValueError, match="positive integer"):
         slope_count(4e9, 5e9, 0)
+
+
+# slope counts that the sequencer can read
+
+def frequency_of_sum(total, ratio=16):
+    """The ring frequency whose four-window sum is total edges at a ratio."""
+    return total * ratio * 250e6 / 256
+
+
+def test_reachable_slope_counts_of_known_sums():
+    # sums of 99.65 and 140.30 edges: 140 - 100 = 40 up to 141 - 99 = 42
+    assert reachable_slope_counts(frequency_of_sum(99.65), frequency_of_sum(140.30), 16) == [40, 41, 42]
+    assert reachable_slope_counts(frequency_of_sum(99.65, 28), frequency_of_sum(140.30, 28), 28) == [40, 41, 42]
+
+
+def test_whole_sums_read_one_count():
+    assert reachable_slope_counts(frequency_of_sum(100.0), frequency_of_sum(140.0), 16) == [40]
+    assert reachable_slope_counts(frequency_of_sum(100.0), frequency_of_sum(140.5), 16) == [40, 41]
+    assert reachable_slope_counts(frequency_of_sum(99.5), frequency_of_sum(140.0), 16) == [40, 41]
+
+
+def test_reachable_slope_counts_keep_the_sign():
+    assert reachable_slope_counts(frequency_of_sum(140.30), frequency_of_sum(99.65), 16) == [-42, -41, -40]
+
+
+def test_reachable_codes_near_a_step():
+    # counts 57 to 59 straddle SLOPE_STEP5 = 58: 57 and 58 give code 5, 59 gives code 4
+    assert reachable_codes(STEPS, frequency_of_sum(99.65), frequency_of_sum(157.30), 16) == [4, 5]
+    # counts 40 to 42 all lie under the last step, 50
+    assert reachable_codes(STEPS, frequency_of_sum(99.65), frequency_of_sum(140.30), 16) == [7]
+    assert reachable_codes(STEPS, frequency_of_sum(10.5), frequency_of_sum(110.5), 16) == [0]
+
+
+def test_bad_reachable_input_fails():
+    with pytest.raises(ValueError, match="not a number"):
+        reachable_slope_counts(None, 5e9, 16)
+    with pytest.raises(ValueError, match="not a number"):
+        reachable_slope_counts(4e9, "fast", 16)
+    with pytest.raises(ValueError, match="positive integer"):
+        reachable_slope_counts(4e9, 5e9, 0)
+    with pytest.raises(ValueError, match="negative"):
+        reachable_slope_counts(-4e9, 5e9, 16)
+    with pytest.raises(ValueError, match="expected 7"):
+        reachable_codes(STEPS[:6], 4e9, 5e9, 16)
 
 
 # count from a frequency
