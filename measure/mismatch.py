@@ -46,6 +46,35 @@ def _lines(text):
     return lines, found
 
 
+def _span(text, cell):
+    """The netlist's lines and the first and last index of one subcircuit's lines."""
+    if not isinstance(text, str):
+        raise ValueError(f"netlist: expected text, got {type(text).__name__}")
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if _SUBCKT.match(line) and _SUBCKT.match(line).group(1).lower() == cell.lower()]
+    if len(starts) != 1:
+        raise ValueError(f"netlist: {'no' if not starts else 'more than one'} subckt {cell}")
+    for index in range(starts[0] + 1, len(lines)):
+        if _SUBCKT.match(lines[index]):
+            break
+        if _ENDS.match(lines[index]):
+            return lines, starts[0], index
+    raise ValueError(f"netlist: subckt {cell} has no .ends")
+
+
+def subcircuit(text, cell):
+    """The lines of one subcircuit of a netlist, from its .subckt line to its .ends line."""
+    lines, first, last = _span(text, cell)
+    return "\n".join(lines[first:last + 1]) + "\n"
+
+
+def without_subcircuit(text, cell):
+    """The netlist with one subcircuit taken out."""
+    lines, first, last = _span(text, cell)
+    return "\n".join(lines[:first] + lines[last + 1:]) + "\n"
+
+
 def devices(text):
     """Keys (subckt.device, lower case) of every N device line, in netlist order."""
     return [key for _, key, _, _ in _lines(text)[1]]

@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.mismatch import devices, draw, lumped, merged_units, parameters, spread, unit_groups, with_offsets
+from measure.mismatch import (devices, draw, lumped, merged_units, parameters, spread, subcircuit, unit_groups, with_offsets,
+                              without_subcircuit)
 
 CASES = Path(__file__).parent / "cases"
 CELLS = (CASES / "mismatch_cells.sp").read_text()
@@ -242,3 +243,27 @@ def test_lumped_missing_or_garbled_offset_fails():
     offsets["mirror.nref2"] = "twenty"
     with pytest.raises(ValueError, match="not a number"):
         lumped(groups, offsets)
+
+
+# one subcircuit of a netlist
+
+def test_subcircuit_taken_out_and_kept():
+    text = CELLS
+    pair = subcircuit(text, "pair")
+    assert pair.splitlines()[0] == ".subckt pair a b vdd vss" and pair.splitlines()[-1] == ".ends pair"
+    assert devices(pair) == ["pair.nn"]
+    rest = without_subcircuit(text, "PAIR")
+    assert devices(rest) == ["inv.nn", "inv.np"]
+    assert ".subckt pair" not in rest and ".ends inv" in rest
+
+
+def test_missing_or_open_subcircuit_fails():
+    text = CELLS
+    with pytest.raises(ValueError, match="no subckt"):
+        subcircuit(text, "nand")
+    with pytest.raises(ValueError, match="more than one"):
+        subcircuit(text + text, "inv")
+    with pytest.raises(ValueError, match="has no .ends"):
+        without_subcircuit(text.replace(".ends pair", ""), "pair")
+    with pytest.raises(ValueError, match="expected text"):
+        subcircuit(None, "inv")
