@@ -3,11 +3,15 @@ from spice import SimulationError, bench, controls, cpu_seconds, environment, pr
 from measure.bias import cell_devices, least, margins, printed_values
 from measure.window import window
 
-# every device whose current is copied, and the trim bit that turns a segment on
-SOURCES = ["nsource", "nsourcebit0", "nsourcebit1", "nsourcebit2"]
-SINKS = ["nsink", "nsinkbit0", "nsinkbit1", "nsinkbit2"]
-COPIED = ["npass", "ncopy", "nref", "nfeed", "npbias", "ncopyn", "nnbias"] + SOURCES + SINKS
-UNIT_BITS = {f"{side}bit{bit}": bit for side in ("nsource", "nsink") for bit in range(3)}
+# every device whose current is copied, and the trim bit that turns a segment on; the bench runs
+# each set of units merged, under its first unit's name
+SOURCES = ["nsource1", "nsourcebit0", "nsourcebit1_1", "nsourcebit2_1"]
+SINKS = ["nsink1", "nsinkbit0", "nsinkbit1_1", "nsinkbit2_1"]
+COPIED = ["npbias1", "ncopyn1", "nnbias1"] + SOURCES + SINKS
+UNIT_BITS = {name: bit for names in (SOURCES, SINKS) for bit, name in enumerate(names[1:])}
+
+# the amplifier's load mirror holds its current with source resistors in place of overdrive
+DEGENERATED = ("mirrorfoot", "outfoot")
 
 # the source and sink segments with their switches, each judged at the end of the window where it has least room
 OUTPUTS = {**{name: "top" for name in SOURCES}, "nupon": "top", **{name: "bottom" for name in SINKS}, "ndnon": "bottom"}
@@ -52,7 +56,7 @@ def operating_point(env, devices, code, vc, steering=True):
         raise SimulationError(f"{name}: no value printed for {', '.join(missing[:4])}")
     voltages = {net: values[vector.lower()] for net, vector in zip(nets, vectors)}
     voltages["vss"] = 0.0
-    point = {"supply": -values["i(vsupply)"], "devices": {}}
+    point = {"supply": -values["i(vsupply)"], "devices": {}, "voltages": voltages}
     for device in devices:
         overdrive, headroom = margins(devices[device], voltages,
                                       values[f"@n.xcp.{device}[vth]"], values[f"@n.xcp.{device}[vdssat]"])
@@ -62,7 +66,7 @@ def operating_point(env, devices, code, vc, steering=True):
 
 
 def by_device(entries, name):
-    return {key: value for key, value in entries.items() if key.startswith(name + "_")}
+    return {key: value for key, value in entries.items() if key.startswith(name + "_code")}
 
 
 def main():
@@ -72,12 +76,14 @@ def main():
     if absent:
         raise SimulationError(f"chargepump has no device {', '.join(absent)}")
 
-    overdrive, copy_headroom, output_headroom = {}, {}, {}
+    overdrive, copy_headroom, output_headroom, degeneration = {}, {}, {}, {}
     ends = dict(zip(("bottom", "top"), window(env["vdd"])))
     for code in CODES:
         for vc in ends.values():
             point = operating_point(env, devices, code, vc)
             case = f"code{code}_vc{round(vc * 1000)}"
+            for net in DEGENERATED:
+                degeneration[f"{net}_{case}"] = point["voltages"][net]
             for name in COPIED:
                 if name in UNIT_BITS and not code >> UNIT_BITS[name] & 1:
                     continue
@@ -101,8 +107,10 @@ def main():
     for name in OUTPUTS:
         print(f"{name}_headroom_min_v = {least(by_device(output_headroom, name))[1]:.4f}")
     print(f"overdrive_min_v = {least(overdrive)[1]:.4f}")
+    print(f"load_degeneration_min_v = {least(degeneration)[1]:.4f}")
     print(f"copy_headroom_min_v = {least(copy_headroom)[1]:.4f}")
-    sources = {key: value for key, value in output_headroom.items() if key.split("_")[0] in SOURCES + SINKS}
+    sources = {key: value for key, value in output_headroom.items()
+               if any(key.startswith(f"{name}_code") for name in SOURCES + SINKS)}
     print(f"headroom_min_v = {least(sources)[1]:.4f}")
     print(f"supply_ua = {1e6 * supply:.2f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
