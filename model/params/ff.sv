@@ -7,18 +7,18 @@ package adaslope_params;
   localparam real VDD = 0.735;
 
   // pfd
-  localparam real PFD_RESET_UP = 1.463689e-11;
-  localparam real PFD_RESET_DN = 3.497041e-11;
-  localparam real PFD_DN_SKEW = 1.057718e-11;
+  localparam real PFD_RESET_UP = 1.466555e-11;
+  localparam real PFD_RESET_DN = 3.495724e-11;
+  localparam real PFD_DN_SKEW = 1.065590e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 8.504128e-05;
-  localparam real PUMP_UP_SLOPE = -3.198889e-05;
-  localparam real PUMP_DN = 8.571965e-05;
-  localparam real PUMP_DN_SLOPE = 2.666278e-05;
-  localparam real PUMP_LEAK = -3.264790e-09;
-  localparam real PUMP_LEAK_SLOPE = -1.023822e-08;
+  localparam real PUMP_UP = 8.517929e-05;
+  localparam real PUMP_UP_SLOPE = -3.205002e-05;
+  localparam real PUMP_DN = 8.586416e-05;
+  localparam real PUMP_DN_SLOPE = 2.671807e-05;
+  localparam real PUMP_LEAK = -3.264796e-09;
+  localparam real PUMP_LEAK_SLOPE = -1.023873e-08;
   localparam real PRESET_V = 3.743919e-01;
   localparam real PRESET_R = 1.302729e+02;
   localparam real PRESET_HIGH_V = 4.232295e-01;
@@ -31,46 +31,46 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = 4.043729e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.514545e-12;
+  localparam real OSC_SUPPLY = 4.126670e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.516091e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 1.415663e+10;
-      1: return 1.938133e+10;
-      2: return 2.581821e+10;
-      3: return 2.958707e+10;
-      4: return 3.729525e+10;
-      5: return 3.971642e+10;
-      6: return 4.270034e+10;
-      default: return 4.441590e+10;
+      0: return 1.415656e+10;
+      1: return 1.938130e+10;
+      2: return 2.581839e+10;
+      3: return 2.958734e+10;
+      4: return 3.729534e+10;
+      5: return 3.971619e+10;
+      6: return 4.270100e+10;
+      default: return 4.441608e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 9.702723e-02;
-      1: return 9.580512e-02;
-      2: return 8.776775e-02;
-      3: return 8.100596e-02;
-      4: return 6.252017e-02;
-      5: return 5.527680e-02;
-      6: return 4.446047e-02;
-      default: return 3.684408e-02;
+      0: return 9.702614e-02;
+      1: return 9.580500e-02;
+      2: return 8.776932e-02;
+      3: return 8.100798e-02;
+      4: return 6.252032e-02;
+      5: return 5.527471e-02;
+      6: return 4.446326e-02;
+      default: return 3.684419e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 9.702723e-02;
-      1: return 9.580512e-02;
-      2: return 8.776775e-02;
-      3: return 8.100596e-02;
-      4: return 6.252017e-02;
-      5: return 5.527680e-02;
-      6: return 4.446047e-02;
-      default: return 3.684408e-02;
+      0: return 9.702614e-02;
+      1: return 9.580500e-02;
+      2: return 8.776932e-02;
+      3: return 8.100798e-02;
+      4: return 6.252032e-02;
+      5: return 5.527471e-02;
+      6: return 4.446326e-02;
+      default: return 3.684419e-02;
     endcase
   endfunction
 

@@ -7,18 +7,18 @@ package adaslope_params;
   localparam real VDD = 0.665;
 
   // pfd
-  localparam real PFD_RESET_UP = 3.010105e-11;
-  localparam real PFD_RESET_DN = 7.335662e-11;
-  localparam real PFD_DN_SKEW = 2.094357e-11;
+  localparam real PFD_RESET_UP = 3.009542e-11;
+  localparam real PFD_RESET_DN = 7.329865e-11;
+  localparam real PFD_DN_SKEW = 2.095738e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 4.990380e-05;
-  localparam real PUMP_UP_SLOPE = -2.774501e-05;
-  localparam real PUMP_DN = 5.062684e-05;
-  localparam real PUMP_DN_SLOPE = 2.222438e-05;
-  localparam real PUMP_LEAK = 5.573751e-08;
-  localparam real PUMP_LEAK_SLOPE = -4.567285e-08;
+  localparam real PUMP_UP = 5.015600e-05;
+  localparam real PUMP_UP_SLOPE = -2.796363e-05;
+  localparam real PUMP_DN = 5.089168e-05;
+  localparam real PUMP_DN_SLOPE = 2.239616e-05;
+  localparam real PUMP_LEAK = 5.573764e-08;
+  localparam real PUMP_LEAK_SLOPE = -4.567268e-08;
   localparam real PRESET_V = 3.269295e-01;
   localparam real PRESET_R = 2.389266e+02;
   localparam real PRESET_HIGH_V = 3.734902e-01;
@@ -31,46 +31,46 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = 4.295377e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.579533e-12;
+  localparam real OSC_SUPPLY = 4.259679e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.582124e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 9.793717e+09;
-      1: return 1.343328e+10;
-      2: return 1.772668e+10;
-      3: return 2.009614e+10;
-      4: return 2.433487e+10;
-      5: return 2.539865e+10;
-      6: return 2.639291e+10;
-      default: return 2.674834e+10;
+      0: return 9.793715e+09;
+      1: return 1.343323e+10;
+      2: return 1.772666e+10;
+      3: return 2.009620e+10;
+      4: return 2.433497e+10;
+      5: return 2.539875e+10;
+      6: return 2.639300e+10;
+      default: return 2.674841e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 9.386124e-02;
-      1: return 9.274113e-02;
-      2: return 8.428217e-02;
-      3: return 7.707698e-02;
-      4: return 5.506124e-02;
-      5: return 4.539260e-02;
-      6: return 2.947533e-02;
-      default: return 1.743932e-02;
+      0: return 9.386112e-02;
+      1: return 9.274044e-02;
+      2: return 8.428209e-02;
+      3: return 7.707778e-02;
+      4: return 5.506213e-02;
+      5: return 4.539351e-02;
+      6: return 2.947599e-02;
+      default: return 1.743977e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 9.386124e-02;
-      1: return 9.274113e-02;
-      2: return 8.428217e-02;
-      3: return 7.707698e-02;
-      4: return 5.506124e-02;
-      5: return 4.539260e-02;
-      6: return 2.947533e-02;
-      default: return 1.743932e-02;
+      0: return 9.386112e-02;
+      1: return 9.274044e-02;
+      2: return 8.428209e-02;
+      3: return 7.707778e-02;
+      4: return 5.506213e-02;
+      5: return 4.539351e-02;
+      6: return 2.947599e-02;
+      default: return 1.743977e-02;
     endcase
   endfunction
 

@@ -7,18 +7,18 @@ package adaslope_params;
   localparam real VDD = 0.7;
 
   // pfd
-  localparam real PFD_RESET_UP = 2.218095e-11;
-  localparam real PFD_RESET_DN = 4.977910e-11;
-  localparam real PFD_DN_SKEW = 1.434878e-11;
+  localparam real PFD_RESET_UP = 2.215716e-11;
+  localparam real PFD_RESET_DN = 4.972397e-11;
+  localparam real PFD_DN_SKEW = 1.440905e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 6.355115e-05;
-  localparam real PUMP_UP_SLOPE = -2.663116e-05;
-  localparam real PUMP_DN = 6.415537e-05;
-  localparam real PUMP_DN_SLOPE = 2.264521e-05;
-  localparam real PUMP_LEAK = -2.657360e-09;
-  localparam real PUMP_LEAK_SLOPE = -1.026803e-08;
+  localparam real PUMP_UP = 6.438965e-05;
+  localparam real PUMP_UP_SLOPE = -2.711328e-05;
+  localparam real PUMP_DN = 6.496321e-05;
+  localparam real PUMP_DN_SLOPE = 2.302837e-05;
+  localparam real PUMP_LEAK = -2.657340e-09;
+  localparam real PUMP_LEAK_SLOPE = -1.026826e-08;
   localparam real PRESET_V = 3.515010e-01;
   localparam real PRESET_R = 1.752397e+02;
   localparam real PRESET_HIGH_V = 3.989916e-01;
@@ -31,46 +31,46 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = 3.310742e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.529638e-12;
+  localparam real OSC_SUPPLY = 3.270129e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.532883e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 1.140694e+10;
-      1: return 1.562700e+10;
-      2: return 2.073921e+10;
-      3: return 2.367498e+10;
-      4: return 2.949087e+10;
-      5: return 3.121503e+10;
-      6: return 3.322463e+10;
-      default: return 3.428439e+10;
+      0: return 1.140692e+10;
+      1: return 1.562694e+10;
+      2: return 2.073924e+10;
+      3: return 2.367516e+10;
+      4: return 2.948507e+10;
+      5: return 3.121517e+10;
+      6: return 3.322454e+10;
+      default: return 3.428438e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 9.077779e-02;
-      1: return 8.915172e-02;
-      2: return 8.068807e-02;
-      3: return 7.372134e-02;
-      4: return 5.452611e-02;
-      5: return 4.668556e-02;
-      6: return 3.459542e-02;
-      default: return 2.576640e-02;
+      0: return 9.077736e-02;
+      1: return 8.915109e-02;
+      2: return 8.068851e-02;
+      3: return 7.372312e-02;
+      4: return 5.448202e-02;
+      5: return 4.668648e-02;
+      6: return 3.459425e-02;
+      default: return 2.576575e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 9.077779e-02;
-      1: return 8.915172e-02;
-      2: return 8.068807e-02;
-      3: return 7.372134e-02;
-      4: return 5.452611e-02;
-      5: return 4.668556e-02;
-      6: return 3.459542e-02;
-      default: return 2.576640e-02;
+      0: return 9.077736e-02;
+      1: return 8.915109e-02;
+      2: return 8.068851e-02;
+      3: return 7.372312e-02;
+      4: return 5.448202e-02;
+      5: return 4.668648e-02;
+      6: return 3.459425e-02;
+      default: return 2.576575e-02;
     endcase
   endfunction
 
