@@ -101,7 +101,7 @@ JOBS ?= 1
 WIRE_BENCHES := vco duty model loop
 WIRE_CASES := base named all
 WIRE_CORNERS := $(CORNERS)
-CROSSING_BENCHES := vco duty preset model buffer buffer_mismatch
+CROSSING_BENCHES := vco duty preset model buffer buffer_mismatch pump pump_mismatch
 CROSSINGS := slow_cold fast_hot passives_high passives_low
 
 AT_base :=

@@ -4,6 +4,7 @@ import subprocess
 
 import numpy as np
 import oscillator
+import pumpdc
 from spice import _FATAL, ROOT, SimulationError, bench, cpu_seconds, environment, lines, node_voltages, preamble, wave
 
 from measure.clock import after_first_crossing, check_divided, clearest_edges, cycle_duties, whole_cycles
@@ -11,10 +12,11 @@ from measure.corrector import end_drift, trim_for, trim_steps
 from measure.settle import NotSettled, settling_time
 from measure.tails import log_spread, tail_count
 from measure.loopgain import response
-from measure.mismatch import devices, draw, lumped, merged_units, parameters, spread, unit_groups, with_offsets
-from measure.params import matching, pump_current, pump_scale, read_package
-from measure.search import (BANDS, REFERENCE_HZ, WINDOW_CYCLES, band_tables, count_margin, search, slope_count,
-                            slope_steps, target_count, trim_code, window_count)
+from measure.mismatch import (devices, draw, lumped, merged_units, parameters, spread, subcircuit, unit_groups,
+                              with_offsets, without_subcircuit)
+from measure.params import matching, pump_scale, read_package
+from measure.search import (BANDS, REFERENCE_HZ, WINDOW_CYCLES, band_tables, count_margin, reachable_codes, search,
+                            slope_count, slope_steps, target_count, trim_code, window_count)
 from measure.tuning import local_slope, next_control, ratio_extremes
 from measure.waveform import crossings
 from measure.window import window
@@ -590,8 +592,10 @@ def count_search(env, bench_state, cases, bounds):
         for target, answer in case["search"].items():
             if answer["margin"] < 0:
                 continue
-            answer["slope"] = slope_count(answer["tap"][1]["f"], high[(index, answer["band"])]["f"], TARGETS[target])
+            raised_f = high[(index, answer["band"])]["f"]
+            answer["slope"] = slope_count(answer["tap"][1]["f"], raised_f, TARGETS[target])
             answer["trim"] = trim_code(bounds["steps"], np.floor(answer["slope"]))
+            answer["codes"] = reachable_codes(bounds["steps"], answer["tap"][1]["f"], raised_f, TARGETS[target])
 
 
 def print_tails(cases, runs, bounds):
@@ -619,13 +623,30 @@ def print_tails(cases, runs, bounds):
         print(f"tail_margin_{name} = {row['high'] - count if side == 'fast' else count - row['low']:.2f}")
 
 
-def loop_values(params, entry, target):
-    """The model's loop at a served point: its trimmed pump at the lock vc and its measured Kvco."""
-    vc = entry["lock"][0]
+def own_pumps(env, cell, cases, entries):
+    """Each served entry's pump current at the lock vc, from its case's pump, at every trim code that its slope count can read.
+
+    The pump runs alone at its operating point with that case's offsets, the mean of its source and
+    sink currents standing for Icp.
+    """
+    for index, case in enumerate(cases):
+        served = [entry for entry in entries if entry["case"] is case and "lock" in entry]
+        points = [(code, entry["lock"][0]) for entry in served
+                  for code in case["search"][entry["target"]]["codes"]]
+        if not points:
+            continue
+        values = pumpdc.currents(env, cell, case["pump_offsets"], points, f"pump{index}")
+        for entry in served:
+            codes = case["search"][entry["target"]]["codes"]
+            entry["icp"] = {code: 0.5 * (value["up"] + value["down"]) for code, value in zip(codes, values)}
+            values = values[len(codes):]
+
+
+def loop_values(params, entry, target, icp):
+    """The model's loop at a served point: a pump current and the point's measured Kvco."""
     return {
-        "icp_a": pump_current(params, vc, entry["case"]["search"][target]["trim"]), "r_ohm": params["filter_r"],
-        "c1_f": params["filter_c1"], "c2_f": params["filter_c2"], "kvco_hz_per_v": entry["gain"],
-        "n": TARGETS[target], "fref_hz": REFERENCE_HZ,
+        "icp_a": icp, "r_ohm": params["filter_r"], "c1_f": params["filter_c1"], "c2_f": params["filter_c2"],
+        "kvco_hz_per_v": entry["gain"], "n": TARGETS[target], "fref_hz": REFERENCE_HZ,
     }
 
 
@@ -771,7 +792,11 @@ def main():
               "tap": package["preset_v"], "raised": package["preset_high_v"]}
     print(f"preset_tap_v = {bounds['tap']:.4f}")
     print(f"slope_tap_v = {bounds['raised']:.4f}")
+    # the pump runs on its own at each served point, so the oscillator's deck leaves it out
     text = env["netlist"].read_text()
+    pump_cell = subcircuit(text, "chargepump")
+    pump_keys = devices(pump_cell)
+    text = without_subcircuit(text, "chargepump")
     units = devices(text)
     groups = unit_groups(text, LUMPED_CELLS)
     if UNITS:
@@ -786,11 +811,13 @@ def main():
     bench_state = {"names": names, "netlist": netlist, "data": {}, "retries": 0, "fine": 0, "guided": 0, "trim_retries": 0}
 
     # search and tuning of the nominal circuit and every seed
-    cases = [{"seed": None, "offsets": {}, "search": {}}]
-    # every seed draws one offset a unit; a merged device takes the mean of its units'
+    cases = [{"seed": None, "offsets": {}, "pump_offsets": {key: 0.0 for key in pump_keys}, "search": {}}]
+    # every seed draws one offset a unit, each from a stream of its own device, so the pump's draws
+    # leave the oscillator's as they were; a merged device takes the mean of its units'
     for seed in SEEDS:
         offsets = draw(units, seed, SIGMA)
-        cases.append({"seed": seed, "offsets": offsets if UNITS else lumped(groups, offsets), "search": {}})
+        cases.append({"seed": seed, "offsets": offsets if UNITS else lumped(groups, offsets),
+                      "pump_offsets": draw(pump_keys, seed, SIGMA), "search": {}})
     print(f"unit_netlist = {int(UNITS)}")
     print(f"devices = {len(keys)}")
     count_search(env, bench_state, cases, bounds)
@@ -801,6 +828,7 @@ def main():
             vc = entry["lock"][0]
             running = [(point, result["f"]) for point, result in entry["runs"] if result["f"] > 0]
             entry["gain"] = local_slope(running, vc, SLOPE_SPAN)
+    own_pumps(env, pump_cell, cases, entries)
 
     # corrector, from near its settled state
     served = [entry for entry in entries if "lock" in entry]
@@ -824,6 +852,12 @@ def main():
         print(f"count_{name} = {answer['final']:.2f}")
         print(f"slope_count_{name} = {answer['slope']:.2f}")
         print(f"trim_{name} = {answer['trim']}")
+        print(f"codes_{name} = {' '.join(str(code) for code in answer['codes'])}")
+        for code in answer["codes"]:
+            loop = response(loop_values(package, entry, target, entry["icp"][code]))
+            print(f"icp_{name}_code{code}_ua = {1e6 * entry['icp'][code]:.2f}")
+            print(f"bw_{name}_code{code}_mhz = {loop['bw_hz'] / 1e6:.3f}")
+            print(f"pm_{name}_code{code}_deg = {loop['pm_deg']:.2f}")
         print(f"vc_{name}_v = {vc:.4f}")
         print(f"f_{name}_ghz = {result['f'] / 1e9:.4f}")
         print(f"kvco_{name}_ghz_per_v = {entry['gain'] / 1e9:.2f}")
@@ -909,9 +943,15 @@ def main():
         print(f"trimmed_gain_ratio_{name}_min = {least:.3f}")
         print(f"trimmed_gain_ratio_{name}_max = {greatest:.3f}")
         trimmed_ratios += [least, greatest]
+        # every served seed's loop with its own pump, at each trim code that its slope count can read
         for entry in locked:
-            loop = response(loop_values(package, entry, target))
-            loops.append(loop)
+            seed = entry["case"]["seed"]
+            codes = entry["case"]["search"][target]["codes"]
+            print(f"codes_seed{seed}_{name} = {' '.join(str(code) for code in codes)}")
+            for code in codes:
+                loop = response(loop_values(package, entry, target, entry["icp"][code]))
+                loops.append(dict(loop, seed=seed, target=name, code=code))
+                print(f"icp_seed{seed}_{name}_code{code}_ua = {1e6 * entry['icp'][code]:.2f}")
         every += [entry["duty"] for entry in locked] if SETTLED else []
     print_tails(cases, bench_state["tap_runs"], bounds)
     print(f"seeds_unserved = {len(unserved)}")
@@ -921,9 +961,12 @@ def main():
     print(f"trimmed_gain_ratio_min = {min(trimmed_ratios):.3f}")
     print(f"trimmed_gain_ratio_max = {max(trimmed_ratios):.3f}")
     print(f"model_params = model/params/{env['corner']}.sv")
-    print(f"seeds_bw_min_mhz = {min(loop['bw_hz'] for loop in loops) / 1e6:.3f}")
-    print(f"seeds_bw_max_mhz = {max(loop['bw_hz'] for loop in loops) / 1e6:.3f}")
-    print(f"seeds_pm_min_deg = {min(loop['pm_deg'] for loop in loops):.2f}")
+    for key, pick, label in (("bw_hz", min, "bw_min"), ("bw_hz", max, "bw_max"), ("pm_deg", min, "pm_min")):
+        loop = pick(loops, key=lambda item: item[key])
+        value = loop[key] / 1e6 if key == "bw_hz" else loop[key]
+        print(f"seeds_{label}_{'mhz' if key == 'bw_hz' else 'deg'} = {value:.3f}")
+        print(f"seeds_{label}_at = seed {loop['seed']} {loop['target']} code {loop['code']}")
+    print(f"seeds_loops = {len(loops)}")
     if opens:
         print(f"duty_open_min_pct = {min(opens):.3f}")
         print(f"duty_open_max_pct = {max(opens):.3f}")
