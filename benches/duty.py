@@ -5,7 +5,8 @@ import subprocess
 import numpy as np
 import oscillator
 import pumpdc
-from spice import _FATAL, ROOT, SimulationError, bench, cpu_seconds, environment, lines, node_voltages, preamble, wave
+from spice import (_FATAL, ROOT, SimulationError, bench, conditions_package, cpu_seconds, environment, lines, node_voltages,
+                   preamble, run_conditions, wave)
 
 from measure.clock import after_first_crossing, check_divided, clearest_edges, cycle_duties, whole_cycles
 from measure.corrector import end_drift, trim_for, trim_steps
@@ -14,7 +15,7 @@ from measure.tails import log_spread, tail_count
 from measure.loopgain import response
 from measure.mismatch import (devices, draw, lumped, merged_units, parameters, spread, subcircuit, unit_groups,
                               with_offsets, without_subcircuit)
-from measure.params import matching, pump_scale, read_package
+from measure.params import pump_scale, read_package
 from measure.search import (BANDS, REFERENCE_HZ, WINDOW_CYCLES, band_tables, count_margin, reachable_codes, search,
                             slope_count, slope_steps, target_count, trim_code, window_count)
 from measure.tuning import local_slope, next_control, ratio_extremes
@@ -29,7 +30,6 @@ PROBES = {"ring1": "xvco.ring1", "d2a": "d2a", "ring2": "xvco.ring2", "out": "ou
 SIGMA = 0.02
 SEQUENCER = ROOT / "rtl" / "adaslope_sequencer.sv"
 TABLES = ROOT / "rtl" / "adaslope_tables.sv"
-PARAMS = ROOT / "model" / "params"
 
 # tuning inside the window, from the count at the preset tap
 TUNE_STEPS = 8
@@ -501,17 +501,6 @@ def operating_point(env, bench_state, index, point, name, extra):
     return voltages
 
 
-def run_conditions():
-    """The supply, temperature and passive scales that signoff runs the bench at."""
-    found = {}
-    for name in ("vdd", "temp", "rscale", "cscale"):
-        value = os.environ.get(f"SIGNOFF_{name.upper()}")
-        if value is None:
-            raise SimulationError(f"SIGNOFF_{name.upper()} is not set")
-        found[name] = float(value)
-    return found
-
-
 def known_shift(corner):
     """The known duty shift of the hand-set offset, or None away from the corner's own conditions."""
     known = OFFSET_EXPECTED.get(corner)
@@ -770,18 +759,6 @@ def lock_entries(cases):
                 "runs": [answer["tap"]],
             })
     return entries
-
-
-def conditions_package(env):
-    """Text and name of the model's parameter package at the run's corner, supply, temperature and passives."""
-    wanted = {"corner": env["corner"], **run_conditions()}
-    paths = sorted(PARAMS.glob("*.sv")) + sorted((PARAMS / "crossings").glob("*.sv"))
-    packages = {path.relative_to(PARAMS).as_posix(): path.read_text() for path in paths}
-    try:
-        name = matching(packages, wanted)
-    except ValueError as error:
-        raise SimulationError(f"preset taps: {error}, see make params and make params-crossings") from error
-    return packages[name], name
 
 
 def main():

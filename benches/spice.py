@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from measure.mismatch import merged_units  # noqa: E402
+from measure.params import matching  # noqa: E402
 from measure.waveform import read_table  # noqa: E402
 
 _FATAL = re.compile(
@@ -196,6 +197,30 @@ def node_voltages(text):
             continue
         found.append((node, float(words[2])))
     return found
+
+
+def run_conditions():
+    """The supply, temperature and passive scales that signoff runs the bench at."""
+    found = {}
+    for name in ("vdd", "temp", "rscale", "cscale"):
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value is None:
+            raise SimulationError(f"SIGNOFF_{name.upper()} is not set")
+        found[name] = float(value)
+    return found
+
+
+def conditions_package(env):
+    """Text and name of the model's parameter package at the run's corner, supply, temperature and passives."""
+    params = ROOT / "model" / "params"
+    wanted = {"corner": env["corner"], **run_conditions()}
+    paths = sorted(params.glob("*.sv")) + sorted((params / "crossings").glob("*.sv"))
+    packages = {path.relative_to(params).as_posix(): path.read_text() for path in paths}
+    try:
+        name = matching(packages, wanted)
+    except ValueError as error:
+        raise SimulationError(f"model parameters: {error}, see make params and make params-crossings") from error
+    return packages[name], name
 
 
 def cpu_seconds():

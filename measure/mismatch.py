@@ -211,3 +211,21 @@ def spread(values):
         "mean": float(values.mean()),
         "sigma": float(values.std(ddof=1)),
     }
+
+
+def farthest_from_one(ratios):
+    """The key of the ratio that lies farthest from 1 on a log scale, and that ratio.
+
+    ratios maps any keys to positive ratios; a ratio r and its inverse 1/r lie equally far.
+    """
+    if not isinstance(ratios, dict) or not ratios:
+        raise ValueError("ratios: expected a mapping with at least one entry")
+    keys = list(ratios)
+    values = series([ratios[key] for key in keys], "ratios")
+    if np.any(values <= 0):
+        raise ValueError(f"ratios: {keys[int(np.argmax(values <= 0))]!r} is not positive")
+    distances = np.abs(np.log(values))
+    at = int(np.argmax(distances))
+    if np.count_nonzero(distances == distances[at]) > 1:
+        raise ValueError(f"ratios: more than one key lies {distances[at]:.6g} from 1, the farthest is not defined")
+    return keys[at], float(values[at])

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.mismatch import (devices, draw, lumped, merged_units, parameters, spread, subcircuit, unit_groups, with_offsets,
+from measure.mismatch import (devices, draw, farthest_from_one, lumped, merged_units, parameters, spread, subcircuit, unit_groups, with_offsets,
                               without_subcircuit)
 
 CASES = Path(__file__).parent / "cases"
@@ -267,3 +267,25 @@ def test_missing_or_open_subcircuit_fails():
         without_subcircuit(text.replace(".ends pair", ""), "pair")
     with pytest.raises(ValueError, match="expected text"):
         subcircuit(None, "inv")
+
+
+# farthest ratio
+
+def test_farthest_ratio_on_a_log_scale():
+    # 0.8 lies farther from 1 than 1.2 on a log scale, and 1.3 farther than both
+    assert farthest_from_one({"a": 1.2, "b": 0.8}) == ("b", 0.8)
+    assert farthest_from_one({"b": 0.8, "a": 1.2}) == ("b", 0.8)
+    assert farthest_from_one({(3, 1): 0.8, (7, 2): 1.3, (9, 0): 1.0}) == ((7, 2), 1.3)
+    assert farthest_from_one({(7, 2): 1.3, (3, 1): 0.8}) == ((7, 2), 1.3)
+    assert farthest_from_one({"a": 1.01}) == ("a", 1.01)
+
+
+def test_equally_far_ratios_fail():
+    with pytest.raises(ValueError, match="more than one key"):
+        farthest_from_one({"a": 2.0, "b": 0.5})
+
+
+@pytest.mark.parametrize("ratios", [{}, [1.1, 0.9], {"a": 0.0}, {"a": -1.2}, {"a": float("nan")}, {"a": "x"}])
+def test_garbled_ratios_fail(ratios):
+    with pytest.raises(ValueError):
+        farthest_from_one(ratios)
