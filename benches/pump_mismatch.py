@@ -31,7 +31,8 @@ CYCLES = 3
 SAMPLE_LEAD = 1e-9
 END = 0.1e-9
 STEP = "1p"
-MAX_STEP = "20p"
+# at the slow-cold crossing a 20 ps limit stopped on a time step too small at ref's second edge
+MAX_STEP = "10p"
 
 # One picosecond of offset is about 0.06 fC a cycle, 0.3 uV on C1, so the run tightens vntol,
 # abstol and chgtol; with the defaults the first ref edge also stopped on a time step too small.

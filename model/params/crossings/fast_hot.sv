@@ -7,18 +7,18 @@ package adaslope_params;
   localparam real VDD = 0.665;
 
   // pfd
-  localparam real PFD_RESET_UP = 1.893462e-11;
-  localparam real PFD_RESET_DN = 5.366473e-11;
-  localparam real PFD_DN_SKEW = 1.519436e-11;
+  localparam real PFD_RESET_UP = 1.905630e-11;
+  localparam real PFD_RESET_DN = 5.367822e-11;
+  localparam real PFD_DN_SKEW = 1.514881e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 7.767763e-05;
-  localparam real PUMP_UP_SLOPE = -4.341647e-05;
-  localparam real PUMP_DN = 7.973851e-05;
-  localparam real PUMP_DN_SLOPE = 3.570992e-05;
-  localparam real PUMP_LEAK = 7.790610e-08;
-  localparam real PUMP_LEAK_SLOPE = -7.379257e-08;
+  localparam real PUMP_UP = 7.561358e-05;
+  localparam real PUMP_UP_SLOPE = -4.169764e-05;
+  localparam real PUMP_DN = 7.784213e-05;
+  localparam real PUMP_DN_SLOPE = 3.442589e-05;
+  localparam real PUMP_LEAK = 7.789971e-08;
+  localparam real PUMP_LEAK_SLOPE = -7.379172e-08;
   localparam real PRESET_V = 3.347187e-01;
   localparam real PRESET_R = 1.513899e+02;
   localparam real PRESET_HIGH_V = 3.803055e-01;
@@ -31,46 +31,46 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = 9.656131e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.493192e-12;
+  localparam real OSC_SUPPLY = 9.589284e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.496581e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 1.555741e+10;
-      1: return 2.142441e+10;
-      2: return 2.845762e+10;
-      3: return 3.236542e+10;
-      4: return 3.941949e+10;
-      5: return 4.122980e+10;
-      6: return 4.299919e+10;
-      default: return 4.370357e+10;
+      0: return 1.555737e+10;
+      1: return 2.142437e+10;
+      2: return 2.845775e+10;
+      3: return 3.236565e+10;
+      4: return 3.941970e+10;
+      5: return 4.122993e+10;
+      6: return 4.299912e+10;
+      default: return 4.370365e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 9.671779e-02;
-      1: return 9.706202e-02;
-      2: return 9.011320e-02;
-      3: return 8.350180e-02;
-      4: return 6.247817e-02;
-      5: return 5.319831e-02;
-      6: return 3.808304e-02;
-      default: return 2.676306e-02;
+      0: return 9.671724e-02;
+      1: return 9.706166e-02;
+      2: return 9.011413e-02;
+      3: return 8.350320e-02;
+      4: return 6.247903e-02;
+      5: return 5.319863e-02;
+      6: return 3.808200e-02;
+      default: return 2.676286e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 9.671779e-02;
-      1: return 9.706202e-02;
-      2: return 9.011320e-02;
-      3: return 8.350180e-02;
-      4: return 6.247817e-02;
-      5: return 5.319831e-02;
-      6: return 3.808304e-02;
-      default: return 2.676306e-02;
+      0: return 9.671724e-02;
+      1: return 9.706166e-02;
+      2: return 9.011413e-02;
+      3: return 8.350320e-02;
+      4: return 6.247903e-02;
+      5: return 5.319863e-02;
+      6: return 3.808200e-02;
+      default: return 2.676286e-02;
     endcase
   endfunction
 

@@ -7,18 +7,18 @@ package adaslope_params;
   localparam real VDD = 0.735;
 
   // pfd
-  localparam real PFD_RESET_UP = 1.613332e-11;
-  localparam real PFD_RESET_DN = 3.628766e-11;
-  localparam real PFD_DN_SKEW = 1.028389e-11;
+  localparam real PFD_RESET_UP = 1.620293e-11;
+  localparam real PFD_RESET_DN = 3.629977e-11;
+  localparam real PFD_DN_SKEW = 1.027782e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 5.885195e-05;
-  localparam real PUMP_UP_SLOPE = -2.133999e-05;
-  localparam real PUMP_DN = 6.030108e-05;
-  localparam real PUMP_DN_SLOPE = 1.764707e-05;
-  localparam real PUMP_LEAK = -3.264823e-09;
-  localparam real PUMP_LEAK_SLOPE = -1.023849e-08;
+  localparam real PUMP_UP = 5.692715e-05;
+  localparam real PUMP_UP_SLOPE = -2.062649e-05;
+  localparam real PUMP_DN = 5.841853e-05;
+  localparam real PUMP_DN_SLOPE = 1.702984e-05;
+  localparam real PUMP_LEAK = -3.264844e-09;
+  localparam real PUMP_LEAK_SLOPE = -1.023899e-08;
   localparam real PRESET_V = 3.723463e-01;
   localparam real PRESET_R = 1.781418e+02;
   localparam real PRESET_HIGH_V = 4.205266e-01;
@@ -31,50 +31,50 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = 7.791402e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.521180e-12;
+  localparam real OSC_SUPPLY = 7.787920e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.523470e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 8.774037e+09;
-      1: return 1.222471e+10;
-      2: return 1.677782e+10;
-      3: return 1.960778e+10;
-      4: return 2.580360e+10;
-      5: return 2.788594e+10;
-      6: return 3.061107e+10;
-      default: return 3.230487e+10;
+      0: return 8.774010e+09;
+      1: return 1.222469e+10;
+      2: return 1.677774e+10;
+      3: return 1.960773e+10;
+      4: return 2.580375e+10;
+      5: return 2.788610e+10;
+      6: return 3.061150e+10;
+      default: return 3.230521e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 9.684561e-02;
-      1: return 9.924145e-02;
-      2: return 9.633376e-02;
-      3: return 9.266284e-02;
-      4: return 8.075864e-02;
-      5: return 7.576296e-02;
-      6: return 6.833911e-02;
-      default: return 6.324058e-02;
+      0: return 9.684450e-02;
+      1: return 9.924106e-02;
+      2: return 9.633280e-02;
+      3: return 9.266246e-02;
+      4: return 8.076005e-02;
+      5: return 7.576437e-02;
+      6: return 6.834218e-02;
+      default: return 6.324297e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 9.684561e-02;
-      1: return 9.924145e-02;
-      2: return 9.633376e-02;
-      3: return 9.266284e-02;
-      4: return 8.075864e-02;
-      5: return 7.576296e-02;
-      6: return 6.833911e-02;
-      default: return 6.324058e-02;
+      0: return 9.684450e-02;
+      1: return 9.924106e-02;
+      2: return 9.633280e-02;
+      3: return 9.266246e-02;
+      4: return 8.076005e-02;
+      5: return 7.576437e-02;
+      6: return 6.834218e-02;
+      default: return 6.324297e-02;
     endcase
   endfunction
 
   // divider chain, ring edge to fb edge
-  localparam real DIVIDER_DELAY = 8.991212e-11;
+  localparam real DIVIDER_DELAY = 8.991211e-11;
 
 endpackage

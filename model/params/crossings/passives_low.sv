@@ -7,18 +7,18 @@ package adaslope_params;
   localparam real VDD = 0.665;
 
   // pfd
-  localparam real PFD_RESET_UP = 2.722558e-11;
-  localparam real PFD_RESET_DN = 6.968941e-11;
-  localparam real PFD_DN_SKEW = 2.012713e-11;
+  localparam real PFD_RESET_UP = 2.646287e-11;
+  localparam real PFD_RESET_DN = 6.942587e-11;
+  localparam real PFD_DN_SKEW = 2.041194e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 6.570565e-05;
-  localparam real PUMP_UP_SLOPE = -4.304836e-05;
-  localparam real PUMP_DN = 6.470108e-05;
-  localparam real PUMP_DN_SLOPE = 3.241193e-05;
-  localparam real PUMP_LEAK = 5.578830e-08;
-  localparam real PUMP_LEAK_SLOPE = -4.567043e-08;
+  localparam real PUMP_UP = 7.394524e-05;
+  localparam real PUMP_UP_SLOPE = -5.229976e-05;
+  localparam real PUMP_DN = 7.155157e-05;
+  localparam real PUMP_DN_SLOPE = 3.824469e-05;
+  localparam real PUMP_LEAK = 5.582633e-08;
+  localparam real PUMP_LEAK_SLOPE = -4.566856e-08;
   localparam real PRESET_V = 3.240827e-01;
   localparam real PRESET_R = 2.059302e+02;
   localparam real PRESET_HIGH_V = 3.745186e-01;
@@ -31,46 +31,46 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = -7.197720e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.675227e-12;
+  localparam real OSC_SUPPLY = -7.357784e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.680666e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 1.613998e+10;
-      1: return 2.105344e+10;
-      2: return 2.605859e+10;
-      3: return 2.841191e+10;
-      4: return 3.116215e+10;
-      5: return 3.122696e+10;
-      6: return 3.046905e+10;
-      default: return 2.954599e+10;
+      0: return 1.613995e+10;
+      1: return 2.105350e+10;
+      2: return 2.605869e+10;
+      3: return 2.841204e+10;
+      4: return 3.116218e+10;
+      5: return 3.122699e+10;
+      6: return 3.046898e+10;
+      default: return 2.954588e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 9.716878e-02;
-      1: return 8.978149e-02;
-      2: return 7.283744e-02;
-      3: return 6.030004e-02;
-      4: return 2.089850e-02;
-      5: return 2.330993e-03;
-      6: return -3.010616e-02;
-      default: return -5.557189e-02;
+      0: return 9.716837e-02;
+      1: return 8.978212e-02;
+      2: return 7.283815e-02;
+      3: return 6.030089e-02;
+      4: return 2.089837e-02;
+      5: return 2.330867e-03;
+      6: return -3.010729e-02;
+      default: return -5.557362e-02;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 9.716878e-02;
-      1: return 8.978149e-02;
-      2: return 7.283744e-02;
-      3: return 6.030004e-02;
-      4: return 2.089850e-02;
-      5: return 2.330993e-03;
-      6: return -3.010616e-02;
-      default: return -5.557189e-02;
+      0: return 9.716837e-02;
+      1: return 8.978212e-02;
+      2: return 7.283815e-02;
+      3: return 6.030089e-02;
+      4: return 2.089837e-02;
+      5: return 2.330867e-03;
+      6: return -3.010729e-02;
+      default: return -5.557362e-02;
     endcase
   endfunction
 

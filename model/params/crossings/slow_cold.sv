@@ -7,18 +7,18 @@ package adaslope_params;
   localparam real VDD = 0.665;
 
   // pfd
-  localparam real PFD_RESET_UP = 3.631195e-11;
-  localparam real PFD_RESET_DN = 5.600004e-11;
-  localparam real PFD_DN_SKEW = 1.572897e-11;
+  localparam real PFD_RESET_UP = 3.629221e-11;
+  localparam real PFD_RESET_DN = 5.583965e-11;
+  localparam real PFD_DN_SKEW = 1.594342e-11;
 
   // pump at trim 4, currents at PUMP_VC and their slopes in A/V
   localparam real PUMP_VC = 0.35;
-  localparam real PUMP_UP = 4.762093e-05;
-  localparam real PUMP_UP_SLOPE = -1.777188e-05;
-  localparam real PUMP_DN = 4.792063e-05;
-  localparam real PUMP_DN_SLOPE = 1.608710e-05;
-  localparam real PUMP_LEAK = -3.197637e-09;
-  localparam real PUMP_LEAK_SLOPE = -9.456421e-09;
+  localparam real PUMP_UP = 5.068580e-05;
+  localparam real PUMP_UP_SLOPE = -1.927671e-05;
+  localparam real PUMP_DN = 5.085341e-05;
+  localparam real PUMP_DN_SLOPE = 1.730220e-05;
+  localparam real PUMP_LEAK = -3.197716e-09;
+  localparam real PUMP_LEAK_SLOPE = -9.456121e-09;
   localparam real PRESET_V = 3.333534e-01;
   localparam real PRESET_R = 2.103617e+02;
   localparam real PRESET_HIGH_V = 3.788009e-01;
@@ -31,46 +31,46 @@ package adaslope_params;
 
   // oscillator, f = gain * (vc - knee) + F_MIN, supply current in A
   localparam real F_MIN = 0.000000e+00;
-  localparam real OSC_SUPPLY = -4.249141e-04;
-  localparam real OSC_SUPPLY_PER_HZ = 1.609618e-12;
+  localparam real OSC_SUPPLY = -4.228529e-04;
+  localparam real OSC_SUPPLY_PER_HZ = 1.611600e-12;
 
   function automatic real band_gain(input integer band);
     case (band)
-      0: return 8.971811e+09;
-      1: return 1.198723e+10;
-      2: return 1.563606e+10;
-      3: return 1.779458e+10;
-      4: return 2.229564e+10;
-      5: return 2.372163e+10;
-      6: return 2.546488e+10;
-      default: return 2.645151e+10;
+      0: return 8.971769e+09;
+      1: return 1.198717e+10;
+      2: return 1.563623e+10;
+      3: return 1.779486e+10;
+      4: return 2.229566e+10;
+      5: return 2.372152e+10;
+      6: return 2.546472e+10;
+      default: return 2.645137e+10;
     endcase
   endfunction
 
   function automatic real band_knee(input integer band);
     case (band)
-      0: return 6.843291e-02;
-      1: return 6.404337e-02;
-      2: return 5.446507e-02;
-      3: return 4.805887e-02;
-      4: return 3.209908e-02;
-      5: return 2.587478e-02;
-      6: return 1.627831e-02;
-      default: return 9.281659e-03;
+      0: return 6.843190e-02;
+      1: return 6.404256e-02;
+      2: return 5.446791e-02;
+      3: return 4.806262e-02;
+      4: return 3.209870e-02;
+      5: return 2.589086e-02;
+      6: return 1.627590e-02;
+      default: return 9.279650e-03;
     endcase
   endfunction
 
   // zero-frequency intercept of each band line
   function automatic real band_v0(input integer band);
     case (band)
-      0: return 6.843291e-02;
-      1: return 6.404337e-02;
-      2: return 5.446507e-02;
-      3: return 4.805887e-02;
-      4: return 3.209908e-02;
-      5: return 2.587478e-02;
-      6: return 1.627831e-02;
-      default: return 9.281659e-03;
+      0: return 6.843190e-02;
+      1: return 6.404256e-02;
+      2: return 5.446791e-02;
+      3: return 4.806262e-02;
+      4: return 3.209870e-02;
+      5: return 2.589086e-02;
+      6: return 1.627590e-02;
+      default: return 9.279650e-03;
     endcase
   endfunction
 
