@@ -527,3 +527,64 @@ the attempts are in the note on clkbuf when slow and cold.
        47.92 to 52.75% at tt, ss and ff with no edge missed; the greatest at ss is 0.14 points
        and the least at ff 0.05 points worse than in the run of ebf7951, set by the
        integrator's gain of about 25 (note on clkbuf when slow and cold).
+
+Review of the charge pump under mismatch
+----------------------------------------
+
+A check of the charge pump alone under the specification's offsets, on 30 seeds that the project
+does not use, and one reviewer's reading of the landed tree gave two more findings. They were
+worked on the tree as below; the figures are from `signoff sim` runs of the pump, pump_mismatch,
+duty, preset, model and loop benches at tt, ss and ff (schematic, and model where the loop is
+the model's), and the arithmetic is in the note on the charge pump's current under mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - No.
+     - Failing case
+     - Cause
+     - Severity
+     - Fix
+     - Test or run
+   * - 35
+     - Under the specification's offsets the pump's source current spread 0.29 to 2.41 times
+       nominal at tt and 0.19 to 2.73 at ff, the sink 0.14 to 2.57 at ff and the up/down ratio
+       0.29 to 2.68 at tt, so about a third of dies would leave 5 to 14 MHz.
+     - Every current passed a chain of single devices at about 0.1 V of overdrive (amplifier
+       pair and load, pass device and copy, reference diode and feed, master and source, and
+       for the sink a copy and a second master), each stage moving the current by 15 to 35% for
+       one 20 mV draw. No calibration sees the pump, and the duty bench took the nominal pump
+       for every seed.
+     - high
+     - The reference amplifier drives the source master itself, which removes the pass, copy,
+       diode and feed stages. The pair is 32 units a side on a load of 16 units a side whose
+       sources drop at least 0.1 V across ideal resistors, the tail is a resistor, the master,
+       the sink-side copy and the sink master are 64 one-fin units each, and the source and sink
+       segments are one-fin units. The pump bench under mismatch (pump_mismatch) prints the
+       spread and, for the seed of the greatest up/down mismatch, the static phase error and the
+       reference spur as project rows; the duty bench judges every served seed's bandwidth and
+       phase margin with its own pump.
+     - Built. Over 30 seeds, codes 0, 4 and 7 and both window ends the source reads 0.873 to
+       1.123 times nominal at tt, 0.886 to 1.098 at ss and 0.854 to 1.146 at ff, the sink 0.767
+       to 1.252, 0.791 to 1.214 and 0.748 to 1.282, and the mean of the two 0.846 to 1.119,
+       0.859 to 1.102 and 0.834 to 1.132. The worst up/down seed gives a static phase error of
+       9.7, 8.9 and 8.6 ps and a spur of -71.2, -60.9 and -70.7 dBc (pump_mismatch). With its
+       own pump every served seed's loop has a bandwidth of 7.20 to 9.97 MHz at tt, 7.12 to 9.77
+       at ss and 7.70 to 10.49 at ff and a phase margin of at least 64.6, 65.1 and 61.5 deg (duty
+       bench). A planted +20 mV on one of the 13 source units moves the source current by
+       +1.7% and the sink by nothing (tests/test_pump_offset.py). The pump draws about 0.8 mA at
+       tt in place of 0.21 mA, and the loop bench's power is 7.89, 7.84 and 8.57 mW.
+   * - 38
+     - The duty bench read the trim code from the exact slope count rounded down, while the
+       product can read a count one either side of it, and near a step that is the next code.
+     - Back-to-back windows telescope, so each four-window sum is the real count rounded either
+       way, and the difference of the two sums can read any of three whole numbers.
+     - medium
+     - measure/search.py gives every slope count and trim code that the sequencer can read from
+       the two sums, and the duty bench judges each seed's bandwidth and phase margin at every
+       one of those codes and prints them. The trimmed gain rows still hold the nominal pump at
+       the rounded-down code and say so.
+     - Built. A test reads 40, 41 or 42 from sums of 99.65 and 140.30 edges. About half of the
+       seeds can read two codes (15, 14 and 16 of 30 at 4 GHz and 10, 19 and 12 of 30 at 7 GHz at tt, ss and ff); the bandwidth
+       and phase margin above hold at each.

@@ -90,10 +90,11 @@ Loop gain
 
 The pump and filter were scaled together for the jitter budget (R down, Icp, C1 and C2 up by two),
 which keeps Icp R, the zero and the pole. The fitted values below are from the model bench of
-this tree, with the pump trimmed at its output segments of 9 + code fins of 13 and its
-reference at 6.0 uA (see the notes on the charge pump reference current and on the control
-window), runs model-tt, model-ss and model-ff of the final tree (schematic).
-Up and down differ by 1 to 2% at vc = 0.35 V. The pump's wider slvt steering switches load the
+this tree, with the pump trimmed at its output segments of 9 + code fins of 13 and its source
+master held by the reference amplifier at 0.4825 VDD across a resistor of the filter's kind
+(see the notes on the charge pump's current under mismatch and on the control window), runs
+model-tt, model-ss and model-ff of the tree with the reworked pump (schematic).
+Up and down differ by about 1% at vc = 0.35 V. The pump's wider slvt steering switches load the
 PFD more than before, which shortens the fitted up reset pulse.
 
 .. list-table::
@@ -104,16 +105,16 @@ PFD more than before, which shortens the fitted up reset pulse.
      - ss
      - ff
    * - Icp, up and down (uA)
-     - 63.6, 64.2
-     - 49.9, 50.6
-     - 85.0, 85.7
+     - 64.4, 65.0
+     - 50.2, 50.9
+     - 85.2, 85.9
    * - R, C1, C2
      - 600 ohm, 200 pF, 6.60 pF
      - 720 ohm, 220 pF, 7.26 pF
      - 480 ohm, 180 pF, 5.94 pF
    * - Icp R (mV)
-     - 38.3
-     - 36.2
+     - 38.8
+     - 36.4
      - 41.0
    * - PFD reset pulse, up and down (ps)
      - 22, 50
@@ -155,25 +156,60 @@ moves the count with no change of gain (see the note on the pump trim under mism
      - ss
      - ff
    * - Kvco/N scaled by the trimmed pump current over every band and N (MHz/V)
-     - 972 to 1062
-     - 1013 to 1082
-     - 953 to 1025
+     - 931 to 1002
+     - 955 to 1023
+     - 910 to 975
    * - closed-loop bandwidth over every band and N (MHz)
-     - 8.81 to 9.69
-     - 8.69 to 9.35
-     - 9.40 to 10.16
+     - 8.51 to 9.23
+     - 8.14 to 8.83
+     - 9.01 to 9.66
    * - least phase margin (deg)
-     - 64.9
-     - 65.4
-     - 62.9
+     - 65.0
+     - 65.6
+     - 62.7
    * - lock time from reset release, worst N (us)
      - 8.27
      - 8.27
      - 8.01
 
-These are from the model bench of the final tree (runs model-tt, model-ss and model-ff, model).
+These are from the model bench of the tree with the reworked pump (runs model-tt, model-ss and
+model-ff, model).
 The plan's 8.5 MHz at typical now holds within 20% at every corner, and the measurement costs 836
 reference cycles of lock time.
+
+Loop gain across dies
+---------------------
+
+The plan gave the loop gain room from 0.62 to 1.46 times nominal before the bandwidth leaves
+5 to 14 MHz, of which the oscillator's trimmed gain takes 0.90 to 1.11. It assumed that the pump
+fits in the rest, but the pump's own current is not trimmed: the slope count runs with the pump
+held. Measured under the specification's offsets the reworked pump's mean current spreads 0.846
+to 1.119 times nominal at tt, 0.859 to 1.102 at ss and 0.834 to 1.132 at ff (pump bench under
+mismatch, schematic; note on the charge pump's current under mismatch). A seed can also read a
+trim code one step either side of its exact slope count, since each four-window sum reads the
+real count rounded either way, and one step is 8 to 11% of current. The duty bench therefore
+runs every served seed's pump with its own offsets at its lock vc and at each code that it can
+read, and takes the model's loop with that Icp and the seed's Kvco.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure over 30 seeds at 4 and 7 GHz
+     - tt
+     - ss
+     - ff
+   * - closed-loop bandwidth, own pump, every readable code (MHz)
+     - 7.20 to 9.97
+     - 7.12 to 9.77
+     - 7.70 to 10.49
+   * - least phase margin (deg)
+     - 64.6
+     - 65.1
+     - 61.5
+
+These are from the duty bench of the tree with the reworked pump (runs duty-tt, duty-ss and
+duty-ff, schematic with the model's loop). The least bandwidth comes from seeds that read a low
+code, where the segments have the fewest units.
 
 Settling after the phase step
 -----------------------------

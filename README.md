@@ -207,11 +207,12 @@ it says otherwise.
 | Bench | Blocks | Figures |
 |---|---|---|
 | vco | bias, viconv, ring, div2, clkbuf, chargepump | every band at both ends of the control window, V0 of each band, and the least headroom of the copied devices at both ends and of the pump's source and sink (operating points) |
-| duty | bias, viconv, ring, div2, clkbuf | 30 seeds of delvtrand (20 mV sigma on every device, the frequency read at ring1 with d2a checked, clkbuf's unit groups each one device at the mean of its units' offsets outside `make duty-settled`), each in the band that the sequencer's search picks at the preset tap and tuned inside the window to 4 and 7 GHz: seeds unserved, least count margin, the tail margins of both end bands, Kvco/N at lock against nominal, the same with the pump at the trim of the seed's slope count, open duty at the corrector's reset trim, the duty at the ring's output into clkbuf, and with `make duty-settled` the corrected output duty and the corrector's end drift and settling from reset for the nominal circuit and the worst seed, and a hand-set offset against its known shift |
+| duty | bias, viconv, ring, div2, clkbuf, chargepump | 30 seeds of delvtrand (20 mV sigma on every device, the frequency read at ring1 with d2a checked, clkbuf's unit groups each one device at the mean of its units' offsets outside `make duty-settled`), each in the band that the sequencer's search picks at the preset tap and tuned inside the window to 4 and 7 GHz: seeds unserved, least count margin, the tail margins of both end bands, Kvco/N at lock against nominal, the same with the nominal pump at the trim of the seed's slope count, each seed's closed-loop bandwidth and phase margin in the model's loop with its own pump (its own offsets, at its lock vc and at every trim code that its slope count can read), open duty at the corrector's reset trim, the duty at the ring's output into clkbuf, and with `make duty-settled` the corrected output duty and the corrector's end drift and settling from reset for the nominal circuit and the worst seed, and a hand-set offset against its known shift |
 | buffer | clkbuf | corrected output duty and settling time from the corrector's reset state, input at 40% and 60% duty and 4 and 7 GHz through 600 ohm with edges of 20% of the period, out into 20 fF |
 | buffer_mismatch | clkbuf | the buffer bench's drive and load at 34% and 62% input duty and 4 and 7 GHz, 30 seeds of delvtrand on clkbuf's devices (each unit group as one device at the mean of its units' offsets): least and greatest corrected duty, each point's corrector started at its hold point and held within 0.1% of duty, and the input periods of each point's last hold run and of the nominal's run from reset in which the output does not rise exactly once |
 | pin | every block | move of vc at a fixed band and frequency from -40 to 125 C, and the model calibrated with the -40 C oscillator fit and stepped to the 125 C fit |
-| pump | chargepump | overdrive and Vds - Vdsat of every copied device, the source, the sink and their switches at trim codes 0, 4 and 7 and vc at both ends of the control window, supply current at code 4 |
+| pump | chargepump | overdrive and Vds - Vdsat of every copied device, the source, the sink and their switches at trim codes 0, 4 and 7 and vc at both ends of the control window, the drop across the reference amplifier's load resistors, supply current at code 4 |
+| pump_mismatch | pfd, chargepump, loopfilter | 30 seeds of delvtrand on the pump's devices at trim codes 0, 4 and 7 and both ends of the control window (operating points): least and greatest source and sink current and up/down ratio against nominal; for the seed of the greatest up/down mismatch, the static phase error and the reference spur from a transient of PFD, pump and filter transistors with that seed's offsets |
 | preset | pfd, chargepump, loopfilter | vc and C1 through PRESET and the four search windows from vc = 0, tie resistance, open-tie leakage at 125 C |
 | model | every block | block benches, model fit, loop analysis, cold starts around the controller, noise budget, area |
 | loop | every block | the closed loop on transistors at 7 GHz in the band that the controller's search picks on the corner's model lines, at the trim that the band's slope count gives, the model against it, and the supply current of each block group in lock |
@@ -223,7 +224,7 @@ it says otherwise.
 | Cell | Ports | Function |
 |---|---|---|
 | pfd | ref fb en up upb dn dnb vdd vss | tri-state phase-frequency detector with a reset delay |
-| chargepump | up upb dn dnb preset slope trim0 trim1 trim2 vc vdd vss | current-steering pump, Icp from VDD/4 across a filter-type resistor, preset tie to VDD/2, raised to 0.565 VDD by slope |
+| chargepump | up upb dn dnb preset slope trim0 trim1 trim2 vc vdd vss | current-steering pump, Icp from 0.4825 VDD held across a filter-type resistor by the source master itself, preset tie to VDD/2, raised to 0.565 VDD by slope |
 | loopfilter | vc vss | R in series with C1, C2 across |
 | bias | en vbn vbp vdd vss | beta multiplier with start-up |
 | viconv | vc band0 band1 band2 en vbn vp vn vdd vss | pinned-point V-I converter |

@@ -85,3 +85,25 @@ so the overdrive and headroom rows stand as before. The pump draws about 0.8 mA 
 
 A planted offset checks the arithmetic: +20 mV on one of the 13 source units at code 4 raises the
 source current by gm/Id x 20 mV / 13, about 1.7% at tt, and leaves the sink as it was.
+
+## Result
+
+The pump bench under mismatch (pump_mismatch, 30 seeds, codes 0, 4 and 7 at both window ends,
+operating points, schematic) reads:
+
+| Figure against nominal | tt | ss | ff |
+|---|---|---|---|
+| source current | 0.873 to 1.123 | 0.886 to 1.098 | 0.854 to 1.146 |
+| sink current | 0.767 to 1.252 | 0.791 to 1.214 | 0.748 to 1.282 |
+| mean of the two | 0.846 to 1.119 | 0.859 to 1.102 | 0.834 to 1.132 |
+| up/down ratio | 0.781 to 1.247 | 0.812 to 1.197 | 0.757 to 1.292 |
+
+The sink spreads more than the source because it passes two more sets of 64 units. The widest
+spreads are at code 0, where the segments have nine units. Seed 18 has the greatest up/down
+mismatch at every corner, and at its worst point (code 0, window top) PFD, pump and filter with
+its offsets settle at a static phase error of about 9 ps with a reference spur of -71, -61 and
+-71 dBc at tt, ss and ff. Every served seed of the duty bench, each with its own pump at every
+trim code that it can read, keeps a closed-loop bandwidth of 7.12 to 10.49 MHz and at least
+61.5 deg of phase margin over tt, ss and ff, and 6.49 to 11.14 MHz with at least 59.7 deg over
+the four crossings (runs duty-CORNER of `signoff sim` and `make crossings`, schematic with the
+model's loop). The planted offset moves the source by +1.71% at tt (tests/test_pump_offset.py).
