@@ -1,6 +1,28 @@
 CPU time of the sign-off
 ========================
 
+The clean-clone run of `.ci/run` on commit 1bb1237, with an empty HOME, on an 8-core machine that
+ran nothing else, ended in SIGNOFF OPEN (49 of 52 specification items met, the three misses on
+the pending list; faults 6 of 6) and took 26.6 minutes of wall time and 144.8 CPU-minutes (user
+8599 s, system 87 s), under the 150 CPU-minutes that CI must stay under. The benches' own CPU
+times in that run (cpu_s, seconds, at tt, ss and ff) were: vco 50.3, 44.5, 49.4; duty 864.0,
+757.2, 782.8; buffer 25.2, 25.0, 25.8; buffer_mismatch 212.2, 201.2, 205.1; model 177.6, 186.3,
+175.1; loop 709.4, 641.1, 745.1; pin 203.2, 186.0, 185.0; preset 22.0, 17.0, 17.4; pump 2.1,
+1.1, 1.4; pump_mismatch 253.2, 100.1, 201.9; logic 129.7 and flow 255.2. The six faults took
+416 s.
+
+Against the run of afb5244 below, the benches whose work did not change (vco, buffer,
+buffer_mismatch, model, pin and preset) took a fifth to a third more CPU time, the machine's
+own spread between runs of the same work. The new work is the
+pump bench under mismatch (555 CPU-s over three corners, most of it the 31 operating points of
+the pump with its units, each of which needs gmin stepping) and the duty bench's 31 pump runs
+of its seeds (about 300 CPU-s over three corners beyond that spread), about 14 CPU-minutes in
+all. On the machine of the run of afb5244 the sign-off would take about 120 CPU-minutes. Skipping
+Newton's first attempt and cutting the gmin steps halved each operating point's time, but it read
+the current 1% off at the default tolerance and failed to converge at ff, passives high and slow
+and cold with a tight one, and each group of units lumped as one device moved a seed's mean
+current by up to 2%, so neither is used.
+
 The clean-clone run of `.ci/run` on commit afb5244, with an empty HOME, on an 8-core machine that
 ran nothing else, ended in SIGNOFF OPEN (43 of 46 specification items met, the three misses on
 the pending list; faults 6 of 6) and took 19.9 minutes of wall time and 105.9 CPU-minutes (user

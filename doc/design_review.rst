@@ -569,7 +569,8 @@ the model's), and the arithmetic is in the note on the charge pump's current und
        1.123 times nominal at tt, 0.886 to 1.098 at ss and 0.854 to 1.146 at ff, the sink 0.767
        to 1.252, 0.791 to 1.214 and 0.748 to 1.282, and the mean of the two 0.846 to 1.119,
        0.859 to 1.102 and 0.834 to 1.132. The worst up/down seed gives a static phase error of
-       9.7, 8.9 and 8.6 ps and a spur of -71.2, -60.9 and -70.7 dBc (pump_mismatch). With its
+       9.6, 8.9 and 8.6 ps and a spur of -71.2, -60.8 and -70.7 dBc (pump_mismatch, clean-clone
+       CI run of 1bb1237). With its
        own pump every served seed's loop has a bandwidth of 7.20 to 9.97 MHz at tt, 7.12 to 9.77
        at ss and 7.70 to 10.49 at ff and a phase margin of at least 64.6, 65.1 and 61.5 deg (duty
        bench). A planted +20 mV on one of the 13 source units moves the source current by

@@ -33,7 +33,7 @@ Figures marked schematic are from transistor netlists (no layout is extracted on
 figures marked model are from the real-number model fitted to the block benches at the same
 corner. Each comes from a bench of this tree run with `signoff sim` at tt, ss and ff, with the
 controller's range checks by band and its pump trim from the slope count; the vco, duty, model,
-loop, pin, preset, pump and buffer rows are those of the clean-clone CI run of afb5244. The
+loop, pin, preset, pump, pump_mismatch and buffer rows are those of the clean-clone CI run of 1bb1237. The
 control window is 0.25 V to VDD - 0.285 V (0.415 V at tt, 0.38 V at ss and 0.45 V at ff). The CPU time of every bench is listed in CPU time of the
 sign-off. The loop figures are at N = 28, 7 GHz. Random jitter is an
 estimate from the ring's simulated impulse sensitivity function and the .noise of every source,
@@ -54,26 +54,33 @@ not a transient noise run, and it leaves out the reference's own noise.
 | band 0's bound less the count at 4 GHz of a seed three sigma fast | at least 0 counts (project) | 18.11 | 39.73 | -10.68 | duty, schematic (missed at ff, pending) |
 | the count at 7 GHz of a seed three sigma slow less band 7's bound | at least 0 counts (project) | 12.97 | -0.40 | 31.39 | duty, schematic (missed at ss, pending) |
 | Kvco/N at lock against nominal, least and greatest | 0.75 to 1.3 | 0.772 to 1.446 | 0.757 to 1.306 | 0.754 to 1.444 | duty, schematic (greatest missed) |
-| Icp Kvco/N at lock against nominal, pump trimmed from the slope count | 0.85 to 1.15 | 0.902 to 1.061 | 0.942 to 1.108 | 0.928 to 1.059 | duty, schematic |
+| Icp Kvco/N at lock against nominal, nominal pump trimmed from the slope count | 0.85 to 1.15 | 0.902 to 1.061 | 0.942 to 1.108 | 0.928 to 1.059 | duty, schematic |
+| closed-loop bandwidth of every served seed with its own pump, every trim code that it can read | 5 to 14 MHz (project) | 7.20 to 9.97 MHz | 7.12 to 9.77 MHz | 7.70 to 10.49 MHz | duty, schematic with the model's loop |
+| least phase margin of the same seeds and codes | at least 55 deg (project) | 64.6 deg | 65.1 deg | 61.5 deg | duty, schematic with the model's loop |
+| pump's mean current over 30 seeds against nominal, codes 0, 4 and 7 at both window ends | none (printed) | 0.846 to 1.119 | 0.859 to 1.102 | 0.834 to 1.132 | pump_mismatch, schematic |
+| pump's up/down ratio over the same seeds against nominal | none (printed) | 0.781 to 1.247 | 0.812 to 1.197 | 0.757 to 1.292 | pump_mismatch, schematic |
+| static phase error of PFD, pump and filter at the worst up/down seed | at most 200 ps (project) | 9.6 ps | 8.9 ps | 8.6 ps | pump_mismatch, schematic |
+| reference spur of the same seed through the greatest band gain | at most -32 dBc (project) | -71.2 dBc | -60.8 dBc | -70.7 dBc | pump_mismatch, schematic |
 | corrected duty, largest distance from 50% (inputs of 40% and 60% at 4 and 7 GHz) | at most 1% | 0.28% | 0.75% | 0.27% | buffer, schematic |
 | corrector settling from its reset state to within 1% of duty | at most 20 ns | 7.8 ns | 13.8 ns | 6.5 ns | buffer, schematic |
-| closed-loop bandwidth, every band and N that the search can end in | 5 to 14 MHz | 8.39 to 9.11 MHz | 8.09 to 8.78 MHz | 9.00 to 9.64 MHz | model |
+| closed-loop bandwidth, every band and N that the search can end in | 5 to 14 MHz | 8.51 to 9.23 MHz | 8.14 to 8.83 MHz | 9.01 to 9.66 MHz | model |
 | least phase margin | at least 55 deg | 65.0 deg | 65.6 deg | 62.7 deg | model |
 | lock time from reset release, worst N | at most 10 us | 8.27 us | 8.27 us | 8.01 us | model, with the controller |
-| random jitter, 100 kHz to 100 MHz (estimate) | at most 4.0 ps (stretch 3.5) | 2.75 ps | 2.82 ps | 2.66 ps | model |
-| phase drift, last 20 reference cycles | at most 2 ps | 0.85 ps | 0.78 ps | 0.58 ps | loop, schematic |
-| static phase error | at most 200 ps | 3.7 ps | 0.2 ps | 4.0 ps | loop, schematic |
-| reference spur | at most -32 dBc | -73.8 dBc | -63.1 dBc | -81.9 dBc | loop, schematic |
-| model against transistors, phase step | at most 20% | 7.54% | 12.03% | 4.82% | loop, model and schematic |
-| supply power in lock | at most 20 mW at tt (stretch 14) | 7.49 mW | 7.54 mW | 8.01 mW | loop, schematic |
-| least headroom of the copied devices at the window's ends | at least 0 mV | 60.4 mV | 15.2 mV | 82.0 mV | vco, schematic |
-| least overdrive of the pump's copied devices, trim codes 0, 4 and 7 | at least 0.1 V | 0.106 V | 0.111 V | 0.101 V | pump, schematic |
+| random jitter, 100 kHz to 100 MHz (estimate) | at most 4.0 ps (stretch 3.5) | 2.73 ps | 2.81 ps | 2.66 ps | model |
+| phase drift, last 20 reference cycles | at most 2 ps | 0.84 ps | 0.79 ps | 0.63 ps | loop, schematic |
+| static phase error | at most 200 ps | 3.8 ps | 0.2 ps | 4.2 ps | loop, schematic |
+| reference spur | at most -32 dBc | -73.9 dBc | -63.0 dBc | -81.4 dBc | loop, schematic |
+| model against transistors, phase step | at most 20% | 7.50% | 12.02% | 4.71% | loop, model and schematic |
+| supply power in lock | at most 20 mW at tt (stretch 14) | 7.89 mW | 7.84 mW | 8.57 mW | loop, schematic |
+| least headroom of the copied devices at the window's ends | at least 0 mV | 59.4 mV | 15.2 mV | 81.9 mV | vco, schematic |
+| least overdrive of the pump's copied devices, trim codes 0, 4 and 7 | at least 0.1 V | 0.107 V | 0.111 V | 0.101 V | pump, schematic |
+| least drop across the source resistors of the pump amplifier's load | at least 0.1 V | 0.180 V | 0.224 V | 0.159 V | pump, schematic |
 | move of vc at a fixed band and frequency, -40 to 125 C | at most 25 mV | 8.6 mV | 5.6 mV | 13.5 mV | pin, schematic |
 | lock kept when the oscillator fit steps from -40 to 125 C | lock_lost never set | kept | kept | kept | pin, model |
 | preset window error, vc against the tap | at most 1.0% | 0.02% | 0.15% | 0.001% | preset, schematic |
 | preset tie source resistance | at most 400 ohm | 175 ohm | 238.5 ohm | 130.2 ohm | preset, schematic |
 | open preset tie leakage at 125 C | at most 0.1 uA | 0.054 uA | 0.045 uA | 0.064 uA | preset, schematic |
-| analog area (estimate from fins and capacitors) | stretch 8000 um2 | 27217 um2 | | | model bench |
+| analog area (estimate from fins and capacitors) | stretch 8000 um2 | 27235 um2 | | | model bench |
 | logic bench cases, failed of run | 0 failed, at least 6 run | 0 of 38 | | | logic, model with the controller |
 | unknown outputs after reset | 0 | 0 | | | logic, Icarus |
 | controller worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ps | 352.90 and 23.19 ps | | | flow, routed |
@@ -107,27 +114,35 @@ duty bench).
 
 The pin, preset, pin-lock, pump and headroom rows are the project's own (the pinned point over
 temperature, the preset of finding 5 and the headroom of finding 16 of the design review, and the
-pump's bias under the matching rules of the architecture, section Matching and duty). The jitter
-splits by source as follows (ps rms, model bench).
+pump's bias under the matching rules of the architecture, section Matching and duty). So are the
+rows of the pump under mismatch and of every die's loop with its own pump (findings 35 and 38).
+The pump's reference amplifier holds the source master's drain at 0.4825 VDD, and the amplifier's
+pair and load, the masters and the output segments are units, so the pump's mean current over 30
+seeds of its own offsets stays within 0.83 to 1.14 times nominal, where the former chain of single
+devices spread its source current 0.19 to 2.73 (note on the charge pump's current under mismatch). The duty bench
+runs each served seed's pump with its own offsets at its lock vc and at every trim code that its
+slope count can read, and the model's loop with that current and the seed's Kvco keeps 7.12 to
+10.49 MHz and at least 61.5 deg. The jitter splits by source as follows (ps rms, model bench,
+estimate).
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| ring | 2.06 | 1.96 | 1.84 |
-| V-I converter and bias | 1.65 | 1.66 | 1.68 |
+| ring | 1.99 | 1.93 | 1.90 |
+| V-I converter and bias | 1.64 | 1.66 | 1.68 |
 | filter resistor | 0.90 | 1.18 | 0.78 |
-| charge pump | 0.15 | 0.21 | 0.13 |
-| total | 2.79 | 2.83 | 2.61 |
+| charge pump | 0.10 | 0.14 | 0.09 |
+| total | 2.73 | 2.81 | 2.66 |
 
 The supply current of each block group in lock at 7 GHz splits as follows (mA, loop bench,
-schematic, from the run before the parameter files were fitted at ring1, not read again, each group fed from its own testbench source, in band 3, 4 and 2 at tt, ss and ff).
+schematic, from the clean-clone CI run of 1bb1237, each group fed from its own testbench source, in band 3, 4 and 2 at tt, ss and ff).
 
 | Group | tt | ss | ff |
 |---|---|---|---|
 | ring | 0.624 | 0.612 | 0.664 |
 | V-I converter and bias | 9.634 | 10.345 | 9.715 |
-| pump, PFD and dividers | 0.247 | 0.200 | 0.309 |
+| pump, PFD and dividers | 0.825 | 0.654 | 1.067 |
 | buffer with its corrector | 0.194 | 0.185 | 0.211 |
-| total | 10.700 | 11.341 | 10.898 |
+| total | 11.277 | 11.795 | 11.656 |
 
 Rows that are not met yet, and parts that are not built yet, stand with their reasons in the
 pending list of the sign-off configuration, signoff/pending: the duty bench's rows of loop gain,

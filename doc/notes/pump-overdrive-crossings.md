@@ -13,8 +13,7 @@ not new; the bench had not been run there before.
 The pump's current is a fraction of VDD over a resistor of the filter's kind, so with resistors
 20% high it falls by a sixth while the fast devices need the least gate drive for it, and the
 sink's current density was set for 0.1 V of overdrive at ff with resistors 20% low. At ff the row
-reads 0.1002 V after the rework (0.1012 V before), because the master now holds its share of
-0.4825 VDD exactly, where the former mirror chain gained about a percent at ff.
+reads 0.1013 V after the rework (0.1012 V before) in the clean-clone CI run of 1bb1237.
 
 ## Fix
 
