@@ -4,14 +4,27 @@ PDK_ROOT ?= /opt/pdk
 SPICEINIT := build/spiceinit
 CORNERS := tt ss ff
 
-.PHONY: all test unit signoff vco loop model logic flow params params-crossings tables behav plots wires crossings duty-settled duty-units buffer-units clean
+.PHONY: all test unit package lint signoff vco loop model logic flow params params-crossings tables behav plots wires crossings duty-settled duty-units buffer-units clean
 
 all: test
 
-test: unit signoff
+test: unit package lint signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# the packaged model's own bench in Icarus at every parameter file
+package:
+	$(PYTHON) benches/package.py
+
+# the packaged model's lint at every parameter file, its waivers with their reasons in model/adaslope.vlt
+CHOICES := ADASLOPE_TT ADASLOPE_SS ADASLOPE_FF ADASLOPE_SLOW_COLD ADASLOPE_FAST_HOT ADASLOPE_PASSIVES_HIGH ADASLOPE_PASSIVES_LOW
+lint:
+	for choice in $(CHOICES); do \
+	    echo "lint with +define+$$choice"; \
+	    ADASLOPE_HOME=$(CURDIR) verilator --lint-only -Wall +define+$$choice model/adaslope.vlt -f model/adaslope.f \
+	        --top-module adaslope || exit 1; \
+	done
 
 signoff:
 	signoff run $(CONFIG)
@@ -19,8 +32,12 @@ signoff:
 vco:
 	signoff sim $(CONFIG) vco --corner tt
 
+# the bench's stage lines are shown as they start, since signoff prints a bench's output at its end
 loop:
-	signoff sim $(CONFIG) loop --corner tt
+	@mkdir -p build && : > build/loop-stages.log
+	@ADASLOPE_STAGES=$(CURDIR)/build/loop-stages.log signoff sim $(CONFIG) loop --corner tt & run=$$!; \
+	tail -n +1 -f --pid=$$run build/loop-stages.log & show=$$!; \
+	wait $$run; status=$$?; wait $$show; exit $$status
 
 model:
 	signoff sim $(CONFIG) model --corner tt
@@ -98,7 +115,7 @@ duty-units:
 # Every run is a phony target of its own, so make -j JOBS runs them side by side at one core each.
 # A failed run does not stop the others, and the generator exits non-zero after writing the document.
 JOBS ?= 1
-WIRE_BENCHES := vco duty model loop
+WIRE_BENCHES := vco buffer buffer_mismatch model loop pump duty
 WIRE_CASES := base named all
 WIRE_CORNERS := $(CORNERS)
 CROSSING_BENCHES := vco duty preset model buffer buffer_mismatch pump pump_mismatch
@@ -139,7 +156,7 @@ crossing-runs: $(CROSSING_RUNS)
 wires:
 	$(MAKE) -j $(JOBS) wire-runs
 	$(PYTHON) benches/study.py wires doc/wire_loads.md --runs build/wires \
-	    --benches $(WIRE_BENCHES) --cases $(WIRE_CASES) --corners $(WIRE_CORNERS)
+	    --benches $(WIRE_BENCHES) --cases $(WIRE_CASES) --corners $(WIRE_CORNERS) --causes doc/wire_load_causes.toml
 
 crossings:
 	$(MAKE) -j $(JOBS) crossing-runs

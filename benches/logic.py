@@ -12,6 +12,7 @@ from measure.logic_output import figure, parse_run  # noqa: E402
 from measure.params import read_package  # noqa: E402
 from measure.window import window  # noqa: E402
 from measure.search import band_tables, search, slope_count, slope_steps, trim_code  # noqa: E402
+from filelist import block_models  # noqa: E402
 from spice import cpu_seconds  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
@@ -205,9 +206,7 @@ def main():
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
     if not rtl:
         raise BenchError("no controller sources in rtl/")
-    model = sorted((ROOT / "model").glob("*.sv"))
-    if ROOT / "model" / "adaslope_core_model.sv" not in model:
-        raise BenchError("model/adaslope_core_model.sv is missing")
+    model = block_models()
 
     # one image for each parameter file, the parameter package ahead of the model
     text = (ROOT / "rtl" / "adaslope_tables.sv").read_text()

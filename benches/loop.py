@@ -1,6 +1,6 @@
 import blocks
 import modelsim
-from spice import ROOT, SimulationError, bench, controls, cpu_seconds, environment, preamble, run, wave
+from spice import ROOT, SimulationError, bench, controls, cpu_seconds, environment, preamble, run, stage, wave
 from oscillator import bits, frequencies
 
 from measure.clock import frequency
@@ -43,6 +43,7 @@ def choose_band(env):
     """
     package = read_package((ROOT / "model" / "params" / f"{env['corner']}.sv").read_text(), f"{env['corner']}.sv")
     tables = (ROOT / "rtl" / "adaslope_tables.sv").read_text()
+    stage(f"search: the controller's band search on the band lines of {env['corner']}.sv")
     counts = {code: window_count(package["band_gain"][code] * (package["preset_v"] - package["band_v0"][code]),
                                  4 * (4 + NSEL)) for code in range(8)}
     answer = search(counts, 64, band_tables(tables))
@@ -50,6 +51,7 @@ def choose_band(env):
         raise SimulationError(f"the search on the model's lines ends in band {answer['band']} on a count of "
                               f"{answer['final']:.2f}, outside its bounds")
     band = answer["band"]
+    stage(f"block runs: band {band} at 0.30 and 0.40 V, then up to {SEARCH_STEPS} runs toward {TARGET / 1e9:g} GHz")
     values = frequencies(env, [(band, 0.30), (band, 0.40)], "band")
     low, high = values
     vc = 0.30 + (TARGET - low) * 0.10 / (high - low)
@@ -86,13 +88,15 @@ def model_params(env, band, package, tuning):
     bands, which the phase step never runs, the lines of the corner's parameter file. The ring
     supply and the divider delay do not enter the phase-step response, so they are left at zero.
     """
+    stage("block runs: phase detector, pump and loop filter benches")
     lines = [{"gain": package["band_gain"][code], "knee": package["band_v0"][code], "v0": package["band_v0"][code]}
              for code in range(8)]
     vc, gain = curve_point([point[0] for point in tuning], [point[1] for point in tuning], TARGET)
     lines[band] = {"gain": gain, "knee": vc - TARGET / gain, "v0": vc - TARGET / gain}
     oscillator = {"f_min": 0.0, "osc_supply": 0.0, "osc_supply_per_hz": 0.0, "bands": lines}
-    return blocks.model_params(env, blocks.pfd_block(env), blocks.pump_block(env), blocks.filter_block(env),
-                               oscillator, 0.0)
+    pfd, pump, loopfilter = blocks.pfd_block(env), blocks.pump_block(env), blocks.filter_block(env)
+    stage(f"fit: model of band {band} from the block runs, {gain / 1e9:.2f} GHz/V at {TARGET / 1e9:g} GHz")
+    return blocks.model_params(env, pfd, pump, loopfilter, oscillator, 0.0)
 
 
 def loop_deck(env, band, vc, trim, ref_delay, stop, title):
@@ -161,6 +165,7 @@ def main():
     print(f"trim = {trim}")
 
     # first feedback edge without a reference
+    stage(f"transistor loop: first feedback edge, 0 to {1e9 * START:g} ns")
     run(loop_deck(env, band, vc, trim, None, START, "adaslope loop start"), env["folder"], "start")
     table = wave(env["folder"] / "loop.data", START)
     fb = crossings(table["time"], table["v(fb)"], half, "rise")
@@ -174,6 +179,7 @@ def main():
     print(f"init_freq_error_pct = {100 * initial:.3f}")
 
     # model from the same start, which also sets the run length
+    stage(f"model: phase step of {1e12 * LEAD:g} ps over {MODEL_CYCLES} reference cycles, which sets the run's length")
     model_edges, model_phase = modelsim.phase_step(env["folder"], params, band, vc, LEAD, initial, MODEL_CYCLES,
                                                       trim=trim)
     settle = settling_cycle(model_phase, WINDOW, SETTLED_DRIFT)
@@ -184,6 +190,7 @@ def main():
     print(f"stop_ns = {1e9 * stop:.1f}")
 
     # closed loop, reference leading
+    stage(f"transistor loop: phase step of {1e12 * LEAD:g} ps, 0 to {1e9 * stop:.0f} ns of simulated time")
     run(loop_deck(env, band, vc, trim, first, stop, "adaslope loop"), env["folder"], "loop")
     table = wave(env["folder"] / "loop.data", stop)
     time = table["time"]

@@ -5,11 +5,12 @@ from pathlib import Path
 import numpy as np
 
 from blocks import band_function, params_text
+from filelist import block_models
 from spice import ROOT, SimulationError
 
 from measure.phase import phase_errors
 
-MODEL = sorted((ROOT / "model").glob("*.sv"))
+MODEL = block_models()
 TESTBENCHES = Path(__file__).resolve().parent / "icarus"
 FREF = 250e6
 RELEASE = 2e-9

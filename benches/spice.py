@@ -223,6 +223,15 @@ def conditions_package(env):
     return packages[name], name
 
 
+def stage(text):
+    """A progress line as a stage starts, appended to $ADASLOPE_STAGES when set and written to stderr."""
+    path = os.environ.get("ADASLOPE_STAGES")
+    if path:
+        with open(path, "a") as log:
+            log.write(text + "\n")
+    print(text, file=sys.stderr, flush=True)
+
+
 def cpu_seconds():
     """User and system time of this bench and every simulator it has run."""
     total = 0.0

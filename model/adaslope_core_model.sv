@@ -6,7 +6,8 @@ module adaslope_core_model #(
   input  wire refclk, en, rstb, preset, slope,
   input  wire band0, band1, band2, nsel0, nsel1, trim0, trim1, trim2, bypass,
   output real vc,
-  output wire fb, out
+  output wire fb, out,
+  output real supply
 );
 
   wire up, dn, ring, half, quarter;
@@ -23,7 +24,7 @@ module adaslope_core_model #(
   );
 
   // oscillator and output
-  adaslope_oscillator_model oscillator (.en(en), .band({band2, band1, band0}), .vc(vc), .ring(ring));
+  adaslope_oscillator_model oscillator (.en(en), .band({band2, band1, band0}), .vc(vc), .ring(ring), .supply(supply));
   adaslope_clkbuf_model buffer (.in(ring), .refclk(refclk), .bypass(bypass), .en(en), .out(out));
 
   // feedback divider

@@ -11,6 +11,7 @@ module adaslope_divm_model
   output wire       out
 );
 
+  wire integer ratio = 4 + int'(nsel);
   integer state = 0;
   reg count = 1'b0;
 
@@ -19,9 +20,9 @@ module adaslope_divm_model
       state <= 0;
       count <= 1'b0;
     end else begin
-      state <= (state + 1) % (4 + nsel);
-      if ((state + 1) % (4 + nsel) == 2) count <= 1'b1;
-      if ((state + 1) % (4 + nsel) == (2 + (4 + nsel) / 2) % (4 + nsel)) count <= 1'b0;
+      state <= (state + 1) % ratio;
+      if ((state + 1) % ratio == 2) count <= 1'b1;
+      if ((state + 1) % ratio == (2 + ratio / 2) % ratio) count <= 1'b0;
     end
   end
 

@@ -12,11 +12,11 @@ module adaslope_oscillator_model
   input  wire       en,
   input  wire [2:0] band,
   input  real       vc,
-  output reg        ring = 1'b0
+  output reg        ring = 1'b0,
+  output real       supply = 0.0
 );
 
   real frequency = 0.0;
-  real supply = 0.0;
   real phase = 0.0;
   real remaining;
 
@@ -35,7 +35,7 @@ module adaslope_oscillator_model
       supply = 0.0;
       @(posedge en);
     end
-    frequency = line(band, vc);
+    frequency = line(int'(band), vc);
     supply = OSC_SUPPLY + OSC_SUPPLY_PER_HZ * frequency;
 
     // the ring must run everywhere in the control window

@@ -153,7 +153,6 @@ def verilog(table):
         f"  parameter int WIDTH = {WIDTH}",
         ") (",
         "  input  wire  [2:0]       band,",
-        "  input  wire  [WIDTH-1:0] count,",
         "  input  wire  [WIDTH+1:0] slope_count,",
         "  output logic [WIDTH-1:0] count_low,",
         "  output logic [WIDTH-1:0] count_high,",

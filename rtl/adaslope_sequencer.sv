@@ -109,7 +109,6 @@ module adaslope_sequencer #(
   // model's parameter files
   adaslope_tables #(.WIDTH(WIDTH)) tables (
     .band        (trial),
-    .count       (window_count),
     .slope_count (slope_count),
     .count_low   (count_low),
     .count_high  (count_high),

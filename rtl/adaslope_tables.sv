@@ -8,7 +8,6 @@ module adaslope_tables #(
   parameter int WIDTH = 10
 ) (
   input  wire  [2:0]       band,
-  input  wire  [WIDTH-1:0] count,
   input  wire  [WIDTH+1:0] slope_count,
   output logic [WIDTH-1:0] count_low,
   output logic [WIDTH-1:0] count_high,

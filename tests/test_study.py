@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -168,7 +169,50 @@ def test_wire_document(tmp_path):
 def test_wire_document_with_every_run_complete(tmp_path):
     target = tmp_path / "wire_loads.md"
     assert study.main(["wires", str(target), "--runs", str(CASES / "wires"), "--benches", "vco",
-                       "--cases", "base", "all", "--corners", "tt"]) == 0
+                       "--cases", "base", "all", "--corners", "tt",
+                       "--causes", str(CASES / "wire_causes.toml")]) == 0
+    losses = target.read_text().split("## Margins that fall by more than a tenth")[1].split("## Runs")[0]
+    assert "| f_bottom_ghz | vco | tt | every wire load doubled | +1.574 | -0.5 | 132% |" in losses
+    assert "| f_top_ghz | vco | tt | every wire load doubled | +5.156 | -0.5 | 110% |" in losses
+    assert "| overlap_min_pct | vco | tt | every wire load doubled | +51.71 | +15 | 71% |" in losses
+    assert "vco.f_bottom_ghz: a made-up cause of the test case." in losses
+
+
+def test_wire_document_without_a_cause_fails(tmp_path, capsys):
+    target = tmp_path / "wire_loads.md"
+    assert study.main(["wires", str(target), "--runs", str(CASES / "wires"), "--benches", "vco",
+                       "--cases", "base", "all", "--corners", "tt"]) == 1
+    assert "vco.f_bottom_ghz: no cause written yet." in target.read_text()
+    assert "vco.f_bottom_ghz: loses more than a tenth of its margin and has no cause written" in capsys.readouterr().err
+
+
+def test_share_lost():
+    assert study.share_lost(1.0, 0.85) == pytest.approx(0.15)
+    assert study.share_lost(0.85, 1.0) == pytest.approx(-0.15 / 0.85)
+    assert study.share_lost(2.0, -1.0) == pytest.approx(1.5)
+    assert study.share_lost(-1.0, -1.2) == math.inf
+    assert study.share_lost(-1.2, -1.0) == 0.0
+    with pytest.raises(study.StudyError):
+        study.share_lost(math.nan, 1.0)
+
+
+def test_losses_pick_the_tenth_in_either_case_order():
+    runs = {("vco", case, "tt"): {"bench": "vco", "figures": {"f_top_ghz": value}, "missing": {}}
+            for case, value in (("base", 8.0), ("named", 7.85), ("all", 7.95))}
+    found = study.losses(runs, ROWS, ["vco"], ["base", "named", "all"], ["tt"])
+    assert [(item["figure"], item["case"]) for item in found] == [("f_top_ghz", "named")]
+    assert found[0]["share"] == pytest.approx(0.15)
+    found = study.losses(runs, ROWS, ["vco"], ["base", "all", "named"], ["tt"])
+    assert [(item["figure"], item["case"]) for item in found] == [("f_top_ghz", "named")]
+
+
+def test_causes_file_must_map_names_to_texts(tmp_path):
+    path = tmp_path / "causes.toml"
+    path.write_text("[cause]\n\"vco.f_top_ghz\" = 3\n")
+    with pytest.raises(study.StudyError, match="must map"):
+        study.read_causes(path)
+    with pytest.raises(study.StudyError):
+        study.read_causes(tmp_path / "absent.toml")
 
 
 def test_crossing_document(tmp_path):
