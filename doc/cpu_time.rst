@@ -1,6 +1,20 @@
 CPU time of the sign-off
 ========================
 
+The clean-clone run of `.ci/run` on commit 1a979c0, with an empty HOME, on an 8-core machine that
+ran nothing else, ended in SIGNOFF OPEN (49 of 52 specification items met, the three misses on
+the pending list; faults 6 of 6) and took 28.1 minutes of wall time and 145.5 CPU-minutes (user
+8664 s, system 67 s), under the 150 CPU-minutes that CI must stay under. The benches' own CPU
+times in that run (cpu_s, seconds, at tt, ss and ff) were: vco 41.6, 39.0, 43.2; duty 800.3,
+742.0, 879.0; buffer 20.8, 20.0, 21.8; buffer_mismatch 191.5, 188.9, 188.6; model 158.3, 170.9,
+152.3; loop 679.7, 601.9, 699.2; pin 184.2, 189.2, 206.1; preset 20.4, 17.9, 19.6; pump 1.0, 0.8,
+1.3; pump_mismatch 201.4, 105.0, 282.4; logic 111.8 and flow 234.8, 7215 s in all. The six
+faults took 482 s. The other 1033 s hold the set-up, the unit tests, the packaged model's bench
+(35 Icarus runs, about 66 CPU-s when it was run alone), its lint at seven parameter files, and
+the sign-off's own work outside the benches, which the run does not split. Against the run of
+1bb1237 below, the packaged model's bench and lint are the new work, and the total rose by 0.7
+CPU-minutes, within the machine's spread between runs of the same work.
+
 The clean-clone run of `.ci/run` on commit 1bb1237, with an empty HOME, on an 8-core machine that
 ran nothing else, ended in SIGNOFF OPEN (49 of 52 specification items met, the three misses on
 the pending list; faults 6 of 6) and took 26.6 minutes of wall time and 144.8 CPU-minutes (user

@@ -363,8 +363,8 @@ their corner (`make params`, `make params-crossings`). `make package` runs the m
 self-checking bench, benches/adaslope_tb.sv, at every parameter file: a lock from reset release
 at every ratio within the lock-time row, with the right output frequency, a target above the top
 band that must end in cal_fail, and at tt power-down, bypass and open loop, each followed by a
-relock. In the run of this tree every parameter file and ratio locked in 7.62 to 8.27 us
-(model). `make lint` runs Verilator -Wall on the package with the waivers of model/adaslope.vlt,
+relock. In the clean-clone CI run of 1a979c0 every parameter file and ratio locked in 7.62 to
+8.27 us (model). `make lint` runs Verilator -Wall on the package with the waivers of model/adaslope.vlt,
 each with its reason. model/README.md is the integration note, with what the model does and does
 not cover.
 
