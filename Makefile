@@ -18,13 +18,8 @@ package:
 	$(PYTHON) benches/package.py
 
 # the packaged model's lint at every parameter file, its waivers with their reasons in model/adaslope.vlt
-CHOICES := ADASLOPE_TT ADASLOPE_SS ADASLOPE_FF ADASLOPE_SLOW_COLD ADASLOPE_FAST_HOT ADASLOPE_PASSIVES_HIGH ADASLOPE_PASSIVES_LOW
 lint:
-	for choice in $(CHOICES); do \
-	    echo "lint with +define+$$choice"; \
-	    ADASLOPE_HOME=$(CURDIR) verilator --lint-only -Wall +define+$$choice model/adaslope.vlt -f model/adaslope.f \
-	        --top-module adaslope || exit 1; \
-	done
+	$(PYTHON) benches/package.py lint
 
 signoff:
 	signoff run $(CONFIG)

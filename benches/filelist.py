@@ -42,3 +42,29 @@ def block_models(path=FILE_LIST, home=ROOT):
     if not any(source.name == "adaslope_core_model.sv" for source in models):
         raise ValueError(f"{path}: adaslope_core_model.sv is not listed")
     return models
+
+
+
+CHOOSER = ROOT / "model" / "adaslope_params.sv"
+CHOICE = re.compile(r'^`(?:(?:ifdef|elsif) (ADASLOPE_[A-Z_]+)|else)\n`define ADASLOPE_CHOICE "(\w+)"\n`include "([^"]+)"$',
+                    re.MULTILINE)
+
+
+def choices(path=CHOOSER):
+    """Each choice of the chooser as name: (parameter file under model/, define), the define None
+    for the choice taken without one."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from error
+    found = {}
+    for define, name, file in CHOICE.findall(text):
+        if name in found:
+            raise ValueError(f"{path}: choice {name} appears twice")
+        found[name] = (file, define or None)
+    if len(found) != text.count("`include"):
+        raise ValueError(f"{path}: {text.count('`include')} includes, of which {len(found)} read as choices")
+    if [define for _, define in found.values()].count(None) != 1:
+        raise ValueError(f"{path}: not exactly one choice is taken without a define")
+    return found

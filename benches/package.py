@@ -9,24 +9,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from filelist import choices  # noqa: E402
 from measure.params import read_package  # noqa: E402
 from measure.window import window  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "adaslope.limits.toml"
 FILE_LIST = ROOT / "model" / "adaslope.f"
+WAIVERS = ROOT / "model" / "adaslope.vlt"
 TESTBENCH = ROOT / "benches" / "adaslope_tb.sv"
 WORK = ROOT / "build" / "package"
 
-# parameter file and the define that chooses it
-PARAMETERS = {
-    "tt": ("params/tt.sv", None),
-    "ss": ("params/ss.sv", "ADASLOPE_SS"),
-    "ff": ("params/ff.sv", "ADASLOPE_FF"),
-    "slow_cold": ("params/crossings/slow_cold.sv", "ADASLOPE_SLOW_COLD"),
-    "fast_hot": ("params/crossings/fast_hot.sv", "ADASLOPE_FAST_HOT"),
-    "passives_high": ("params/crossings/passives_high.sv", "ADASLOPE_PASSIVES_HIGH"),
-    "passives_low": ("params/crossings/passives_low.sv", "ADASLOPE_PASSIVES_LOW"),
-}
 RATIOS = (16, 20, 24, 28)
 MODES_AT = "tt"
 
@@ -78,16 +70,35 @@ def simulate(image, run, arguments):
     return True, corner.group(1) if corner else None, figures, ""
 
 
-def main():
+def lint(environment):
+    """Verilator -Wall on the package at every choice, with the waivers and their reasons."""
+    for name, (_, define) in choices().items():
+        print(f"lint at {name}" + (f" with +define+{define}" if define else ""), flush=True)
+        command = ["verilator", "--lint-only", "-Wall"] + ([f"+define+{define}"] if define else [])
+        command += [str(WAIVERS), "-f", str(FILE_LIST), "--top-module", "adaslope"]
+        if subprocess.run(command, cwd=ROOT, env=environment).returncode != 0:
+            print(f"package lint: failed at {name}")
+            return 1
+    return 0
+
+
+def main(argv):
+    if argv not in ([], ["lint"]):
+        raise BenchError(f"usage: package.py [lint], got {' '.join(argv)}")
+    environment = dict(os.environ, ADASLOPE_HOME=str(ROOT))
+    if argv == ["lint"]:
+        if shutil.which("verilator") is None:
+            raise BenchError("verilator is not on PATH")
+        return lint(environment)
+
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
     WORK.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, ADASLOPE_HOME=str(ROOT))
     limit = lock_limit()
 
     runs = []
-    for name, (file, define) in PARAMETERS.items():
+    for name, (file, define) in choices().items():
         path = ROOT / "model" / file
         if not path.is_file():
             raise BenchError(f"no parameter file {path}")
@@ -116,7 +127,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (BenchError, ValueError, OSError) as error:
         print(f"package bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -290,9 +290,10 @@ def losses(runs, rows, benches, cases, corners, bound=0.1):
                     if case == "base" or base is None:
                         continue
                     other = run_margin(runs[bench, case, corner], figure, corner, rows)
-                    if other is not None and share_lost(base, other) > bound:
+                    share = None if other is None else share_lost(base, other)
+                    if share is not None and share > bound:
                         found.append({"bench": bench, "figure": figure, "corner": corner, "case": case,
-                                      "base": base, "margin": other, "share": share_lost(base, other)})
+                                      "base": base, "margin": other, "share": share})
     return found
 
 

@@ -60,3 +60,41 @@ def test_core_model_must_be_listed(tmp_path):
     listing.write_text("${ADASLOPE_HOME}/model/pfd.sv\n")
     with pytest.raises(ValueError, match="adaslope_core_model"):
         filelist.block_models(listing, tmp_path)
+
+
+def test_choices_of_the_chooser():
+    found = filelist.choices()
+    assert found["tt"] == ("params/tt.sv", None)
+    assert found["ss"] == ("params/ss.sv", "ADASLOPE_SS")
+    assert found["passives_low"] == ("params/crossings/passives_low.sv", "ADASLOPE_PASSIVES_LOW")
+    assert len(found) == 7
+    for file, _ in found.values():
+        assert (ROOT / "model" / file).is_file()
+
+
+CHOICE_SS = '`ifdef ADASLOPE_SS\n`define ADASLOPE_CHOICE "ss"\n`include "params/ss.sv"\n'
+CHOICE_TT = '`else\n`define ADASLOPE_CHOICE "tt"\n`include "params/tt.sv"\n`endif\n'
+
+
+@pytest.mark.parametrize("text, message", [
+    (CHOICE_SS + '`elsif ADASLOPE_FF\n`include "params/ff.sv"\n' + CHOICE_TT, "includes"),
+    (CHOICE_SS + CHOICE_SS.replace("`ifdef", "`elsif") + CHOICE_TT, "twice"),
+    (CHOICE_SS + "`endif\n", "without a define"),
+    ("", "without a define"),
+])
+def test_garbled_choosers_fail(tmp_path, text, message):
+    chooser = tmp_path / "chooser.sv"
+    chooser.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        filelist.choices(chooser)
+
+
+def test_chooser_read_in_order(tmp_path):
+    chooser = tmp_path / "chooser.sv"
+    chooser.write_text(CHOICE_SS + CHOICE_TT)
+    assert filelist.choices(chooser) == {"ss": ("params/ss.sv", "ADASLOPE_SS"), "tt": ("params/tt.sv", None)}
+
+
+def test_missing_chooser_fails(tmp_path):
+    with pytest.raises(ValueError):
+        filelist.choices(tmp_path / "absent.sv")
