@@ -1,6 +1,21 @@
 CPU time of the sign-off
 ========================
 
+The clean-clone run of `.ci/run` on commit 44e1180, with an empty HOME, on an 8-core machine that
+ran nothing else, ended in SIGNOFF OPEN (49 of 52 specification items met, the three misses on
+the pending list; faults 6 of 6) and took 30.7 minutes of wall time and 168.6 CPU-minutes (user
+10046 s, system 72 s). That is over the 150 CPU-minutes that CI must stay under. Its work differs
+from the run of 1a979c0 below only in the package bench's choices and lint, which come from the
+chooser, and the benches' own figures are the same. Every bench took 15 to 45% more CPU time than
+in that run, an hour earlier (cpu_s at tt, ss and ff): vco 59.7, 56.4, 61.5; duty 899.3, 855.5,
+982.6; buffer 29.7, 31.5, 31.7; buffer_mismatch 247.9, 232.3, 267.1; model 220.0, 225.3, 209.8;
+loop 865.2, 794.1, 853.8; pin 206.0, 214.4, 213.7; preset 18.6, 18.7, 20.4; pump 1.2, 1.0, 1.4;
+pump_mismatch 204.7, 108.9, 289.4; logic 157.1 and flow 355.5, 8734 s in all, against 7215 s. The
+faults took 399 s. The spread of the machine between runs of the same work is therefore larger
+than the margin to the 150 CPU-minutes, which the last four runs left at 5 CPU-minutes or less.
+The sign-off does not meet the 150 CPU-minutes on this machine with certainty until its work is
+cut by about a fifth. The duty and loop benches take 60% of it.
+
 The clean-clone run of `.ci/run` on commit 1a979c0, with an empty HOME, on an 8-core machine that
 ran nothing else, ended in SIGNOFF OPEN (49 of 52 specification items met, the three misses on
 the pending list; faults 6 of 6) and took 28.1 minutes of wall time and 145.5 CPU-minutes (user

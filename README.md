@@ -159,7 +159,7 @@ and with every wire load doubled (Wire-load study, runs of `make wires` on the t
 schematic and model). The ring's wire lowers every band by about 5%. One row that is met with
 nominal wires is missed there. The least trimmed gain ratio at 7 GHz reads 0.844 at ss (at least
 0.85), and 0.850 at tt, because the nominal's slope count then takes trim code 7 and a slower seed
-has no higher code. Every other row of these benches that is met with nominal wires stays met, and
+has no higher code. It stands on the pending list, unmended. Every other row of these benches that is met with nominal wires stays met, and
 the study lists each margin that falls by more than a tenth with its cause.
 
 At the crossings of the corners (Corner crossings, runs of `make crossings` on the final tree,
