@@ -6,7 +6,8 @@ ran nothing else, ended in SIGNOFF OPEN (49 of 52 specification items met, the t
 the pending list; faults 6 of 6) and took 30.7 minutes of wall time and 168.6 CPU-minutes (user
 10046 s, system 72 s). That is over the 150 CPU-minutes that CI must stay under. Its work differs
 from the run of 1a979c0 below only in the package bench's choices and lint, which come from the
-chooser, and the benches' own figures are the same. Every bench took 15 to 45% more CPU time than
+chooser, and the sign-off printed the same items, notes and figures, and the package bench
+the same lock times. Every bench took 15 to 45% more CPU time than
 in that run, an hour earlier (cpu_s at tt, ss and ff): vco 59.7, 56.4, 61.5; duty 899.3, 855.5,
 982.6; buffer 29.7, 31.5, 31.7; buffer_mismatch 247.9, 232.3, 267.1; model 220.0, 225.3, 209.8;
 loop 865.2, 794.1, 853.8; pin 206.0, 214.4, 213.7; preset 18.6, 18.7, 20.4; pump 1.2, 1.0, 1.4;
