@@ -113,7 +113,7 @@ JOBS ?= 1
 WIRE_BENCHES := vco buffer buffer_mismatch model loop pump duty
 WIRE_CASES := base named all
 WIRE_CORNERS := $(CORNERS)
-CROSSING_BENCHES := vco duty preset model buffer buffer_mismatch pump pump_mismatch
+CROSSING_BENCHES := vco duty preset model buffer buffer_mismatch pump pump_mismatch loop
 CROSSINGS := slow_cold fast_hot passives_high passives_low
 
 AT_base :=
@@ -133,16 +133,17 @@ part = $(word $(1),$(subst -, ,$(2)))
 # the log's first line is the command, which the generated document quotes
 define study_run
 	@mkdir -p $(dir $@)
-	@echo '$$ signoff sim $(CONFIG) $(strip $(1)) -j 1 --out $@' > $@.log
+	@echo '$$ $(strip $(2) signoff sim $(CONFIG) $(strip $(1)) -j 1 --out $@)' > $@.log
 	@echo 'run $@'
-	@signoff sim $(CONFIG) $(strip $(1)) -j 1 --out $@ >> $@.log 2>&1 || echo '$@: signoff sim exited non-zero, see $@.log'
+	@$(2) signoff sim $(CONFIG) $(strip $(1)) -j 1 --out $@ >> $@.log 2>&1 || echo '$@: signoff sim exited non-zero, see $@.log'
 endef
 
 $(WIRE_RUNS): build/wires/%:
 	$(call study_run,$(call part,1,$*) --corner $(call part,3,$*) $(AT_$(call part,2,$*)))
 
+# the loop bench searches on the crossing's own parameter file
 $(CROSSING_RUNS): build/crossings/%:
-	$(call study_run,$(call part,1,$*) $(AT_$(call part,2,$*)))
+	$(call study_run,$(call part,1,$*) $(AT_$(call part,2,$*)),ADASLOPE_PARAMS=model/params/crossings/$(call part,2,$*).sv)
 
 wire-runs: $(WIRE_RUNS)
 

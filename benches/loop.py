@@ -1,3 +1,5 @@
+import os
+
 import blocks
 import modelsim
 from spice import ROOT, SimulationError, bench, controls, cpu_seconds, environment, preamble, run, stage, wave
@@ -41,9 +43,12 @@ def choose_band(env):
     The search runs on the band lines of the corner's parameter file, which the model bench fits
     on the same netlist, so only the chosen band is run on transistors.
     """
-    package = read_package((ROOT / "model" / "params" / f"{env['corner']}.sv").read_text(), f"{env['corner']}.sv")
+    # a crossing's runs name its own parameter file, fitted at the crossing's conditions
+    path = ROOT / os.environ.get("ADASLOPE_PARAMS", f"model/params/{env['corner']}.sv")
+    package = read_package(path.read_text(), path.name)
+    print(f"model_params = {path.relative_to(ROOT)}")
     tables = (ROOT / "rtl" / "adaslope_tables.sv").read_text()
-    stage(f"search: the controller's band search on the band lines of {env['corner']}.sv")
+    stage(f"search: the controller's band search on the band lines of {path.name}")
     counts = {code: window_count(package["band_gain"][code] * (package["preset_v"] - package["band_v0"][code]),
                                  4 * (4 + NSEL)) for code in range(8)}
     answer = search(counts, 64, band_tables(tables))
