@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 SPICEINIT := build/spiceinit
 CORNERS := tt ss ff
 
-.PHONY: all test unit package lint signoff vco loop model logic flow params params-crossings tables behav plots wires crossings duty-settled duty-units buffer-units clean
+.PHONY: all test unit package lint signoff vco loop model logic flow params params-crossings tables behav plots wires crossings duty-settled duty-units buffer-units datasheet release clean
 
 all: test
 
@@ -76,8 +76,9 @@ behav: $(SPICEINIT)/.spiceinit
 	mkdir -p build/behav
 	cd build/behav && SPICE_USERINIT_DIR=$(CURDIR)/$(SPICEINIT) ngspice -b $(CURDIR)/benches/behav_loop.sp
 
-# the noise and tuning plots run the model and vco benches at every corner; the lock plot reads
-# the last loop run
+# The noise and tuning plots run the model and vco benches at every corner, and the lock plot reads
+# the last loop run. The start from reset runs the model around the controller in Icarus at tt, and
+# the routed logic is drawn from a flow bench run of its own (about 6 CPU-minutes).
 plots: $(SPICEINIT)/.spiceinit
 	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/plots/model-$$corner || exit 1; \
@@ -87,6 +88,9 @@ plots: $(SPICEINIT)/.spiceinit
 	$(PYTHON) benches/plots.py lock doc/lock_transient.png
 	SPICE_USERINIT_DIR=$(CURDIR)/$(SPICEINIT) $(PYTHON) benches/plots.py tuning doc/tuning_curves.png \
 	    $(foreach corner,$(CORNERS),build/plots/vco-$(corner)/spec/vco/$(corner))
+	$(PYTHON) benches/plots.py reset doc/lock_from_reset.png
+	signoff sim $(CONFIG) flow --corner tt -j 1 --out build/plots/flow
+	$(PYTHON) benches/plots.py layout doc/routed_logic.png build/plots/flow/spec/flow/tt
 
 # the duty bench with every seed's corrector settled, outside CI (about 70 to 90 CPU-minutes a corner);
 # JOBS=N runs N corners at a time
@@ -157,7 +161,25 @@ wires:
 crossings:
 	$(MAKE) -j $(JOBS) crossing-runs
 	$(PYTHON) benches/study.py crossings doc/crossings.md --runs build/crossings \
-	    --benches $(CROSSING_BENCHES) --crossings $(CROSSINGS)
+	    --benches $(CROSSING_BENCHES) --crossings $(CROSSINGS) \
+	    --record doc/crossings.csv --tree $$(git rev-parse --short HEAD)
+
+# the datasheet and the README's results from a sign-off run folder, named by RUN as the figures cite it, and
+# the crossings' record; RELEASE names the folder of a signoff run --release, kept apart since every run
+# empties build/signoff/adaslope
+REPORT ?= build/signoff/adaslope
+RUN ?= sign-off run on the tree of $(shell git rev-parse --short HEAD)
+RELEASE ?=
+RELEASE_RUN ?= release run on the tree of $(shell git rev-parse --short HEAD)
+
+datasheet:
+	$(PYTHON) benches/datasheet.py --report $(REPORT) --run "$(RUN)" \
+	    $(if $(RELEASE),--release $(RELEASE) --release-run "$(RELEASE_RUN)")
+
+# the release bars, then the run folder kept for make datasheet
+release:
+	signoff run $(CONFIG) --release; status=$$?; \
+	rm -rf build/release && mkdir -p build/release && cp -r build/signoff/adaslope build/release/; exit $$status
 
 FORCE:
 

@@ -589,3 +589,42 @@ the model's), and the arithmetic is in the note on the charge pump's current und
      - Built. A test reads 40, 41 or 42 from sums of 99.65 and 140.30 edges. About half of the
        seeds can read two codes (15, 14 and 16 of 30 at 4 GHz and 10, 19 and 12 of 30 at 7 GHz at tt, ss and ff); the bandwidth
        and phase margin above hold at each.
+   * - 36
+     - A tail margin from 30 seeds lies inside its own noise. The three-sigma count is count
+       exp(m + 3s) (or m - 3s), whose standard error is sigma sqrt(1/30 + 9/58), about 0.43
+       sigma: about 9 counts at ff for band 0 (sigma 0.196) and 2.2 counts at ss for band 7. The
+       decoded plan's +0.71 at ff was 0.08 of that error and the landed -0.40 at ss is 0.18 of it.
+     - The band plan was chosen on the same 30 seeds that judge it, and the margin was printed
+       without its error.
+     - high
+     - Print each tail margin with its standard error, choose the band plan on a pooled second
+       set of 30 seeds, and state the margin against that error.
+     - Open. The datasheet gives every tail margin with its standard error (measure/tails.py,
+       with a test on synthetic draws of known sigma). The second seed set and the plan chosen
+       on it wait for the band plan and trim work after the release.
+   * - 37
+     - The nominal's slope count runs 36.4 to 56.1 over the parameter files (codes 2 to 7), so
+       the trim cannot sit near its middle code at every corner, and the range that an even band
+       plan needs (about 3.1 times in slope count over files and seeds) exceeds the built trim's
+       16/9. With the ring's wire loads doubled the nominal at 7 GHz takes code 7 and a slower
+       seed has no higher code (note on the trim range under doubled ring loads).
+     - A trim of 9 to 16 fins of the master's density can add range only in fins, since a
+       switched reference breaks the overdrive row.
+     - high, after the release
+     - Centre the nominal's codes over every parameter file with room for the seeds, in one-fin
+       steps at the master's density (a 4-bit code of 7 to 22 fins), with the steering switches
+       scaled with the top code.
+     - Open. It waits for the band plan and trim work after the release: a feasibility table in
+       the tables generator, the pump bench at the end codes and the headroom row at the
+       passives-low crossing at the top code.
+   * - 39
+     - Long Kvco reads near the extremes would select every seed. The coarse Kvco ratio carries
+       about 13% (finding 28) while the trimmed ratios span 0.902 to 1.108, so every seed lies
+       within the coarse error of an extreme, and long reads for all 62 entries a corner cost
+       about 28 CPU-minutes over a sign-off already near 150.
+     - The duty bench's coarse read is a cycle or two, too short to rank the seeds.
+     - medium, after the release
+     - Cut the coarse error for every seed first (the tuning runs already read over ten cycles),
+       select per row on each seed's own error, and record two clean-clone CI runs.
+     - Open. It waits for the duty bench's rework after the release, whose long-read count and
+       cpu_s the CPU table will show.

@@ -46,7 +46,7 @@ module adaslope_sequencer #(
   localparam int TARGET        = 64;
   localparam int RESET_TRIM    = 4;
 
-  // the slope count: four windows at the preset tap, the tap raised by about 60 mV, a wait for
+  // the slope count: four windows at the preset tap, the tap raised by about 47 mV, a wait for
   // C1 to follow it through R, and four windows there
   localparam int SLOPE_WINDOWS = 4;
   localparam int SLOPE_WAIT    = 256;

@@ -2,7 +2,9 @@ import math
 
 import pytest
 
-from measure.tails import log_spread, tail_count
+import numpy as np
+
+from measure.tails import log_spread, tail_count, tail_count_error
 
 
 def test_log_spread_of_known_ratios():
@@ -38,3 +40,25 @@ def test_garbled_tail_input_fails():
         tail_count(64.0, 0.0, -0.1, "fast")
     with pytest.raises(ValueError):
         tail_count(64.0, 0.0, 0.1, "up")
+
+
+def test_tail_count_error_of_thirty_seeds():
+    # finding 36's figure: 0.43 sigma of the log spread, so 8.68 counts at 100 counts and sigma 0.2
+    assert tail_count_error(100.0, 0.2, 30) == pytest.approx(100 * 0.2 * math.sqrt(1 / 30 + 9 / 58), rel=1e-12)
+    assert tail_count_error(100.0, 0.2, 30) == pytest.approx(8.683, abs=1e-3)
+    assert tail_count_error(50.0, 0.2, 30) == pytest.approx(tail_count_error(100.0, 0.2, 30) / 2)
+
+
+def test_tail_count_error_against_synthetic_draws():
+    # m + 3 s of 30 normal logs of known sigma, redrawn 4000 times
+    rng = np.random.default_rng(36)
+    draws = rng.normal(0.0, 0.2, size=(4000, 30))
+    tails = draws.mean(axis=1) + 3 * draws.std(axis=1, ddof=1)
+    assert tails.std() == pytest.approx(tail_count_error(1.0, 0.2, 30), rel=0.05)
+
+
+@pytest.mark.parametrize("count, sigma, seeds", [(0.0, 0.2, 30), (100.0, -0.1, 30), (100.0, 0.2, 2),
+                                                 (100.0, 0.2, 29.5), ("many", 0.2, 30), (100.0, float("nan"), 30)])
+def test_garbled_tail_error_input_fails(count, sigma, seeds):
+    with pytest.raises(ValueError):
+        tail_count_error(count, sigma, seeds)

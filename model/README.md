@@ -66,7 +66,7 @@ The registers are those of the controller (CTRL at 0, DIV at 1, BAND at 2, PUMP 
 
 The supply current idd is fitted to the oscillator bench's supply over every band and both ends of the control window, and is 0 while en is low. It leaves out the pump, the phase detector and the counter. In the loop bench of the sign-off run of 1bb1237 (transistors) their supply, shared with the two divider stages that idd counts, drew 0.82 mA at tt, 0.65 mA at ss and 1.07 mA at ff, against 11.3 to 11.8 mA for the whole core.
 
-The start-up follows the controller cycle by cycle: 128 reference cycles of bias, 256 cycles of preset tie, four band counts of 16 + 64 cycles, 836 cycles of gain measurement, then the closed loop with lock after four 64-cycle windows within one count. From reset release to lock the package bench measures 7.62 to 8.27 us (1905 to 2067 reference cycles) at every parameter file and ratio, in the clean-clone CI run of 1a979c0. The STATUS bits, lock_lost, cal_fail, auto recalibration and the restart on a DIV write come from the controller itself.
+The start-up follows the controller cycle by cycle: 128 reference cycles of bias, 256 cycles of preset tie, four band counts of 98 cycles (16 to settle, 64 counting, 16 to catch a stopped count, one to start and one to act), 836 cycles of gain measurement, then the closed loop with lock after four 64-cycle windows within one count. From reset release to lock the package bench measures 7.62 to 8.27 us (1905 to 2067 reference cycles) at every parameter file and ratio, in the clean-clone CI run of 1a979c0. The STATUS bits, lock_lost, cal_fail, auto recalibration and the restart on a DIV write come from the controller itself.
 
 The assertions stop nothing but print an error when vc leaves the rails by more than 50 mV or the oscillator stops while enabled with vc inside the control window (0.25 V and above).
 
