@@ -108,7 +108,9 @@ def test_release_section_lists_what_holds_the_release(tmp_path):
     folder = report_folder(tmp_path, [{"name": "range_top", "status": "pass"},
                                       {"name": "gain_ratio_max", "status": "error", "text": "no file", "pending": "x"}],
                            [], verdict="FAIL", release=True)
-    lines = datasheet.release_section(datasheet.read_report(folder), "release run of abc1234")
+    lines = datasheet.release_section(datasheet.read_report(folder), "release run of abc1234",
+                                      [("adaslope:spec:gain_ratio_max", "missed"), ("wire_loads_doubled", "missed")])
     assert "**SIGNOFF FAIL**" in lines[0]
     assert "| spec | gain_ratio_max | error | no file | yes |" in lines
     assert not any("range_top" in line for line in lines)
+    assert lines[-1].endswith("stands there: wire_loads_doubled.")

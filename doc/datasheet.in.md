@@ -472,10 +472,10 @@ The model leaves out the following:
 ## Verification
 
 Every transistor figure is simulated in ngspice on the schematic netlists with junction areas and
-an estimated wire capacitor on every net, since no analog layout is drawn on ASAP7. Each bench runs
-at tt, ss and ff, and once at each of four crossings of the corners that the ranges allow (slow and
-cold, fast and hot at 0.665 V, passives high with fast transistors and passives low with slow
-transistors). The model's figures come from the real-number model, whose parameters the model bench
+an estimated wire capacitor on every net, since no analog layout is drawn on ASAP7. Every bench runs
+at tt, ss and ff, and the shortest bench of each block and the loop bench run once at each of four
+crossings of the corners that the ranges allow (slow and cold, fast and hot at 0.665 V, passives
+high with fast transistors and passives low with slow transistors). The model's figures come from the real-number model, whose parameters the model bench
 fits to the block benches at the same corner, and the model is checked against the transistor loop
 on its response to a phase step.
 

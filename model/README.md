@@ -50,7 +50,7 @@ adaslope #(.VC_START(0.0)) pll (
 | vc | output | real | control voltage in V, without supply noise or ripple below the pump's pulses |
 | idd | output | real | supply current in A of the bias, V-I converter, ring, first two divider stages and output buffer |
 
-The registers are those of the controller (CTRL at 0, DIV at 1, BAND at 2, PUMP at 3, STATUS at 4) and are listed in the README of the IP. VC_START sets vc and C1 at time zero as an initial condition does in SPICE, and 0 V is the state after power-up.
+The registers are those of the controller (CTRL at 0, DIV at 1, BAND at 2, PUMP at 3, STATUS at 4) and are listed, with their reset values, in the datasheet, section Registers. VC_START sets vc and C1 at time zero as an initial condition does in SPICE, and 0 V is the state after power-up.
 
 ## What is modelled
 
