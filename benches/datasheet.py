@@ -4,8 +4,8 @@ import re
 import sys
 from pathlib import Path
 
-from study import (CROSSINGS, ROOT, StudyError, load, margin, read_figures, read_limits, read_record,
-                   read_values)
+from study import (CROSSINGS, ROOT, StudyError, limit_text, load, margin, read_figures, read_limits,
+                   read_record, read_values)
 
 sys.path.insert(0, str(ROOT))
 
@@ -209,13 +209,7 @@ def crossing_cell(row, crossings, crossing):
 
 
 def limit_cell(row):
-    parts = []
-    if row["min"] is not None:
-        parts.append(f"at least {row['min']:g}")
-    if row["max"] is not None:
-        parts.append(f"at most {row['max']:g}")
-    text = " and ".join(parts) + (f" {row['unit']}" if row["unit"] else "")
-    return text + (" (stretch)" if row["stretch"] else "")
+    return limit_text(row) + (" (stretch)" if row["stretch"] else "")
 
 
 def controller_table(rows, report):

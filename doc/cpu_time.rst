@@ -1,6 +1,21 @@
 CPU time of the sign-off
 ========================
 
+The clean-clone run of `.ci/run` on commit f0c6efe, with an empty HOME, on an 8-core machine that
+ran nothing else, ended in SIGNOFF OPEN (49 of 52 specification items met, the three misses on
+the pending list; faults 6 of 6) and took 22.3 minutes of wall time and 119.1 CPU-minutes (user
+7098 s, system 49 s), under the 150 CPU-minutes that CI must stay under. Its work is that of the
+run of 44e1180 below, and the sign-off printed the same figures. The benches' own CPU times (cpu_s,
+seconds, at tt, ss and ff) were: vco 48.6, 48.4, 47.9; duty 626.8, 580.5, 676.7; buffer 21.4, 20.2,
+21.6; buffer_mismatch 179.3, 175.5, 178.6; model 163.3, 167.9, 156.8; loop 603.2, 543.7, 575.2; pin
+133.3, 135.3, 142.0; preset 17.0, 18.3, 17.3; pump 0.8, 1.0, 1.4; pump_mismatch 134.6, 70.3, 193.7;
+logic 103.6 and flow 231.8, 6036 s in all, against 8734 s in the run of 44e1180. The faults took
+338 s. The release run of 21a477b (`make release` on a clean clone, the sign-off alone without the
+unit tests, the package bench and the lint) took 22.0 minutes of wall time and 123.5 CPU-minutes.
+Over the last four runs the same work has taken 119.1 to 168.6 CPU-minutes, so the machine's spread
+between runs is larger than the budget's margin, and the cut of about a fifth that the run of
+44e1180 called for is still wanted. The duty and loop benches take 60% of the benches' time.
+
 The clean-clone run of `.ci/run` on commit 44e1180, with an empty HOME, on an 8-core machine that
 ran nothing else, ended in SIGNOFF OPEN (49 of 52 specification items met, the three misses on
 the pending list; faults 6 of 6) and took 30.7 minutes of wall time and 168.6 CPU-minutes (user
