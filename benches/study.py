@@ -98,28 +98,35 @@ def limit_text(row):
 
 # run folders
 
-def read_values(path):
-    """Rows of a signoff values.csv as (row, where, value)."""
+def table_rows(path, header, what, comments=False):
+    """Fields and value of each line of a comma-separated table with the given header, whose value
+    field must be a finite number; with comments, lines starting with # are skipped."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
+        lines = [line for line in path.read_text().splitlines() if not (comments and line.startswith("#"))]
     except OSError as error:
-        raise StudyError(f"{path}: values file missing ({error.strerror})") from error
-    if not lines or lines[0].split(",") != VALUES_HEADER:
-        raise StudyError(f"{path}: header {lines[0] if lines else 'missing'!r}, expected {','.join(VALUES_HEADER)}")
-    result = []
+        raise StudyError(f"{path}: {what} missing ({error.strerror})") from error
+    if not lines or lines[0].split(",") != header:
+        raise StudyError(f"{path}: header {lines[0] if lines else 'missing'!r}, expected {','.join(header)}")
+    rows = []
     for number, line in enumerate(lines[1:], 2):
         fields = line.split(",")
-        if len(fields) != len(VALUES_HEADER):
+        if len(fields) != len(header):
             raise StudyError(f"{path}: line {number} has {len(fields)} fields: {line!r}")
+        place = header.index("value")
         try:
-            value = float(fields[2])
+            value = float(fields[place])
         except ValueError as error:
-            raise StudyError(f"{path}: line {number} value {fields[2]!r} is not a number") from error
+            raise StudyError(f"{path}: line {number} value {fields[place]!r} is not a number") from error
         if not math.isfinite(value):
-            raise StudyError(f"{path}: line {number} value {fields[2]!r} is not finite")
-        result.append((fields[0], fields[1], value))
-    return result
+            raise StudyError(f"{path}: line {number} value {fields[place]!r} is not finite")
+        rows.append((fields, value))
+    return rows
+
+
+def read_values(path):
+    """Rows of a signoff values.csv as (row, where, value)."""
+    return [(fields[0], fields[1], value) for fields, value in table_rows(path, VALUES_HEADER, "values file")]
 
 
 def read_figures(path):
@@ -504,24 +511,8 @@ def record(runs, generator, tree):
 
 def read_record(path):
     """Figures of a record as {(bench, place): {figure: value}} and each run's conditions."""
-    path = Path(path)
-    try:
-        lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    except OSError as error:
-        raise StudyError(f"{path}: record missing ({error.strerror})") from error
-    if not lines or lines[0].split(",") != RECORD_HEADER:
-        raise StudyError(f"{path}: header {lines[0] if lines else 'missing'!r}, expected {','.join(RECORD_HEADER)}")
     figures, conditions_of = {}, {}
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split(",")
-        if len(fields) != len(RECORD_HEADER):
-            raise StudyError(f"{path}: line {number} has {len(fields)} fields: {line!r}")
-        try:
-            value = float(fields[5])
-        except ValueError as error:
-            raise StudyError(f"{path}: line {number} value {fields[5]!r} is not a number") from error
-        if not math.isfinite(value):
-            raise StudyError(f"{path}: line {number} value {fields[5]!r} is not finite")
+    for fields, value in table_rows(path, RECORD_HEADER, "record", comments=True):
         figures.setdefault((fields[1], fields[2]), {})[fields[4]] = value
         conditions_of[fields[2]] = fields[3].replace(";", ",")
     return figures, conditions_of
