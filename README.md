@@ -88,7 +88,8 @@ Rows that are not met stand with their best figures and attempts on the pending 
 sign-off configuration, signoff/pending, and in the datasheet's Known limits: the greatest Kvco/N
 at lock and the tail margins of the end bands, which the locked limits hold as out of reach, the
 four corner crossings, and the trimmed loop gain with doubled ring loads. The area row is a stretch
-row and is missed, because the 200 pF integrating capacitor alone is estimated at about 20,000 um2.
+row and is missed, because the 200 pF integrating capacitor alone is estimated at about 20,000 um2 of the 27,235 um2
+that the model bench estimates from fins and capacitor values (clean-clone CI run of f0c6efe).
 
 ![tuning curves](doc/tuning_curves.png)
 ![lock from reset release](doc/lock_from_reset.png)
