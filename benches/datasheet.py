@@ -168,6 +168,19 @@ def read_crossings(path):
 
 # tables
 
+def out_of_reach(name):
+    """The locked limits' records of a row's attempts, empty for a row that may not stand."""
+    for spec in load(LOCKED).get("spec", []):
+        if spec.get("name") == name:
+            return spec.get("out_of_reach", [])
+    return []
+
+
+def own_rows(pending):
+    """The project's own pending rows, whose keys name no sign-off check."""
+    return [key for key, _ in pending if ":" not in key]
+
+
 def status_text(row, status):
     item = status.get(row["name"])
     if item is None:
@@ -177,8 +190,7 @@ def status_text(row, status):
     if item["status"].startswith("stretch"):
         return item["status"]
     if "pending" in item:
-        locked = {spec["name"]: spec for spec in load(LOCKED).get("spec", [])}
-        reach = " (out of reach in the locked limits)" if locked.get(row["name"], {}).get("out_of_reach") else ""
+        reach = " (out of reach in the locked limits)" if out_of_reach(row["name"]) else ""
         return "missed, pending" + reach
     return f"{item['status']}: {item.get('text', '')}"
 
@@ -335,12 +347,11 @@ def simple(bench, names):
 
 
 def pending_section(pending):
-    locked = {spec["name"]: spec for spec in load(LOCKED).get("spec", [])}
     lines = ["| Item | Best figure, attempts and analysis |", "|---|---|"]
     for key, reason in pending:
         name = key.split(":")[-1]
         text = reason
-        records = locked.get(name, {}).get("out_of_reach")
+        records = out_of_reach(name)
         if records:
             text += " Out of reach in the locked limits, with the attempts: " + "; ".join(records) + "."
         lines.append(f"| {name} | {text.replace('|', '/')} |")
@@ -370,7 +381,7 @@ def release_section(release, name, pending=()):
         lines += ["", "signoff reads each record of a row's out_of_reach as the name of a file that holds the attempt, "
                       "and the locked limits give the three attempts as text, so each such row stands as an error "
                       "and not as a missed row that may stand at a release. Its attempts are under Known limits."]
-    own = [key for key, _ in pending if ":" not in key]
+    own = own_rows(pending)
     if own:
         lines += ["", "The project's own rows on the pending list hold the release as well, since no release is cut "
                       "while a row that is not out of reach stands there: " + ", ".join(own) + "."]
@@ -409,7 +420,7 @@ def generate(template, report, run, crossings, crossing_tree, pending, release, 
     locked_names = [row["name"] for row in read_limits(LOCKED)]
     digital = [row for row in rows if row["bench"] in ("logic", "flow")]
     spec_rows = [row for row in rows if row["name"] in locked_names and row not in digital]
-    own_rows = [row for row in rows if row["name"] not in locked_names]
+    design_rows = [row for row in rows if row["name"] not in locked_names]
     crossing_run = f"runs of `make crossings` on the tree of {crossing_tree} (doc/crossings.csv)"
     columns = places(report, crossings)
 
@@ -454,7 +465,7 @@ def generate(template, report, run, crossings, crossing_tree, pending, release, 
         "the preset tie, the headroom of copied devices, the pump's bias, the ring's duty into the buffer, and the "
         "band service and loop gain of every die.",
         "",
-    ] + results_table(own_rows, report, crossings) + [
+    ] + results_table(design_rows, report, crossings) + [
         "",
         "### Controller",
         "",
@@ -543,7 +554,7 @@ def generate(template, report, run, crossings, crossing_tree, pending, release, 
     if release:
         held = [item["name"] for body in release["report"]["checks"].values() for item in body.get("items", [])
                 if item.get("status") != "pass"]
-        own = [key for key, _ in pending if ":" not in key]
+        own = own_rows(pending)
         readme += ["", f"`signoff run --release` ({release_run}) ends in SIGNOFF {release['report']['verdict']}. "
                        f"It holds {', '.join(held) if held else 'no item'} open, and the project's own pending rows "
                        f"({', '.join(own) if own else 'none'}) hold the release as well (datasheet, section Release)."]
