@@ -1,6 +1,12 @@
 CPU time of the sign-off
 ========================
 
+The clean-clone run of `.ci/run` on commit 450010d, with an empty HOME, on the same idle 8-core
+machine, ended in SIGNOFF OPEN (49 of 52 specification items met, faults 6 of 6) with the same
+figures as the run of f0c6efe below, whose work it repeats with the datasheet generator tidied, and
+took 24.9 minutes of wall time and 137.1 CPU-minutes (user 8173 s, system 53 s), under the 150
+CPU-minutes that CI must stay under.
+
 The clean-clone run of `.ci/run` on commit f0c6efe, with an empty HOME, on an 8-core machine that
 ran nothing else, ended in SIGNOFF OPEN (49 of 52 specification items met, the three misses on
 the pending list; faults 6 of 6) and took 22.3 minutes of wall time and 119.1 CPU-minutes (user
