@@ -628,3 +628,9 @@ the model's), and the arithmetic is in the note on the charge pump's current und
        select per row on each seed's own error, and record two clean-clone CI runs.
      - Open. It waits for the duty bench's rework after the release, whose long-read count and
        cpu_s the CPU table will show.
+   * - 40
+     - At ss, -40 C, passives high, search and slope run before the bias settles.
+     - The bias filters and cold beta multiplier outlast BIAS and PRESET.
+     - low
+     - Stated in the datasheet's start-up sequence.
+     - No bench starts from en low.

@@ -198,7 +198,9 @@ single count takes 98 cycles. On target the count is 64, one fb edge a reference
    band is too fast at the tap and clears the bit under test, and the next lower bit is set for the
    following trial. A fourth count is then taken at the chosen band and judged against that band's
    bounds in the table below. The bounds keep the lock vc inside the control window, 0.25 V to VDD -
-   0.285 V.
+   0.285 V, once the bias has settled. At the ss process and -40 C with passives high the bias is
+   still settling through SEARCH after en rises, so the ring counts fast, and at some ratios the
+   search chooses the band below and the loop locks above the window's top.
 5. A fourth count under its band's low bound takes one more count in the band above, and one over
    its high bound takes one in the band below, where that band exists. The band of that count is
    kept if it passes. cal_done is set when the search ends, and cal_fail as well if the last count
@@ -208,7 +210,9 @@ single count takes 98 cycles. On target the count is 64, one fb edge a reference
    R, four more windows are summed there. The difference of the two sums is the slope count 256 Kvco
    dV/(N fref), where dV is the rise of the tap (Loop design from measured blocks, section Pump
    trim). The count does not depend on the band's V0, and an offset that moves the band lines does
-   not move the trim. A negative difference, from a ring that slowed, reads as zero. The trim code
+   not move the trim. At that corner the ring is still slowing after en rises, so the slope count
+   reads low and the trim code comes out higher than with a settled bias. A negative difference,
+   from a ring that slowed, reads as zero. The trim code
    is the number of the steps 63, 57, 52, 48, 44, 41 and 38 that the slope count does not exceed, so a count above
    the first step gives code 0 and one at or below the last gives code 7. The pump then runs at
    (9 + code)/13 of its code-4 current.

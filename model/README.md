@@ -76,6 +76,7 @@ The assertions stop nothing but print an error when vc leaves the rails by more 
 - Mismatch. The model is the nominal circuit at its corner, so a die's band lines, oscillator gain and duty are not in it.
 - The pump's current spread across dies (0.85 to 1.12 of nominal at tt for the mean current of 30 seeds), which moves each die's loop bandwidth.
 - The duty corrector's settling inside SETTLE, where out simply follows the ring, and any duty error after it.
+- The settling of the bias and the V-I converter after en rises. The oscillator runs on its settled lines from BIAS on, while at the ss process and -40 C the transistors still run fast through the band search and the gain measurement, so at some ratios they take the band below and a higher trim code than the model does.
 - Temperature steps other than the pin bench's step from the -40 C fit to the 125 C fit, which is a separate build of the model.
 - The supply: vc and every delay hold at the parameter file's VDD, and the model has no supply pins.
 
